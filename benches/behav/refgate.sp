@@ -1,0 +1,8 @@
+.subckt refgate ref en out vdd vss dly=30p cnode=1f
+.func lv(x) {0.5*(1+tanh((x-{vdd/2})/0.02))}
+.func slew(f, x) {f*tanh(({vdd}-x)/0.01) - (1-f)*tanh(x/0.01)}
+
+Cin ref vss 0.5f
+Bout vss out I = {cnode*vdd/2/dly}*slew(lv(v(ref))*lv(v(en)), v(out))
+Cout out vss {cnode}
+.ends refgate

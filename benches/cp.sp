@@ -1,0 +1,128 @@
+charge pump with the bias block: up/down matching, pump current and presets
+
+.option method=trap
+.param per=2n w=60p
+
+vsup vdd 0 pwl(0 0 0.5n {vdd})
+ven en 0 pwl(0 0 1n 0 1.04n {vdd})
+
+* reference clock for the bias block
+vclk cks 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
+rclk cks cki 200
+Nckn clk cki 0 0 nmos_lvt l=20n nfin=2
+Nckp clk cki vdd vdd pmos_lvt l=20n nfin=2
+
+* steering pulses through real edges; each complement comes through a pass gate so that it crosses with its true signal
+vup ups 0 pwl(0 {vdd} 48n {vdd} 48.04n 0 {48n+w} 0 {48.04n+w} {vdd}
++ 56n {vdd} 56.04n 0 {56n+w} 0 {56.04n+w} {vdd} 58n {vdd} 58.04n 0 60n 0 60.04n {vdd}
++ 78n {vdd} 78.04n 0 {78n+w} 0 {78.04n+w} {vdd} 86n {vdd} 86.04n 0 {86n+w} 0 {86.04n+w} {vdd}
++ 128n {vdd} 128.04n 0 {128n+w} 0 {128.04n+w} {vdd} 136n {vdd} 136.04n 0 {136n+w} 0 {136.04n+w} {vdd})
+vdn dns 0 pwl(0 {vdd} 52n {vdd} 52.04n 0 {52n+w} 0 {52.04n+w} {vdd}
++ 56n {vdd} 56.04n 0 {56n+w} 0 {56.04n+w} {vdd}
++ 82n {vdd} 82.04n 0 {82n+w} 0 {82.04n+w} {vdd} 86n {vdd} 86.04n 0 {86n+w} 0 {86.04n+w} {vdd}
++ 132n {vdd} 132.04n 0 {132n+w} 0 {132.04n+w} {vdd} 136n {vdd} 136.04n 0 {136n+w} 0 {136.04n+w} {vdd})
+rup ups upi 200
+rdn dns dni 200
+Nu1n ub upi 0 0 nmos_lvt l=20n nfin=2
+Nu1p ub upi vdd vdd pmos_lvt l=20n nfin=2
+Nu2n ux ub 0 0 nmos_lvt l=20n nfin=2
+Nu2p ux ub vdd vdd pmos_lvt l=20n nfin=2
+Nu3n up ux 0 0 nmos_lvt l=20n nfin=2
+Nu3p up ux vdd vdd pmos_lvt l=20n nfin=2
+Nutn upb vdd ux 0 nmos_lvt l=20n nfin=2
+Nutp upb 0 ux vdd pmos_lvt l=20n nfin=2
+Nd1n db dni 0 0 nmos_lvt l=20n nfin=2
+Nd1p db dni vdd vdd pmos_lvt l=20n nfin=2
+Nd2n dx db 0 0 nmos_lvt l=20n nfin=2
+Nd2p dx db vdd vdd pmos_lvt l=20n nfin=2
+Nd3n dn dx 0 0 nmos_lvt l=20n nfin=2
+Nd3p dn dx vdd vdd pmos_lvt l=20n nfin=2
+Ndtn dnb vdd dx 0 nmos_lvt l=20n nfin=2
+Ndtp dnb 0 dx vdd pmos_lvt l=20n nfin=2
+
+* control voltage held by the bench through a switch, released for the preset checks
+* the level changes are ramps; the fall is slow because the bias current can only follow a falling vctl as fast as its switched-capacitor resistor discharges the filter capacitor
+vset vsrc 0 pwl(0 {4*vdd/7} 60n {4*vdd/7} 66n {5*vdd/7} 90n {5*vdd/7} 110n {3*vdd/7})
+vhold hold 0 pwl(0 {vdd} 140n {vdd} 140.04n 0)
+shold vsrc vctl hold 0 hsw
+.model hsw sw vt={vdd/2} vh=0 ron=1 roff=1e12
+
+vplo plo 0 pwl(0 0 151n 0 151.04n {vdd} 155n {vdd} 155.04n 0)
+vpmid pmid 0 pwl(0 0 146n 0 146.04n {vdd} 150n {vdd} 150.04n 0)
+vphi phi 0 pwl(0 0 141n 0 141.04n {vdd} 145n {vdd} 145.04n 0)
+
+xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
+xcp up upb dn dnb ibias en plo pmid phi vlo vmid vhi vctl vdd 0 cp
+
+* the line is not in this bench: its starve gates are stood in for by one wide device per bias
+Nlp vdd vbp vdd vdd pmos_lvt l=20n nfin=60
+Nln 0 vbn 0 0 nmos_lvt l=20n nfin=60
+
+.tran 5p 156n
+
+.control
+run
+let tw = 1.6n
+let lv = vector(3)
+let mm = vector(3)
+let ts = vector(3)
+let ts[0] = 48n
+let ts[1] = 78n
+let ts[2] = 128n
+let k = 0
+while k < 3
+  let t0 = ts[k]
+  let a = t0 - 2n
+  let b = a + tw
+  meas tran q0 integ i(vset) from=$&a to=$&b
+  let a = t0 - 0.1n
+  let b = a + tw
+  meas tran qu integ i(vset) from=$&a to=$&b
+  let a = t0 + 3.9n
+  let b = a + tw
+  meas tran qd integ i(vset) from=$&a to=$&b
+  let a = t0 + 7.9n
+  let b = a + tw
+  meas tran qb integ i(vset) from=$&a to=$&b
+  meas tran vl avg v(vctl) from=$&a to=$&b
+  let mm[k] = 100 * (qb - q0) / ((qu - qd) / 2)
+  let lv[k] = vl
+  echo "level $&vl up_fc $&qu dn_fc $&qd both_fc $&qb idle_fc $&q0"
+  let k = k + 1
+end
+let mmabs = abs(mm)
+let worst = vecmax(mmabs)
+let mlo = mm[2]
+let mmid = mm[0]
+let mhi = mm[1]
+meas tran icp avg i(vset) from=59n to=60n
+let icpu = icp * 1e6
+meas tran ev1 find v(vctl) at=145n
+meas tran eh1 find v(vhi) at=140n
+meas tran ev2 find v(vctl) at=150n
+meas tran eh2 find v(vmid) at=140n
+meas tran ev3 find v(vctl) at=155n
+meas tran eh3 find v(vlo) at=140n
+let e1 = abs(ev1 - eh1)
+let e2 = abs(ev2 - eh2)
+let e3 = abs(ev3 - eh3)
+let perr = 1000 * e1
+if e2 > e1
+  let perr = 1000 * e2
+end
+if e3 * 1000 > perr
+  let perr = 1000 * e3
+end
+let pok = 0
+if perr < 5
+  let pok = 1
+end
+echo "mismatch_lo_pct = $&mlo"
+echo "mismatch_mid_pct = $&mmid"
+echo "mismatch_hi_pct = $&mhi"
+echo "mismatch_pct = $&worst"
+echo "icp_ua = $&icpu"
+echo "preset_err_mv = $&perr"
+echo "preset_ok = $&pok"
+.endc
+.end

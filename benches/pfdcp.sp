@@ -1,0 +1,196 @@
+detector and pump static phase error
+
+* the line edge that reaches the detector comes from a copy of the line input
+* path. a second pin, fed one period and a skew after the reference pin, drives
+* an input buffer whose second stage stands for stage 9, so p9 is a stage
+* output on the shared bias and band, loaded as in the line. the copy pin runs
+* one step short of the period, so the skew falls by one step each cycle and
+* one transient gives a point per cycle.
+*
+* vctl is held at vmid and the net pump charge of each cycle is taken from the
+* hold source. the static phase error is the error of p9 against p0 + T
+* where that charge crosses zero, with p0 and r0 from the same pin edge.
+.include spice/inbuf.sp
+
+.param per=2n code=4 step=6p skew0=30p
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)}
+
+Vsup vdd 0 {vdd}
+
+* static controls straight from sources
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+Vb3 b3 0 {bit3*vdd}
+Vb4 b4 0 {bit4*vdd}
+Ven en 0 {vdd}
+Voff off 0 0
+
+* reference pin and its three gates
+Vref rs 0 pulse(0 {vdd} 0.2n 40p 40p {per/2-40p} {per})
+Rref rs ref {200*rscale}
+Xrefbuf ref vdd ref_clk vdd 0 refgate
+Xinline ref en p0 vbn vbp b0 b1 b2 b3 b4 vdd 0 inbuf
+Xinrep ref en r0 vbn vbp b0 b1 b2 b3 b4 vdd 0 inbuf
+
+* p0 loaded by the first two line stages and their taps
+Xs1 p0 mid1 p1 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
+Xs2 p1 mid2 p2 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
+Xa1 p0 a1 vdd 0 tapbuf
+Xm1 mid1 m1 vdd 0 tapbuf
+Xa2 p1 a2 vdd 0 tapbuf
+Xm2 mid2 m2 vdd 0 tapbuf
+
+* replica
+Xrepdummy r0 rmid rout vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
+Xreptap r0 ref_det vdd 0 tapbuf
+
+* line output copy, the pin loaded by three gates as the reference pin is
+Vcopy cs 0 pulse(0 {vdd} {0.2n+per+skew0} 40p 40p {per/2-40p} {per-step})
+Rcopy cs cref {200*rscale}
+Xincopy cref en p9 vbn vbp b0 b1 b2 b3 b4 vdd 0 inbuf
+Xcopyg1 cref vdd cg1 vdd 0 refgate
+Xcopyg2 cref en cg2 vdd 0 refgate
+Xdummy p9 mid10 p10 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
+Xfb p9 fb vdd 0 tapbuf
+
+* detector, pump and bias
+Xpfd ref_det fb off up upb dn dnb vdd 0 pfd
+Xret up dn sign win vdd 0 retime
+Xcp up upb dn dnb ibias en off off off vlo vmid vhi vctl vdd 0 cp
+Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
+Vhold vctl 0 {4*vdd/7}
+
+* synchroniser flop inputs on the retime outputs
+Npsign sq sign vdd vdd pmos_lvt l=20n nfin=1
+Nnsign sq sign 0 0 nmos_lvt l=20n nfin=1
+Npwin wq win vdd vdd pmos_lvt l=20n nfin=1
+Nnwin wq win 0 0 nmos_lvt l=20n nfin=1
+
+* wire loads
+Cw_ref ref 0 {cwire*cscale}
+Cw_cref cref 0 {cwire*cscale}
+Cw_ref_clk ref_clk 0 {cwire*cscale}
+Cw_cg1 cg1 0 {cwire*cscale}
+Cw_cg2 cg2 0 {cwire*cscale}
+Cw_p0 p0 0 {cwire*cscale}
+Cw_mid1 mid1 0 {cwire*cscale}
+Cw_p1 p1 0 {cwire*cscale}
+Cw_mid2 mid2 0 {cwire*cscale}
+Cw_p2 p2 0 {cwire*cscale}
+Cw_a1 a1 0 {cwire*cscale}
+Cw_m1 m1 0 {cwire*cscale}
+Cw_a2 a2 0 {cwire*cscale}
+Cw_m2 m2 0 {cwire*cscale}
+Cw_r0 r0 0 {cwire*cscale}
+Cw_rmid rmid 0 {cwire*cscale}
+Cw_rout rout 0 {cwire*cscale}
+Cw_ref_det ref_det 0 {cwire*cscale}
+Cw_p9 p9 0 {cwire*cscale}
+Cw_mid10 mid10 0 {cwire*cscale}
+Cw_p10 p10 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_up up 0 {cwire*cscale}
+Cw_upb upb 0 {cwire*cscale}
+Cw_dn dn 0 {cwire*cscale}
+Cw_dnb dnb 0 {cwire*cscale}
+Cw_sign sign 0 {cwire*cscale}
+Cw_win win 0 {cwire*cscale}
+Cw_ibias ibias 0 {cwire*cscale}
+Cw_vbn vbn 0 {cwire*cscale}
+Cw_vbp vbp 0 {cwire*cscale}
+Cw_vlo vlo 0 {cwire*cscale}
+Cw_vmid vmid 0 {cwire*cscale}
+Cw_vhi vhi 0 {cwire*cscale}
+
+* the filter node of the bias starts at vctl, where it settles, because from the
+* operating point it would take about 20 ns to charge through the switched capacitor
+.ic v(xbias.x)={4*vdd/7} v(xret.q)=0 v(xret.s)={vdd}
+
+* the step is held at 2 ps. longer steps stall on the pin nodes and move the
+* edge times by more than a picosecond
+.option method=trap rshunt=1e9
+
+.control
+set noaskquit
+tran 2p 17.7n 0 2p
+let half = v(vdd)[0]/2
+meas tran ta when v(rs)=$&half rise=2
+meas tran tb when v(rs)=$&half rise=3
+let per = tb - ta
+
+* one point a cycle from copy edge 3, when the bias has settled
+let npt = 5
+let sv = vector(npt)
+let ev = vector(npt)
+let dv = vector(npt)
+let rv = vector(npt)
+let qv = vector(npt)
+let k = 0
+while k < npt
+  let rf = k + 4
+  let rr = k + 5
+  meas tran tcs when v(cs)=$&half rise=$&rf
+  meas tran tp9 when v(p9)=$&half rise=$&rf
+  meas tran tfb when v(fb)=$&half rise=$&rf
+  meas tran trs when v(rs)=$&half rise=$&rr
+  meas tran tp0 when v(p0)=$&half rise=$&rr
+  meas tran tr0 when v(r0)=$&half rise=$&rr
+  meas tran trd when v(ref_det)=$&half rise=$&rr
+  let a = trd - per/2
+  let b = trd + per/2
+  meas tran qc integ i(vhold) from=$&a to=$&b
+  let sv[k] = (tcs - trs)/1p
+  let ev[k] = (tp9 - tp0)/1p
+  let dv[k] = (tfb - trd)/1p
+  let rv[k] = (tr0 - tp0)/1p
+  let qv[k] = qc/1f
+  let k = k + 1
+end
+
+* zero crossing of the charge, extrapolated from the end pair if it lies outside
+let bracketed = 0
+let j = 0
+if qv[npt-1] > 0
+  let j = npt - 2
+end
+let k = 0
+while k < npt - 1
+  if qv[k]*qv[k+1] <= 0
+    let j = k
+    let bracketed = 1
+  end
+  let k = k + 1
+end
+let f = qv[j]/(qv[j] - qv[j+1])
+let spe_ps = ev[j] + f*(ev[j+1] - ev[j])
+let spe_abs_ps = abs(spe_ps)
+let det_offset_ps = dv[j] + f*(dv[j+1] - dv[j])
+let rep_late_ps = mean(rv)
+let gain_fc_per_ps = (qv[0] - qv[npt-1])/(ev[0] - ev[npt-1])
+
+let k = 0
+while k < npt
+  let sk = floor(sv[k] + 0.5)
+  let qq = qv[k]
+  let ee = ev[k]
+  if sk < 0
+    let sk = -sk
+    echo "q_fc_m$&sk = $&qq"
+    echo "err_ps_m$&sk = $&ee"
+  else
+    echo "q_fc_p$&sk = $&qq"
+    echo "err_ps_p$&sk = $&ee"
+  end
+  let k = k + 1
+end
+echo "gain_fc_per_ps = $&gain_fc_per_ps"
+echo "rep_late_ps = $&rep_late_ps"
+echo "det_offset_ps = $&det_offset_ps"
+echo "bracketed = $&bracketed"
+echo "spe_ps = $&spe_ps"
+echo "spe_abs_ps = $&spe_abs_ps"
+.endc
+.end

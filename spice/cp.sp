@@ -1,0 +1,93 @@
+.subckt cp up upb dn dnb ibias en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd vss
+
+* enable and preset complements, minimum devices
+Nie enb en vss vss nmos_lvt l=20n nfin=1
+Npie enb en vdd vdd pmos_lvt l=20n nfin=1
+Nilo plob pre_lo vss vss nmos_lvt l=20n nfin=1
+Npilo plob pre_lo vdd vdd pmos_lvt l=20n nfin=1
+Nimid pmidb pre_mid vss vss nmos_lvt l=20n nfin=1
+Npimid pmidb pre_mid vdd vdd pmos_lvt l=20n nfin=1
+Nihi phib pre_hi vss vss nmos_lvt l=20n nfin=1
+Npihi phib pre_hi vdd vdd pmos_lvt l=20n nfin=1
+
+* input diode and source mirror
+* k2 = 6 by fins, about 5.2 in use because the source runs at a lower drain voltage than its diode
+* l = 40n on every mirror device for matching
+Ndi ibias ibias vss vss nmos_lvt l=40n nfin=4
+Nco pd ibias vss vss nmos_lvt l=40n nfin=4
+Npd pd pd vdd vdd pmos_lvt l=40n nfin=4
+Npsrc sp pd vdd vdd pmos_lvt l=40n nfin=24
+Cpd pd vdd {200f*cscale}
+
+* sink, gate set by the replica loop
+* narrow sink so that its gate sits above the tail of the replica amplifier at the top of the vctl range
+Nsk sn ng vss vss nmos_lvt l=40n nfin=12
+
+* replica branch at one sixth scale
+* the switch replicas are always on so the replica node sees the drops of the steered branch
+Nprp rp pd vdd vdd pmos_lvt l=40n nfin=4
+Nprs rp vss rep vdd pmos_lvt l=20n nfin=3
+Nrns rep vdd rn vss nmos_lvt l=20n nfin=2
+Nrn rn ng vss vss nmos_lvt l=40n nfin=2
+
+* replica amplifier
+* wide loads at low current keep the input pair out of triode up to vctl = 0.52 V at the slow corner
+* servoes the sink gate until the replica node sits at vctl, where the sink then equals the source
+Na1 da rep ta vss nmos_lvt l=40n nfin=4
+Na2 ng vctl ta vss nmos_lvt l=40n nfin=4
+Npa1 da da vdd vdd pmos_lvt l=40n nfin=8
+Npa2 ng da vdd vdd pmos_lvt l=40n nfin=8
+Nta ta ibias vss vss nmos_lvt l=40n nfin=2
+* dominant pole of the replica loop, also decouples the sink gate
+Cng ng vss {300f*cscale}
+
+* steering switches
+* six times the replica switches; the pmos pair is wider because its gate drive is only vctl at the low end
+Npup vctl upb sp vdd pmos_lvt l=20n nfin=18
+Npud dum up sp vdd pmos_lvt l=20n nfin=18
+Ndn vctl dn sn vss nmos_lvt l=20n nfin=12
+Ndnd dum dnb sn vss nmos_lvt l=20n nfin=12
+
+* dummy node buffer, unity gain
+Nb1 db vctl tb vss nmos_lvt l=40n nfin=8
+Nb2 dum dum tb vss nmos_lvt l=40n nfin=8
+Npb1 db db vdd vdd pmos_lvt l=40n nfin=8
+Npb2 dum db vdd vdd pmos_lvt l=40n nfin=8
+Ntb tb ibias vss vss nmos_lvt l=40n nfin=4
+* holds the dummy node while the buffer cannot follow a steering pulse
+Cdum dum vss {500f*cscale}
+
+* loop capacitor
+Cl vctl vss {1p*cscale}
+
+* presets
+* wide gates keep the on resistance near the ladder tap resistance
+Nglo vctl pre_lo vlo vss nmos_lvt l=20n nfin=40
+Npglo vctl plob vlo vdd pmos_lvt l=20n nfin=40
+Ngmid vctl pre_mid vmid vss nmos_lvt l=20n nfin=40
+Npgmid vctl pmidb vmid vdd pmos_lvt l=20n nfin=40
+Nghi vctl pre_hi vhi vss nmos_lvt l=20n nfin=40
+Npghi vctl phib vhi vdd pmos_lvt l=20n nfin=40
+
+* shutdown, single fins since they only hold nodes
+Noff1 ibias enb vss vss nmos_lvt l=20n nfin=1
+Npoff2 pd en vdd vdd pmos_lvt l=20n nfin=1
+Noff3 ng enb vss vss nmos_lvt l=20n nfin=1
+
+Cw_enb enb vss {cwire*cscale}
+Cw_plob plob vss {cwire*cscale}
+Cw_pmidb pmidb vss {cwire*cscale}
+Cw_phib phib vss {cwire*cscale}
+Cw_pd pd vss {cwire*cscale}
+Cw_sp sp vss {cwire*cscale}
+Cw_sn sn vss {cwire*cscale}
+Cw_ng ng vss {cwire*cscale}
+Cw_rp rp vss {cwire*cscale}
+Cw_rep rep vss {cwire*cscale}
+Cw_rn rn vss {cwire*cscale}
+Cw_da da vss {cwire*cscale}
+Cw_ta ta vss {cwire*cscale}
+Cw_dum dum vss {cwire*cscale}
+Cw_db db vss {cwire*cscale}
+Cw_tb tb vss {cwire*cscale}
+.ends cp

@@ -1,0 +1,3 @@
+from .edges import rising_edges, time_above, time_mean
+from .loop import measure_loop, phase_errors
+from .record import MeasureError, Record, read_record
