@@ -26,7 +26,7 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing, e.g. make line CORNER=ss
-line pfdcp loop:
+line pfdcp loop gate_phase bias cp pfd retime combiner:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

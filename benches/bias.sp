@@ -14,14 +14,13 @@ Nckn clk cki 0 0 nmos_lvt l=20n nfin=2
 Nckp clk cki vdd vdd pmos_lvt l=20n nfin=2
 
 * control voltage: wake-up at vlo as after a relock preset, then vmid, a 20 mV step and vhi
-vctl vctl 0 pwl(0 {vlo} 24n {vlo} 26n {vmid} 34n {vmid} 34.02n {vmid+0.02} 56n {vmid+0.02} 60n {vhi})
+vctl vctl 0 pwl(0 {vlo} 26n {vlo} 30n {vmid} 46n {vmid} 46.02n {vmid+0.02} 64n {vmid+0.02} 68n {vhi})
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 
 * copy of the reference device with its drain held at vctl, so it carries I_s
 Ncopy dcopy vbp vdd vdd pmos_lvt l=40n nfin=4
-vcopy dcopy dref 0
-ecopy dref 0 vctl 0 1
+vcopy dcopy vctl 0
 
 * every delay stage of the macro loads vbp and vbn, band code 6, inputs static
 xs1 0 m1 o1 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
@@ -54,7 +53,7 @@ Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
 vcs cs 0 {100f*cscale/per}
 vfr fr 0 {fref}
 
-.tran 5p 72n
+.tran 5p 84n
 
 .control
 run
@@ -63,12 +62,12 @@ meas tran fref avg v(fr) from=1n to=2n
 let per = 1 / fref
 
 * line gain at the three levels
-meas tran ilo avg i(vcopy) from=18n to=24n
-meas tran vl avg v(vctl) from=18n to=24n
-meas tran istart avg i(vcopy) from=28n to=34n
-meas tran vm avg v(vctl) from=28n to=34n
-meas tran ihi avg i(vcopy) from=66n to=72n
-meas tran vh avg v(vctl) from=66n to=72n
+meas tran ilo avg i(vcopy) from=22n to=26n
+meas tran vl avg v(vctl) from=22n to=26n
+meas tran istart avg i(vcopy) from=40n to=46n
+meas tran vm avg v(vctl) from=40n to=46n
+meas tran ihi avg i(vcopy) from=78n to=84n
+meas tran vh avg v(vctl) from=78n to=84n
 let imid = istart
 let emid = 100 * (imid / (gcs * vm) - 1)
 let ehi = 100 * (ihi / (gcs * vh) - 1)
@@ -82,8 +81,8 @@ if abs(elo) > gerr
 end
 
 * ripple at vmid
-meas tran rbp pp v(vbp) from=28n to=34n
-meas tran rbn pp v(vbn) from=28n to=34n
+meas tran rbp pp v(vbp) from=40n to=46n
+meas tran rbn pp v(vbn) from=40n to=46n
 let rbpm = 1000 * rbp
 let rbnm = 1000 * rbn
 let ripple = rbpm
@@ -91,13 +90,13 @@ if rbnm > ripple
   let ripple = rbnm
 end
 
-* settling after the 20 mV step at 34 ns, per-cycle averages against 10% of the step
-meas tran ifin avg i(vcopy) from=50n to=56n
+* settling after the 20 mV step at 46 ns, per-cycle averages against 10% of the step
+meas tran ifin avg i(vcopy) from=58n to=64n
 let tol = 0.1 * abs(ifin - istart)
 let settle = 0
 let k = 0
 while k < 8
-  let a = 34n + k * per
+  let a = 46n + k * per
   let b = a + per
   meas tran ic avg i(vcopy) from=$&a to=$&b
   if abs(ic - ifin) > tol
@@ -108,37 +107,37 @@ end
 
 * wake-up from en rising at 2 ns with vctl at vlo, per-cycle averages of I_s and both
 * stage currents against 2% of their settled values; overshoot is the largest excess
-meas tran ipfin avg i(vsp) from=18n to=24n
-meas tran infin avg i(vsn) from=18n to=24n
+meas tran ipfin avg i(vsp) from=22n to=26n
+meas tran infin avg i(vsn) from=22n to=26n
 let wake = 0
 let over = 0
 let k = 0
-while k < 8
+while k < 10
   let a = 2n + k * per
   let b = a + per
   meas tran ic avg i(vcopy) from=$&a to=$&b
   meas tran ip avg i(vsp) from=$&a to=$&b
   meas tran inn avg i(vsn) from=$&a to=$&b
-  let es = ic / ilo - 1
-  let ep = ip / ipfin - 1
-  let en = inn / infin - 1
-  if abs(es) > 0.02
+  let err_s = ic / ilo - 1
+  let err_p = ip / ipfin - 1
+  let err_n = inn / infin - 1
+  if abs(err_s) > 0.02
     let wake = k + 1
   end
-  if abs(ep) > 0.02
+  if abs(err_p) > 0.02
     let wake = k + 1
   end
-  if abs(en) > 0.02
+  if abs(err_n) > 0.02
     let wake = k + 1
   end
-  if 100 * es > over
-    let over = 100 * es
+  if 100 * err_s > over
+    let over = 100 * err_s
   end
-  if 100 * ep > over
-    let over = 100 * ep
+  if 100 * err_p > over
+    let over = 100 * err_p
   end
-  if 100 * en > over
-    let over = 100 * en
+  if 100 * err_n > over
+    let over = 100 * err_n
   end
   let k = k + 1
 end

@@ -1,10 +1,12 @@
 charge pump with the bias block: up/down matching, pump current and presets
 
 .option method=trap
-.param per=2n w=60p
+.param per=2n w=60p wb=400p
 
 vsup vdd 0 pwl(0 0 0.5n {vdd})
 ven en 0 pwl(0 0 1n 0 1.04n {vdd})
+* the pump is enabled once the bias has settled
+vpen pen 0 pwl(0 0 20n 0 20.04n {vdd})
 
 * reference clock for the bias block
 vclk cks 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
@@ -13,11 +15,16 @@ Nckn clk cki 0 0 nmos_lvt l=20n nfin=2
 Nckp clk cki vdd vdd pmos_lvt l=20n nfin=2
 
 * steering pulses through real edges; each complement comes through a pass gate so that it crosses with its true signal
-vup ups 0 pwl(0 {vdd} 48n {vdd} 48.04n 0 {48n+w} 0 {48.04n+w} {vdd}
+* four cycles of equal up and down pulses right after the pump is enabled
+vup ups 0 pwl(0 {vdd} 20.4n {vdd} 20.44n 0 {20.4n+wb} 0 {20.44n+wb} {vdd}
++ 22.4n {vdd} 22.44n 0 {22.4n+wb} 0 {22.44n+wb} {vdd} 24.4n {vdd} 24.44n 0 {24.4n+wb} 0 {24.44n+wb} {vdd}
++ 26.4n {vdd} 26.44n 0 {26.4n+wb} 0 {26.44n+wb} {vdd} 48n {vdd} 48.04n 0 {48n+w} 0 {48.04n+w} {vdd}
 + 56n {vdd} 56.04n 0 {56n+w} 0 {56.04n+w} {vdd} 58n {vdd} 58.04n 0 60n 0 60.04n {vdd}
 + 78n {vdd} 78.04n 0 {78n+w} 0 {78.04n+w} {vdd} 86n {vdd} 86.04n 0 {86n+w} 0 {86.04n+w} {vdd}
 + 128n {vdd} 128.04n 0 {128n+w} 0 {128.04n+w} {vdd} 136n {vdd} 136.04n 0 {136n+w} 0 {136.04n+w} {vdd})
-vdn dns 0 pwl(0 {vdd} 52n {vdd} 52.04n 0 {52n+w} 0 {52.04n+w} {vdd}
+vdn dns 0 pwl(0 {vdd} 20.4n {vdd} 20.44n 0 {20.4n+wb} 0 {20.44n+wb} {vdd}
++ 22.4n {vdd} 22.44n 0 {22.4n+wb} 0 {22.44n+wb} {vdd} 24.4n {vdd} 24.44n 0 {24.4n+wb} 0 {24.44n+wb} {vdd}
++ 26.4n {vdd} 26.44n 0 {26.4n+wb} 0 {26.44n+wb} {vdd} 52n {vdd} 52.04n 0 {52n+w} 0 {52.04n+w} {vdd}
 + 56n {vdd} 56.04n 0 {56n+w} 0 {56.04n+w} {vdd}
 + 82n {vdd} 82.04n 0 {82n+w} 0 {82.04n+w} {vdd} 86n {vdd} 86.04n 0 {86n+w} 0 {86.04n+w} {vdd}
 + 132n {vdd} 132.04n 0 {132n+w} 0 {132.04n+w} {vdd} 136n {vdd} 136.04n 0 {136n+w} 0 {136.04n+w} {vdd})
@@ -52,11 +59,14 @@ vpmid pmid 0 pwl(0 0 146n 0 146.04n {vdd} 150n {vdd} 150.04n 0)
 vphi phi 0 pwl(0 0 141n 0 141.04n {vdd} 145n {vdd} 145.04n 0)
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
-xcp up upb dn dnb ibias en plo pmid phi vlo vmid vhi vctl vdd 0 cp
+xcp up upb dn dnb ibias pen plo pmid phi vlo vmid vhi vctl vdd 0 cp
 
-* the line is not in this bench: its starve gates are stood in for by one wide device per bias
-Nlp vdd vbp vdd vdd pmos_lvt l=20n nfin=60
-Nln 0 vbn 0 0 nmos_lvt l=20n nfin=60
+* the line is not in this bench: its 30 starve gates per bias (8 fins, l = 40n) are lumped
+* into one device each, which gives the bias filter its real load
+Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=240
+Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240
+Cwbp vbp 0 {15f*cscale}
+Cwbn vbn 0 {15f*cscale}
 
 .tran 5p 156n
 
@@ -117,6 +127,22 @@ let pok = 0
 if perr < 5
   let pok = 1
 end
+* wake-up: net charge of each pulse pair after the pump enable, against the pump current
+meas tran qi integ i(vset) from=46n to=47.6n
+let pwake = 0
+let k = 0
+while k < 4
+  let a = 20.2n + k * 2n
+  let b = a + 1.6n
+  meas tran qw integ i(vset) from=$&a to=$&b
+  let mw = 100 * (qw - qi) / (icp * 400p)
+  echo "pump wake cycle $&k mismatch $&mw"
+  if abs(mw) > 5
+    let pwake = k + 1
+  end
+  let k = k + 1
+end
+
 echo "mismatch_lo_pct = $&mlo"
 echo "mismatch_mid_pct = $&mmid"
 echo "mismatch_hi_pct = $&mhi"
@@ -124,5 +150,6 @@ echo "mismatch_pct = $&worst"
 echo "icp_ua = $&icpu"
 echo "preset_err_mv = $&perr"
 echo "preset_ok = $&pok"
+echo "pump_wake_cycles = $&pwake"
 .endc
 .end

@@ -14,15 +14,15 @@ sys.path.insert(0, str(ROOT / "tools"))
 # band code and preset per corner, chosen from the line bench at 500 MHz so that
 # the preset extreme is the one farther from the period
 SETTINGS = {
-    "tt": {"band": 6, "preset": "lo"},
+    "tt": {"band": 5, "preset": "lo"},
 }
 
 FREF = 500e6
 DUTY = 0.4
-NSETTLE = 20
-NCYCLES = 45
+NSETTLE = 10
+NCYCLES = 32
 HOLD = 20
-STEP = 4e-12
+STEP = 2e-12
 
 PARENTS = ["spice/inbuf.sp", "spice/line.sp", "spice/mdll.sp"]
 PROBES = {
@@ -73,7 +73,7 @@ def write_deck(folder, header, netlist, corner, cycles):
         f".param prelo={int(choice['preset'] == 'lo')} prehi={int(choice['preset'] == 'hi')}",
         bits,
         f".include {ROOT / 'benches/loop_tb.sp'}",
-        ".option method=gear rshunt=1e9",
+        ".option method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

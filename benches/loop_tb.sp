@@ -22,13 +22,13 @@ Rref refsrc ref 200
 
 * control drivers
 Vbias_en s_bias_en 0 pwl(0 0 100p {vdd})
-Vpre_lo s_pre_lo 0 pwl(0 0 100p {vdd*prelo} {topen+tref} {vdd*prelo} {topen+tref+30p} 0)
-Vpre_hi s_pre_hi 0 pwl(0 0 100p {vdd*prehi} {topen+tref} {vdd*prehi} {topen+tref+30p} 0)
+Vpre_lo s_pre_lo 0 pwl(0 0 100p {vdd*prelo} {topen} {vdd*prelo} {topen+30p} 0)
+Vpre_hi s_pre_hi 0 pwl(0 0 100p {vdd*prehi} {topen} {vdd*prehi} {topen+30p} 0)
 Vpre_mid s_pre_mid 0 0
 Vclr s_clr 0 pwl(0 0 100p {vdd} {topen+tref} {vdd} {topen+tref+30p} 0)
 Ven_line s_en_line 0 pwl(0 0 {topen} 0 {topen+30p} {vdd})
 Ven_pfd s_en_pfd 0 pwl(0 0 {topen+tref} 0 {topen+tref+30p} {vdd})
-Vpump_en s_pump_en 0 pwl(0 0 {topen+tref} 0 {topen+tref+30p} {vdd})
+Vpump_en s_pump_en 0 pwl(0 0 {topen} 0 {topen+30p} {vdd})
 Vb0 s_b0 0 {vdd*bit0}
 Vb1 s_b1 0 {vdd*bit1}
 Vb2 s_b2 0 {vdd*bit2}

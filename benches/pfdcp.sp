@@ -3,16 +3,17 @@ detector and pump static phase error
 * the line edge that reaches the detector comes from a copy of the line input
 * path. a second pin, fed one period and a skew after the reference pin, drives
 * an input buffer whose second stage stands for stage 9, so p9 is a stage
-* output on the shared bias and band, loaded as in the line. the copy pin runs
-* one step short of the period, so the skew falls by one step each cycle and
-* one transient gives a point per cycle.
+* output on the shared bias and band, loaded as in the line. the copy pin
+* holds each skew for two cycles and the second one is taken, because a
+* cycle carries about a tenth of the previous cycle's charge.
 *
 * vctl is held at vmid and the net pump charge of each cycle is taken from the
-* hold source. the static phase error is the error of p9 against p0 + T
-* where that charge crosses zero, with p0 and r0 from the same pin edge.
+* hold source (positive for up). the static phase error spe_ps is the error
+* of p9 against p0 + T where that charge crosses zero, with p0 and r0 from the
+* same pin edge, and is positive when p9 is late.
 .include spice/inbuf.sp
 
-.param per=2n code=4 step=6p skew0=30p
+.param per=2n code=4 step=6p centre=1p
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)}
@@ -27,6 +28,11 @@ Vb3 b3 0 {bit3*vdd}
 Vb4 b4 0 {bit4*vdd}
 Ven en 0 {vdd}
 Voff off 0 0
+
+* clear high until the first replica edge has passed, so that the first
+* compare already pairs a replica edge with its copy edge. it comes straight
+* from a source too, because an inverter driver stalled the step at ff
+Vclr clr 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 
 * reference pin and its three gates
 Vref rs 0 pulse(0 {vdd} 0.2n 40p 40p {per/2-40p} {per})
@@ -47,8 +53,15 @@ Xm2 mid2 m2 vdd 0 tapbuf
 Xrepdummy r0 rmid rout vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
 Xreptap r0 ref_det vdd 0 tapbuf
 
-* line output copy, the pin loaded by three gates as the reference pin is
-Vcopy cs 0 pulse(0 {vdd} {0.2n+per+skew0} 40p 40p {per/2-40p} {per-step})
+* line output copy, one cycle at centre + 2 step, then two cycles each at the
+* centre, centre + step and centre - step. the first compare after clear is
+* kept off a tie and the centre off zero, because near ties there stalled the
+* step at ff
+Vcopy0 cs cs0 pulse(0 {vdd} {0.2n+per+centre+2*step} 40p 40p {per/2-40p} {per} 1)
+Vcopy1 cs0 cs1 pulse(0 {vdd} {0.2n+2*per+centre} 40p 40p {per/2-40p} {per} 2)
+Vcopy2 cs1 cs2 pulse(0 {vdd} {0.2n+4*per+centre+step} 40p 40p {per/2-40p} {per} 2)
+Vcopy3 cs2 0 pulse(0 {vdd} {0.2n+6*per+centre-step} 40p 40p {per/2-40p} {per} 2)
+* the copy pin is loaded by three gates as the reference pin is
 Rcopy cs cref {200*rscale}
 Xincopy cref en p9 vbn vbp b0 b1 b2 b3 b4 vdd 0 inbuf
 Xcopyg1 cref vdd cg1 vdd 0 refgate
@@ -57,7 +70,7 @@ Xdummy p9 mid10 p10 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage
 Xfb p9 fb vdd 0 tapbuf
 
 * detector, pump and bias
-Xpfd ref_det fb off up upb dn dnb vdd 0 pfd
+Xpfd ref_det fb clr up upb dn dnb vdd 0 pfd
 Xret up dn sign win vdd 0 retime
 Xcp up upb dn dnb ibias en off off off vlo vmid vhi vctl vdd 0 cp
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
@@ -105,9 +118,15 @@ Cw_vlo vlo 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
 Cw_vhi vhi 0 {cwire*cscale}
 
-* the filter node of the bias starts at vctl, where it settles, because from the
-* operating point it would take about 20 ns to charge through the switched capacitor
-.ic v(xbias.x)={4*vdd/7} v(xret.q)=0 v(xret.s)={vdd}
+* the bias loop starts from its settled state at vctl = vmid in each corner,
+* taken from an 80 ns run of the bias block. from the operating point its
+* filter node takes about 20 ns to charge through the switched capacitor, and
+* the pump mismatch follows the bias until it has settled
+.param xic={vdd < 0.68 ? 0.386 : (vdd < 0.72 ? 0.402 : 0.422)}
+.param o1ic={vdd < 0.68 ? 0.346 : (vdd < 0.72 ? 0.328 : 0.307)}
+.param ozic={vdd < 0.68 ? 0.362 : (vdd < 0.72 ? 0.332 : 0.308)}
+.ic v(xbias.x)={xic} v(xbias.o1)={o1ic} v(xbias.oz)={ozic}
+.ic v(xret.q)=0 v(xret.s)={vdd}
 
 * the step is held at 2 ps. longer steps stall on the pin nodes and move the
 * edge times by more than a picosecond
@@ -115,14 +134,18 @@ Cw_vhi vhi 0 {cwire*cscale}
 
 .control
 set noaskquit
-tran 2p 17.7n 0 2p
+tran 2p 15.7n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(rs)=$&half rise=2
 meas tran tb when v(rs)=$&half rise=3
 let per = tb - ta
 
-* one point a cycle from copy edge 3, when the bias has settled
-let npt = 5
+* points in falling skew, each the second cycle at its skew
+let npt = 3
+let edge = vector(npt)
+let edge[0] = 5
+let edge[1] = 3
+let edge[2] = 7
 let sv = vector(npt)
 let ev = vector(npt)
 let dv = vector(npt)
@@ -130,8 +153,8 @@ let rv = vector(npt)
 let qv = vector(npt)
 let k = 0
 while k < npt
-  let rf = k + 4
-  let rr = k + 5
+  let rf = edge[k]
+  let rr = rf + 1
   meas tran tcs when v(cs)=$&half rise=$&rf
   meas tran tp9 when v(p9)=$&half rise=$&rf
   meas tran tfb when v(fb)=$&half rise=$&rf
@@ -150,7 +173,7 @@ while k < npt
   let k = k + 1
 end
 
-* zero crossing of the charge, extrapolated from the end pair if it lies outside
+* zero crossing of the charge, extrapolated from the end pair outside the points
 let bracketed = 0
 let j = 0
 if qv[npt-1] > 0

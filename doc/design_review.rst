@@ -110,42 +110,21 @@ in ``signoff/pending`` with the same reason.
      - Pending: noise bench.
    * - DR-12
      - serious
-     - At ss and 500 MHz some bank codes give D near 4 ns. An override to such
-       a code, or a wake into an interrupted search, lets acquire settle at
-       D = 2T with lock high while the half-stage pulses merge.
-     - Before acquire, every band not confirmed by the search (overrides
-       included) must read late at vlo and early at vhi. A search interrupted
-       by standby restarts on wake.
-     - Pending: logic bench cases for an override near 2T and a wake during
-       search.
+     - At ss the bank reaches far past 2T at 500 MHz (line bench at ss: code 0 at 1.59 to 1.94 ns, code 31 at 8.09 ns at vlo), so some codes give D near 4 ns. An override to such a code, or a wake into an interrupted search, lets acquire settle at D = 2T with lock high while the half-stage pulses merge.
+     - Before acquire, every band not confirmed by the search (overrides included) must read late at vlo and early at vhi. A search interrupted by standby restarts on wake. Both are rules of the logic, which is not built yet.
+     - Pending: logic bench cases for an override near 2T and a wake during search.
    * - DR-13
      - serious
-     - The search can return a band whose slow end lies just past T, so a
-       supply or temperature drift after lock leaves no control range and
-       the clock is interrupted by a new search.
-     - Delay drift over supply and temperature at fixed process is to be
-       measured on the line bench, the control range and steps sized to hold
-       it, and the most central code chosen.
-     - Open: drift measurement, code choice and a locked drift run with
-       standby.
+     - At tt the band with D(vmid) nearest T kept 146 ps of fast-side range and lost T entirely at 0.665 V and 125 °C (D(vhi) 93 ps above T). Supply and temperature at fixed process move D(vmid) by -9.9% to +11.1% (doc/cases/drift.md, a study with a bench current source in place of the bias block).
+     - The band that centres T in [D(vhi), D(vlo)] is used (code 5 at tt holds T at every tested supply and temperature with at least 48 ps each side). The search must choose the most central code, and the range and steps must be sized for the drift.
+     - Open: the drift table on the bias block, the search rule in the logic and a locked drift run with standby.
    * - DR-14
      - serious
-     - An enable shared by the bias and the pump leaves the line dead during
-       edge pairing, and a bias that is always on defeats standby. Bias
-       start-up was missing from the relock figure.
-     - The bias has its own enable (``bias_en``), to be low only in reset
-       and standby. Its wake-up time is measured on the bias bench and must
-       enter the sequencer and the relock model.
-     - Bias bench (``wake_cycles``) at tt. Pending: the logic output, the
-       model term and every corner.
+     - An enable shared by the bias and the pump leaves the line dead during edge pairing, and a bias that is always on defeats standby. Under the real load of fifteen stages the first bias took about 15 reference cycles to settle, with the stage current overshooting to about three times its final value.
+     - The bias has its own enable (``bias_en`` on the macro), to be low only in reset and standby. Its filter and compensation capacitors are partly precharged, so it wakes without overshoot, and the pump mirrors run whenever the bias runs.
+     - Bias bench (``wake_cycles``, ``wake_overshoot_pct``) with the fifteen-stage load. Pending: the logic output, the relock model term.
    * - DR-15
      - serious
-     - The reference gates open while the reference is high when the enables
-       come from rising-edge flops, so the first comparison includes the
-       difference of the two enable paths.
-     - The enables must change only while the reference is low: the logic
-       launches them from falling-edge flops, constrained to arrive before the
-       next rising edge at 40 to 60% duty. The lock run opens them in the low
-       phase.
-     - Loop bench sequence. Pending: the logic and the oneshot bench with
-       unequal enable delays.
+     - A reference gate opened while the reference is high passes an edge at the moment it opens (a 296 ps early, 502 ps runt pulse), and two enables 40 ps apart in the high phase add 40 ps to the first comparison (``signoff sim signoff/mdll.toml gate_phase --corner tt``).
+     - The enables must change only while the reference is low. The logic is to launch them from falling-edge flops, constrained to arrive before the next rising edge at 40 to 60% duty. The lock run opens them in the low phase.
+     - gate_phase bench and the loop bench sequence. Pending: the logic and the oneshot bench with unequal enable delays.

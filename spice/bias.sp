@@ -48,12 +48,15 @@ Nda sa ph2 vss vss nmos_lvt l=20n nfin=2
 Ntb x ph2 sb vss nmos_lvt l=20n nfin=4
 Nptb x ph2b sb vdd pmos_lvt l=20n nfin=4
 Ndb sb ph1 vss vss nmos_lvt l=20n nfin=2
-* filter capacitor sets the sampling ripple on x and the dominant pole
-* it is split, and the 0.43 pF part is held at vdd while en is low. on enable the
-* two parts share charge, so x starts at 3/7 vdd (vlo) instead of slewing up from ground
-Cf x vss {0.57p*cscale}
-Cfp xp vss {0.43p*cscale}
-* wide precharge device fills 0.43 pF within a nanosecond of en falling
+* x is kept small on purpose. the reference current also charges this capacitor, so
+* with 1 pF a 40 mV step of vctl pulled the line current 60% past its final value for
+* two cycles and the closed loop rang. at 100 fF the current settles within a cycle and
+* the larger sampling ripple is filtered at o1 and on vbp instead
+* it is split, and the 40 fF part is held at vdd while en is low. on enable the two
+* parts share charge, so x starts just above vlo instead of slewing up from ground
+Cf x vss {60f*cscale}
+Cfp xp vss {40f*cscale}
+* wide precharge device fills the capacitor within a nanosecond of en falling
 Npxp xp en vdd vdd pmos_lvt l=20n nfin=16
 Nxp x en xp vss nmos_lvt l=20n nfin=8
 Npxp2 x enb xp vdd pmos_lvt l=20n nfin=8
@@ -71,13 +74,16 @@ Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=6
 Nt tail vmid vss vss nmos_lvt l=40n nfin=2
 * series zero against the pole of x
 * the compensation capacitor is split the same way, so oz starts at 0.4 vdd, close to
-* the settled o1. the tail alone would need some 20 ns to charge 500 fF
+* the settled o1. rz times the 200 fF is kept near 10 ns, because a slower zero left the
+* line current creeping for some 50 ns after wake and the locked loop tracked the creep
 Rz o1 oz {50k*rscale}
-Cc oz vss {300f*cscale}
-Ccp ozp vss {200f*cscale}
-Npozp ozp en vdd vdd pmos_lvt l=20n nfin=8
-Nozp oz en ozp vss nmos_lvt l=20n nfin=4
-Npozp2 oz enb ozp vdd pmos_lvt l=20n nfin=4
+Cc oz vss {120f*cscale}
+Ccp ozp vss {80f*cscale}
+* dominant pole for the sampling ripple of the small x
+Cp o1 vss {30f*cscale}
+Npozp ozp en vdd vdd pmos_lvt l=20n nfin=16
+Nozp oz en ozp vss nmos_lvt l=20n nfin=8
+Npozp2 oz enb ozp vdd pmos_lvt l=20n nfin=8
 
 * gate driver
 * the diode carries twice I_s, so vbpi is a low impedance node (about 2 kohm) that
@@ -87,10 +93,12 @@ Ncs vbpi o1 vss vss nmos_lvt l=40n nfin=16
 Npd vbpi vbpi vdd vdd pmos_lvt l=40n nfin=8
 
 * output filter
-* keeps the sampling ripple off the line. 2 kohm is enough to isolate the capacitor
-* and the line gates from the loop now that the diode node is low impedance
-Rf vbpi vbp {2k*rscale}
-Cbp vbp vdd {100f*cscale}
+* two sections, because one section slow enough to hold the ripple at 1 GHz would not
+* settle the line gates (about 0.3 pF) within the wake-up time
+Rf1 vbpi vbf {4k*rscale}
+Cbf vbf vdd {250f*cscale}
+Rf vbf vbp {4k*rscale}
+Cbp vbp vdd {250f*cscale}
 
 * nmos bias
 * copy and diode at twice the reference carry 2 I_s, so vbn slews onto the line gates
@@ -106,6 +114,7 @@ Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
 Noff2 vbpi en vdd vdd pmos_lvt l=20n nfin=1
 Noff3 vbp en vdd vdd pmos_lvt l=20n nfin=1
+Noff5 vbf en vdd vdd pmos_lvt l=20n nfin=1
 Noff4 vbn enb vss vss nmos_lvt l=20n nfin=1
 
 Cw_enb enb vss {cwire*cscale}
@@ -129,4 +138,5 @@ Cw_oz oz vss {cwire*cscale}
 Cw_ozp ozp vss {cwire*cscale}
 Cw_xp xp vss {cwire*cscale}
 Cw_vbpi vbpi vss {cwire*cscale}
+Cw_vbf vbf vss {cwire*cscale}
 .ends bias

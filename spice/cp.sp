@@ -16,12 +16,25 @@ Npihi phib pre_hi vdd vdd pmos_lvt l=20n nfin=1
 Ndi ibias ibias vss vss nmos_lvt l=40n nfin=4
 Nco pd ibias vss vss nmos_lvt l=40n nfin=4
 Npd pd pd vdd vdd pmos_lvt l=40n nfin=4
-Npsrc sp pd vdd vdd pmos_lvt l=40n nfin=24
+Npsrc sp pg vdd vdd pmos_lvt l=40n nfin=24
 Cpd pd vdd {200f*cscale}
 
 * sink, gate set by the replica loop
 * narrow sink so that its gate sits above the tail of the replica amplifier at the top of the vctl range
-Nsk sn ng vss vss nmos_lvt l=40n nfin=12
+Nsk sn sg vss vss nmos_lvt l=40n nfin=12
+
+* output gate switches
+* en cuts only the gates of the source and the sink. the mirror and the replica loop run
+* whenever the bias does, so both gates are settled when the pump is enabled; the
+* replica loop alone needs several reference cycles to charge its 300 fF from ground.
+* the pass gates are wide because their resistance parts each gate from its decoupling
+* capacitor, and the steering edges then kick the gate (about 0.5% mismatch at 8 fins)
+Ntpg pd en pg vss nmos_lvt l=20n nfin=24
+Nptpg pd enb pg vdd pmos_lvt l=20n nfin=24
+Nppg pg en vdd vdd pmos_lvt l=20n nfin=1
+Ntsg ng en sg vss nmos_lvt l=20n nfin=24
+Nptsg ng enb sg vdd pmos_lvt l=20n nfin=24
+Nnsg sg enb vss vss nmos_lvt l=20n nfin=1
 
 * replica branch at one sixth scale
 * the switch replicas are always on so the replica node sees the drops of the steered branch
@@ -58,7 +71,8 @@ Ntb tb ibias vss vss nmos_lvt l=40n nfin=4
 Cdum dum vss {500f*cscale}
 
 * loop capacitor
-Cl vctl vss {1p*cscale}
+* 1.5 pF puts the gain per cycle near 0.2 with 109 uA and the band 5 line gain of about 2.8 ps/mV
+Cl vctl vss {1.5p*cscale}
 
 * presets
 * wide gates keep the on resistance near the ladder tap resistance
@@ -69,10 +83,6 @@ Npgmid vctl pmidb vmid vdd pmos_lvt l=20n nfin=40
 Nghi vctl pre_hi vhi vss nmos_lvt l=20n nfin=40
 Npghi vctl phib vhi vdd pmos_lvt l=20n nfin=40
 
-* shutdown, single fins since they only hold nodes
-Noff1 ibias enb vss vss nmos_lvt l=20n nfin=1
-Npoff2 pd en vdd vdd pmos_lvt l=20n nfin=1
-Noff3 ng enb vss vss nmos_lvt l=20n nfin=1
 
 Cw_enb enb vss {cwire*cscale}
 Cw_plob plob vss {cwire*cscale}
@@ -81,6 +91,8 @@ Cw_phib phib vss {cwire*cscale}
 Cw_pd pd vss {cwire*cscale}
 Cw_sp sp vss {cwire*cscale}
 Cw_sn sn vss {cwire*cscale}
+Cw_pg pg vss {cwire*cscale}
+Cw_sg sg vss {cwire*cscale}
 Cw_ng ng vss {cwire*cscale}
 Cw_rp rp vss {cwire*cscale}
 Cw_rep rep vss {cwire*cscale}

@@ -1,7 +1,7 @@
 # Line delay drift at fixed process
 
-The nine-stage line delay D was taken at the tt models (cscale = rscale = 1) from one stage between real neighbours scaled by nine, with the stand-in bias current I_s = 100 fF × 500 MHz × vctl and vlo, vmid and vhi at 3/7, 4/7 and 5/7 of the supply.
-The scratch deck build/work/cases/drift.sp is run once per supply and temperature by drift.sh (logs drift_<vdd>_<temp>.log, 70 transients in 98 s), and T is 2000 ps.
+The nine-stage line delay D was taken at the tt models (cscale = rscale = 1) from one stage between real neighbours scaled by nine, as the line bench does, with vlo, vmid and vhi at 3/7, 4/7 and 5/7 of the supply and T = 2000 ps.
+These runs biased the stages from a bench current source (I_s = 100 fF × 500 MHz × vctl) in place of the bias block, so they leave out the bias block's own drift with supply and temperature. That study deck is not kept in the project, because every committed bench biases the line from the bias block. The line bench (`signoff sim signoff/mdll.toml line --corner tt --at vdd=0.665,temp=125` and the other pairs) is to repeat the table on the bias block, and the item stays open as band_drift in signoff/pending.
 
 | Supply (V) | Temp (C) | Code 5 D at vlo / vmid / vhi (ps) | Code 6 D at vlo / vmid / vhi (ps) | Code 7 D at vlo / vmid / vhi (ps) | Code 6 drift at vmid | Code 6 drift, vctl held at 0.4 V | Code 6 T - D(vhi) (ps) | Code 6 D(vlo) - T (ps) |
 |---|---|---|---|---|---|---|---|---|
