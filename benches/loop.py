@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 # band code and preset per corner, chosen from the line bench at 500 MHz so that
 # the preset extreme is the one farther from the period
 SETTINGS = {
-    "tt": {"band": 5, "preset": "lo"},
+    "tt": {"band": 6, "preset": "lo"},
 }
 
 FREF = 500e6

@@ -41,7 +41,11 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PD
 
 ## Status
 
-STATUS_TEXT
+The whole loop is built as first-cut transistor circuits and locks at the typical corner. The control logic is not built yet: in the lock run the control pins (band, en_line, en_pfd, clr, pump_en, the presets and bias_en) are driven from the testbench through inverter drivers with real edges, in the sequence the logic is to use. The real-number model, the noise budget, the mismatch run, the one-shot bench, the logic's flow and the four planted faults are not built either, and the closed loop has not been run at ss or ff. Every one of these stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN, and the design is not signed off.
+
+The lock run starts band 5 with vctl preset to vlo, the control extreme farther from the period at tt. The bias gets ten reference cycles to settle after power-up. en_line then opens in the low phase of the reference while the preset is released and the pump connected, and en_pfd opens one cycle later. The run then lasts 32 compared cycles. The closed loop needs a 2 ps step limit (doc/failures/loop-timestep.md), and its CPU time is recorded in the bench log and in the datasheet.
+
+The behavioural loop in benches/behav/ closed the loop first on stand-ins with the same ports, to settle polarity, edge pairing and settling. doc/design_review.rst holds the review findings and the run or test that covers each, doc/cases/ the two studies behind them, and doc/failures/ one short note for each design failure met so far.
 
 ## Files
 
