@@ -116,7 +116,7 @@ in ``signoff/pending`` with the same reason.
    * - DR-13
      - serious
      - At tt the band with D(vmid) nearest T kept 146 ps of fast-side range and lost T entirely at 0.665 V and 125 °C (D(vhi) 93 ps above T). Supply and temperature at fixed process move D(vmid) by -9.9% to +11.1% (doc/cases/drift.md, a study with a bench current source in place of the bias block).
-     - The band that centres T in [D(vhi), D(vlo)] is used (code 5 at tt holds T at every tested supply and temperature with at least 48 ps each side). The search must choose the most central code, and the range and steps must be sized for the drift.
+     - The band that centres T in [D(vhi), D(vlo)] is used. On the bias block the line bench at tt gives code 6 a range of 1666 to 2204 ps and code 5 one of 1561 to 2063 ps, so the lock run uses code 6. The search must choose the most central code, and the range and steps must be sized for the drift.
      - Open: the drift table on the bias block, the search rule in the logic and a locked drift run with standby.
    * - DR-14
      - serious

@@ -24,7 +24,27 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner), made by the CI run of `signoff run signoff/mdll.toml` on this tree unless the run column says otherwise. Nothing here comes from the model or from an extracted layout, because neither exists yet.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| phase error over the last 20 cycles of the lock run, tt | 3.16 ps | at most 10 ps | loop bench, tt |
+| phase error at the first compared edge, tt | 323.1 ps | at least 100 ps | loop bench, tt |
+| output rising edges in each of the last 20 reference cycles, tt | 9 | exactly 9 | loop bench, tt |
+| supply power in lock at 4.5 GHz into 100 fF, tt | 0.83 mW | at most 20 mW | loop bench, tt |
+| output duty cycle in lock, tt | 46.1% | 47 to 53% (stretch) | loop bench, tt |
+| the nine output intervals of the last cycle, tt | 217.9 to 226.2 ps | | loop bench, tt |
+| P9 - P0 - T in lock, tt | -0.32 ps | | loop bench, tt |
+| static phase error, ss | 0.25 ps | at most 10 ps | pfdcp bench, ss |
+| output range over all bands, tt | 1.59 to 8.43 GHz | 2.7 to 4.5 GHz covered | line bench, tt |
+| output range over all bands, ss | 1.14 to 5.64 GHz | 2.7 to 4.5 GHz covered | line bench, ss |
+| least overlap of adjacent bands, tt and ss | 73.1% and 53.9% | at least 10% | line bench |
+| largest band span, tt and ss | 1.34 and 1.20 | at most 2 | line bench |
+| line figures at ff | none, the bench stops on its time step | | line bench, ff |
+
+The lock transient at tt is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench. Bandwidth, relock, random jitter, edge spacing and model agreement have no figure yet, because the model, the noise budget and the mismatch run are not built. The datasheet (doc/datasheet.md) has the block figures and the CPU time of the lock run.
+
+![lock transient at tt](doc/figures/lock_tt.png)
 
 ## Use
 
@@ -43,7 +63,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PD
 
 The whole loop is built as first-cut transistor circuits and locks at the typical corner. The control logic is not built yet: in the lock run the control pins (band, en_line, en_pfd, clr, pump_en, the presets and bias_en) are driven from the testbench through inverter drivers with real edges, in the sequence the logic is to use. The real-number model, the noise budget, the mismatch run, the one-shot bench, the logic's flow and the four planted faults are not built either, and the closed loop has not been run at ss or ff. Every one of these stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN, and the design is not signed off.
 
-The lock run starts band 5 with vctl preset to vlo, the control extreme farther from the period at tt. The bias gets ten reference cycles to settle after power-up. en_line then opens in the low phase of the reference while the preset is released and the pump connected, and en_pfd opens one cycle later. The run then lasts 32 compared cycles. The closed loop needs a 2 ps step limit (doc/failures/loop-timestep.md), and its CPU time is recorded in the bench log and in the datasheet.
+The lock run starts band 6 with vctl preset to vlo, the control extreme farther from the period at tt. On the bias block band 6 spans 1.67 to 2.20 ns of line delay at tt, which centres the 2 ns period best (line bench, tt). The bias gets ten reference cycles to settle after power-up. en_line then opens in the low phase of the reference while the preset is released and the pump connected, and en_pfd opens one cycle later. The run then lasts 32 compared cycles. The closed loop needs a 2 ps step limit (doc/failures/loop-timestep.md), and its CPU time is recorded in the bench log and in the datasheet.
 
 The behavioural loop in benches/behav/ closed the loop first on stand-ins with the same ports, to settle polarity, edge pairing and settling. doc/design_review.rst holds the review findings and the run or test that covers each, doc/cases/ the two studies behind them, and doc/failures/ one short note for each design failure met so far.
 
@@ -57,4 +77,4 @@ The behavioural loop in benches/behav/ closed the loop first on stand-ins with t
 | tools/plot_lock.py | generator of doc/figures/lock_tt.png |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, review cases and design failure notes |
+| doc/ | datasheet, design review table, review cases, design failure notes and the lock figure (doc/figures/lock_tt.png, written by tools/plot_lock.py) |
