@@ -28,7 +28,8 @@ in ``signoff/pending`` with the same reason.
        from the ss to ff ratio of code 0 measured on the line bench.
      - Line bench (``range_low``, ``range_high``, ``band_overlap``,
        ``band_span``) at tt, ss and ff, printing the code-0 delays from which
-       the ss to ff ratio is formed. The crossings are pending.
+       the ss to ff ratio is formed. The ff run stops on its time step, so the
+       ratio is not formed yet. The crossings are pending.
    * - DR-2
      - serious
      - The small-gain bandwidth form understates the sampled loop. At a = 0.31
@@ -37,8 +38,9 @@ in ``signoff/pending`` with the same reason.
      - Bandwidth budgeted on -ln(1 - a)·f_ref/2π. The bias forces vctl across
        a switched-capacitor resistor clocked by the reference, so
        a = α·β·C_s/C and the passive spread cancels.
-     - Bias bench (G = C_s·f_ref). The model bench and the unit test of the
-       bandwidth measurement are pending.
+     - Bias bench (G = C_s·f_ref, at present 12 to 14% high at tt and open as
+       bias_gain). The model bench and the unit test of the bandwidth
+       measurement are pending.
    * - DR-3
      - serious
      - The worst of 20 seeds is about 4.7 sigma of an interval, and the NAND3
@@ -110,7 +112,7 @@ in ``signoff/pending`` with the same reason.
      - Pending: noise bench.
    * - DR-12
      - serious
-     - At ss the bank reaches far past 2T at 500 MHz (line bench at ss: code 0 at 1.59 to 1.94 ns, code 31 at 8.09 ns at vlo), so some codes give D near 4 ns. An override to such a code, or a wake into an interrupted search, lets acquire settle at D = 2T with lock high while the half-stage pulses merge.
+     - At ss the bank reaches far past 2T at 500 MHz (line bench at ss: code 0 at 1.60 to 1.91 ns, code 31 at 7.91 ns at vlo), so some codes give D near 4 ns. An override to such a code, or a wake into an interrupted search, lets acquire settle at D = 2T with lock high while the half-stage pulses merge.
      - Before acquire, every band not confirmed by the search (overrides included) must read late at vlo and early at vhi. A search interrupted by standby restarts on wake. Both are rules of the logic, which is not built yet.
      - Pending: logic bench cases for an override near 2T and a wake during search.
    * - DR-13
@@ -122,7 +124,7 @@ in ``signoff/pending`` with the same reason.
      - serious
      - An enable shared by the bias and the pump leaves the line dead during edge pairing, and a bias that is always on defeats standby. Under the real load of fifteen stages the first bias took about 15 reference cycles to settle, with the stage current overshooting to about three times its final value.
      - The bias has its own enable (``bias_en`` on the macro), to be low only in reset and standby. Its filter and compensation capacitors are partly precharged, so it wakes without overshoot, and the pump mirrors run whenever the bias runs.
-     - Bias bench (``wake_cycles``, ``wake_overshoot_pct``) with the fifteen-stage load. Pending: the logic output, the relock model term.
+     - Bias bench (``wake_cycles`` 8 at tt, ``wake_overshoot_pct`` 0) with the fifteen-stage load. Pending: ss and ff runs of the final bias and a gating row for the wake time (bias_wake), the logic output, the relock model term.
    * - DR-15
      - serious
      - A reference gate opened while the reference is high passes an edge at the moment it opens (a 296 ps early, 502 ps runt pulse), and two enables 40 ps apart in the high phase add 40 ps to the first comparison (``signoff sim signoff/mdll.toml gate_phase --corner tt``).

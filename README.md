@@ -57,7 +57,7 @@ Two commands on a fresh machine, from the project root:
 
 `.ci/run` installs what these use (make from Debian, numpy, scipy, matplotlib and pytest from PyPI) and runs `make test`. One bench at one corner runs with `make line CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`.
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` with its BSIM-CMG OSDI model, Python 3.11, and `signoff`, the sign-off command of this workplace. signoff judges every bench against the locked limits in `signoff/mdll.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`, which CI prints, and the design is not signed off.
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` with its BSIM-CMG OSDI model, Python 3.11, and `signoff`, the sign-off command installed on the design machines. signoff judges every bench against the locked limits in `signoff/mdll.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`, which CI prints, and the design is not signed off.
 
 ## Status
 
