@@ -9,10 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
 
-# band code and preset per corner, chosen from the line bench at 500 MHz so that
-# the preset extreme is the one farther from the period
+# per corner, the band whose control range centres the period on the line bench
+# at 500 MHz, and the preset extreme farther from the period
 SETTINGS = {
     "tt": {"band": 6, "preset": "lo"},
 }

@@ -34,7 +34,7 @@ These figures come from the closed lock run at tt (`make lock`, that is `signoff
 | phase error at the first compared edge (vctl preset to vlo) | 323.1 ps | at least 100 ps |
 | largest phase error over the last 20 cycles | 3.16 ps | at most 10 ps |
 | first compared cycle from which the error stays within 5 ps | 10 | |
-| output rising edges in each of the last 20 reference cycles | 9 to 9 | exactly 9 |
+| output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
 | supply power in lock at 4.5 GHz | 0.83 mW | at most 20 mW |
 | output duty cycle | 46.1% | 47 to 53% (stretch, missed) |
 | the nine output intervals of the last cycle | 221.0, 223.8, 225.5, 226.2, 224.8, 222.1, 219.4, 217.9, 219.3 ps | |
