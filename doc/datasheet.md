@@ -39,7 +39,7 @@ These figures come from the closed lock run at tt (`make lock`, that is `signoff
 | output duty cycle | 46.1% | 47 to 53% (stretch, missed) |
 | the nine output intervals of the last cycle | 221.0, 223.8, 225.5, 226.2, 224.8, 222.1, 219.4, 217.9, 219.3 ps | |
 | P9 - P0 - T in lock | -0.32 ps | |
-| CPU time of the lock run, one thread | 1032 s | budget 600 to 1020 s |
+| CPU time of the lock run, one thread | 1032 s and 1153 s in two CI runs | budget 600 to 1020 s |
 
 The CPU time was taken with the other benches of the CI run sharing the machine, and it is over the budget of 10 to 17 minutes. The step limit of 2 ps that the models need here (doc/failures/loop-timestep.md) and the ten cycles of bias wake-up before the line opens account for most of it.
 The intervals are nominal, with no mismatch, and their spread is a systematic pattern of the first-cut line.
