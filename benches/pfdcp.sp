@@ -118,10 +118,10 @@ Cw_vlo vlo 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
 Cw_vhi vhi 0 {cwire*cscale}
 
-* the bias loop starts from its settled state at vctl = vmid in each corner,
-* taken from an 80 ns run of the bias block. from the operating point its
-* filter node takes about 20 ns to charge through the switched capacitor, and
-* the pump mismatch follows the bias until it has settled
+* the bias loop starts near its settled state at vctl = vmid in each corner.
+* the values were taken from 80 ns runs of an earlier bias revision, whose filter
+* node took about 20 ns to charge from the operating point. the present bias has a
+* 100 fF filter node and a faster zero, so these starting values are only close
 .param xic={vdd < 0.68 ? 0.386 : (vdd < 0.72 ? 0.402 : 0.422)}
 .param o1ic={vdd < 0.68 ? 0.346 : (vdd < 0.72 ? 0.328 : 0.307)}
 .param ozic={vdd < 0.68 ? 0.362 : (vdd < 0.72 ? 0.332 : 0.308)}

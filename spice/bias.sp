@@ -53,7 +53,7 @@ Ndb sb ph1 vss vss nmos_lvt l=20n nfin=2
 * two cycles and the closed loop rang. at 100 fF the current settles within a cycle and
 * the larger sampling ripple is filtered at o1 and on vbp instead
 * it is split, and the 40 fF part is held at vdd while en is low. on enable the two
-* parts share charge, so x starts just above vlo instead of slewing up from ground
+* parts share charge, so x starts near 0.4 vdd, just under vlo, instead of slewing up from ground
 Cf x vss {60f*cscale}
 Cfp xp vss {40f*cscale}
 * wide precharge device fills the capacitor within a nanosecond of en falling

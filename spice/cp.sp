@@ -71,7 +71,7 @@ Ntb tb ibias vss vss nmos_lvt l=40n nfin=4
 Cdum dum vss {500f*cscale}
 
 * loop capacitor
-* 1.5 pF puts the gain per cycle near 0.2 with 109 uA and the band 5 line gain of about 2.8 ps/mV
+* 1.5 pF puts the gain per cycle near 0.2 with about 110 uA and the 2.5 to 2.7 ps/mV line gain of bands 5 and 6 at tt
 Cl vctl vss {1.5p*cscale}
 
 * presets
