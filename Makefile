@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build lock test unit signoff line pfdcp loop clean
+.PHONY: all build lock test unit signoff line pfdcp loop logic rtl-lint rtl-synth clean
 
 all: build
 
@@ -28,6 +28,18 @@ signoff:
 # one bench at one corner while designing, e.g. make line CORNER=ss
 line pfdcp loop gate_phase bias cp pfd retime combiner:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# controller: lint, synthesis and the logic bench around the model
+rtl-lint:
+	verilator --lint-only -Wall --top-module mdll_ctrl rtl/*.sv
+	iverilog -g2012 -o /dev/null rtl/*.sv
+
+rtl-synth:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top mdll_ctrl; synth -top mdll_ctrl; check -assert; stat"
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 clean:
 	rm -rf build

@@ -130,3 +130,103 @@ in ``signoff/pending`` with the same reason.
      - A reference gate opened while the reference is high passes an edge at the moment it opens (a 296 ps early, 502 ps runt pulse), and two enables 40 ps apart in the high phase add 40 ps to the first comparison (``signoff sim signoff/mdll.toml gate_phase --corner tt``).
      - The enables must change only while the reference is low. The logic is to launch them from falling-edge flops, constrained to arrive before the next rising edge at 40 to 60% duty. The lock run opens them in the low phase.
      - gate_phase bench and the loop bench sequence. Pending: the logic and the oneshot bench with unequal enable delays.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop locked at tt with its control pins driven from the deck. Its
+netlists and waveforms (the CI run of ``signoff run``, the line bench at the
+slow-cold and fast-hot-low crossings, a lock run at a 300 MHz reference) were
+read against the plan, and the plan was revised. The findings below carry the
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-16
+     - serious
+     - The lock transient does not measure the loop gain. Its first error
+       was 323 ps where the line bench gives D(vlo) - T = 204 ps for band 6,
+       and vctl was still creeping over the last 20 cycles because the bias
+       was still settling. The static slope gives a = 0.19 to 0.22 at tt,
+       and β falls to about 0.35 at ss against 0.55 at tt.
+     - a is taken from the line's static slope at the lock vctl of the
+       middle band and the measured pump current, at every corner. The lock
+       run starts with the bias settled.
+     - RUN_DR16
+   * - DR-17
+     - serious
+     - With no mismatch the nine output intervals in lock spread 217.9 to
+       226.2 ps at tt and 361.0 to 376.5 ps at a 300 MHz reference, a smooth
+       pattern over the cycle from the reference-rate ripple on the starve
+       gates.
+     - The starve bias carries so little ripple at f_ref that the nine
+       intervals differ by at most 1 ps with no mismatch.
+     - RUN_DR17
+   * - DR-18
+     - serious
+     - At ss and -40 °C the bias was not awake 15 cycles after the supply
+       ramp (code-0 delay moving 138% during the line bench), and at ff,
+       125 °C and 0.665 V the code-0 delay still drifted 2.07%.
+     - The bias wakes and settles within 10 reference cycles at every corner
+       and crossing, and the sequencer waits a register-set wake count.
+     - RUN_DR18
+   * - DR-19
+     - minor
+     - At tt code 16 was 0.8% faster than code 15 at vlo (3.420 against
+       3.447 ns), so the band order broke at the MSB.
+     - Codes monotonic at every corner. The search takes the middle code of
+       [c_lo, c_hi] and confirms it, so one code off costs margin, not lock.
+     - RUN_DR19
+   * - DR-20
+     - serious
+     - The line bench stopped at ff with "timestep too small", the closed
+       loop at ff needed a 1 ps step, and a lock run with the logic and a
+       period step would need about 28 minutes at tt and 56 at ff.
+     - The stall is traced to its cause. The lock run starts with the bias
+       settled, and the period step is a second, short transistor run of the
+       same bench started in lock and run beside the settling run.
+     - RUN_DR20
+   * - DR-21
+     - serious
+     - The starve current is C_s·f_ref·vctl, so a period step moves the line
+       by about β of it before the pump acts (11 ps of a 20 ps step at tt).
+       A model holding delay against vctl at 500 MHz misses this by about
+       half the step.
+     - The model holds delay against starve current, and both responses are
+       compared after removing each run's own mean over the cycles before
+       the step.
+     - RUN_DR21
+   * - DR-22
+     - serious
+     - At ss the bands spanned 1.20 with a 9.5% step, so at 500 MHz only
+       codes 1 and 2 held T, and code 1 lost T 50 °C cooler.
+     - Each band tunes by at least ±10% with a step of at most 7% at every
+       corner, so the middle band holds T for 50 °C either way. A larger move
+       is caught by the lock detector, and with auto relock set the logic
+       searches again.
+     - RUN_DR22
+   * - DR-23
+     - serious
+     - A wake count set by the slowest wake (over 15 cycles) and a = 0.10 at
+       ss gave a relock of 54 cycles.
+     - The bias wakes within 10 cycles everywhere, so the wake count is 12,
+       and a stays at 0.12 or more, so that relock from a vmid preset of the
+       middle band fits 12 + 5 + 25 cycles.
+     - RUN_DR23
+   * - DR-24
+     - serious
+     - The band table depends on the reference. Band 18, put near 3.33 ns by
+       the 500 MHz table, measured D(vlo) = 5.89 ns in a lock run at 300 MHz
+       and settled with vctl above vhi.
+     - The line bench runs every band at both extremes with the bias clocked
+       at 300 and at 500 MHz. fout_min_ghz comes from the 300 MHz run,
+       fout_max_ghz from the 500 MHz run, and overlap and span are the worst
+       of both. The model is fitted on both.
+     - RUN_DR24

@@ -15,8 +15,9 @@ CASES = Path(__file__).parent / "cases"
 NAMES = ["--ref", "v(ref_det)", "--fb", "v(fb)", "--out", "v(clk_out)", "--p0", "v(p0)", "--p9", "v(p9)",
          "--supply", "i(vsupply)"]
 SETTINGS = ["--vdd", "0.7", "--period", "2e-9", "--start", "0"]
-FIGURES = ["start_error_ps", "start_error_signed_ps", "lock_error_ps", "edges_per_ref_min", "edges_per_ref_max",
-           "power_mw", "duty_pct"] + [f"interval_{k}_ps" for k in range(1, 10)] + ["p9_p0_t_ps", "cycles"]
+FIGURES = (["start_error_ps", "start_error_signed_ps", "lock_error_ps", "edges_per_ref_min", "edges_per_ref_max",
+            "power_mw", "duty_pct"] + [f"interval_{k}_ps" for k in range(1, 10)]
+           + ["intervals_pp_ps", "p9_p0_t_ps", "cycles"])
 
 
 def test_loop_report(loop_wave, capsys):

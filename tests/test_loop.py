@@ -123,6 +123,7 @@ def test_intervals_of_last_complete_cycle(loop_wave, measure):
     figures = measure(path)
     measured = [figures[f"interval_{k}_ps"] for k in range(1, 10)]
     assert measured == pytest.approx(spacings, abs=1e-6)
+    assert figures["intervals_pp_ps"] == pytest.approx(15.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset", [12.0, -40.0])

@@ -86,6 +86,7 @@ def measure_loop(record, names, vdd, period, start, hold=20):
     }
     for number, interval in enumerate(intervals, start=1):
         figures[f"interval_{number}_ps"] = interval * PS
+    figures["intervals_pp_ps"] = (intervals.max() - intervals.min()) * PS
     figures["p9_p0_t_ps"] = (t_p9 - t_p0 - period) * PS
     figures["cycles"] = len(errors)
     for number, error in enumerate(errors, start=1):

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Multiplier benches on the block netlists of one signoff corner: the real-number model."""
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from mdllbench import blocks, fit, model  # noqa: E402
+from mdllmeas.record import MeasureError  # noqa: E402
+
+FREF = 500e6
+FSLOW = 300e6
+PERIOD_PS = 1e12 / FREF
+DRIFT_C = 50.0
+TEMP_RANGE = (-40.0, 125.0)
+PARAMS = "model_params.txt"
+
+
+def fail(message):
+    print(f"mdll: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def say(message):
+    print(f"mdll: {message}", file=sys.stderr, flush=True)
+
+
+def measure_blocks(corner, folder):
+    say("bias")
+    bias = blocks.run_bias(corner, folder, 1 / FREF)
+    bias_fit = fit.bias_response(bias)
+    say("pump")
+    pump = blocks.run_pump(corner, folder)
+    say("detector")
+    detector = blocks.run_detector(corner, folder)
+    say("line scans")
+    scans = {}
+    for frequency in (FREF, FSLOW):
+        name = f"scan{frequency / 1e6:.0f}"
+        scans[frequency] = blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), name)
+    return bias, bias_fit, pump, detector, scans
+
+
+def band_table(run, kind):
+    return [run.pick(code, kind) * 1e12 for code in range(32)]
+
+
+def control_levels(corner):
+    return ([blocks.Level("lo")] +
+            [blocks.Level("source", fraction * corner.vdd) for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)] +
+            [blocks.Level("hi")])
+
+
+def drift(corner, folder, band):
+    temps = sorted({min(max(corner.temp + sign * DRIFT_C, TEMP_RANGE[0]), TEMP_RANGE[1])
+                    for sign in (-1, 1)})
+    bounds, figures = [], {}
+    for temp in temps:
+        header = blocks.header_at(corner, temp, folder)
+        name = f"drift_{temp:g}".replace("-", "m")
+        run = blocks.run_line(corner, folder, 1 / FREF,
+                              blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")]),
+                              name, header=header)
+        d_lo, d_hi = run.delays[-3] * 1e12, run.delays[-1] * 1e12
+        bounds.append((d_hi, d_lo))
+        label = f"{temp:g}".replace("-", "m").replace(".", "p")
+        figures[f"drift_d_vlo_{label}c_ps"] = d_lo
+        figures[f"drift_d_vhi_{label}c_ps"] = d_hi
+    return fit.drift_margin_pct(PERIOD_PS, bounds), figures
+
+
+def model_bench(args):
+    start = time.time()
+    corner = blocks.corner_from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {}
+
+    bias, bias_fit, pump, detector, scans = measure_blocks(corner, folder)
+    d_lo = band_table(scans[FREF], "lo")
+    d_hi = band_table(scans[FREF], "hi")
+    band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, PERIOD_PS)
+    figures.update(band_code=band, search_c_lo=c_lo, search_c_hi=c_hi)
+
+    say(f"band {band} over the control range")
+    levels = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, control_levels(corner)),
+                             "levels")
+    v_lock, slope = fit.lock_point(levels.vctl, levels.delays * 1e12, PERIOD_PS)
+
+    say("drift")
+    margin, drift_figures = drift(corner, folder, band)
+
+    values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector,
+                                                       [scans[FREF], scans[FSLOW], levels], PERIOD_PS)
+    params = folder / PARAMS
+    model.write_params(params, values, f"benches/mdll.py model at corner {corner.name}")
+
+    # loop gain at the lock point of the middle band
+    up = float(fit.np.interp(v_lock, pump.vctl, pump.up_ua))
+    dn = float(fit.np.interp(v_lock, pump.vctl, pump.dn_ua))
+    pump_ua = (up + dn) / 2
+    a, a0 = fit.loop_gain(pump_ua, slope, pump.c_loop_ff)
+    figures.update(
+        lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3, pump_up_ua=up, pump_dn_ua=dn,
+        pump_mismatch_pct=100 * (up - dn) / pump_ua, c_loop_ff=pump.c_loop_ff,
+        loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.bandwidth_hz(a, FREF) / 1e6,
+        loop_bw_ln_mhz=-math.log(1 - a) * FREF / (2 * math.pi) / 1e6,
+    )
+    d_vmid = fit.line_delay_ps(coefficients, band, fit.starve_ua(bias.cs_ff, bias.vmid, PERIOD_PS),
+                               values["i_norm_ua"], values["line_x_min"], values["line_x_max"])
+    figures.update(
+        d_vlo_ps=d_lo[band], d_vhi_ps=d_hi[band], d_vmid_minus_t_ps=d_vmid - PERIOD_PS,
+        line_fit_worst_pct=worst, vlo_v=bias.vlo, vmid_v=bias.vmid, vhi_v=bias.vhi, cs_ff=bias.cs_ff,
+        bias_tau1_ps=values["bias_tau1_ps"], bias_tau2_ps=values["bias_tau2_ps"],
+        bias_weight1=values["bias_weight1"], bias_step_fit_rms=bias_fit["fit_rms"],
+        bias_wake_cycles=bias_fit["wake_cycles"], pfd_reset_ps=detector.reset_ps,
+        retime_window_ps=detector.window_ps, retime_sign_ok=int(detector.sign_ok),
+        drift_margin_pct=margin, **drift_figures,
+    )
+    if not detector.sign_ok:
+        fail("the retime sign is wrong at a skew of 10 ps or more")
+
+    # the model with the controller
+    say("model")
+    workdir = folder / "model"
+    workdir.mkdir(exist_ok=True)
+    binary = model.build(workdir)
+    relock = model.run(binary, params, workdir, "relock",
+                       [f"+scenario=relock", f"+period_ps={PERIOD_PS}", "+run=150"])
+    cycles, final = fit.relock_cycles(relock.time_ps, relock.error_ps, relock.figures["wake_ps"], PERIOD_PS)
+    failures = relock.figures["assertion_failures"]
+    figures.update(relock_cycles=cycles, relock_final_ps=final, model_band_code=relock.figures["band_code"])
+
+    preset = "lo" if d_lo[band] - PERIOD_PS > PERIOD_PS - d_hi[band] else "hi"
+    response = model.run_scenario(params, "settle", workdir, band, preset=preset, binary=binary)
+    a_model = fit.gain_from_response(response.error_ps)
+    figures.update(model_start_error_ps=response.error_ps[0], loop_gain_model_a=a_model,
+                   loop_bw_model_mhz=fit.bandwidth_hz(a_model, FREF) / 1e6)
+    figures["assertion_failures"] = failures
+    figures["cpu_s"] = time.time() - start
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("model", help="block runs, fits and the model with the controller")
+    args = parser.parse_args()
+    try:
+        if args.command == "model":
+            model_bench(args)
+    except (blocks.BenchError, MeasureError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""One-shot sign readings of the band search on the whole transistor multiplier at one signoff corner."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from mdllmeas.oneshot import read_signs  # noqa: E402
+from mdllmeas.record import MeasureError, read_record  # noqa: E402
+
+# codes on both sides of the crossing of T at each control extreme, as
+# (code, line delay in ns, expected sign), the sign being 1 when the line is late.
+# tt 500 MHz: dlo and dhi of the line bench at tt (signoff sim signoff/mdll.toml line --corner tt).
+# tt 300 MHz: the same line bench deck at tt with per = 3.333 ns.
+CODES = {
+    "tt": {
+        500: {"vlo": [(4, 1.899, 0), (5, 2.063, 1)], "vhi": [(9, 1.966, 0), (10, 2.072, 1)]},
+        300: {"vlo": [(7, 3.308, 0), (8, 3.338, 1)], "vhi": [(16, 3.063, 0), (17, 3.358, 1)]},
+    },
+}
+
+# the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
+STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+
+DUTY = 0.4
+SETTLE = 30
+WAKE = 4
+LEAD = 0.3
+SPACING = 5
+EARLY = 60e-12
+SKEW = 40e-12
+RAMP = 30e-12
+ORDERS = ("pfd_early", "pfd_late")
+WORKERS = 2
+
+PARENTS = ["spice/inbuf.sp", "spice/line.sp", "spice/mdll.sp"]
+PROBES = {
+    "ref": "v(xdut.ref_det)",
+    "fb": "v(xdut.fb)",
+    "up": "v(xdut.up)",
+    "dn": "v(xdut.dn)",
+    "sign": "v(sign)",
+    "clr": "v(clr)",
+    "vctl": "v(vctl)",
+    "vbp": "v(xdut.vbp)",
+    "p0": "v(xdut.p0)",
+    "p9": "v(xdut.xline.p9)",
+}
+FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
+                     r"could not find|unknown subckt|not found", re.IGNORECASE)
+
+DRIVER = """
+.subckt drv in out vdd vss
+Nn1 x in vss vss nmos_lvt l=20n nfin=2
+Np1 x in vdd vdd pmos_lvt l=20n nfin=2
+Nn2 out x vss vss nmos_lvt l=20n nfin=4
+Np2 out x vdd vdd pmos_lvt l=20n nfin=4
+.ends drv
+"""
+
+# the bias, the pump and the reference buffer of the macro under the same instance
+# and net names, so that their settled nodes can start the reading run
+SETTLE_BODY = DRIVER + """
+.subckt settle ref pump_en pre_lo pre_mid pre_hi bias_en ref_clk vctl vdd vss
+Xrefbuf ref vdd ref_clk vdd vss refgate
+Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd vss cp
+Xbias vctl ref_clk bias_en vbn vbp ibias vlo vmid vhi vdd vss bias
+* starve gates of the fifteen stages as idle kit devices of the same width
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=240
+Nstn vss vbn vss vss nmos_lvt l=40n nfin=240
+Cw_ref ref vss {{cwire*cscale}}
+Cw_ref_clk ref_clk vss {{cwire*cscale}}
+Cw_ibias ibias vss {{cwire*cscale}}
+Cw_vbn vbn vss {{cwire*cscale}}
+Cw_vbp vbp vss {{cwire*cscale}}
+Cw_vlo vlo vss {{cwire*cscale}}
+Cw_vmid vmid vss {{cwire*cscale}}
+Cw_vhi vhi vss {{cwire*cscale}}
+.ends settle
+
+Vsupply vdd 0 pwl(0 0 500p {{vdd}})
+Vbench vddb 0 pwl(0 0 500p {{vdd}})
+Vrefsrc refsrc 0 pulse(0 {{vdd}} {tdref} 40p 40p {high} {period})
+Rref refsrc ref 200
+Vbias_en s_bias_en 0 pwl(0 0 100p {{vdd}})
+Vpre_lo s_pre_lo 0 pwl(0 0 100p {{vdd*{prelo}}})
+Vpre_hi s_pre_hi 0 pwl(0 0 100p {{vdd*{prehi}}})
+Vpre_mid s_pre_mid 0 0
+Vpump_en s_pump_en 0 0
+Xd1 s_bias_en bias_en vddb 0 drv
+Xd2 s_pre_lo pre_lo vddb 0 drv
+Xd3 s_pre_mid pre_mid vddb 0 drv
+Xd4 s_pre_hi pre_hi vddb 0 drv
+Xd8 s_pump_en pump_en vddb 0 drv
+Xdut ref pump_en pre_lo pre_mid pre_hi bias_en ref_clk vctl vdd 0 settle
+Xl1 ref_clk ref_clk_l vddb 0 drv
+"""
+
+BODY = DRIVER + """
+* supplies
+Vsupply vdd 0 {{vdd}}
+Vbench vddb 0 {{vdd}}
+
+* reference through the pin resistance
+Vrefsrc refsrc 0 pulse(0 {{vdd}} {tdref} 40p 40p {high} {period})
+Rref refsrc ref 200
+
+* control drivers
+Vbias_en s_bias_en 0 {{vdd}}
+Vpre_lo s_pre_lo 0 {{vdd*{prelo}}}
+Vpre_hi s_pre_hi 0 {{vdd*{prehi}}}
+Vpre_mid s_pre_mid 0 0
+Vpump_en s_pump_en 0 0
+Vclr s_clr 0 {clr}
+Ven_line s_en_line 0 {en_line}
+Ven_pfd s_en_pfd 0 {en_pfd}
+{bits}
+Xd1 s_bias_en bias_en vddb 0 drv
+Xd2 s_pre_lo pre_lo vddb 0 drv
+Xd3 s_pre_mid pre_mid vddb 0 drv
+Xd4 s_pre_hi pre_hi vddb 0 drv
+Xd5 s_clr clr vddb 0 drv
+Xd6 s_en_line en_line vddb 0 drv
+Xd7 s_en_pfd en_pfd vddb 0 drv
+Xd8 s_pump_en pump_en vddb 0 drv
+Xd9 s_b0 b0 vddb 0 drv
+Xd10 s_b1 b1 vddb 0 drv
+Xd11 s_b2 b2 vddb 0 drv
+Xd12 s_b3 b3 vddb 0 drv
+Xd13 s_b4 b4 vddb 0 drv
+
+* the multiplier
+Xdut ref en_line en_pfd clr pump_en pre_lo pre_mid pre_hi bias_en b0 b1 b2 b3 b4 clk_out ref_clk sign win vctl vdd 0 mdll
+
+* fabric clock and logic loads
+Cload clk_out 0 100f
+Xl1 ref_clk ref_clk_l vddb 0 drv
+Xl2 sign sign_l vddb 0 drv
+Xl3 win win_l vddb 0 drv
+"""
+
+
+def fail(message):
+    print(f"oneshot: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            fail(f"{name} names no file ({path!r})")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CODES:
+        fail(f"no code table for corner {corner!r}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    return Path(header).resolve(), Path(netlist).resolve(), corner, vdd, folder
+
+
+def readings_of(corner):
+    runs = []
+    for rate, extremes in CODES[corner].items():
+        period = 1e3 / rate * 1e-9
+        for extreme, codes in extremes.items():
+            if len(codes) != 2:
+                fail(f"{corner} {rate} MHz {extreme}: two codes needed, the table has {len(codes)}")
+            if sorted(sign for _, _, sign in codes) != [0, 1]:
+                fail(f"{corner} {rate} MHz {extreme}: the codes must read one early and one late")
+            for code, delay, sign in codes:
+                if sign != int(delay * 1e-9 > period):
+                    fail(f"{corner} {rate} MHz code {code} at {extreme}: sign {sign} does not follow "
+                         f"from {delay} ns against {period * 1e9:.3f} ns")
+            readings = [(code, order, sign) for code, _, sign in codes for order in ORDERS]
+            runs.append({"rate": rate, "extreme": extreme, "period": period, "readings": readings})
+    return runs
+
+
+def pwl(start, steps):
+    # steps are (time, level as a share of vdd), each change a 30 ps ramp
+    points = [f"0 {{vdd*{start}}}"]
+    level = start
+    for time, new in steps:
+        points.append(f"{time * 1e12:.1f}p {{vdd*{level}}} {(time + RAMP) * 1e12:.1f}p {{vdd*{new}}}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def schedule(run):
+    # reading k opens en_line in the low phase before reference edge k and en_pfd
+    # (with clr) in the next one, so the detector compares edge k + 1 with the
+    # line's copy of edge k. Both close, and clr rises, in the low phase after
+    # edge k + 1, which leaves the line empty for three cycles before the next
+    # reading. Every change is launched after a falling edge, as from the logic's
+    # falling-edge flops, and the two enables arrive SKEW apart in their phases.
+    period = run["period"]
+
+    def fall(edge):
+        return (LEAD + edge + DUTY) * period
+
+    en_line, en_pfd, clr, codes = [], [], [], []
+    for number, (code, order, _) in enumerate(run["readings"]):
+        edge = WAKE + 1 + SPACING * number
+        line_delay, pfd_delay = (EARLY + SKEW, EARLY) if order == "pfd_early" else (EARLY, EARLY + SKEW)
+        en_line.append((fall(edge - 1) + line_delay, 1))
+        en_pfd.append((fall(edge) + pfd_delay, 1))
+        clr.append((fall(edge) + pfd_delay, 0))
+        for steps in (en_line, en_pfd):
+            steps.append((fall(edge + 1) + EARLY, 0))
+        clr.append((fall(edge + 1) + EARLY, 1))
+        if number and code != codes[-1][1]:
+            codes.append((fall(edge - 2) + EARLY, code))
+        elif not number:
+            codes.append((0.0, code))
+    stop = (LEAD + edge + 2) * period
+    return en_line, en_pfd, clr, codes, stop
+
+
+def settle_end(period):
+    # the settling run stops in the middle of a low phase, where the reading run starts
+    return (0.5 + SETTLE + DUTY + (1 - DUTY) / 2) * period
+
+
+def write_settle(folder, header, netlist, corner, run):
+    period = run["period"]
+    stop = settle_end(period)
+    step = STEP[corner]
+    body = SETTLE_BODY.format(
+        tdref=f"{period / 2 * 1e12:.1f}p", high=f"{(DUTY * period - 40e-12) * 1e12:.1f}p",
+        period=f"{period * 1e12:.1f}p",
+        prelo=int(run["extreme"] == "vlo"), prehi=int(run["extreme"] == "vhi"))
+    lines = [
+        f"* bias settling for the one-shot readings, {run['rate']} MHz, vctl at {run['extreme']}",
+        f".include {header}",
+        f".include {netlist}",
+        body,
+        ".option method=trap rshunt=1e9",
+        ".control",
+        "set filetype=ascii",
+        f"tran {step:g} {stop:g} {stop - 10 * step:g} {step:g} uic",
+        "write settle.raw",
+        ".endc",
+        ".end",
+    ]
+    write_run(folder, "settle.sp", lines)
+
+
+def settled_nodes(path):
+    # last point of every bias and pump node of an ascii raw file
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    fields = " ".join(lines[values_at:]).split()
+    points = len(fields) // (count + 1)
+    if points < 1:
+        raise MeasureError(f"{path}: no point")
+    last = fields[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    nodes = {}
+    for name, value in zip(names, last):
+        if (name.startswith("xdut.") or name == "vctl") and "#" not in name:
+            nodes[name] = float(value)
+    if "xdut.vbp" not in nodes or "vctl" not in nodes:
+        raise MeasureError(f"{path}: no bias nodes")
+    return nodes
+
+
+def write_deck(folder, header, netlist, corner, run, nodes):
+    period = run["period"]
+    en_line, en_pfd, clr, codes, stop = schedule(run)
+    bits = []
+    for bit in range(5):
+        levels = [(time, (code >> bit) & 1) for time, code in codes]
+        bits.append(f"Vb{bit} s_b{bit} 0 {pwl(levels[0][1], levels[1:])}")
+    body = BODY.format(
+        tdref=f"{LEAD * period * 1e12:.1f}p", high=f"{(DUTY * period - 40e-12) * 1e12:.1f}p",
+        period=f"{period * 1e12:.1f}p",
+        prelo=int(run["extreme"] == "vlo"), prehi=int(run["extreme"] == "vhi"),
+        clr=pwl(1, clr), en_line=pwl(0, en_line), en_pfd=pwl(0, en_pfd), bits="\n".join(bits))
+    step = STEP[corner]
+    lines = [
+        f"* one-shot sign readings, {run['rate']} MHz, vctl at {run['extreme']}",
+        f".include {header}",
+        f".include {netlist}",
+        *(f".include {ROOT / p}" for p in PARENTS),
+        body,
+        "* bias and pump from the settling run",
+        *(f".ic v({name})={value:.6g}" for name, value in nodes.items()),
+        ".option method=trap rshunt=1e9",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        "wrdata waves.txt " + " ".join(PROBES.values()),
+        "rusage totiter cputime",
+        ".endc",
+        ".end",
+    ]
+    write_run(folder, "oneshot.sp", lines)
+
+
+def write_run(folder, name, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def simulate(folder, deck, output):
+    log_path = folder / deck.replace(".sp", ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"{folder.name}/{deck}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    if not (folder / output).is_file():
+        raise MeasureError(f"{folder.name}/{deck}: ngspice wrote no {output}")
+
+
+def perform(run, header, netlist, corner):
+    folder = run["folder"]
+    try:
+        write_settle(folder, header, netlist, corner, run)
+        simulate(folder, "settle.sp", "settle.raw")
+        write_deck(folder, header, netlist, corner, run, settled_nodes(folder / "settle.raw"))
+        simulate(folder, "oneshot.sp", "waves.txt")
+    except MeasureError as error:
+        return str(error)
+    return None
+
+
+def measure(folder, run, vdd):
+    record = read_record(folder / "waves.txt")
+    found = read_signs(record, PROBES, vdd, run["period"])
+    if len(found) != len(run["readings"]):
+        raise MeasureError(f"{folder.name}: {len(found)} readings, {len(run['readings'])} expected")
+    first = found[0]["open_ns"] * 1e-9
+    last = found[-1]["open_ns"] * 1e-9
+    vbp = np.interp([first, last], record.time, record.column(PROBES["vbp"]))
+    figures = {
+        "vctl_v": np.interp(first, record.time, record.column(PROBES["vctl"])),
+        "vbp_drift_mv": (vbp[1] - vbp[0]) * 1e3,
+    }
+    return found, figures
+
+
+def main():
+    header, netlist, corner, vdd, folder = environment()
+    runs = readings_of(corner)
+    for run in runs:
+        run["folder"] = folder / f"run_{run['rate']}_{run['extreme']}"
+
+    # the longer 300 MHz runs go first, so the two workers finish together
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(perform, run, header, netlist, corner)
+                for run in sorted(runs, key=lambda run: run["rate"])]
+        problems = [job.result() for job in jobs if job.result()]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if problems:
+        fail("; ".join(problems))
+
+    wrong = 0
+    for run in runs:
+        try:
+            found, figures = measure(run["folder"], run, vdd)
+        except MeasureError as error:
+            fail(str(error))
+        tag = f"{run['rate']}_{run['extreme']}"
+        for (code, order, expected), reading in zip(run["readings"], found):
+            name = f"{run['rate']}_{code}_{run['extreme']}_{order}"
+            print(f"sign_{name} = {reading['sign']}")
+            print(f"phase_error_{name}_ps = {reading['phase_error_ps']:.2f}")
+            print(f"line_delay_{name}_ps = {reading['line_delay_ps']:.2f}")
+            wrong += int(reading["sign"] != expected)
+        print(f"vctl_{tag}_v = {figures['vctl_v']:.4f}")
+        print(f"vbp_drift_{tag}_mv = {figures['vbp_drift_mv']:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"oneshot_wrong = {wrong}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,438 @@
+`timescale 1ps/1fs
+
+// The pin ref is a keyword of SystemVerilog, so it is an escaped identifier
+// here and is connected as .\ref (pin).
+module mdll_model (
+  input  logic       \ref ,
+  input  logic       en_line,
+  input  logic       en_pfd,
+  input  logic       clr,
+  input  logic       pump_en,
+  input  logic       pre_lo,
+  input  logic       pre_mid,
+  input  logic       pre_hi,
+  input  logic       bias_en,
+  input  logic [4:0] band,
+  input  real        delay_scale,
+  output logic       ref_clk,
+  output logic       sign,
+  output logic       win,
+  output real        vctl,
+  output real        phase_error_ps,
+  output int unsigned compare_count,
+  output int unsigned assertion_failures
+);
+
+  localparam int BANDS = 32;
+  localparam int PUMP_POINTS = 5;
+  localparam int LINE_STAGES = 9;
+  localparam int BUFFER_STAGES = 2;
+
+  // parameters, units: V, fF, uA, ps
+  real vdd, vlo, vmid, vhi;
+  real cs_ff, c_loop_ff;
+  real i_norm_ua, line_x_min, line_x_max;
+  real line_c0 [BANDS];
+  real line_c1 [BANDS];
+  real line_c2 [BANDS];
+  real bias_tau1_ps, bias_tau2_ps, bias_weight1, bias_wake_ps;
+  real pump_vctl [PUMP_POINTS];
+  real pump_up [PUMP_POINTS];
+  real pump_dn [PUMP_POINTS];
+  real pfd_reset_ps, retime_window_ps, gate_ps, tap_ps;
+
+  // state
+  real t_last;
+  real v_state;
+  real y1, y2;
+  real t_wake;
+  logic bias_on;
+  real t_ref_prev, period_ps;
+  logic up, dn, resetting;
+  logic pump_q, preset_q;
+  real preset_level;
+  real t_up, t_dn;
+  int trace_fd;
+  real t_pump_rise;
+  bit settled_start;
+  bit pump_seen;
+
+  // parameter file
+
+  real table_values [string];
+
+  function automatic string trim(string text);
+    int first = 0;
+    int last = text.len() - 1;
+    while (first <= last && (text[first] == " " || text[first] == "\t" || text[first] == "\n" ||
+                             text[first] == "\r"))
+      first++;
+    while (last >= first && (text[last] == " " || text[last] == "\t" || text[last] == "\n" ||
+                             text[last] == "\r"))
+      last--;
+    return (first > last) ? "" : text.substr(first, last);
+  endfunction
+
+  function automatic bit is_digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic bit is_number(string text);
+    int i = 0;
+    int digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      digits = 0;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic bit is_name(string text);
+    if (text.len() == 0) return 0;
+    for (int i = 0; i < text.len(); i++)
+      if (!(is_digit(text[i]) || (text[i] >= "a" && text[i] <= "z") || text[i] == "_")) return 0;
+    return 1;
+  endfunction
+
+  task automatic read_table(string path);
+    int fd;
+    int number = 0;
+    int equals;
+    string line, text, name, value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "mdll_model: cannot open parameter file %s", path);
+    while ($fgets(line, fd) != 0) begin
+      number++;
+      text = trim(line);
+      if (text.len() == 0 || text[0] == "#") continue;
+      equals = -1;
+      for (int i = 0; i < text.len(); i++)
+        if (text[i] == "=" && equals < 0) equals = i;
+      if (equals <= 0 || equals == text.len() - 1)
+        $fatal(1, "mdll_model: %s:%0d: not a name = value line", path, number);
+      name = trim(text.substr(0, equals - 1));
+      value = trim(text.substr(equals + 1, text.len() - 1));
+      if (!is_name(name) || !is_number(value))
+        $fatal(1, "mdll_model: %s:%0d: garbled line '%s'", path, number, text);
+      if (table_values.exists(name))
+        $fatal(1, "mdll_model: %s:%0d: %s given twice", path, number, name);
+      table_values[name] = value.atoreal();
+    end
+    $fclose(fd);
+  endtask
+
+  function automatic real get(string name);
+    if (!table_values.exists(name)) $fatal(1, "mdll_model: parameter %s is missing", name);
+    return table_values[name];
+  endfunction
+
+  task automatic load_parameters();
+    string path, trace;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "mdll_model: no +model_params=FILE");
+    read_table(path);
+    vdd = get("vdd");
+    vlo = get("vlo");
+    vmid = get("vmid");
+    vhi = get("vhi");
+    cs_ff = get("cs_ff");
+    c_loop_ff = get("c_loop_ff");
+    i_norm_ua = get("i_norm_ua");
+    line_x_min = get("line_x_min");
+    line_x_max = get("line_x_max");
+    for (int b = 0; b < BANDS; b++) begin
+      line_c0[b] = get($sformatf("line_%02d_c0", b));
+      line_c1[b] = get($sformatf("line_%02d_c1", b));
+      line_c2[b] = get($sformatf("line_%02d_c2", b));
+    end
+    bias_tau1_ps = get("bias_tau1_ps");
+    bias_tau2_ps = get("bias_tau2_ps");
+    bias_weight1 = get("bias_weight1");
+    bias_wake_ps = get("bias_wake_ps");
+    for (int k = 0; k < PUMP_POINTS; k++) begin
+      pump_vctl[k] = get($sformatf("pump_vctl_%0d", k));
+      pump_up[k] = get($sformatf("pump_up_%0d", k));
+      pump_dn[k] = get($sformatf("pump_dn_%0d", k));
+    end
+    pfd_reset_ps = get("pfd_reset_ps");
+    retime_window_ps = get("retime_window_ps");
+    gate_ps = get("gate_ps");
+    tap_ps = get("tap_ps");
+    if (c_loop_ff <= 0 || cs_ff <= 0 || i_norm_ua <= 0 || bias_tau1_ps <= 0 || bias_tau2_ps <= 0 ||
+        bias_wake_ps <= 0 || line_x_max <= line_x_min)
+      $fatal(1, "mdll_model: a parameter is out of its range");
+    for (int k = 1; k < PUMP_POINTS; k++)
+      if (pump_vctl[k] <= pump_vctl[k - 1]) $fatal(1, "mdll_model: pump_vctl not rising");
+    // +model_bias_settled starts the bias awake at its settled point, as a lock run does
+    settled_start = $test$plusargs("model_bias_settled");
+    trace_fd = 0;
+    if ($value$plusargs("model_trace=%s", trace)) begin
+      trace_fd = $fopen(trace, "w");
+      if (trace_fd == 0) $fatal(1, "mdll_model: cannot write %s", trace);
+      $fdisplay(trace_fd, "time_ps phase_error_ps vctl_v band pump");
+    end
+  endtask
+
+  // block equations
+
+  function automatic real clamp(real x, real low, real high);
+    return (x < low) ? low : (x > high) ? high : x;
+  endfunction
+
+  // pump current over starve current, piecewise linear in vctl, held at the ends
+  function automatic real pump_ratio(real v, bit up_side);
+    real lo, hi, share;
+    int k;
+    if (v <= pump_vctl[0]) return up_side ? pump_up[0] : pump_dn[0];
+    if (v >= pump_vctl[PUMP_POINTS - 1])
+      return up_side ? pump_up[PUMP_POINTS - 1] : pump_dn[PUMP_POINTS - 1];
+    k = 0;
+    while (k < PUMP_POINTS - 2 && v > pump_vctl[k + 1]) k++;
+    share = (v - pump_vctl[k]) / (pump_vctl[k + 1] - pump_vctl[k]);
+    lo = up_side ? pump_up[k] : pump_dn[k];
+    hi = up_side ? pump_up[k + 1] : pump_dn[k + 1];
+    return lo + share * (hi - lo);
+  endfunction
+
+  // line delay of nine stages against starve current,
+  // ln D = c0 + c1 x + c2 x^2 with x = ln(I/i_norm), straight outside the fitted range
+  function automatic real line_delay_ps(int b, real i_ua);
+    real x, edge_x, logd;
+    x = $ln(i_ua / i_norm_ua);
+    edge_x = clamp(x, line_x_min, line_x_max);
+    logd = line_c0[b] + line_c1[b] * edge_x + line_c2[b] * edge_x * edge_x
+         + (line_c1[b] + 2.0 * line_c2[b] * edge_x) * (x - edge_x);
+    return $exp(logd);
+  endfunction
+
+  function automatic real target_ua(real v);
+    return (period_ps > 0) ? cs_ff * v / period_ps * 1.0e3 : 0.0;
+  endfunction
+
+  function automatic real starve_ua(real t);
+    real envelope;
+    envelope = !bias_on ? 0.0 : settled_start ? 1.0
+             : 1.0 - $exp(-(t - t_wake) / (bias_wake_ps / $ln(50.0)));
+    return envelope * (bias_weight1 * y1 + (1.0 - bias_weight1) * y2);
+  endfunction
+
+  function automatic real pole(real y, real u, real rate, real tau, real dt);
+    return u + rate * dt - rate * tau + (y - u + rate * tau) * $exp(-dt / tau);
+  endfunction
+
+  // brings vctl and the bias poles from t_last to t under the pin state held since t_last
+  function automatic void advance(real t);
+    real dt, rate, i_net, i_s, u, v_end;
+    if (t <= t_last) return;
+    dt = t - t_last;
+    rate = 0.0;
+    if (preset_q) begin
+      v_state = preset_level;
+    end else if (pump_q && (up || dn)) begin
+      i_s = starve_ua(t_last);
+      i_net = (up ? pump_ratio(v_state, 1) * i_s : 0.0) - (dn ? pump_ratio(v_state, 0) * i_s : 0.0);
+      rate = i_net / c_loop_ff * 1.0e-3;
+    end
+    v_end = clamp(v_state + rate * dt, 0.0, vdd);
+    if (dt > 0) rate = (v_end - v_state) / dt;
+    u = target_ua(v_state);
+    y1 = pole(y1, u, target_ua(rate), bias_tau1_ps, dt);
+    y2 = pole(y2, u, target_ua(rate), bias_tau2_ps, dt);
+    v_state = v_end;
+    t_last = t;
+    vctl = v_state;
+  endfunction
+
+  function automatic real stage_ps(real t);
+    real i_s;
+    advance(t);
+    i_s = starve_ua(t);
+    // a stage with almost no starve current holds its edge; the edge is dropped
+    if (i_s < 1.0e-3 * i_norm_ua) return -1.0;
+    return line_delay_ps(int'(band), i_s) / LINE_STAGES * delay_scale;
+  endfunction
+
+  // detector and retime
+
+  task automatic retime_after_first(logic up_first);
+    fork
+      begin
+        #(retime_window_ps);
+        win = up && dn;
+        sign = up_first;
+      end
+    join_none
+  endtask
+
+  task automatic reset_after();
+    fork
+      begin
+        #(pfd_reset_ps);
+        advance($realtime);
+        up = 0;
+        dn = 0;
+        resetting = 0;
+      end
+    join_none
+  endtask
+
+  task automatic detector_edge(bit from_ref);
+    real now;
+    logic first;
+    if (clr || resetting) return;
+    now = $realtime;
+    advance(now);
+    first = !up && !dn;
+    if (from_ref && !up) begin
+      up = 1;
+      t_up = now;
+    end else if (!from_ref && !dn) begin
+      dn = 1;
+      t_dn = now;
+    end else begin
+      return;
+    end
+    if (first) retime_after_first(up);
+    if (up && dn) begin
+      resetting = 1;
+      phase_error_ps = t_dn - t_up;
+      compare_count++;
+      if (trace_fd != 0)
+        $fdisplay(trace_fd, "%.3f %.4f %.6f %0d %0d", now, phase_error_ps, v_state, band, pump_q);
+      reset_after();
+    end
+  endtask
+
+  // edge paths, each stage delay taken when the edge enters the stage
+
+  task automatic launch(bit line_path);
+    fork
+      begin
+        real d;
+        bit alive = 1;
+        int stages = line_path ? BUFFER_STAGES + LINE_STAGES : BUFFER_STAGES;
+        #(gate_ps);
+        for (int s = 0; s < stages && alive; s++) begin
+          d = stage_ps($realtime);
+          if (d < 0) alive = 0;
+          else #(d);
+        end
+        if (alive) begin
+          #(tap_ps);
+          detector_edge(!line_path);
+        end
+      end
+    join_none
+  endtask
+
+  assign ref_clk = \ref ;
+
+  initial begin
+    load_parameters();
+    t_last = 0.0;
+    v_state = 0.0;
+    vctl = 0.0;
+    y1 = 0.0;
+    y2 = 0.0;
+    bias_on = 0;
+    t_wake = 0.0;
+    t_ref_prev = -1.0;
+    period_ps = 0.0;
+    up = 0;
+    dn = 0;
+    resetting = 0;
+    pump_q = 0;
+    preset_q = 0;
+    preset_level = 0.0;
+    sign = 0;
+    win = 0;
+    phase_error_ps = 0.0;
+    compare_count = 0;
+    assertion_failures = 0;
+    t_pump_rise = 0.0;
+    pump_seen = 0;
+  end
+
+  // reference period, measured edge to edge
+  always @(posedge \ref ) begin
+    advance($realtime);
+    if (t_ref_prev >= 0) begin
+      if (settled_start && period_ps == 0.0) begin
+        period_ps = $realtime - t_ref_prev;
+        y1 = target_ua(v_state);
+        y2 = y1;
+      end
+      period_ps = $realtime - t_ref_prev;
+    end
+    t_ref_prev = $realtime;
+  end
+
+  always @(posedge (\ref & en_line)) launch(1);
+  always @(posedge (\ref & en_pfd)) launch(0);
+
+  // bias enable and wake
+  always @(bias_en) begin
+    advance($realtime);
+    bias_on = (bias_en === 1'b1);
+    if (bias_on) t_wake = $realtime;
+  end
+
+  // presets pull vctl to the ladder taps, which are dead while the bias is off
+  always @(pre_lo or pre_mid or pre_hi or bias_en) begin
+    advance($realtime);
+    preset_q = pre_lo || pre_mid || pre_hi;
+    preset_level = !bias_en ? 0.0 : pre_lo ? vlo : pre_hi ? vhi : vmid;
+    if (preset_q) begin
+      v_state = preset_level;
+      vctl = v_state;
+      if (settled_start && !pump_seen) begin
+        y1 = target_ua(v_state);
+        y2 = y1;
+      end
+    end
+  end
+
+  always @(pump_en) begin
+    advance($realtime);
+    pump_q = (pump_en === 1'b1);
+    if (pump_q) begin
+      t_pump_rise = $realtime;
+      pump_seen = 1;
+    end
+  end
+
+  always @(posedge clr) begin
+    advance($realtime);
+    up = 0;
+    dn = 0;
+    resetting = 0;
+  end
+
+  // band checks
+
+  always @(band) begin
+    real t_change;
+    t_change = $realtime;
+    #1;
+    assert (!$isunknown(band)) else begin
+      assertion_failures++;
+      $display("mdll_model: %t band is unknown", $realtime);
+    end
+    assert (!(pump_en === 1'b1 && t_pump_rise < t_change)) else begin
+      assertion_failures++;
+      $display("mdll_model: %t band changed to %0d while the pump was enabled", $realtime, band);
+    end
+  end
+
+  final if (trace_fd != 0) $fclose(trace_fd);
+
+endmodule

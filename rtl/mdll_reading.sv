@@ -1,0 +1,108 @@
+module mdll_reading (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       start,
+  input  logic       at_high,
+  input  logic       awake,
+  input  logic [3:0] settle_count,
+  input  logic [3:0] sign_wait,
+  input  logic       sign,
+  output logic       done,
+  output logic       late,
+  output logic       pre_lo,
+  output logic       pre_hi,
+  output logic       line_open,
+  output logic       pfd_open,
+  output logic       clr
+);
+
+  localparam logic [2:0] IDLE   = 3'd0;
+  localparam logic [2:0] SETTLE = 3'd1;
+  localparam logic [2:0] LINE   = 3'd2;
+  localparam logic [2:0] PFD    = 3'd3;
+  localparam logic [2:0] WAIT   = 3'd4;
+
+  // the wait counter starts two cycles after the line opens
+  localparam logic [3:0] FIRST_LOOK = 4'd6;
+
+  logic [2:0] phase;
+  logic [3:0] count;
+  logic       high;
+  logic       active;
+  logic       held;
+  logic [3:0] settle_min;
+  logic [3:0] wait_min;
+
+  // the line needs three closed cycles to empty
+  assign settle_min = (settle_count < 4'd3) ? 4'd3 : settle_count;
+  assign wait_min   = (sign_wait < FIRST_LOOK) ? FIRST_LOOK : sign_wait;
+
+  assign pre_lo    = active && !high;
+  assign pre_hi    = active && high;
+  assign line_open = (phase == LINE);
+  assign pfd_open  = (phase == PFD);
+  assign clr       = (phase == IDLE) || (phase == SETTLE);
+
+  // An early reading is always decided one cycle after the replica edge, while a
+  // late one waits for the line edge, which may be several periods away. A late
+  // value or a changed value at the first look is therefore final, and only an
+  // unchanged early value waits for the full sign wait.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase  <= IDLE;
+      count  <= 4'd0;
+      high   <= 1'b0;
+      active <= 1'b0;
+      held <= 1'b0;
+      done   <= 1'b0;
+      late   <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (clear) begin
+        phase  <= IDLE;
+        count  <= 4'd0;
+        active <= 1'b0;
+      end else begin
+        case (phase)
+          IDLE: begin
+            if (start) begin
+              phase  <= SETTLE;
+              count  <= 4'd1;
+              high   <= at_high;
+              active <= 1'b1;
+            end
+          end
+
+          SETTLE: begin
+            if (count >= settle_min && awake) begin
+              phase  <= LINE;
+              held <= sign;
+            end else if (count != 4'hf) begin
+              count <= count + 4'd1;
+            end
+          end
+
+          LINE: phase <= PFD;
+
+          PFD: begin
+            phase <= WAIT;
+            count <= 4'd3;
+          end
+
+          WAIT: begin
+            if ((count == FIRST_LOOK && (sign || sign != held)) || count == wait_min) begin
+              phase <= IDLE;
+              done  <= 1'b1;
+              late  <= sign;
+            end
+            count <= count + 4'd1;
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,193 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdllbench import fit, model
+from mdllbench.blocks import BenchError, header_at, Corner
+
+CASES = Path(__file__).parent / "cases"
+
+
+# bandwidth and loop gain
+
+def test_bandwidth_exact():
+    assert fit.bandwidth_hz(0.31, 500e6) / 1e6 == pytest.approx(29.9, abs=0.05)
+    # half the gain: the -3 dB point of H(z) = a / (1 - (1 - a) / z) found on a fine grid
+    a = 0.155
+    theta = np.linspace(1e-4, 1.0, 200001)
+    gain = np.abs(a / (1 - (1 - a) * np.exp(-1j * theta)))
+    expected = theta[np.argmin(np.abs(gain - 2 ** -0.5))] / (2 * np.pi) * 500
+    assert fit.bandwidth_hz(a, 500e6) / 1e6 == pytest.approx(expected, abs=0.01)
+    assert fit.bandwidth_hz(0.31, 250e6) / 1e6 == pytest.approx(29.9 / 2, abs=0.05)
+
+
+def test_bandwidth_outside():
+    for a in (0.0, 1.0, -0.1, 0.9):
+        with pytest.raises(BenchError):
+            fit.bandwidth_hz(a, 500e6)
+
+
+def test_loop_gain_static():
+    a, a0 = fit.loop_gain(116.0, -2500.0, 1500.0, buffer_stages=0)
+    assert a0 == pytest.approx(116e-6 * 2.5e-9 / 1.5e-12)
+    assert a == pytest.approx(a0)
+
+
+def test_loop_gain_buffer_term():
+    a, a0 = fit.loop_gain(116.0, 2500.0, 1500.0)
+    # the recurrence of the comparisons, seven ninths now and two ninths a cycle later
+    e = [1.0, 1.0 - 7 * a0 / 9]
+    for _ in range(60):
+        e.append((1 - 7 * a0 / 9) * e[-1] - 2 * a0 / 9 * e[-2])
+    assert e[-1] / e[-2] == pytest.approx(1 - a, rel=1e-6)
+    assert a > a0
+
+
+def test_gain_from_response():
+    errors = 200 * 0.8 ** np.arange(30)
+    assert fit.gain_from_response(errors) == pytest.approx(0.2, abs=1e-9)
+    assert fit.gain_from_response(-errors) == pytest.approx(0.2, abs=1e-9)
+
+
+# fits on synthetic data
+
+def test_line_fit_recovers_coefficients():
+    rng = np.random.default_rng(1)
+    truth = {band: (7.5 + 0.06 * band, -0.5 - 0.002 * band, 0.05) for band in range(32)}
+    points = []
+    for band, (c0, c1, c2) in truth.items():
+        for current in rng.uniform(8, 26, size=5):
+            x = math.log(current / 20)
+            points.append((band, current, math.exp(c0 + c1 * x + c2 * x * x)))
+    coefficients, x_min, x_max, worst = fit.fit_line(points, 20)
+    for band, c in truth.items():
+        assert coefficients[band] == pytest.approx(c, abs=1e-9)
+    assert worst < 1e-6
+    assert x_min < x_max
+    d = fit.line_delay_ps(coefficients, 3, 20.0, 20, x_min, x_max)
+    assert d == pytest.approx(math.exp(truth[3][0]))
+
+
+def test_line_fit_missing_band():
+    points = [(band, current, 2000.0) for band in range(31) for current in (10, 15, 20)]
+    with pytest.raises(BenchError, match="band 31"):
+        fit.fit_line(points, 20)
+
+
+def test_lock_point():
+    v = np.array([0.30, 0.35, 0.40, 0.45, 0.50])
+    d = 2000 - 2600 * (v - 0.41) + 3000 * (v - 0.41) ** 2
+    v_lock, slope = fit.lock_point(v, d, 2000.0)
+    assert v_lock == pytest.approx(0.41, abs=1e-9)
+    assert slope == pytest.approx(-2600, rel=1e-6)
+    with pytest.raises(BenchError):
+        fit.lock_point(v, d, 3000.0)
+
+
+def test_middle_band():
+    d_lo = [1400 + 140 * code for code in range(32)]
+    d_hi = [1070 + 100 * code for code in range(32)]
+    band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, 2000)
+    assert (c_lo, c_hi, band) == (5, 9, 7)
+    with pytest.raises(BenchError):
+        fit.middle_band(d_hi, d_lo, 2000)
+
+
+def test_bias_step_fit():
+    period = 2e-9
+    tau1, tau2, weight = 0.6e-9, 12e-9, 0.85
+    time = np.arange(0, 120e-9, 5e-12)
+    t_step = 20e-9
+    ripple = 0.03 * np.sin(2 * np.pi * time / period)
+    value = 10 + 2 * np.where(time > t_step, fit.two_pole_step(time - t_step, tau1, tau2, weight), 0) + ripple
+    got = fit.fit_bias_step(time, value, t_step, period, 10.0, 12.0, span_cycles=40)
+    assert got[0] == pytest.approx(tau1, rel=0.05)
+    assert got[1] == pytest.approx(tau2, rel=0.05)
+    assert got[2] == pytest.approx(weight, abs=0.02)
+
+
+def test_wake_cycles_worst_of_both_orders():
+    settled = np.array([10.0, 20.0])
+    first = np.array([[5, 9.5, 9.9, 10, 10, 10], [10, 20, 20, 20, 20, 20]])
+    assert fit.wake_cycles(first, settled) == 2
+    assert fit.wake_cycles(first[::-1], settled[::-1]) == 2
+    late = np.array([[10, 10, 10, 10, 10, 10], [5, 10, 15, 19, 19.8, 20]])
+    assert fit.wake_cycles(late, settled) == 4
+    with pytest.raises(BenchError):
+        fit.wake_cycles(np.array([[5, 5, 5]]), np.array([10.0]))
+
+
+# drift and relock
+
+def test_drift_margin_worst_in_both_orders():
+    cold = (1800.0, 2300.0)
+    hot = (1950.0, 2100.0)
+    assert fit.drift_margin_pct(2000, [cold, hot]) == pytest.approx(2.5)
+    assert fit.drift_margin_pct(2000, [hot, cold]) == pytest.approx(2.5)
+    # the low side worse, then the high side worse
+    assert fit.drift_margin_pct(2000, [(1700.0, 2040.0)]) == pytest.approx(2.0)
+    assert fit.drift_margin_pct(2000, [(1960.0, 2300.0)]) == pytest.approx(2.0)
+    # a period outside the band is a negative margin
+    assert fit.drift_margin_pct(2000, [(2100.0, 2400.0)]) == pytest.approx(-5.0)
+    with pytest.raises(BenchError):
+        fit.drift_margin_pct(2000, [(2300.0, 1800.0)])
+
+
+def test_relock_known_sequence():
+    period, wake = 2000.0, 10000.0
+    # compared cycles start after the wake count; the error then decays to a final -1 ps
+    cycles = np.arange(16, 60)
+    times = wake + cycles * period + 310.0
+    errors = np.full(cycles.size, -1.0)
+    errors[:6] = [90.0, 60.0, 30.0, 10.0, 4.5, -6.5]
+    count, final = fit.relock_cycles(times, errors, wake, period)
+    assert final == pytest.approx(-1.0)
+    # the last error outside 5 ps is -6.5 at cycle 21, so the run is settled from cycle 22
+    assert count == 22
+
+
+def test_relock_not_settled():
+    times = 10000.0 + np.arange(1, 40) * 2000.0
+    errors = 50 * np.cos(np.arange(39))
+    with pytest.raises(BenchError):
+        fit.relock_cycles(times, errors, 10000.0, 2000.0)
+    with pytest.raises(BenchError):
+        fit.relock_cycles(times[:10], np.zeros(10), 10000.0, 2000.0)
+
+
+# input files
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_params(path, {"vdd": 0.7, "cs_ff": 100.0}, "a test")
+    assert path.read_text().startswith("# generated by a test")
+    assert model.read_params(path) == {"vdd": 0.7, "cs_ff": 100.0}
+    with pytest.raises(BenchError):
+        model.write_params(path, {"vdd": float("nan")}, "a test")
+
+
+def test_params_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        model.read_params(tmp_path / "absent.txt")
+    with pytest.raises(BenchError, match=":3:"):
+        model.read_params(CASES / "params_garbled.txt")
+
+
+def test_trace_garbled(tmp_path):
+    with pytest.raises(BenchError, match=":3:"):
+        model.read_trace(CASES / "trace_garbled.txt")
+    with pytest.raises(BenchError):
+        model.read_trace(tmp_path / "absent.trace")
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* run at ss\n.temp 125\n.param vdd=0.665\n")
+    corner = Corner("ss", 0.665, 125.0, header, header)
+    moved = header_at(corner, 75.0, tmp_path).read_text()
+    assert ".temp 75\n" in moved and ".temp 125" not in moved
+    header.write_text("* no temperature\n")
+    with pytest.raises(BenchError):
+        header_at(corner, 75.0, tmp_path)

@@ -1,0 +1,136 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdllmeas import MeasureError, read_record
+from mdllmeas.oneshot import read_signs
+
+ROOT = Path(__file__).parent.parent
+VDD = 0.7
+PS = 1e-12
+NS = 1e-9
+RAMP = 20 * PS
+RESET = 50 * PS
+NAMES = {"ref": "v(ref_det)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "sign": "v(sign)", "clr": "v(clr)"}
+
+
+def steps(start, changes):
+    # level changes crossing vdd/2 exactly at the given times
+    times, values = [0.0], [start * VDD]
+    level = start
+    for time, new in changes:
+        times += [time - RAMP / 2, time + RAMP / 2]
+        values += [level * VDD, new * VDD]
+        level = new
+    return np.array(times), np.array(values)
+
+
+def write_readings(path, errors_ps, drop=(), sign_level=None, extra_ref=False):
+    # one detector comparison in every clr window, the reference edge 1 ns into it
+    traces = {name: [] for name in NAMES}
+    clr, sign = [], []
+    held = 0
+    for number, error in enumerate(errors_ps):
+        start = 1 * NS + 10 * NS * number
+        ref = start + 1 * NS
+        fb = ref + error * PS
+        later = max(ref, fb)
+        clr += [(start, 0), (start + 4 * NS, 1)]
+        traces["ref"] += [(ref, 1), (ref + 1 * NS, 0)]
+        traces["fb"] += [(fb, 1), (fb + 1 * NS, 0)]
+        traces["up"] += [(ref, 1), (later + RESET, 0)]
+        traces["dn"] += [(fb, 1), (later + RESET, 0)]
+        if extra_ref and number == 0:
+            traces["ref"] = [(start - 2 * NS, 1), (start - 1 * NS, 0)] + traces["ref"]
+        decision = int(error > 0)
+        if decision != held:
+            sign.append((later + 30 * PS, decision))
+            held = decision
+    stop = 10 * NS * len(errors_ps) + 2 * NS
+
+    columns = {"v(clr)": steps(1, clr), "v(sign)": steps(0, sign)}
+    for role in ("ref", "fb", "up", "dn"):
+        changes = [] if role in drop else sorted(traces[role])
+        columns[NAMES[role]] = steps(0, changes)
+    if sign_level is not None:
+        columns["v(sign)"] = (np.array([0.0, stop]), np.array([sign_level, sign_level]))
+
+    grid = [np.linspace(0, stop, 400)] + [trace[0] for trace in columns.values()]
+    time = np.unique(np.concatenate(grid))
+    time = time[(time >= 0) & (time <= stop)]
+    data = [time] + [np.interp(time, *columns[name]) for name in NAMES.values()]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e", header=" time " + " ".join(NAMES.values()), comments="")
+    return read_record(path)
+
+
+def test_signs_and_errors(tmp_path):
+    record = write_readings(tmp_path / "w.txt", [48.0, -31.0, 7.5, -2.0])
+    found = read_signs(record, NAMES, VDD)
+    assert [r["sign"] for r in found] == [1, 0, 1, 0]
+    assert [r["up_first"] for r in found] == [1, 0, 1, 0]
+    assert [r["phase_error_ps"] for r in found] == pytest.approx([48.0, -31.0, 7.5, -2.0], abs=0.01)
+    assert [r["open_ns"] for r in found] == pytest.approx([1.0, 11.0, 21.0, 31.0], abs=1e-6)
+
+
+def test_edge_before_window_is_not_paired(tmp_path):
+    record = write_readings(tmp_path / "w.txt", [-20.0], extra_ref=True)
+    found = read_signs(record, NAMES, VDD)
+    assert found[0]["phase_error_ps"] == pytest.approx(-20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("role", ["fb", "ref", "dn"])
+def test_missing_edge_fails(tmp_path, role):
+    record = write_readings(tmp_path / "w.txt", [25.0, -25.0], drop=(role,))
+    with pytest.raises(MeasureError, match=rf"no rising edge on v\({role}"):
+        read_signs(record, NAMES, VDD)
+
+
+def test_unresolved_sign_fails(tmp_path):
+    record = write_readings(tmp_path / "w.txt", [25.0], sign_level=0.35)
+    with pytest.raises(MeasureError, match="not a logic level"):
+        read_signs(record, NAMES, VDD)
+
+
+def test_missing_vector_fails(tmp_path):
+    record = write_readings(tmp_path / "w.txt", [25.0])
+    with pytest.raises(MeasureError, match="v\\(sign_l\\)"):
+        read_signs(record, {**NAMES, "sign": "v(sign_l)"}, VDD)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        read_record(ROOT / "tests" / "cases" / "garbled.txt")
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("oneshot_bench", ROOT / "benches" / "oneshot.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("order, gap_ps", [("pfd_early", -40.0), ("pfd_late", 40.0)])
+def test_enables_open_in_low_phases(order, gap_ps):
+    bench = load_bench()
+    period = 2 * NS
+    run = {"period": period, "readings": [(5, order, 1)]}
+    en_line, en_pfd, clr, codes, _ = bench.schedule(run)
+
+    opened_line, opened_pfd = en_line[0][0], en_pfd[0][0]
+    assert (opened_pfd - opened_line - period) / PS == pytest.approx(gap_ps)
+    assert clr[0] == (opened_pfd, 0)
+    for time in (opened_line, opened_pfd, en_line[1][0], clr[1][0]):
+        phase = (time / period - bench.LEAD) % 1
+        assert bench.DUTY < phase < 1 - (bench.RAMP + 40 * PS) / period
+    assert codes == [(0.0, 5)]
+
+
+def test_table_sign_must_follow_the_delay(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setitem(bench.CODES, "nokit", {500: {"vlo": [(3, 1.95, 1), (4, 2.05, 0)]}})
+    with pytest.raises(SystemExit):
+        bench.readings_of("nokit")
+    monkeypatch.setitem(bench.CODES, "nokit", {500: {"vlo": [(3, 1.95, 0), (4, 2.05, 1)]}})
+    assert [r[2] for r in bench.readings_of("nokit")[0]["readings"]] == [0, 0, 1, 1]

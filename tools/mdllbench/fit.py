@@ -1,0 +1,315 @@
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .blocks import BenchError
+
+BANDS = 32
+
+
+def starve_ua(cs_ff, vctl, period_ps):
+    """Starve current of the switched-capacitor V-to-I, I = C_s f_ref vctl, in uA."""
+    return cs_ff * np.asarray(vctl, dtype=float) / period_ps * 1e3
+
+
+# line delay against starve current
+
+def fit_line(points, i_norm_ua):
+    """Fit ln D = c0 + c1 x + c2 x^2, x = ln(I / i_norm), per band.
+
+    points: iterable of (band, current_ua, delay_ps). Returns (coefficients, x_min, x_max, worst_pct),
+    coefficients[band] = (c0, c1, c2), worst_pct the largest fit residual in percent.
+    """
+    by_band = {band: [] for band in range(BANDS)}
+    for band, current, delay in points:
+        if current <= 0 or delay <= 0:
+            raise BenchError(f"band {band}: current {current} uA or delay {delay} ps not positive")
+        by_band[int(band)].append((math.log(current / i_norm_ua), math.log(delay)))
+    coefficients = {}
+    worst = 0.0
+    xs = []
+    for band, rows in by_band.items():
+        if not rows:
+            raise BenchError(f"band {band} has no line delay")
+        x = np.array([row[0] for row in rows])
+        y = np.array([row[1] for row in rows])
+        distinct = np.unique(np.round(x, 4)).size
+        if distinct < 2:
+            raise BenchError(f"band {band} has line delays at one current only")
+        degree = 2 if distinct >= 3 else 1
+        c = np.polyfit(x, y, degree)[::-1]
+        c = np.concatenate([c, np.zeros(3 - c.size)])
+        residual = y - (c[0] + c[1] * x + c[2] * x ** 2)
+        worst = max(worst, 100 * float(np.max(np.abs(np.expm1(residual)))))
+        coefficients[band] = tuple(float(value) for value in c)
+        xs += list(x)
+    return coefficients, min(xs), max(xs), worst
+
+
+def line_delay_ps(coefficients, band, current_ua, i_norm_ua, x_min, x_max):
+    """The model's line delay, straight in log-log outside the fitted range, as in mdll_model."""
+    c0, c1, c2 = coefficients[band]
+    x = math.log(current_ua / i_norm_ua)
+    edge = min(max(x, x_min), x_max)
+    return math.exp(c0 + c1 * edge + c2 * edge ** 2 + (c1 + 2 * c2 * edge) * (x - edge))
+
+
+def middle_band(delay_lo_ps, delay_hi_ps, period_ps):
+    """Band of the search: middle of the lowest code late at vlo and the highest early at vhi."""
+    late = [code for code in range(len(delay_lo_ps)) if delay_lo_ps[code] > period_ps]
+    early = [code for code in range(len(delay_hi_ps)) if delay_hi_ps[code] < period_ps]
+    if not late or not early:
+        raise BenchError(f"no code brackets {period_ps:.1f} ps")
+    c_lo, c_hi = min(late), max(early)
+    if c_lo > c_hi:
+        raise BenchError(f"search fails: lowest late code {c_lo} above highest early code {c_hi}")
+    return (c_lo + c_hi) // 2, c_lo, c_hi
+
+
+def lock_point(vctl, delay_ps, period_ps):
+    """Lock vctl of a band and the static slope dD/dvctl there (ps/V), from a local quadratic."""
+    v = np.asarray(vctl, dtype=float)
+    d = np.asarray(delay_ps, dtype=float)
+    order = np.argsort(v)
+    v, d = v[order], d[order]
+    if v.size < 3:
+        raise BenchError("the lock point needs three control levels")
+    if not (d.min() < period_ps < d.max()):
+        raise BenchError(f"the band does not reach {period_ps:.1f} ps over {d.min():.1f} to {d.max():.1f} ps")
+    # the three levels nearest the crossing
+    crossing = np.flatnonzero(np.diff(np.sign(d - period_ps)) != 0)[0]
+    pick = [crossing, crossing + 1]
+    pick.append(crossing - 1 if crossing > 0 and (crossing + 2 >= v.size or
+                abs(v[crossing - 1] - v[crossing]) < abs(v[crossing + 2] - v[crossing + 1]))
+                else crossing + 2)
+    pick = sorted(pick)
+    c = np.polyfit(v[pick], d[pick], 2)
+    roots = np.roots([c[0], c[1], c[2] - period_ps])
+    real = [r.real for r in roots if abs(r.imag) < 1e-12 and v[pick[0]] - 1e-9 <= r.real <= v[pick[-1]] + 1e-9]
+    if not real:
+        raise BenchError("no lock point inside the measured levels")
+    v_lock = real[0]
+    slope = 2 * c[0] * v_lock + c[1]
+    return v_lock, slope
+
+
+# loop gain and bandwidth
+
+def loop_gain(pump_ua, slope_ps_per_v, c_loop_ff, buffer_stages=2, line_stages=9):
+    """Gain per cycle of the sampled loop.
+
+    a0 = I_pump |dD/dvctl| / C corrects the nine line stages. The input buffer's stages took
+    their delay before the correction, so the first comparison sees (9 - 2)/9 of it and the next
+    the rest: e[n+1] = (1 - 7 a0/9) e[n] - (2 a0/9) e[n-1]. a is one less the dominant root.
+    Returns (a, a0).
+    """
+    a0 = pump_ua * 1e-6 * abs(slope_ps_per_v) * 1e-12 / (c_loop_ff * 1e-15)
+    late = buffer_stages / line_stages
+    roots = np.roots([1.0, -(1.0 - (1.0 - late) * a0), late * a0])
+    dominant = max(roots, key=abs)
+    if abs(dominant.imag) > 1e-12:
+        raise BenchError(f"loop gain {a0:.3f} gives complex poles")
+    return 1.0 - dominant.real, a0
+
+
+def bandwidth_hz(a, f_ref):
+    """-3 dB frequency of the first-order sampled loop H(z) = a / (1 - (1 - a) z^-1).
+
+    Exact: sin(w T / 2) = a / (2 sqrt(1 - a)). -ln(1 - a) f_ref / 2 pi is within 1.2% up to a = 0.31.
+    """
+    if not 0 < a < 1:
+        raise BenchError(f"loop gain {a} outside 0..1")
+    s = a / (2 * math.sqrt(1 - a))
+    if s >= 1:
+        raise BenchError(f"loop gain {a} has no -3 dB point")
+    return 2 * math.asin(s) * f_ref / (2 * math.pi)
+
+
+def gain_from_response(errors_ps, floor_ps=3.0):
+    """Per-cycle gain from a settling response: ratio of successive errors over the decay."""
+    e = np.asarray(errors_ps, dtype=float)
+    big = np.flatnonzero(np.abs(e) > floor_ps)
+    if big.size < 4:
+        raise BenchError("too few cycles above the floor to read the decay")
+    stop = big[-1]
+    start = 1
+    x = np.arange(start, stop + 1)
+    y = np.log(np.abs(e[start:stop + 1]))
+    if np.any(np.sign(e[start:stop + 1]) != np.sign(e[start])):
+        raise BenchError("the settling response changes sign before the floor")
+    slope = np.polyfit(x, y, 1)[0]
+    return 1.0 - math.exp(slope)
+
+
+# bias
+
+def cycle_averages(time, value, start, period, count):
+    out = []
+    for k in range(count):
+        a, b = start + k * period, start + (k + 1) * period
+        inside = (time >= a) & (time <= b)
+        t = np.concatenate(([a], time[inside], [b]))
+        v = np.interp(t, time, value)
+        out.append(np.sum(np.diff(t) * (v[:-1] + v[1:]) / 2) / period)
+    return np.array(out)
+
+
+def wake_cycles(averages, settled, tolerance=0.02):
+    """Cycles until every later cycle average is within tolerance of its settled value."""
+    averages = np.atleast_2d(averages)
+    settled = np.atleast_1d(settled)
+    if np.any(settled == 0):
+        raise BenchError("settled current is zero")
+    off = np.abs(averages / settled[:, None] - 1) > tolerance
+    bad = np.flatnonzero(off.any(axis=0))
+    if bad.size and bad[-1] == averages.shape[1] - 1:
+        raise BenchError("the bias is not settled at the end of the wake window")
+    return int(bad[-1] + 1) if bad.size else 0
+
+
+def two_pole_step(t, tau1, tau2, weight):
+    t = np.maximum(t, 0.0)
+    return 1.0 - weight * np.exp(-t / tau1) - (1.0 - weight) * np.exp(-t / tau2)
+
+
+def fit_bias_step(time, value, t_step, period, before, after, span_cycles=30, oversample=8):
+    """Fit the normalised step response of the starve current with two poles.
+
+    The data and the model are both averaged over a sliding reference period, which removes
+    the switched-capacitor ripple. before and after are the settled values. Returns
+    (tau1, tau2, weight) in seconds.
+    """
+    if after == before:
+        raise BenchError("the control step moved no current")
+    grid = np.arange(t_step - period, t_step + (span_cycles + 1) * period, period / 400)
+    data = (np.interp(grid, time, value) - before) / (after - before)
+    kernel = np.ones(400) / 400
+    smooth = np.convolve(data, kernel, mode="valid")
+    ends = grid[399:]
+    sample = t_step + period * np.arange(1, span_cycles * oversample + 1) / oversample
+    measured = np.interp(sample, ends, smooth)
+
+    def residual(p):
+        model = two_pole_step(grid - t_step, p[0], p[1], p[2])
+        model_smooth = np.convolve(model, kernel, mode="valid")
+        return np.interp(sample, ends, model_smooth) - measured
+
+    best = None
+    for tau1, tau2, weight in ((0.3 * period, 5 * period, 0.8), (period, 10 * period, 0.9),
+                               (0.1 * period, 3 * period, 1.1)):
+        result = least_squares(residual, [tau1, tau2, weight],
+                               bounds=([period / 100, period / 100, 0.0], [50 * period, 500 * period, 2.0]))
+        if best is None or result.cost < best.cost:
+            best = result
+    tau1, tau2, weight = best.x
+    if tau2 < tau1:
+        tau1, tau2, weight = tau2, tau1, 1.0 - weight
+    return float(tau1), float(tau2), float(weight), float(np.sqrt(np.mean(best.fun ** 2)))
+
+
+# drift and relock
+
+def drift_margin_pct(period_ps, bounds):
+    """Least margin by which the period stays inside [D(vhi), D(vlo)], in % of the period.
+
+    bounds: iterable of (delay_at_vhi_ps, delay_at_vlo_ps), one pair per temperature.
+    """
+    margins = []
+    for d_hi, d_lo in bounds:
+        if d_hi >= d_lo:
+            raise BenchError(f"delay at vhi {d_hi:.1f} ps is not below delay at vlo {d_lo:.1f} ps")
+        margins.append(min(d_lo - period_ps, period_ps - d_hi) / period_ps * 100)
+    if not margins:
+        raise BenchError("no temperature to judge the drift margin")
+    return min(margins)
+
+
+def relock_cycles(times_ps, errors_ps, wake_ps, period_ps, tolerance_ps=5.0, final_count=20):
+    """Reference cycles from wake until the phase error stays within tolerance of its final value.
+
+    Final phase is the mean error of the last final_count comparisons, all of which must be
+    after the wake.
+    """
+    t = np.asarray(times_ps, dtype=float)
+    e = np.asarray(errors_ps, dtype=float)
+    after = t > wake_ps
+    t, e = t[after], e[after]
+    if e.size < final_count + 1:
+        raise BenchError(f"{e.size} comparisons after the wake, need more than {final_count}")
+    final = np.mean(e[-final_count:])
+    outside = np.flatnonzero(np.abs(e - final) > tolerance_ps)
+    if outside.size and outside[-1] >= e.size - final_count:
+        raise BenchError("the phase error has not settled by the end of the run")
+    first = outside[-1] + 1 if outside.size else 0
+    return int(math.floor((t[first] - wake_ps) / period_ps)), float(final)
+
+
+def bias_response(run):
+    """Wake cycles and the two-pole step fit from a bias run (blocks.run_bias)."""
+    record, period = run.record, run.period
+    time = record.time
+    copies = [np.abs(record.column(name)) for name in ("i(vcopy)", "i(vsp)", "i(vsn)")]
+
+    # wake: cycle averages after the enable against the settled values at vlo
+    from .blocks import BIAS_WAKE_AT
+    count = int(round((run.wake_end - BIAS_WAKE_AT) / period))
+    settled = [cycle_averages(time, value, run.wake_end - 4 * period, period, 4).mean() for value in copies]
+    averages = np.array([cycle_averages(time, value, BIAS_WAKE_AT, period, count) for value in copies])
+    wake = wake_cycles(averages, np.array(settled))
+
+    # control step: stage current, both starve devices
+    stage = copies[1] + copies[2]
+    fits = []
+    for t_step, t_next in ((run.t_up, run.t_down), (run.t_down, None)):
+        before = cycle_averages(time, stage, t_step - 4 * period, period, 4).mean()
+        end = t_next if t_next is not None else time[-1]
+        after = cycle_averages(time, stage, end - 5 * period, period, 4).mean()
+        span = int((end - t_step) / period) - 6
+        fits.append(fit_bias_step(time, stage, t_step, period, before, after, span_cycles=span))
+    tau1 = float(np.mean([f[0] for f in fits]))
+    tau2 = float(np.mean([f[1] for f in fits]))
+    weight = float(np.mean([f[2] for f in fits]))
+    worst = max(f[3] for f in fits)
+    return {"wake_cycles": wake, "tau1": tau1, "tau2": tau2, "weight": weight, "fit_rms": worst,
+            "fits": fits}
+
+
+def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0):
+    """Parameter table of mdll_model from the block runs.
+
+    runs: LineRun objects (blocks.run_line) at any reference period; every measured slot is a
+    point of its band's delay against starve current.
+    """
+    cs_ff = bias.cs_ff
+    i_norm = float(starve_ua(cs_ff, bias.vmid, period_ps))
+    points = []
+    for run in runs:
+        period = run.period * 1e12
+        for slot, delay, vctl in zip(run.slots, run.delays, run.vctl):
+            points.append((slot.code, float(starve_ua(cs_ff, vctl, period)), delay * 1e12))
+    coefficients, x_min, x_max, worst = fit_line(points, i_norm)
+    values = {
+        "vdd": vdd, "vlo": bias.vlo, "vmid": bias.vmid, "vhi": bias.vhi,
+        "cs_ff": cs_ff, "c_loop_ff": pump.c_loop_ff, "i_norm_ua": i_norm,
+        "line_x_min": x_min, "line_x_max": x_max,
+    }
+    for band in range(BANDS):
+        for index, value in enumerate(coefficients[band]):
+            values[f"line_{band:02d}_c{index}"] = value
+    values["bias_tau1_ps"] = bias_fit["tau1"] * 1e12
+    values["bias_tau2_ps"] = bias_fit["tau2"] * 1e12
+    values["bias_weight1"] = bias_fit["weight"]
+    values["bias_wake_ps"] = max(bias_fit["wake_cycles"], 1) * bias.period * 1e12
+    starve = starve_ua(cs_ff, pump.vctl, period_ps)
+    for index in range(len(pump.vctl)):
+        values[f"pump_vctl_{index}"] = float(pump.vctl[index])
+        values[f"pump_up_{index}"] = float(pump.up_ua[index] / starve[index])
+        values[f"pump_dn_{index}"] = float(pump.dn_ua[index] / starve[index])
+    values["pfd_reset_ps"] = detector.reset_ps
+    values["retime_window_ps"] = detector.window_ps
+    gates = [run.gate for run in runs]
+    taps = [run.tap for run in runs]
+    values["gate_ps"] = float(np.mean(gates)) * 1e12
+    values["tap_ps"] = float(np.mean(taps)) * 1e12
+    return values, coefficients, worst

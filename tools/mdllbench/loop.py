@@ -1,0 +1,458 @@
+import os
+import re
+import subprocess
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from mdllmeas import MeasureError, measure_loop, phase_errors, read_record
+from mdllmeas.edges import rising_edges
+
+from . import compare, cosim
+from .blocks import BenchError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# per corner: the middle band that the lock runs override, the settling run's preset at the
+# control extreme farther from the period, the step run's preset nearest the lock point, the
+# step limit that the corner's models need, and the run lengths in reference cycles
+CORNERS = {
+    "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12,
+           "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
+    "ss": {"band": 2, "preset": "lo", "step_preset": "mid", "step": 2e-12,
+           "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
+    "ff": {"band": 12, "preset": "lo", "step_preset": "mid", "step": 1e-12,
+           "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
+}
+
+FREF = 500e6
+FREF_STEP = 495e6
+DUTY = 0.4
+EDGE = 40e-12
+BIAS_CYCLES = 16
+WAKE = 2
+LOCK_COUNT = 8
+SETTLE = 3
+SIGN_WAIT = 6
+STEP_BEFORE = 8
+HOLD = 20
+
+PARENTS = ["spice/inbuf.sp", "spice/line.sp", "spice/mdll.sp"]
+PROBES = {
+    "ref_clk": "v(ref_clk)",
+    "ref": "v(xdut.ref_det)",
+    "fb": "v(xdut.fb)",
+    "out": "v(clk_out)",
+    "p0": "v(xdut.p0)",
+    "p9": "v(xdut.xline.p9)",
+    "vctl": "v(vctl)",
+    "vbn": "v(xdut.vbn)",
+    "vbp": "v(xdut.vbp)",
+    "supply": "i(vsupply)",
+    "en_line": "v(en_line)",
+    "en_pfd": "v(en_pfd)",
+    "pre_lo": "v(pre_lo)",
+    "pre_hi": "v(pre_hi)",
+    "pre_mid": "v(pre_mid)",
+    "pump_en": "v(pump_en)",
+    "bias_en": "v(bias_en)",
+    "clr": "v(clr)",
+    "sign": "v(sign)",
+    "win": "v(win)",
+    "lock": "v(s_lock)",
+    "state2": "v(s_state2)",
+    "state1": "v(s_state1)",
+    "state0": "v(s_state0)",
+}
+FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
+                     r"could not find|unknown subckt|not found|cannot open|can't find|unable to",
+                     re.IGNORECASE)
+CONTROLS = ["bias_en", "pre_lo", "pre_mid", "pre_hi", "clr", "en_line", "en_pfd", "pump_en",
+            "b0", "b1", "b2", "b3", "b4"]
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: str
+    netlist: str
+    vdd: float
+    band: int
+    preset: str
+    step: float
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    preset: str
+    vctl: float | None = None
+    cycles: int = 0
+    step_edge: int | None = None
+    cpu: float = 0.0
+    edges: np.ndarray | None = None
+
+
+def reference_edges(count, step_edge=None):
+    # rising edges of the reference in a lock run, the first 0.3 periods in so that the
+    # bias run can end in the low phase
+    period = 1 / FREF
+    edges = [0.3 * period]
+    for index in range(1, count):
+        if step_edge is not None and index >= step_edge:
+            period = 1 / FREF_STEP
+        edges.append(edges[-1] + period)
+    return np.array(edges)
+
+
+def pulse_train(edges, vdd):
+    # 40 ps edges at 40% duty of the period that each pulse starts
+    points = [(0.0, 0.0)]
+    periods = np.diff(edges, append=2 * edges[-1] - edges[-2])
+    for rise, period in zip(edges, periods):
+        high = rise + DUTY * period
+        points += [(rise, 0.0), (rise + EDGE, vdd), (high, vdd), (high + EDGE, 0.0)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        # keep the transistors' own time-step control, which the bridges would otherwise tighten
+        "set xtrtol=7\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def deck_head(corner, title):
+    return [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *(f".include {ROOT / p}" for p in PARENTS),
+        f".include {ROOT / 'benches/loop_tb.sp'}",
+    ]
+
+
+def band_sources(corner):
+    return [f"Vs_b{i} s_b{i} 0 {corner.vdd * ((corner.band >> i) & 1):g}" for i in range(5)]
+
+
+def write_bias_deck(corner, run):
+    # the bias settles with the line and detector held idle, in the state that the logic
+    # starts from, and its final node voltages seed the lock run
+    period = 1 / FREF
+    stop = period / 2 + (BIAS_CYCLES - 1) * period + 0.7 * period
+    edges = period / 2 + np.arange(BIAS_CYCLES) * period
+    level = {name: 0.0 for name in CONTROLS[:8]}
+    level["bias_en"] = level["clr"] = corner.vdd
+    if run.preset in ("lo", "mid", "hi"):
+        level[f"pre_{run.preset}"] = corner.vdd
+    lines = deck_head(corner, f"* mdll bias settling, {run.name} run")
+    lines += [
+        f"Vsupply vdd 0 pwl(0 0 500p {corner.vdd})",
+        f"Vbench vddb 0 pwl(0 0 500p {corner.vdd})",
+        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd)})",
+        *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
+        *band_sources(corner),
+    ]
+    if run.vctl is not None:
+        # the pump is off and no preset is on, so the loop capacitor keeps this charge
+        lines.append(f".ic v(vctl)={run.vctl:.5f}")
+    lines += [
+        ".option method=trap rshunt=1e9",
+        ".control",
+        f"tran {corner.step:g} {stop:g} {stop - 1.05 * period:g} {corner.step:g} uic",
+        *(f"meas tran {node}_{label} find v(xdut.{node}) at={at:.6g}"
+          for node in ("vbn", "vbp") for label, at in (("end", stop - 2 * corner.step),
+                                                       ("before", stop - period - 2 * corner.step))),
+        "write bias_state.raw",
+        ".endc",
+        ".end",
+    ]
+    (run.folder / "bias.sp").write_text("\n".join(lines) + "\n")
+
+
+def read_state(path):
+    # last point of every node voltage in a binary raw file
+    data = Path(path).read_bytes()
+    head, marker, values = data.partition(b"Binary:\n")
+    if not marker:
+        raise LoopError(f"{path}: not a binary raw file")
+    head = head.decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    rows = re.search(r"Variables:\n(.*)", head, re.S)[1].splitlines()[:count]
+    points = np.frombuffer(values, dtype="<f8")
+    if points.size < count or points.size % count:
+        raise LoopError(f"{path}: {points.size} values for {count} variables")
+    last = points[-count:]
+    state = {}
+    for row, value in zip(rows, last):
+        _, name, kind = row.split()[:3]
+        # device-internal nodes (name#di, name#t) take no .ic and are left to the operating point
+        if kind == "voltage" and "#" not in name:
+            state[re.sub(r"^v\((.*)\)$", r"\1", name)] = float(value)
+    return state
+
+
+def ic_lines(state):
+    # the drivers follow the logic from the first instant, so only the macro, its loads and
+    # vctl are seeded
+    keep = []
+    for name, value in sorted(state.items()):
+        if re.match(r"(n\.)?xd\d+\.|s_|vdd|refsrc", name) or name in CONTROLS:
+            continue
+        keep.append(f".ic v({name})={value:.6g}")
+    return keep
+
+
+def write_lock_deck(corner, run, library, edges, state):
+    stop = edges[-1] + 0.7 / FREF
+    lines = deck_head(corner, f"* mdll closed loop with the logic, {run.name} run")
+    lines += [
+        f"Vsupply vdd 0 {corner.vdd}",
+        f"Vbench vddb 0 {corner.vdd}",
+        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd)})",
+        *cosim.bridge_lines(corner.vdd, library),
+        *ic_lines(state),
+        ".option method=trap rshunt=1e9",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {corner.step:g} {stop:g} 0 {corner.step:g}",
+        "wrdata waves.txt " + " ".join(PROBES.values()),
+        "rusage totiter cputime",
+        ".endc",
+        ".end",
+    ]
+    (run.folder / "lock.sp").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, deck, log):
+    with open(folder / log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / log).read_text(errors="replace")
+    # the operating point under .ic reaches the floating thermal nodes of the devices only by
+    # gmin stepping, which warns of a singular matrix on the way
+    before, _, after = text.partition("Initial Transient Solution")
+    if "gmin stepping completed" in before:
+        before = "\n".join(line for line in before.splitlines() if "singular matrix" not in line)
+    bad = [line for line in (before + after).splitlines() if FAILURE.search(line)]
+    if process.returncode != 0 or bad:
+        raise LoopError(f"{folder / log}: ngspice failed (exit {process.returncode}): {bad[:3]}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def bias_run(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    write_bias_deck(corner, Run("bias", folder, "lo"))
+    cpu = ngspice(folder, "bias.sp", "bias.log")
+    text = (folder / "bias.log").read_text(errors="replace")
+    levels = {}
+    for node in ("vbn", "vbp"):
+        for label in ("end", "before"):
+            found = re.search(rf"^{node}_{label}\s*=\s*(\S+)", text, re.MULTILINE)
+            if not found:
+                raise LoopError(f"{folder / 'bias.log'}: no {node}_{label}")
+            levels[node, label] = float(found[1])
+    drift = max(abs(levels[node, "end"] - levels[node, "before"]) for node in ("vbn", "vbp"))
+    return cpu, drift
+
+
+def build_logic(corner, run, wake):
+    parameters = {"BAND": corner.band, "PRESET": cosim.PRESETS[run.preset], "WAKE": wake,
+                  "LOCK_COUNT": LOCK_COUNT, "SETTLE": SETTLE, "SIGN_WAIT": SIGN_WAIT}
+    return cosim.build(run.folder / "logic", parameters)
+
+
+def lock_run(corner, run, library, state):
+    run.edges = reference_edges(run.cycles, run.step_edge)
+    write_lock_deck(corner, run, library, run.edges, state)
+    run.cpu = ngspice(run.folder, "lock.sp", "lock.log")
+    if not (run.folder / "waves.txt").is_file():
+        raise LoopError(f"{run.folder}: ngspice wrote no waveforms")
+    with open(run.folder / "lock.log", "a") as handle:
+        handle.write(f"\nlock run cpu time: {run.cpu:.1f} s on one thread\n")
+
+
+def in_parallel(jobs):
+    # each job in its own thread, each ngspice on one core; the first failure is raised
+    results, failures = {}, []
+
+    def work(name, job):
+        try:
+            results[name] = job()
+        except (LoopError, cosim.CosimError, OSError) as error:
+            failures.append(f"{name}: {error}")
+
+    threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise LoopError("; ".join(failures))
+    return results
+
+
+def simulate(corner, folder, runs, wake=WAKE):
+    # one bias run seeds both lock runs, because the logic starts each of them with the same
+    # confirmation at vlo; the logic builds while it runs
+    for run in runs:
+        run.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(run.folder)
+    jobs = {"bias": lambda: bias_run(corner, folder / "bias")}
+    jobs.update({run.name: (lambda run=run: build_logic(corner, run, wake)) for run in runs})
+    built = in_parallel(jobs)
+    state = read_state(folder / "bias" / "bias_state.raw")
+    in_parallel({run.name: (lambda run=run: lock_run(corner, run, built[run.name], state)) for run in runs})
+    return built["bias"]
+
+
+STATES = ["reset", "search", "acquire", "locked", "standby", "fail"]
+PS = 1e12
+
+
+def logic_trace(record, vdd):
+    # state of the logic at every rising edge of its clock
+    clock = rising_edges(record.time, record.column(PROBES["ref_clk"]), vdd / 2)
+    code = np.zeros(clock.size, dtype=int)
+    for weight, name in ((4, "state2"), (2, "state1"), (1, "state0")):
+        level = np.interp(clock, record.time, record.column(PROBES[name]))
+        code += weight * (level > vdd / 2)
+    return clock, code
+
+
+def state_cycles(code):
+    return {name: int(np.sum(code == index)) for index, name in enumerate(STATES) if np.any(code == index)}
+
+
+def acquire_start(clock, code, name):
+    entered = np.flatnonzero(code == STATES.index("acquire"))
+    if entered.size == 0:
+        raise LoopError(f"{name} run: the logic never reached acquire (states {state_cycles(code)})")
+    return clock[entered[0]]
+
+
+def write_cycles(path, times, errors, record):
+    vctl = np.interp(times, record.time, record.column(PROBES["vctl"]))
+    rows = ["cycle,time_ns,phase_error_ps,vctl_v"]
+    rows += [f"{index},{t * 1e9:.6f},{e * PS:.4f},{v:.6f}"
+             for index, (t, e, v) in enumerate(zip(times, errors, vctl), start=1)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def measure_settling(run, vdd):
+    record = read_record(run.folder / "waves.txt")
+    clock, code = logic_trace(record, vdd)
+    start = acquire_start(clock, code, run.name)
+    names = {key: PROBES[key] for key in ("ref", "fb", "out", "p0", "p9", "supply")}
+    figures = measure_loop(record, names, vdd, 1 / FREF, start, HOLD)
+    times, errors = phase_errors(record, names, vdd, 1 / FREF, start)
+    write_cycles(run.folder / "cycles.csv", times, errors, record)
+    cycles = state_cycles(code)
+    return figures, errors, cycles
+
+
+def measure_step(run, vdd):
+    record = read_record(run.folder / "waves.txt")
+    clock, code = logic_trace(record, vdd)
+    start = acquire_start(clock, code, run.name)
+    names = {"ref": PROBES["ref"], "fb": PROBES["fb"]}
+    times, errors = phase_errors(record, names, vdd, 1 / FREF, start)
+    write_cycles(run.folder / "cycles.csv", times, errors, record)
+    # the first comparison across a long period is the first step cycle
+    first = int(np.searchsorted(times, run.edges[run.step_edge]))
+    if first < STEP_BEFORE or first >= errors.size - 2:
+        raise LoopError(f"{run.name} run: step at compared cycle {first} of {errors.size}")
+    return errors, first, state_cycles(code)
+
+
+def corner_from_environment():
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise LoopError(f"{name} names no file ({path!r})")
+    name = os.environ.get("SIGNOFF_CORNER", "")
+    if name not in CORNERS:
+        raise LoopError(f"no band chosen for corner {name!r}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise LoopError(f"corner supply unreadable: {error}") from None
+    setting = CORNERS[name]
+    return Corner(name, header, netlist, vdd, setting["band"], setting["preset"], setting["step"])
+
+
+def number(value):
+    return str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
+
+
+def run_corner(corner, folder, log):
+    setting = CORNERS[corner.name]
+    runs = [Run("settling", folder / "settling", corner.preset, cycles=setting["settling_cycles"]),
+            Run("step", folder / "step", setting["step_preset"], cycles=setting["step_cycles"],
+                step_edge=setting["step_edge"])]
+    cpu_bias, drift = simulate(corner, folder, runs)
+    settling, step = runs
+
+    figures = {"band_code": corner.band, "bias_drift_mv": drift * 1e3}
+    measured, settling_errors, settling_states = measure_settling(settling, corner.vdd)
+    figures.update({name: value for name, value in measured.items() if not name.startswith("phase_error_")})
+    for state, count in settling_states.items():
+        figures[f"settling_{state}_cycles"] = count
+
+    step_errors, first, step_states = measure_step(step, corner.vdd)
+    before = step_errors[first - STEP_BEFORE:first]
+    figures["step_lock_error_ps"] = np.max(np.abs(before)) * PS
+    figures["step_first_error_ps"] = (step_errors[first] - before.mean()) * PS
+    figures["step_final_error_ps"] = (step_errors[-1] - before.mean()) * PS
+    for state, count in step_states.items():
+        figures[f"step_{state}_cycles"] = count
+
+    figures["cpu_bias_s"] = cpu_bias
+    figures["cpu_settling_s"] = settling.cpu
+    figures["cpu_step_s"] = step.cpu
+    return figures, (settling_errors, step_errors, first)
+
+
+def agreement(corner, folder, params, recorded):
+    settling_errors, step_errors, first = recorded
+    setting = CORNERS[corner.name]
+    settle, step = compare.model_responses(
+        params, folder / "model", corner.band, corner.preset, setting["step_preset"],
+        settling_cycles=len(settling_errors) + 2, step_cycles=len(step_errors) - first + 2, hold=STEP_BEFORE + 4,
+        wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
+    settling_pct, step_ps = compare.settling_agreement(settling_errors * PS, settle, HOLD)
+    period_pct = compare.period_agreement(step_errors * PS, first, step, PS / FREF_STEP - PS / FREF)
+    return {"step_error_settling_pct": settling_pct, "step_error_period_pct": period_pct,
+            "step_error_pct": max(settling_pct, period_pct)}
+
+
+def main(fit):
+    # fit(corner folder) returns the model parameter file refitted at this corner
+    import sys
+    try:
+        corner = corner_from_environment()
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+        figures, recorded = run_corner(corner, folder, lambda text: print(text, file=sys.stderr))
+        for name, value in figures.items():
+            print(f"{name} = {number(value)}", flush=True)
+        params = fit(folder / "fit")
+        for name, value in agreement(corner, folder, params, recorded).items():
+            print(f"{name} = {number(value)}", flush=True)
+    except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    return 0
