@@ -97,7 +97,11 @@ def model_bench(args):
 
     values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector,
                                                        [scans[FREF], scans[FSLOW], levels], PERIOD_PS)
-    params = folder / PARAMS
+    # the table keeps its final name only once the whole bench has passed
+    params = folder / "model_params.work.txt"
+    final_params = folder / PARAMS
+    if final_params.exists():
+        final_params.unlink()
     model.write_params(params, values, f"benches/mdll.py model at corner {corner.name}")
 
     # loop gain at the lock point of the middle band
@@ -108,7 +112,7 @@ def model_bench(args):
     figures.update(
         lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3, pump_up_ua=up, pump_dn_ua=dn,
         pump_mismatch_pct=100 * (up - dn) / pump_ua, c_loop_ff=pump.c_loop_ff,
-        loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.bandwidth_hz(a, FREF) / 1e6,
+        loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.loop_bandwidth_hz(a0, FREF) / 1e6,
         loop_bw_ln_mhz=-math.log(1 - a) * FREF / (2 * math.pi) / 1e6,
     )
     d_vmid = fit.line_delay_ps(coefficients, band, fit.starve_ua(bias.cs_ff, bias.vmid, PERIOD_PS),
@@ -139,11 +143,13 @@ def model_bench(args):
     preset = "lo" if d_lo[band] - PERIOD_PS > PERIOD_PS - d_hi[band] else "hi"
     response = model.run_scenario(params, "settle", workdir, band, preset=preset, binary=binary)
     a_model = fit.gain_from_response(response.error_ps)
-    figures.update(model_start_error_ps=response.error_ps[0], loop_gain_model_a=a_model,
-                   loop_bw_model_mhz=fit.bandwidth_hz(a_model, FREF) / 1e6)
+    figures.update(model_start_error_ps=response.error_ps[0], loop_gain_model_a=a_model)
+    if 0 < a_model < 0.8:
+        figures["loop_bw_model_mhz"] = fit.bandwidth_hz(a_model, FREF) / 1e6
     figures["assertion_failures"] = failures
     figures["cpu_s"] = time.time() - start
 
+    params.replace(final_params)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -152,10 +158,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="block runs, fits and the model with the controller")
+    loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
+    loop.add_argument("--params", help="model parameter file in place of the refit, for a quick look")
     args = parser.parse_args()
     try:
         if args.command == "model":
             model_bench(args)
+        elif args.command == "loop":
+            from mdllbench import loop as loop_bench
+            sys.exit(loop_bench.main(args.params))
     except (blocks.BenchError, MeasureError) as error:
         fail(str(error))
 

@@ -317,14 +317,21 @@ module mdll_model (
   task automatic launch(bit line_path);
     fork
       begin
-        real d;
+        real d, mid;
         bit alive = 1;
         int stages = line_path ? BUFFER_STAGES + LINE_STAGES : BUFFER_STAGES;
         #(gate_ps);
+        // each stage delay is taken at the middle of its transition, so a change of the
+        // starve current during the transition reaches the stage as it does on silicon
         for (int s = 0; s < stages && alive; s++) begin
           d = stage_ps($realtime);
           if (d < 0) alive = 0;
-          else #(d);
+          else begin
+            #(d / 2.0);
+            mid = stage_ps($realtime);
+            if (mid < 0) alive = 0;
+            else if (mid > d / 2.0) #(mid - d / 2.0);
+          end
         end
         if (alive) begin
           #(tap_ps);

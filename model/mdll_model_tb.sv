@@ -9,7 +9,7 @@ module mdll_model_tb;
   real delay_scale = 1.0;
   logic ref_clk, sign, win;
   real vctl, phase_error_ps;
-  int unsigned assertion_failures;
+  int unsigned compare_count, assertion_failures;
 
   real period_ps = 2000.0;
   real step_period_ps = 0.0;
@@ -17,13 +17,15 @@ module mdll_model_tb;
   int settle_cycles = 60;
   int step_cycles = 0;
   int code = 6;
+  int retune = -1;
   string preset = "mid";
 
   mdll_model u_model (
     .\ref (ref_pin), .en_line(en_line), .en_pfd(en_pfd), .clr(clr), .pump_en(pump_en),
     .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi), .bias_en(bias_en), .band(band),
     .delay_scale(delay_scale), .ref_clk(ref_clk), .sign(sign), .win(win), .vctl(vctl),
-    .phase_error_ps(phase_error_ps), .assertion_failures(assertion_failures)
+    .phase_error_ps(phase_error_ps), .compare_count(compare_count),
+    .assertion_failures(assertion_failures)
   );
 
   // reference at 40% duty
@@ -50,6 +52,7 @@ module mdll_model_tb;
     void'($value$plusargs("settle=%d", settle_cycles));
     void'($value$plusargs("step_cycles=%d", step_cycles));
     void'($value$plusargs("delay_scale=%f", delay_scale));
+    void'($value$plusargs("retune=%d", retune));
     band = code[4:0];
 
     cycles(2);
@@ -69,6 +72,11 @@ module mdll_model_tb;
     pre_hi = 0;
     pump_en = 1;
     cycles(settle_cycles);
+    // a band change with the pump on, which the model must flag
+    if (retune >= 0) begin
+      band = retune[4:0];
+      cycles(2);
+    end
     if (step_cycles > 0) begin
       period_ps = step_period_ps;
       cycles(step_cycles);

@@ -1,5 +1,3 @@
-// the reference gates see the raw reference, so their enables must only move
-// while it is low: an enable raised in the high phase passes a runt edge
 module mdll_launch (
   input  logic clk,
   input  logic rst_n,
@@ -11,6 +9,8 @@ module mdll_launch (
   output logic pfd_clr
 );
 
+  // The reference gates see the reference itself, so their enables must only
+  // move while it is low. An enable raised in the high phase passes a runt edge.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_line <= 1'b0;

@@ -23,8 +23,9 @@ module mdll_reading (
   localparam logic [2:0] PFD    = 3'd3;
   localparam logic [2:0] WAIT   = 3'd4;
 
-  // the wait counter starts two cycles after the line opens
-  localparam logic [3:0] FIRST_LOOK = 4'd6;
+  // counted from the line opening: the replica edge passes on the second clock,
+  // and the synchroniser adds two more
+  localparam logic [3:0] FIRST_LOOK = 4'd5;
 
   logic [2:0] phase;
   logic [3:0] count;
@@ -44,10 +45,10 @@ module mdll_reading (
   assign pfd_open  = (phase == PFD);
   assign clr       = (phase == IDLE) || (phase == SETTLE);
 
-  // An early reading is always decided one cycle after the replica edge, while a
-  // late one waits for the line edge, which may be several periods away. A late
-  // value or a changed value at the first look is therefore final, and only an
-  // unchanged early value waits for the full sign wait.
+  // An early reading is decided at the replica edge, while a late one may wait for
+  // a line edge several periods later. A late value or a changed value at the
+  // first look is therefore final, and only an unchanged early value waits for
+  // the full sign wait.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase  <= IDLE;

@@ -66,7 +66,7 @@ module mdll_seq #(
   localparam logic [1:0] LAST_TRY   = 2'(ACQUIRE_TRIES - 1);
 
   // the lock detector starts once the first decision has passed the synchroniser
-  localparam logic [3:0] TRACK_START = 4'd6;
+  localparam logic [3:0] TRACK_START = 4'd5;
 
   logic [1:0] mode, mode_next;
   logic [2:0] state_next;
@@ -86,7 +86,8 @@ module mdll_seq #(
   logic       pump_d, pre_lo_d, pre_mid_d, pre_hi_d, bias_d, lock_d;
 
   assign settle_min = (settle_count < 4'd3) ? 4'd3 : settle_count;
-  assign awake      = bias_en && (awake_count >= wake_count);
+  // the line opens half a cycle after the count is reached
+  assign awake      = bias_en && ({1'b0, awake_count} + 9'd1 >= {1'b0, wake_count});
   assign track      = (state == LOCKED) || (state == ACQUIRE && phase == TRACK && step >= TRACK_START);
 
   // next state
@@ -123,6 +124,8 @@ module mdll_seq #(
         end
 
         STANDBY: begin
+          if (band_written)
+            fail_kept_next = 1'b0;
           if (!standby) begin
             if (fail_kept) begin
               state_next = FAIL;

@@ -23,6 +23,18 @@ def test_bandwidth_exact():
     assert fit.bandwidth_hz(0.31, 250e6) / 1e6 == pytest.approx(29.9 / 2, abs=0.05)
 
 
+def test_loop_bandwidth_two_tap():
+    # with no late share the two-tap loop is the first-order loop
+    assert fit.loop_bandwidth_hz(0.31, 500e6, late=0) / 1e6 == pytest.approx(29.87, abs=0.01)
+    assert fit.loop_bandwidth_hz(0.155, 500e6, late=0) == pytest.approx(fit.bandwidth_hz(0.155, 500e6), rel=1e-4)
+    a, a0 = fit.loop_gain(116.0, 2500.0, 1500.0)
+    assert fit.loop_bandwidth_hz(a0, 500e6) == pytest.approx(fit.bandwidth_hz(a, 500e6), rel=0.03)
+    # four times the pump leaves the 8 to 25 MHz row far behind
+    assert fit.loop_bandwidth_hz(4 * a0, 500e6) > 100e6
+    # a loop that never falls 3 dB reads half the reference
+    assert fit.loop_bandwidth_hz(1.9, 500e6, late=0) == pytest.approx(250e6)
+
+
 def test_bandwidth_outside():
     for a in (0.0, 1.0, -0.1, 0.9):
         with pytest.raises(BenchError):
@@ -102,7 +114,7 @@ def test_bias_step_fit():
     t_step = 20e-9
     ripple = 0.03 * np.sin(2 * np.pi * time / period)
     value = 10 + 2 * np.where(time > t_step, fit.two_pole_step(time - t_step, tau1, tau2, weight), 0) + ripple
-    got = fit.fit_bias_step(time, value, t_step, period, 10.0, 12.0, span_cycles=40)
+    got = fit.fit_bias_step(time, value, [(t_step, 10.0, 12.0, 40)], period)
     assert got[0] == pytest.approx(tau1, rel=0.05)
     assert got[1] == pytest.approx(tau2, rel=0.05)
     assert got[2] == pytest.approx(weight, abs=0.02)
@@ -191,3 +203,15 @@ def test_header_temperature(tmp_path):
     header.write_text("* no temperature\n")
     with pytest.raises(BenchError):
         header_at(corner, 75.0, tmp_path)
+
+
+def test_scenario_arguments(tmp_path):
+    params = CASES / "model_params.txt"
+    with pytest.raises(BenchError, match="scenario"):
+        model.run_scenario(params, "phase", tmp_path, 6)
+    with pytest.raises(BenchError, match="preset"):
+        model.run_scenario(params, "settle", tmp_path, 6, preset="top")
+    with pytest.raises(BenchError, match="band"):
+        model.run_scenario(params, "settle", tmp_path, 32)
+    with pytest.raises(BenchError):
+        model.run_scenario(tmp_path / "absent.txt", "settle", tmp_path, 6)

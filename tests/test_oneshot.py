@@ -13,7 +13,9 @@ PS = 1e-12
 NS = 1e-9
 RAMP = 20 * PS
 RESET = 50 * PS
+PERIOD = 2 * NS
 NAMES = {"ref": "v(ref_det)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "sign": "v(sign)", "clr": "v(clr)"}
+LINE = {**NAMES, "p0": "v(p0)", "p9": "v(p9)"}
 
 
 def steps(start, changes):
@@ -29,11 +31,11 @@ def steps(start, changes):
 
 def write_readings(path, errors_ps, drop=(), sign_level=None, extra_ref=False):
     # one detector comparison in every clr window, the reference edge 1 ns into it
-    traces = {name: [] for name in NAMES}
+    traces = {name: [] for name in LINE}
     clr, sign = [], []
     held = 0
     for number, error in enumerate(errors_ps):
-        start = 1 * NS + 10 * NS * number
+        start = 3 * NS + 10 * NS * number
         ref = start + 1 * NS
         fb = ref + error * PS
         later = max(ref, fb)
@@ -42,26 +44,29 @@ def write_readings(path, errors_ps, drop=(), sign_level=None, extra_ref=False):
         traces["fb"] += [(fb, 1), (fb + 1 * NS, 0)]
         traces["up"] += [(ref, 1), (later + RESET, 0)]
         traces["dn"] += [(fb, 1), (later + RESET, 0)]
+        # the line launched its edge half a period before clr fell
+        traces["p0"] += [(start - PERIOD / 2, 1), (start, 0)]
+        traces["p9"] += [(start - PERIOD / 2 + PERIOD + error * PS, 1), (start + PERIOD, 0)]
         if extra_ref and number == 0:
             traces["ref"] = [(start - 2 * NS, 1), (start - 1 * NS, 0)] + traces["ref"]
         decision = int(error > 0)
         if decision != held:
             sign.append((later + 30 * PS, decision))
             held = decision
-    stop = 10 * NS * len(errors_ps) + 2 * NS
+    stop = 10 * NS * len(errors_ps) + 4 * NS
 
     columns = {"v(clr)": steps(1, clr), "v(sign)": steps(0, sign)}
-    for role in ("ref", "fb", "up", "dn"):
+    for role in ("ref", "fb", "up", "dn", "p0", "p9"):
         changes = [] if role in drop else sorted(traces[role])
-        columns[NAMES[role]] = steps(0, changes)
+        columns[LINE[role]] = steps(0, changes)
     if sign_level is not None:
         columns["v(sign)"] = (np.array([0.0, stop]), np.array([sign_level, sign_level]))
 
     grid = [np.linspace(0, stop, 400)] + [trace[0] for trace in columns.values()]
     time = np.unique(np.concatenate(grid))
     time = time[(time >= 0) & (time <= stop)]
-    data = [time] + [np.interp(time, *columns[name]) for name in NAMES.values()]
-    np.savetxt(path, np.column_stack(data), fmt="%.12e", header=" time " + " ".join(NAMES.values()), comments="")
+    data = [time] + [np.interp(time, *columns[name]) for name in LINE.values()]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e", header=" time " + " ".join(LINE.values()), comments="")
     return read_record(path)
 
 
@@ -71,7 +76,21 @@ def test_signs_and_errors(tmp_path):
     assert [r["sign"] for r in found] == [1, 0, 1, 0]
     assert [r["up_first"] for r in found] == [1, 0, 1, 0]
     assert [r["phase_error_ps"] for r in found] == pytest.approx([48.0, -31.0, 7.5, -2.0], abs=0.01)
-    assert [r["open_ns"] for r in found] == pytest.approx([1.0, 11.0, 21.0, 31.0], abs=1e-6)
+    assert [r["open_ns"] for r in found] == pytest.approx([3.0, 13.0, 23.0, 33.0], abs=1e-6)
+
+
+def test_line_delay(tmp_path):
+    record = write_readings(tmp_path / "w.txt", [48.0, -31.0])
+    found = read_signs(record, LINE, VDD, PERIOD)
+    assert [r["line_delay_ps"] for r in found] == pytest.approx([2048.0, 1969.0], abs=0.01)
+    assert "line_delay_ps" not in read_signs(record, NAMES, VDD)[0]
+
+
+@pytest.mark.parametrize("role", ["p0", "p9"])
+def test_missing_line_edge_fails(tmp_path, role):
+    record = write_readings(tmp_path / "w.txt", [48.0], drop=(role,))
+    with pytest.raises(MeasureError, match=rf"no line edge on v\({role}"):
+        read_signs(record, LINE, VDD, PERIOD)
 
 
 def test_edge_before_window_is_not_paired(tmp_path):

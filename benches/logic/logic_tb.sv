@@ -119,7 +119,6 @@ module logic_tb;
   int bias_cycles, wake_short, wake_checked;
   int acquire_run, acquire_max, acquire_entries;
   logic [2:0] state_seen;
-  logic any_preset_seen;
   int cycle_count;
 
   initial begin
@@ -136,7 +135,6 @@ module logic_tb;
     acquire_max      = 0;
     acquire_entries  = 0;
     state_seen       = RESET;
-    any_preset_seen  = 1'b0;
     cycle_count      = 0;
   end
 
@@ -151,12 +149,13 @@ module logic_tb;
     end
   end
 
-  always @(posedge en_line) begin
+  // vctl is released when the pump connects, because no preset is ever high with the pump on
+  always @(posedge en_line or posedge pump_en) begin
     if (released) begin
       wake_checked++;
       if (bias_cycles < int'(dut.wake_count)) begin
         wake_short++;
-        $display("note %s line opened %0d cycles after bias_en", case_name, bias_cycles);
+        $display("note %s line opened or pump connected %0d cycles after bias_en", case_name, bias_cycles);
       end
     end
   end
@@ -196,15 +195,6 @@ module logic_tb;
         $display("note %s bias_en %b in state %0d at %.1f ps", case_name, bias_en, state_seen, $realtime);
       end
 
-      // a preset released with the bias on counts as a wake
-      if (any_preset_seen && !(pre_lo || pre_mid || pre_hi) && bias_en === 1'b1) begin
-        wake_checked++;
-        if (bias_cycles < int'(dut.wake_count)) begin
-          wake_short++;
-          $display("note %s preset released %0d cycles after bias_en", case_name, bias_cycles);
-        end
-      end
-      any_preset_seen = pre_lo || pre_mid || pre_hi;
       state_seen = dut.state;
     end
   end
@@ -687,6 +677,15 @@ module logic_tb;
     check(dut.state == FAIL && pre_mid && !pump_en && bias_en && !en_line && !lock,
           "fail holds vmid with the pump off and the bias on");
 
+    // standby is taken from fail, and the wake returns to it
+    set_control(1, 1'b1);
+    expect_standby("fail");
+    cycles(10);
+    set_control(1, 1'b0);
+    cycles(3);
+    status(state, locked, lost, done, failed);
+    check(state == FAIL && failed && bias_en, "the wake from standby returns to fail");
+
     // a band write leaves fail
     good = (true_low() + true_high()) / 2;
     write_reg(BAND, 16'(good));
@@ -817,7 +816,7 @@ module logic_tb;
     logic [15:0] data;
     logic [15:0] expect_reset [8];
     int waited;
-    expect_reset = '{16'h0000, 16'h1010, 16'h000c, 16'h0010, 16'h0004, 16'h0000, 16'h00a4, 16'h0000};
+    expect_reset = '{16'h0000, 16'h1010, 16'h000c, 16'h0010, 16'h0004, 16'h0000, 16'h00a3, 16'h0000};
     for (int address = 0; address < 8; address++) begin
       read_reg(3'(address), data);
       check(data == expect_reset[address], $sformatf("register %0d resets to 0x%04h (0x%04h)", address,
@@ -852,7 +851,7 @@ module logic_tb;
     write_reg(WAKE, 16'd20);
     write_reg(LOCK, 16'd16);
     write_reg(LOSS, 16'd4);
-    write_reg(READING, 16'h00a4);
+    write_reg(READING, 16'h00a3);
     write_reg(BAND, 16'd16);
     write_reg(CONTROL, 16'h0001);
     cycles(2);
@@ -896,7 +895,7 @@ module logic_tb;
     check(preset_many == 0, "at most one preset high");
     check(preset_with_pump == 0, "no preset while the pump is on");
     check(bias_wrong == 0, "bias_en low only in reset and standby");
-    check(wake_short == 0, $sformatf("wake count kept before %0d line openings and preset releases", wake_checked));
+    check(wake_short == 0, $sformatf("wake count kept before %0d line openings and pump connections", wake_checked));
     check(acquire_max <= ACQUIRE_LIMIT, $sformatf("acquire lasted at most %0d cycles (%0d)", ACQUIRE_LIMIT, acquire_max));
     check(readings_wrong == 0 && readings_undecided == 0,
           $sformatf("%0d sign readings agree with the model", readings));

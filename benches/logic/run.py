@@ -323,6 +323,10 @@ def main():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise BenchError("rtl/ holds no .sv file")
+
+    # the reset test needs no model, so its figure stands even when the closed runs can't be made
+    print(f"reset_unknown = {reset_test(rtl, work)}", flush=True)
+
     if not MODEL.is_file():
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing")
     corners = {}
@@ -332,7 +336,6 @@ def main():
             raise BenchError(f"{path} is missing")
         corners[corner] = path
 
-    reset_unknown = reset_test(rtl, work)
     binary = build_closed(rtl, work)
 
     checks = failed = 0
@@ -366,7 +369,6 @@ def main():
 
     print(f"failures = {failed}")
     print(f"checks = {checks}")
-    print(f"reset_unknown = {reset_unknown}")
 
 
 if __name__ == "__main__":

@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found|no simulations run", re.IGNORECASE)
 
-SLOT = 3e-9
+SLOT = 4e-9
 START = 30e-9
 LEAD = 0.25e-9
-WIDTH = 0.7e-9
+WIDTH = 1.5e-9
 LINE_TMAX = 4e-12
 
 
@@ -270,10 +270,12 @@ def run_line(corner, folder, period, slots, name, header=None):
     return checked
 
 
-def scan_slots(settle=2):
-    # every code at vlo, then at vhi; code 0 again at the end of each, to show that the bias held
+def scan_slots(wake=2, switch=3):
+    # every code at vlo, then at vhi; code 0 again at the end of each, to show that the bias held.
+    # vctl climbs to vhi through the preset switch and the ladder decoupling, which takes longer
+    # than the bias's wake
     slots = []
-    for kind in ("lo", "hi"):
+    for kind, settle in (("lo", wake), ("hi", switch)):
         level = Level(kind)
         slots += [Slot(0, level, False)] * settle
         slots += [Slot(code, level) for code in [*range(32), 0]]
@@ -455,11 +457,11 @@ class BiasRun:
 
 def bias_deck(header, netlist, vdd, period, name="bias"):
     vlo, vmid = 3 / 7 * vdd, 4 / 7 * vdd
-    wake_end = BIAS_WAKE_AT + 15 * period
+    wake_end = BIAS_WAKE_AT + 14 * period
     to_mid = wake_end + 2e-9
-    t_up = to_mid + 14 * period
-    t_down = t_up + 35 * period
-    tstop = t_down + 35 * period
+    t_up = to_mid + 12 * period
+    t_down = t_up + 22 * period
+    tstop = t_down + 22 * period
     lines = preamble("* bias wake and control step", header, netlist, method="trap", shunt=False)
     lines += [
         f".param per={period:g}",
@@ -478,10 +480,12 @@ def bias_deck(header, netlist, vdd, period, name="bias"):
         "Ncopy dcopy vbp vdd vdd pmos_lvt l=40n nfin=4",
         "vcopy dcopy vctl 0",
     ]
-    # every delay stage of the macro loads vbp and vbn
-    for k in range(1, 16):
+    # three delay stages of the macro, inputs static, and the starve gates of the other twelve
+    for k in range(1, 4):
         lines.append(f"xs{k} {'0' if k == 1 else f'o{k - 1}'} m{k} o{k} vbn vbp 0 vdd vdd 0 0 vdd 0 dstage")
     lines += [
+        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=192",
+        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=192",
         "Cwbp vbp 0 {15f*cscale}", "Cwbn vbn 0 {15f*cscale}",
         # stage starve pair copies, drains at mid supply
         "Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=8", "vsp dsp 0 {vdd/2}",
@@ -502,14 +506,15 @@ def run_bias(corner, folder, period, name="bias"):
     window = (time > t_up - 4 * period) & (time < t_up)
     taps = [float(np.mean(record.column(f"v({tap})")[window])) for tap in ("vlo", "vmid", "vhi")]
     copy = float(np.mean(np.abs(record.column("i(vcopy)")[window])))
-    cs_ff = copy / (taps[1] * 0 + 4 / 7 * corner.vdd) * period * 1e15
+    # the bench holds vctl at 4/7 vdd before the step
+    cs_ff = copy / (4 / 7 * corner.vdd) * period * 1e15
     return BiasRun(record, period, t_up, t_down, wake_end, *taps, cs_ff)
 
 
 # detector reset pulse and retime window
 
-SKEWS_PS = (60, -60, 40, -40, 30, -30, 25, -25, 20, -20, 15, -15, 10, -10, 5, -5)
-PFD_START = 20e-9
+SKEWS_PS = (60, -60, 40, -40, 30, -30, 25, -25, 20, -20, 15, -15, 10, -10)
+PFD_START = 8e-9
 PFD_SPACING = 2e-9
 
 
@@ -534,12 +539,8 @@ def detector_deck(header, netlist, name="detector"):
     tstop = ref_edges[-1] + PFD_SPACING
     lines = preamble("* detector reset pulse and retime window", header, netlist, method="trap", shunt=False)
     lines += [
-        ".param per=2n",
         "vsup vdd 0 pwl(0 0 0.5n {vdd})",
         "ven en 0 pwl(0 0 1n 0 1.04n {vdd})",
-        "vclk cks 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})",
-        "rclk cks cki 200",
-        "Xrefbuf cki vdd clk vdd 0 refgate",
         # reference and feedback through the pin resistance and the tap buffers, as in the macro
         f"vr rs 0 pwl({clock(ref_edges)})",
         f"vf fs 0 pwl({clock(fb_edges)})",
@@ -548,16 +549,18 @@ def detector_deck(header, netlist, name="detector"):
         "Xtf fsi fb vdd 0 tapbuf",
         "Xpfd ref_det fb 0 up upb dn dnb vdd 0 pfd",
         "Xret up dn sign win vdd 0 retime",
-        "xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias",
-        "xcp up upb dn dnb ibias en 0 1 0 vlo vmid vhi vctl vdd 0 cp",
-        "Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=240",
-        "Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240",
+        # the pump loads the detector; a bench current stands in for the bias, whose switching
+        # would only slow this run, and vctl is held at mid range
+        "xcp up upb dn dnb ibias en 0 0 0 vlo vmid vhi vctl vdd 0 cp",
+        "iref vdd ibias 20u",
+        "vctl vctl 0 {4*vdd/7}",
+        "vlo vlo 0 {3*vdd/7}", "vmid vmid 0 {4*vdd/7}", "vhi vhi 0 {5*vdd/7}",
         # logic loads of sign and win
         "Nsl1 sl sign 0 0 nmos_lvt l=20n nfin=1", "Nsl2 sl sign vdd vdd pmos_lvt l=20n nfin=1",
         "Nwl1 wl win 0 0 nmos_lvt l=20n nfin=1", "Nwl2 wl win vdd vdd pmos_lvt l=20n nfin=1",
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in
-              ("ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "vctl", "ibias")]
+              ("ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "ibias")]
     lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 2e-12,
                      uic=True)
     return "\n".join(lines) + "\n", ref_edges

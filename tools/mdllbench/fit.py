@@ -101,16 +101,36 @@ def loop_gain(pump_ua, slope_ps_per_v, c_loop_ff, buffer_stages=2, line_stages=9
 
     a0 = I_pump |dD/dvctl| / C corrects the nine line stages. The input buffer's stages took
     their delay before the correction, so the first comparison sees (9 - 2)/9 of it and the next
-    the rest: e[n+1] = (1 - 7 a0/9) e[n] - (2 a0/9) e[n-1]. a is one less the dominant root.
-    Returns (a, a0).
+    the rest: e[n+1] = (1 - 7 a0/9) e[n] - (2 a0/9) e[n-1]. a is one less the magnitude of the
+    slowest root. Returns (a, a0).
     """
     a0 = pump_ua * 1e-6 * abs(slope_ps_per_v) * 1e-12 / (c_loop_ff * 1e-15)
-    late = buffer_stages / line_stages
-    roots = np.roots([1.0, -(1.0 - (1.0 - late) * a0), late * a0])
-    dominant = max(roots, key=abs)
-    if abs(dominant.imag) > 1e-12:
-        raise BenchError(f"loop gain {a0:.3f} gives complex poles")
-    return 1.0 - dominant.real, a0
+    roots = np.roots(characteristic(a0, buffer_stages / line_stages))
+    return 1.0 - float(np.max(np.abs(roots))), a0
+
+
+def characteristic(a0, late):
+    return [1.0, -(1.0 - (1.0 - late) * a0), late * a0]
+
+
+def loop_bandwidth_hz(a0, f_ref, late=2 / 9, points=20001):
+    """-3 dB frequency of the sampled loop H(z) = a0 / (1 - 1/z + a0 ((1 - late)/z + late/z^2)).
+
+    With late = 0 this is the first-order loop of bandwidth_hz. A loop that stays above -3 dB up
+    to half the reference reads f_ref / 2.
+    """
+    if a0 <= 0:
+        raise BenchError(f"loop gain {a0} is not positive")
+    theta = np.linspace(0.0, math.pi, points)
+    z = np.exp(-1j * theta)
+    gain = np.abs(a0 / (1 - z + a0 * ((1 - late) * z + late * z * z)))
+    below = np.flatnonzero(gain < 2 ** -0.5)
+    if below.size == 0:
+        return f_ref / 2
+    k = below[0]
+    # straight between the two grid points around the crossing
+    share = (gain[k - 1] - 2 ** -0.5) / (gain[k - 1] - gain[k])
+    return (theta[k - 1] + share * (theta[k] - theta[k - 1])) * f_ref / (2 * math.pi)
 
 
 def bandwidth_hz(a, f_ref):
@@ -127,7 +147,7 @@ def bandwidth_hz(a, f_ref):
 
 
 def gain_from_response(errors_ps, floor_ps=3.0):
-    """Per-cycle gain from a settling response: ratio of successive errors over the decay."""
+    """Per-cycle gain from a settling response: the decay of the error's size, in log, down to the floor."""
     e = np.asarray(errors_ps, dtype=float)
     big = np.flatnonzero(np.abs(e) > floor_ps)
     if big.size < 4:
@@ -135,9 +155,8 @@ def gain_from_response(errors_ps, floor_ps=3.0):
     stop = big[-1]
     start = 1
     x = np.arange(start, stop + 1)
-    y = np.log(np.abs(e[start:stop + 1]))
-    if np.any(np.sign(e[start:stop + 1]) != np.sign(e[start])):
-        raise BenchError("the settling response changes sign before the floor")
+    # the envelope, so that a ringing response reads its decay too
+    y = np.log(np.maximum(np.abs(e[start:stop + 1]), floor_ps))
     slope = np.polyfit(x, y, 1)[0]
     return 1.0 - math.exp(slope)
 
@@ -173,32 +192,35 @@ def two_pole_step(t, tau1, tau2, weight):
     return 1.0 - weight * np.exp(-t / tau1) - (1.0 - weight) * np.exp(-t / tau2)
 
 
-def fit_bias_step(time, value, t_step, period, before, after, span_cycles=30, oversample=8):
-    """Fit the normalised step response of the starve current with two poles.
+def fit_bias_step(time, value, steps, period, oversample=8):
+    """Fit the normalised step responses of the starve current with two shared poles.
 
-    The data and the model are both averaged over a sliding reference period, which removes
-    the switched-capacitor ripple. before and after are the settled values. Returns
-    (tau1, tau2, weight) in seconds.
+    steps: list of (t_step, before, after, span_cycles), before and after the settled values.
+    The data and the model are both averaged over a sliding reference period, which removes the
+    switched-capacitor ripple. Returns (tau1, tau2, weight, rms) in seconds.
     """
-    if after == before:
-        raise BenchError("the control step moved no current")
-    grid = np.arange(t_step - period, t_step + (span_cycles + 1) * period, period / 400)
-    data = (np.interp(grid, time, value) - before) / (after - before)
     kernel = np.ones(400) / 400
-    smooth = np.convolve(data, kernel, mode="valid")
-    ends = grid[399:]
-    sample = t_step + period * np.arange(1, span_cycles * oversample + 1) / oversample
-    measured = np.interp(sample, ends, smooth)
+    cases = []
+    for t_step, before, after, span in steps:
+        if after == before:
+            raise BenchError("the control step moved no current")
+        grid = np.arange(t_step - period, t_step + (span + 1) * period, period / 400)
+        data = (np.interp(grid, time, value) - before) / (after - before)
+        ends = grid[399:]
+        sample = t_step + period * np.arange(1, span * oversample + 1) / oversample
+        measured = np.interp(sample, ends, np.convolve(data, kernel, mode="valid"))
+        cases.append((grid - t_step, ends, sample, measured))
 
     def residual(p):
-        model = two_pole_step(grid - t_step, p[0], p[1], p[2])
-        model_smooth = np.convolve(model, kernel, mode="valid")
-        return np.interp(sample, ends, model_smooth) - measured
+        out = []
+        for offset, ends, sample, measured in cases:
+            model = np.convolve(two_pole_step(offset, p[0], p[1], p[2]), kernel, mode="valid")
+            out.append(np.interp(sample, ends, model) - measured)
+        return np.concatenate(out)
 
     best = None
-    for tau1, tau2, weight in ((0.3 * period, 5 * period, 0.8), (period, 10 * period, 0.9),
-                               (0.1 * period, 3 * period, 1.1)):
-        result = least_squares(residual, [tau1, tau2, weight],
+    for start in ((0.3 * period, 5 * period, 0.8), (period, 10 * period, 0.9), (0.1 * period, 3 * period, 0.7)):
+        result = least_squares(residual, start,
                                bounds=([period / 100, period / 100, 0.0], [50 * period, 500 * period, 2.0]))
         if best is None or result.cost < best.cost:
             best = result
@@ -260,19 +282,14 @@ def bias_response(run):
 
     # control step: stage current, both starve devices
     stage = copies[1] + copies[2]
-    fits = []
+    steps = []
     for t_step, t_next in ((run.t_up, run.t_down), (run.t_down, None)):
         before = cycle_averages(time, stage, t_step - 4 * period, period, 4).mean()
         end = t_next if t_next is not None else time[-1]
         after = cycle_averages(time, stage, end - 5 * period, period, 4).mean()
-        span = int((end - t_step) / period) - 6
-        fits.append(fit_bias_step(time, stage, t_step, period, before, after, span_cycles=span))
-    tau1 = float(np.mean([f[0] for f in fits]))
-    tau2 = float(np.mean([f[1] for f in fits]))
-    weight = float(np.mean([f[2] for f in fits]))
-    worst = max(f[3] for f in fits)
-    return {"wake_cycles": wake, "tau1": tau1, "tau2": tau2, "weight": weight, "fit_rms": worst,
-            "fits": fits}
+        steps.append((t_step, before, after, int((end - t_step) / period) - 6))
+    tau1, tau2, weight, rms = fit_bias_step(time, stage, steps, period)
+    return {"wake_cycles": wake, "tau1": tau1, "tau2": tau2, "weight": weight, "fit_rms": rms}
 
 
 def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0):

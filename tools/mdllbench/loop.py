@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 from mdllmeas import MeasureError, measure_loop, phase_errors, read_record
 from mdllmeas.edges import rising_edges
 
-from . import compare, cosim
+from . import blocks, compare, cosim, fit, model
 from .blocks import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,12 +22,11 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {
     "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
-    "ss": {"band": 2, "preset": "lo", "step_preset": "mid", "step": 2e-12,
+    "ss": {"band": 1, "preset": "hi", "step_preset": "lo", "step": 2e-12,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
-    "ff": {"band": 12, "preset": "lo", "step_preset": "mid", "step": 1e-12,
+    "ff": {"band": 13, "preset": "lo", "step_preset": "mid", "step": 1e-12,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
 }
-
 FREF = 500e6
 FREF_STEP = 495e6
 DUTY = 0.4
@@ -36,7 +36,7 @@ WAKE = 2
 LOCK_COUNT = 8
 SETTLE = 3
 SIGN_WAIT = 6
-STEP_BEFORE = 8
+STEP_BEFORE = compare.STEP_BEFORE
 HOLD = 20
 
 PARENTS = ["spice/inbuf.sp", "spice/line.sp", "spice/mdll.sp"]
@@ -93,7 +93,6 @@ class Run:
     name: str
     folder: Path
     preset: str
-    vctl: float | None = None
     cycles: int = 0
     step_edge: int | None = None
     cpu: float = 0.0
@@ -119,7 +118,7 @@ def pulse_train(edges, vdd):
     for rise, period in zip(edges, periods):
         high = rise + DUTY * period
         points += [(rise, 0.0), (rise + EDGE, vdd), (high, vdd), (high + EDGE, 0.0)]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
 def spiceinit(folder):
@@ -144,39 +143,33 @@ def band_sources(corner):
     return [f"Vs_b{i} s_b{i} 0 {corner.vdd * ((corner.band >> i) & 1):g}" for i in range(5)]
 
 
-def write_bias_deck(corner, run):
-    # the bias settles with the line and detector held idle, in the state that the logic
-    # starts from, and its final node voltages seed the lock run
+def write_bias_deck(corner, folder):
+    # the bias settles with the line and detector held idle and vctl preset to vlo, the state
+    # from which the logic makes its first reading; the final node voltages seed the lock runs
     period = 1 / FREF
     stop = period / 2 + (BIAS_CYCLES - 1) * period + 0.7 * period
     edges = period / 2 + np.arange(BIAS_CYCLES) * period
     level = {name: 0.0 for name in CONTROLS[:8]}
-    level["bias_en"] = level["clr"] = corner.vdd
-    if run.preset in ("lo", "mid", "hi"):
-        level[f"pre_{run.preset}"] = corner.vdd
-    lines = deck_head(corner, f"* mdll bias settling, {run.name} run")
+    level["bias_en"] = level["clr"] = level["pre_lo"] = corner.vdd
+    lines = deck_head(corner, "* mdll bias settling before the lock runs")
     lines += [
         f"Vsupply vdd 0 pwl(0 0 500p {corner.vdd})",
         f"Vbench vddb 0 pwl(0 0 500p {corner.vdd})",
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd)})",
         *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
         *band_sources(corner),
-    ]
-    if run.vctl is not None:
-        # the pump is off and no preset is on, so the loop capacitor keeps this charge
-        lines.append(f".ic v(vctl)={run.vctl:.5f}")
-    lines += [
         ".option method=trap rshunt=1e9",
         ".control",
+        # only the last cycle is kept, which is all the seed and the drift check need
         f"tran {corner.step:g} {stop:g} {stop - 1.05 * period:g} {corner.step:g} uic",
-        *(f"meas tran {node}_{label} find v(xdut.{node}) at={at:.6g}"
+        *(f"meas tran {node}_{label} find v(xdut.{node}) at={at:.9g}"
           for node in ("vbn", "vbp") for label, at in (("end", stop - 2 * corner.step),
                                                        ("before", stop - period - 2 * corner.step))),
         "write bias_state.raw",
         ".endc",
         ".end",
     ]
-    (run.folder / "bias.sp").write_text("\n".join(lines) + "\n")
+    (folder / "bias.sp").write_text("\n".join(lines) + "\n")
 
 
 def read_state(path):
@@ -255,7 +248,7 @@ def ngspice(folder, deck, log):
 def bias_run(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    write_bias_deck(corner, Run("bias", folder, "lo"))
+    write_bias_deck(corner, folder)
     cpu = ngspice(folder, "bias.sp", "bias.log")
     text = (folder / "bias.log").read_text(errors="replace")
     levels = {}
@@ -292,7 +285,7 @@ def in_parallel(jobs):
     def work(name, job):
         try:
             results[name] = job()
-        except (LoopError, cosim.CosimError, OSError) as error:
+        except (LoopError, cosim.CosimError, BenchError, MeasureError, OSError) as error:
             failures.append(f"{name}: {error}")
 
     threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
@@ -430,29 +423,49 @@ def run_corner(corner, folder, log):
 def agreement(corner, folder, params, recorded):
     settling_errors, step_errors, first = recorded
     setting = CORNERS[corner.name]
+    # the settle scenario counts its cycles from enable, the confirmations included
     settle, step = compare.model_responses(
         params, folder / "model", corner.band, corner.preset, setting["step_preset"],
-        settling_cycles=len(settling_errors) + 2, step_cycles=len(step_errors) - first + 2, hold=STEP_BEFORE + 4,
-        wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
-    settling_pct, step_ps = compare.settling_agreement(settling_errors * PS, settle, HOLD)
+        settling_cycles=len(settling_errors) + 40, step_cycles=len(step_errors) - first + 2,
+        hold=STEP_BEFORE + 4, wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
+    settling_pct, _ = compare.settling_agreement(settling_errors * PS, settle, HOLD)
     period_pct = compare.period_agreement(step_errors * PS, first, step, PS / FREF_STEP - PS / FREF)
     return {"step_error_settling_pct": settling_pct, "step_error_period_pct": period_pct,
             "step_error_pct": max(settling_pct, period_pct)}
 
 
-def main(fit):
-    # fit(corner folder) returns the model parameter file refitted at this corner
-    import sys
+def refit(corner, band, folder):
+    # the model's blocks at this corner, as the model bench measures them, at 500 MHz only
+    folder.mkdir(parents=True, exist_ok=True)
+    bias = blocks.run_bias(corner, folder, 1 / FREF)
+    bias_fit = fit.bias_response(bias)
+    pump = blocks.run_pump(corner, folder)
+    detector = blocks.run_detector(corner, folder)
+    scan = blocks.run_line(corner, folder, 1 / FREF, blocks.scan_slots(), "scan500")
+    levels = [blocks.Level("lo"), *(blocks.Level("source", fraction * corner.vdd)
+                                    for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)), blocks.Level("hi")]
+    stair = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, levels), "levels")
+    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [scan, stair], PS / FREF)
+    params = folder / "model_params.txt"
+    model.write_params(params, values, f"benches/mdll.py loop at corner {corner.name}")
+    return params
+
+
+def main(params=None):
+    # params: a model parameter file to use in place of the refit, for a quick look while designing
+    log = lambda text: print(f"loop: {text}", file=sys.stderr, flush=True)  # noqa: E731
     try:
         corner = corner_from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-        figures, recorded = run_corner(corner, folder, lambda text: print(text, file=sys.stderr))
-        for name, value in figures.items():
-            print(f"{name} = {number(value)}", flush=True)
-        params = fit(folder / "fit")
-        for name, value in agreement(corner, folder, params, recorded).items():
-            print(f"{name} = {number(value)}", flush=True)
+        jobs = {"lock runs": lambda: run_corner(corner, folder, log)}
+        if params is None:
+            jobs["model fit"] = lambda: refit(blocks.corner_from_environment(), corner.band, folder / "fit")
+        results = in_parallel(jobs)
+        figures, recorded = results["lock runs"]
+        figures.update(agreement(corner, folder, Path(results.get("model fit", params)), recorded))
     except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+        log(str(error))
         return 1
+    for name, value in figures.items():
+        print(f"{name} = {number(value)}")
     return 0

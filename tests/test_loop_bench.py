@@ -1,0 +1,136 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdllbench import compare, cosim, loop
+from mdllbench.blocks import BenchError
+from mdllbench.model import Response
+from mdllmeas import Record
+
+ROOT = Path(__file__).parent.parent
+VDD = 0.7
+
+
+def test_reference_period_step():
+    edges = loop.reference_edges(6, step_edge=3)
+    assert edges[0] == pytest.approx(0.6e-9)
+    assert np.diff(edges) == pytest.approx([2e-9, 2e-9, 1 / 495e6, 1 / 495e6, 1 / 495e6], abs=1e-18)
+    assert np.diff(loop.reference_edges(4)) == pytest.approx([2e-9] * 3, abs=1e-18)
+
+
+def test_pulse_train_keeps_picoseconds_late_in_a_run():
+    edges = loop.reference_edges(80, step_edge=40)
+    points = np.array(loop.pulse_train(edges, VDD).split(), dtype=float).reshape(-1, 2)
+    rises = points[1::4, 0]
+    falls = points[3::4, 0]
+    assert rises == pytest.approx(edges, abs=1e-15)
+    assert (falls - rises)[-1] == pytest.approx(0.4 / 495e6, abs=1e-15)
+    assert (falls - rises)[0] == pytest.approx(0.8e-9, abs=1e-15)
+
+
+def write_raw(path, names, kinds, points):
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(points)}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    data = np.asarray(points, dtype="<f8").tobytes()
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
+
+
+def test_state_is_the_last_point(tmp_path):
+    names = ["time", "v(vctl)", "v(xdut.vbn)", "v(n.xdut.xbias.nc#t)", "i(vsupply)"]
+    kinds = ["time", "voltage", "voltage", "voltage", "current"]
+    write_raw(tmp_path / "a.raw", names, kinds, [[0, 0.1, 0.2, 0.3, -1e-3], [1e-9, 0.4, 0.35, 0.3, -2e-3]])
+    assert loop.read_state(tmp_path / "a.raw") == {"vctl": 0.4, "xdut.vbn": 0.35}
+
+
+def test_state_garbled(tmp_path):
+    names, kinds = ["time", "v(vctl)"], ["time", "voltage"]
+    write_raw(tmp_path / "a.raw", names, kinds, [[0, 0.1], [1e-9, 0.4]])
+    text = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "b.raw").write_bytes(text[:-8])
+    (tmp_path / "c.raw").write_bytes(text.replace(b"Binary:", b"Values:"))
+    for name in ("b.raw", "c.raw"):
+        with pytest.raises(loop.LoopError):
+            loop.read_state(tmp_path / name)
+
+
+def test_seed_leaves_the_drivers_to_the_logic():
+    state = {"vctl": 0.3, "xdut.vbn": 0.35, "xd3.x": 0.7, "xdut.xd1.n": 0.1, "s_pre_lo": 0.7, "pre_lo": 0.7,
+             "bias_en": 0.7, "b2": 0.7, "vdd": 0.7, "vddb": 0.7, "refsrc": 0.0, "xl2.x": 0.7}
+    lines = loop.ic_lines(state)
+    assert lines == [".ic v(vctl)=0.3", ".ic v(xdut.vbn)=0.35", ".ic v(xdut.xd1.n)=0.1", ".ic v(xl2.x)=0.7"]
+
+
+def logic_record(codes):
+    # one logic clock edge per 2 ns, each state held through its cycle
+    time, columns = [], {name: [] for name in ("ref_clk", "state2", "state1", "state0")}
+    for index, code in enumerate(codes):
+        start = 1e-9 + 2e-9 * index
+        for t, clock in ((start - 10e-12, 0.0), (start + 10e-12, VDD), (start + 0.8e-9, VDD),
+                         (start + 0.82e-9, 0.0)):
+            time.append(t)
+            columns["ref_clk"].append(clock)
+            for bit, name in zip((4, 2, 1), ("state2", "state1", "state0")):
+                columns[name].append(VDD if code & bit else 0.0)
+    names = ["time"] + [loop.PROBES[name] for name in columns]
+    data = np.column_stack([time] + [columns[name] for name in columns])
+    return Record("logic", names, data)
+
+
+def test_logic_states_and_acquire():
+    codes = [0] * 2 + [1] * 5 + [2] * 3 + [3] * 4
+    clock, code = loop.logic_trace(logic_record(codes), VDD)
+    assert list(code) == codes
+    assert loop.state_cycles(code) == {"reset": 2, "search": 5, "acquire": 3, "locked": 4}
+    assert loop.acquire_start(clock, code, "test") == pytest.approx(1e-9 + 2e-9 * 7)
+    with pytest.raises(loop.LoopError, match="never reached acquire"):
+        loop.acquire_start(clock, np.array([1] * 14), "test")
+
+
+def test_wrapper_vectors_match_the_bridges():
+    text = (ROOT / cosim.WRAPPER).read_text()
+    inputs = re.search(r"assign \{([^}]*)\} = in_bits;", text)[1]
+    assert [name.strip() for name in inputs.split(",")] == ["setup_clk", "ref_clk", "sign", "win"]
+    assert [name.split("_")[0] for name in cosim.INPUTS] == ["setup", "ref", "sign", "win"]
+    outputs = re.search(r"assign out_bits = \{([^}]*)\};", text, re.S)[1]
+    names = []
+    for name in (part.strip() for part in outputs.split(",")):
+        if name == "band":
+            names += ["b4", "b3", "b2", "b1", "b0"]
+        elif name == "reg_rdata[6:4]":
+            names += ["state2", "state1", "state0"]
+        else:
+            names.append({"pfd_clr": "clr"}.get(name, name))
+    assert names == cosim.OUTPUTS
+    width = int(re.search(r"output logic \[(\d+):0\]\s+out_bits", text)[1]) + 1
+    assert width == len(cosim.OUTPUTS)
+
+
+def response(errors, times=None, step_ps=0.0):
+    errors = np.asarray(errors, dtype=float)
+    times = np.arange(errors.size) * 2000.0 if times is None else times
+    return Response(times, errors, step_ps, 7)
+
+
+def test_settling_agreement_known_answer():
+    decay = np.concatenate((200.0 * 0.8 ** np.arange(20), np.zeros(25)))
+    faster = np.concatenate((200.0 * 0.6 ** np.arange(20), np.zeros(25)))
+    pct, step = compare.settling_agreement(decay - 3.0, response(faster), 20)
+    assert step == pytest.approx(197.0)
+    assert pct == pytest.approx(100 * 59.2 / 197.0)
+    with pytest.raises(BenchError):
+        compare.settling_agreement(decay[:15], response(faster), 20)
+
+
+def test_period_agreement_aligns_on_the_step():
+    # the model has two more cycles before its step than the schematic, and no offset
+    schematic = np.concatenate((np.full(10, 2.5), 2.5 - 20.2 * 0.8 ** np.arange(12)))
+    modelled = np.concatenate((np.zeros(12), -20.2 * 0.7 ** np.arange(12)))
+    times = np.arange(modelled.size) * 2000.0
+    pct = compare.period_agreement(schematic, 10, response(modelled, times, step_ps=times[12] - 1.0), 20.2)
+    expected = 100 * np.max(np.abs(0.7 ** np.arange(12) - 0.8 ** np.arange(12)))
+    assert pct == pytest.approx(expected)
+    with pytest.raises(BenchError):
+        compare.period_agreement(schematic, 4, response(modelled, times, step_ps=times[12] - 1.0), 20.2)

@@ -1,0 +1,99 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdllbench import fit, model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+PARAMS = CASES / "model_params.txt"
+
+
+@pytest.fixture(scope="module")
+def model_tb(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(
+        ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "-Wno-ZERODLY", "--top-module", "mdll_model_tb", "--Mdir", str(folder / "obj"), "-o", "tb",
+         "--build-jobs", "1", str(ROOT / "model/mdll_model.sv"), str(ROOT / "model/mdll_model_tb.sv")],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "obj" / "tb"
+
+
+def run(binary, *plusargs, cwd):
+    return subprocess.run([str(binary), *plusargs], capture_output=True, text=True, cwd=cwd)
+
+
+def test_missing_file(model_tb, tmp_path):
+    result = run(model_tb, f"+model_params={tmp_path / 'absent.txt'}", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "cannot open" in result.stdout + result.stderr
+
+
+def test_no_plusarg(model_tb, tmp_path):
+    result = run(model_tb, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "+model_params" in result.stdout + result.stderr
+
+
+def test_missing_name(model_tb, tmp_path):
+    table = tmp_path / "params.txt"
+    table.write_text("".join(line for line in PARAMS.read_text().splitlines(True)
+                             if not line.startswith("pfd_reset_ps")))
+    result = run(model_tb, f"+model_params={table}", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "pfd_reset_ps is missing" in result.stdout + result.stderr
+
+
+def test_garbled_value(model_tb, tmp_path):
+    table = tmp_path / "params.txt"
+    table.write_text(PARAMS.read_text().replace("tap_ps = 12", "tap_ps = 12x"))
+    result = run(model_tb, f"+model_params={table}", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "garbled" in result.stdout + result.stderr
+
+
+def settle(model_tb, tmp_path, *extra, params=PARAMS):
+    trace = tmp_path / "trace.txt"
+    result = run(model_tb, f"+model_params={params}", f"+model_trace={trace}", "+model_bias_settled",
+                 "+band=6", *extra, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, error, vctl, band, pump = model.read_trace(trace)
+    failures = int(result.stdout.split("assertion_failures = ")[1].split()[0])
+    return error[pump == 1], failures
+
+
+def test_settles_at_the_loop_gain(model_tb, tmp_path):
+    # a bias much faster than the reference, so that only the line and the input buffer act
+    table = model.read_params(PARAMS)
+    table.update(bias_tau1_ps=1.0, bias_tau2_ps=1.0)
+    fast = tmp_path / "fast.txt"
+    model.write_params(fast, table, "the model test")
+    error, failures = settle(model_tb, tmp_path, "+preset=lo", "+settle=80", params=fast)
+    assert failures == 0
+    assert error[0] > 150
+    assert abs(error[-1]) < 3
+
+    # loop gain at the lock point of the plain power law, against the model's decay near lock
+    period = 2000.0
+    c0, c1 = table["line_06_c0"], table["line_06_c1"]
+    current = table["i_norm_ua"] * math.exp((math.log(period) - c0) / c1)
+    v_lock = current * period / (table["cs_ff"] * 1e3)
+    slope = c1 * period / v_lock
+    pump = table["pump_up_2"] * current
+    a, a0 = fit.loop_gain(pump, slope, table["c_loop_ff"])
+    near = np.flatnonzero((np.abs(error) < 30) & (np.abs(error) > 2))
+    ratios = error[near[1:]] / error[near[:-1]]
+    assert np.median(ratios) == pytest.approx(1 - a, abs=0.02)
+
+
+def test_band_change_with_pump_on_is_flagged(model_tb, tmp_path):
+    error, failures = settle(model_tb, tmp_path, "+preset=mid", "+settle=30", "+retune=9")
+    assert failures == 1

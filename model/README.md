@@ -1,0 +1,49 @@
+# Real-number model of the multiplier macro
+
+`mdll_model` (mdll_model.sv) stands for the analog macro of spice/mdll.sp with the same pins. It is event driven: every reference edge that passes an open gate is carried through its stages one at a time, and the control voltage and the bias currents are brought forward exactly between events. `mdll_top` joins it to the controller RTL `mdll_ctrl`, and `mdll_checks` holds the lock and standby assertions. `mdll_tb` runs the scenarios of the model bench (benches/mdll.py model), and `mdll_model_tb` drives the model pins alone for the unit tests.
+
+## Equations
+
+The bias forces vctl across a switched-capacitor resistor clocked by the buffered reference, so its target current is I = C_s·f_ref·vctl, with f_ref taken from the last two reference edges. The starve current follows the target through two real poles, I_s = w·y1 + (1 − w)·y2 with y_i' = (I − y_i)/τ_i, and after bias_en rises it is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. With bias_en low the starve current is zero and the ladder taps are dead.
+
+The delay of the nine line stages is a fit per band against the starve current, ln D = c0 + c1·x + c2·x² with x = ln(I_s/I_norm), straight in log-log outside the fitted range, and multiplied by the `delay_scale` pin. One stage is D/9. Each stage delay is taken from the starve current at the middle of its transition. The line path is the gate, the two stages of the input buffer, the nine line stages and a tap; the replica path is the gate, two stages and a tap. A correction made at a comparison has already missed the input buffer of the edge then entering the line, so 2/9 of it reaches the comparison one cycle later. An edge that meets a starve current under 0.1% of I_norm is dropped.
+
+The detector is a tri-state phase-frequency detector. The first of the two edges raises up (replica, line late) or dn (line), the second ends the comparison, and both clear after the reset pulse. The phase error is t_fb − t_ref. At the first edge plus the retime window, sign takes the side that rose first and win is set when both are high. clr holds the detector cleared, and edges arriving during the reset pulse are ignored.
+
+While pump_en is high, up sources I_up = r_up(vctl)·I_s and dn sinks I_dn = r_dn(vctl)·I_s into the loop capacitor, with r_up and r_dn piecewise linear in vctl. A preset pin holds vctl at its ladder tap, and vctl stays within 0 and vdd.
+
+## Parameters
+
+The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` starts a comment). A missing file, a missing name, a name given twice or a value that is not a number is a `$fatal`. Units are V, fF, uA and ps.
+
+| Name | Meaning |
+|---|---|
+| vdd, vlo, vmid, vhi | supply and the ladder taps |
+| cs_ff | switched capacitor C_s, from the bias block's current at vmid |
+| c_loop_ff | loop capacitance, from one pump pulse into the free control node |
+| i_norm_ua, line_x_min, line_x_max | current of x = 0 and the fitted range of x |
+| line_NN_c0, line_NN_c1, line_NN_c2 | delay fit of band NN (00 to 31) |
+| bias_tau1_ps, bias_tau2_ps, bias_weight1 | poles of the bias after a control step |
+| bias_wake_ps | time from bias_en until the starve current is within 2% |
+| pump_vctl_K, pump_up_K, pump_dn_K | pump currents over the starve current at five control levels (K = 0 to 4) |
+| pfd_reset_ps, retime_window_ps | detector reset pulse and retime window |
+| gate_ps, tap_ps | reference gate and tap delays, common to both paths |
+
+Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does.
+
+The committed tables in params/ come from `make model-params`. The bench refits them at every corner from its own block runs.
+
+## Assertions
+
+Every failure is counted and printed, and `assertion_failures` of `mdll_top` is their sum.
+
+| Check | Where |
+|---|---|
+| band is never unknown | mdll_model |
+| band does not change while the pump is enabled | mdll_model |
+| lock rises only after a comparison inside the retime window | mdll_checks |
+| lock is held over no more comparisons outside the window than the loss count and four | mdll_checks |
+| en_line, en_pfd, pump_en and bias_en are low in reset, with enable clear and in standby | mdll_checks |
+| bias_en is high outside reset and standby | mdll_checks |
+
+The register checks follow the control register as written and allow four cycles for the controller to respond. Verilator builds the model (`--binary --timing --assert`). Icarus does not serve because the parameter table is an associative array.
