@@ -19,6 +19,8 @@ PERIOD_PS = 1e12 / FREF
 DRIFT_C = 50.0
 TEMP_RANGE = (-40.0, 125.0)
 PARAMS = "model_params.txt"
+RELOCK_RUN = 150
+LOCK_LIMIT = 1500
 
 
 def fail(message):
@@ -63,8 +65,9 @@ def drift(corner, folder, band):
     for temp in temps:
         header = blocks.header_at(corner, temp, folder)
         name = f"drift_{temp:g}".replace("-", "m")
+        # vctl climbs to vhi through the preset switch, so that level settles longer
         run = blocks.run_line(corner, folder, 1 / FREF,
-                              blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")]),
+                              blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=3),
                               name, header=header)
         d_lo, d_hi = run.delays[-3] * 1e12, run.delays[-1] * 1e12
         bounds.append((d_hi, d_lo))
@@ -90,7 +93,8 @@ def model_bench(args):
     say(f"band {band} over the control range")
     levels = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, control_levels(corner)),
                              "levels")
-    v_lock, slope = fit.lock_point(levels.vctl, levels.delays * 1e12, PERIOD_PS)
+    # the second of the two compared slots of each level
+    v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
 
     say("drift")
     margin, drift_figures = drift(corner, folder, band)
@@ -135,17 +139,40 @@ def model_bench(args):
     workdir.mkdir(exist_ok=True)
     binary = model.build(workdir)
     relock = model.run(binary, params, workdir, "relock",
-                       [f"+scenario=relock", f"+period_ps={PERIOD_PS}", "+run=150"])
-    cycles, final = fit.relock_cycles(relock.time_ps, relock.error_ps, relock.figures["wake_ps"], PERIOD_PS)
+                       ["+scenario=relock", f"+period_ps={PERIOD_PS}", f"+run={RELOCK_RUN}",
+                        f"+lock_limit={LOCK_LIMIT}"])
     failures = relock.figures["assertion_failures"]
-    figures.update(relock_cycles=cycles, relock_final_ps=final, model_band_code=relock.figures["band_code"])
+    figures["model_band_code"] = relock.figures["band_code"]
+    # a loop that never locks or never settles reads the length of its run, which fails the row
+    if "lock_timeout" in relock.figures:
+        say(f"the model found no lock within {LOCK_LIMIT} cycles")
+        figures.update(model_locked=0, relock_cycles=LOCK_LIMIT)
+    else:
+        figures["model_locked"] = 1
+        try:
+            cycles, final = fit.relock_cycles(relock.time_ps, relock.error_ps, relock.figures["wake_ps"],
+                                              PERIOD_PS)
+            figures.update(relock_cycles=cycles, relock_final_ps=final)
+        except blocks.BenchError as error:
+            say(f"relock: {error}")
+            figures["relock_cycles"] = RELOCK_RUN
 
+    # the model's own settling from the control extreme farther from the period
     preset = "lo" if d_lo[band] - PERIOD_PS > PERIOD_PS - d_hi[band] else "hi"
-    response = model.run_scenario(params, "settle", workdir, band, preset=preset, binary=binary)
-    a_model = fit.gain_from_response(response.error_ps)
-    figures.update(model_start_error_ps=response.error_ps[0], loop_gain_model_a=a_model)
-    if 0 < a_model < 0.8:
-        figures["loop_bw_model_mhz"] = fit.bandwidth_hz(a_model, FREF) / 1e6
+    settle = model.run(binary, params, workdir, "settle",
+                       ["+scenario=settle", f"+band={band}", f"+preset={1 if preset == 'lo' else 2}",
+                        "+wake=2", f"+period_ps={PERIOD_PS}", "+run=80"], bias_settled=True)
+    failures += settle.figures["assertion_failures"]
+    pumped = settle.error_ps[settle.pump == 1]
+    if pumped.size:
+        figures["model_start_error_ps"] = pumped[0]
+        try:
+            a_model = fit.gain_from_response(pumped)
+            figures["loop_gain_model_a"] = a_model
+            if 0 < a_model < 0.8:
+                figures["loop_bw_model_mhz"] = fit.bandwidth_hz(a_model, FREF) / 1e6
+        except blocks.BenchError as error:
+            say(f"model settling: {error}")
     figures["assertion_failures"] = failures
     figures["cpu_s"] = time.time() - start
 

@@ -312,7 +312,7 @@ module mdll_model (
     end
   endtask
 
-  // edge paths, each stage delay taken when the edge enters the stage
+  // edge paths
 
   task automatic launch(bit line_path);
     fork

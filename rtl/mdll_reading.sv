@@ -34,6 +34,7 @@ module mdll_reading (
   logic       held;
   logic [3:0] settle_min;
   logic [3:0] wait_min;
+  logic       finish;
 
   // the line needs three closed cycles to empty
   assign settle_min = (settle_count < 4'd3) ? 4'd3 : settle_count;
@@ -49,17 +50,18 @@ module mdll_reading (
   // a line edge several periods later. A late value or a changed value at the
   // first look is therefore final, and only an unchanged early value waits for
   // the full sign wait.
+  assign finish = (phase == WAIT) && ((count == FIRST_LOOK && (sign || sign != held)) || count == wait_min);
+  assign done   = finish;
+  assign late   = sign;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase  <= IDLE;
       count  <= 4'd0;
       high   <= 1'b0;
       active <= 1'b0;
-      held <= 1'b0;
-      done   <= 1'b0;
-      late   <= 1'b0;
+      held   <= 1'b0;
     end else begin
-      done <= 1'b0;
       if (clear) begin
         phase  <= IDLE;
         count  <= 4'd0;
@@ -78,7 +80,7 @@ module mdll_reading (
           SETTLE: begin
             if (count >= settle_min && awake) begin
               phase  <= LINE;
-              held <= sign;
+              held  <= sign;
             end else if (count != 4'hf) begin
               count <= count + 4'd1;
             end
@@ -92,11 +94,8 @@ module mdll_reading (
           end
 
           WAIT: begin
-            if ((count == FIRST_LOOK && (sign || sign != held)) || count == wait_min) begin
+            if (finish)
               phase <= IDLE;
-              done  <= 1'b1;
-              late  <= sign;
-            end
             count <= count + 4'd1;
           end
 

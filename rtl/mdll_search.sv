@@ -38,6 +38,7 @@ module mdll_search (
   logic       read_high;
   logic       read_done;
   logic       read_late;
+  logic       finishing;
 
   assign step = 5'd1 << bit_index;
 
@@ -50,8 +51,26 @@ module mdll_search (
     endcase
   end
 
-  assign high_next  = read_late ? high_code : high_code + step;
+  assign high_next = read_late ? high_code : high_code + step;
   assign middle    = 5'(({1'b0, low_code} + {1'b0, high_next}) >> 1);
+  assign finishing = pending && read_done;
+
+  // the outcome is given on the edge of the last reading
+  always_comb begin
+    done  = 1'b0;
+    found = 1'b0;
+    if (finishing) begin
+      case (phase)
+        FIND_HIGH: done = (bit_index == 3'd0) && (low_code > high_next);
+        CHECK_LO:  done = !read_late;
+        CHECK_HI: begin
+          done  = 1'b1;
+          found = !read_late;
+        end
+        default:   done = 1'b0;
+      endcase
+    end
+  end
 
   assign read_high  = (phase == FIND_HIGH) || (phase == CHECK_HI);
   assign read_start = (phase != IDLE) && !pending && !clear && !start_search && !start_confirm;
@@ -83,10 +102,7 @@ module mdll_search (
       code      <= 5'd0;
       low_code  <= 5'd0;
       high_code <= 5'd0;
-      done      <= 1'b0;
-      found     <= 1'b0;
     end else begin
-      done <= 1'b0;
       if (clear) begin
         phase   <= IDLE;
         pending <= 1'b0;
@@ -96,16 +112,14 @@ module mdll_search (
         pending   <= 1'b0;
         low_code  <= 5'd0;
         high_code <= 5'd0;
-        found     <= 1'b0;
       end else if (start_confirm) begin
         phase   <= CHECK_LO;
         pending <= 1'b0;
         code    <= confirm_code;
-        found   <= 1'b0;
       end else if (read_start) begin
         pending <= 1'b1;
         code    <= test_code;
-      end else if (pending && read_done) begin
+      end else if (finishing) begin
         pending <= 1'b0;
         case (phase)
           FIND_LOW: begin
@@ -125,27 +139,15 @@ module mdll_search (
               bit_index <= bit_index - 3'd1;
             end else if (low_code > high_next) begin
               phase <= IDLE;
-              done  <= 1'b1;
             end else begin
               phase <= CHECK_LO;
               code  <= middle;
             end
           end
 
-          CHECK_LO: begin
-            if (read_late) begin
-              phase <= CHECK_HI;
-            end else begin
-              phase <= IDLE;
-              done  <= 1'b1;
-            end
-          end
+          CHECK_LO: phase <= read_late ? CHECK_HI : IDLE;
 
-          CHECK_HI: begin
-            phase <= IDLE;
-            done  <= 1'b1;
-            found <= !read_late;
-          end
+          CHECK_HI: phase <= IDLE;
 
           default: phase <= IDLE;
         endcase

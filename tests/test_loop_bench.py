@@ -125,12 +125,19 @@ def test_settling_agreement_known_answer():
 
 
 def test_period_agreement_aligns_on_the_step():
-    # the model has two more cycles before its step than the schematic, and no offset
+    # model edges every 2000 ps from 1000 ps, compared 478 ps later; the period changes at the
+    # falling edge after the rise at 23000 ps, so the rise at 25000 ps is still a short interval
+    # and the model's first long one ends at 27020.2 ps (index 13)
     schematic = np.concatenate((np.full(10, 2.5), 2.5 - 20.2 * 0.8 ** np.arange(12)))
-    modelled = np.concatenate((np.zeros(12), -20.2 * 0.7 ** np.arange(12)))
-    times = np.arange(modelled.size) * 2000.0
-    pct = compare.period_agreement(schematic, 10, response(modelled, times, step_ps=times[12] - 1.0), 20.2)
+    modelled = np.concatenate((np.zeros(13), -20.2 * 0.7 ** np.arange(12)))
+    times = 1478.0 + np.arange(modelled.size) * 2000.0
+    step = response(modelled, times, step_ps=23800.0)
+    pct = compare.period_agreement(schematic, 10, step, 2000.0, 2020.2)
     expected = 100 * np.max(np.abs(0.7 ** np.arange(12) - 0.8 ** np.arange(12)))
     assert pct == pytest.approx(expected)
+
+    # a model one cycle late on the step is a large disagreement
+    late = response(np.concatenate(([0.0], modelled[:-1])), times, step_ps=23800.0)
+    assert compare.period_agreement(schematic, 10, late, 2000.0, 2020.2) > 90
     with pytest.raises(BenchError):
-        compare.period_agreement(schematic, 4, response(modelled, times, step_ps=times[12] - 1.0), 20.2)
+        compare.period_agreement(schematic, 4, step, 2000.0, 2020.2)

@@ -58,9 +58,14 @@ def test_loop_gain_buffer_term():
 
 
 def test_gain_from_response():
-    errors = 200 * 0.8 ** np.arange(30)
-    assert fit.gain_from_response(errors) == pytest.approx(0.2, abs=1e-9)
-    assert fit.gain_from_response(-errors) == pytest.approx(0.2, abs=1e-9)
+    errors = 3.0 + 200 * 0.8 ** np.arange(60)
+    assert fit.gain_from_response(errors) == pytest.approx(0.2, abs=2e-3)
+    assert fit.gain_from_response(-errors) == pytest.approx(0.2, abs=2e-3)
+    # half the gain reads half
+    slow = 200 * 0.9 ** np.arange(80)
+    assert fit.gain_from_response(slow) == pytest.approx(0.1, abs=2e-3)
+    with pytest.raises(BenchError):
+        fit.gain_from_response(np.full(30, 100.0))
 
 
 # fits on synthetic data

@@ -97,3 +97,27 @@ def test_settles_at_the_loop_gain(model_tb, tmp_path):
 def test_band_change_with_pump_on_is_flagged(model_tb, tmp_path):
     error, failures = settle(model_tb, tmp_path, "+preset=mid", "+settle=30", "+retune=9")
     assert failures == 1
+
+
+@pytest.fixture(scope="module")
+def checks_tb(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("checks")
+    result = subprocess.run(
+        ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "mdll_checks_tb", "--Mdir", str(folder / "obj"), "-o", "tb", "--build-jobs", "1",
+         str(ROOT / "model/mdll_checks.sv"), str(ROOT / "model/mdll_checks_tb.sv")],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "obj" / "tb"
+
+
+@pytest.mark.parametrize("slip, expected", [("none", 0), ("early_lock", 1), ("held_lock", 4),
+                                            ("bias_off", 1), ("standby_line", 1)])
+def test_lock_and_standby_checks(checks_tb, tmp_path, slip, expected):
+    result = run(checks_tb, f"+slip={slip}", cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    failures = int(result.stdout.split("check_failures = ")[1].split()[0])
+    if expected == 0:
+        assert failures == 0, result.stdout
+    else:
+        assert failures >= expected, result.stdout

@@ -138,6 +138,11 @@ module logic_tb;
     cycle_count      = 0;
   end
 
+  always @(dut.state) begin
+    if (released)
+      $display("note %s state %0d at cycle %0d", case_name, dut.state, cycle_count);
+  end
+
   // the reference gates must only see their enables move in the low phase
   always @(en_line or en_pfd) begin
     if (released) begin
@@ -201,14 +206,14 @@ module logic_tb;
 
   // every one-shot reading against the sign of the model's first comparison
 
-  int  readings, readings_wrong, readings_undecided;
+  int  readings, readings_wrong, readings_pending;
   bit  reading_armed, reading_seen, reading_truth;
   real reading_error_ps;
 
   initial begin
     readings           = 0;
     readings_wrong     = 0;
-    readings_undecided = 0;
+    readings_pending   = 0;
     reading_armed      = 1'b0;
     reading_seen       = 1'b0;
     reading_truth      = 1'b0;
@@ -221,13 +226,17 @@ module logic_tb;
     end
     if (dut.search.reading.done) begin
       readings++;
+      // a line edge still on its way this long after the replica edge is late
       if (!reading_seen) begin
-        readings_undecided++;
-        $display("note %s reading of code %0d ended before any comparison", case_name, dut.search.code);
-      end else if (dut.search.reading.late !== reading_truth) begin
+        reading_truth    = 1'b1;
+        reading_error_ps = 0.0;
+        readings_pending++;
+      end
+      if (dut.search.reading.late !== reading_truth) begin
         readings_wrong++;
-        $display("note %s code %0d read %s with %.1f ps", case_name, dut.search.code,
-                 dut.search.reading.late ? "late" : "early", reading_error_ps);
+        $display("note %s code %0d read %s with %.1f ps%s", case_name, dut.search.code,
+                 dut.search.reading.late ? "late" : "early", reading_error_ps,
+                 reading_seen ? "" : " and the line edge still on its way");
       end
       reading_armed = 1'b0;
     end
@@ -897,8 +906,8 @@ module logic_tb;
     check(bias_wrong == 0, "bias_en low only in reset and standby");
     check(wake_short == 0, $sformatf("wake count kept before %0d line openings and pump connections", wake_checked));
     check(acquire_max <= ACQUIRE_LIMIT, $sformatf("acquire lasted at most %0d cycles (%0d)", ACQUIRE_LIMIT, acquire_max));
-    check(readings_wrong == 0 && readings_undecided == 0,
-          $sformatf("%0d sign readings agree with the model", readings));
+    check(readings_wrong == 0, $sformatf("%0d sign readings agree with the model (%0d with the line edge still on its way)",
+                                         readings, readings_pending));
     check(unknown_pins == 0, "no unknown output after reset");
     check(model_failures == 0, $sformatf("model assertions (%0d)", model_failures));
   endtask

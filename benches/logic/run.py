@@ -301,7 +301,7 @@ def build_closed(rtl, work):
     folder = work / "closed"
     folder.mkdir(parents=True, exist_ok=True)
     # the model and the testbench time edges with real-valued delays, so ZERODLY is expected there
-    run([tool("verilator"), "--binary", "--timing", "--timescale", "1ps/1fs", "-j", "1",
+    run([tool("verilator"), "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-j", "1",
          "-Wno-ZERODLY", "-Wno-TIMESCALEMOD", "--top-module", "logic_tb", "-Mdir", str(folder), "-o", "logic_sim",
          *map(str, rtl), str(MODEL), str(BENCH / "logic_tb.sv")],
         BUILD_SECONDS, work / "verilator.log")

@@ -16,7 +16,7 @@ FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no suc
 
 SLOT = 4e-9
 START = 30e-9
-LEAD = 0.25e-9
+LEAD = 1.2e-9
 WIDTH = 1.5e-9
 LINE_TMAX = 4e-12
 
@@ -194,16 +194,14 @@ def line_deck(header, netlist, period, slots, name="line"):
         "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=192",
     ]
 
-    # band code set before each slot's edge, active-low sources through inverters
+    # band code set well before each slot's edge, so that a bank capacitor switched in has
+    # shared its charge before the edge arrives; active-low sources through inverters
     code_changes = [0.0] + [slot_edge(index) - LEAD for index in range(1, count)]
     for bit in range(5):
         states = ["0" if (slot.code >> bit) & 1 else "{vdd}" for slot in slots]
         lines.append(f"Vn{bit} n{bit} 0 pwl({pwl(code_changes, states, 40e-12)})")
         lines += driver(f"b{bit}", f"b{bit}", f"n{bit}")
-
     lines += [
-        f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {SLOT:g})",
-        "Rck ck ckr 200",
         "Xgate ckr vdd p0 vdd 0 refgate",
         "Xa p0 ma p1 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage",
         "Xb p1 mb p2 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage",
@@ -212,6 +210,10 @@ def line_deck(header, netlist, period, slots, name="line"):
         "Xtma ma tma vdd 0 tapbuf", "Xtmb mb tmb vdd 0 tapbuf", "Xtmc mc tmc vdd 0 tapbuf",
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in ("p0", "p1", "p2", "p3", "ma", "mb", "mc")]
+    lines += [
+        f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {SLOT:g})",
+        "Rck ck ckr 200",
+    ]
     lines += control(name, ["v(ckr)", "v(p0)", "v(p1)", "v(p2)", "v(ta1)", "v(vctl)"], tstop, LINE_TMAX)
     return "\n".join(lines) + "\n"
 
@@ -254,18 +256,18 @@ def run_line(corner, folder, period, slots, name, header=None):
     text = line_deck(header or corner.header, corner.netlist, period, slots, name=name)
     record = run_deck(folder, name, text)
     run = measure_line(record, corner.vdd, period, slots)
-    keep = [index for index, slot in enumerate(slots) if slot.measure]
-    checked = LineRun(period, [slots[i] for i in keep], run.delays[keep], run.vctl[keep], run.gate, run.tap)
+    keep = [index for index, entry in enumerate(run.slots) if entry.measure]
+    checked = LineRun(period, [run.slots[i] for i in keep], run.delays[keep], run.vctl[keep], run.gate, run.tap)
 
     # a code measured twice at one level must agree, else the bias was still moving
     seen = {}
     for index in keep:
-        key = (slots[index].code, slots[index].level.key())
+        entry = run.slots[index]
+        key = (entry.code, entry.level.key())
         if key in seen:
             change = abs(run.delays[index] / run.delays[seen[key]] - 1)
             if change > 0.01:
-                raise BenchError(f"{name}: code {slots[index].code} moved by {100 * change:.2f}% "
-                                 f"during the run")
+                raise BenchError(f"{name}: code {entry.code} moved by {100 * change:.2f}% during the run")
         seen[key] = index
     return checked
 
@@ -282,7 +284,7 @@ def scan_slots(wake=2, switch=3):
     return slots
 
 
-def level_slots(code, levels, settle=2):
+def level_slots(code, levels, settle=1):
     # each level settles, then its last two slots are compared
     slots = []
     for level in levels:
@@ -460,8 +462,8 @@ def bias_deck(header, netlist, vdd, period, name="bias"):
     wake_end = BIAS_WAKE_AT + 14 * period
     to_mid = wake_end + 2e-9
     t_up = to_mid + 12 * period
-    t_down = t_up + 22 * period
-    tstop = t_down + 22 * period
+    t_down = t_up + 18 * period
+    tstop = t_down + 18 * period
     lines = preamble("* bias wake and control step", header, netlist, method="trap", shunt=False)
     lines += [
         f".param per={period:g}",
@@ -561,7 +563,7 @@ def detector_deck(header, netlist, name="detector"):
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in
               ("ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "ibias")]
-    lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 2e-12,
+    lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 4e-12,
                      uic=True)
     return "\n".join(lines) + "\n", ref_edges
 

@@ -146,17 +146,26 @@ def bandwidth_hz(a, f_ref):
     return 2 * math.asin(s) * f_ref / (2 * math.pi)
 
 
-def gain_from_response(errors_ps, floor_ps=3.0):
-    """Per-cycle gain from a settling response: the decay of the error's size, in log, down to the floor."""
+def gain_from_response(errors_ps, floor_ps=2.0, ceiling_ps=60.0, final_count=10):
+    """Per-cycle gain near lock from a settling response.
+
+    The error less its final value is fitted in log over the cycles from the first under
+    ceiling_ps to the last above floor_ps; the size is taken, so a ringing response reads its
+    decay too.
+    """
     e = np.asarray(errors_ps, dtype=float)
+    if e.size < final_count + 4:
+        raise BenchError("too few cycles to read the decay")
+    e = e - np.mean(e[-final_count:])
+    small = np.flatnonzero(np.abs(e) < ceiling_ps)
     big = np.flatnonzero(np.abs(e) > floor_ps)
-    if big.size < 4:
-        raise BenchError("too few cycles above the floor to read the decay")
-    stop = big[-1]
-    start = 1
+    if small.size == 0 or big.size == 0:
+        raise BenchError("the response never enters the small-signal range")
+    start, stop = small[0], big[-1]
+    if stop - start < 3:
+        raise BenchError("too few cycles between the ceiling and the floor to read the decay")
     x = np.arange(start, stop + 1)
-    # the envelope, so that a ringing response reads its decay too
-    y = np.log(np.maximum(np.abs(e[start:stop + 1]), floor_ps))
+    y = np.log(np.maximum(np.abs(e[start:stop + 1]), floor_ps / 4))
     slope = np.polyfit(x, y, 1)[0]
     return 1.0 - math.exp(slope)
 

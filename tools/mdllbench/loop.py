@@ -392,7 +392,7 @@ def number(value):
     return str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
 
 
-def run_corner(corner, folder, log):
+def run_corner(corner, folder):
     setting = CORNERS[corner.name]
     runs = [Run("settling", folder / "settling", corner.preset, cycles=setting["settling_cycles"]),
             Run("step", folder / "step", setting["step_preset"], cycles=setting["step_cycles"],
@@ -429,7 +429,7 @@ def agreement(corner, folder, params, recorded):
         settling_cycles=len(settling_errors) + 40, step_cycles=len(step_errors) - first + 2,
         hold=STEP_BEFORE + 4, wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
     settling_pct, _ = compare.settling_agreement(settling_errors * PS, settle, HOLD)
-    period_pct = compare.period_agreement(step_errors * PS, first, step, PS / FREF_STEP - PS / FREF)
+    period_pct = compare.period_agreement(step_errors * PS, first, step, PS / FREF, PS / FREF_STEP)
     return {"step_error_settling_pct": settling_pct, "step_error_period_pct": period_pct,
             "step_error_pct": max(settling_pct, period_pct)}
 
@@ -453,18 +453,17 @@ def refit(corner, band, folder):
 
 def main(params=None):
     # params: a model parameter file to use in place of the refit, for a quick look while designing
-    log = lambda text: print(f"loop: {text}", file=sys.stderr, flush=True)  # noqa: E731
     try:
         corner = corner_from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-        jobs = {"lock runs": lambda: run_corner(corner, folder, log)}
+        jobs = {"lock runs": lambda: run_corner(corner, folder)}
         if params is None:
             jobs["model fit"] = lambda: refit(blocks.corner_from_environment(), corner.band, folder / "fit")
         results = in_parallel(jobs)
         figures, recorded = results["lock runs"]
         figures.update(agreement(corner, folder, Path(results.get("model fit", params)), recorded))
     except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
-        log(str(error))
+        print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {number(value)}")

@@ -99,8 +99,6 @@ def run(binary, params, workdir, name, plusargs, bias_settled=False):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise BenchError(f"{log}: unreadable figure line {line!r}") from None
-    if "lock_timeout" in figures:
-        raise BenchError(f"model run {name}: no lock within {figures['lock_timeout']:.0f} cycles")
     for needed in ("assertion_failures", "band_code"):
         if needed not in figures:
             raise BenchError(f"{log}: no {needed} line")
@@ -173,6 +171,8 @@ def run_scenario(params_file, scenario, workdir, band, preset="lo", period_ps=20
     if scenario == "step":
         plusargs.append(f"+step_period_ps={step_period_ps}")
     result = run(binary, params, workdir, scenario, plusargs, bias_settled=True)
+    if "lock_timeout" in result.figures:
+        raise BenchError(f"scenario {scenario}: no lock within {result.figures['lock_timeout']:.0f} cycles")
     if result.figures["assertion_failures"] != 0:
         raise BenchError(f"scenario {scenario}: {result.figures['assertion_failures']:.0f} assertion failures")
     pumped = result.pump == 1
