@@ -1,13 +1,17 @@
-delay line band coverage
+delay line band coverage at 300 MHz and 500 MHz
 
 * one stage with true neighbours stands for the nine-stage line. stage xb is
 * driven by a stage and loads a stage and a tap exactly as in the line, so the
 * line delay is taken as nine times its delay. the full spice/line.sp driven
 * from spice/inbuf.sp agreed within 0.1 % at tt for codes 0 and 31 on a
 * fixed bias.
+*
+* the starve current is C_s f_ref vctl, so every band is run at vlo and vhi
+* with the bias clocked at 500 MHz and again at 300 MHz. fout_max_ghz comes
+* from the 500 MHz run and fout_min_ghz from the 300 MHz run.
 
-.param high=0
-.param per=2n slot=6n lead=0.25n width=1.5n start=30n
+.param high=0 fref=500meg nslot=3 nwake=15 width=1.5n
+.param per={1/fref} slot={nslot*per} start={nwake*per} lead=0.6n
 .param bit0={slot} bit1={2*slot} bit2={4*slot} bit3={8*slot} bit4={16*slot}
 
 * the bias starts from a supply ramp, because from an operating point at
@@ -19,15 +23,12 @@ Vdd vdd 0 pwl(0 0 1n {vdd})
 Ven en_n 0 0
 Nen en en_n 0 0 nmos_lvt l=20n nfin=1
 Nep en en_n vdd vdd pmos_lvt l=20n nfin=1
-Vlo lo_n 0 {high*vdd}
-Nlon pre_lo lo_n 0 0 nmos_lvt l=20n nfin=1
-Nlop pre_lo lo_n vdd vdd pmos_lvt l=20n nfin=1
-Vmid mid_n 0 {vdd}
-Nmidn pre_mid mid_n 0 0 nmos_lvt l=20n nfin=1
-Nmidp pre_mid mid_n vdd vdd pmos_lvt l=20n nfin=1
-Vhi hi_n 0 {(1-high)*vdd}
-Nhin pre_hi hi_n 0 0 nmos_lvt l=20n nfin=1
-Nhip pre_hi hi_n vdd vdd pmos_lvt l=20n nfin=1
+Vlo plob 0 {high*vdd}
+Nlon pre_lo plob 0 0 nmos_lvt l=20n nfin=1
+Nlop pre_lo plob vdd vdd pmos_lvt l=20n nfin=1
+Vhi phib 0 {(1-high)*vdd}
+Nhin pre_hi phib 0 0 nmos_lvt l=20n nfin=1
+Nhip pre_hi phib vdd vdd pmos_lvt l=20n nfin=1
 
 * reference clock through the pin resistance and the always-on buffer
 Vref ref 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
@@ -35,13 +36,24 @@ Rref ref refp 200
 Xrefbuf refp vdd ref_clk vdd 0 refgate
 
 * bias with the preset holding vctl at the ladder tap
-* the pump is idle, so it only loads ibias and vctl as in the loop
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
-Xcp 0 vdd 0 vdd ibias en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd 0 cp
+
+* the idle pump only loads ibias with its input diode and holds vctl on its
+* loop capacitor through a preset gate, so those parts of spice/cp.sp stand in
+* for it at the same sizes
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Cl vctl 0 {1.5p*cscale}
+Nglo vctl pre_lo vlo 0 nmos_lvt l=20n nfin=40
+Npglo vctl plob vlo vdd pmos_lvt l=20n nfin=40
+Nghi vctl pre_hi vhi 0 nmos_lvt l=20n nfin=40
+Npghi vctl phib vhi vdd pmos_lvt l=20n nfin=40
 Cwvctl vctl 0 {cwire*cscale}
 Cwvbn vbn 0 {cwire*cscale}
 Cwvbp vbp 0 {cwire*cscale}
 Cwibias ibias 0 {cwire*cscale}
+Cwvlo vlo 0 {cwire*cscale}
+Cwvmid vmid 0 {cwire*cscale}
+Cwvhi vhi 0 {cwire*cscale}
 
 * starve gates of the twelve loop stages that are not in this bench (line,
 * input buffers and replica dummy), as idle kit devices of the same width
@@ -66,9 +78,6 @@ Nbn4 b4 n4 0 0 nmos_lvt l=20n nfin=2
 Nbp4 b4 n4 vdd vdd pmos_lvt l=20n nfin=2
 
 * one line edge per slot, on a reference rising edge
-* the gate is always on, as the reference buffer is, because with its enable
-* on the inverter-driven en the fast corner stopped with "timestep too small"
-* at the first line edge
 Vck ck 0 pulse(0 {vdd} {start} 40p 40p {width} {slot})
 Rck ck ckr 200
 Xgate ckr vdd p0 vdd 0 refgate
@@ -90,6 +99,25 @@ Cwma ma 0 {cwire*cscale}
 Cwmb mb 0 {cwire*cscale}
 Cwmc mc 0 {cwire*cscale}
 
+* combiner inputs on the taps, as idle kit devices of the pulse gate sizes.
+* an unloaded tap output stopped the fast corner with "timestep too small"
+* (doc/failures/line-tap-load-stall.md)
+Nlta1 0 ta1 0 0 nmos_lvt l=20n nfin=3
+Npta1 vdd ta1 vdd vdd pmos_lvt l=20n nfin=2
+Nlta2 0 ta2 0 0 nmos_lvt l=20n nfin=3
+Npta2 vdd ta2 vdd vdd pmos_lvt l=20n nfin=2
+Nltma 0 tma 0 0 nmos_lvt l=20n nfin=3
+Nptma vdd tma vdd vdd pmos_lvt l=20n nfin=2
+Nltmb 0 tmb 0 0 nmos_lvt l=20n nfin=3
+Nptmb vdd tmb vdd vdd pmos_lvt l=20n nfin=2
+Nltmc 0 tmc 0 0 nmos_lvt l=20n nfin=3
+Nptmc vdd tmc vdd vdd pmos_lvt l=20n nfin=2
+Cwta1 ta1 0 {cwire*cscale}
+Cwta2 ta2 0 {cwire*cscale}
+Cwtma tma 0 {cwire*cscale}
+Cwtmb tmb 0 {cwire*cscale}
+Cwtmc tmc 0 {cwire*cscale}
+
 * the bank nodes behind open switches float, so the operating point gets
 * a weak shunt to converge. gear replaces trap because trap stalls on the
 * bias nodes at the fast corner.
@@ -99,107 +127,240 @@ Cwmc mc 0 {cwire*cscale}
 set noaskquit
 let tmax = 4p
 let slots = 32
-let start = 30n
-let slot = 6n
-let lead = 0.25n
+let lead = 0.6n
 let guard = 0.2n
-let tstop = start - lead + (slots + 1)*slot
-let dlo = vector(slots + 1)*0
-let dhi = vector(slots + 1)*0
+let dlo3 = vector(slots + 1)*0
+let dhi3 = vector(slots + 1)*0
+let dlo5 = vector(slots + 1)*0
+let dhi5 = vector(slots + 1)*0
 let bad = 0
+let drift_pct = 0
 
-* one run per control extreme, every code in turn once the bias has settled
-* the code sequence wraps to code 0 in the last slot to show that the bias
-* did not move during the run
+* four runs: 500 MHz at vlo and vhi, then 300 MHz at vlo and vhi. a slot
+* holds three reference periods at 500 MHz and two at 300 MHz, so every
+* line edge meets the same phase of the bias ripple. the bias gets fifteen
+* periods at 500 MHz and twelve at 300 MHz to wake. the code sequence wraps
+* to code 0 in the last slot to show that the bias did not move during the run
 let run = 0
-while run < 2
-  alterparam high = $&run
+while run < 4
+  if run < 2
+    let fref = 500e6
+    let nslot = 3
+    let nwake = 15
+    let width = 1.5n
+  else
+    let fref = 300e6
+    let nslot = 2
+    let nwake = 12
+    let width = 2.2n
+  end
+  let high = 0
+  if run = 1 or run = 3
+    let high = 1
+  end
+  alterparam fref = $&fref
+  alterparam nslot = $&nslot
+  alterparam nwake = $&nwake
+  alterparam width = $&width
+  alterparam high = $&high
   reset
+  let per = 1/fref
+  let slot = nslot*per
+  let start = nwake*per
+  let tstop = start - lead + (slots + 1)*slot
   tran 1p $&tstop 0 $&tmax
   let half = vecmax(v(vdd))/2
+  let dly = vector(slots + 1)*0
   let code = 0
   while code <= slots
     let from = start - lead + code*slot
     let until = from + slot - guard
-    let dly = -1
+    let d = -1
     let done = -1
-    meas tran dly trig v(p1) val=$&half td=$&from rise=1 targ v(p2) val=$&half td=$&from rise=1
+    meas tran d trig v(p1) val=$&half td=$&from rise=1 targ v(p2) val=$&half td=$&from rise=1
     meas tran done when v(p3)=$&half td=$&from fall=1
-    if dly <= 0 or done <= 0 or done > until
+    if d <= 0 or done <= 0 or done > until
       echo "Error: no clean edge in slot $&code of run $&run"
       let bad = bad + 1
     end
-    if run = 0
-      let dlo[code] = 9*dly
-    else
-      let dhi[code] = 9*dly
-    end
+    let dly[code] = 9*d
+    let d = -1
+    let done = -1
     let code = code + 1
+  end
+  let moved = 100*abs(dly[slots]/dly[0] - 1)
+  if moved > drift_pct
+    let drift_pct = moved
+  end
+  if run = 0
+    let dlo5 = dly
+  end
+  if run = 1
+    let dhi5 = dly
+  end
+  if run = 2
+    let dlo3 = dly
+  end
+  if run = 3
+    let dhi3 = dly
   end
   let run = run + 1
 end
 
 * settling
-let drift_pct = 100*abs(dlo[slots]/dlo[0] - 1)
-if 100*abs(dhi[slots]/dhi[0] - 1) > drift_pct
-  let drift_pct = 100*abs(dhi[slots]/dhi[0] - 1)
-end
 if drift_pct > 1
   echo "Error: code 0 delay moved by $&drift_pct % during the run"
   let bad = bad + 1
 end
 
-* figures
+* band figures, worst of both rates
 let longest = 0
 let shortest = 1
 let band_span_max = 0
+let span_min = 1000
 let overlap_min_pct = 1000
-let code = 0
-while code < slots
-  if dlo[code] > longest
-    let longest = dlo[code]
+let step_max_pct = -1000
+let mono_violations = 0
+let rate = 0
+while rate < 2
+  if rate = 0
+    let dlo = dlo5
+    let dhi = dhi5
+  else
+    let dlo = dlo3
+    let dhi = dhi3
   end
-  if dhi[code] < shortest
-    let shortest = dhi[code]
-  end
-  if dlo[code]/dhi[code] > band_span_max
-    let band_span_max = dlo[code]/dhi[code]
-  end
-  if code < slots - 1
-    let range = dlo[code] - dhi[code]
-    if dlo[code+1] - dhi[code+1] < range
-      let range = dlo[code+1] - dhi[code+1]
+  let code = 0
+  while code < slots
+    if rate = 1 and dlo[code] > longest
+      let longest = dlo[code]
     end
-    let lap = 100*(dlo[code] - dhi[code+1])/range
-    if lap < overlap_min_pct
-      let overlap_min_pct = lap
+    if rate = 0 and dhi[code] < shortest
+      let shortest = dhi[code]
     end
+    let span = dlo[code]/dhi[code]
+    if span > band_span_max
+      let band_span_max = span
+    end
+    if span < span_min
+      let span_min = span
+    end
+    if code < slots - 1
+      let range = dlo[code] - dhi[code]
+      if dlo[code+1] - dhi[code+1] < range
+        let range = dlo[code+1] - dhi[code+1]
+      end
+      let lap = 100*(dlo[code] - dhi[code+1])/range
+      if lap < overlap_min_pct
+        let overlap_min_pct = lap
+      end
+      let step_lo = 100*(dlo[code+1]/dlo[code] - 1)
+      let step_hi = 100*(dhi[code+1]/dhi[code] - 1)
+      if step_lo > step_max_pct
+        let step_max_pct = step_lo
+      end
+      if step_hi > step_max_pct
+        let step_max_pct = step_hi
+      end
+      if step_lo <= 0
+        let mono_violations = mono_violations + 1
+      end
+      if step_hi <= 0
+        let mono_violations = mono_violations + 1
+      end
+    end
+    let code = code + 1
   end
-  let code = code + 1
+
+  * bands for the search: c_lo is the lowest code late at vlo and c_hi the
+  * highest code early at vhi. the centred band leaves the largest margin to
+  * T on its nearer side
+  let period = 1/500e6
+  if rate = 1
+    let period = 1/300e6
+  end
+  let c_lo = -1
+  let c_hi = -1
+  let centre = -1
+  let margin = -1000
+  let code = 0
+  while code < slots
+    if c_lo < 0 and dlo[code] > period
+      let c_lo = code
+    end
+    if dhi[code] < period
+      let c_hi = code
+    end
+    let side = dlo[code]/period - 1
+    if 1 - dhi[code]/period < side
+      let side = 1 - dhi[code]/period
+    end
+    if side > margin
+      let margin = side
+      let centre = code
+    end
+    let code = code + 1
+  end
+  let margin_pct = 100*margin
+  let c_vlo_ns = dlo[centre]*1e9
+  let c_vhi_ns = dhi[centre]*1e9
+  if rate = 0
+    let c_lo_500 = c_lo
+    let c_hi_500 = c_hi
+    let centre_500 = centre
+    let centre_margin_500_pct = margin_pct
+    let centre_vlo_500_ns = c_vlo_ns
+    let centre_vhi_500_ns = c_vhi_ns
+  else
+    let c_lo_300 = c_lo
+    let c_hi_300 = c_hi
+    let centre_300 = centre
+    let centre_margin_300_pct = margin_pct
+    let centre_vlo_300_ns = c_vlo_ns
+    let centre_vhi_300_ns = c_vhi_ns
+  end
+  let rate = rate + 1
 end
 let fout_min_ghz = 9/longest/1e9
 let fout_max_ghz = 9/shortest/1e9
-let d0_vhi_ns = dhi[0]*1e9
-let d0_vlo_ns = dlo[0]*1e9
-let d31_vlo_ns = dlo[31]*1e9
-let d5_vlo_ns = dlo[5]*1e9
-let d5_vhi_ns = dhi[5]*1e9
-let d6_vlo_ns = dlo[6]*1e9
-let d6_vhi_ns = dhi[6]*1e9
-print dlo dhi
+let d0_vhi_500_ns = dhi5[0]*1e9
+let d0_vlo_300_ns = dlo3[0]*1e9
+let d31_vlo_300_ns = dlo3[31]*1e9
+
+* band tables in ns
+let code = 0
+while code < slots
+  let lo500 = dlo5[code]*1e9
+  let hi500 = dhi5[code]*1e9
+  let lo300 = dlo3[code]*1e9
+  let hi300 = dhi3[code]*1e9
+  echo "band $&code at 500 MHz: $&lo500 vlo, $&hi500 vhi; at 300 MHz: $&lo300 vlo, $&hi300 vhi (ns)"
+  let code = code + 1
+end
 echo "drift_pct = $&drift_pct"
 if bad = 0
   echo "fout_min_ghz = $&fout_min_ghz"
   echo "fout_max_ghz = $&fout_max_ghz"
   echo "overlap_min_pct = $&overlap_min_pct"
   echo "band_span_max = $&band_span_max"
-  echo "d0_vhi_ns = $&d0_vhi_ns"
-  echo "d0_vlo_ns = $&d0_vlo_ns"
-  echo "d31_vlo_ns = $&d31_vlo_ns"
-  echo "d5_vlo_ns = $&d5_vlo_ns"
-  echo "d5_vhi_ns = $&d5_vhi_ns"
-  echo "d6_vlo_ns = $&d6_vlo_ns"
-  echo "d6_vhi_ns = $&d6_vhi_ns"
+  echo "span_min = $&span_min"
+  echo "step_max_pct = $&step_max_pct"
+  echo "mono_violations = $&mono_violations"
+  echo "d0_vhi_500_ns = $&d0_vhi_500_ns"
+  echo "d0_vlo_300_ns = $&d0_vlo_300_ns"
+  echo "d31_vlo_300_ns = $&d31_vlo_300_ns"
+  echo "c_lo_500 = $&c_lo_500"
+  echo "c_hi_500 = $&c_hi_500"
+  echo "centre_500 = $&centre_500"
+  echo "centre_vlo_500_ns = $&centre_vlo_500_ns"
+  echo "centre_vhi_500_ns = $&centre_vhi_500_ns"
+  echo "centre_margin_500_pct = $&centre_margin_500_pct"
+  echo "c_lo_300 = $&c_lo_300"
+  echo "c_hi_300 = $&c_hi_300"
+  echo "centre_300 = $&centre_300"
+  echo "centre_vlo_300_ns = $&centre_vlo_300_ns"
+  echo "centre_vhi_300_ns = $&centre_vhi_300_ns"
+  echo "centre_margin_300_pct = $&centre_margin_300_pct"
 end
 .endc
 .end

@@ -18,12 +18,23 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
-# tt 500 MHz: dlo and dhi of the line bench at tt (signoff sim signoff/mdll.toml line --corner tt).
-# tt 300 MHz: the same line bench deck at tt with per = 3.333 ns.
+# 500 MHz: dlo and dhi printed by the line bench (benches/line.sp) at the corner.
+# 300 MHz: the same deck with per = 3.333 ns.
+# ff: both with a 2 ps step limit, because the deck stops at 4 ps, and code 0 moved by
+# 2.8 % (500 MHz) and 5.9 % (300 MHz) during those runs, over the deck's own 1 % check.
+# All runs on the blocks of commit f232cd4.
 CODES = {
     "tt": {
         500: {"vlo": [(4, 1.899, 0), (5, 2.063, 1)], "vhi": [(9, 1.966, 0), (10, 2.072, 1)]},
         300: {"vlo": [(7, 3.308, 0), (8, 3.338, 1)], "vhi": [(16, 3.063, 0), (17, 3.358, 1)]},
+    },
+    "ss": {
+        500: {"vlo": [(0, 1.913, 0), (1, 2.064, 1)], "vhi": [(2, 1.875, 0), (3, 2.043, 1)]},
+        300: {"vlo": [(4, 3.156, 0), (5, 3.445, 1)], "vhi": [(9, 3.298, 0), (10, 3.482, 1)]},
+    },
+    "ff": {
+        500: {"vlo": [(6, 1.987, 0), (7, 2.111, 1)], "vhi": [(16, 1.960, 0), (17, 2.098, 1)]},
+        300: {"vlo": [(6, 3.052, 0), (7, 3.496, 1)], "vhi": [(19, 3.086, 0), (20, 3.383, 1)]},
     },
 }
 
@@ -57,7 +68,7 @@ PROBES = {
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found", re.IGNORECASE)
 # the operating point of the reading run reaches its answer by source stepping, after gmin
-# stepping has warned of a singular matrix on an unused device thermal node
+# stepping has warned of a singular matrix on internal nodes of idle pump devices
 STEPPING = re.compile(r"^Warning: singular matrix: +check nodes? n\.\S+#t\b|^Warning: singular matrix: +check nodes? n\.\S+#di\b")
 
 DRIVER = """
@@ -172,7 +183,11 @@ def environment():
 
 def readings_of(corner):
     runs = []
+    if sorted(CODES[corner]) != [300, 500]:
+        fail(f"{corner}: the table needs 300 and 500 MHz")
     for rate, extremes in CODES[corner].items():
+        if sorted(extremes) != ["vhi", "vlo"]:
+            fail(f"{corner} {rate} MHz: the table needs vlo and vhi")
         period = 1e3 / rate * 1e-9
         for extreme, codes in extremes.items():
             if len(codes) != 2:

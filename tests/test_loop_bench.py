@@ -22,7 +22,7 @@ def test_reference_period_step():
 
 def test_pulse_train_keeps_picoseconds_late_in_a_run():
     edges = loop.reference_edges(80, step_edge=40)
-    points = np.array(loop.pulse_train(edges, VDD).split(), dtype=float).reshape(-1, 2)
+    points = np.array(loop.pulse_train(edges, VDD, 0.4).split(), dtype=float).reshape(-1, 2)
     rises = points[1::4, 0]
     falls = points[3::4, 0]
     assert rises == pytest.approx(edges, abs=1e-15)

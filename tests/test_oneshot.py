@@ -146,10 +146,73 @@ def test_enables_open_in_low_phases(order, gap_ps):
     assert codes == [(0.0, 5)]
 
 
+TABLE = {
+    500: {"vlo": [(3, 1.95, 0), (4, 2.05, 1)], "vhi": [(8, 1.97, 0), (9, 2.01, 1)]},
+    300: {"vlo": [(6, 3.30, 0), (7, 3.40, 1)], "vhi": [(15, 3.20, 0), (16, 3.34, 1)]},
+}
+
+
 def test_table_sign_must_follow_the_delay(monkeypatch):
     bench = load_bench()
-    monkeypatch.setitem(bench.CODES, "nokit", {500: {"vlo": [(3, 1.95, 1), (4, 2.05, 0)]}})
+    monkeypatch.setitem(bench.CODES, "nokit", TABLE)
+    runs = bench.readings_of("nokit")
+    assert [(run["rate"], run["extreme"]) for run in runs] == [(500, "vlo"), (500, "vhi"), (300, "vlo"), (300, "vhi")]
+    assert [r[2] for r in runs[0]["readings"]] == [0, 0, 1, 1]
+    assert [r[1] for r in runs[0]["readings"]] == ["pfd_early", "pfd_late"] * 2
+
+    # code 6 at 3.30 ns is early against 3.333 ns, so an expected 1 is refused
+    swapped = {**TABLE, 300: {**TABLE[300], "vlo": [(6, 3.30, 1), (7, 3.40, 0)]}}
+    monkeypatch.setitem(bench.CODES, "nokit", swapped)
     with pytest.raises(SystemExit):
         bench.readings_of("nokit")
-    monkeypatch.setitem(bench.CODES, "nokit", {500: {"vlo": [(3, 1.95, 0), (4, 2.05, 1)]}})
-    assert [r[2] for r in bench.readings_of("nokit")[0]["readings"]] == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("drop", [300, "vhi"])
+def test_table_must_be_whole(monkeypatch, drop):
+    bench = load_bench()
+    table = {rate: {extreme: codes for extreme, codes in extremes.items() if extreme != drop}
+             for rate, extremes in TABLE.items() if rate != drop}
+    monkeypatch.setitem(bench.CODES, "nokit", table)
+    with pytest.raises(SystemExit):
+        bench.readings_of("nokit")
+
+
+RAW = """Title: settle
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.vbp)\tvoltage
+\t2\tv(vctl)\tvoltage
+\t3\tv(n.xdut.xcp.ndnd#t)\tvoltage
+\t4\tv(ref_clk)\tvoltage
+Values:
+ 0\t1.0e-09
+\t0.50
+\t0.31
+\t0.0
+\t0.7
+ 1\t2.0e-09
+\t0.36
+\t0.30
+\t0.0
+\t0.0
+"""
+
+
+def test_settled_nodes_take_the_last_point(tmp_path):
+    bench = load_bench()
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    assert bench.settled_nodes(path) == {"xdut.vbp": pytest.approx(0.36), "vctl": pytest.approx(0.30)}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Vals:"), RAW.replace("v(xdut.vbp)", "v(xdut.vbn)")])
+def test_settled_nodes_fail_on_a_bad_file(tmp_path, text):
+    bench = load_bench()
+    path = tmp_path / "settle.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        bench.settled_nodes(path)

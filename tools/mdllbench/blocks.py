@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found|no simulations run", re.IGNORECASE)
 
-SLOT = 4e-9
 START = 30e-9
 LEAD = 1.2e-9
 WIDTH = 1.5e-9
@@ -147,14 +146,21 @@ class LineRun:
         return found[-1]
 
 
-def slot_edge(index):
-    return START + index * SLOT
+def slot_length(period):
+    # two reference periods, so that every line edge leaves at the same phase of the bias clock;
+    # the starve current ripples at the reference rate and moves the delay with that phase
+    return 2 * period
+
+
+def slot_edge(index, period):
+    return START + index * slot_length(period)
 
 
 def line_deck(header, netlist, period, slots, name="line"):
     """One stage with true neighbours and the clocked bias, one line edge per slot."""
     count = len(slots)
-    tstop = slot_edge(count) + SLOT / 2
+    slot = slot_length(period)
+    tstop = slot_edge(count, period) + slot / 2
     lines = preamble("* line delay against starve current", header, netlist)
     lines += [f".param per={period:g}", "Vdd vdd 0 pwl(0 0 1n {vdd})",
               "Ven en_n 0 0", *driver("en", "en", "en_n")]
@@ -164,7 +170,7 @@ def line_deck(header, netlist, period, slots, name="line"):
     for index in range(1, count):
         if slots[index].level.key() != levels[-1].key():
             levels.append(slots[index].level)
-            changes.append(slot_edge(index - 1) + SLOT / 2)
+            changes.append(slot_edge(index - 1, period) + slot / 2)
     source = [level.volts if level.kind == "source" else None for level in levels]
     for index in range(len(source) - 2, -1, -1):
         if source[index] is None:
@@ -196,7 +202,7 @@ def line_deck(header, netlist, period, slots, name="line"):
 
     # band code set well before each slot's edge, so that a bank capacitor switched in has
     # shared its charge before the edge arrives; active-low sources through inverters
-    code_changes = [0.0] + [slot_edge(index) - LEAD for index in range(1, count)]
+    code_changes = [0.0] + [slot_edge(index, period) - LEAD for index in range(1, count)]
     for bit in range(5):
         states = ["0" if (slot.code >> bit) & 1 else "{vdd}" for slot in slots]
         lines.append(f"Vn{bit} n{bit} 0 pwl({pwl(code_changes, states, 40e-12)})")
@@ -211,7 +217,7 @@ def line_deck(header, netlist, period, slots, name="line"):
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in ("p0", "p1", "p2", "p3", "ma", "mb", "mc")]
     lines += [
-        f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {SLOT:g})",
+        f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {slot:g})",
         "Rck ck ckr 200",
     ]
     lines += control(name, ["v(ckr)", "v(p0)", "v(p1)", "v(p2)", "v(ta1)", "v(vctl)"], tstop, LINE_TMAX)
@@ -226,8 +232,8 @@ def measure_line(record, vdd, period, slots):
     vctl_wave = record.column("v(vctl)")
     delays, vctl = [], []
     for index in range(len(slots)):
-        begin = slot_edge(index) - LEAD
-        until = begin + SLOT - 0.2e-9
+        begin = slot_edge(index, period) - LEAD
+        until = begin + slot_length(period) - 0.2e-9
         a = p1[(p1 > begin) & (p1 < until)]
         b = p2[(p2 > begin) & (p2 < until)]
         if a.size != 1 or b.size != 1 or b[0] <= a[0]:

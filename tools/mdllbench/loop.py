@@ -18,18 +18,19 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # per corner: the middle band that the lock runs override, the settling run's preset at the
 # control extreme farther from the period, the step run's preset nearest the lock point, the
-# step limit that the corner's models need, and the run lengths in reference cycles
+# step limit that the corner's models need, the reference duty cycle, and the run lengths in
+# reference cycles. at ss a falling reference edge at 40% duty meets the detector reset of the
+# first reading and ngspice stops with "timestep too small" at 2 ps, so ss runs at 60% duty.
 CORNERS = {
-    "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12,
+    "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
-    "ss": {"band": 1, "preset": "hi", "step_preset": "lo", "step": 2e-12,
+    "ss": {"band": 1, "preset": "hi", "step_preset": "lo", "step": 2e-12, "duty": 0.6,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
-    "ff": {"band": 13, "preset": "lo", "step_preset": "mid", "step": 1e-12,
+    "ff": {"band": 11, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
 }
 FREF = 500e6
 FREF_STEP = 495e6
-DUTY = 0.4
 EDGE = 40e-12
 BIAS_CYCLES = 16
 WAKE = 2
@@ -86,6 +87,7 @@ class Corner:
     band: int
     preset: str
     step: float
+    duty: float
 
 
 @dataclass
@@ -111,12 +113,12 @@ def reference_edges(count, step_edge=None):
     return np.array(edges)
 
 
-def pulse_train(edges, vdd):
-    # 40 ps edges at 40% duty of the period that each pulse starts
+def pulse_train(edges, vdd, duty):
+    # 40 ps edges, high for the duty share of the period that each pulse starts
     points = [(0.0, 0.0)]
     periods = np.diff(edges, append=2 * edges[-1] - edges[-2])
     for rise, period in zip(edges, periods):
-        high = rise + DUTY * period
+        high = rise + duty * period
         points += [(rise, 0.0), (rise + EDGE, vdd), (high, vdd), (high + EDGE, 0.0)]
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
@@ -155,7 +157,7 @@ def write_bias_deck(corner, folder):
     lines += [
         f"Vsupply vdd 0 pwl(0 0 500p {corner.vdd})",
         f"Vbench vddb 0 pwl(0 0 500p {corner.vdd})",
-        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd)})",
+        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
         *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
         *band_sources(corner),
         ".option method=trap rshunt=1e9",
@@ -211,7 +213,7 @@ def write_lock_deck(corner, run, library, edges, state):
     lines += [
         f"Vsupply vdd 0 {corner.vdd}",
         f"Vbench vddb 0 {corner.vdd}",
-        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd)})",
+        f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
         *cosim.bridge_lines(corner.vdd, library),
         *ic_lines(state),
         ".option method=trap rshunt=1e9",
@@ -385,7 +387,8 @@ def corner_from_environment():
     except (KeyError, ValueError) as error:
         raise LoopError(f"corner supply unreadable: {error}") from None
     setting = CORNERS[name]
-    return Corner(name, header, netlist, vdd, setting["band"], setting["preset"], setting["step"])
+    return Corner(name, header, netlist, vdd, setting["band"], setting["preset"], setting["step"],
+                  setting["duty"])
 
 
 def number(value):

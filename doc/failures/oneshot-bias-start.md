@@ -1,0 +1,12 @@
+# One-shot bench bias start
+
+The first version of the one-shot bench woke the bias inside the reading run, from a 0.5 ns supply ramp, and took its first reading 11 reference cycles later at 500 MHz.
+The bias was awake by then, but vbp still sat 2.9 mV above its final value and fell by another 2.7 mV over the next ten cycles, so the same code at tt (code 4 at vlo) read +18 ps in the first reading and -14 ps five cycles later.
+The tail comes from the series zero of the bias amplifier, and the vbp of the line's starve gates needs about 40 ns to come within 0.5 mV.
+
+The bench now settles the bias, the pump and the reference buffer alone for 30 reference cycles, under the macro's own instance and net names and with the starve gates of the fifteen stages as idle kit devices.
+Every node of those blocks at the end of that run, in the middle of a low phase, is set with .ic on the whole macro, and the reading run starts in the same phase of the reference.
+vbp then moves by less than 0.25 mV from the first reading to the last at tt.
+
+The operating point of the macro with those values reaches its answer only by source stepping, after gmin stepping warns of a singular matrix on the internal thermal and drain nodes of idle pump devices.
+The bench accepts exactly those warnings and fails on every other one.
