@@ -41,11 +41,12 @@ def measure_blocks(corner, folder):
     say("detector")
     detector = blocks.run_detector(corner, folder)
     say("line scans")
-    scans = {}
+    scans, drift = {}, 0.0
     for frequency in (FREF, FSLOW):
         name = f"scan{frequency / 1e6:.0f}"
-        scans[frequency] = blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), name)
-    return bias, bias_fit, pump, detector, scans
+        scans[frequency], move = blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), name)
+        drift = max(drift, move)
+    return bias, bias_fit, pump, detector, scans, drift
 
 
 def band_table(run, kind):
@@ -66,9 +67,9 @@ def drift(corner, folder, band):
         header = blocks.header_at(corner, temp, folder)
         name = f"drift_{temp:g}".replace("-", "m")
         # vctl climbs to vhi through the preset switch, so that level settles longer
-        run = blocks.run_line(corner, folder, 1 / FREF,
-                              blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=3),
-                              name, header=header)
+        run, _ = blocks.run_line(corner, folder, 1 / FREF,
+                                 blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=3),
+                                 name, header=header)
         d_lo, d_hi = run.delays[-3] * 1e12, run.delays[-1] * 1e12
         bounds.append((d_hi, d_lo))
         label = f"{temp:g}".replace("-", "m").replace(".", "p")
@@ -84,15 +85,16 @@ def model_bench(args):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    bias, bias_fit, pump, detector, scans = measure_blocks(corner, folder)
+    bias, bias_fit, pump, detector, scans, scan_drift = measure_blocks(corner, folder)
+    figures["line_scan_drift_pct"] = 100 * scan_drift
     d_lo = band_table(scans[FREF], "lo")
     d_hi = band_table(scans[FREF], "hi")
     band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, PERIOD_PS)
     figures.update(band_code=band, search_c_lo=c_lo, search_c_hi=c_hi)
 
     say(f"band {band} over the control range")
-    levels = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, control_levels(corner)),
-                             "levels")
+    levels, _ = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, control_levels(corner)),
+                                "levels")
     # the second of the two compared slots of each level
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
 

@@ -220,3 +220,22 @@ def test_scenario_arguments(tmp_path):
         model.run_scenario(params, "settle", tmp_path, 32)
     with pytest.raises(BenchError):
         model.run_scenario(tmp_path / "absent.txt", "settle", tmp_path, 6)
+
+
+def test_drift_correction():
+    from mdllbench.blocks import Level, Slot, correct_drift
+    lo, hi = Level("lo"), Level("hi")
+    slots = [Slot(0, lo, False), Slot(0, lo), Slot(1, lo), Slot(2, lo), Slot(0, lo), Slot(0, hi), Slot(3, hi)]
+    # the bias drifts down 2% over the four slots of vlo; vhi has no repeat and stays as measured
+    drift = np.array([1.0, 1.0, 1 - 0.02 / 3, 1 - 0.04 / 3, 0.98, 1.0, 1.0])
+    true = np.array([1400.0, 1400.0, 1500.0, 1600.0, 1400.0, 1100.0, 1300.0])
+    corrected, worst = correct_drift(slots, true * drift)
+    assert worst == pytest.approx(0.02)
+    assert corrected[1:5] == pytest.approx(true[1:5] * 0.98, rel=1e-12)
+    assert corrected[5:] == pytest.approx(true[5:])
+    # upwards as well, and a move past the limit voids the run
+    rising = 2 - drift
+    corrected, worst = correct_drift(slots, true * rising)
+    assert corrected[1:5] == pytest.approx(true[1:5] * 1.02, rel=1e-12)
+    with pytest.raises(BenchError, match="code 0"):
+        correct_drift(slots, true * np.array([1, 1, 1, 1, 0.95, 1, 1]))

@@ -86,6 +86,26 @@ module logic_tb;
     .assertion_failures (model_failures)
   );
 
+  // the model's own lock and standby assertions on the controller pins
+  int unsigned pin_failures;
+
+  mdll_checks pin_checks (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .reg_we         (reg_we),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .en_line        (en_line),
+    .en_pfd         (en_pfd),
+    .pump_en        (pump_en),
+    .bias_en        (bias_en),
+    .lock           (lock),
+    .phase_error_ps (phase_error_ps),
+    .compare_count  (compare_count),
+    .window_ps      (model.retime_window_ps),
+    .failures       (pin_failures)
+  );
+
   // checks
 
   task automatic check(input bit ok, input string what);
@@ -910,6 +930,7 @@ module logic_tb;
                                          readings, readings_pending));
     check(unknown_pins == 0, "no unknown output after reset");
     check(model_failures == 0, $sformatf("model assertions (%0d)", model_failures));
+    check(pin_failures == 0, $sformatf("lock and standby assertions of mdll_checks (%0d)", pin_failures));
   endtask
 
   // watchdog

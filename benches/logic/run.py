@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "logic"
 PARAMS = ROOT / "model" / "params"
 MODEL = ROOT / "model" / "mdll_model.sv"
+MODEL_CHECKS = ROOT / "model" / "mdll_checks.sv"
 
 BUILD_SECONDS = 1800
 RUN_SECONDS = 600
@@ -303,7 +304,7 @@ def build_closed(rtl, work):
     # the model and the testbench time edges with real-valued delays, so ZERODLY is expected there
     run([tool("verilator"), "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-j", "1",
          "-Wno-ZERODLY", "-Wno-TIMESCALEMOD", "--top-module", "logic_tb", "-Mdir", str(folder), "-o", "logic_sim",
-         *map(str, rtl), str(MODEL), str(BENCH / "logic_tb.sv")],
+         *map(str, rtl), str(MODEL), str(MODEL_CHECKS), str(BENCH / "logic_tb.sv")],
         BUILD_SECONDS, work / "verilator.log")
     return folder / "logic_sim"
 
@@ -327,8 +328,9 @@ def main():
     # the reset test needs no model, so its figure stands even when the closed runs can't be made
     print(f"reset_unknown = {reset_test(rtl, work)}", flush=True)
 
-    if not MODEL.is_file():
-        raise BenchError(f"{MODEL.relative_to(ROOT)} is missing")
+    for path in (MODEL, MODEL_CHECKS):
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing")
     corners = {}
     for corner in ("tt", "ss", "ff"):
         path = options.params / f"{corner}.txt"

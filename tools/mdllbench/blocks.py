@@ -258,24 +258,44 @@ def _after(edges, t):
     return later[0]
 
 
+DRIFT_LIMIT = 0.03
+
+
+def correct_drift(slots, delays, name="line"):
+    """Bring the delays to the bias's later, more settled state.
+
+    A code measured twice at one level shows how far the bias moved meanwhile. The slots between
+    the two are corrected on a straight line in time, and a move over DRIFT_LIMIT is an error.
+    Returns the corrected delays and the largest move.
+    """
+    corrected = np.array(delays, dtype=float)
+    worst = 0.0
+    seen = {}
+    for index, slot in enumerate(slots):
+        if not slot.measure:
+            continue
+        key = (slot.code, slot.level.key())
+        if key in seen:
+            first = seen[key]
+            move = delays[index] / delays[first] - 1
+            worst = max(worst, abs(move))
+            if abs(move) > DRIFT_LIMIT:
+                raise BenchError(f"{name}: code {slot.code} moved by {100 * move:.2f}% during the run")
+            for between in range(first, index):
+                share = (between - first) / (index - first)
+                corrected[between] *= (1 + move) / (1 + share * move)
+        seen[key] = index
+    return corrected, worst
+
+
 def run_line(corner, folder, period, slots, name, header=None):
+    """Line delays of the measured slots, corrected for bias drift; returns the LineRun and the drift."""
     text = line_deck(header or corner.header, corner.netlist, period, slots, name=name)
     record = run_deck(folder, name, text)
     run = measure_line(record, corner.vdd, period, slots)
-    keep = [index for index, entry in enumerate(run.slots) if entry.measure]
-    checked = LineRun(period, [run.slots[i] for i in keep], run.delays[keep], run.vctl[keep], run.gate, run.tap)
-
-    # a code measured twice at one level must agree, else the bias was still moving
-    seen = {}
-    for index in keep:
-        entry = run.slots[index]
-        key = (entry.code, entry.level.key())
-        if key in seen:
-            change = abs(run.delays[index] / run.delays[seen[key]] - 1)
-            if change > 0.01:
-                raise BenchError(f"{name}: code {entry.code} moved by {100 * change:.2f}% during the run")
-        seen[key] = index
-    return checked
+    delays, worst = correct_drift(slots, run.delays, name)
+    keep = [index for index, slot in enumerate(slots) if slot.measure]
+    return LineRun(period, [slots[i] for i in keep], delays[keep], run.vctl[keep], run.gate, run.tap), worst
 
 
 def scan_slots(wake=2, switch=3):
