@@ -2,9 +2,7 @@ delay line band coverage at 300 MHz and 500 MHz
 
 * one stage with true neighbours stands for the nine-stage line. stage xb is
 * driven by a stage and loads a stage and a tap exactly as in the line, so the
-* line delay is taken as nine times its delay. the full spice/line.sp driven
-* from spice/inbuf.sp agreed within 0.1 % at tt for codes 0 and 31 on a
-* fixed bias.
+* line delay is taken as nine times its delay.
 *
 * the starve current is C_s f_ref vctl, so every band is run at vlo and vhi
 * with the bias clocked at 500 MHz and again at 300 MHz. fout_max_ghz comes

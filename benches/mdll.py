@@ -126,6 +126,7 @@ def model_bench(args):
     figures.update(
         d_vlo_ps=d_lo[band], d_vhi_ps=d_hi[band], d_vmid_minus_t_ps=d_vmid - PERIOD_PS,
         line_fit_worst_pct=worst, vlo_v=bias.vlo, vmid_v=bias.vmid, vhi_v=bias.vhi, cs_ff=bias.cs_ff,
+        cs_slow_ff=values["cs_slow_ff"],
         bias_tau1_ps=values["bias_tau1_ps"], bias_tau2_ps=values["bias_tau2_ps"],
         bias_weight1=values["bias_weight1"], bias_step_fit_rms=bias_fit["fit_rms"],
         bias_wake_cycles=bias_fit["wake_cycles"], pfd_reset_ps=detector.reset_ps,
@@ -165,14 +166,17 @@ def model_bench(args):
                        ["+scenario=settle", f"+band={band}", f"+preset={1 if preset == 'lo' else 2}",
                         "+wake=2", f"+period_ps={PERIOD_PS}", "+run=80"], bias_settled=True)
     failures += settle.figures["assertion_failures"]
+    # the bias lag makes the settling second order, so it is described by its overshoot and its
+    # settling time rather than by one gain per cycle
     pumped = settle.error_ps[settle.pump == 1]
     if pumped.size:
         figures["model_start_error_ps"] = pumped[0]
+        overshoot = -pumped.min() if pumped[0] > 0 else pumped.max()
+        figures["model_overshoot_ps"] = float(max(0.0, overshoot))
         try:
-            a_model = fit.gain_from_response(pumped)
-            figures["loop_gain_model_a"] = a_model
-            if 0 < a_model < 0.8:
-                figures["loop_bw_model_mhz"] = fit.bandwidth_hz(a_model, FREF) / 1e6
+            figures["model_settle_cycles"], _ = fit.relock_cycles(settle.time_ps, settle.error_ps,
+                                                                  settle.time_ps[settle.pump == 1][0] - 1,
+                                                                  PERIOD_PS)
         except blocks.BenchError as error:
             say(f"model settling: {error}")
     figures["assertion_failures"] = failures

@@ -44,7 +44,8 @@ STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
 DUTY = 0.4
 SETTLE = 30
 WAKE = 4
-LEAD = 0.3
+# the reading run starts in the middle of a low phase, where the settling run ends
+LEAD = (1 - DUTY) / 2
 SPACING = 5
 EARLY = 60e-12
 SKEW = 40e-12
@@ -214,12 +215,11 @@ def pwl(start, steps):
 
 
 def schedule(run):
-    # reading k opens en_line in the low phase before reference edge k and en_pfd
-    # (with clr) in the next one, so the detector compares edge k + 1 with the
-    # line's copy of edge k. Both close, and clr rises, in the low phase after
-    # edge k + 1, which leaves the line empty for three cycles before the next
-    # reading. Every change is launched after a falling edge, as from the logic's
-    # falling-edge flops, and the two enables arrive SKEW apart in their phases.
+    # en_line opens in the low phase before reference edge k, en_pfd and clr in the
+    # next one, so the detector compares edge k + 1 with the line's copy of edge k.
+    # All close in the low phase after edge k + 1 and stay closed for three cycles.
+    # Changes follow falling edges, as from the logic's falling-edge flops, and the
+    # two enables arrive SKEW apart within their own low phases.
     period = run["period"]
 
     def fall(edge):
@@ -244,8 +244,7 @@ def schedule(run):
 
 
 def settle_end(period):
-    # the settling run stops in the middle of a low phase, where the reading run starts
-    return (0.5 + SETTLE + DUTY + (1 - DUTY) / 2) * period
+    return (0.5 + SETTLE + 1 - LEAD) * period
 
 
 def write_settle(folder, header, netlist, corner, run):

@@ -30,7 +30,7 @@ module mdll_model (
 
   // parameters, units: V, fF, uA, ps
   real vdd, vlo, vmid, vhi;
-  real cs_ff, c_loop_ff;
+  real cs_ff, cs_slow_ff, c_loop_ff;
   real i_norm_ua, line_x_min, line_x_max;
   real line_c0 [BANDS];
   real line_c1 [BANDS];
@@ -145,6 +145,7 @@ module mdll_model (
     vmid = get("vmid");
     vhi = get("vhi");
     cs_ff = get("cs_ff");
+    cs_slow_ff = get("cs_slow_ff");
     c_loop_ff = get("c_loop_ff");
     i_norm_ua = get("i_norm_ua");
     line_x_min = get("line_x_min");
@@ -167,7 +168,7 @@ module mdll_model (
     retime_window_ps = get("retime_window_ps");
     gate_ps = get("gate_ps");
     tap_ps = get("tap_ps");
-    if (c_loop_ff <= 0 || cs_ff <= 0 || i_norm_ua <= 0 || bias_tau1_ps <= 0 || bias_tau2_ps <= 0 ||
+    if (c_loop_ff <= 0 || cs_ff <= 0 || cs_slow_ff <= 0 || i_norm_ua <= 0 || bias_tau1_ps <= 0 || bias_tau2_ps <= 0 ||
         bias_wake_ps <= 0 || line_x_max <= line_x_min)
       $fatal(1, "mdll_model: a parameter is out of its range");
     for (int k = 1; k < PUMP_POINTS; k++)
@@ -214,8 +215,14 @@ module mdll_model (
     return $exp(logd);
   endfunction
 
+  // at equal C_s f vctl the line is slower with a 500 MHz than with a 300 MHz bias clock, so
+  // the effective C_s is fitted at both and taken on a straight line in the period
+  function automatic real cs_at(real period);
+    return cs_ff + (cs_slow_ff - cs_ff) * (period - 2000.0) / (1.0e6 / 300.0 - 2000.0);
+  endfunction
+
   function automatic real target_ua(real v);
-    return (period_ps > 0) ? cs_ff * v / period_ps * 1.0e3 : 0.0;
+    return (period_ps > 0) ? cs_at(period_ps) * v / period_ps * 1.0e3 : 0.0;
   endfunction
 
   function automatic real starve_ua(real t);

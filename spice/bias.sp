@@ -155,8 +155,9 @@ Nrsb cb rsb vss vss nmos_lvt l=20n nfin=4
 * capacitor. the tail hangs from vhi to keep its headroom with the inputs at vlo
 Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=16
 Nm2 o1 vg tail vss nmos_lvt l=40n nfin=16
-Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=6
-Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=6
+* wide loads stay saturated with o1 near 0.55 V, where it sits at vhi
+Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=24
+Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=24
 Nt tail vhi vss vss nmos_lvt l=40n nfin=16
 Cfb o1 vg {50f*cscale}
 

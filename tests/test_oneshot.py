@@ -216,3 +216,12 @@ def test_settled_nodes_fail_on_a_bad_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         bench.settled_nodes(path)
+
+
+@pytest.mark.parametrize("period", [2 * NS, 1 / 300e6])
+def test_settling_run_ends_where_the_reading_run_starts(period):
+    bench = load_bench()
+    # settling run edges rise at period / 2 + n period, reading run edges at LEAD period + n period
+    to_next_edge = (0.5 - bench.settle_end(period) / period) % 1
+    assert to_next_edge == pytest.approx(bench.LEAD)
+    assert bench.DUTY < 1 - bench.LEAD < 1

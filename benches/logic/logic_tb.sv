@@ -285,10 +285,9 @@ module logic_tb;
 
   // model truth
 
+  // settled line delay at a control voltage, through the model's own bias and line equations
   function automatic real line_ps(input int code, input real volts);
-    real current_ua;
-    current_ua = model.cs_ff * volts / period_ps * 1.0e3;
-    return model.line_delay_ps(code, current_ua) * delay_scale;
+    return model.line_delay_ps(code, model.target_ua(volts)) * delay_scale;
   endfunction
 
   function automatic bit holds(input int code);

@@ -8,9 +8,39 @@ from .blocks import BenchError
 BANDS = 32
 
 
+FAST_PS = 2000.0
+SLOW_PS = 1e6 / 300
+
+
+def cs_at(cs_ff, cs_slow_ff, period_ps):
+    """Effective switched capacitor, straight in the period between 500 and 300 MHz, as in mdll_model."""
+    return cs_ff + (cs_slow_ff - cs_ff) * (period_ps - FAST_PS) / (SLOW_PS - FAST_PS)
+
+
 def starve_ua(cs_ff, vctl, period_ps):
     """Starve current of the switched-capacitor V-to-I, I = C_s f_ref vctl, in uA."""
     return cs_ff * np.asarray(vctl, dtype=float) / period_ps * 1e3
+
+
+def fit_line_two_clocks(rows, cs_ff, i_norm_ua, ratios=np.linspace(0.8, 1.5, 141)):
+    """Line fit with the effective C_s at 300 MHz chosen to make both clocks one curve.
+
+    rows: (band, vctl, period_ps, delay_ps). The 500 MHz value is cs_ff (from the bias block);
+    the slow one is cs_ff times the ratio of least rms fit residual. Returns (cs_slow_ff,
+    coefficients, x_min, x_max, worst_pct).
+    """
+    best = None
+    for ratio in ratios:
+        slow = cs_ff * ratio
+        points = [(band, float(starve_ua(cs_at(cs_ff, slow, period), vctl, period)), delay)
+                  for band, vctl, period, delay in rows]
+        coefficients, x_min, x_max, worst = fit_line(points, i_norm_ua)
+        residual = [math.log(delay) - math.log(line_delay_ps(coefficients, band, current, i_norm_ua, x_min, x_max))
+                    for band, current, delay in points]
+        score = float(np.sqrt(np.mean(np.square(residual))))
+        if best is None or score < best[0]:
+            best = (score, slow, coefficients, x_min, x_max, worst)
+    return best[1:]
 
 
 # line delay against starve current
@@ -309,15 +339,15 @@ def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0
     """
     cs_ff = bias.cs_ff
     i_norm = float(starve_ua(cs_ff, bias.vmid, period_ps))
-    points = []
+    rows = []
     for run in runs:
         period = run.period * 1e12
         for slot, delay, vctl in zip(run.slots, run.delays, run.vctl):
-            points.append((slot.code, float(starve_ua(cs_ff, vctl, period)), delay * 1e12))
-    coefficients, x_min, x_max, worst = fit_line(points, i_norm)
+            rows.append((slot.code, float(vctl), period, delay * 1e12))
+    cs_slow, coefficients, x_min, x_max, worst = fit_line_two_clocks(rows, cs_ff, i_norm)
     values = {
         "vdd": vdd, "vlo": bias.vlo, "vmid": bias.vmid, "vhi": bias.vhi,
-        "cs_ff": cs_ff, "c_loop_ff": pump.c_loop_ff, "i_norm_ua": i_norm,
+        "cs_ff": cs_ff, "cs_slow_ff": cs_slow, "c_loop_ff": pump.c_loop_ff, "i_norm_ua": i_norm,
         "line_x_min": x_min, "line_x_max": x_max,
     }
     for band in range(BANDS):

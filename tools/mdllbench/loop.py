@@ -19,12 +19,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # per corner: the middle band that the lock runs override, the settling run's preset at the
 # control extreme farther from the period, the step run's preset nearest the lock point, the
 # step limit that the corner's models need, the reference duty cycle, and the run lengths in
-# reference cycles. at ss a falling reference edge at 40% duty meets the detector reset of the
-# first reading and ngspice stops with "timestep too small" at 2 ps, so ss runs at 60% duty.
+# reference cycles
 CORNERS = {
     "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
-    "ss": {"band": 1, "preset": "hi", "step_preset": "lo", "step": 2e-12, "duty": 0.4,
+    "ss": {"band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
     "ff": {"band": 11, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "settling_cycles": 74, "step_cycles": 70, "step_edge": 52},
@@ -32,10 +31,6 @@ CORNERS = {
 FREF = 500e6
 FREF_STEP = 495e6
 EDGE = 40e-12
-# reference edges sit this far off the grid of whole step limits; on the grid, a quiet
-# stretch of full-length steps ends a few yoctoseconds short of the edge and ngspice stops
-# with "timestep too small" there
-OFF_GRID = 0.3137e-12
 BIAS_CYCLES = 16
 WAKE = 2
 LOCK_COUNT = 8
@@ -109,7 +104,7 @@ def reference_edges(count, step_edge=None):
     # rising edges of the reference in a lock run, the first 0.3 periods in so that the
     # bias run can end in the low phase
     period = 1 / FREF
-    edges = [0.3 * period + OFF_GRID]
+    edges = [0.3 * period]
     for index in range(1, count):
         if step_edge is not None and index >= step_edge:
             period = 1 / FREF_STEP
@@ -153,8 +148,8 @@ def write_bias_deck(corner, folder):
     # the bias settles with the line and detector held idle and vctl preset to vlo, the state
     # from which the logic makes its first reading; the final node voltages seed the lock runs
     period = 1 / FREF
-    edges = period / 2 + OFF_GRID + np.arange(BIAS_CYCLES) * period
-    stop = edges[-1] + 0.7 * period - OFF_GRID
+    edges = period / 2 + np.arange(BIAS_CYCLES) * period
+    stop = edges[-1] + 0.7 * period
     level = {name: 0.0 for name in CONTROLS[:8]}
     level["bias_en"] = level["clr"] = level["pre_lo"] = corner.vdd
     lines = deck_head(corner, "* mdll bias settling before the lock runs")

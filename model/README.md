@@ -4,7 +4,7 @@
 
 ## Equations
 
-The bias forces vctl across a switched-capacitor resistor clocked by the buffered reference, so its target current is I = C_s·f_ref·vctl, with f_ref taken from the last two reference edges. The starve current follows the target through two real poles, I_s = w·y1 + (1 − w)·y2 with y_i' = (I − y_i)/τ_i, and after bias_en rises it is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. With bias_en low the starve current is zero and the ladder taps are dead.
+The bias forces vctl across a switched-capacitor resistor clocked by the buffered reference, so its target current is I = C_s·f_ref·vctl, with f_ref taken from the last two reference edges. At equal C_s·f_ref·vctl the line runs slower with the bias clocked at 500 MHz than at 300 MHz (by 13 to 15% on the blocks of the first model runs), so C_s is an effective value fitted at both clocks and taken on a straight line in the period between them. The starve current follows the target through two real poles, I_s = w·y1 + (1 − w)·y2 with y_i' = (I − y_i)/τ_i, and after bias_en rises it is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. With bias_en low the starve current is zero and the ladder taps are dead.
 
 The delay of the nine line stages is a fit per band against the starve current, ln D = c0 + c1·x + c2·x² with x = ln(I_s/I_norm), straight in log-log outside the fitted range, and multiplied by the `delay_scale` pin. One stage is D/9. Each stage delay is taken from the starve current at the middle of its transition. The line path is the gate, the two stages of the input buffer, the nine line stages and a tap; the replica path is the gate, two stages and a tap. A correction made at a comparison has already missed the input buffer of the edge then entering the line, so 2/9 of it reaches the comparison one cycle later. An edge that meets a starve current under 0.1% of I_norm is dropped.
 
@@ -19,7 +19,8 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 | Name | Meaning |
 |---|---|
 | vdd, vlo, vmid, vhi | supply and the ladder taps |
-| cs_ff | switched capacitor C_s, from the bias block's current at vmid |
+| cs_ff | switched capacitor C_s at 500 MHz, from the bias block's current at vmid |
+| cs_slow_ff | C_s at 300 MHz, chosen so that the line runs at both clocks fall on one curve |
 | c_loop_ff | loop capacitance, from one pump pulse into the free control node |
 | i_norm_ua, line_x_min, line_x_max | current of x = 0 and the fitted range of x |
 | line_NN_c0, line_NN_c1, line_NN_c2 | delay fit of band NN (00 to 31) |

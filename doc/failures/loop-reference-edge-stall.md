@@ -1,5 +1,5 @@
-# Lock run stall on the falling reference edge at ss
+# Lock run stall on reference edges at ss and ff
 
-At ss, band 1, the co-simulated lock run stopped with "timestep too small" (time 7.4 ns, timestep 2.5e-24 s, on the supply branch) in both the settling and the period-step run. That instant is the falling edge of the reference at 40% duty, and it falls inside the detector reset of the first one-shot reading: at ss the replica edge reaches the detector about 0.6 ns after the reference rises, and the reset clears up and dn some 100 ps later.
-Gear in place of trap, the default trtol for XSPICE devices and a minimum breakpoint spacing of 0.1 ps and 1 fs all stopped at the same instant. A 1.5 ps step limit passed it, at a third more run time.
-With the reference at 60% duty the falling edge lies 500 ps after the reset, and the same deck, run to 10 ns, passes at the 2 ps step limit. The loop bench therefore drives the reference at 60% duty at ss and at 40% at tt and ff, which also covers both duty cycles that the reference may have.
+At ss, band 1, with a 2 ps step limit, the co-simulated lock run stopped with "timestep too small" (timestep 2.5e-24 s, on a supply branch) at 7.4 ns in both the settling and the period-step run. That instant is the corner of the falling reference edge in the source, during the first one-shot reading. With the reference at 60% duty the run passed it and stopped in the same way at 17.8 ns, again on the corner of a falling edge, in a quiet stretch with the line and the detector idle. At ff the bias run without any logic stopped at 2 ps on the corner of the first rising edge (1.04 ns, on node ref).
+Gear in place of trap, the default trtol for XSPICE devices, a minimum breakpoint spacing of 0.1 ps and 1 fs, reference edges moved 0.31 ps off the grid of whole steps, and an S-shaped 40 ps edge in seven segments all stopped at the same corner. A 1.5 ps step limit passed both corners at ss but stopped in the same way at the corner of the rising edge at 22.6 ns.
+The loop bench therefore runs ss and ff at a 1 ps step limit, as doc/failures/loop-timestep.md found for ff, which doubles their run time against tt.

@@ -12,4 +12,7 @@ The first edge into a line that has idled is also slower than the edge one perio
 A bank capacitor behind an on nmos switch creeps towards vdd while its node idles high (0.641 V before the first reading in stage 5, 0.620 V just after it), so the first falling edge has more charge to remove.
 The first reading of every run, which follows the settled start, read 21 to 84 ps later than the same code five cycles later.
 
-This is open. The search compares the first edge after an idle of at least three cycles, through all nine stages, so the expected signs need the delay of that edge, and the ripple at 300 MHz is far above the 1 ps interval budget (DR-17).
+At ss the bench read 1 of 16 signs wrong, code 9 at vhi and 300 MHz with +6.3 ps in its first reading and -3.8 ps five cycles later (-35 ps on the line bench).
+There the line bench agreed with the one-shot within 28 ps at 500 MHz and fell short of it by 31 to 107 ps at 300 MHz, and the first reading of a run was only 7 to 10 ps later than the next one.
+
+This is open. The search compares the first edge after an idle of at least three cycles, through all nine stages, so the expected signs need the delay of that edge, and the vbp ripple at 300 MHz spreads the stage delays far past the 1 ps interval budget (DR-17).
