@@ -52,7 +52,7 @@ module mdll_regs (
       wake_count     <= 8'd12;
       lock_count     <= 8'd16;
       loss_count     <= 8'd4;
-      settle_count   <= 4'd3;
+      settle_count   <= 4'd6;
       sign_wait      <= 4'd10;
       loss_flag      <= 1'b0;
       band_written   <= 1'b0;

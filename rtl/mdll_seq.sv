@@ -86,6 +86,7 @@ module mdll_seq #(
   logic       pump_d, pre_lo_d, pre_mid_d, pre_hi_d, bias_d, lock_d;
 
   assign settle_min = (settle_count < 4'd3) ? 4'd3 : settle_count;
+
   // the line opens half a cycle after the count is reached
   assign awake      = bias_en && ({1'b0, awake_count} + 9'd1 >= {1'b0, wake_count});
   assign track      = (state == LOCKED) || (state == ACQUIRE && phase == TRACK && step >= TRACK_START);

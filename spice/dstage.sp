@@ -16,7 +16,7 @@ Npib4 bb4 b4 vdd vdd pmos_lvt l=20n nfin=1
 * starve pair mirrors the 4-fin bias references at 2:1
 Nps1 sp1 vbp vdd vdd pmos_lvt l=40n nfin=8
 * four fins keep the inverter resistance well under the starve resistance, so the
-* slow corner still tunes by more than 20 % over the control range
+* slow corner still tunes by more than +-10 % over the control range
 Npi1 mid in sp1 vdd pmos_lvt l=20n nfin=4
 Nni1 mid in sn1 vss nmos_lvt l=20n nfin=4
 Nns1 sn1 vbn vss vss nmos_lvt l=40n nfin=8

@@ -301,6 +301,15 @@ module logic_tb;
     return 32;
   endfunction
 
+  // the slowest band that holds T with 2% to spare at vhi, so that a reading made while the
+  // bias still follows a preset step reads it as the settled line would
+  function automatic int slow_band();
+    for (int code = 31; code >= 0; code--)
+      if (holds(code) && line_ps(code, model.vhi) < 0.98 * period_ps)
+        return code;
+    return -1;
+  endfunction
+
   function automatic int true_high();
     for (int code = 31; code >= 0; code--)
       if (line_ps(code, model.vhi) < period_ps)
@@ -481,12 +490,12 @@ module logic_tb;
     bit kept_holds;
     logic [15:0] data;
     if (edge_band) begin
-      // keep the highest code that holds T, so that a slower line moves T out of it
-      write_reg(BAND, 16'(true_high()));
+      // keep a slow band that holds T, so that a slower line moves T out of it
+      write_reg(BAND, 16'(slow_band()));
       control_word = 16'h0009;
       write_reg(CONTROL, control_word);
       wait_lock(SEARCH_LIMIT, waited);
-      check(waited >= 0, $sformatf("override band %0d locks", true_high()));
+      check(waited >= 0, $sformatf("override band %0d locks", slow_band()));
       read_reg(BAND, data);
       found = int'(data[12:8]);
       set_control(3, 1'b0);
@@ -607,23 +616,41 @@ module logic_tb;
     check(waited >= 0, "lock after the wake");
   endtask
 
+  // lock on the slowest band that holds T, then let the search keep it as if it had found it
+  task automatic lock_slowest(input bit auto_relock, output int found);
+    int waited;
+    found = slow_band();
+    write_reg(BAND, 16'(found));
+    control_word = {12'd0, 1'b1, auto_relock, 2'b01};
+    write_reg(CONTROL, control_word);
+    wait_lock(SEARCH_LIMIT, waited);
+    check(waited >= 0 && band == 5'(found), $sformatf("band %0d locks", found));
+    set_control(3, 1'b0);
+    hold_lock("first", 20);
+  endtask
+
+  // slow the line until the band can't reach T even with vctl at the supply, while a faster band still can
+  task automatic drift_past(input int found);
+    bit other;
+    delay_scale = 1.05 * period_ps / line_ps(found, model.vdd) * delay_scale;
+    other = 1'b0;
+    for (int code = 0; code < 32; code++)
+      if (holds(code))
+        other = 1'b1;
+    $display("note %s delay scale %.3f", case_name, delay_scale);
+    check(other && !holds(found), "after the drift another band holds T and the kept one can't");
+  endtask
+
   // a drift past the band: lock falls, the loss is flagged, and auto relock searches again
   task automatic case_loss_relock();
     int found, after, waited;
     logic [2:0] state;
     bit locked, lost, done, failed;
-    real scale;
-    control_word = 16'h0005;
-    write_reg(CONTROL, control_word);
-    search_to_lock("first", found);
-    hold_lock("first", 20);
+    lock_slowest(1'b1, found);
     status(state, locked, lost, done, failed);
     check(!lost, "no loss flagged in lock");
 
-    // slow the line until the band can't reach T even with vctl at the supply
-    scale = 1.15 * period_ps / line_ps(found, model.vdd) * delay_scale;
-    delay_scale = scale;
-    $display("note %s delay scale %.3f", case_name, scale);
+    drift_past(found);
     wait_state(SEARCH, 400, waited);
     check(waited >= 0, $sformatf("loss of lock starts a search (%0d cycles)", waited));
     status(state, locked, lost, done, failed);
@@ -644,12 +671,9 @@ module logic_tb;
     int found, waited, searched;
     logic [2:0] state;
     bit locked, lost, done, failed;
-    control_word = 16'h0001;
-    write_reg(CONTROL, control_word);
-    search_to_lock("first", found);
-    hold_lock("first", 20);
+    lock_slowest(1'b0, found);
 
-    delay_scale = 1.15 * period_ps / line_ps(found, model.vdd) * delay_scale;
+    drift_past(found);
     waited = 0;
     while (lock === 1'b1 && waited < 400) begin
       @(posedge clk);
@@ -844,7 +868,7 @@ module logic_tb;
     logic [15:0] data;
     logic [15:0] expect_reset [8];
     int waited;
-    expect_reset = '{16'h0000, 16'h1010, 16'h000c, 16'h0010, 16'h0004, 16'h0000, 16'h00a3, 16'h0000};
+    expect_reset = '{16'h0000, 16'h1010, 16'h000c, 16'h0010, 16'h0004, 16'h0000, 16'h00a6, 16'h0000};
     for (int address = 0; address < 8; address++) begin
       read_reg(3'(address), data);
       check(data == expect_reset[address], $sformatf("register %0d resets to 0x%04h (0x%04h)", address,
@@ -879,7 +903,7 @@ module logic_tb;
     write_reg(WAKE, 16'd20);
     write_reg(LOCK, 16'd16);
     write_reg(LOSS, 16'd4);
-    write_reg(READING, 16'h00a3);
+    write_reg(READING, 16'h00a6);
     write_reg(BAND, 16'd16);
     write_reg(CONTROL, 16'h0001);
     cycles(2);

@@ -95,7 +95,7 @@ def pwl(changes, values, ramp):
 
 
 def preamble(title, header, netlist, method="gear", shunt=True):
-    # the line's open bank nodes float, so that deck takes a weak shunt to converge
+    # a weak shunt lets the line's floating bank nodes and the detector at ff converge
     option = f".option method={method}" + (" rshunt=1e9" if shunt else "")
     return [title, f".include {header}", f".include {netlist}", option]
 
@@ -565,7 +565,7 @@ def detector_deck(header, netlist, name="detector"):
         return " ".join(out)
 
     tstop = ref_edges[-1] + PFD_SPACING
-    lines = preamble("* detector reset pulse and retime window", header, netlist, method="trap", shunt=False)
+    lines = preamble("* detector reset pulse and retime window", header, netlist, method="trap")
     lines += [
         "vsup vdd 0 pwl(0 0 0.5n {vdd})",
         "ven en 0 pwl(0 0 1n 0 1.04n {vdd})",
@@ -589,7 +589,8 @@ def detector_deck(header, netlist, name="detector"):
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in
               ("ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "ibias")]
-    lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 4e-12,
+    # a 1 ps limit, because the detector stalls at ff with longer steps (pfd-ff-convergence.md)
+    lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 1e-12,
                      uic=True)
     return "\n".join(lines) + "\n", ref_edges
 

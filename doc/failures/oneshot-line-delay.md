@@ -1,7 +1,7 @@
 # One-shot line delay against the line bench
 
 At tt, on the blocks of commit f232cd4, the one-shot bench read 4 of its 16 signs against the expectation from the line bench.
-Every wrong reading was a code that the line bench puts early reading late: code 9 at vhi and 500 MHz (+16.5 ps in its first reading, -34 ps on the line bench), code 7 at vlo and 300 MHz (+281 and +242 ps, -25 ps on the line bench) and code 16 at vhi and 300 MHz (+19 ps in its first reading, -270 ps on the line bench).
+Every wrong reading was a code that the line bench puts early reading late: code 9 at vhi and 500 MHz (+17.2 ps in its first reading, -34 ps on the line bench), code 7 at vlo and 300 MHz (+283 and +242 ps, -25 ps on the line bench) and code 16 at vhi and 300 MHz (+21 ps in its first reading, -270 ps on the line bench).
 In every reading the detector phase error agreed with P9 - P0 - T within 3 ps and the sign followed it, so the replica path, the detector and the arbiter read the line correctly.
 The line itself was slower than the line bench says, by 14 to 98 ps at 500 MHz and by 32 to 470 ps at 300 MHz.
 
