@@ -68,8 +68,8 @@ PROBES = {
 }
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found", re.IGNORECASE)
-# the operating point of the reading run reaches its answer by source stepping, after gmin
-# stepping has warned of a singular matrix on internal nodes of idle pump devices
+# the operating point of the reading run reaches its answer by gmin or source stepping,
+# after warnings of a singular matrix on internal device nodes
 STEPPING = re.compile(r"^Warning: singular matrix: +check nodes? n\.\S+#t\b|^Warning: singular matrix: +check nodes? n\.\S+#di\b")
 
 DRIVER = """

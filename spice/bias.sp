@@ -248,8 +248,9 @@ Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=8
 Nd vbn vbn vss vss nmos_lvt l=40n nfin=8
 Cbn vbn vss {100f*cscale}
 
-* pump bias, k1 = 1 with a copy of the reference device
-Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
+* pump bias, k1 = 3/4 of the reference device, because the resized line has a static slope
+* near 4 ps/mV at the lock point and a full copy put the gain per cycle near 0.28
+Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=3
 
 * shutdown
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1

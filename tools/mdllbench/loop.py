@@ -437,17 +437,19 @@ def agreement(corner, folder, params, recorded):
 
 
 def refit(corner, band, folder):
-    # the model's blocks at this corner, as the model bench measures them, at 500 MHz only
+    # the model's blocks at this corner, as the model bench measures them; the 300 MHz scan
+    # sets the model's C_s against the reference period, which the period step reaches
     folder.mkdir(parents=True, exist_ok=True)
     bias = blocks.run_bias(corner, folder, 1 / FREF)
     bias_fit = fit.bias_response(bias)
     pump = blocks.run_pump(corner, folder)
     detector = blocks.run_detector(corner, folder)
-    scan = blocks.run_line(corner, folder, 1 / FREF, blocks.scan_slots(), "scan500")
+    scans = [blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), f"scan{frequency / 1e6:.0f}")
+             for frequency in (FREF, 300e6)]
     levels = [blocks.Level("lo"), *(blocks.Level("source", fraction * corner.vdd)
                                     for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)), blocks.Level("hi")]
     stair = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, levels), "levels")
-    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [scan, stair], PS / FREF)
+    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [*scans, stair], PS / FREF)
     params = folder / "model_params.txt"
     model.write_params(params, values, f"benches/mdll.py loop at corner {corner.name}")
     return params

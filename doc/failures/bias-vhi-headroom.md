@@ -1,3 +1,3 @@
 # Integrator output out of range at vhi
 
-The integrator output sits near vctl plus the driver gate offset from vmid, about 0.55 V at vhi. With six-fin loads the load device left saturation there, the integrator stopped short and the bias gain was 18% low at vhi at tt and at ss, -40 °C (bias bench). The loads were widened to 24 fins, and the gain error at vhi is +6% at tt (probe run).
+The integrator output sits near vctl plus the driver gate offset from vmid, about 0.55 V at vhi. With six-fin loads the load device left saturation there, the integrator stopped short and the bias gain was 18.6% low at vhi at tt and 18.2% low at ss, -40 °C (bias bench, 500 MHz). The loads were widened to 24 fins, which brings the error at vhi to -9.1% at tt and -14.0% at ss, -40 °C, against -0.5% to -3% at vlo and vmid. The rest is the same headroom and stays open; a lower reference for the flying capacitor than vmid would move o1 down by the same amount.

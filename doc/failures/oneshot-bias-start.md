@@ -8,5 +8,7 @@ The bench now settles the bias, the pump and the reference buffer alone for 30 r
 Every node of those blocks at the end of that run, in the middle of a low phase, is set with .ic on the whole macro, and the reading run starts in the same phase of the reference.
 vbp then moves by less than 0.25 mV from the first reading to the last at tt.
 
-The operating point of the macro with those values reaches its answer only by source stepping, after gmin stepping warns of a singular matrix on the internal thermal and drain nodes of idle pump devices.
-The bench accepts exactly those warnings and fails on every other one.
+The operating point of the macro with those values reaches its answer only by gmin or source stepping, after warnings of a singular matrix on the internal thermal and drain nodes of idle pump devices.
+The bench accepts singular-matrix warnings that name such internal device nodes and fails on every other one.
+
+At ff the operating point of the 500 MHz vlo reading run failed in gmin and source stepping, also with more steps and without the reference buffer nodes set, so that run gives no readings and the bench fails at ff.

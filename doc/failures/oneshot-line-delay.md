@@ -2,7 +2,7 @@
 
 At tt, on the blocks of commit f232cd4, the one-shot bench read 4 of its 16 signs against the expectation from the line bench.
 Every wrong reading was a code that the line bench puts early reading late: code 9 at vhi and 500 MHz (+17.2 ps in its first reading, -34 ps on the line bench), code 7 at vlo and 300 MHz (+283 and +242 ps, -25 ps on the line bench) and code 16 at vhi and 300 MHz (+21 ps in its first reading, -270 ps on the line bench).
-In every reading the detector phase error agreed with P9 - P0 - T within 3 ps and the sign followed it, so the replica path, the detector and the arbiter read the line correctly.
+In every reading the detector phase error agreed with P9 - P0 - T within 3 ps (5 ps at ff) and the sign followed it, so the replica path, the detector and the arbiter read the line correctly.
 The line itself was slower than the line bench says, by 14 to 98 ps at 500 MHz and by 32 to 470 ps at 300 MHz.
 
 Two effects were seen in a run at 300 MHz, vlo and code 7 with every P node saved (signoff corner tt, the bench's own deck with more probes).
@@ -14,5 +14,7 @@ The first reading of every run, which follows the settled start, read 21 to 84 p
 
 At ss the bench read 1 of 16 signs wrong, code 9 at vhi and 300 MHz with +6.3 ps in its first reading and -3.8 ps five cycles later (-35 ps on the line bench).
 There the line bench agreed with the one-shot within 28 ps at 500 MHz and fell short of it by 31 to 107 ps at 300 MHz, and the first reading of a run was only 7 to 10 ps later than the next one.
+At ff, with tables from line bench runs that did not settle (see benches/oneshot.py), 5 of the 12 readings that ran were wrong: code 6 at vlo and 300 MHz (+125 and +92 ps, -281 ps on the line bench), code 19 at vhi and 300 MHz in its first reading (+13 ps, -247 ps on the line bench) and code 16 at vhi and 500 MHz (+75 and +10 ps, -40 ps on the line bench).
+The first reading of a run was 33 to 92 ps later than the next one there.
 
 This is open. The search compares the first edge after an idle of at least three cycles, through all nine stages, so the expected signs need the delay of that edge, and the vbp ripple at 300 MHz spreads the stage delays far past the 1 ps interval budget (DR-17).
