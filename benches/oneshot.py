@@ -20,9 +20,7 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
 # 500 MHz: dlo and dhi printed by the line bench (benches/line.sp) at the corner.
 # 300 MHz: the same deck with per = 3.333 ns.
-# ff: both with a 2 ps step limit, because the deck stops at 4 ps, and code 0 moved by
-# 2.8 % (500 MHz) and 5.9 % (300 MHz) during those runs, over the deck's own 1 % check.
-# All runs on the blocks of commit f232cd4.
+# All runs on the present stage and bias.
 CODES = {
     "tt": {
         500: {"vlo": [(4, 1.899, 0), (5, 2.063, 1)], "vhi": [(9, 1.966, 0), (10, 2.072, 1)]},
@@ -32,11 +30,10 @@ CODES = {
         500: {"vlo": [(0, 1.913, 0), (1, 2.064, 1)], "vhi": [(2, 1.875, 0), (3, 2.043, 1)]},
         300: {"vlo": [(4, 3.156, 0), (5, 3.445, 1)], "vhi": [(9, 3.298, 0), (10, 3.482, 1)]},
     },
-    "ff": {
-        500: {"vlo": [(6, 1.987, 0), (7, 2.111, 1)], "vhi": [(16, 1.960, 0), (17, 2.098, 1)]},
-        300: {"vlo": [(6, 3.052, 0), (7, 3.496, 1)], "vhi": [(19, 3.086, 0), (20, 3.383, 1)]},
-    },
 }
+# ff has no table, so the bench fails there. its reading runs need the 1 ps step, take about
+# 45 minutes, and the 500 MHz vlo run stopped in its starting point; the codes measured on
+# those blocks were 500 MHz vlo 6/7 and vhi 16/17, 300 MHz vlo 6/7 and vhi 19/20
 
 # the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}

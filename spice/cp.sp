@@ -71,8 +71,7 @@ Ntb tb ibias vss vss nmos_lvt l=40n nfin=4
 Cdum dum vss {500f*cscale}
 
 * loop capacitor
-* 1.5 pF puts the gain per cycle near 0.21 at tt with about 80 uA and the 4.0 ps/mV static
-* slope of band 5 at its lock point; a larger capacitor leaves the preset unsettled in 4 ns
+* 1.5 pF puts the gain per cycle near 0.2 with about 110 uA and the 2.5 to 2.7 ps/mV line gain of bands 5 and 6 at tt
 Cl vctl vss {1.5p*cscale}
 
 * presets

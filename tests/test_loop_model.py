@@ -30,6 +30,8 @@ def settling_pct(params, folder):
 def test_doubled_pump_is_caught(tmp_path):
     # the model with twice the pump current must disagree with the transistor settling by over 20%
     values = model.read_params(PARAMS)
+    # the recorded fit predates cs_slow_ff; at 500 MHz the model's C_s is cs_ff whatever it is
+    values.setdefault("cs_slow_ff", values["cs_ff"])
     pumps = [name for name in values if name.startswith(("pump_up_", "pump_dn_"))]
     assert pumps
     for name in pumps:
