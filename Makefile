@@ -9,7 +9,7 @@ space := $(empty) $(empty)
 
 all: build
 
-build:
+build: rtl-lint
 	$(PYTHON) -m compileall -q tools benches
 	$(SIGNOFF) validate $(CONFIG)
 

@@ -67,8 +67,9 @@ in ``signoff/pending`` with the same reason.
      - Acquire is bounded at 200 cycles. Standby and a cleared enable are
        taken from every state. A band is accepted only when it reads late at
        vlo and early at vhi.
-     - Pending: logic bench cases (wake with delays scaled by 1.10, an
-       override that misses T, standby during search and acquire).
+     - Logic bench cases: wake with delays scaled by 1.10, an override
+       near 2T, standby during search and acquire, and the acquire bound
+       checked in every case.
    * - DR-6
      - serious
      - A flop sampling up shortly after the first edge reads a near-tie as
@@ -76,8 +77,10 @@ in ``signoff/pending`` with the same reason.
        extremes and the search fails.
      - The sign comes from an arbiter of which detector output rose first,
        with a bias under 3 ps.
-     - Retime bench (sign bias from a skew sweep). The oneshot bench at every
-       corner is pending.
+     - Retime bench (sign bias from a skew sweep) and the oneshot bench
+       (``oneshot``) at tt and ss, both enable orders. It reads wrong where
+       the first edge through an idle line is slower than the line bench's
+       delay (doc/failures/oneshot-line-delay.md), and has no ff table.
    * - DR-7
      - serious
      - Acquire presets vctl to vmid, so the first error of a lock run is often
@@ -91,7 +94,9 @@ in ``signoff/pending`` with the same reason.
        sees it for one cycle, so model agreement on it cannot fail.
      - The phase step is the lock run's own settling from the preset error,
        and a period step from 500 to 495 MHz is added.
-     - Pending: the model and ``step_error_pct`` on the loop bench.
+     - Loop bench (``step_error_pct``) at tt over the settling and the
+       period step, and tests/test_loop_model.py with the model pump
+       doubled.
    * - DR-9
      - minor
      - The spacing budget gives a reference spur near -28 to -31 dBc, short of
@@ -114,7 +119,8 @@ in ``signoff/pending`` with the same reason.
      - serious
      - At ss the bank reaches far past 2T at 500 MHz (line bench at ss: code 0 at 1.60 to 1.91 ns, code 31 at 7.91 ns at vlo), so some codes give D near 4 ns. An override to such a code, or a wake into an interrupted search, lets acquire settle at D = 2T with lock high while the half-stage pulses merge.
      - Before acquire, every band not confirmed by the search (overrides included) must read late at vlo and early at vhi. A search interrupted by standby restarts on wake. Both are rules of the logic, which is not built yet.
-     - Pending: logic bench cases for an override near 2T and a wake during search.
+     - Logic bench cases for an override near 2T and for standby during
+       search.
    * - DR-13
      - serious
      - At tt the band with D(vmid) nearest T kept 146 ps of fast-side range and lost T entirely at 0.665 V and 125 °C (D(vhi) 93 ps above T). Supply and temperature at fixed process move D(vmid) by -9.9% to +11.1% (doc/cases/drift.md, a study with a bench current source in place of the bias block).
@@ -124,12 +130,14 @@ in ``signoff/pending`` with the same reason.
      - serious
      - An enable shared by the bias and the pump leaves the line dead during edge pairing, and a bias that is always on defeats standby. Under the real load of fifteen stages the first bias took about 15 reference cycles to settle, with the stage current overshooting to about three times its final value.
      - The bias has its own enable (``bias_en`` on the macro), to be low only in reset and standby. Its filter and compensation capacitors are partly precharged, so it wakes without overshoot, and the pump mirrors run whenever the bias runs.
-     - Bias bench (``wake_cycles`` 8 at tt, ``wake_overshoot_pct`` 0) with the fifteen-stage load. Pending: ss and ff runs of the final bias and a gating row for the wake time (bias_wake), the logic output, the relock model term.
+     - Bias bench (``wake_cycles`` 8 at tt, ``wake_overshoot_pct`` 0) with the fifteen-stage load. The wake rows ``bias_wake_block`` (bias bench) and ``bias_wake`` (model bench) at every corner, ``bias_en`` low only in reset and standby in the logic bench, and the wake in the model's relock.
    * - DR-15
      - serious
      - A reference gate opened while the reference is high passes an edge at the moment it opens (a 296 ps early, 502 ps runt pulse), and two enables 40 ps apart in the high phase add 40 ps to the first comparison (``signoff sim signoff/mdll.toml gate_phase --corner tt``).
      - The enables must change only while the reference is low. The logic is to launch them from falling-edge flops, constrained to arrive before the next rising edge at 40 to 60% duty. The lock run opens them in the low phase.
-     - gate_phase bench and the loop bench sequence. Pending: the logic and the oneshot bench with unequal enable delays.
+     - gate_phase bench, the logic bench (enables change only while the
+       clock is low) and the oneshot bench with the enables 40 ps apart in
+       both orders.
 
 Review of the first closed loop
 -------------------------------
@@ -159,7 +167,10 @@ run that covers each.
      - a is taken from the line's static slope at the lock vctl of the
        middle band and the measured pump current, at every corner. The lock
        run starts with the bias settled.
-     - RUN_DR16
+     - Model bench at every corner (``loop_gain_a``, ``loop_bw_mhz``,
+       ``bandwidth``) from the line's static slope at the lock vctl and
+       the measured pump current. The lock run is seeded from a bias-only
+       pre-run, so it starts with the bias settled (loop bench, tt).
    * - DR-17
      - serious
      - With no mismatch the nine output intervals in lock spread 217.9 to
@@ -168,7 +179,10 @@ run that covers each.
        gates.
      - The starve bias carries so little ripple at f_ref that the nine
        intervals differ by at most 1 ps with no mismatch.
-     - RUN_DR17
+     - Loop bench (``intervals_pp_ps``): 7.42 ps at tt on the present
+       bias. Open as ``bias_ripple``. A sampled-loop bias reached an
+       estimated 0.4 to 1.1 ps on the bias bench and was set aside for its
+       wake and run time (doc/failures/bias-sampled-loop.md).
    * - DR-18
      - serious
      - At ss and -40 °C the bias was not awake 15 cycles after the supply
@@ -176,14 +190,19 @@ run that covers each.
        125 °C and 0.665 V the code-0 delay still drifted 2.07%.
      - The bias wakes and settles within 10 reference cycles at every corner
        and crossing, and the sequencer waits a register-set wake count.
-     - RUN_DR18
+     - Bias bench (``bias_wake_block``) and model bench (``bias_wake``)
+       at every corner. The crossings of the sampled-loop bias are in
+       doc/failures/bias-sampled-loop.md. The present bias is not rerun
+       at the crossings (``crossings`` in signoff/pending).
    * - DR-19
      - minor
      - At tt code 16 was 0.8% faster than code 15 at vlo (3.420 against
        3.447 ns), so the band order broke at the MSB.
      - Codes monotonic at every corner. The search takes the middle code of
        [c_lo, c_hi] and confirms it, so one code off costs margin, not lock.
-     - RUN_DR19
+     - Line bench (``mono_violations`` at every corner, 0 at tt) and the
+       logic bench case with a non-monotonic code step. The transmission-gate
+       bank that fixed the cause was set aside (``band_plan``).
    * - DR-20
      - serious
      - The line bench stopped at ff with "timestep too small", the closed
@@ -192,7 +211,12 @@ run that covers each.
      - The stall is traced to its cause. The lock run starts with the bias
        settled, and the period step is a second, short transistor run of the
        same bench started in lock and run beside the settling run.
-     - RUN_DR20
+     - The ff stall came from tap buffers that drove only their wire load,
+       with the gate-current model on (doc/failures/line-tap-load-stall.md);
+       the dummy taps of the input buffers and the taps of the line bench
+       now carry their combiner-input load. The loop bench runs the settling
+       and the period step side by side and prints the CPU time of each. The
+       lock runs at ss and ff still stop at a 2 ps step (``lock`` pending).
    * - DR-21
      - serious
      - The starve current is C_s·f_ref·vctl, so a period step moves the line
@@ -202,7 +226,9 @@ run that covers each.
      - The model holds delay against starve current, and both responses are
        compared after removing each run's own mean over the cycles before
        the step.
-     - RUN_DR21
+     - Model (delay against starve current, C_s fitted at 300 and
+       500 MHz). Loop bench (``step_error_pct``) at tt, and
+       tests/test_loop_model.py, in which a doubled model pump gives 35%.
    * - DR-22
      - serious
      - At ss the bands spanned 1.20 with a 9.5% step, so at 500 MHz only
@@ -211,7 +237,10 @@ run that covers each.
        corner, so the middle band holds T for 50 °C either way. A larger move
        is caught by the lock detector, and with auto relock set the logic
        searches again.
-     - RUN_DR22
+     - Logic bench cases for loss of lock with and without auto relock and
+       for a wake into a band that fails its confirmation. Model bench
+       (``drift_margin``) at every corner. The band plan itself is open
+       (``band_plan``).
    * - DR-23
      - serious
      - A wake count set by the slowest wake (over 15 cycles) and a = 0.10 at
@@ -219,7 +248,8 @@ run that covers each.
      - The bias wakes within 10 cycles everywhere, so the wake count is 12,
        and a stays at 0.12 or more, so that relock from a vmid preset of the
        middle band fits 12 + 5 + 25 cycles.
-     - RUN_DR23
+     - Wake count register (reset value 12). Model bench
+       (``relock_cycles``, ``bias_wake_cycles``) at every corner.
    * - DR-24
      - serious
      - The band table depends on the reference. Band 18, put near 3.33 ns by
@@ -229,4 +259,45 @@ run that covers each.
        at 300 and at 500 MHz. fout_min_ghz comes from the 300 MHz run,
        fout_max_ghz from the 500 MHz run, and overlap and span are the worst
        of both. The model is fitted on both.
-     - RUN_DR24
+     - Line bench at every corner (both reference rates in one run), the
+       model fitted on both, and the logic bench search at 300 and 500 MHz
+       with each corner's fit.
+   * - DR-25
+     - serious
+     - The first edge through a line that has been idle is 76 to 115 ps
+       slower at tt than the next one, and the line bench's single stage
+       times nine misses the bias ripple along the edge, so one-shot
+       readings near a crossing read late where the line bench says early
+       (oneshot bench at tt: 4 of 16 readings, at ss 1 of 16).
+     - Open. The readings follow the detector within 3 ps, so the fault is
+       in the delay the search compares, not in the arbiter. A bank whose
+       capacitors sit at a rail before an edge and a bias with less ripple
+       are the fixes tried (doc/failures/oneshot-line-delay.md).
+     - oneshot bench at tt and ss (``oneshot`` in signoff/pending)
+   * - DR-26
+     - serious
+     - Every wake confirms the kept band at vlo and at vhi, which costs about
+       20 cycles that the relock budget of 12 + 5 + 25 cycles does not hold.
+       The model's relock comes to 42 to 45 cycles at 500 MHz and 51 at ss
+       and 300 MHz.
+     - The confirmation is kept, because a kept band that no longer holds T
+       must be searched again. The budget is carried by the model bench's
+       relock row at 500 MHz.
+     - Model bench (``relock``) at every corner; logic bench wake cases
+   * - DR-27
+     - minor
+     - At equal C_s·f_ref·vctl the line runs 13 to 15% slower with the bias
+       clocked at 500 MHz than at 300 MHz, so one C_s does not map both
+       rates onto one delay curve.
+     - The model fits an effective C_s at each rate and takes it on a
+       straight line in the period between them.
+     - Model bench fit residual (2.2% at tt, 2.7% at ss)
+   * - DR-28
+     - minor
+     - With bands wider than the plan's 1.16:1, the preset at the control
+       extreme farther from T gives a first error of 350 to 530 ps, over
+       the 150 to 260 ps the plan expects, though still over the 100 ps that
+       lock_start needs.
+     - None needed for the rows. The settling then starts from a larger
+       error and takes longer, which the run lengths carry.
+     - Loop bench (``start_error_ps``) at tt

@@ -331,12 +331,15 @@ def main():
     for path in (MODEL, MODEL_CHECKS):
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} is missing")
-    corners = {}
+    # a corner without its fit can't be run, so each of its cases counts as one failed check
+    corners, unfitted = {}, []
     for corner in ("tt", "ss", "ff"):
         path = options.params / f"{corner}.txt"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        corners[corner] = path
+        if path.is_file():
+            corners[corner] = path
+        else:
+            unfitted.append(corner)
+            print(f"no fit for {corner}: {path} is missing, so its cases fail", flush=True)
 
     binary = build_closed(rtl, work)
 
@@ -359,6 +362,11 @@ def main():
         failed += bad
 
     for case in CASES:
+        if case.corner in unfitted:
+            print(f"case {case.label}: not run, 1 failed")
+            checks += 1
+            failed += 1
+            continue
         params = corners[case.corner]
         if case.variant:
             entries, note = variants[case.variant]

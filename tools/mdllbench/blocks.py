@@ -215,6 +215,11 @@ def line_deck(header, netlist, period, slots, name="line"):
         "Xta1 p1 ta1 vdd 0 tapbuf", "Xta2 p2 ta2 vdd 0 tapbuf",
         "Xtma ma tma vdd 0 tapbuf", "Xtmb mb tmb vdd 0 tapbuf", "Xtmc mc tmc vdd 0 tapbuf",
     ]
+    # each tap drives a pulse-gate input, as idle kit devices; an unloaded tap output stops
+    # the fast corner with "timestep too small" (doc/failures/line-tap-load-stall.md)
+    for tap in ("ta1", "ta2", "tma", "tmb", "tmc"):
+        lines += [f"Nl{tap} 0 {tap} 0 0 nmos_lvt l=20n nfin=3", f"Np{tap} vdd {tap} vdd vdd pmos_lvt l=20n nfin=2",
+                  f"Cw{tap} {tap} 0 {{cwire*cscale}}"]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in ("p0", "p1", "p2", "p3", "ma", "mb", "mc")]
     lines += [
         f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {slot:g})",

@@ -444,11 +444,11 @@ def refit(corner, band, folder):
     bias_fit = fit.bias_response(bias)
     pump = blocks.run_pump(corner, folder)
     detector = blocks.run_detector(corner, folder)
-    scans = [blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), f"scan{frequency / 1e6:.0f}")
+    scans = [blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), f"scan{frequency / 1e6:.0f}")[0]
              for frequency in (FREF, 300e6)]
     levels = [blocks.Level("lo"), *(blocks.Level("source", fraction * corner.vdd)
                                     for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)), blocks.Level("hi")]
-    stair = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, levels), "levels")
+    stair, _ = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, levels), "levels")
     values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [*scans, stair], PS / FREF)
     params = folder / "model_params.txt"
     model.write_params(params, values, f"benches/mdll.py loop at corner {corner.name}")

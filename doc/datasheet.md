@@ -1,48 +1,80 @@
 # hemclock-multiplier datasheet
 
-The macro multiplies a 300 to 500 MHz reference by nine and drives a 100 fF fabric clock. It is an edge-combining delay-locked loop on ASAP7 low-threshold FinFETs at 0.7 V. Every figure below is from the schematic (transistor netlists with estimated wire loads of 0.15 fF a net and ideal passives), and each names the run that made it. No figure here comes from the model or from an extracted layout, because neither exists yet.
+The macro multiplies a 300 to 500 MHz reference by nine and drives a 100 fF fabric clock. It is an edge-combining delay-locked loop on ASAP7 low-threshold FinFETs at 0.7 V, with a synthesisable controller that searches the band, acquires and watches lock. Every transistor figure below is from the schematic (netlists with estimated wire loads of 0.15 fF a net and ideal passives scaled by the corner), every model figure is from the real-number model fitted to schematic block runs at the same corner, and each names the run that made it. Nothing comes from an extracted layout, because nothing analog is drawn.
 
-## Pins
+## Pins of the macro
 
 | Pin | Direction | Function |
 |---|---|---|
 | ref | in | reference clock, 300 to 500 MHz, 40 to 60% duty, only rising edges are used |
-| en_line | in | opens the reference into the delay line (change only while ref is low) |
-| en_pfd | in | opens the reference into the replica path and the detector (change only while ref is low) |
+| en_line | in | opens the reference into the delay line (changes only while ref is low) |
+| en_pfd | in | opens the reference into the replica path and the detector (changes only while ref is low) |
 | clr | in | holds the phase detector cleared |
 | pump_en | in | connects the charge pump currents to vctl |
 | pre_lo, pre_mid, pre_hi | in | preset vctl to vlo, vmid or vhi (one at a time) |
 | bias_en | in | enables the bias, the ladder and the pump mirrors |
 | b0 to b4 | in | band code, a higher code is a slower band |
 | clk_out | out | fabric clock at nine times ref |
-| ref_clk | out | buffered reference, clocks the bias and the control logic |
+| ref_clk | out | buffered reference, clocks the bias and the controller |
 | sign | out | arbiter decision of the last detector event (1 when the line was late) |
 | win | out | 1 when up and dn were both high 25 ps after the first of them rose |
 | vctl | analog | control voltage on the 1.5 pF loop capacitor |
 | vdd, vss | supply | 0.7 V ±5% |
 
-## Start-up sequence
+The controller `mdll_ctrl` (rtl/) drives every control pin from ref_clk. Its own ports are these.
 
-The control logic is not built yet. In the lock run the control pins are driven from the deck through inverter drivers, in the order the logic is to use. bias_en rises with the supply, the band is set and vctl is preset to the control extreme farther from the period, with clr high and both gates closed. en_line opens in the low phase before a reference edge, the preset is released and the pump is connected at the same time, and one cycle later en_pfd opens and clr falls, so the first comparison is the replica of the next edge against the line copy of this one.
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | ref_clk of the macro |
+| rst_n | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| sign, win | in | 1 each | from the macro, through two-flop synchronisers |
+| reg_we, reg_addr, reg_wdata | in | 1, 3, 16 | register write, sampled on clk |
+| reg_rdata | out | 16 | read data of reg_addr |
+| band | out | 5 | b4 to b0 |
+| en_line, en_pfd, pfd_clr | out | 1 each | from falling-edge flops of clk |
+| pump_en, pre_lo, pre_mid, pre_hi, bias_en | out | 1 each | macro controls |
+| lock | out | 1 | lock indicator |
+
+## Registers
+
+| Address | Field | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0 control | enable | 0 | 0 | rw | 0 returns to reset from any state |
+| | standby | 1 | 0 | rw | enters standby from any state, clearing it wakes |
+| | auto_relock | 2 | 0 | rw | search again after a loss of lock |
+| | band_override | 3 | 0 | rw | use the override band, confirmed before acquire, with no retry |
+| | acquire_preset | 5:4 | 0 | rw | 0 vmid, 1 vlo, 2 vhi, 3 vmid |
+| 1 band | override band | 4:0 | 16 | rw | a write leaves fail |
+| | current band | 12:8 | 16 | ro | the band pins |
+| 2 wake | wake count | 7:0 | 12 | rw | cycles from bias_en rising to the first line opening or pump connection |
+| 3 lock_count | count | 7:0 | 16 | rw | consecutive win cycles to lock (0 acts as 1) |
+| 4 loss_count | count | 7:0 | 4 | rw | consecutive missing win cycles to lose lock (0 acts as 1) |
+| 5 status | lock | 0 | 0 | ro | as the lock port |
+| | loss | 1 | 0 | ro, write 1 to clear | sticky loss of lock, a new loss wins over a clear in the same cycle |
+| | search_done | 2 | 0 | ro | band confirmed |
+| | search_fail | 3 | 0 | ro | set on entering fail |
+| | state | 6:4 | 0 | ro | state code of the table below |
+| 6 reading | settle | 3:0 | 6 | rw | cycles with the preset set and the line closed before a reading or pairing (below 3 acts as 3) |
+| | sign_wait | 7:4 | 10 | rw | cycles from line opening to the last sign sample (below 5 acts as 5) |
+| 7 result | c_lo | 4:0 | 0 | ro | lowest code that read late at vlo |
+| | c_hi | 12:8 | 0 | ro | highest code that read early at vhi |
+
+## Modes
+
+| Code | State | Pins | Leaves when |
+|---|---|---|---|
+| 0 | reset | bias, line, detector, pump and presets off, pfd_clr high | enable set (to standby if standby is set) |
+| 1 | search | bias on, pump off, one-shot sign readings at vlo or vhi | the band is confirmed (to acquire); a failed full search or override goes to fail, and a kept band that fails its confirmation gets a full search |
+| 2 | acquire | preset for the settle count with the pump off, en_line and one cycle later en_pfd, then the preset released and the pump on | lock_count win cycles (to locked); after 200 cycles a new search, or fail for an override or on the third attempt |
+| 3 | locked | line, detector and pump on, lock follows the detector | loss_count missing win cycles set the loss flag; with auto_relock a new search |
+| 4 | standby | bias_en, en_line, en_pfd and pump_en low, band kept | standby cleared: an interrupted search starts over, otherwise the kept band is confirmed first |
+| 5 | fail | pre_mid, pump off, bias on, lock low, search_fail set | a band write or enable toggled |
+
+Start-up follows the table from reset. The search makes two binary searches on the sign: c_lo is the lowest code that reads late at vlo and c_hi the highest that reads early at vhi, and the band is the middle code of the two. One reading closes both gates with the detector cleared for the settle count (the line empties in three cycles), presets vctl to the extreme, opens en_line before reference edge k and en_pfd one cycle later, and takes the first detector decision, which is the sign of D − T. Every band that the search did not confirm, an override included, must read late at vlo and early at vhi before acquire, so a code near 2T is never used. Every wake from standby waits the wake count with bias_en high before the preset is released.
 
 ## Performance
 
-These figures come from the closed lock run at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`, and the same bench in the CI run of `signoff run`). The whole macro is transistors at the schematic level, band 6, reference 500 MHz at 40% duty through 200 Ω with 40 ps edges, output into 100 fF.
-
-| Figure | Value | Limit |
-|---|---|---|
-| phase error at the first compared edge (vctl preset to vlo) | 323.1 ps | at least 100 ps |
-| largest phase error over the last 20 cycles | 3.16 ps | at most 10 ps |
-| first compared cycle from which the error stays within 5 ps | 10 | |
-| output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
-| supply power in lock at 4.5 GHz | 0.83 mW | at most 20 mW |
-| output duty cycle | 46.1% | 47 to 53% (stretch, missed) |
-| the nine output intervals of the last cycle | 221.0, 223.8, 225.5, 226.2, 224.8, 222.1, 219.4, 217.9, 219.3 ps | |
-| P9 - P0 - T in lock | -0.32 ps | |
-| CPU time of the lock run, one thread | 1032 s and 1153 s in two CI runs | budget 600 to 1020 s |
-
-The CPU time was taken with the other benches of the CI run sharing the machine, and it is over the budget of 10 to 17 minutes. The step limit of 2 ps that the models need here (doc/failures/loop-timestep.md) and the ten cycles of bias wake-up before the line opens account for most of it.
-The intervals are nominal, with no mismatch, and their spread is a systematic pattern of the first-cut line.
+FILL_PERFORMANCE
 
 ## Blocks
 
@@ -50,7 +82,7 @@ The intervals are nominal, with no mismatch, and their spread is a systematic pa
 |---|---|---|
 | refgate | 6 | NAND2 and inverter, gates and squares the reference (three instances) |
 | dstage | 18 | two current-starved inverters, each with a 5-bit switched-capacitor bank (fifteen instances: two per input buffer, nine in the line, two dummies) |
-| tapbuf | 4 | two-inverter side tap (26 instances) |
+| tapbuf | 4 | two-inverter side tap (26 instances, the three dummy taps of each input buffer loaded as a combiner input) |
 | combiner | 84 | nine NAND2 pulse gates, three NAND3 and a NOR3 with rotated stacks |
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
@@ -58,32 +90,14 @@ The intervals are nominal, with no mismatch, and their spread is a systematic pa
 | bias | 49 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
-The macro holds 722 transistors.
+The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
 
-## Block figures at tt
+FILL_BLOCK_FIGURES
 
-Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias and pump figures were made on the final cells. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
+## Model
 
-| Block | Figure | Value | Budget |
-|---|---|---|---|
-| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +14.2% | 5% (missed, open as bias_gain) |
-| bias | ripple on vbp, peak to peak | 2.1 mV | |
-| bias | settling after a 20 mV control step | 3 cycles | |
-| bias | wake from bias_en to the stage current within 2% | 8 cycles | |
-| cp | pump current at vmid | 116 µA | |
-| cp | up and down mismatch, worst over vlo to vhi | 4.7% | 5% |
-| cp | preset error after two cycles | 3.6 mV | |
-| pfd | reset pulse with equal inputs | 42.5 ps | 30 to 60 ps |
-| retime | sign bias (skew at which the sign flips) | 1.1 ps | 3 ps |
-| retime | lock window | 25.5 ps | 15 to 35 ps |
-| combiner | spread of the nine pulse-start paths | under 0.01 ps | 1 ps |
-| combiner | duty cycle, edges per reference cycle, 4.5 GHz | 50.8%, 9 | |
-| combiner | rise and fall at clk_out, 4.5 GHz | 20.7 and 19.5 ps | 33 ps |
-| gate_phase | first line edge when en_line rises in the high phase | 296 ps early, 502 ps runt | |
-| gate_phase | first edges with the enables 40 ps apart in the high phase | 40.0 ps apart | |
-
-At ss and ff the same benches gave a reset pulse of 56.0 and 33.5 ps, a sign bias of 1.9 and 0.6 ps and a lock window of 32.5 and 20.5 ps (pfd and retime benches), and a pump mismatch of 3.0 and 2.0% before the loop capacitor and bias change (cp bench).
+The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) refits it at its corner from its own block runs, and the loop bench refits it again for the comparison with the transistors.
 
 ## Not yet measured
 
-The model, the logic, the noise budget, the mismatch run, the crossings and the doubled wire loads are not built or not run, and no margin at doubled wire loads is given yet. signoff/pending lists every such item with its reason.
+The noise budget, the mismatch run, the doubled wire loads and the flow are not built. The lock run is set up at tt only. signoff/pending lists every such item with its reason.

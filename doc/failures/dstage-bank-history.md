@@ -6,3 +6,5 @@ The same stage with its bits held by static sources stepped by 3.4 % to 4.9 % fr
 When a bit first closed, its capacitor came up from the level at which it had been left, and the charge it took from the high mid node was not yet restored by the starve current at the edge.
 The bank now uses transmission gates on local complements of the band bits, so every capacitor sits at the rail before an edge, and the bench sets the code 0.6 ns ahead of the edge.
 Each bit is a binary number of one-fin, 0.34 fF units, with its capacitor short by the 0.15 fF wire load of its node, and the codes now step evenly at every corner.
+
+The four-fin stage with the transmission-gate bank was set aside for the run time of the closed loop (bias-sampled-loop.md), and the macro keeps the two-fin stage with the nmos bank.

@@ -6,3 +6,5 @@ Widening the preset ladder from 3/7 to 5/7 of the supply to 0.414 to 0.743 of it
 The inverter devices now have four fins on the same starve devices, which raises the slow-corner slope to about I^-0.42 with an ideal current bias and keeps the starve current and the bias mirrors as they were.
 In the line bench runs that completed (tt, ss and three crossings), the narrowest band then spans 1.35 (ss at -40 C) and the widest 1.72 (tt at 300 MHz).
 The fixed capacitor was raised to keep code 0 near 1.65 ns at ss, 500 MHz and vhi, which leaves range_high about 17 % of margin.
+
+The four-fin stage with the transmission-gate bank was set aside for the run time of the closed loop (bias-sampled-loop.md), and the macro keeps the two-fin stage with the nmos bank.
