@@ -24,7 +24,33 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-FILL_RESULTS
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Each was made by the clean-clone run of `.ci/run` on this design (`signoff run signoff/mdll.toml`), except where the run column says otherwise. Nothing comes from an extracted layout, because nothing analog is drawn. The lock runs are made at tt only, so ss and ff have no closed-loop figure.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| phase error over the last 20 cycles of the lock run | 0.36 ps | not run | not run | at most 10 ps | loop bench, schematic, controller co-simulated |
+| phase error at the first compared edge | 406 ps | not run | not run | at least 100 ps | loop bench |
+| output rising edges in each of the last 20 reference cycles | 9 | not run | not run | exactly 9 | loop bench |
+| supply power in lock at 4.5 GHz into 100 fF | 0.86 mW | | | at most 20 mW | loop bench |
+| model against transistors, settling and period step | 14.7% | not run | not run | at most 20% | loop bench waveforms against the model fitted by the model bench at tt |
+| nine output intervals in lock, peak to peak | 7.42 ps | not run | not run | 1 ps budget | loop bench |
+| output duty cycle in lock | 45.7% | not run | not run | 47 to 53% (stretch) | loop bench |
+| static phase error | | 0.25 ps | | at most 10 ps | pfdcp bench, schematic |
+| output range over all bands (300 MHz low end, 500 MHz high end) | 1.13 to 8.43 GHz | no figure | no figure | 2.7 to 4.5 GHz covered | line bench, schematic |
+| least overlap of adjacent bands, largest span | 73.0%, 1.55 | no figure | no figure | at least 10%, at most 2 | line bench |
+| loop gain a and bandwidth at the middle band | 0.218, 19.6 MHz | 0.131, 11.2 MHz | no figure | 8 to 25 MHz | model bench (model) |
+| relock from standby | 47 cycles | 56 cycles | no figure | at most 50 | model bench (model) |
+| bias wake, model bench and bias bench | 9 and 8 cycles | 10 and 10 | no figure and 7 | at most 10 | model bench, bias bench (schematic) |
+| drift margin at 50 °C either way | 8.0% | 0.89% | no figure | at least 1% | model bench (schematic line runs) |
+| one-shot sign readings wrong | 4 of 16 | 1 of 16 | no table | none | oneshot bench, schematic |
+| logic bench | 0 failures at tt and ss fits, 5 ff cases not run | | | no failure, at least 50 checks | logic bench (model), 383 checks |
+| outputs unknown after reset | 0 | | | none | Icarus reset test |
+
+At ss and ff the line bench fails its own settling check (the code-0 delay moves by 1.03% and 2.48% during the run, against 1%), so it prints no range figure there. The model bench stops at ff in its 300 MHz line scan on a time-step failure. In that run the loop bench's model refit stopped on a coding error after both transistor lock runs had finished, so the bench printed nothing. The lock figures above were measured from those two runs' waveforms with the bench's own measurement code, and the model comparison used the model bench's tt fit from the same run. The error is corrected, and the bench now prints these figures itself. Edge spacing, random jitter and the flow have no figure yet.
+
+The lock transient at tt is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run.
+
+![lock transient at tt](doc/figures/lock_tt.png)
 
 ## Use
 
@@ -41,7 +67,11 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-FILL_STATUS
+The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 7 late at vlo and early at vhi, acquires from the vlo preset and locks within 0.4 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 15%. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the tt and ss fits and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The model bench gives bandwidth, relock, wake and drift figures at tt and ss.
+
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The lock runs are not made at ss and ff, the line bench misses its settling check there, the model bench does not finish at ff, relock and drift margin miss at ss, and the one-shot readings near a crossing read late. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
+
+doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 
 ## Files
 

@@ -74,7 +74,39 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-FILL_PERFORMANCE
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. In that run the bench's model refit stopped on a coding error after both lock runs had finished, so these figures were measured from the runs' waveforms with the bench's own code and the model bench's tt fit. The error is corrected.
+
+| Figure | Value | Limit |
+|---|---|---|
+| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 40 | |
+| phase error at the first compared edge | 406 ps | at least 100 ps |
+| largest phase error over the last 20 cycles | 0.36 ps | at most 10 ps |
+| output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
+| supply power in lock at 4.5 GHz | 0.86 mW | at most 20 mW |
+| output duty cycle | 45.7% | 47 to 53% (stretch, missed) |
+| nine output intervals in lock | 221.5, 224.0, 225.4, 225.7, 224.2, 221.7, 219.4, 218.3, 219.9 ps | |
+| their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
+| P9 − P0 − T in lock | −0.36 ps | |
+| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
+| model against transistors (settling, period step) | 14.7%, 4.3% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 2041 s and 1826 s | 25 minutes each (missed, lock_run_time) |
+
+The model bench (`signoff sim signoff/mdll.toml model --corner X`) gives these model figures, with every parameter fitted from schematic block runs at the corner. At ff it stops in its 300 MHz line scan with "timestep too small".
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| middle band at 500 MHz (c_lo, c_hi) | 7 (5, 9) | 1 (1, 2) | |
+| lock vctl | 0.392 V | 0.303 V | |
+| loop gain a, with the input buffer term | 0.218 | 0.131 | 0.12 to 0.22 budget |
+| loop bandwidth | 19.6 MHz | 11.2 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 47 cycles | 56 cycles | at most 50 |
+| bias wake | 9 cycles | 10 cycles | at most 10 |
+| drift margin at 50 °C either way | 8.0% | 0.89% | at least 1% |
+| model assertion failures | 0 | 0 | none |
+| worst line fit residual | 1.5% | 2.5% | |
+| CPU time of the bench | 2044 s | 2072 s | |
+
+The line bench runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz. At tt it gives 1.13 to 8.43 GHz of output range, a least overlap of 73.0%, a largest band span of 1.55 and a smallest of 1.31, a largest adjacent step of 9.0% and no order violation, with the middle band 7 spanning 1.77 to 2.34 ns at 500 MHz. At ss and ff it fails its own settling check (code 0 moved by 1.03% and 2.48%) and prints no range figure. The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench reads 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model) made 383 checks with no failure on the tt and ss fits, and its five ff cases count as failed because no ff fit exists. The Icarus reset test leaves no output unknown.
 
 ## Blocks
 
@@ -92,7 +124,31 @@ FILL_PERFORMANCE
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
 
-FILL_BLOCK_FIGURES
+## Block figures at tt from the first loop
+
+Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias and pump figures were made on the final cells. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
+
+| Block | Figure | Value | Budget |
+|---|---|---|---|
+| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +14.2% | 5% (missed, open as bias_gain) |
+| bias | ripple on vbp, peak to peak | 2.1 mV | |
+| bias | settling after a 20 mV control step | 3 cycles | |
+| bias | wake from bias_en to the stage current within 2% | 8 cycles | |
+| cp | pump current at vmid | 116 µA | |
+| cp | up and down mismatch, worst over vlo to vhi | 4.7% | 5% |
+| cp | preset error after two cycles | 3.6 mV | |
+| pfd | reset pulse with equal inputs | 42.5 ps | 30 to 60 ps |
+| retime | sign bias (skew at which the sign flips) | 1.1 ps | 3 ps |
+| retime | lock window | 25.5 ps | 15 to 35 ps |
+| combiner | spread of the nine pulse-start paths | under 0.01 ps | 1 ps |
+| combiner | duty cycle, edges per reference cycle, 4.5 GHz | 50.8%, 9 | |
+| combiner | rise and fall at clk_out, 4.5 GHz | 20.7 and 19.5 ps | 33 ps |
+| gate_phase | first line edge when en_line rises in the high phase | 296 ps early, 502 ps runt | |
+| gate_phase | first edges with the enables 40 ps apart in the high phase | 40.0 ps apart | |
+
+At ss and ff the same benches gave a reset pulse of 56.0 and 33.5 ps, a sign bias of 1.9 and 0.6 ps and a lock window of 32.5 and 20.5 ps (pfd and retime benches), and a pump mismatch of 3.0 and 2.0% before the loop capacitor and bias change (cp bench).
+
+These block figures were made on the present cells by the runs of the first closed loop and are not repeated in CI, because no row uses those benches.
 
 ## Model
 
