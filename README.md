@@ -46,7 +46,7 @@ Transistor figures are from the schematic (transistor netlists with 0.15 fF of w
 | logic bench | 0 failures at tt and ss fits, 5 ff cases not run | | | no failure, at least 50 checks | logic bench (model), 383 checks |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-At ss and ff the line bench fails its own settling check (the code-0 delay moves by 1.03% and 2.48% during the run, against 1%), so it prints no range figure there. The model bench stops at ff in its 300 MHz line scan on a time-step failure. In that run the loop bench's model refit stopped on a coding error after both transistor lock runs had finished, so the bench printed nothing. The lock figures above were measured from those two runs' waveforms with the bench's own measurement code, and the model comparison used the model bench's tt fit from the same run. The error is corrected, and the bench now prints these figures itself. Edge spacing, random jitter and the flow have no figure yet.
+At ss and ff the line bench fails its own settling check (the code-0 delay moves by 1.03% and 2.48% during the run, against 1%), so it prints no range figure there. The model bench stops at ff in its 300 MHz line scan on a time-step failure. In that run the loop bench's model refit stopped on a coding error after both transistor lock runs had finished, so the bench printed nothing. The lock figures above were measured from those two runs' waveforms with the bench's own measurement code, and the model comparison used the model bench's tt fit from the same run. The error is corrected, and the corrected refit, run on its own at tt on the same netlist, gave the same 14.7% against those waveforms. Edge spacing, random jitter and the flow have no figure yet.
 
 The lock transient at tt is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run.
 

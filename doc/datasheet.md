@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. In that run the bench's model refit stopped on a coding error after both lock runs had finished, so these figures were measured from the runs' waveforms with the bench's own code and the model bench's tt fit. The error is corrected.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. In that run the bench's model refit stopped on a coding error after both lock runs had finished, so these figures were measured from the runs' waveforms with the bench's own code and the model bench's tt fit. The error is corrected, and the corrected refit, run on its own at tt, gave the same agreement figures.
 
 | Figure | Value | Limit |
 |---|---|---|
