@@ -288,6 +288,9 @@ def in_parallel(jobs):
             results[name] = job()
         except (LoopError, cosim.CosimError, BenchError, MeasureError, OSError) as error:
             failures.append(f"{name}: {error}")
+        except Exception as error:
+            # a fault in the bench's own code must stop it with its name, not leave a result missing
+            failures.append(f"{name}: {type(error).__name__}: {error}")
 
     threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
     for thread in threads:
