@@ -8,7 +8,7 @@ delay line band coverage at 300 MHz and 500 MHz
 * with the bias clocked at 500 MHz and again at 300 MHz. fout_max_ghz comes
 * from the 500 MHz run and fout_min_ghz from the 300 MHz run.
 
-.param high=0 fref=500meg nslot=3 nwake=15 width=1.5n
+.param high=0 fref=500meg nslot=3 nwake=60 width=1.5n
 .param per={1/fref} slot={nslot*per} start={nwake*per} lead=0.6n
 .param bit0={slot} bit1={2*slot} bit2={4*slot} bit3={8*slot} bit4={16*slot}
 
@@ -54,9 +54,15 @@ Cwvmid vmid 0 {cwire*cscale}
 Cwvhi vhi 0 {cwire*cscale}
 
 * starve gates of the twelve loop stages that are not in this bench (line,
-* input buffers and replica dummy), as idle kit devices of the same width
-Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=192
-Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=192
+* input buffers and replica dummy), as idle kit devices of the same width,
+* less one starve pair that is a replica of the stage's own. its drain sits at
+* mid-supply, and its current shows whether the bias held during the run
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=184
+Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=184
+Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=8
+Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=8
+Vrepp rp 0 {vdd/2}
+Vrepn rn 0 {vdd/2}
 
 * band code steps once per slot through inverter drivers
 Vn0 n0 0 pulse({vdd} 0 {start-lead+bit0} 40p 40p {bit0-40p} {2*bit0})
@@ -133,23 +139,30 @@ let dlo5 = vector(slots + 1)*0
 let dhi5 = vector(slots + 1)*0
 let bad = 0
 let drift_pct = 0
+let code0_move_pct = 0
 
 * four runs: 500 MHz at vlo and vhi, then 300 MHz at vlo and vhi. a slot
 * holds three reference periods at 500 MHz and two at 300 MHz, so every
-* line edge meets the same phase of the bias ripple. the bias gets fifteen
-* periods at 500 MHz and twelve at 300 MHz to wake. the code sequence wraps
-* to code 0 in the last slot to show that the bias did not move during the run
+* line edge meets the same phase of the bias ripple. the bias gets 120 ns (60
+* periods at 500 MHz, 36 at 300 MHz) before the first slot, because after a
+* supply ramp its current still rises by 7% from 27 to 100 ns at ss. the replica starve
+* currents over the period before the first and before the last slot show
+* whether the bias moved during the run. the code sequence wraps to code 0 in
+* the last slot, but that slot does not judge the bias, because a bank
+* capacitor floats behind its off switch at the level it was left at and
+* code 0 after code 31 differs from code 0 after power-up by up to 1% at tt
+* and 2% at ss (doc/failures/line-bias-creep.md)
 let run = 0
 while run < 4
   if run < 2
     let fref = 500e6
     let nslot = 3
-    let nwake = 15
+    let nwake = 60
     let width = 1.5n
   else
     let fref = 300e6
     let nslot = 2
-    let nwake = 12
+    let nwake = 36
     let width = 2.2n
   end
   let high = 0
@@ -187,6 +200,22 @@ while run < 4
     let code = code + 1
   end
   let moved = 100*abs(dly[slots]/dly[0] - 1)
+  if moved > code0_move_pct
+    let code0_move_pct = moved
+  end
+  let first = start - lead - per
+  let first_end = start - lead
+  let last = start - lead + slots*slot - per
+  let last_end = start - lead + slots*slot
+  meas tran ip_first avg i(vrepp) from=$&first to=$&first_end
+  meas tran ip_last avg i(vrepp) from=$&last to=$&last_end
+  meas tran in_first avg i(vrepn) from=$&first to=$&first_end
+  meas tran in_last avg i(vrepn) from=$&last to=$&last_end
+  let moved = 100*abs(ip_last/ip_first - 1)
+  if moved > drift_pct
+    let drift_pct = moved
+  end
+  let moved = 100*abs(in_last/in_first - 1)
   if moved > drift_pct
     let drift_pct = moved
   end
@@ -207,7 +236,7 @@ end
 
 * settling
 if drift_pct > 1
-  echo "Error: code 0 delay moved by $&drift_pct % during the run"
+  echo "Error: the replica starve current moved by $&drift_pct % during the run"
   let bad = bad + 1
 end
 
@@ -336,6 +365,7 @@ while code < slots
   let code = code + 1
 end
 echo "drift_pct = $&drift_pct"
+echo "code0_move_pct = $&code0_move_pct"
 if bad = 0
   echo "fout_min_ghz = $&fout_min_ghz"
   echo "fout_max_ghz = $&fout_max_ghz"

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from mdllbench import blocks, fit, model  # noqa: E402
+from mdllbench import blocks, fit, measure, model  # noqa: E402
 from mdllmeas.record import MeasureError  # noqa: E402
 
 FREF = 500e6
@@ -32,31 +32,8 @@ def say(message):
     print(f"mdll: {message}", file=sys.stderr, flush=True)
 
 
-def measure_blocks(corner, folder):
-    say("bias")
-    bias = blocks.run_bias(corner, folder, 1 / FREF)
-    bias_fit = fit.bias_response(bias)
-    say("pump")
-    pump = blocks.run_pump(corner, folder)
-    say("detector")
-    detector = blocks.run_detector(corner, folder)
-    say("line scans")
-    scans, drift = {}, 0.0
-    for frequency in (FREF, FSLOW):
-        name = f"scan{frequency / 1e6:.0f}"
-        scans[frequency], move = blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), name)
-        drift = max(drift, move)
-    return bias, bias_fit, pump, detector, scans, drift
-
-
 def band_table(run, kind):
     return [run.pick(code, kind) * 1e12 for code in range(32)]
-
-
-def control_levels(corner):
-    return ([blocks.Level("lo")] +
-            [blocks.Level("source", fraction * corner.vdd) for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)] +
-            [blocks.Level("hi")])
 
 
 def drift(corner, folder, band):
@@ -85,7 +62,7 @@ def model_bench(args):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    bias, bias_fit, pump, detector, scans, scan_drift = measure_blocks(corner, folder)
+    bias, bias_fit, pump, detector, scans, scan_drift = measure.measure_blocks(corner, folder, (FREF, FSLOW), say)
     figures["line_scan_drift_pct"] = 100 * scan_drift
     d_lo = band_table(scans[FREF], "lo")
     d_hi = band_table(scans[FREF], "hi")
@@ -93,8 +70,7 @@ def model_bench(args):
     figures.update(band_code=band, search_c_lo=c_lo, search_c_hi=c_hi)
 
     say(f"band {band} over the control range")
-    levels, _ = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, control_levels(corner)),
-                                "levels")
+    levels = measure.measure_band(corner, folder, 1 / FREF, band)
     # the second of the two compared slots of each level
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
 

@@ -7,7 +7,7 @@ import pytest
 from mdllbench import compare, cosim, loop
 from mdllbench.blocks import BenchError
 from mdllbench.model import Response
-from mdllmeas import Record
+from mdllmeas import MeasureError, Record
 
 ROOT = Path(__file__).parent.parent
 VDD = 0.7
@@ -141,3 +141,39 @@ def test_period_agreement_aligns_on_the_step():
     assert compare.period_agreement(schematic, 10, late, 2000.0, 2020.2) > 90
     with pytest.raises(BenchError):
         compare.period_agreement(schematic, 4, step, 2000.0, 2020.2)
+
+
+def correction_case(errors_ps, moves_mv, ripple_mv=3.0):
+    # vctl steps by each cycle's move just after that cycle's reference edge, under a
+    # reference-rate ripple that is the same in every cycle
+    period = 2e-9
+    times = 1e-9 + period * np.arange(len(errors_ps))
+    time = np.linspace(0, times[-1] + period, 20001)
+    vctl = np.full(time.size, 0.4)
+    for t, move in zip(times, moves_mv):
+        vctl[time > t + 0.1 * period] += move * 1e-3
+    vctl += ripple_mv * 1e-3 * np.sin(2 * np.pi * (time - 1e-9) / period)
+    return times, np.array(errors_ps) * 1e-12, time, vctl, period
+
+
+def test_corrections_follow_the_error():
+    errors = [20, 12, -6, 5, 1]
+    moves = [2.0, 1.2, -0.6, 0.5, 0.1]
+    assert loop.wrong_corrections(*correction_case(errors, moves)) == (0, 3)
+
+
+def test_corrections_against_the_error_are_counted():
+    errors = [20, 12, -6, 5, 1]
+    # a pump of the wrong polarity, and one of the right polarity but each cycle late
+    assert loop.wrong_corrections(*correction_case(errors, [-m for m in [2.0, 1.2, -0.6, 0.5, 0.1]])) == (3, 3)
+    assert loop.wrong_corrections(*correction_case([20, -12, 6, -5], [0.0, 2.0, -1.2, 0.6])) == (3, 3)
+
+
+def test_corrections_inside_the_dead_zone_are_not_judged():
+    assert loop.wrong_corrections(*correction_case([1.5, -1.9, 1.0], [0.1, 0.1, -0.1])) == (0, 0)
+
+
+def test_corrections_without_samples_fail():
+    times, errors, time, vctl, period = correction_case([20, 12], [2.0, 1.2])
+    with pytest.raises(MeasureError):
+        loop.wrong_corrections(times, errors, time[:100], vctl[:100], period)

@@ -222,20 +222,27 @@ def test_scenario_arguments(tmp_path):
         model.run_scenario(tmp_path / "absent.txt", "settle", tmp_path, 6)
 
 
-def test_drift_correction():
-    from mdllbench.blocks import Level, Slot, correct_drift
+def test_bias_drift_per_level():
+    from mdllbench.blocks import Level, Slot, bias_drift
     lo, hi = Level("lo"), Level("hi")
-    slots = [Slot(0, lo, False), Slot(0, lo), Slot(1, lo), Slot(2, lo), Slot(0, lo), Slot(0, hi), Slot(3, hi)]
-    # the bias drifts down 2% over the four slots of vlo; vhi has no repeat and stays as measured
-    drift = np.array([1.0, 1.0, 1 - 0.02 / 3, 1 - 0.04 / 3, 0.98, 1.0, 1.0])
-    true = np.array([1400.0, 1400.0, 1500.0, 1600.0, 1400.0, 1100.0, 1300.0])
-    corrected, worst = correct_drift(slots, true * drift)
-    assert worst == pytest.approx(0.02)
-    assert corrected[1:5] == pytest.approx(true[1:5] * 0.98, rel=1e-12)
-    assert corrected[5:] == pytest.approx(true[5:])
-    # upwards as well, and a move past the limit voids the run
-    rising = 2 - drift
-    corrected, worst = correct_drift(slots, true * rising)
-    assert corrected[1:5] == pytest.approx(true[1:5] * 1.02, rel=1e-12)
-    with pytest.raises(BenchError, match="code 0"):
-        correct_drift(slots, true * np.array([1, 1, 1, 1, 0.95, 1, 1]))
+    slots = [Slot(0, lo, False), Slot(0, lo), Slot(1, lo), Slot(2, lo), Slot(0, hi, False), Slot(0, hi), Slot(3, hi)]
+    # pmos and nmos replica currents; vhi runs at a higher current, which is no drift
+    currents = np.array([[9.0, 9.0], [10.0, 10.0], [10.02, 9.99], [10.05, 9.97], [20.0, 20.0], [20.0, 20.0],
+                         [20.1, 20.04]]) * 1e-6
+    assert bias_drift(slots, currents) == pytest.approx(0.005)
+    # the nmos replica moving most, downwards, is found as well
+    currents[3] = [10.01, 9.94e0]
+    currents[3] *= 1e-6
+    assert bias_drift(slots, currents) == pytest.approx(0.006)
+
+
+def test_bias_drift_past_the_limit():
+    from mdllbench.blocks import Level, Slot, bias_drift
+    lo = Level("lo")
+    slots = [Slot(0, lo), Slot(1, lo), Slot(2, lo)]
+    with pytest.raises(BenchError, match="moved by 2.00%"):
+        bias_drift(slots, np.array([[10.0, 10.0], [10.1, 10.0], [10.2, 10.0]]))
+    with pytest.raises(BenchError, match="moved by 2.00%"):
+        bias_drift(slots, np.array([[10.2, 10.0], [10.1, 10.0], [10.0, 10.2]]) * [1, 1])
+    with pytest.raises(BenchError, match="no replica current"):
+        bias_drift(slots, np.array([[0.0, 10.0], [10.1, 10.0], [10.2, 10.0]]))

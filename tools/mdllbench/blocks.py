@@ -14,10 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found|no simulations run", re.IGNORECASE)
 
-START = 30e-9
+# after a supply ramp the bias current still rises by 7% from 27 to 100 ns at ss
+START = 100e-9
 LEAD = 1.2e-9
 WIDTH = 1.5e-9
 LINE_TMAX = 4e-12
+# integration method of the line runs per corner. at ff the 300 MHz scan stopped with gear at
+# the 4 ps limit ("timestep too small", 352 ns in) and ran through with trap; tt and ss keep
+# gear, on which their fits were made (doc/failures/line-ff-gear-stall.md)
+LINE_METHOD = {"ff": "trap"}
 
 
 class BenchError(Exception):
@@ -156,12 +161,12 @@ def slot_edge(index, period):
     return START + index * slot_length(period)
 
 
-def line_deck(header, netlist, period, slots, name="line"):
+def line_deck(header, netlist, period, slots, name="line", method="gear"):
     """One stage with true neighbours and the clocked bias, one line edge per slot."""
     count = len(slots)
     slot = slot_length(period)
     tstop = slot_edge(count, period) + slot / 2
-    lines = preamble("* line delay against starve current", header, netlist)
+    lines = preamble("* line delay against starve current", header, netlist, method=method)
     lines += [f".param per={period:g}", "Vdd vdd 0 pwl(0 0 1n {vdd})",
               "Ven en_n 0 0", *driver("en", "en", "en_n")]
 
@@ -195,9 +200,14 @@ def line_deck(header, netlist, period, slots, name="line"):
         "Xcp 0 vdd 0 vdd ibias en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd 0 cp",
         "Cwvctl vctl 0 {cwire*cscale}", "Cwvbn vbn 0 {cwire*cscale}",
         "Cwvbp vbp 0 {cwire*cscale}", "Cwibias ibias 0 {cwire*cscale}",
-        # starve gates of the twelve loop stages that are not in this deck
-        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=192",
-        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=192",
+        # starve gates of the twelve loop stages that are not in this deck, less one pair that
+        # is a replica of the stage's own, whose current shows whether the bias held
+        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=184",
+        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=184",
+        "Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=8",
+        "Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=8",
+        "Vrepp rp 0 {vdd/2}",
+        "Vrepn rn 0 {vdd/2}",
     ]
 
     # band code set well before each slot's edge, so that a bank capacitor switched in has
@@ -225,7 +235,8 @@ def line_deck(header, netlist, period, slots, name="line"):
         f"Vck ck 0 pulse(0 {{vdd}} {START:g} 40p 40p {WIDTH:g} {slot:g})",
         "Rck ck ckr 200",
     ]
-    lines += control(name, ["v(ckr)", "v(p0)", "v(p1)", "v(p2)", "v(ta1)", "v(vctl)"], tstop, LINE_TMAX)
+    lines += control(name, ["v(ckr)", "v(p0)", "v(p1)", "v(p2)", "v(ta1)", "v(vctl)", "i(vrepp)", "i(vrepn)"],
+                     tstop, LINE_TMAX)
     return "\n".join(lines) + "\n"
 
 
@@ -235,7 +246,8 @@ def measure_line(record, vdd, period, slots):
     p1 = rising_edges(time, record.column("v(p1)"), half)
     p2 = rising_edges(time, record.column("v(p2)"), half)
     vctl_wave = record.column("v(vctl)")
-    delays, vctl = [], []
+    replicas = [record.column("i(vrepp)"), record.column("i(vrepn)")]
+    delays, vctl, current = [], [], []
     for index in range(len(slots)):
         begin = slot_edge(index, period) - LEAD
         until = begin + slot_length(period) - 0.2e-9
@@ -244,16 +256,17 @@ def measure_line(record, vdd, period, slots):
         if a.size != 1 or b.size != 1 or b[0] <= a[0]:
             raise MeasureError(f"{record.path}: no clean edge in slot {index}")
         delays.append(9 * (b[0] - a[0]))
-        # control voltage over the period before the edge
+        # control voltage and replica starve currents over the period before the edge
         window = (time > a[0] - period) & (time <= a[0])
         vctl.append(np.mean(vctl_wave[window]))
+        current.append([np.mean(np.abs(wave[window])) for wave in replicas])
     ckr = rising_edges(time, record.column("v(ckr)"), half)
     p0 = rising_edges(time, record.column("v(p0)"), half)
     ta1 = rising_edges(time, record.column("v(ta1)"), half)
     first = START - LEAD
     gate = _after(p0, first) - _after(ckr, first)
     tap = _after(ta1, first) - _after(p1, first)
-    return LineRun(period, list(slots), np.array(delays), np.array(vctl), gate, tap)
+    return LineRun(period, list(slots), np.array(delays), np.array(vctl), gate, tap), np.array(current)
 
 
 def _after(edges, t):
@@ -263,55 +276,51 @@ def _after(edges, t):
     return later[0]
 
 
-DRIFT_LIMIT = 0.03
+BIAS_DRIFT_LIMIT = 0.01
 
 
-def correct_drift(slots, delays, name="line"):
-    """Bring the delays to the bias's later, more settled state.
+def bias_drift(slots, currents, name="line"):
+    """Largest move of the replica starve currents between the first and last measured slot of
+    each control level, as a share; a move over BIAS_DRIFT_LIMIT is an error.
 
-    A code measured twice at one level shows how far the bias moved meanwhile. The slots between
-    the two are corrected on a straight line in time, and a move over DRIFT_LIMIT is an error.
-    Returns the corrected delays and the largest move.
+    currents holds one row a slot and one column a replica (pmos, nmos). The code's own delay
+    is not used, because a bank capacitor floats at the level it was left at and a code's delay
+    depends on the codes before it (doc/failures/line-bias-creep.md).
     """
-    corrected = np.array(delays, dtype=float)
     worst = 0.0
-    seen = {}
-    for index, slot in enumerate(slots):
-        if not slot.measure:
+    for key in dict.fromkeys(slot.level.key() for slot in slots):
+        rows = [index for index, slot in enumerate(slots) if slot.measure and slot.level.key() == key]
+        if len(rows) < 2:
             continue
-        key = (slot.code, slot.level.key())
-        if key in seen:
-            first = seen[key]
-            move = delays[index] / delays[first] - 1
-            worst = max(worst, abs(move))
-            if abs(move) > DRIFT_LIMIT:
-                raise BenchError(f"{name}: code {slot.code} moved by {100 * move:.2f}% during the run")
-            for between in range(first, index):
-                share = (between - first) / (index - first)
-                corrected[between] *= (1 + move) / (1 + share * move)
-        seen[key] = index
-    return corrected, worst
+        first, last = np.asarray(currents[rows[0]], dtype=float), np.asarray(currents[rows[-1]], dtype=float)
+        if np.any(first <= 0):
+            raise BenchError(f"{name}: no replica current at level {key[0]}")
+        move = np.max(np.abs(last / first - 1))
+        worst = max(worst, float(move))
+        if move > BIAS_DRIFT_LIMIT:
+            raise BenchError(f"{name}: the replica starve current moved by {100 * move:.2f}% at level {key[0]}")
+    return worst
 
 
 def run_line(corner, folder, period, slots, name, header=None):
-    """Line delays of the measured slots, corrected for bias drift; returns the LineRun and the drift."""
-    text = line_deck(header or corner.header, corner.netlist, period, slots, name=name)
+    """Line delays of the measured slots; returns the LineRun and the bias drift over the run."""
+    text = line_deck(header or corner.header, corner.netlist, period, slots, name=name,
+                     method=LINE_METHOD.get(corner.name, "gear"))
     record = run_deck(folder, name, text)
-    run = measure_line(record, corner.vdd, period, slots)
-    delays, worst = correct_drift(slots, run.delays, name)
+    run, currents = measure_line(record, corner.vdd, period, slots)
+    worst = bias_drift(slots, currents, name)
     keep = [index for index, slot in enumerate(slots) if slot.measure]
-    return LineRun(period, [slots[i] for i in keep], delays[keep], run.vctl[keep], run.gate, run.tap), worst
+    return LineRun(period, [slots[i] for i in keep], run.delays[keep], run.vctl[keep], run.gate, run.tap), worst
 
 
 def scan_slots(wake=2, switch=3):
-    # every code at vlo, then at vhi; code 0 again at the end of each, to show that the bias held.
-    # vctl climbs to vhi through the preset switch and the ladder decoupling, which takes longer
-    # than the bias's wake
+    # every code at vlo, then at vhi. vctl climbs to vhi through the preset switch and the ladder
+    # decoupling, which takes longer than the bias's wake
     slots = []
     for kind, settle in (("lo", wake), ("hi", switch)):
         level = Level(kind)
         slots += [Slot(0, level, False)] * settle
-        slots += [Slot(code, level) for code in [*range(32), 0]]
+        slots += [Slot(code, level) for code in range(32)]
     return slots
 
 

@@ -11,7 +11,7 @@ import numpy as np
 from mdllmeas import MeasureError, measure_loop, phase_errors, read_record
 from mdllmeas.edges import rising_edges
 
-from . import blocks, compare, cosim, fit, model
+from . import blocks, compare, cosim, fit, measure, model
 from .blocks import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,12 +20,22 @@ ROOT = Path(__file__).resolve().parents[2]
 # control extreme farther from the period, the step run's preset nearest the lock point, the
 # step limit that the corner's models need, the reference duty cycle, and the run lengths in
 # reference cycles
-# ss and ff are left out: at a 2 ps step their runs stop on a reference edge, and at 1 ps
-# each run would take about an hour, past the bench's time limit, so those corners fail here
+# tt runs the whole settling on transistors with the logic co-simulated. ss and ff stop on a
+# reference edge at a 2 ps step and need 1 ps, where one settling run would take about an hour,
+# so they take the specification's two-run form: the settling run on the model fitted at the
+# corner, and a short run on transistors alone, started in lock (doc/failures/loop-timestep.md)
 CORNERS = {
-    "tt": {"band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+    "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "settling_cycles": 90, "step_cycles": 86, "step_edge": 68},
+    "ss": {"form": "two-run", "band": 2, "preset": "lo", "step": 1e-12, "duty": 0.4,
+           "check_cycles": 13, "model_cycles": 120},
+    "ff": {"form": "two-run", "band": 10, "preset": "lo", "step": 1e-12, "duty": 0.4,
+           "check_cycles": 13, "model_cycles": 120},
 }
+# cycles of the check run that are judged, after its first two
+CHECK_HOLD = 10
+# the check run judges the sign of a correction only where the error is larger than this
+CHECK_DEAD_ZONE = 2e-12
 FREF = 500e6
 FREF_STEP = 495e6
 EDGE = 40e-12
@@ -144,16 +154,19 @@ def band_sources(corner):
     return [f"Vs_b{i} s_b{i} 0 {corner.vdd * ((corner.band >> i) & 1):g}" for i in range(5)]
 
 
-def write_bias_deck(corner, folder):
+def write_bias_deck(corner, folder, vctl=None):
     # the bias settles with the line and detector held idle and vctl preset to vlo, the state
-    # from which the logic makes its first reading; the final node voltages seed the lock runs
+    # from which the logic makes its first reading; the final node voltages seed the lock runs.
+    # with vctl given, the presets stay off and the loop capacitor holds vctl from that level
     period = 1 / FREF
     edges = period / 2 + np.arange(BIAS_CYCLES) * period
     stop = edges[-1] + 0.7 * period
     level = {name: 0.0 for name in CONTROLS[:8]}
-    level["bias_en"] = level["clr"] = level["pre_lo"] = corner.vdd
+    level["bias_en"] = level["clr"] = corner.vdd
+    if vctl is None:
+        level["pre_lo"] = corner.vdd
     lines = deck_head(corner, "* mdll bias settling before the lock runs")
-    lines += [
+    lines += [*([] if vctl is None else [f".ic v(vctl)={vctl:.6g}"]),
         f"Vsupply vdd 0 pwl(0 0 500p {corner.vdd})",
         f"Vbench vddb 0 pwl(0 0 500p {corner.vdd})",
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
@@ -207,25 +220,31 @@ def ic_lines(state):
 
 
 def write_lock_deck(corner, run, library, edges, state):
+    write_run_deck(corner, run.folder / "lock.sp", f"* mdll closed loop with the logic, {run.name} run",
+                   cosim.bridge_lines(corner.vdd, library), edges, state, PROBES.values())
+
+
+def write_run_deck(corner, path, title, controls, edges, state, probes):
+    # the macro from a settled bias state, under the given control sources
     stop = edges[-1] + 0.7 / FREF
-    lines = deck_head(corner, f"* mdll closed loop with the logic, {run.name} run")
+    lines = deck_head(corner, title)
     lines += [
         f"Vsupply vdd 0 {corner.vdd}",
         f"Vbench vddb 0 {corner.vdd}",
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
-        *cosim.bridge_lines(corner.vdd, library),
+        *controls,
         *ic_lines(state),
         ".option method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {corner.step:g} {stop:g} 0 {corner.step:g}",
-        "wrdata waves.txt " + " ".join(PROBES.values()),
+        "wrdata waves.txt " + " ".join(probes),
         "rusage totiter cputime",
         ".endc",
         ".end",
     ]
-    (run.folder / "lock.sp").write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def ngspice(folder, deck, log):
@@ -246,10 +265,10 @@ def ngspice(folder, deck, log):
     return usage.ru_utime + usage.ru_stime
 
 
-def bias_run(corner, folder):
+def bias_run(corner, folder, vctl=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    write_bias_deck(corner, folder)
+    write_bias_deck(corner, folder, vctl)
     cpu = ngspice(folder, "bias.sp", "bias.log")
     text = (folder / "bias.log").read_text(errors="replace")
     levels = {}
@@ -439,20 +458,130 @@ def agreement(corner, folder, params, recorded):
             "step_error_pct": max(settling_pct, period_pct)}
 
 
+def check_sources(corner):
+    # the pins as the logic sets them in acquire, without the logic: the line and the pump from
+    # the first low phase, the detector from the next falling edge of the reference, each
+    # through its transistor driver (benches/loop_tb.sp)
+    period = 1 / FREF
+    line_on = 0.1 * period
+    pfd_on = (0.3 + corner.duty + 0.05) * period
+    lines = []
+    for name in CONTROLS[:8]:
+        if name in ("bias_en",):
+            lines.append(f"Vs_{name} s_{name} 0 {corner.vdd:g}")
+        elif name in ("en_line", "pump_en"):
+            lines.append(f"Vs_{name} s_{name} 0 pwl(0 0 {line_on:.6g} 0 {line_on + EDGE:.6g} {corner.vdd:g})")
+        elif name == "en_pfd":
+            lines.append(f"Vs_{name} s_{name} 0 pwl(0 0 {pfd_on:.6g} 0 {pfd_on + EDGE:.6g} {corner.vdd:g})")
+        elif name == "clr":
+            lines.append(f"Vs_{name} s_{name} 0 pwl(0 {corner.vdd:g} {line_on:.6g} {corner.vdd:g} "
+                         f"{line_on + EDGE:.6g} 0)")
+        else:
+            lines.append(f"Vs_{name} s_{name} 0 0")
+    return lines + band_sources(corner)
+
+
+def write_check_deck(corner, run, edges, state):
+    write_run_deck(corner, run.folder / "check.sp", "* mdll on transistors alone, started in lock",
+                   check_sources(corner), edges, state, (PROBES[key] for key in CHECK_PROBES))
+
+
+CHECK_PROBES = ["ref_clk", "ref", "fb", "out", "p0", "p9", "vctl", "vbn", "vbp", "supply"]
+
+
+def wrong_corrections(times, errors, time, vctl, period):
+    """Cycles whose pump correction moved vctl against the error.
+
+    A line that is late (positive error) needs a shorter delay, so vctl must rise over the next
+    cycle, and fall after an early line. vctl is averaged over the second half of each cycle,
+    after the pump pulse, so that the reference-rate ripple drops out. Errors inside the dead
+    zone are not judged. Returns the count of wrong cycles and the count judged.
+    """
+    levels = []
+    for t in times:
+        window = (time >= t + 0.5 * period) & (time < t + 0.95 * period)
+        if not np.any(window):
+            raise MeasureError(f"no control samples in the cycle after {t * 1e9:.3f} ns")
+        levels.append(np.mean(vctl[window]))
+    wrong = judged = 0
+    for index in range(1, len(times)):
+        error = errors[index]
+        if abs(error) <= CHECK_DEAD_ZONE:
+            continue
+        judged += 1
+        move = levels[index] - levels[index - 1]
+        if np.sign(move) != np.sign(error):
+            wrong += 1
+    return wrong, judged
+
+
+def check_corner(corner, folder):
+    """The transistor half of the two-run form: the band's lock point from its line delay over the
+    control range, the bias settled there, then check_cycles reference cycles on transistors."""
+    setting = CORNERS[corner.name]
+    blocks_corner = blocks.corner_from_environment()
+    stair = measure.measure_band(blocks_corner, folder / "levels", 1 / FREF, corner.band)
+    v_lock, _ = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * PS, PS / FREF)
+    cpu_bias, drift = bias_run(corner, folder / "bias", vctl=v_lock)
+    state = read_state(folder / "bias" / "bias_state.raw")
+    # the loop capacitor leaks during the bias run (16 mV at ss), so vctl is set again at the
+    # start, and the bias follows that step in its first cycles
+    held = state["vctl"]
+    state["vctl"] = v_lock
+
+    run = Run("check", folder / "check", "none", cycles=setting["check_cycles"])
+    run.folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run.folder)
+    run.edges = reference_edges(run.cycles)
+    write_check_deck(corner, run, run.edges, state)
+    run.cpu = ngspice(run.folder, "check.sp", "check.log")
+    record = read_record(run.folder / "waves.txt")
+
+    # the detector compares from the second reference edge on
+    period = 1 / FREF
+    start = run.edges[1] - 0.1 * period
+    names = {key: PROBES[key] for key in ("ref", "fb", "out", "p0", "p9", "supply")}
+    measured = measure_loop(record, names, corner.vdd, period, start, CHECK_HOLD)
+    times, errors = phase_errors(record, names, corner.vdd, period, start)
+    write_cycles(run.folder / "cycles.csv", times, errors, record)
+    wrong, judged = wrong_corrections(times, errors, record.time, record.column(PROBES["vctl"]), period)
+    if wrong:
+        raise LoopError(f"check run: {wrong} of {judged} corrections moved vctl against the error")
+
+    figures = {"band_code": corner.band, "bias_drift_mv": drift * 1e3, "check_start_vctl_v": v_lock,
+               "bias_end_vctl_v": held}
+    keep = ("edges_per_ref_min", "edges_per_ref_max", "power_mw", "duty_pct", "intervals_pp_ps", "p9_p0_t_ps")
+    figures.update({name: measured[name] for name in keep})
+    figures.update({name: value for name, value in measured.items() if name.startswith("interval_")
+                    and name != "intervals_pp_ps"})
+    figures.update(check_first_error_ps=errors[0] * PS, check_last_error_ps=errors[-1] * PS,
+                   check_lock_error_ps=measured["lock_error_ps"], check_corrections_judged=judged,
+                   check_corrections_wrong=wrong, check_cycles=len(errors),
+                   cpu_bias_s=cpu_bias, cpu_check_s=run.cpu)
+    return figures
+
+
+def settling_model(corner, folder, params):
+    """The settling half of the two-run form: the model with the controller RTL, fitted at this
+    corner, from the acquire preset with the band overridden."""
+    setting = CORNERS[corner.name]
+    response = model.run_scenario(params, "settle", folder / "model", corner.band, preset=corner.preset,
+                                  period_ps=PS / FREF, wake=WAKE, cycles=setting["model_cycles"])
+    errors = response.error_ps
+    if errors.size <= HOLD:
+        raise LoopError(f"model settling run: {errors.size} compared cycles, more than {HOLD} needed")
+    return {"start_error_ps": abs(errors[0]), "start_error_signed_ps": errors[0],
+            "lock_error_ps": float(np.max(np.abs(errors[-HOLD:]))), "model_settling_cycles": errors.size}
+
+
 def refit(corner, band, folder):
     # the model's blocks at this corner, as the model bench measures them; the 300 MHz scan
     # sets the model's C_s against the reference period, which the period step reaches
     folder.mkdir(parents=True, exist_ok=True)
-    bias = blocks.run_bias(corner, folder, 1 / FREF)
-    bias_fit = fit.bias_response(bias)
-    pump = blocks.run_pump(corner, folder)
-    detector = blocks.run_detector(corner, folder)
-    scans = [blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), f"scan{frequency / 1e6:.0f}")[0]
-             for frequency in (FREF, 300e6)]
-    levels = [blocks.Level("lo"), *(blocks.Level("source", fraction * corner.vdd)
-                                    for fraction in (3.5 / 7, 4 / 7, 4.5 / 7)), blocks.Level("hi")]
-    stair, _ = blocks.run_line(corner, folder, 1 / FREF, blocks.level_slots(band, levels), "levels")
-    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [*scans, stair], PS / FREF)
+    bias, bias_fit, pump, detector, scans, _ = measure.measure_blocks(corner, folder, (FREF, 300e6))
+    stair = measure.measure_band(corner, folder, 1 / FREF, band)
+    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [*scans.values(), stair],
+                                        PS / FREF)
     params = folder / "model_params.txt"
     model.write_params(params, values, f"benches/mdll.py loop at corner {corner.name}")
     return params
@@ -463,12 +592,23 @@ def main(params=None):
     try:
         corner = corner_from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-        jobs = {"lock runs": lambda: run_corner(corner, folder)}
+        two_run = CORNERS[corner.name]["form"] == "two-run"
+        if two_run:
+            jobs = {"check run": lambda: check_corner(corner, folder)}
+        else:
+            jobs = {"lock runs": lambda: run_corner(corner, folder)}
         if params is None:
             jobs["model fit"] = lambda: refit(blocks.corner_from_environment(), corner.band, folder / "fit")
         results = in_parallel(jobs)
-        figures, recorded = results["lock runs"]
-        figures.update(agreement(corner, folder, Path(results.get("model fit", params)), recorded))
+        fitted = Path(results.get("model fit", params))
+        if two_run:
+            # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
+            # power, duty and intervals from the transistor run; no model agreement is measured
+            figures = results["check run"]
+            figures.update(settling_model(corner, folder, fitted))
+        else:
+            figures, recorded = results["lock runs"]
+            figures.update(agreement(corner, folder, fitted, recorded))
     except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

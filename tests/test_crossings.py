@@ -1,0 +1,105 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+import crossings
+
+CASES = Path(__file__).parent / "cases" / "crossings"
+ROWS = str(CASES / "rows.toml")
+
+
+def collect(tmp_path, case, benches="line pfd", crossing="xss_cold"):
+    output = tmp_path / "crossings.md"
+    status = crossings.main([str(CASES / case), str(output), "--crossings", crossing, "--benches", benches,
+                             "--config", ROWS])
+    return status, output.read_text() if output.exists() else ""
+
+
+def test_known_table(tmp_path):
+    status, text = collect(tmp_path, "known")
+    assert status == 0
+    lines = text.splitlines()
+    assert "make crossings" in lines[0] and "tools/crossings.py" in lines[0] and "2026-12-21" in lines[0]
+
+    assert "| line | range_low | 2.1034 GHz | at most 2.7 | pass |" in lines
+    assert "| line | range_high | 4.3112 GHz | at least 4.5 | fail |" in lines
+    assert "| pfd | no row | 2 figures printed | | ran |" in lines
+    assert "Conditions: corner ss, temp=-40." in lines
+
+    # printed figures, the measure lines with from= and to= left out
+    assert "| reset_pulse_ps | 31.5 |" in lines
+    assert "| clr_ok | 1 |" in lines
+    assert not any(line.startswith("| qu |") for line in lines)
+
+
+def test_rows_with_one_about_text(tmp_path):
+    # range_high and range_high_model share their about text, and only the line rows belong to the line bench
+    _, text = collect(tmp_path, "known", benches="line")
+    assert "range_high_model" not in text
+
+
+def test_run_without_figures(tmp_path):
+    status, text = collect(tmp_path, "nofigure")
+    assert status == 1
+    lines = text.splitlines()
+    error = "no figure: 1 of 1 runs gave no value: at ss, temp=-40.0, ngspice: timestep too small; see "
+    assert any(line.startswith("| line | range_low |  | at most 2.7 | " + error) for line in lines)
+    assert any(line.startswith("| line | range_high |  | at least 4.5 | " + error) for line in lines)
+
+    # pfd was never run in this folder, and is written as such
+    assert "| pfd | | | | no figure: not run: no xss_cold-pfd.log |" in lines
+
+
+def test_crashed_run(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "nofigure", folder)
+    shutil.rmtree(folder / "xss_cold-line" / "spec")
+    output = tmp_path / "crossings.md"
+    status = crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "line",
+                             "--config", ROWS])
+    assert status == 1
+    assert "| line | | | | no figure: ngspice: timestep too small; see " in output.read_text()
+
+
+def test_unfinished_run(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "known", folder)
+    log = folder / "xss_cold-line.log"
+    log.write_text("".join(log.read_text().splitlines(keepends=True)[:3]))
+    output = tmp_path / "crossings.md"
+    assert crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "line pfd",
+                           "--config", ROWS]) == 1
+    assert "| line | | | | no figure: did not finish: the log has no exit status |" in output.read_text()
+
+
+def test_error_in_log_with_exit_zero(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "known", folder)
+    run_log = folder / "xss_cold-pfd" / "spec" / "pfd" / "ss_temp_-40.0" / "run.log"
+    run_log.write_text(run_log.read_text() + "Error: measure reset_pulse_ps failed\n")
+    output = tmp_path / "crossings.md"
+    assert crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "pfd",
+                           "--config", ROWS]) == 1
+    assert "no figure: run.log: Error: measure reset_pulse_ps failed" in output.read_text()
+
+
+def test_garbled_table(tmp_path, capsys):
+    status, text = collect(tmp_path, "garbled", benches="line")
+    assert status == 2 and text == ""
+    assert "table.md:4:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values", [
+    "row,where,value\nrange_low,ss,2.1\n",
+    "row,where,value,unit,netlist\nrange_low,ss,two,GHz,schematic\n",
+    "row,where,value,unit,netlist\nrange_low,ss,2.1,GHz,schematic\n",
+])
+def test_garbled_values(tmp_path, values):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "known", folder)
+    (folder / "xss_cold-line" / "spec" / "values.csv").write_text(values)
+    output = tmp_path / "crossings.md"
+    assert crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "line",
+                           "--config", ROWS]) == 2
+    assert not output.exists()
