@@ -43,9 +43,9 @@ def drift(corner, folder, band):
     for temp in temps:
         header = blocks.header_at(corner, temp, folder)
         name = f"drift_{temp:g}".replace("-", "m")
-        # vctl climbs to vhi through the preset switch, so that level settles longer
+        # vctl climbs to vhi through the preset switch and the bias follows, as in the line scans
         run, _ = blocks.run_line(corner, folder, 1 / FREF,
-                                 blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=3),
+                                 blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=16),
                                  name, header=header)
         d_lo, d_hi = run.delays[-3] * 1e12, run.delays[-1] * 1e12
         bounds.append((d_hi, d_lo))

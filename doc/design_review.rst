@@ -191,9 +191,10 @@ run that covers each.
      - The bias wakes and settles within 10 reference cycles at every corner
        and crossing, and the sequencer waits a register-set wake count.
      - Bias bench (``bias_wake_block``) and model bench (``bias_wake``)
-       at every corner. The crossings of the sampled-loop bias are in
-       doc/failures/bias-sampled-loop.md. The present bias is not rerun
-       at the crossings (``crossings`` in signoff/pending).
+       at every corner. The present bias was run once at the crossings
+       (``make crossings``, doc/crossings.md): 10 cycles at ss and -40 °C,
+       exactly at the limit, and 6 at ff, 125 °C and 0.665 V. The line
+       bench at ss and -40 °C now completes (DR-29).
    * - DR-19
      - minor
      - At tt code 16 was 0.8% faster than code 15 at vlo (3.420 against
@@ -216,7 +217,9 @@ run that covers each.
        the dummy taps of the input buffers and the taps of the line bench
        now carry their combiner-input load. The loop bench runs the settling
        and the period step side by side and prints the CPU time of each. The
-       lock runs at ss and ff still stop at a 2 ps step (``lock`` pending).
+       lock runs at ss and ff still stop at a 2 ps step, so those corners
+       take the two-run form (DR-32). The line runs of the model and loop
+       benches take trap at ff (DR-30).
    * - DR-21
      - serious
      - The starve current is C_s·f_ref·vctl, so a period step moves the line
@@ -301,3 +304,75 @@ run that covers each.
      - None needed for the rows. The settling then starts from a larger
        error and takes longer, which the run lengths carry.
      - Loop bench (``start_error_ps``) at tt
+
+Review of the corner runs
+-------------------------
+
+The line, model and loop benches were run at ss and ff on the present blocks
+and their failures traced. Each finding carries the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-29
+     - serious
+     - The line bench judged the bias by repeating code 0 at the end of each
+       run and failed at ss and ff. At ss the move is not the bias. Code 0
+       takes 208.4 ps per stage after power-up, 210.3 ps after a slot of
+       code 31 and 214.7 ps after code 31 held through the wake, because a
+       bank capacitor floats behind its off switch at the level it was left
+       at and the off switches leak at 125 °C. The bias itself was still
+       rising by 7% in current between 27 and 100 ns after the supply ramp.
+     - The line runs give the bias 120 ns (100 ns in the model and loop
+       benches) and judge it by the current of a replica starve pair over
+       the period before the first and the last slot, within 1%. The code-0
+       move is printed and not judged. The history of the nmos bank stays
+       open under ``band_plan``.
+     - Line bench (``drift_pct``, ``code0_move_pct``) and the model and
+       loop benches' line runs (``line_scan_drift_pct``) at every corner;
+       tests/test_mdllbench.py for the replica check
+       (doc/failures/line-bias-creep.md)
+   * - DR-30
+     - serious
+     - The model bench's 300 MHz line scan stopped at ff with "timestep too
+       small" 352 ns in, with gear at a 4 ps limit. A wire load on the node
+       that the message names, the gate-current or GIDL model off in any one
+       group of devices, and a tighter trtol did not clear it.
+     - The line runs of the model and loop benches take trap at ff, which
+       ran the whole scan, and keep gear at tt and ss.
+     - Model bench at ff (doc/failures/line-ff-gear-stall.md)
+
+   * - DR-31
+     - serious
+     - The loop gain at the lock point of the middle band is a = 0.45 at ff
+       (band 11, 45.7 MHz) against 0.22 at tt and 0.12 at ss. At ff the
+       stage is almost wholly current-limited, so a band spans 1.56 to 1.78
+       over vlo to vhi against 1.31 to 1.55 at tt and 1.19 to 1.34 at ss,
+       and the line's slope at the lock point is 4.3 ps/mV against 2.7.
+     - Open. A pump current that falls with the band group, or a stage
+       whose current-limited share does not move with the corner, would hold
+       a within 0.12 to 0.22. Neither is built.
+     - Model bench at ff (``loop_gain_a``, ``loop_bw_mhz``); ``bandwidth``
+       in signoff/pending
+   * - DR-32
+     - serious
+     - A lock run at ss or ff needs a 1 ps step (DR-20) and would take about
+       an hour of one thread.
+     - The specification's two-run form at ss and ff. The settling run is
+       the model with the controller RTL, refitted by the loop bench at the
+       corner, from the vlo preset of the middle band. The transistor run
+       starts at the band's lock vctl from its line delay over the control
+       range, with the bias settled there, and runs 13 reference cycles with
+       the pins set as in acquire and no logic. It must hold nine output
+       edges in each of its last ten cycles, and every correction outside
+       2 ps must move vctl against the error.
+     - Loop bench at ss and ff (``lock_error_ps`` and ``start_error_ps``
+       from the model run, the edge counts, power, duty and intervals from
+       the transistor run, ``check_corrections_wrong``);
+       tests/test_loop_bench.py for the correction check

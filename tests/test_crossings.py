@@ -24,7 +24,7 @@ def test_known_table(tmp_path):
 
     assert "| line | range_low | 2.1034 GHz | at most 2.7 | pass |" in lines
     assert "| line | range_high | 4.3112 GHz | at least 4.5 | fail |" in lines
-    assert "| pfd | no row | 2 figures printed | | ran |" in lines
+    assert "| pfd | no row | 2 figures, listed below | | no limit |" in lines
     assert "Conditions: corner ss, temp=-40." in lines
 
     # printed figures, the measure lines with from= and to= left out
@@ -43,9 +43,9 @@ def test_run_without_figures(tmp_path):
     status, text = collect(tmp_path, "nofigure")
     assert status == 1
     lines = text.splitlines()
-    error = "no figure: 1 of 1 runs gave no value: at ss, temp=-40.0, ngspice: timestep too small; see "
-    assert any(line.startswith("| line | range_low |  | at most 2.7 | " + error) for line in lines)
-    assert any(line.startswith("| line | range_high |  | at least 4.5 | " + error) for line in lines)
+    error = "no figure: 1 of 1 runs gave no value: at ss, temp=-40.0, ngspice: timestep too small"
+    assert f"| line | range_low |  | at most 2.7 | {error} |" in lines
+    assert "| line | range_high |  | at least 4.5 | no figure, as above |" in lines
 
     # pfd was never run in this folder, and is written as such
     assert "| pfd | | | | no figure: not run: no xss_cold-pfd.log |" in lines
@@ -59,7 +59,23 @@ def test_crashed_run(tmp_path):
     status = crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "line",
                              "--config", ROWS])
     assert status == 1
-    assert "| line | | | | no figure: ngspice: timestep too small; see " in output.read_text()
+    assert "| line | | | | no figure: ngspice: timestep too small |" in output.read_text().splitlines()
+
+
+def test_refused_run(tmp_path):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    (folder / "xss_passives-pfd.log").write_text(
+        "started 2026-12-21T03:51:57Z\n"
+        "$ signoff sim signoff/mdll.toml pfd --corner ss --at cscale=0.85 --at rscale=0.85 -j 1 --out x\n"
+        "SIGNOFF ERROR: the deck of bench pfd never uses {cscale}, which this row or its corners set\n"
+        "exit 2\n")
+    output = tmp_path / "crossings.md"
+    assert crossings.main([str(folder), str(output), "--crossings", "xss_passives", "--benches", "pfd",
+                           "--config", ROWS]) == 1
+    text = output.read_text()
+    assert "| pfd | | | | no figure: SIGNOFF ERROR: the deck of bench pfd never uses {cscale}, " in text
+    assert "Conditions: corner ss, cscale=0.85, rscale=0.85." in text
 
 
 def test_unfinished_run(tmp_path):

@@ -113,8 +113,10 @@ def read_values(path):
 
 def read_log(run, path):
     # the console of signoff sim between a 'started' and '$ command' head and an 'exit N' tail
-    rows, summary = {}, ""
+    rows, summary, last = {}, "", ""
     for line in path.read_text(errors="replace").splitlines():
+        if line.strip() and not line.startswith(("started ", "$ ", "exit ", "Not a sign-off")):
+            last = line.strip()
         if line.startswith("started "):
             run.started = line.split()[1]
         elif line.startswith("$ "):
@@ -125,7 +127,12 @@ def read_log(run, path):
             rows[match[1]] = match[3]
         elif line.startswith(f"{run.bench} ") and ": " in line and not summary:
             summary = line.partition(": ")[2]
-    return rows, summary
+    return {name: brief(text) for name, text in rows.items()}, brief(summary or last)
+
+
+def brief(text):
+    # the run folders are not kept, so their paths are left out
+    return re.sub(r"; see \S+$", "", text.strip())
 
 
 def read_figures(folder):
@@ -191,8 +198,8 @@ def render(runs, crossings, benches):
             "", "# Crossing runs of the block benches", "",
             "Each deck bench of signoff/mdll.toml was run once at each crossing of process with the other "
             "temperature, supply or passive extreme, outside CI. A row is judged against its own [[spec]] limit. "
-            "The verdict no figure means that the run gave no value, and its error is quoted. A bench with no "
-            "[[spec]] row is listed as run, and its printed figures are given at the end.", ""]
+            "The verdict no figure means that the run gave no value, and its error is quoted. The figures that "
+            "a bench with no [[spec]] row printed are given at the end, unjudged.", ""]
 
     for crossing in crossings:
         chosen = [run for run in runs if run.crossing == crossing]
@@ -205,10 +212,14 @@ def render(runs, crossings, benches):
             if run.fault:
                 text.append(f"| {run.bench} | | | | no figure: {cell(run.fault)} |")
                 continue
+            previous = None
             if not run.lines:
-                text.append(f"| {run.bench} | no row | {len(run.figures)} figures printed | | ran |")
+                text.append(f"| {run.bench} | no row | {len(run.figures)} figures, listed below | | no limit |")
             for line in run.lines:
                 verdict = f"no figure: {line.error}" if line.verdict == "no figure" else line.verdict
+                if line.verdict == "no figure" and line.error == previous:
+                    verdict = "no figure, as above"
+                previous = line.error
                 text.append(f"| {run.bench} | {line.row} | {cell(line.figure)} | {cell(line.limit)} | {cell(verdict)} |")
         text.append("")
 

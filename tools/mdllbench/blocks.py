@@ -313,9 +313,10 @@ def run_line(corner, folder, period, slots, name, header=None):
     return LineRun(period, [slots[i] for i in keep], run.delays[keep], run.vctl[keep], run.gate, run.tap), worst
 
 
-def scan_slots(wake=2, switch=3):
+def scan_slots(wake=2, switch=16):
     # every code at vlo, then at vhi. vctl climbs to vhi through the preset switch and the ladder
-    # decoupling, which takes longer than the bias's wake
+    # decoupling, and the bias follows it. at ss the replica current still moved 2.1% over the
+    # vhi codes after six settling slots
     slots = []
     for kind, settle in (("lo", wake), ("hi", switch)):
         level = Level(kind)
@@ -324,7 +325,7 @@ def scan_slots(wake=2, switch=3):
     return slots
 
 
-def level_slots(code, levels, settle=1):
+def level_slots(code, levels, settle=3):
     # each level settles, then its last two slots are compared
     slots = []
     for level in levels:

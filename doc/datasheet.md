@@ -91,22 +91,50 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | model against transistors (settling, period step) | 14.7%, 4.3% | at most 20% |
 | CPU time of the settling run and the step run, one thread each | 2041 s and 1826 s | 25 minutes each (missed, lock_run_time) |
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X`) gives these model figures, with every parameter fitted from schematic block runs at the corner. At ff it stops in its 300 MHz line scan with "timestep too small".
+At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss,ff`, run of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run. The loop capacitor leaks by 15 mV at ss during that pre-run, so vctl is set again at the start and the bias follows the step in the first cycles.
 
-| Figure | tt | ss | Limit |
+| Figure | ss | ff | Limit |
 |---|---|---|---|
-| middle band at 500 MHz (c_lo, c_hi) | 7 (5, 9) | 1 (1, 2) | |
-| lock vctl | 0.392 V | 0.303 V | |
-| loop gain a, with the input buffer term | 0.218 | 0.131 | 0.12 to 0.22 budget |
-| loop bandwidth | 19.6 MHz | 11.2 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 47 cycles | 56 cycles | at most 50 |
-| bias wake | 9 cycles | 10 cycles | at most 10 |
-| drift margin at 50 °C either way | 8.0% | 0.89% | at least 1% |
-| model assertion failures | 0 | 0 | none |
-| worst line fit residual | 1.5% | 2.5% | |
-| CPU time of the bench | 2044 s | 2072 s | |
+| band | 2 | 10 | |
+| model settling: first error, largest error over the last 20 cycles | 252 ps, 0.06 ps | 544 ps, 0.07 ps | at least 100 ps, at most 10 ps |
+| transistor run: start vctl | 0.389 V | 0.425 V | |
+| first and last phase error | 50.3 ps, -6.4 ps | 31.7 ps, 0.88 ps | |
+| corrections against the error (outside 2 ps) | 0 of 8 | 0 of 6 | none |
+| output rising edges in each of the last 10 cycles | 9 | 9 | exactly 9 |
+| supply power | 0.73 mW | 0.99 mW | |
+| output duty cycle | 47.9% | 44.3% | 47 to 53% (stretch) |
+| nine output intervals, peak to peak | 6.49 ps | 20.7 ps | 1 ps budget |
+| CPU time of the bias pre-run and the transistor run | 438 s, 443 s | 456 s, 456 s | |
 
-The line bench runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz. At tt it gives 1.13 to 8.43 GHz of output range, a least overlap of 73.0%, a largest band span of 1.55 and a smallest of 1.31, a largest adjacent step of 9.0% and no order violation, with the middle band 7 spanning 1.77 to 2.34 ns at 500 MHz. At ss and ff it fails its own settling check (code 0 moved by 1.03% and 2.48%) and prints no range figure. The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench reads 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model) made 383 checks with no failure on the tt and ss fits, and its five ff cases count as failed because no ff fit exists. The Icarus reset test leaves no output unknown.
+The model bench (`signoff sim signoff/mdll.toml model --corner X`, through `make model-params`, runs of 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| middle band at 500 MHz (c_lo, c_hi) | 7 (5, 9) | 1 (1, 2) | 11 (7, 16) | |
+| lock vctl | 0.391 V | 0.296 V | 0.448 V | |
+| loop gain a, with the input buffer term | 0.217 | 0.123 | 0.450 | 0.12 to 0.22 budget |
+| loop bandwidth | 19.5 MHz | 10.4 MHz | 45.7 MHz (missed) | 8 to 25 MHz |
+| relock from standby, wake count 12 | 47 cycles | 56 cycles (missed) | 43 cycles | at most 50 |
+| bias wake | 9 cycles | 10 cycles | 7 cycles | at most 10 |
+| drift margin at 50 °C either way | 8.2% | 0.20% (missed) | 17.6% | at least 1% |
+| model assertion failures | 0 | 0 | 0 | none |
+| worst line fit residual | 1.4% | 2.1% | 3.7% | |
+| CPU time of the bench | 1835 s | 1791 s | 1859 s | |
+
+The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| output range (300 MHz low end, 500 MHz high end) | 1.13 to 8.47 GHz | 0.93 to 5.71 GHz | 1.13 to 11.20 GHz | 2.7 to 4.5 GHz covered |
+| least overlap of adjacent bands | 72.4% | 52.8% | 84.7% | at least 10% |
+| band span, largest and smallest | 1.55, 1.31 | 1.34, 1.19 | 1.78, 1.56 | at most 2 |
+| largest adjacent step | 9.1% | 9.3% | 9.7% | 7% (plan) |
+| order violations | 0 | 0 | 0 | none |
+| code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
+
+The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench read 4 of 16 signs wrong at tt and 1 of 16 at ss in the last whole run, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+
+The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
@@ -156,4 +184,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The noise budget, the mismatch run, the doubled wire loads and the flow are not built. The lock run is set up at tt only. signoff/pending lists every such item with its reason.
+The noise budget, the mismatch run, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
