@@ -36,18 +36,20 @@ def band_table(run, kind):
     return [run.pick(code, kind) * 1e12 for code in range(32)]
 
 
-def drift(corner, folder, band):
-    temps = sorted({min(max(corner.temp + sign * DRIFT_C, TEMP_RANGE[0]), TEMP_RANGE[1])
-                    for sign in (-1, 1)})
+def drift_run(corner, folder, band, temp):
+    name = f"drift_{temp:g}".replace("-", "m")
+    header = blocks.header_at(corner, temp, folder / name)
+    # vctl climbs to vhi through the preset switch and the bias follows, as in the line scans
+    run, _ = blocks.run_line(corner, folder / name, 1 / FREF,
+                             blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=16),
+                             name, header=header)
+    return run.delays[-3] * 1e12, run.delays[-1] * 1e12
+
+
+def drift(runs):
+    # runs: delays at vlo and vhi by temperature
     bounds, figures = [], {}
-    for temp in temps:
-        header = blocks.header_at(corner, temp, folder)
-        name = f"drift_{temp:g}".replace("-", "m")
-        # vctl climbs to vhi through the preset switch and the bias follows, as in the line scans
-        run, _ = blocks.run_line(corner, folder, 1 / FREF,
-                                 blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=16),
-                                 name, header=header)
-        d_lo, d_hi = run.delays[-3] * 1e12, run.delays[-1] * 1e12
+    for temp, (d_lo, d_hi) in sorted(runs.items()):
         bounds.append((d_hi, d_lo))
         label = f"{temp:g}".replace("-", "m").replace(".", "p")
         figures[f"drift_d_vlo_{label}c_ps"] = d_lo
@@ -69,13 +71,15 @@ def model_bench(args):
     band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, PERIOD_PS)
     figures.update(band_code=band, search_c_lo=c_lo, search_c_hi=c_hi)
 
-    say(f"band {band} over the control range")
-    levels = measure.measure_band(corner, folder, 1 / FREF, band)
+    say(f"band {band} over the control range, and at 50 C either way")
+    temps = sorted({min(max(corner.temp + sign * DRIFT_C, TEMP_RANGE[0]), TEMP_RANGE[1]) for sign in (-1, 1)})
+    jobs = {"levels": lambda: measure.measure_band(corner, folder, 1 / FREF, band)}
+    jobs.update({temp: (lambda temp=temp: drift_run(corner, folder, band, temp)) for temp in temps})
+    done = measure.in_parallel(jobs)
+    levels = done.pop("levels")
     # the second of the two compared slots of each level
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
-
-    say("drift")
-    margin, drift_figures = drift(corner, folder, band)
+    margin, drift_figures = drift(done)
 
     values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector,
                                                        [scans[FREF], scans[FSLOW], levels], PERIOD_PS)

@@ -60,6 +60,7 @@ def header_at(corner, temp, folder):
     if len(found) != 1:
         raise BenchError(f"{corner.header}: expected one .temp line, found {len(found)}")
     lines[found[0]] = f".temp {temp:g}"
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / f"header_{temp:g}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -12,6 +12,7 @@ from mdllmeas import MeasureError, measure_loop, phase_errors, read_record
 from mdllmeas.edges import rising_edges
 
 from . import blocks, compare, cosim, fit, measure, model
+from .measure import in_parallel
 from .blocks import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -298,29 +299,6 @@ def lock_run(corner, run, library, state):
         handle.write(f"\nlock run cpu time: {run.cpu:.1f} s on one thread\n")
 
 
-def in_parallel(jobs):
-    # each job in its own thread, each ngspice on one core; the first failure is raised
-    results, failures = {}, []
-
-    def work(name, job):
-        try:
-            results[name] = job()
-        except (LoopError, cosim.CosimError, BenchError, MeasureError, OSError) as error:
-            failures.append(f"{name}: {error}")
-        except Exception as error:
-            # a fault in the bench's own code must stop it with its name, not leave a result missing
-            failures.append(f"{name}: {type(error).__name__}: {error}")
-
-    threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise LoopError("; ".join(failures))
-    return results
-
-
 def simulate(corner, folder, runs, wake=WAKE):
     # one bias run seeds both lock runs, because the logic starts each of them with the same
     # confirmation at vlo; the logic builds while it runs
@@ -520,7 +498,7 @@ def check_corner(corner, folder):
     control range, the bias settled there, then check_cycles reference cycles on transistors."""
     setting = CORNERS[corner.name]
     blocks_corner = blocks.corner_from_environment()
-    stair = measure.measure_band(blocks_corner, folder / "levels", 1 / FREF, corner.band)
+    stair = measure.measure_band(blocks_corner, folder, 1 / FREF, corner.band)
     v_lock, _ = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * PS, PS / FREF)
     cpu_bias, drift = bias_run(corner, folder / "bias", vctl=v_lock)
     state = read_state(folder / "bias" / "bias_state.raw")

@@ -1,5 +1,8 @@
 """The block runs that the model is fitted on, shared by the model and loop benches."""
+import threading
+
 from . import blocks, fit
+from .blocks import BenchError
 
 
 def control_levels(corner):
@@ -9,29 +12,52 @@ def control_levels(corner):
             [blocks.Level("hi")])
 
 
+def in_parallel(jobs):
+    # each job in its own thread, each ngspice on one core; every failure is raised, named
+    results, failures = {}, []
+
+    def work(name, job):
+        try:
+            results[name] = job()
+        except Exception as error:
+            failures.append(f"{name}: {type(error).__name__}: {error}")
+
+    threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise BenchError("; ".join(failures))
+    return results
+
+
 def measure_blocks(corner, folder, frequencies, say=lambda message: None):
-    """Bias at the first rate, pump, detector, and a line scan at each rate.
+    """Bias at the first rate, pump, detector, and a line scan at each rate, side by side, each in a
+    folder of its own.
 
     Returns bias, its fitted response, pump, detector, the scans by frequency and the largest
-    drift that the scans corrected.
+    bias drift over the scans.
     """
-    say("bias")
-    bias = blocks.run_bias(corner, folder, 1 / frequencies[0])
-    bias_fit = fit.bias_response(bias)
-    say("pump")
-    pump = blocks.run_pump(corner, folder)
-    say("detector")
-    detector = blocks.run_detector(corner, folder)
-    say("line scans")
-    scans, drift = {}, 0.0
-    for frequency in frequencies:
-        name = f"scan{frequency / 1e6:.0f}"
-        scans[frequency], move = blocks.run_line(corner, folder, 1 / frequency, blocks.scan_slots(), name)
-        drift = max(drift, move)
-    return bias, bias_fit, pump, detector, scans, drift
+    say("bias, pump, detector and line scans")
+    names = {frequency: f"scan{frequency / 1e6:.0f}" for frequency in frequencies}
+    jobs = {
+        "bias": lambda: blocks.run_bias(corner, folder / "bias", 1 / frequencies[0]),
+        "pump": lambda: blocks.run_pump(corner, folder / "pump"),
+        "detector": lambda: blocks.run_detector(corner, folder / "detector"),
+    }
+    jobs.update({name: (lambda frequency=frequency, name=name:
+                        blocks.run_line(corner, folder / name, 1 / frequency, blocks.scan_slots(), name))
+                 for frequency, name in names.items()})
+    done = in_parallel(jobs)
+    bias = done["bias"]
+    scans = {frequency: done[name][0] for frequency, name in names.items()}
+    drift = max(done[name][1] for name in names.values())
+    return bias, fit.bias_response(bias), done["pump"], done["detector"], scans, drift
 
 
 def measure_band(corner, folder, period, band):
     """The band's line delay at the five control levels; returns the LineRun."""
-    levels, _ = blocks.run_line(corner, folder, period, blocks.level_slots(band, control_levels(corner)), "levels")
+    levels, _ = blocks.run_line(corner, folder / "levels", period, blocks.level_slots(band, control_levels(corner)),
+                                "levels")
     return levels

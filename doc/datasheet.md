@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. In that run the bench's model refit stopped on a coding error after both lock runs had finished, so these figures were measured from the runs' waveforms with the bench's own code and the model bench's tt fit. The error is corrected, and the corrected refit, run on its own at tt, gave the same agreement figures.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run of commit cbb6617. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -88,8 +88,8 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
 | P9 − P0 − T in lock | −0.36 ps | |
 | first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
-| model against transistors (settling, period step) | 14.7%, 4.3% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 2041 s and 1826 s | 25 minutes each (missed, lock_run_time) |
+| model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 2084 s and 1983 s | 25 minutes each (missed, lock_run_time) |
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss,ff`, run of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run. The loop capacitor leaks by 15 mV at ss during that pre-run, so vctl is set again at the start and the bias follows the step in the first cycles.
 
@@ -106,7 +106,7 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 | nine output intervals, peak to peak | 6.49 ps | 20.7 ps | 1 ps budget |
 | CPU time of the bias pre-run and the transistor run | 438 s, 443 s | 456 s, 456 s | |
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X`, through `make model-params`, runs of 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner.
+The model bench (`signoff sim signoff/mdll.toml model --corner X`, through `make model-params`, runs of 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench now runs its block runs side by side, each on one thread in a folder of its own, and took 677 s at ff with the same figures and the same fitted table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X`, through `make
 | drift margin at 50 °C either way | 8.2% | 0.20% (missed) | 17.6% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
 | worst line fit residual | 1.4% | 2.1% | 3.7% | |
-| CPU time of the bench | 1835 s | 1791 s | 1859 s | |
+| run time of the bench, block runs one after another | 1835 s | 1791 s | 1859 s | |
 
 The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
 
@@ -132,7 +132,7 @@ The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
 
-The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench read 4 of 16 signs wrong at tt and 1 of 16 at ss in the last whole run, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of cbb6617) read 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
