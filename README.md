@@ -74,7 +74,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 7 late at vlo and early at vhi, acquires from the vlo preset and locks within 0.4 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 16%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.1 ps and the transistors hold nine edges a cycle and correct every error in the right direction. The line bench covers 2.7 to 4.5 GHz with overlapping bands at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
 
-Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The loop gain at ff is twice the plan's (45.7 MHz of bandwidth against 25 MHz, DR-31), the model is compared with the transistors at tt only, and the one-shot readings near a crossing read late. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch, the band steps exceed the plan's 7%, and the duty cycle misses the stretch row at tt and ff. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The loop gain at ff is twice the plan's (45.7 MHz of bandwidth against 25 MHz, DR-31), relock and drift margin miss at ss, the model is compared with the transistors at tt only, and the one-shot readings near a crossing read late. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch, the band steps exceed the plan's 7%, and the duty cycle misses the stretch row at tt and ff. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 
