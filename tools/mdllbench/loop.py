@@ -445,7 +445,7 @@ def check_sources(corner):
     pfd_on = (0.3 + corner.duty + 0.05) * period
     lines = []
     for name in CONTROLS[:8]:
-        if name in ("bias_en",):
+        if name == "bias_en":
             lines.append(f"Vs_{name} s_{name} 0 {corner.vdd:g}")
         elif name in ("en_line", "pump_en"):
             lines.append(f"Vs_{name} s_{name} 0 pwl(0 0 {line_on:.6g} 0 {line_on + EDGE:.6g} {corner.vdd:g})")
@@ -502,7 +502,7 @@ def check_corner(corner, folder):
     v_lock, _ = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * PS, PS / FREF)
     cpu_bias, drift = bias_run(corner, folder / "bias", vctl=v_lock)
     state = read_state(folder / "bias" / "bias_state.raw")
-    # the loop capacitor leaks during the bias run (16 mV at ss), so vctl is set again at the
+    # the loop capacitor leaks during the bias run (15 mV at ss), so vctl is set again at the
     # start, and the bias follows that step in its first cycles
     held = state["vctl"]
     state["vctl"] = v_lock
