@@ -59,7 +59,8 @@ vpmid pmid 0 pwl(0 0 146n 0 146.04n {vdd} 150n {vdd} 150.04n 0)
 vphi phi 0 pwl(0 0 141n 0 141.04n {vdd} 145n {vdd} 145.04n 0)
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
-xcp up upb dn dnb ibias pen plo pmid phi vlo vmid vhi vctl vdd 0 cp
+* band pins of bands 4 to 7, the pump ratio of the middle band at tt
+xcp up upb dn dnb ibias pen plo pmid phi vdd 0 0 vlo vmid vhi vctl vdd 0 cp
 
 * the line is not in this bench: its 30 starve gates per bias (8 fins, l = 40n) are lumped
 * into one device each, which gives the bias filter its real load

@@ -64,7 +64,7 @@ def model_bench(args):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    bias, bias_fit, pump, detector, scans, scan_drift = measure.measure_blocks(corner, folder, (FREF, FSLOW), say)
+    bias, bias_fit, pumps, detector, scans, scan_drift = measure.measure_blocks(corner, folder, (FREF, FSLOW), say)
     figures["line_scan_drift_pct"] = 100 * scan_drift
     d_lo = band_table(scans[FREF], "lo")
     d_hi = band_table(scans[FREF], "hi")
@@ -81,7 +81,7 @@ def model_bench(args):
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
     margin, drift_figures = drift(done)
 
-    values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector,
+    values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pumps, detector,
                                                        [scans[FREF], scans[FSLOW], levels], PERIOD_PS)
     # the table keeps its final name only once the whole bench has passed
     params = folder / "model_params.work.txt"
@@ -90,13 +90,14 @@ def model_bench(args):
         final_params.unlink()
     model.write_params(params, values, f"benches/mdll.py model at corner {corner.name}")
 
-    # loop gain at the lock point of the middle band
+    # loop gain at the lock point of the middle band, with the pump ratio of its group
+    pump = pumps[blocks.band_group(band)]
     up = float(fit.np.interp(v_lock, pump.vctl, pump.up_ua))
     dn = float(fit.np.interp(v_lock, pump.vctl, pump.dn_ua))
     pump_ua = (up + dn) / 2
     a, a0 = fit.loop_gain(pump_ua, slope, pump.c_loop_ff)
     figures.update(
-        lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3, pump_up_ua=up, pump_dn_ua=dn,
+        pump_group=blocks.band_group(band), lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3, pump_up_ua=up, pump_dn_ua=dn,
         pump_mismatch_pct=100 * (up - dn) / pump_ua, c_loop_ff=pump.c_loop_ff,
         loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.loop_bandwidth_hz(a0, FREF) / 1e6,
         loop_bw_ln_mhz=-math.log(1 - a) * FREF / (2 * math.pi) / 1e6,

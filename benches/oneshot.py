@@ -83,7 +83,7 @@ Np2 out x vdd vdd pmos_lvt l=20n nfin=4
 SETTLE_BODY = DRIVER + """
 .subckt settle ref pump_en pre_lo pre_mid pre_hi bias_en ref_clk vctl vdd vss
 Xrefbuf ref vdd ref_clk vdd vss refgate
-Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd vss cp
+Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi vss vss vss vlo vmid vhi vctl vdd vss cp
 Xbias vctl ref_clk bias_en vbn vbp ibias vlo vmid vhi vdd vss bias
 * starve gates of the fifteen stages as idle kit devices of the same width
 Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=240

@@ -72,7 +72,7 @@ Xfb p9 fb vdd 0 tapbuf
 * detector, pump and bias
 Xpfd ref_det fb clr up upb dn dnb vdd 0 pfd
 Xret up dn sign win vdd 0 retime
-Xcp up upb dn dnb ibias en off off off vlo vmid vhi vctl vdd 0 cp
+Xcp up upb dn dnb ibias en off off off b2 b3 b4 vlo vmid vhi vctl vdd 0 cp
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 Vhold vctl 0 {4*vdd/7}
 

@@ -242,7 +242,9 @@ run that covers each.
        searches again.
      - Logic bench cases for loss of lock with and without auto relock and
        for a wake into a band that fails its confirmation. Model bench
-       (``drift_margin``) at every corner. The band plan itself is open
+       (``drift_margin``) at every corner: 8.2%, 6.0% and 13.4% at tt, ss
+       and ff (runs of 2026-12-21), since the search rounds its middle code
+       up (DR-23) and takes band 2 at ss. The band plan itself is open
        (``band_plan``).
    * - DR-23
      - serious
@@ -252,7 +254,14 @@ run that covers each.
        and a stays at 0.12 or more, so that relock from a vmid preset of the
        middle band fits 12 + 5 + 25 cycles.
      - Wake count register (reset value 12). Model bench
-       (``relock_cycles``, ``bias_wake_cycles``) at every corner.
+       (``relock_cycles``, ``bias_wake_cycles``) at every corner. At ss the
+       search once took band 1 of c_lo = 1 and c_hi = 2, which locks at
+       0.296 V just above vlo, so a relock from the vmid preset began 164 ps
+       off and took 59 cycles. With a delay of about 1/vctl the code that
+       locks nearest vmid lies at or above the middle of c_lo and c_hi, so
+       the search rounds the middle up. Band 2 locks at 0.389 V, and the
+       relock takes 47, 49 and 47 cycles at tt, ss and ff (model bench runs
+       of 2026-12-21).
    * - DR-24
      - serious
      - The band table depends on the reference. Band 18, put near 3.33 ns by
@@ -355,11 +364,22 @@ and their failures traced. Each finding carries the run that covers it.
        stage is almost wholly current-limited, so a band spans 1.56 to 1.78
        over vlo to vhi against 1.31 to 1.55 at tt and 1.19 to 1.34 at ss,
        and the line's slope at the lock point is 4.3 ps/mV against 2.7.
-     - Open. A pump current that falls with the band group, or a stage
-       whose current-limited share does not move with the corner, would hold
-       a within 0.12 to 0.22. Neither is built.
-     - Model bench at ff (``loop_gain_a``, ``loop_bw_mhz``); ``bandwidth``
-       in signoff/pending
+     - The pump ratio falls with the band. The copy of the pump's input
+       mirror has three legs of 2 fins, and bands 0 to 3, 4 to 7 and 8 to 31
+       use three, two and one of them, decoded from b2 to b4 in the pump,
+       so the presets and the replica loop see no change. Each leg and the
+       diode have series switches at one current density. The model takes
+       one pump table per group. Measured at tt the groups give 1.34, 1 and
+       0.55 times the middle group's current. A loop capacitor switched
+       with the band was tried first and slowed the presets past the pump
+       bench's own bound (doc/failures/cp-capacitor-groups.md). Model bench
+       runs of 2026-12-21: a = 0.216, 0.120 and 0.238 at the middle bands 7,
+       2 and 12 of tt, ss and ff, with bandwidths of 19.4, 10.2 and
+       21.7 MHz. ss sits at the foot of the 0.12 to 0.22 budget and ff above
+       it, both inside the row.
+     - Model bench at every corner (``pump_group``, ``loop_gain_a``,
+       ``loop_bw_mhz``); tests/test_model.py for the group tables; the pump
+       fault (a diode of 1 fin) moves the bandwidth out of the row
    * - DR-32
      - serious
      - A lock run at ss or ff needs a 1 ps step (DR-20) and would take about

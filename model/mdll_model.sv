@@ -27,6 +27,10 @@ module mdll_model (
   localparam int PUMP_POINTS = 5;
   localparam int LINE_STAGES = 9;
   localparam int BUFFER_STAGES = 2;
+  // the pump ratio falls with the band: bands 0-3, 4-7 and 8-31 (spice/cp.sp)
+  localparam int GROUPS = 3;
+  localparam int GROUP1_BAND = 4;
+  localparam int GROUP2_BAND = 8;
 
   // parameters, units: V, fF, uA, ps
   real vdd, vlo, vmid, vhi;
@@ -37,8 +41,8 @@ module mdll_model (
   real line_c2 [BANDS];
   real bias_tau1_ps, bias_tau2_ps, bias_weight1, bias_wake_ps;
   real pump_vctl [PUMP_POINTS];
-  real pump_up [PUMP_POINTS];
-  real pump_dn [PUMP_POINTS];
+  real pump_up [GROUPS][PUMP_POINTS];
+  real pump_dn [GROUPS][PUMP_POINTS];
   real pfd_reset_ps, retime_window_ps, gate_ps, tap_ps;
 
   // state
@@ -161,8 +165,10 @@ module mdll_model (
     bias_wake_ps = get("bias_wake_ps");
     for (int k = 0; k < PUMP_POINTS; k++) begin
       pump_vctl[k] = get($sformatf("pump_vctl_%0d", k));
-      pump_up[k] = get($sformatf("pump_up_%0d", k));
-      pump_dn[k] = get($sformatf("pump_dn_%0d", k));
+      for (int g = 0; g < GROUPS; g++) begin
+        pump_up[g][k] = get($sformatf("pump%0d_up_%0d", g, k));
+        pump_dn[g][k] = get($sformatf("pump%0d_dn_%0d", g, k));
+      end
     end
     pfd_reset_ps = get("pfd_reset_ps");
     retime_window_ps = get("retime_window_ps");
@@ -190,17 +196,25 @@ module mdll_model (
   endfunction
 
   // pump current over starve current, piecewise linear in vctl, held at the ends
+  function automatic int band_group();
+    if (int'(band) >= GROUP2_BAND) return 2;
+    if (int'(band) >= GROUP1_BAND) return 1;
+    return 0;
+  endfunction
+
+  // pump current over starve current of the band's group
   function automatic real pump_ratio(real v, bit up_side);
     real lo, hi, share;
-    int k;
-    if (v <= pump_vctl[0]) return up_side ? pump_up[0] : pump_dn[0];
+    int k, g;
+    g = band_group();
+    if (v <= pump_vctl[0]) return up_side ? pump_up[g][0] : pump_dn[g][0];
     if (v >= pump_vctl[PUMP_POINTS - 1])
-      return up_side ? pump_up[PUMP_POINTS - 1] : pump_dn[PUMP_POINTS - 1];
+      return up_side ? pump_up[g][PUMP_POINTS - 1] : pump_dn[g][PUMP_POINTS - 1];
     k = 0;
     while (k < PUMP_POINTS - 2 && v > pump_vctl[k + 1]) k++;
     share = (v - pump_vctl[k]) / (pump_vctl[k + 1] - pump_vctl[k]);
-    lo = up_side ? pump_up[k] : pump_dn[k];
-    hi = up_side ? pump_up[k + 1] : pump_dn[k + 1];
+    lo = up_side ? pump_up[g][k] : pump_dn[g][k];
+    hi = up_side ? pump_up[g][k + 1] : pump_dn[g][k + 1];
     return lo + share * (hi - lo);
   endfunction
 

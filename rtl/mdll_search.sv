@@ -52,7 +52,9 @@ module mdll_search (
   end
 
   assign high_next = read_late ? high_code : high_code + step;
-  assign middle    = 5'(({1'b0, low_code} + {1'b0, high_next}) >> 1);
+  // rounded up: the delay falls about as 1/vctl, so vmid lies above the middle of a band's
+  // log-delay range, and the code that locks nearest vmid is at or above the middle code
+  assign middle    = 5'(({1'b0, low_code} + {1'b0, high_next} + 6'd1) >> 1);
   assign finishing = pending && read_done;
 
   // the outcome is given on the edge of the last reading

@@ -19,7 +19,7 @@ Xout comb clk_out vdd vss outbuf
 * detector, pump and bias
 Xpfd ref_det fb clr up upb dn dnb vdd vss pfd
 Xret up dn sign win vdd vss retime
-Xcp up upb dn dnb ibias pump_en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd vss cp
+Xcp up upb dn dnb ibias pump_en pre_lo pre_mid pre_hi b2 b3 b4 vlo vmid vhi vctl vdd vss cp
 Xbias vctl ref_clk bias_en vbn vbp ibias vlo vmid vhi vdd vss bias
 
 Cw_ref ref vss {cwire*cscale}

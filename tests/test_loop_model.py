@@ -1,4 +1,5 @@
 import csv
+import re
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +33,7 @@ def test_doubled_pump_is_caught(tmp_path):
     values = model.read_params(PARAMS)
     # the recorded fit predates cs_slow_ff; at 500 MHz the model's C_s is cs_ff whatever it is
     values.setdefault("cs_slow_ff", values["cs_ff"])
-    pumps = [name for name in values if name.startswith(("pump_up_", "pump_dn_"))]
+    pumps = [name for name in values if re.fullmatch(r"pump\d_(up|dn)_\d", name)]
     assert pumps
     for name in pumps:
         values[name] *= 2

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mdllbench import fit, model
+from mdllbench import blocks, fit, model
 from mdllbench.blocks import BenchError, header_at, Corner
 
 CASES = Path(__file__).parent / "cases"
@@ -108,6 +108,9 @@ def test_middle_band():
     d_hi = [1070 + 100 * code for code in range(32)]
     band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, 2000)
     assert (c_lo, c_hi, band) == (5, 9, 7)
+    # an even count of codes takes the upper middle
+    d_hi = [1170 + 100 * code for code in range(32)]
+    assert fit.middle_band(d_lo, d_hi, 2000) == (7, 5, 8)
     with pytest.raises(BenchError):
         fit.middle_band(d_hi, d_lo, 2000)
 
@@ -246,3 +249,9 @@ def test_bias_drift_past_the_limit():
         bias_drift(slots, np.array([[10.2, 10.0], [10.1, 10.0], [10.0, 10.2]]) * [1, 1])
     with pytest.raises(BenchError, match="no replica current"):
         bias_drift(slots, np.array([[0.0, 10.0], [10.1, 10.0], [10.2, 10.0]]))
+
+def test_band_group_edges():
+    # the pump ratio's groups in spice/cp.sp: bands 0-3, 4-7 and 8-31
+    assert [blocks.band_group(band) for band in (0, 3, 4, 7, 8, 31)] == [0, 0, 1, 1, 2, 2]
+    assert blocks.GROUP_PINS[blocks.band_group(5)] == ("vdd", "0", "0")
+    assert blocks.GROUP_PINS[blocks.band_group(9)] == ("0", "vdd", "0")

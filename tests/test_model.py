@@ -60,23 +60,26 @@ def test_garbled_value(model_tb, tmp_path):
     assert "garbled" in result.stdout + result.stderr
 
 
-def settle(model_tb, tmp_path, *extra, params=PARAMS):
+def settle(model_tb, tmp_path, *extra, params=PARAMS, band=6):
     trace = tmp_path / "trace.txt"
     result = run(model_tb, f"+model_params={params}", f"+model_trace={trace}", "+model_bias_settled",
-                 "+band=6", *extra, cwd=tmp_path)
+                 f"+band={band}", *extra, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     time, error, vctl, band, pump = model.read_trace(trace)
     failures = int(result.stdout.split("assertion_failures = ")[1].split()[0])
     return error[pump == 1], failures
 
 
-def test_settles_at_the_loop_gain(model_tb, tmp_path):
-    # a bias much faster than the reference, so that only the line and the input buffer act
+def decay_against_gain(model_tb, tmp_path, band):
+    # a bias much faster than the reference, so that only the line and the input buffer act;
+    # the band takes band 6's line so that only its pump group differs
     table = model.read_params(PARAMS)
     table.update(bias_tau1_ps=1.0, bias_tau2_ps=1.0)
+    for index in range(3):
+        table[f"line_{band:02d}_c{index}"] = table[f"line_06_c{index}"]
     fast = tmp_path / "fast.txt"
     model.write_params(fast, table, "the model test")
-    error, failures = settle(model_tb, tmp_path, "+preset=lo", "+settle=80", params=fast)
+    error, failures = settle(model_tb, tmp_path, "+preset=lo", "+settle=80", params=fast, band=band)
     assert failures == 0
     assert error[0] > 150
     assert abs(error[-1]) < 3
@@ -87,11 +90,28 @@ def test_settles_at_the_loop_gain(model_tb, tmp_path):
     current = table["i_norm_ua"] * math.exp((math.log(period) - c0) / c1)
     v_lock = current * period / (table["cs_ff"] * 1e3)
     slope = c1 * period / v_lock
-    pump = table["pump_up_2"] * current
+    group = 0 if band < 4 else 1 if band < 8 else 2
+    pump = table[f"pump{group}_up_2"] * current
     a, a0 = fit.loop_gain(pump, slope, table["c_loop_ff"])
     near = np.flatnonzero((np.abs(error) < 30) & (np.abs(error) > 2))
     ratios = error[near[1:]] / error[near[:-1]]
-    assert np.median(ratios) == pytest.approx(1 - a, abs=0.02)
+    return float(np.median(ratios)), a
+
+
+def test_settles_at_the_loop_gain(model_tb, tmp_path):
+    ratio, a = decay_against_gain(model_tb, tmp_path, 6)
+    assert ratio == pytest.approx(1 - a, abs=0.02)
+
+
+@pytest.mark.parametrize("band, tolerance", [(2, 0.04), (9, 0.02)])
+def test_pump_follows_the_band_group(model_tb, tmp_path, band, tolerance):
+    # the test table's pump is 1.5 times band 6's below band 4 and half of it from band 8, so
+    # each gain differs from band 6's by far more than the tolerance. at band 2 (a = 0.32) the
+    # second root of the late buffer share still shows in the few cycles near lock
+    ratio, a = decay_against_gain(model_tb, tmp_path, band)
+    assert ratio == pytest.approx(1 - a, abs=tolerance)
+    base = decay_against_gain(model_tb, tmp_path, 6)[1]
+    assert abs(a - base) > 0.25 * base
 
 
 def test_band_change_with_pump_on_is_flagged(model_tb, tmp_path):

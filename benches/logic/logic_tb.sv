@@ -430,7 +430,8 @@ module logic_tb;
     else
       $display("note %s c_lo %0d and c_hi %0d, first late code %0d, last early code %0d", case_name, low, high,
                true_low(), true_high());
-    check(found_band == (low + high) / 2, $sformatf("%s band %0d is the middle code", label, found_band));
+    check(found_band == (low + high + 1) / 2, $sformatf("%s band %0d is the middle code, rounded up", label,
+                                                        found_band));
     check(holds(found_band), $sformatf("%s band %0d holds T: D(vhi) %.1f ps, D(vlo) %.1f ps, T %.1f ps",
                                        label, found_band, line_ps(found_band, model.vhi),
                                        line_ps(found_band, model.vlo), period_ps));

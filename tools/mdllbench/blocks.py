@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,11 @@ LINE_TMAX = 4e-12
 # the 4 ps limit ("timestep too small", 352 ns in) and ran through with trap; tt and ss keep
 # gear, on which their fits were made (doc/failures/line-ff-gear-stall.md)
 LINE_METHOD = {"ff": "trap"}
+# block runs of one bench at a time. signoff runs up to eight benches side by side on the eight
+# cores, and with no bound the model benches' block runs slowed the line decks past their time
+# (doc/failures/ci-block-runs-unbounded.md); a fault reruns a bench two corners at a time, and
+# four runs each then fill the cores
+BLOCK_RUNS = threading.BoundedSemaphore(4)
 
 
 class BenchError(Exception):
@@ -82,7 +88,7 @@ def run_deck(folder, name, text):
     if wave.exists():
         wave.unlink()
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    with BLOCK_RUNS, open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     bad = [line for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
@@ -198,7 +204,7 @@ def line_deck(header, netlist, period, slots, name="line", method="gear"):
         "Rref ref refp 200",
         "Xrefbuf refp vdd ref_clk vdd 0 refgate",
         "Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias",
-        "Xcp 0 vdd 0 vdd ibias en pre_lo pre_mid pre_hi vlo vmid vhi vctl vdd 0 cp",
+        "Xcp 0 vdd 0 vdd ibias en pre_lo pre_mid pre_hi vdd 0 0 vlo vmid vhi vctl vdd 0 cp",
         "Cwvctl vctl 0 {cwire*cscale}", "Cwvbn vbn 0 {cwire*cscale}",
         "Cwvbp vbp 0 {cwire*cscale}", "Cwibias ibias 0 {cwire*cscale}",
         # starve gates of the twelve loop stages that are not in this deck, less one pair that
@@ -340,6 +346,14 @@ PUMP_FRACTIONS = (3 / 7, 3.5 / 7, 4 / 7, 4.5 / 7, 5 / 7)
 PUMP_SETTLE = 10e-9
 PUMP_SPACING = 2e-9
 PUMP_WIDTHS = (100e-12, 300e-12)
+# band groups of the pump ratio (spice/cp.sp): the first band of each, and the pins b2 b3 b4
+# of a band in it
+GROUP_FIRST_BAND = (0, 4, 8)
+GROUP_PINS = (("0", "0", "0"), ("vdd", "0", "0"), ("0", "vdd", "0"))
+
+
+def band_group(band):
+    return max(index for index, first in enumerate(GROUP_FIRST_BAND) if band >= first)
 
 
 @dataclass
@@ -364,7 +378,7 @@ def pump_events(vdd):
     return events, release
 
 
-def pump_deck(header, netlist, vdd, name="pump"):
+def pump_deck(header, netlist, vdd, name="pump", group=1):
     events, release = pump_events(vdd)
     level_times = [0.0] + [20e-9 + i * (PUMP_SETTLE + 5 * PUMP_SPACING) for i in range(1, len(PUMP_FRACTIONS))]
     vset = [f"{PUMP_FRACTIONS[0] * vdd:.6g}"]
@@ -417,7 +431,7 @@ def pump_deck(header, netlist, vdd, name="pump"):
         "shold vsrc vctl hold 0 hsw",
         ".model hsw sw vt={vdd/2} vh=0 ron=1 roff=1e12",
         "xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias",
-        "xcp up upb dn dnb ibias pen 0 0 0 vlo vmid vhi vctl vdd 0 cp",
+        f"xcp up upb dn dnb ibias pen 0 0 0 {' '.join(GROUP_PINS[group])} vlo vmid vhi vctl vdd 0 cp",
         # the line's 30 starve gates per bias lumped into one device each
         "Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=240",
         "Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240",
@@ -474,8 +488,8 @@ def measure_pump(record, vdd, events, release, free_up, free_dn):
     return PumpRun(np.array(levels), np.array(ups), np.array(dns), c_loop * 1e15)
 
 
-def run_pump(corner, folder, name="pump"):
-    text, events, release, free_up, free_dn = pump_deck(corner.header, corner.netlist, corner.vdd, name)
+def run_pump(corner, folder, group, name="pump"):
+    text, events, release, free_up, free_dn = pump_deck(corner.header, corner.netlist, corner.vdd, name, group)
     record = run_deck(folder, name, text)
     return measure_pump(record, corner.vdd, events, release, free_up, free_dn)
 
@@ -535,7 +549,7 @@ def bias_deck(header, netlist, vdd, period, name="bias"):
         "Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=8", "vsp dsp 0 {vdd/2}",
         "Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=8", "vsn vdd dsn {vdd/2}",
         # the pump's own input, idle
-        "xcp 0 vdd 0 vdd ibias 0 0 0 0 vlo vmid vhi vpump vdd 0 cp",
+        "xcp 0 vdd 0 vdd ibias 0 0 0 0 vdd 0 0 vlo vmid vhi vpump vdd 0 cp",
         "vpump vpump 0 {4*vdd/7}",
     ]
     lines += control(name, ["i(vcopy)", "i(vsp)", "i(vsn)", "v(vlo)", "v(vmid)", "v(vhi)"], tstop, 5e-12,
@@ -595,7 +609,7 @@ def detector_deck(header, netlist, name="detector"):
         "Xret up dn sign win vdd 0 retime",
         # the pump loads the detector; a bench current stands in for the bias, whose switching
         # would only slow this run, and vctl is held at mid range
-        "xcp up upb dn dnb ibias en 0 0 0 vlo vmid vhi vctl vdd 0 cp",
+        "xcp up upb dn dnb ibias en 0 0 0 vdd 0 0 vlo vmid vhi vctl vdd 0 cp",
         "iref vdd ibias 20u",
         "vctl vctl 0 {4*vdd/7}",
         "vlo vlo 0 {3*vdd/7}", "vmid vmid 0 {4*vdd/7}", "vhi vhi 0 {5*vdd/7}",

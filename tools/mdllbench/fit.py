@@ -86,7 +86,8 @@ def line_delay_ps(coefficients, band, current_ua, i_norm_ua, x_min, x_max):
 
 
 def middle_band(delay_lo_ps, delay_hi_ps, period_ps):
-    """Band of the search: middle of the lowest code late at vlo and the highest early at vhi."""
+    """Band of the search: middle of the lowest code late at vlo and the highest early at vhi,
+    rounded up as the logic rounds it."""
     late = [code for code in range(len(delay_lo_ps)) if delay_lo_ps[code] > period_ps]
     early = [code for code in range(len(delay_hi_ps)) if delay_hi_ps[code] < period_ps]
     if not late or not early:
@@ -94,7 +95,7 @@ def middle_band(delay_lo_ps, delay_hi_ps, period_ps):
     c_lo, c_hi = min(late), max(early)
     if c_lo > c_hi:
         raise BenchError(f"search fails: lowest late code {c_lo} above highest early code {c_hi}")
-    return (c_lo + c_hi) // 2, c_lo, c_hi
+    return (c_lo + c_hi + 1) // 2, c_lo, c_hi
 
 
 def lock_point(vctl, delay_ps, period_ps):
@@ -331,7 +332,7 @@ def bias_response(run):
     return {"wake_cycles": wake, "tau1": tau1, "tau2": tau2, "weight": weight, "fit_rms": rms}
 
 
-def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0):
+def model_parameters(vdd, bias, bias_fit, pumps, detector, runs, period_ps=2000.0):
     """Parameter table of mdll_model from the block runs.
 
     runs: LineRun objects (blocks.run_line) at any reference period; every measured slot is a
@@ -347,7 +348,7 @@ def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0
     cs_slow, coefficients, x_min, x_max, worst = fit_line_two_clocks(rows, cs_ff, i_norm)
     values = {
         "vdd": vdd, "vlo": bias.vlo, "vmid": bias.vmid, "vhi": bias.vhi,
-        "cs_ff": cs_ff, "cs_slow_ff": cs_slow, "c_loop_ff": pump.c_loop_ff, "i_norm_ua": i_norm,
+        "cs_ff": cs_ff, "cs_slow_ff": cs_slow, "c_loop_ff": pumps[1].c_loop_ff, "i_norm_ua": i_norm,
         "line_x_min": x_min, "line_x_max": x_max,
     }
     for band in range(BANDS):
@@ -357,11 +358,13 @@ def model_parameters(vdd, bias, bias_fit, pump, detector, runs, period_ps=2000.0
     values["bias_tau2_ps"] = bias_fit["tau2"] * 1e12
     values["bias_weight1"] = bias_fit["weight"]
     values["bias_wake_ps"] = max(bias_fit["wake_cycles"], 1) * bias.period * 1e12
-    starve = starve_ua(cs_ff, pump.vctl, period_ps)
-    for index in range(len(pump.vctl)):
-        values[f"pump_vctl_{index}"] = float(pump.vctl[index])
-        values[f"pump_up_{index}"] = float(pump.up_ua[index] / starve[index])
-        values[f"pump_dn_{index}"] = float(pump.dn_ua[index] / starve[index])
+    # the levels are held by the bench, the same for every group; the base group's are kept
+    starve = starve_ua(cs_ff, pumps[1].vctl, period_ps)
+    for index in range(len(pumps[1].vctl)):
+        values[f"pump_vctl_{index}"] = float(pumps[1].vctl[index])
+        for group, pump in enumerate(pumps):
+            values[f"pump{group}_up_{index}"] = float(pump.up_ua[index] / starve[index])
+            values[f"pump{group}_dn_{index}"] = float(pump.dn_ua[index] / starve[index])
     values["pfd_reset_ps"] = detector.reset_ps
     values["retime_window_ps"] = detector.window_ps
     gates = [run.gate for run in runs]

@@ -36,14 +36,15 @@ def measure_blocks(corner, folder, frequencies, say=lambda message: None):
     """Bias at the first rate, pump, detector, and a line scan at each rate, side by side, each in a
     folder of its own.
 
-    Returns bias, its fitted response, pump, detector, the scans by frequency and the largest
-    bias drift over the scans.
+    Returns bias, its fitted response, the pump of each band group, detector, the scans by
+    frequency and the largest bias drift over the scans.
     """
     say("bias, pump, detector and line scans")
     names = {frequency: f"scan{frequency / 1e6:.0f}" for frequency in frequencies}
     jobs = {
         "bias": lambda: blocks.run_bias(corner, folder / "bias", 1 / frequencies[0]),
-        "pump": lambda: blocks.run_pump(corner, folder / "pump"),
+        **{f"pump{group}": (lambda group=group: blocks.run_pump(corner, folder / f"pump{group}", group))
+           for group in range(len(blocks.GROUP_FIRST_BAND))},
         "detector": lambda: blocks.run_detector(corner, folder / "detector"),
     }
     jobs.update({name: (lambda frequency=frequency, name=name:
@@ -53,7 +54,8 @@ def measure_blocks(corner, folder, frequencies, say=lambda message: None):
     bias = done["bias"]
     scans = {frequency: done[name][0] for frequency, name in names.items()}
     drift = max(done[name][1] for name in names.values())
-    return bias, fit.bias_response(bias), done["pump"], done["detector"], scans, drift
+    pumps = [done[f"pump{group}"] for group in range(len(blocks.GROUP_FIRST_BAND))]
+    return bias, fit.bias_response(bias), pumps, done["detector"], scans, drift
 
 
 def measure_band(corner, folder, period, band):

@@ -70,7 +70,7 @@ The controller `mdll_ctrl` (rtl/) drives every control pin from ref_clk. Its own
 | 4 | standby | bias_en, en_line, en_pfd and pump_en low, band kept | standby cleared: an interrupted search starts over, otherwise the kept band is confirmed first |
 | 5 | fail | pre_mid, pump off, bias on, lock low, search_fail set | a band write or enable toggled |
 
-Start-up follows the table from reset. The search makes two binary searches on the sign: c_lo is the lowest code that reads late at vlo and c_hi the highest that reads early at vhi, and the band is the middle code of the two. One reading closes both gates with the detector cleared for the settle count (the line empties in three cycles), presets vctl to the extreme, opens en_line before reference edge k and en_pfd one cycle later, and takes the first detector decision, which is the sign of D − T. Every band that the search did not confirm, an override included, must read late at vlo and early at vhi before acquire, so a code near 2T is never used. Every wake from standby waits the wake count with bias_en high before the preset is released.
+Start-up follows the table from reset. The search makes two binary searches on the sign: c_lo is the lowest code that reads late at vlo and c_hi the highest that reads early at vhi, and the band is the middle code of the two, rounded up, because with a delay of about 1/vctl the code that locks nearest vmid lies at or above the middle. One reading closes both gates with the detector cleared for the settle count (the line empties in three cycles), presets vctl to the extreme, opens en_line before reference edge k and en_pfd one cycle later, and takes the first detector decision, which is the sign of D − T. Every band that the search did not confirm, an override included, must read late at vlo and early at vhi before acquire, so a code near 2T is never used. Every wake from standby waits the wake count with bias_en high before the preset is released.
 
 ## Performance
 
@@ -106,20 +106,21 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 | nine output intervals, peak to peak | 6.49 ps | 20.7 ps | 1 ps budget |
 | CPU time of the bias pre-run and the transistor run | 438 s, 443 s | 456 s, 456 s | |
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X`, through `make model-params`, runs of 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench now runs its block runs side by side, each on one thread in a folder of its own, and took 677 s at ff with the same figures and the same fitted table.
+The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| middle band at 500 MHz (c_lo, c_hi) | 7 (5, 9) | 1 (1, 2) | 11 (7, 16) | |
-| lock vctl | 0.391 V | 0.296 V | 0.448 V | |
-| loop gain a, with the input buffer term | 0.217 | 0.123 | 0.450 | 0.12 to 0.22 budget |
-| loop bandwidth | 19.5 MHz | 10.4 MHz | 45.7 MHz (missed) | 8 to 25 MHz |
-| relock from standby, wake count 12 | 47 cycles | 56 cycles (missed) | 43 cycles | at most 50 |
+| middle band at 500 MHz (c_lo, c_hi), pump group | 7 (5, 9), 1 | 2 (1, 2), 0 | 12 (7, 16), 2 | |
+| lock vctl | 0.391 V | 0.389 V | 0.470 V | |
+| pump current at the lock point | 114 uA | 116 uA | 63 uA | |
+| loop gain a, with the input buffer term | 0.216 | 0.120 | 0.238 | 0.12 to 0.22 budget |
+| loop bandwidth | 19.4 MHz | 10.2 MHz | 21.7 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 47 cycles | 49 cycles | 47 cycles | at most 50 |
 | bias wake | 9 cycles | 10 cycles | 7 cycles | at most 10 |
-| drift margin at 50 °C either way | 8.2% | 0.20% (missed) | 17.6% | at least 1% |
+| drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
-| worst line fit residual | 1.4% | 2.1% | 3.7% | |
-| run time of the bench, block runs one after another | 1835 s | 1791 s | 1859 s | |
+
+The relock runs the model's own search on the fitted table, which takes band 11 at ff, where the bench's figures are made at band 12 from the line scans. ss sits at the foot of the loop-gain budget and ff above it, both well inside the bandwidth row.
 
 The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
 
@@ -132,9 +133,9 @@ The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
 
-The pfdcp bench gives a static phase error of 0.25 ps at ss. The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of cbb6617) read 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of cbb6617) read 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
-The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
+The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Those runs were made before the pump ratio had band groups and were not repeated. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
@@ -146,7 +147,7 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | combiner | 84 | nine NAND2 pulse gates, three NAND3 and a NOR3 with rotated stacks |
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
-| cp | 43 | current-steering pump with a replica-servoed sink, dummy-node buffer, presets and loop capacitor |
+| cp | 59 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group, dummy-node buffer, presets and loop capacitor |
 | bias | 49 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
