@@ -177,3 +177,100 @@ def test_corrections_without_samples_fail():
     times, errors, time, vctl, period = correction_case([20, 12], [2.0, 1.2])
     with pytest.raises(MeasureError):
         loop.wrong_corrections(times, errors, time[:100], vctl[:100], period)
+
+
+def compared_times(edges, delay=0.48e-9):
+    # detector comparisons from the second reference edge to the one before the last
+    return edges[1:-1] + delay
+
+
+def test_check_step_cycle():
+    edges = loop.reference_edges(24, step_edge=15)
+    times = compared_times(edges)
+    first = loop.step_cycle(times, edges[15], 11)
+    assert first == 14
+    assert times[first] - times[first - 1] == pytest.approx(1 / 495e6, abs=1e-18)
+    assert times[first - 1] - times[first - 2] == pytest.approx(2e-9, abs=1e-18)
+    with pytest.raises(loop.LoopError):
+        loop.step_cycle(times, edges[15], 15)
+    with pytest.raises(loop.LoopError):
+        loop.step_cycle(times, edges[-1] + 1e-9, 11)
+
+
+@pytest.mark.parametrize("name", ["ss", "ff"])
+def test_check_run_lengths(name):
+    setting = loop.CORNERS[name]
+    edges = loop.reference_edges(setting["check_cycles"], setting["check_step_edge"])
+    times = compared_times(edges)
+    first = loop.step_cycle(times, edges[setting["check_step_edge"]], loop.CHECK_HOLD + 1)
+    assert first > max(loop.STEP_BEFORE, loop.CHECK_HOLD)
+    assert len(times) - first >= 8
+
+
+def test_record_until():
+    data = np.column_stack((np.arange(6) * 1e-9, np.arange(6) * 0.1))
+    record = Record("waves", ["time", "v(vctl)"], data)
+    cut = loop.record_until(record, 3.5e-9)
+    assert list(cut.time) == pytest.approx([0, 1e-9, 2e-9, 3e-9])
+    assert cut.column("v(vctl)")[-1] == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        loop.record_until(record, 0.5e-9)
+
+
+def test_edge_counts_through_the_step():
+    bounds = 1e-9 + np.array([0, 2, 4, 6.0202]) * 1e-9
+    out = np.concatenate([start + 0.1e-9 + np.arange(9) * (stop - start) / 9
+                          for start, stop in zip(bounds[:-1], bounds[1:])])
+    assert list(loop.edge_counts(out, bounds)) == [9, 9, 9]
+    missing = np.delete(out, 13)
+    assert list(loop.edge_counts(missing, bounds)) == [9, 8, 9]
+    with pytest.raises(MeasureError):
+        loop.edge_counts(out, bounds[:1])
+
+
+def test_check_agreement_against_the_model_step():
+    # the check run in lock at a 3 ps offset for 14 cycles, then the step; the model's
+    # comparisons every 2000 ps from 1478 ps, the step at a falling edge so that its first long
+    # interval is at index 13 (see test_period_agreement_aligns_on_the_step)
+    after = 10
+    step_ps = 1e12 / 495e6 - 2000.0
+    check = np.concatenate((np.full(14, 3.0), 3.0 - step_ps * 0.8 ** np.arange(after)))
+    modelled = np.concatenate((np.zeros(13), -step_ps * 0.75 ** np.arange(after)))
+    times = 1478.0 + np.arange(modelled.size) * 2000.0
+    model_step = response(modelled, times, step_ps=23800.0)
+    expected = 100 * np.max(np.abs(0.75 ** np.arange(after) - 0.8 ** np.arange(after)))
+    assert loop.check_agreement(check, 14, model_step) == pytest.approx(expected)
+
+    # a check run that steps the wrong way is twice the step away on the first cycle
+    swapped = np.concatenate((np.full(14, 3.0), 3.0 + step_ps * 0.8 ** np.arange(after)))
+    assert loop.check_agreement(swapped, 14, model_step) == pytest.approx(200, rel=0.01)
+    with pytest.raises(BenchError):
+        loop.check_agreement(check[:15], 14, model_step)
+    with pytest.raises(BenchError):
+        loop.check_agreement(check, 6, model_step)
+
+
+def bias_deck(tmp_path, vctl):
+    corner = loop.Corner("ss", "header.spice", "cells.spice", 0.665, 2, "lo", 1e-12, 0.4)
+    loop.write_bias_deck(corner, tmp_path, vctl)
+    return (tmp_path / "bias.sp").read_text().splitlines()
+
+
+def test_bias_run_holds_the_check_start(tmp_path):
+    lines = bias_deck(tmp_path, 0.3887)
+    assert ".ic v(vctl)=0.3887" in lines
+    assert "Vhold vctl_hold 0 0.3887" in lines
+    assert "Rhold vctl_hold vctl 200" in lines
+    assert "Vs_pre_lo s_pre_lo 0 pwl(0 0 100p 0)" in lines
+    lines = bias_deck(tmp_path, None)
+    assert not any("hold" in line.lower() for line in lines)
+    assert "Vs_pre_lo s_pre_lo 0 pwl(0 0 100p 0.665)" in lines
+
+
+def test_lock_drift():
+    errors = np.concatenate((np.full(4, 9.0), -5.0 + 0.25 * np.arange(8), [-20.0, -15.0]))
+    assert loop.lock_drift(errors, 12) == pytest.approx(0.25)
+    assert loop.lock_drift(-errors, 12) == pytest.approx(-0.25)
+    assert loop.lock_drift(np.full(10, 3.0), 8) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.lock_drift(errors, 5)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdllmeas import MeasureError, measure_loop, phase_errors, read_record
+from mdllmeas import MeasureError, Record, measure_loop, phase_errors, read_record
 from mdllmeas.edges import rising_edges
 
 from . import blocks, compare, cosim, fit, measure, model
@@ -24,16 +24,19 @@ ROOT = Path(__file__).resolve().parents[2]
 # tt runs the whole settling on transistors with the logic co-simulated. ss and ff stop on a
 # reference edge at a 2 ps step and need 1 ps, where one settling run would take about an hour,
 # so they take the specification's two-run form: the settling run on the model fitted at the
-# corner, and a short run on transistors alone, started in lock (doc/failures/loop-timestep.md)
+# corner, and a short run on transistors alone, started in lock (doc/failures/loop-timestep.md).
+# The check run steps the period once most of its start transient has gone, after 18 compared
+# cycles at ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
+# (doc/failures/loop-check-start-drift.md)
 CORNERS = {
     "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "settling_cycles": 90, "step_cycles": 86, "step_edge": 68},
-    "ss": {"form": "two-run", "band": 2, "preset": "lo", "step": 1e-12, "duty": 0.4,
-           "check_cycles": 13, "model_cycles": 120},
-    "ff": {"form": "two-run", "band": 10, "preset": "lo", "step": 1e-12, "duty": 0.4,
-           "check_cycles": 13, "model_cycles": 120},
+    "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
+           "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
+    "ff": {"form": "two-run", "band": 10, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
+           "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
 }
-# cycles of the check run that are judged, after its first two
+# cycles of the check run before its period step that the lock figures are taken over
 CHECK_HOLD = 10
 # the check run judges the sign of a correction only where the error is larger than this
 CHECK_DEAD_ZONE = 2e-12
@@ -158,7 +161,7 @@ def band_sources(corner):
 def write_bias_deck(corner, folder, vctl=None):
     # the bias settles with the line and detector held idle and vctl preset to vlo, the state
     # from which the logic makes its first reading; the final node voltages seed the lock runs.
-    # with vctl given, the presets stay off and the loop capacitor holds vctl from that level
+    # with vctl given, the presets stay off and vctl is held at that level
     period = 1 / FREF
     edges = period / 2 + np.arange(BIAS_CYCLES) * period
     stop = edges[-1] + 0.7 * period
@@ -166,8 +169,12 @@ def write_bias_deck(corner, folder, vctl=None):
     level["bias_en"] = level["clr"] = corner.vdd
     if vctl is None:
         level["pre_lo"] = corner.vdd
+    # the pump is off and the loop capacitor leaks (15 mV in 16 cycles at ss), so a bench source
+    # holds vctl through 200 ohm and the bias settles at the level the check run starts from
+    hold = [] if vctl is None else [f".ic v(vctl)={vctl:.6g}", f"Vhold vctl_hold 0 {vctl:.6g}",
+                                    "Rhold vctl_hold vctl 200"]
     lines = deck_head(corner, "* mdll bias settling before the lock runs")
-    lines += [*([] if vctl is None else [f".ic v(vctl)={vctl:.6g}"]),
+    lines += [*hold,
         f"Vsupply vdd 0 pwl(0 0 500p {corner.vdd})",
         f"Vbench vddb 0 pwl(0 0 500p {corner.vdd})",
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
@@ -493,24 +500,62 @@ def wrong_corrections(times, errors, time, vctl, period):
     return wrong, judged
 
 
+def step_cycle(times, step_time, before):
+    """Index of the first comparison across a long period, with at least `before` cycles ahead of
+    it and two after it."""
+    first = int(np.searchsorted(times, step_time))
+    if first < before or first > len(times) - 2:
+        raise LoopError(f"period step at compared cycle {first} of {len(times)}, "
+                        f"{before} cycles before it and two after it needed")
+    return first
+
+
+def record_until(record, stop):
+    keep = record.time <= stop
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{record.path}: fewer than two points before {stop * 1e9:.3f} ns")
+    return Record(record.path, record.names, record.data[keep])
+
+
+def edge_counts(out, bounds):
+    # output rising edges in each reference cycle between successive bounds
+    if len(bounds) < 2:
+        raise MeasureError("edge counts need two cycle bounds")
+    return np.diff(np.searchsorted(out, bounds))
+
+
+def lock_drift(errors, first):
+    # what is left of the start transient moves the offset that the comparison removes: the
+    # slope of a straight line through the cycles whose mean it takes
+    if first < STEP_BEFORE:
+        raise LoopError(f"{first} cycles before the step, {STEP_BEFORE} needed")
+    return np.polyfit(np.arange(STEP_BEFORE), errors[first - STEP_BEFORE:first], 1)[0]
+
+
 def check_corner(corner, folder):
     """The transistor half of the two-run form: the band's lock point from its line delay over the
-    control range, the bias settled there, then check_cycles reference cycles on transistors."""
-    setting = CORNERS[corner.name]
+    control range, the bias settled there, then check_cycles reference cycles on transistors with
+    the period stepped from 500 to 495 MHz at check_step_edge."""
     blocks_corner = blocks.corner_from_environment()
     stair = measure.measure_band(blocks_corner, folder, 1 / FREF, corner.band)
     v_lock, _ = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * PS, PS / FREF)
+    return check_run(corner, folder, v_lock)
+
+
+def check_run(corner, folder, v_lock):
+    setting = CORNERS[corner.name]
     cpu_bias, drift = bias_run(corner, folder / "bias", vctl=v_lock)
     state = read_state(folder / "bias" / "bias_state.raw")
-    # the loop capacitor leaks during the bias run (15 mV at ss), so vctl is set again at the
-    # start, and the bias follows that step in its first cycles
+    if state.pop("vctl_hold", None) is None:
+        raise LoopError(f"{folder / 'bias'}: no hold node in the bias state")
     held = state["vctl"]
     state["vctl"] = v_lock
 
-    run = Run("check", folder / "check", "none", cycles=setting["check_cycles"])
+    run = Run("check", folder / "check", "none", cycles=setting["check_cycles"],
+              step_edge=setting["check_step_edge"])
     run.folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run.folder)
-    run.edges = reference_edges(run.cycles)
+    run.edges = reference_edges(run.cycles, run.step_edge)
     write_check_deck(corner, run, run.edges, state)
     run.cpu = ngspice(run.folder, "check.sp", "check.log")
     record = read_record(run.folder / "waves.txt")
@@ -519,37 +564,66 @@ def check_corner(corner, folder):
     period = 1 / FREF
     start = run.edges[1] - 0.1 * period
     names = {key: PROBES[key] for key in ("ref", "fb", "out", "p0", "p9", "supply")}
-    measured = measure_loop(record, names, corner.vdd, period, start, CHECK_HOLD)
     times, errors = phase_errors(record, names, corner.vdd, period, start)
     write_cycles(run.folder / "cycles.csv", times, errors, record)
+    first = step_cycle(times, run.edges[run.step_edge], CHECK_HOLD + 1)
+
+    # lock figures over the last CHECK_HOLD cycles at 500 MHz, the record cut between the
+    # pairing windows of the last edge before the step and the first after it
+    measured = measure_loop(record_until(record, times[first - 1] + 0.75 * period), names, corner.vdd,
+                            period, start, CHECK_HOLD)
+    if measured["cycles"] != first:
+        raise LoopError(f"check run: {measured['cycles']} cycles in lock before the step, {first} expected")
+
+    # nine edges must also hold through the step
+    out = rising_edges(record.time, record.column(PROBES["out"]), corner.vdd / 2)
+    stepped = edge_counts(out, times[first - 1:])
+
+    # every correction is judged, those of the step response as well
     wrong, judged = wrong_corrections(times, errors, record.time, record.column(PROBES["vctl"]), period)
     if wrong:
         raise LoopError(f"check run: {wrong} of {judged} corrections moved vctl against the error")
 
     figures = {"band_code": corner.band, "bias_drift_mv": drift * 1e3, "check_start_vctl_v": v_lock,
                "bias_end_vctl_v": held}
-    keep = ("edges_per_ref_min", "edges_per_ref_max", "power_mw", "duty_pct", "intervals_pp_ps", "p9_p0_t_ps")
+    keep = ("power_mw", "duty_pct", "intervals_pp_ps", "p9_p0_t_ps")
     figures.update({name: measured[name] for name in keep})
     figures.update({name: value for name, value in measured.items() if name.startswith("interval_")
                     and name != "intervals_pp_ps"})
-    figures.update(check_first_error_ps=errors[0] * PS, check_last_error_ps=errors[-1] * PS,
+    figures["edges_per_ref_min"] = min(measured["edges_per_ref_min"], int(stepped.min()))
+    figures["edges_per_ref_max"] = max(measured["edges_per_ref_max"], int(stepped.max()))
+    lock = errors[first - STEP_BEFORE:first]
+    figures.update(check_first_error_ps=errors[0] * PS, check_last_error_ps=errors[first - 1] * PS,
                    check_lock_error_ps=measured["lock_error_ps"], check_corrections_judged=judged,
-                   check_corrections_wrong=wrong, check_cycles=len(errors),
+                   check_corrections_wrong=wrong, check_cycles=len(errors), check_step_cycle=first + 1,
+                   check_drift_ps_per_cycle=lock_drift(errors, first) * PS,
+                   step_first_error_ps=(errors[first] - lock.mean()) * PS,
+                   step_final_error_ps=(errors[-1] - lock.mean()) * PS,
                    cpu_bias_s=cpu_bias, cpu_check_s=run.cpu)
-    return figures
+    return figures, errors, first
 
 
-def settling_model(corner, folder, params):
-    """The settling half of the two-run form: the model with the controller RTL, fitted at this
-    corner, from the acquire preset with the band overridden."""
+def check_agreement(errors_ps, first, response):
+    """step_error_period_pct of the check run against the model's period step."""
+    return compare.period_agreement(errors_ps, first, response, PS / FREF, PS / FREF_STEP)
+
+
+def model_runs(corner, folder, params, errors, first):
+    """The model half of the two-run form, fitted at this corner: the settling with the controller
+    RTL from the acquire preset with the band overridden, and the period step that the check run
+    makes, from lock."""
     setting = CORNERS[corner.name]
-    response = model.run_scenario(params, "settle", folder / "model", corner.band, preset=corner.preset,
-                                  period_ps=PS / FREF, wake=WAKE, cycles=setting["model_cycles"])
-    errors = response.error_ps
-    if errors.size <= HOLD:
-        raise LoopError(f"model settling run: {errors.size} compared cycles, more than {HOLD} needed")
-    return {"start_error_ps": abs(errors[0]), "start_error_signed_ps": errors[0],
-            "lock_error_ps": float(np.max(np.abs(errors[-HOLD:]))), "model_settling_cycles": errors.size}
+    settle, step = compare.model_responses(
+        params, folder / "model", corner.band, corner.preset, setting["step_preset"],
+        settling_cycles=setting["model_cycles"], step_cycles=len(errors) - first + 2, hold=STEP_BEFORE + 4,
+        wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
+    settling = settle.error_ps
+    if settling.size <= HOLD:
+        raise LoopError(f"model settling run: {settling.size} compared cycles, more than {HOLD} needed")
+    period_pct = check_agreement(errors * PS, first, step)
+    return {"start_error_ps": abs(settling[0]), "start_error_signed_ps": settling[0],
+            "lock_error_ps": float(np.max(np.abs(settling[-HOLD:]))), "model_settling_cycles": settling.size,
+            "step_error_period_pct": period_pct, "step_error_pct": period_pct}
 
 
 def refit(corner, band, folder):
@@ -581,9 +655,12 @@ def main(params=None):
         fitted = Path(results.get("model fit", params))
         if two_run:
             # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
-            # power, duty and intervals from the transistor run; no model agreement is measured
-            figures = results["check run"]
-            figures.update(settling_model(corner, folder, fitted))
+            # power, duty and intervals from the transistor run. The settling is the model itself,
+            # so step_error_pct compares the period step alone
+            figures, errors, first = results["check run"]
+            figures.update(model_runs(corner, folder, fitted, errors, first))
+            print(f"loop: two-run form at {corner.name}, step_error_pct compares the period step only, "
+                  "because the settling run is on the model", file=sys.stderr)
         else:
             figures, recorded = results["lock runs"]
             figures.update(agreement(corner, folder, fitted, recorded))

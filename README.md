@@ -24,34 +24,34 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit cbb6617 on 2026-12-21 (`signoff run signoff/mdll.toml`), and the same benches run alone that day (`signoff sim`, `make model-params`) gave the same figures.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The line and oneshot figures were made by the clean-clone `.ci/run` of commit cbb6617 on 2026-12-21 (`signoff run signoff/mdll.toml`). The loop, model, pfdcp and logic figures come from the same benches run alone on 2026-12-21 (`signoff sim`) after the pump ratio got band groups (DR-31), and the tt lock figures matched those of the CI run. The oneshot bench was not run again after that change.
 
 At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model, refitted by the loop bench at the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 0.36 ps | 0.06 ps (model) | 0.07 ps (model) | at most 10 ps | loop bench |
-| phase error at the first compared edge | 406 ps | 252 ps (model) | 544 ps (model) | at least 100 ps | loop bench |
-| output rising edges in each reference cycle | 9 (last 20) | 9 (last 10) | 9 (last 10) | exactly 9 | loop bench |
-| corrections against the error in the transistor run | | 0 of 8 | 0 of 6 | none | loop bench, two-run form |
-| supply power in lock at 4.5 GHz into 100 fF | 0.86 mW | 0.73 mW | 0.99 mW | at most 20 mW at tt | loop bench |
-| model against transistors, settling and period step | 15.6% | not measured | not measured | at most 20% | loop bench |
-| nine output intervals, peak to peak | 7.42 ps | 6.49 ps | 20.7 ps | 1 ps budget | loop bench |
-| output duty cycle | 45.7% | 47.9% | 44.3% | 47 to 53% (stretch) | loop bench |
-| static phase error | | 0.25 ps | | at most 10 ps | pfdcp bench |
+| phase error over the last 20 cycles of the settling run | 0.36 ps | 0.33 ps (model) | 0.15 ps (model) | at most 10 ps | loop bench |
+| phase error at the first compared edge | 406 ps | 252 ps (model) | 547 ps (model) | at least 100 ps | loop bench |
+| output rising edges in each reference cycle | 9 (last 20) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench |
+| corrections against the error in the transistor run | | 0 of 27 | 0 of 16 | none | loop bench, two-run form |
+| supply power in lock at 4.5 GHz into 100 fF | 0.86 mW | 0.75 mW | 0.94 mW | at most 20 mW at tt | loop bench |
+| model against transistors, settling and period step | 15.6% | 15.7% (period step) | 16.7% (period step) | at most 20% | loop bench |
+| nine output intervals, peak to peak | 7.42 ps | 4.48 ps | 20.6 ps | 1 ps budget | loop bench |
+| output duty cycle | 45.7% | 47.7% | 44.5% | 47 to 53% (stretch) | loop bench |
+| static phase error | | 0.24 ps | | at most 10 ps | pfdcp bench |
 | output range over all bands (300 MHz low end, 500 MHz high end) | 1.13 to 8.47 GHz | 0.93 to 5.71 GHz | 1.13 to 11.2 GHz | 2.7 to 4.5 GHz covered | line bench |
 | least overlap of adjacent bands, largest span | 72.4%, 1.55 | 52.8%, 1.34 | 84.7%, 1.78 | at least 10%, at most 2 | line bench |
 | largest adjacent step, order violations | 9.1%, 0 | 9.3%, 0 | 9.7%, 0 | 7% (plan), none | line bench |
-| loop gain a and bandwidth at the middle band | 0.217, 19.5 MHz | 0.123, 10.4 MHz | 0.450, 45.7 MHz | 8 to 25 MHz | model bench (model) |
-| relock from standby | 47 cycles | 56 cycles | 43 cycles | at most 50 | model bench (model) |
+| loop gain a and bandwidth at the middle band | 0.216, 19.4 MHz | 0.120, 10.2 MHz | 0.238, 21.7 MHz | 8 to 25 MHz | model bench (model) |
+| relock from standby | 47 cycles | 49 cycles | 47 cycles | at most 50 | model bench (model) |
 | bias wake, model bench | 9 cycles | 10 cycles | 7 cycles | at most 10 | model bench |
-| drift margin at 50 °C either way | 8.2% | 0.20% | 17.6% | at least 1% | model bench (schematic line runs) |
+| drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
 | one-shot sign readings wrong | 4 of 16 | 1 of 16 | no table | none | oneshot bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-In the two-run form the transistor run starts 44 to 50 ps from lock, because the loop capacitor leaks during the bias-only pre-run and is set again at the start, and the bias follows that step in the first cycles. At ss its last cycles still carry a -6 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Edge spacing, random jitter and the flow have no figure yet. The block benches were also run once at the crossings, with the results in doc/crossings.md.
+In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Edge spacing, random jitter and the flow have no figure yet. The block benches were also run once at the crossings, with the results in doc/crossings.md.
 
 The lock transient at tt is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run.
 
@@ -72,9 +72,9 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 7 late at vlo and early at vhi, acquires from the vlo preset and locks within 0.4 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 16%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.1 ps and the transistors hold nine edges a cycle and correct every error in the right direction. The line bench covers 2.7 to 4.5 GHz with overlapping bands at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
+The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 7 late at vlo and early at vhi, acquires from the vlo preset and locks within 0.4 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 16%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.4 ps, the transistors hold nine edges a cycle through a period step and correct every error in the right direction, and the model follows their step within 17%. The line bench covers 2.7 to 4.5 GHz with overlapping bands at every corner. The pump ratio falls with the band group, which holds the loop bandwidth between 10 and 22 MHz at every corner, and the model relocks within 50 cycles with at least 6% of drift margin. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
 
-Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The loop gain at ff is twice the plan's (45.7 MHz of bandwidth against 25 MHz, DR-31), relock and drift margin miss at ss, the model is compared with the transistors at tt only, and the one-shot readings near a crossing read late. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch, the band steps exceed the plan's 7%, and the duty cycle misses the stretch row at tt and ff. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch, the band steps exceed the plan's 7%, and the duty cycle misses the stretch row at tt and ff. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

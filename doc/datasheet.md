@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`) in the clean-clone CI run of commit cbb6617. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), run on 2026-12-21 with the pump's band groups in place. The clean-clone CI run of commit cbb6617, before that change, gave the same lock figures. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -86,25 +86,30 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | output duty cycle | 45.7% | 47 to 53% (stretch, missed) |
 | nine output intervals in lock | 221.5, 224.0, 225.4, 225.7, 224.2, 221.7, 219.4, 218.3, 219.9 ps | |
 | their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
-| P9 − P0 − T in lock | −0.36 ps | |
+| P9 − P0 − T in lock | −0.35 ps | |
 | first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
-| model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 2084 s and 1983 s | 25 minutes each (missed, lock_run_time) |
+| model against transistors (settling, period step) | 15.6%, 4.4% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 1654 s and 1564 s | 25 minutes each (missed, lock_run_time) |
 
-At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss,ff`, run of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run. The loop capacitor leaks by 15 mV at ss during that pre-run, so vctl is set again at the start and the bias follows the step in the first cycles.
+At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
 | band | 2 | 10 | |
-| model settling: first error, largest error over the last 20 cycles | 252 ps, 0.06 ps | 544 ps, 0.07 ps | at least 100 ps, at most 10 ps |
+| model settling: first error, largest error over the last 20 cycles | 252 ps, 0.33 ps | 547 ps, 0.15 ps | at least 100 ps, at most 10 ps |
 | transistor run: start vctl | 0.389 V | 0.425 V | |
-| first and last phase error | 50.3 ps, -6.4 ps | 31.7 ps, 0.88 ps | |
-| corrections against the error (outside 2 ps) | 0 of 8 | 0 of 6 | none |
-| output rising edges in each of the last 10 cycles | 9 | 9 | exactly 9 |
-| supply power | 0.73 mW | 0.99 mW | |
-| output duty cycle | 47.9% | 44.3% | 47 to 53% (stretch) |
-| nine output intervals, peak to peak | 6.49 ps | 20.7 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run | 438 s, 443 s | 456 s, 456 s | |
+| first phase error, and the last before the step | 33.4 ps, -4.4 ps | 25.5 ps, 0.07 ps | |
+| drift over the 8 cycles before the step | 0.17 ps a cycle | 0.22 ps a cycle | |
+| first error after the step, less the pre-step mean | -18.9 ps | -16.9 ps | |
+| model against transistors, period step | 15.7% | 16.7% | at most 20% |
+| corrections against the error (outside 2 ps) | 0 of 27 | 0 of 16 | none |
+| output rising edges in each reference cycle, before and after the step | 9 | 9 | exactly 9 |
+| supply power | 0.75 mW | 0.94 mW | |
+| output duty cycle | 47.7% | 44.5% | 47 to 53% (stretch) |
+| nine output intervals, peak to peak | 4.48 ps | 20.6 ps | 1 ps budget |
+| CPU time of the bias pre-run and the transistor run | 415 s, 1174 s | 400 s, 1306 s | |
+
+At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
 
 The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
