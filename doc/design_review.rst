@@ -230,7 +230,7 @@ run that covers each.
        compared after removing each run's own mean over the cycles before
        the step.
      - Model (delay against starve current, C_s fitted at 300 and
-       500 MHz). Loop bench (``step_error_pct``) at tt, and
+       500 MHz). Loop bench (``step_error_pct``) at tt, ss and ff, and
        tests/test_loop_model.py, in which a doubled model pump gives 35%.
    * - DR-22
      - serious
@@ -388,11 +388,18 @@ and their failures traced. Each finding carries the run that covers it.
        the model with the controller RTL, refitted by the loop bench at the
        corner, from the vlo preset of the middle band. The transistor run
        starts at the band's lock vctl from its line delay over the control
-       range, with the bias settled there, and runs 13 reference cycles with
-       the pins set as in acquire and no logic. It must hold nine output
-       edges in each of its last ten cycles, and every correction outside
-       2 ps must move vctl against the error.
+       range, with the bias settled there and vctl held by the bench in the
+       pre-run, and runs 30 (ss) or 32 (ff) compared cycles with the pins set
+       as in acquire and no logic. After 18 and 22 of them the reference
+       period steps from 500 to 495 MHz, and the model's step from lock is
+       compared with it as at tt. It must hold nine output edges in the ten
+       cycles before the step and in every cycle after it, and every
+       correction outside 2 ps must move vctl against the error. Runs of
+       2026-12-21 give 15.7% and 16.7% against the model; at ss most of it
+       is the start transient still drifting by 0.17 ps a cycle
+       (doc/failures/loop-check-start-drift.md).
      - Loop bench at ss and ff (``lock_error_ps`` and ``start_error_ps``
-       from the model run, the edge counts, power, duty and intervals from
-       the transistor run, ``check_corrections_wrong``);
-       tests/test_loop_bench.py for the correction check
+       from the model run, ``step_error_pct`` from the period step, the edge
+       counts, power, duty and intervals from the transistor run,
+       ``check_corrections_wrong``, ``check_drift_ps_per_cycle``);
+       tests/test_loop_bench.py for the correction, step and drift code
