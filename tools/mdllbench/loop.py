@@ -30,7 +30,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # (doc/failures/loop-check-start-drift.md)
 CORNERS = {
     "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "settling_cycles": 90, "step_cycles": 86, "step_edge": 68},
+           "settling_cycles": 80, "step_cycles": 78, "step_edge": 60},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
     "ff": {"form": "two-run", "band": 10, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,

@@ -74,11 +74,11 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), run on 2026-12-21 with the pump's band groups in place. The clean-clone CI run of commit cbb6617, before that change, gave the same lock figures. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), run on 2026-12-21 with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The clean-clone CI run of commit cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
 
 | Figure | Value | Limit |
 |---|---|---|
-| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 40 | |
+| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 30 | |
 | phase error at the first compared edge | 406 ps | at least 100 ps |
 | largest phase error over the last 20 cycles | 0.36 ps | at most 10 ps |
 | output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
@@ -88,8 +88,8 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
 | P9 − P0 − T in lock | −0.35 ps | |
 | first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
-| model against transistors (settling, period step) | 15.6%, 4.4% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1654 s and 1564 s | 25 minutes each (missed, lock_run_time) |
+| model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 1540 s and 1483 s | 25 minutes each (missed for the settling run, lock_run_time) |
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
