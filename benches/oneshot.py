@@ -79,11 +79,12 @@ Np2 out x vdd vdd pmos_lvt l=20n nfin=4
 """
 
 # the bias, the pump and the reference buffer of the macro under the same instance
-# and net names, so that their settled nodes can start the reading run
+# and net names, so that their settled nodes can start the reading run. the pump's band
+# pins are those of the first reading, so that its group decode starts where the run does
 SETTLE_BODY = DRIVER + """
 .subckt settle ref pump_en pre_lo pre_mid pre_hi bias_en ref_clk vctl vdd vss
 Xrefbuf ref vdd ref_clk vdd vss refgate
-Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi vss vss vss vlo vmid vhi vctl vdd vss cp
+Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi {b2} {b3} {b4} vlo vmid vhi vctl vdd vss cp
 Xbias vctl ref_clk bias_en vbn vbp ibias vlo vmid vhi vdd vss bias
 * starve gates of the fifteen stages as idle kit devices of the same width
 Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=240
@@ -248,10 +249,12 @@ def write_settle(folder, header, netlist, corner, run):
     period = run["period"]
     stop = settle_end(period)
     step = STEP[corner]
+    first = run["readings"][0][0]
+    pins = {f"b{bit}": "vdd" if (first >> bit) & 1 else "vss" for bit in (2, 3, 4)}
     body = SETTLE_BODY.format(
         tdref=f"{period / 2 * 1e12:.1f}p", high=f"{(DUTY * period - 40e-12) * 1e12:.1f}p",
         period=f"{period * 1e12:.1f}p",
-        prelo=int(run["extreme"] == "vlo"), prehi=int(run["extreme"] == "vhi"))
+        prelo=int(run["extreme"] == "vlo"), prehi=int(run["extreme"] == "vhi"), **pins)
     lines = [
         f"* bias settling for the one-shot readings, {run['rate']} MHz, vctl at {run['extreme']}",
         f".include {header}",
@@ -317,7 +320,10 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         body,
         "* bias and pump from the settling run",
         *(f".ic v({name})={value:.6g}" for name, value in nodes.items()),
-        ".option method=trap rshunt=1e9",
+        # with trap the 300 MHz vhi run at tt stopped at a detector reset ("timestep too small",
+        # 38.5 ns) once the pump had its band decode, and at 1.5 ps sooner; gear ran it through
+        # (doc/failures/oneshot-trap-stall.md)
+        ".option method=gear rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
