@@ -24,7 +24,7 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The line and oneshot figures were made by the clean-clone `.ci/run` of commit cbb6617 on 2026-12-21 (`signoff run signoff/mdll.toml`). The loop, model, pfdcp and logic figures come from the same benches run alone on 2026-12-21 (`signoff sim`) after the pump ratio got band groups (DR-31), and the tt lock figures matched those of the CI run. The oneshot bench was not run again after that change.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit 5e0917b on 2026-12-21 (`signoff run signoff/mdll.toml`, 104 minutes, SIGNOFF OPEN, all three faults caught), and the same benches run alone that day (`signoff sim`) gave the same figures.
 
 At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model, refitted by the loop bench at the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 

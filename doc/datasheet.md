@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), run on 2026-12-21 with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The clean-clone CI run of commit cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit 5e0917b, with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The CI run of cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -89,7 +89,7 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | P9 − P0 − T in lock | −0.35 ps | |
 | first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
 | model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1540 s and 1483 s | 25 minutes each (missed for the settling run, lock_run_time) |
+| CPU time of the settling run and the step run, one thread each | 1556 s and 1514 s (CI run of 5e0917b) | 25 minutes each (missed, lock_run_time) |
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
@@ -107,7 +107,7 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 | supply power | 0.75 mW | 0.94 mW | |
 | output duty cycle | 47.7% | 44.5% | 47 to 53% (stretch) |
 | nine output intervals, peak to peak | 4.48 ps | 20.6 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run | 415 s, 1174 s | 400 s, 1306 s | |
+| CPU time of the bias pre-run and the transistor run (CI run of 5e0917b) | 413 s, 1256 s | 544 s, 1220 s | |
 
 At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
 
@@ -138,7 +138,7 @@ The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
 
-The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of cbb6617) read 4 of 16 signs wrong at tt and 1 of 16 at ss, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of 5e0917b, reading runs on gear) read 4 of 16 signs wrong at tt and 1 of 16 at ss, as before the pump change, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Those runs were made before the pump ratio had band groups and were not repeated. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
