@@ -195,14 +195,14 @@ module mdll_model (
     return (x < low) ? low : (x > high) ? high : x;
   endfunction
 
-  // pump current over starve current, piecewise linear in vctl, held at the ends
   function automatic int band_group();
     if (int'(band) >= GROUP2_BAND) return 2;
     if (int'(band) >= GROUP1_BAND) return 1;
     return 0;
   endfunction
 
-  // pump current over starve current of the band's group
+  // pump current over starve current of the band's group, piecewise linear in vctl, held at
+  // the ends
   function automatic real pump_ratio(real v, bit up_side);
     real lo, hi, share;
     int k, g;
