@@ -97,7 +97,8 @@ def model_bench(args):
     pump_ua = (up + dn) / 2
     a, a0 = fit.loop_gain(pump_ua, slope, pump.c_loop_ff)
     figures.update(
-        pump_group=blocks.band_group(band), lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3, pump_up_ua=up, pump_dn_ua=dn,
+        pump_group=blocks.band_group(band), lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3,
+        pump_up_ua=up, pump_dn_ua=dn,
         pump_mismatch_pct=100 * (up - dn) / pump_ua, c_loop_ff=pump.c_loop_ff,
         loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.loop_bandwidth_hz(a0, FREF) / 1e6,
         loop_bw_ln_mhz=-math.log(1 - a) * FREF / (2 * math.pi) / 1e6,

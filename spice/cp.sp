@@ -20,8 +20,9 @@ Nsd cd vdd vss vss nmos_lvt l=20n nfin=16
 * the gain per cycle is a = alpha*beta*Cs/C, and beta, the starved share of the line delay at
 * the lock point, grows with the bank: a = 0.12 at band 1 (ss), 0.22 at band 7 (tt) and 0.45 at
 * band 11 (ff) with one ratio, so the pump ratio alpha falls with the band (DR-31)
-* each leg has a series switch, and the diode one of twice its width, at the same current
-* density, so that the switch drops cancel in the ratio (about 7 mV, 6% of the current unmatched)
+* each leg has a series switch, and the diode one of twice its width at the same current
+* density, so that the switch drops (about 7 mV) cancel in the ratio; with switches in the legs
+* alone the pump current fell by 6%
 Nco pd ibias c0 vss nmos_lvt l=40n nfin=2
 Nso c0 vdd vss vss nmos_lvt l=20n nfin=8
 Nco1 pd ibias c1 vss nmos_lvt l=40n nfin=2

@@ -8,6 +8,7 @@ from mdllbench import compare, cosim, loop
 from mdllbench.blocks import BenchError
 from mdllbench.model import Response
 from mdllmeas import MeasureError, Record
+from mdllmeas.loop import edge_counts
 
 ROOT = Path(__file__).parent.parent
 VDD = 0.7
@@ -221,11 +222,11 @@ def test_edge_counts_through_the_step():
     bounds = 1e-9 + np.array([0, 2, 4, 6.0202]) * 1e-9
     out = np.concatenate([start + 0.1e-9 + np.arange(9) * (stop - start) / 9
                           for start, stop in zip(bounds[:-1], bounds[1:])])
-    assert list(loop.edge_counts(out, bounds)) == [9, 9, 9]
+    assert list(edge_counts(out, bounds)) == [9, 9, 9]
     missing = np.delete(out, 13)
-    assert list(loop.edge_counts(missing, bounds)) == [9, 8, 9]
+    assert list(edge_counts(missing, bounds)) == [9, 8, 9]
     with pytest.raises(MeasureError):
-        loop.edge_counts(out, bounds[:1])
+        edge_counts(out, bounds[:1])
 
 
 def test_check_agreement_against_the_model_step():

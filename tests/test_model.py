@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mdllbench import fit, model
+from mdllbench import blocks, fit, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -90,8 +90,7 @@ def decay_against_gain(model_tb, tmp_path, band):
     current = table["i_norm_ua"] * math.exp((math.log(period) - c0) / c1)
     v_lock = current * period / (table["cs_ff"] * 1e3)
     slope = c1 * period / v_lock
-    group = 0 if band < 4 else 1 if band < 8 else 2
-    pump = table[f"pump{group}_up_2"] * current
+    pump = table[f"pump{blocks.band_group(band)}_up_2"] * current
     a, a0 = fit.loop_gain(pump, slope, table["c_loop_ff"])
     near = np.flatnonzero((np.abs(error) < 30) & (np.abs(error) > 2))
     ratios = error[near[1:]] / error[near[:-1]]

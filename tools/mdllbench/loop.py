@@ -10,6 +10,7 @@ import numpy as np
 
 from mdllmeas import MeasureError, Record, measure_loop, phase_errors, read_record
 from mdllmeas.edges import rising_edges
+from mdllmeas.loop import edge_counts, edges_of
 
 from . import blocks, compare, cosim, fit, measure, model
 from .measure import in_parallel
@@ -517,13 +518,6 @@ def record_until(record, stop):
     return Record(record.path, record.names, record.data[keep])
 
 
-def edge_counts(out, bounds):
-    # output rising edges in each reference cycle between successive bounds
-    if len(bounds) < 2:
-        raise MeasureError("edge counts need two cycle bounds")
-    return np.diff(np.searchsorted(out, bounds))
-
-
 def lock_drift(errors, first):
     # what is left of the start transient moves the offset that the comparison removes: the
     # slope of a straight line through the cycles whose mean it takes
@@ -576,8 +570,7 @@ def check_run(corner, folder, v_lock):
         raise LoopError(f"check run: {measured['cycles']} cycles in lock before the step, {first} expected")
 
     # nine edges must also hold through the step
-    out = rising_edges(record.time, record.column(PROBES["out"]), corner.vdd / 2)
-    stepped = edge_counts(out, times[first - 1:])
+    stepped = edge_counts(edges_of(record, PROBES["out"], corner.vdd / 2), times[first - 1:])
 
     # every correction is judged, those of the step response as well
     wrong, judged = wrong_corrections(times, errors, record.time, record.column(PROBES["vctl"]), period)

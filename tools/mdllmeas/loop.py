@@ -6,6 +6,13 @@ from .record import MeasureError
 PS = 1e12
 
 
+def edge_counts(edges, bounds):
+    # rising edges in each reference cycle between successive bounds
+    if len(bounds) < 2:
+        raise MeasureError("edge counts need two cycle bounds")
+    return np.diff(np.searchsorted(edges, bounds))
+
+
 def edges_of(record, name, threshold):
     edges = rising_edges(record.time, record.column(name), threshold)
     if edges.size == 0:
@@ -55,7 +62,7 @@ def measure_loop(record, names, vdd, period, start, hold=20):
     bounds = ref_times[-hold - 1:]
     first, last = bounds[0], bounds[-1]
 
-    counts = np.diff(np.searchsorted(out, bounds))
+    counts = edge_counts(out, bounds)
 
     current = time_mean(time, supply, first, last)
     if current > 0:
