@@ -261,7 +261,7 @@ run that covers each.
        locks nearest vmid lies at or above the middle of c_lo and c_hi, so
        the search rounds the middle up. Band 2 locks at 0.389 V, and the
        relock takes 47, 49 and 47 cycles at tt, ss and ff (model bench runs
-       of 2026-12-21).
+       of 2026-12-21, doc/failures/search-middle-rounding.md).
    * - DR-24
      - serious
      - The band table depends on the reference. Band 18, put near 3.33 ns by
