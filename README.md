@@ -53,7 +53,7 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 
 In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Edge spacing, random jitter and the flow have no figure yet. The block benches were also run once at the crossings, with the results in doc/crossings.md.
 
-The lock transient at tt is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run.
+The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run in the CI run of 5e0917b.
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 
