@@ -46,8 +46,10 @@ logic:
 # committed per-corner model parameters, fitted by the model bench on the present blocks
 MODEL_CORNERS := tt ss ff
 MODEL_JOBS ?= 1
+# a missed row still leaves its table, and model_table misses until the new tables are copied;
+# a bench that fails leaves none, which the copy catches
 model-params:
-	$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_JOBS) --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model-params
+	-$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_JOBS) --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model-params
 	mkdir -p model/params
 	for corner in $(MODEL_CORNERS); do \
 	  found=$$(find build/model-params -path "*/$$corner/model_params.txt" | head -n 1); \

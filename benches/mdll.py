@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from mdllbench import blocks, fit, measure, model  # noqa: E402
+from mdllbench.loop import CORNERS as LOOP_CORNERS  # noqa: E402
 from mdllmeas.record import MeasureError  # noqa: E402
 
 FREF = 500e6
@@ -64,31 +65,56 @@ def model_bench(args):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    bias, bias_fit, pumps, detector, scans, scan_drift = measure.measure_blocks(corner, folder, (FREF, FSLOW), say)
+    temps = sorted({min(max(corner.temp + sign * DRIFT_C, TEMP_RANGE[0]), TEMP_RANGE[1]) for sign in (-1, 1)})
+    loop_band = LOOP_CORNERS[corner.name]["band"] if corner.name in LOOP_CORNERS else None
+    chosen = {}
+
+    # the band's runs start once the 500 MHz scan has chosen it
+    def band_runs(scan):
+        band, c_lo, c_hi = fit.middle_band(band_table(scan, "lo"), band_table(scan, "hi"), PERIOD_PS)
+        chosen.update(band=band, c_lo=c_lo, c_hi=c_hi)
+        say(f"band {band} over the control range, and at 50 C either way")
+        jobs = {"levels": lambda: measure.measure_band(corner, folder, 1 / FREF, band)}
+        # the loop bench's band too, so that the committed table serves its comparison
+        if loop_band is not None and loop_band != band:
+            jobs["loop levels"] = lambda: measure.measure_band(corner, folder, 1 / FREF, loop_band,
+                                                               f"levels{loop_band}")
+        jobs.update({temp: (lambda temp=temp: drift_run(corner, folder, band, temp)) for temp in temps})
+        return jobs
+
+    bias, bias_fit, pumps, detector, scans, scan_drift, done = measure.measure_blocks(
+        corner, folder, (FREF, FSLOW), say, follow=band_runs)
     figures["line_scan_drift_pct"] = 100 * scan_drift
     d_lo = band_table(scans[FREF], "lo")
     d_hi = band_table(scans[FREF], "hi")
-    band, c_lo, c_hi = fit.middle_band(d_lo, d_hi, PERIOD_PS)
-    figures.update(band_code=band, search_c_lo=c_lo, search_c_hi=c_hi)
-
-    say(f"band {band} over the control range, and at 50 C either way")
-    temps = sorted({min(max(corner.temp + sign * DRIFT_C, TEMP_RANGE[0]), TEMP_RANGE[1]) for sign in (-1, 1)})
-    jobs = {"levels": lambda: measure.measure_band(corner, folder, 1 / FREF, band)}
-    jobs.update({temp: (lambda temp=temp: drift_run(corner, folder, band, temp)) for temp in temps})
-    done = measure.in_parallel(jobs)
+    band = chosen["band"]
+    figures.update(band_code=band, search_c_lo=chosen["c_lo"], search_c_hi=chosen["c_hi"])
     levels = done.pop("levels")
+    stairs = [levels] + ([done.pop("loop levels")] if "loop levels" in done else [])
     # the second of the two compared slots of each level
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
     margin, drift_figures = drift(done)
 
     values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pumps, detector,
-                                                       [scans[FREF], scans[FSLOW], levels], PERIOD_PS)
+                                                       [scans[FREF], scans[FSLOW], *stairs], PERIOD_PS)
     # the table keeps its final name only once the whole bench has passed
     params = folder / "model_params.work.txt"
     final_params = folder / PARAMS
     if final_params.exists():
         final_params.unlink()
     model.write_params(params, values, f"benches/mdll.py model at corner {corner.name}")
+
+    # the loop and logic benches take the committed table, which must be this fit
+    committed = ROOT / "model" / "params" / f"{corner.name}.txt"
+    if committed.exists():
+        changed = model.changed_params(model.read_params(params), model.read_params(committed))
+    else:
+        say(f"no committed table {committed.relative_to(ROOT)}")
+        changed = sorted(values)
+    if changed:
+        say(f"{len(changed)} parameters differ from model/params/{corner.name}.txt, "
+            f"{', '.join(changed[:6])}{' and more' if len(changed) > 6 else ''}; run make model-params")
+    figures["params_changed"] = len(changed)
 
     # loop gain at the lock point of the middle band, with the pump ratio of its group
     pump = pumps[blocks.band_group(band)]
@@ -174,7 +200,7 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="block runs, fits and the model with the controller")
     loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
-    loop.add_argument("--params", help="model parameter file in place of the refit, for a quick look")
+    loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
     args = parser.parse_args()
     try:
         if args.command == "model":

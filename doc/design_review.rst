@@ -385,7 +385,7 @@ and their failures traced. Each finding carries the run that covers it.
      - A lock run at ss or ff needs a 1 ps step (DR-20) and would take about
        an hour of one thread.
      - The specification's two-run form at ss and ff. The settling run is
-       the model with the controller RTL, refitted by the loop bench at the
+       the model with the controller RTL and the committed table of the
        corner, from the vlo preset of the middle band. The transistor run
        starts at the band's lock vctl from its line delay over the control
        range, with the bias settled there and vctl held by the bench in the

@@ -140,3 +140,14 @@ def test_lock_and_standby_checks(checks_tb, tmp_path, slip, expected):
         assert failures == 0, result.stdout
     else:
         assert failures >= expected, result.stdout
+
+
+def test_changed_params_names_each_difference():
+    committed = {"vlo": 0.2975, "cs_ff": 12.0, "line_07_c0": -0.9}
+    assert model.changed_params(dict(committed), committed) == []
+    assert model.changed_params({**committed, "cs_ff": 12.0 * (1 + 2e-6)}, committed) == ["cs_ff"]
+    assert model.changed_params({**committed, "cs_ff": 12.0 * (1 + 5e-7)}, committed) == []
+    assert model.changed_params({**committed, "line_07_c0": 0.9}, committed) == ["line_07_c0"]
+    fresh = {**committed, "pump2_up_0": 1.0}
+    assert model.changed_params(fresh, committed) == ["pump2_up_0"]
+    assert model.changed_params(committed, fresh) == ["pump2_up_0"]

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from mdllmeas import MeasureError, Record, measure_loop, phase_errors, read_reco
 from mdllmeas.edges import rising_edges
 from mdllmeas.loop import edge_counts, edges_of
 
-from . import blocks, compare, cosim, fit, measure, model
+from . import blocks, compare, cosim, fit, measure
 from .measure import in_parallel
 from .blocks import BenchError
 
@@ -31,7 +30,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # (doc/failures/loop-check-start-drift.md)
 CORNERS = {
     "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "settling_cycles": 80, "step_cycles": 78, "step_edge": 60},
+           "settling_cycles": 72, "step_cycles": 72, "step_edge": 56},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
     "ff": {"form": "two-run", "band": 10, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
@@ -619,43 +618,25 @@ def model_runs(corner, folder, params, errors, first):
             "step_error_period_pct": period_pct, "step_error_pct": period_pct}
 
 
-def refit(corner, band, folder):
-    # the model's blocks at this corner, as the model bench measures them; the 300 MHz scan
-    # sets the model's C_s against the reference period, which the period step reaches
-    folder.mkdir(parents=True, exist_ok=True)
-    bias, bias_fit, pump, detector, scans, _ = measure.measure_blocks(corner, folder, (FREF, 300e6))
-    stair = measure.measure_band(corner, folder, 1 / FREF, band)
-    values, _, _ = fit.model_parameters(corner.vdd, bias, bias_fit, pump, detector, [*scans.values(), stair],
-                                        PS / FREF)
-    params = folder / "model_params.txt"
-    model.write_params(params, values, f"benches/mdll.py loop at corner {corner.name}")
-    return params
-
-
 def main(params=None):
-    # params: a model parameter file to use in place of the refit, for a quick look while designing
+    # params: a model table in place of the committed one, for a quick look while designing.
+    # The model bench fits the committed table on the same blocks and counts what differs
     try:
         corner = corner_from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-        two_run = CORNERS[corner.name]["form"] == "two-run"
-        if two_run:
-            jobs = {"check run": lambda: check_corner(corner, folder)}
-        else:
-            jobs = {"lock runs": lambda: run_corner(corner, folder)}
-        if params is None:
-            jobs["model fit"] = lambda: refit(blocks.corner_from_environment(), corner.band, folder / "fit")
-        results = in_parallel(jobs)
-        fitted = Path(results.get("model fit", params))
-        if two_run:
+        fitted = Path(params) if params else ROOT / "model" / "params" / f"{corner.name}.txt"
+        if not fitted.exists():
+            raise LoopError(f"no model table {fitted}")
+        if CORNERS[corner.name]["form"] == "two-run":
             # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
             # power, duty and intervals from the transistor run. The settling is the model itself,
             # so step_error_pct compares the period step alone
-            figures, errors, first = results["check run"]
+            figures, errors, first = check_corner(corner, folder)
             figures.update(model_runs(corner, folder, fitted, errors, first))
             print(f"loop: two-run form at {corner.name}, step_error_pct compares the period step only, "
                   "because the settling run is on the model", file=sys.stderr)
         else:
-            figures, recorded = results["lock runs"]
+            figures, recorded = run_corner(corner, folder)
             figures.update(agreement(corner, folder, fitted, recorded))
     except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -42,6 +42,17 @@ def read_params(path):
     return values
 
 
+def changed_params(fresh, committed, tolerance=1e-6):
+    """Names whose value differs between two tables by more than tolerance of its size, or that
+    only one of them holds."""
+    changed = sorted(set(fresh) ^ set(committed))
+    for name in set(fresh) & set(committed):
+        a, b = fresh[name], committed[name]
+        if abs(a - b) > tolerance * max(abs(a), abs(b)):
+            changed.append(name)
+    return sorted(changed)
+
+
 def rtl_files():
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "mdll_ctrl.sv" for path in files):

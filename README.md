@@ -26,7 +26,7 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit 5e0917b on 2026-12-21 (`signoff run signoff/mdll.toml`, 104 minutes, SIGNOFF OPEN, all three faults caught), and the same benches run alone that day (`signoff sim`) gave the same figures.
 
-At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model, refitted by the loop bench at the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
+At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model with the committed table of the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -47,6 +47,7 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 | bias wake, model bench | 9 cycles | 10 cycles | 7 cycles | at most 10 | model bench |
 | drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
+| committed model table parameters that differ from the bench's fit | 0 | 0 | 0 | none | model bench |
 | one-shot sign readings wrong | 4 of 16 | 1 of 16 | no table | none | oneshot bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |

@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit 5e0917b, with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The CI run of cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared is refitted by the same bench at tt.
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit 5e0917b, with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The CI run of cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -91,7 +91,7 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
 | CPU time of the settling run and the step run, one thread each | 1556 s and 1514 s (CI run of 5e0917b) | 25 minutes each (missed, lock_run_time) |
 
-At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL, refitted by the bench at the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
+At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
@@ -111,7 +111,7 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 
 At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band. The bench also measures the stair of the band that the loop bench holds at the corner (band 10 at ff), so the committed table serves the loop bench's comparison, and it counts the parameters of the committed table that differ from its own fit by more than one part in a million. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -124,6 +124,7 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behi
 | bias wake | 9 cycles | 10 cycles | 7 cycles | at most 10 |
 | drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
+| parameters of the committed table that differ from the bench's fit | 0 | 0 | 0 (after the table was renewed) | none |
 
 The relock runs the model's own search on the fitted table, which takes band 11 at ff, where the bench's figures are made at band 12 from the line scans. ss sits at the foot of the loop-gain budget and ff above it, both well inside the bandwidth row.
 
@@ -186,7 +187,7 @@ These block figures were made on the present cells by the runs of the first clos
 
 ## Model
 
-The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) refits it at its corner from its own block runs, and the loop bench refits it again for the comparison with the transistors.
+The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) fits it at its corner from its own block runs and counts the parameters of the committed table that differ from that fit (row model_table). The loop bench and the logic bench read the committed tables.
 
 ## Not yet measured
 

@@ -33,7 +33,7 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 
 Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does.
 
-The committed tables in params/ come from `make model-params`. The bench refits them at every corner from its own block runs.
+The committed tables in params/ come from `make model-params`, which runs the model bench at tt, ss and ff. The bench fits the model from its own block runs at its corner, with the stair of the middle band and of the band that the loop bench holds there, and prints params_changed, the count of parameters of the committed table that differ from that fit (row model_table, at most 0). The loop and logic benches read the committed tables.
 
 ## Assertions
 
