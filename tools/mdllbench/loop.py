@@ -28,9 +28,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # The check run steps the period once most of its start transient has gone, after 18 compared
 # cycles at ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
 # (doc/failures/loop-check-start-drift.md)
+# At tt the settling run ends 20 cycles after lock (22 of search, 28 of acquire) and the step run
+# holds 10 locked cycles before its step, so each stays inside 25 minutes of one thread
 CORNERS = {
     "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "settling_cycles": 72, "step_cycles": 72, "step_edge": 56},
+           "settling_cycles": 70, "step_cycles": 66, "step_edge": 52},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
     "ff": {"form": "two-run", "band": 10, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,

@@ -14,7 +14,7 @@ Conditions: corner ss, temp=-40.
 | line | range_high | 6.4066 GHz | at least 4.5 | pass |
 | line | band_overlap | 64.246 % | at least 10 | pass |
 | line | band_span | 1.4009 ratio | at most 2 | pass |
-| pfdcp | static_phase_error | 0.56529 ps | at most 10 | pass |
+| pfdcp | static_phase_error | 0.55239 ps | at most 10 | pass |
 | gate_phase | no row | 24 figures, listed below | | no limit |
 | bias | bias_wake_block | 10 cycles | at most 10 | pass |
 | cp | no row | 8 figures, listed below | | no limit |
@@ -32,7 +32,7 @@ Conditions: corner ff, temp=125, vdd=0.665.
 | line | range_high | 9.9359 GHz | at least 4.5 | pass |
 | line | band_overlap | 79.419 % | at least 10 | pass |
 | line | band_span | 1.9518 ratio | at most 2 | pass |
-| pfdcp | static_phase_error | 0.3943 ps | at most 10 | pass |
+| pfdcp | static_phase_error | 0.34794 ps | at most 10 | pass |
 | gate_phase | no row | 24 figures, listed below | | no limit |
 | bias | bias_wake_block | 6 cycles | at most 10 | pass |
 | cp | no row | 8 figures, listed below | | no limit |
@@ -47,7 +47,7 @@ Conditions: corner ss, cscale=0.85, rscale=0.85.
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | line | | | | no figure: SIGNOFF ERROR: the deck of bench line never uses {rscale}, which this row or its corners set |
-| pfdcp | static_phase_error | 0.41978 ps | at most 10 | pass |
+| pfdcp | static_phase_error | 0.38344 ps | at most 10 | pass |
 | gate_phase | | | | no figure: SIGNOFF ERROR: the deck of bench gate_phase never uses {rscale}, which this row or its corners set |
 | bias | | | | no figure: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
 | cp | | | | no figure: SIGNOFF ERROR: the deck of bench cp never uses {rscale}, which this row or its corners set |
@@ -62,7 +62,7 @@ Conditions: corner ff, cscale=1.15, rscale=1.15.
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | line | | | | no figure: SIGNOFF ERROR: the deck of bench line never uses {rscale}, which this row or its corners set |
-| pfdcp | static_phase_error |  | at most 10 | no figure: 1 of 1 runs gave no value: at ff cscale=1.15 rscale=1.15, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.706e-09, timestep = 2.5e-24: trouble with node "xrefbuf.nx", tran simulation(s) aborted and 1 more |
+| pfdcp | static_phase_error |  | at most 10 | no figure: 1 of 1 runs gave no value: at ff cscale=1.15 rscale=1.15, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.706e-09, timestep = 2.5e-24: trouble with node "ref", tran simulation(s) aborted and 1 more |
 | gate_phase | | | | no figure: SIGNOFF ERROR: the deck of bench gate_phase never uses {rscale}, which this row or its corners set |
 | bias | | | | no figure: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
 | cp | | | | no figure: SIGNOFF ERROR: the deck of bench cp never uses {rscale}, which this row or its corners set |
@@ -144,14 +144,14 @@ signoff sim signoff/mdll.toml combiner --corner ff --at cscale=1.15 --at rscale=
 
 | Figure | xss_cold | xff_hot_low | xss_passives | xff_passives |
 |---|---|---|---|---|
-| mismatch_lo_pct | -4.16442 | -3.497 |  |  |
-| mismatch_mid_pct | -4.01656 | -2.2848 |  |  |
-| mismatch_hi_pct | -2.27936 | -1.86217 |  |  |
-| mismatch_pct | 4.16442 | 3.497 |  |  |
-| icp_ua | 108.354 | 104.287 |  |  |
-| preset_err_mv | 11.0689 | 0.832 |  |  |
+| mismatch_lo_pct | -4.16098 | -3.49129 |  |  |
+| mismatch_mid_pct | -4.00345 | -2.27162 |  |  |
+| mismatch_hi_pct | -2.21316 | -1.79897 |  |  |
+| mismatch_pct | 4.16098 | 3.49129 |  |  |
+| icp_ua | 107.917 | 104.037 |  |  |
+| preset_err_mv | 11.069 | 0.8322 |  |  |
 | preset_ok | 0 | 1 |  |  |
-| pump_wake_cycles | 4 | 0 |  |  |
+| pump_wake_cycles | 3 | 0 |  |  |
 
 ### pfd
 
