@@ -29,6 +29,10 @@ LINE_METHOD = {"ff": "trap"}
 # (doc/failures/ci-block-runs-unbounded.md); a fault reruns a bench two corners at a time, and
 # four runs each then fill the cores
 BLOCK_RUNS = threading.BoundedSemaphore(4)
+# niceness of the block runs. The model bench's fits yield the cores to the line decks and lock
+# runs that signoff starts beside them, because the loop benches at ss and ff wait for a free
+# slot and their runs are the longest chain of the spec check (doc/failures/ci-time-limit.md)
+BLOCK_NICE = 0
 
 
 class BenchError(Exception):
@@ -89,7 +93,8 @@ def run_deck(folder, name, text):
         wave.unlink()
     log = folder / f"{name}.log"
     with BLOCK_RUNS, open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+        nice = ["nice", "-n", str(BLOCK_NICE)] if BLOCK_NICE else []
+        result = subprocess.run([*nice, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     bad = [line for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or bad:

@@ -5,3 +5,5 @@ The CI run of 8292111 was stopped at its 7200 s limit while signoff ran the faul
 Most of the spec check went to duplicate work. The loop bench refitted the model at each corner from its own block runs, two line scans of 82 slots among them, which are the same runs that the model bench makes at the same corner and gave the same table at tt and ss. With the three model benches, three refits and the three line decks started together, some twenty ngspice runs shared eight cores for the first half hour, and the loop bench at ff started only when the line decks finished.
 
 The loop bench now reads the committed table of its corner (model/params/), and the model bench counts the parameters of that table that differ from its own fit (row model_table, at most 0), so a table left behind by a change of the blocks fails the spec check. The model bench also measures the stair of the band that the loop bench holds, which is band 10 at ff where its own middle band is 12, so the committed table is the one the refit made. Inside the model bench the band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, beside the 300 MHz scan and the other block runs, instead of after all of them.
+
+With the refits gone, the clean-clone run of 80edf78, with two other studies of four ngspice runs beside it, still started the loop bench at ff only 37 minutes in, because the three line decks and three model benches that signoff starts first shared the cores with the model benches' twelve block runs and finished together. The model bench's block runs now run at niceness 10, so the line decks and the lock runs take the cores first and the loop benches at ss and ff start as soon as a line deck is done.
