@@ -182,7 +182,10 @@ run that covers each.
      - Loop bench (``intervals_pp_ps``): 7.42 ps at tt on the present
        bias. Open as ``bias_ripple``. A sampled-loop bias reached an
        estimated 0.4 to 1.1 ps on the bias bench and was set aside for its
-       wake and run time (doc/failures/bias-sampled-loop.md).
+       wake and run time (doc/failures/bias-sampled-loop.md). A filtered
+       continuous bias with precharged poles reached 0.35% stage-current
+       spread at tt and was set aside for a 19-cycle wake at ss and -40 °C
+       (doc/failures/bias-ripple-filtering.md).
    * - DR-18
      - serious
      - At ss and -40 °C the bias was not awake 15 cycles after the supply
@@ -216,10 +219,13 @@ run that covers each.
        with the gate-current model on (doc/failures/line-tap-load-stall.md);
        the dummy taps of the input buffers and the taps of the line bench
        now carry their combiner-input load. The loop bench runs the settling
-       and the period step side by side and prints the CPU time of each. The
+       and the period step side by side and prints the CPU time of each,
+       1557 s and 1493 s at tt for 70 and 66 cycles in the CI run of fec0763,
+       so the settling run is still over 25 minutes beside seven other
+       benches (lock_run_time). The
        lock runs at ss and ff still stop at a 2 ps step, so those corners
-       take the two-run form (DR-32). The line runs of the model and loop
-       benches take trap at ff (DR-30).
+       take the two-run form (DR-32). The line runs of the model bench and
+       the loop bench's stair take trap at ff (DR-30).
    * - DR-21
      - serious
      - The starve current is C_s·f_ref·vctl, so a period step moves the line

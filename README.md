@@ -24,13 +24,13 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit 5e0917b on 2026-12-21 (`signoff run signoff/mdll.toml`, 104 minutes, SIGNOFF OPEN, all three faults caught), and the same benches run alone that day (`signoff sim`) gave the same figures.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit fec0763 on 2026-12-21 (`signoff run signoff/mdll.toml`, 90 minutes, SIGNOFF OPEN, all three faults caught), and the same benches run alone that day (`signoff sim`) gave the same figures, except the CPU times of the tt lock runs, which depend on how busy the machine is.
 
 At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model with the committed table of the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 0.36 ps | 0.33 ps (model) | 0.15 ps (model) | at most 10 ps | loop bench |
+| phase error over the last 20 cycles of the settling run | 1.09 ps | 0.33 ps (model) | 0.15 ps (model) | at most 10 ps | loop bench |
 | phase error at the first compared edge | 406 ps | 252 ps (model) | 547 ps (model) | at least 100 ps | loop bench |
 | output rising edges in each reference cycle | 9 (last 20) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench |
 | corrections against the error in the transistor run | | 0 of 27 | 0 of 16 | none | loop bench, two-run form |
@@ -54,7 +54,7 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 
 In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Edge spacing, random jitter and the flow have no figure yet. The block benches were also run once at the crossings, with the results in doc/crossings.md.
 
-The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run in the CI run of 5e0917b.
+The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run in the CI run of fec0763.
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 

@@ -74,22 +74,24 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit 5e0917b, with the pump's band groups in place and the runs shortened to 80 and 78 cycles, the step at cycle 60. The CI run of cbb6617, before those changes, gave the same figures within 0.01 ps. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit fec0763, with runs of 70 and 66 cycles and the step at cycle 52. The settling run ends 20 cycles after lock, so its lock figure covers the first 20 locked cycles. With 80 cycles (CI run of 5e0917b) the last 20 cycles gave 0.36 ps. The start error, power, duty cycle and intervals were the same to 0.01 ps or 0.1%, and the step figures moved by up to 0.4 ps and 0.4 points, because the step now comes eight cycles earlier. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
 
 | Figure | Value | Limit |
 |---|---|---|
-| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 30 | |
+| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 20 | |
 | phase error at the first compared edge | 406 ps | at least 100 ps |
-| largest phase error over the last 20 cycles | 0.36 ps | at most 10 ps |
+| largest phase error over the last 20 cycles | 1.09 ps | at most 10 ps |
 | output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
 | supply power in lock at 4.5 GHz | 0.86 mW | at most 20 mW |
 | output duty cycle | 45.7% | 47 to 53% (stretch, missed) |
 | nine output intervals in lock | 221.5, 224.0, 225.4, 225.7, 224.2, 221.7, 219.4, 218.3, 219.9 ps | |
 | their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
 | P9 − P0 − T in lock | −0.35 ps | |
-| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.3 ps | |
-| model against transistors (settling, period step) | 15.6%, 4.3% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1556 s and 1514 s (CI run of 5e0917b) | 25 minutes each (missed, lock_run_time) |
+| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.6 ps | |
+| model against transistors (settling, period step) | 15.6%, 3.9% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 1557 s and 1493 s (CI run of fec0763) | 25 minutes each (settling run missed, lock_run_time) |
+
+The CPU time of a cycle depends on how busy the machine is, about 19 s in the tt runs made alone (80 and 78 cycles, 2026-12-21) and 22 s in CI beside seven other benches. The duty cycle falls short because the first half of a line stage, which sets the pulse width, takes 0.40 to 0.46 of the stage (doc/failures/line-half-stage-duty.md).
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
@@ -107,7 +109,7 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 | supply power | 0.75 mW | 0.94 mW | |
 | output duty cycle | 47.7% | 44.5% | 47 to 53% (stretch) |
 | nine output intervals, peak to peak | 4.48 ps | 20.6 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run (CI run of 5e0917b) | 413 s, 1256 s | 544 s, 1220 s | |
+| CPU time of the bias pre-run and the transistor run (CI run of fec0763) | 517 s, 1408 s | 586 s, 1389 s | |
 
 At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
 
@@ -139,9 +141,9 @@ The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
 
-The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI run of 5e0917b, reading runs on gear) read 4 of 16 signs wrong at tt and 1 of 16 at ss, as before the pump change, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI runs of 5e0917b and fec0763, reading runs on gear) read 4 of 16 signs wrong at tt and 1 of 16 at ss, as before the pump change, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
-The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. Those runs were made before the pump ratio had band groups and were not repeated. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs four cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
+The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. They were repeated after the pump ratio took its band groups, with the same figures within 0.05 ps of static phase error. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs three cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
