@@ -1,4 +1,4 @@
-"""The block runs that the model is fitted on, shared by the model and loop benches."""
+"""The block runs that the model is fitted on, and the band stair that the loop bench also takes."""
 import threading
 
 from . import blocks, fit
