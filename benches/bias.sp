@@ -14,7 +14,7 @@ Nckn clk cki 0 0 nmos_lvt l=20n nfin=2
 Nckp clk cki vdd vdd pmos_lvt l=20n nfin=2
 
 * control voltage: wake-up at vlo as after a relock preset, then vmid, a 20 mV step and vhi
-vctl vctl 0 pwl(0 {vlo} 26n {vlo} 30n {vmid} 46n {vmid} 46.02n {vmid+0.02} 64n {vmid+0.02} 68n {vhi})
+vctl vctl 0 pwl(0 {vlo} 40n {vlo} 44n {vmid} 60n {vmid} 60.02n {vmid+0.02} 78n {vmid+0.02} 82n {vhi})
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 
@@ -53,7 +53,7 @@ Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
 vcs cs 0 {100f*cscale/per}
 vfr fr 0 {fref}
 
-.tran 5p 84n
+.tran 5p 98n
 
 .control
 run
@@ -62,12 +62,12 @@ meas tran fref avg v(fr) from=1n to=2n
 let per = 1 / fref
 
 * line gain at the three levels
-meas tran ilo avg i(vcopy) from=22n to=26n
-meas tran vl avg v(vctl) from=22n to=26n
-meas tran istart avg i(vcopy) from=40n to=46n
-meas tran vm avg v(vctl) from=40n to=46n
-meas tran ihi avg i(vcopy) from=78n to=84n
-meas tran vh avg v(vctl) from=78n to=84n
+meas tran ilo avg i(vcopy) from=34n to=40n
+meas tran vl avg v(vctl) from=34n to=40n
+meas tran istart avg i(vcopy) from=54n to=60n
+meas tran vm avg v(vctl) from=54n to=60n
+meas tran ihi avg i(vcopy) from=92n to=98n
+meas tran vh avg v(vctl) from=92n to=98n
 let imid = istart
 let emid = 100 * (imid / (gcs * vm) - 1)
 let ehi = 100 * (ihi / (gcs * vh) - 1)
@@ -81,8 +81,8 @@ if abs(elo) > gerr
 end
 
 * ripple at vmid
-meas tran rbp pp v(vbp) from=40n to=46n
-meas tran rbn pp v(vbn) from=40n to=46n
+meas tran rbp pp v(vbp) from=54n to=60n
+meas tran rbn pp v(vbn) from=54n to=60n
 let rbpm = 1000 * rbp
 let rbnm = 1000 * rbn
 let ripple = rbpm
@@ -90,13 +90,15 @@ if rbnm > ripple
   let ripple = rbnm
 end
 
-* settling after the 20 mV step at 46 ns, per-cycle averages against 10% of the step
-meas tran ifin avg i(vcopy) from=58n to=64n
+* settling after the 20 mV step at 60 ns, per-cycle averages against 10% of the step.
+* the settled value is taken after the last window, so a late settling can't pass as its own reference
+meas tran ifin avg i(vcopy) from=72n to=78n
 let tol = 0.1 * abs(ifin - istart)
 let settle = 0
+let settle_windows = 6
 let k = 0
-while k < 8
-  let a = 46n + k * per
+while k < settle_windows
+  let a = 60n + k * per
   let b = a + per
   meas tran ic avg i(vcopy) from=$&a to=$&b
   if abs(ic - ifin) > tol
@@ -106,13 +108,16 @@ while k < 8
 end
 
 * wake-up from en rising at 2 ns with vctl at vlo, per-cycle averages of I_s and both
-* stage currents against 2% of their settled values; overshoot is the largest excess
-meas tran ipfin avg i(vsp) from=22n to=26n
-meas tran infin avg i(vsn) from=22n to=26n
+* stage currents against 2% of their settled values; overshoot is the largest excess.
+* sixteen windows end where the settled values are taken, and a miss in the last one
+* leaves the figure out, because the wake is then longer than the bench can tell
+meas tran ipfin avg i(vsp) from=34n to=40n
+meas tran infin avg i(vsn) from=34n to=40n
 let wake = 0
 let over = 0
+let wake_windows = 16
 let k = 0
-while k < 10
+while k < wake_windows
   let a = 2n + k * per
   let b = a + per
   meas tran ic avg i(vcopy) from=$&a to=$&b
@@ -155,8 +160,16 @@ echo "g_err_pct = $&gerr"
 echo "ripple_vbp_mv = $&rbpm"
 echo "ripple_vbn_mv = $&rbnm"
 echo "ripple_mv = $&ripple"
-echo "settle_cycles = $&settle"
-echo "wake_cycles = $&wake"
+if settle < settle_windows
+  echo "settle_cycles = $&settle"
+else
+  echo "error: the stage current is not settled $&settle_windows cycles after the control step"
+end
+if wake < wake_windows
+  echo "wake_cycles = $&wake"
+else
+  echo "error: the bias is not awake $&wake_windows cycles after bias_en"
+end
 echo "wake_overshoot_pct = $&over"
 .endc
 .end
