@@ -81,6 +81,15 @@ Cc oz vss {120f*cscale}
 Ccp ozp vss {80f*cscale}
 * dominant pole for the sampling ripple of the small x
 Cp o1 vss {30f*cscale}
+* a second part held at vdd while en is low brings o1 near its settled level on enable,
+* so the driver turns on at once instead of waiting for the tail to slew o1 from ground
+* 25 fF against about 40 fF at o1 gives some 0.45 vdd (settled o1 is 0.31 to 0.52 vdd)
+Cpp o1p vss {25f*cscale}
+* two fins fill 25 fF well within the standby time
+Npo1p o1p en vdd vdd pmos_lvt l=20n nfin=2
+* two fins share the charge within 0.3 ns
+No1p o1 en o1p vss nmos_lvt l=20n nfin=2
+Npo1p2 o1 enb o1p vdd pmos_lvt l=20n nfin=2
 Npozp ozp en vdd vdd pmos_lvt l=20n nfin=16
 Nozp oz en ozp vss nmos_lvt l=20n nfin=8
 Npozp2 oz enb ozp vdd pmos_lvt l=20n nfin=8
@@ -99,6 +108,19 @@ Rf1 vbpi vbf {4k*rscale}
 Cbf vbf vdd {250f*cscale}
 Rf vbf vbp {4k*rscale}
 Cbp vbp vdd {250f*cscale}
+
+* wake bypass
+* the two filter sections settle vbp with about a 4 ns time constant, so vbpi is tied to
+* vbp for 7 to 9 ns after enable. the timer ramps r through 200 kohm and the inverter turns
+* the bypass off sharply, because a decaying gate left it off within a nanosecond at -40 C
+* reset within a nanosecond in standby
+Nwr r enb vss vss nmos_lvt l=20n nfin=2
+Rw r en {200k*rscale}
+Ct r vss {50f*cscale}
+Nwi w r vss vss nmos_lvt l=20n nfin=1
+Npwi w r vdd vdd pmos_lvt l=20n nfin=1
+* two fins only, because a wider bypass passed the wake undershoot of vbpi to the line (+35% at ss, -40 C)
+Nbyp vbpi w vbp vss nmos_lvt l=20n nfin=2
 
 * nmos bias
 * copy and diode at twice the reference carry 2 I_s, so vbn slews onto the line gates
@@ -133,6 +155,9 @@ Cw_sb sb vss {cwire*cscale}
 Cw_x x vss {cwire*cscale}
 Cw_d1 d1 vss {cwire*cscale}
 Cw_o1 o1 vss {cwire*cscale}
+Cw_o1p o1p vss {cwire*cscale}
+Cw_w w vss {cwire*cscale}
+Cw_r r vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
 Cw_oz oz vss {cwire*cscale}
 Cw_ozp ozp vss {cwire*cscale}
