@@ -4,8 +4,11 @@
 * share the pull resistance, so delay follows I_s only as I^-0.47 at tt.
 * wider starves lose the tuning range at ss (doc/failures/dstage-starve-width.md)
 Nps1 sp1 vbp vdd vdd pmos_lvt l=40n nfin=8
-* two fins halve the delay mismatch of one fin and keep the input light
-Npi1 mid in sp1 vdd pmos_lvt l=20n nfin=2
+* two fins halve the delay mismatch of one fin and keep the input light. the
+* third pmos fin keeps every band at ss tuning by 10% either way and evens the
+* two halves of the stage. a third fin on both sides adds more loop gain at tt
+* and ff for the same margin
+Npi1 mid in sp1 vdd pmos_lvt l=20n nfin=3
 Nni1 mid in sn1 vss nmos_lvt l=20n nfin=2
 Nns1 sn1 vbn vss vss nmos_lvt l=40n nfin=8
 
@@ -15,20 +18,22 @@ Nsa1 mid b1 ca1 vss nmos_lvt l=20n nfin=4
 Nsa2 mid b2 ca2 vss nmos_lvt l=20n nfin=8
 Nsa3 mid b3 ca3 vss nmos_lvt l=20n nfin=16
 Nsa4 mid b4 ca4 vss nmos_lvt l=20n nfin=32
-* unit about 0.47 fF, trimmed per bit for equal delay steps because the
-* small switches add relatively more channel charge and the delay grows
-* sublinearly with load
-Ca0 ca0 vss {0.32f*cscale}
-Ca1 ca1 vss {0.84f*cscale}
-Ca2 ca2 vss {1.84f*cscale}
-Ca3 ca3 vss {3.79f*cscale}
-Ca4 ca4 vss {7.6f*cscale}
+* unit about 0.3 fF, trimmed per bit for equal delay steps because the
+* small switches add relatively more channel charge. the upper bits are
+* heavier still, because a capacitor that has floated behind its off switch
+* is not fully charged at the first edge after its bit closes. with plain
+* trims code 16 came out barely slower than code 15
+Ca0 ca0 vss {0.16f*cscale}
+Ca1 ca1 vss {0.48f*cscale}
+Ca2 ca2 vss {1.09f*cscale}
+Ca3 ca3 vss {2.33f*cscale}
+Ca4 ca4 vss {4.85f*cscale}
 * fixed load sets the code-0 delay near 140 ps per stage
-Cfa mid vss {3.85f*cscale}
+Cfa mid vss {4.4f*cscale}
 
 * second inverter, matched to the first
 Nps2 sp2 vbp vdd vdd pmos_lvt l=40n nfin=8
-Npi2 out mid sp2 vdd pmos_lvt l=20n nfin=2
+Npi2 out mid sp2 vdd pmos_lvt l=20n nfin=3
 Nni2 out mid sn2 vss nmos_lvt l=20n nfin=2
 Nns2 sn2 vbn vss vss nmos_lvt l=40n nfin=8
 
@@ -37,12 +42,12 @@ Nsb1 out b1 cb1 vss nmos_lvt l=20n nfin=4
 Nsb2 out b2 cb2 vss nmos_lvt l=20n nfin=8
 Nsb3 out b3 cb3 vss nmos_lvt l=20n nfin=16
 Nsb4 out b4 cb4 vss nmos_lvt l=20n nfin=32
-Cb0 cb0 vss {0.32f*cscale}
-Cb1 cb1 vss {0.84f*cscale}
-Cb2 cb2 vss {1.84f*cscale}
-Cb3 cb3 vss {3.79f*cscale}
-Cb4 cb4 vss {7.6f*cscale}
-Cfb out vss {3.85f*cscale}
+Cb0 cb0 vss {0.16f*cscale}
+Cb1 cb1 vss {0.48f*cscale}
+Cb2 cb2 vss {1.09f*cscale}
+Cb3 cb3 vss {2.33f*cscale}
+Cb4 cb4 vss {4.85f*cscale}
+Cfb out vss {4.4f*cscale}
 
 * wire loads
 Cwsp1 sp1 vss {cwire*cscale}

@@ -9,6 +9,9 @@ from mdllbench import compare, loop, model
 CASES = Path(__file__).parent / "cases"
 SETTLING = CASES / "loop_tt_settling.csv"
 PARAMS = CASES / "loop_tt_params.txt"
+# band and preset of the recorded settling run, on the former stage
+RECORDED_BAND = 7
+RECORDED_PRESET = "lo"
 
 
 def recorded_errors(path):
@@ -21,8 +24,7 @@ def recorded_errors(path):
 
 def settling_pct(params, folder):
     errors = recorded_errors(SETTLING)
-    setting = loop.CORNERS["tt"]
-    response = model.run_scenario(params, "settle", folder, setting["band"], preset=setting["preset"],
+    response = model.run_scenario(params, "settle", folder, RECORDED_BAND, preset=RECORDED_PRESET,
                                   wake=loop.WAKE, cycles=errors.size + 40)
     pct, _ = compare.settling_agreement(errors, response, loop.HOLD)
     return pct

@@ -698,25 +698,31 @@ module logic_tb;
     check(lost, "loss flag still set");
   endtask
 
-  // a band near 2T reads late at vhi, so it never reaches acquire
+  // a band whose range holds 2T reads late at vhi, so it never reaches acquire
   task automatic case_override_2t();
     int code, best, waited, good, entries;
     real ratio, best_ratio;
     logic [2:0] state;
     bit locked, lost, done, failed;
 
-    best = 0;
+    // of the bands that can settle at 2T, the one nearest it at vmid
+    best = -1;
     best_ratio = 1.0e9;
     for (code = 0; code < 32; code++) begin
+      if (line_ps(code, model.vhi) > 2.0 * period_ps || line_ps(code, model.vlo) < 2.0 * period_ps)
+        continue;
       ratio = line_ps(code, model.vmid) / (2.0 * period_ps);
       if ((ratio > 1.0 ? ratio : 1.0 / ratio) < best_ratio) begin
         best_ratio = ratio > 1.0 ? ratio : 1.0 / ratio;
         best = code;
       end
     end
-    $display("note %s band %0d: D(vmid) %.1f ps against 2T %.1f ps", case_name, best,
-             line_ps(best, model.vmid), 2.0 * period_ps);
-    check(best_ratio < 1.15, $sformatf("band %0d lies within 15%% of 2T at vmid", best));
+    check(best >= 0, "a band holds 2T between vhi and vlo");
+    if (best < 0)
+      best = 31;
+    $display("note %s band %0d: D(vhi) %.1f, D(vmid) %.1f, D(vlo) %.1f ps against 2T %.1f ps", case_name,
+             best, line_ps(best, model.vhi), line_ps(best, model.vmid), line_ps(best, model.vlo),
+             2.0 * period_ps);
 
     write_reg(BAND, 16'(best));
     control_word = 16'h0009;

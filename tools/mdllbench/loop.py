@@ -28,14 +28,15 @@ ROOT = Path(__file__).resolve().parents[2]
 # The check run steps the period once most of its start transient has gone, after 18 compared
 # cycles at ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
 # (doc/failures/loop-check-start-drift.md)
-# At tt the settling run ends 20 cycles after lock (22 of search, 28 of acquire) and the step run
-# holds 10 locked cycles before its step, so each stays inside 25 minutes of one thread
+# At tt the settling run ends 22 cycles after lock (22 of search, 36 of acquire) and the step run
+# holds 10 locked cycles before its step. The tt runs take gear, because trap stopped the settling
+# run in lock on a 2 ps step (doc/failures/loop-tt-trap-stall.md)
 CORNERS = {
-    "tt": {"form": "lock", "band": 7, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "settling_cycles": 70, "step_cycles": 66, "step_edge": 52},
+    "tt": {"form": "lock", "band": 11, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+           "method": "gear", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
-    "ff": {"form": "two-run", "band": 10, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
+    "ff": {"form": "two-run", "band": 16, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
 }
 # cycles of the check run before its period step that the lock figures are taken over
@@ -103,6 +104,7 @@ class Corner:
     preset: str
     step: float
     duty: float
+    method: str = "trap"
 
 
 @dataclass
@@ -244,7 +246,7 @@ def write_run_deck(corner, path, title, controls, edges, state, probes):
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
         *controls,
         *ic_lines(state),
-        ".option method=trap rshunt=1e9",
+        f".option method={corner.method} rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -396,7 +398,7 @@ def corner_from_environment():
         raise LoopError(f"corner supply unreadable: {error}") from None
     setting = CORNERS[name]
     return Corner(name, header, netlist, vdd, setting["band"], setting["preset"], setting["step"],
-                  setting["duty"])
+                  setting["duty"], setting.get("method", "trap"))
 
 
 def number(value):
