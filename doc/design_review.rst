@@ -185,7 +185,10 @@ run that covers each.
        wake and run time (doc/failures/bias-sampled-loop.md). A filtered
        continuous bias with precharged poles reached 0.35% stage-current
        spread at tt and was set aside for a 19-cycle wake at ss and -40 °C
-       (doc/failures/bias-ripple-filtering.md).
+       (doc/failures/bias-ripple-filtering.md). A third attempt with a
+       replica wake clamp and ten times the amplifier capacitance left 1.3%
+       at tt and 500 MHz and 16.1% at ff and 300 MHz
+       (doc/failures/bias-ripple-replica-clamp.md).
    * - DR-18
      - serious
      - At ss and -40 °C the bias was not awake 15 cycles after the supply
@@ -194,19 +197,25 @@ run that covers each.
      - The bias wakes and settles within 10 reference cycles at every corner
        and crossing, and the sequencer waits a register-set wake count.
      - Bias bench (``bias_wake_block``) and model bench (``bias_wake``)
-       at every corner. The present bias was run once at the crossings
-       (``make crossings``, doc/crossings.md): 10 cycles at ss and -40 °C,
-       exactly at the limit, and 6 at ff, 125 °C and 0.665 V. The line
-       bench at ss and -40 °C now completes (DR-29).
+       at every corner. The bias bench judged only ten cycles, so a longer
+       wake read 10 (DR-33). o1 is now precharged and the output filter
+       bypassed for 7 to 9 ns after enable, and the bias bench gives 6, 7
+       and 5 cycles at tt, ss and ff, 8 at ss and -40 °C and 5 at ff,
+       125 °C and 0.665 V (runs of 2026-12-21,
+       doc/failures/bias-wake-window.md). The line bench at ss and -40 °C
+       now completes (DR-29).
    * - DR-19
      - minor
      - At tt code 16 was 0.8% faster than code 15 at vlo (3.420 against
        3.447 ns), so the band order broke at the MSB.
      - Codes monotonic at every corner. The search takes the middle code of
        [c_lo, c_hi] and confirms it, so one code off costs margin, not lock.
-     - Line bench (``mono_violations`` at every corner, 0 at tt) and the
-       logic bench case with a non-monotonic code step. The transmission-gate
-       bank that fixed the cause was set aside (``band_plan``).
+     - Line bench (``mono_violations`` 0 at every corner, smallest adjacent
+       step 1.2%, 1.3% and 1.4% at tt, ss and ff, runs of 2026-12-21) and
+       the logic bench case with a non-monotonic code step. The upper bank
+       bits are trimmed heavier, because a capacitor that floated behind
+       its off switch is short of charge at the first edge after its bit
+       closes (doc/failures/dstage-band-plan.md).
    * - DR-20
      - serious
      - The line bench stopped at ff with "timestep too small", the closed
@@ -247,11 +256,12 @@ run that covers each.
        is caught by the lock detector, and with auto relock set the logic
        searches again.
      - Logic bench cases for loss of lock with and without auto relock and
-       for a wake into a band that fails its confirmation. Model bench
-       (``drift_margin``) at every corner: 8.2%, 6.0% and 13.4% at tt, ss
-       and ff (runs of 2026-12-21), since the search rounds its middle code
-       up (DR-23) and takes band 2 at ss. The band plan itself is open
-       (``band_plan``).
+       for a wake into a band that fails its confirmation. The stage was
+       resized (3-fin inverter pmos, bank at 0.57 of the former unit), and
+       the line bench gives a largest step of 5.9%, 5.9% and 6.4% and a
+       least span of 1.38, 1.235 and 1.62 at tt, ss and ff
+       (doc/failures/dstage-band-plan.md). Model bench (``drift_margin``):
+       9.8%, 9.5% and 18.1% at tt, ss and ff (runs of 2026-12-21).
    * - DR-23
      - serious
      - A wake count set by the slowest wake (over 15 cycles) and a = 0.10 at
@@ -265,9 +275,10 @@ run that covers each.
        0.296 V just above vlo, so a relock from the vmid preset began 164 ps
        off and took 59 cycles. With a delay of about 1/vctl the code that
        locks nearest vmid lies at or above the middle of c_lo and c_hi, so
-       the search rounds the middle up. Band 2 locks at 0.389 V, and the
-       relock takes 47, 49 and 47 cycles at tt, ss and ff (model bench runs
-       of 2026-12-21, doc/failures/search-middle-rounding.md).
+       the search rounds the middle up. On the resized stage the middle bands
+       are 11, 3 and 16, and the relock takes 46, 48 and 47 cycles at tt, ss
+       and ff, with a bias wake of 6, 7 and 5 cycles (model bench runs of
+       2026-12-21, doc/failures/search-middle-rounding.md).
    * - DR-24
      - serious
      - The band table depends on the reference. Band 18, put near 3.33 ns by
@@ -324,7 +335,8 @@ Review of the corner runs
 -------------------------
 
 The line, model and loop benches were run at ss and ff on the present blocks
-and their failures traced. Each finding carries the run that covers it.
+and their failures traced. DR-33 came from the bias studies of DR-17. Each
+finding carries the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -378,11 +390,11 @@ and their failures traced. Each finding carries the run that covers it.
        one pump table per group. Measured at tt the groups give 1.34, 1 and
        0.55 times the middle group's current. A loop capacitor switched
        with the band was tried first and slowed the presets past the pump
-       bench's own bound (doc/failures/cp-capacitor-groups.md). Model bench
-       runs of 2026-12-21: a = 0.216, 0.120 and 0.238 at the middle bands 7,
-       2 and 12 of tt, ss and ff, with bandwidths of 19.4, 10.2 and
-       21.7 MHz. ss sits at the foot of the 0.12 to 0.22 budget and ff above
-       it, both inside the row.
+       bench's own bound (doc/failures/cp-capacitor-groups.md). On the
+       resized stage the model bench (runs of 2026-12-21) gives a = 0.129,
+       0.157 and 0.212 at the middle bands 11, 3 and 16 of tt, ss and ff,
+       in pump groups 2, 0 and 2, with bandwidths of 11.0, 13.6 and
+       19.0 MHz, all inside the 0.12 to 0.22 budget.
      - Model bench at every corner (``pump_group``, ``loop_gain_a``,
        ``loop_bw_mhz``); tests/test_model.py for the group tables; the pump
        fault (a diode of 1 fin) moves the bandwidth out of the row
@@ -409,3 +421,15 @@ and their failures traced. Each finding carries the run that covers it.
        counts, power, duty and intervals from the transistor run,
        ``check_corrections_wrong``, ``check_drift_ps_per_cycle``);
        tests/test_loop_bench.py for the correction, step and drift code
+   * - DR-33
+     - serious
+     - The bias bench judged the wake over ten reference cycles and took the
+       settled current in the two cycles after them, so a wake of eleven or
+       more cycles read 10 and met its row. With sixteen windows the bias
+       gave 11 cycles at ss and 13 at ss and -40 °C.
+     - The bench judges sixteen wake windows and six control-step windows,
+       takes each settled value after its last window, and leaves the
+       figure out when the last window misses. The bias was mended at its
+       cause (DR-18).
+     - Bias bench (``wake_cycles``, ``settle_cycles``) at every corner and
+       at the crossings (doc/failures/bias-wake-window.md)

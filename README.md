@@ -39,16 +39,16 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 | nine output intervals, peak to peak | 7.42 ps | 4.48 ps | 20.6 ps | 1 ps budget | loop bench |
 | output duty cycle | 45.7% | 47.7% | 44.5% | 47 to 53% (stretch) | loop bench |
 | static phase error | | 0.24 ps | | at most 10 ps | pfdcp bench |
-| output range over all bands (300 MHz low end, 500 MHz high end) | 1.13 to 8.47 GHz | 0.93 to 5.71 GHz | 1.13 to 11.2 GHz | 2.7 to 4.5 GHz covered | line bench |
-| least overlap of adjacent bands, largest span | 72.4%, 1.55 | 52.8%, 1.34 | 84.7%, 1.78 | at least 10%, at most 2 | line bench |
-| largest adjacent step, order violations | 9.1%, 0 | 9.3%, 0 | 9.7%, 0 | 7% (plan), none | line bench |
-| loop gain a and bandwidth at the middle band | 0.216, 19.4 MHz | 0.120, 10.2 MHz | 0.238, 21.7 MHz | 8 to 25 MHz | model bench (model) |
-| relock from standby | 47 cycles | 49 cycles | 47 cycles | at most 50 | model bench (model) |
-| bias wake, model bench | 9 cycles | 10 cycles | 7 cycles | at most 10 | model bench |
-| drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% | model bench (schematic line runs) |
+| output range over all bands (300 MHz low end, 500 MHz high end) | 1.46 to 8.46 GHz | 1.27 to 5.84 GHz | 1.38 to 10.65 GHz | 2.7 to 4.5 GHz covered | line bench |
+| least overlap of adjacent bands, largest span | 85.7%, 1.62 | 75.9%, 1.41 | 90.8%, 1.81 | at least 10%, at most 2 | line bench |
+| largest adjacent step, least span, order violations | 5.9%, 1.38, 0 | 5.9%, 1.235, 0 | 6.4%, 1.62, 0 | 7%, 1.222 (plan), none | line bench |
+| loop gain a and bandwidth at the middle band | 0.129, 11.0 MHz | 0.157, 13.6 MHz | 0.212, 19.0 MHz | 8 to 25 MHz | model bench (model) |
+| relock from standby | 46 cycles | 48 cycles | 47 cycles | at most 50 | model bench (model) |
+| bias wake, model bench and bias bench | 6 and 6 cycles | 7 and 7 cycles | 5 and 5 cycles | at most 10 | model bench, bias bench |
+| drift margin at 50 °C either way | 9.8% | 9.5% | 18.1% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
 | committed model table parameters that differ from the bench's fit | 0 | 0 | 0 | none | model bench |
-| one-shot sign readings wrong | 4 of 16 | 1 of 16 | no table | none | oneshot bench |
+| one-shot sign readings wrong | 6 of 16 | 2 of 16 | no table | none | oneshot bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 

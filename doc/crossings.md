@@ -10,13 +10,13 @@ Conditions: corner ss, temp=-40.
 
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
-| line | range_low | 1.0905 GHz | at most 2.7 | pass |
-| line | range_high | 6.4066 GHz | at least 4.5 | pass |
-| line | band_overlap | 64.246 % | at least 10 | pass |
-| line | band_span | 1.4009 ratio | at most 2 | pass |
-| pfdcp | static_phase_error | 0.55239 ps | at most 10 | pass |
+| line | range_low | 1.4336 GHz | at most 2.7 | pass |
+| line | range_high | 6.4637 GHz | at least 4.5 | pass |
+| line | band_overlap | 82.287 % | at least 10 | pass |
+| line | band_span | 1.4695 ratio | at most 2 | pass |
+| pfdcp | static_phase_error | 0.55051 ps | at most 10 | pass |
 | gate_phase | no row | 24 figures, listed below | | no limit |
-| bias | bias_wake_block | 10 cycles | at most 10 | pass |
+| bias | bias_wake_block | 8 cycles | at most 10 | pass |
 | cp | no row | 8 figures, listed below | | no limit |
 | pfd | no row | 22 figures, listed below | | no limit |
 | retime | no row | 3 figures, listed below | | no limit |
@@ -28,13 +28,13 @@ Conditions: corner ff, temp=125, vdd=0.665.
 
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
-| line | range_low | 1.0909 GHz | at most 2.7 | pass |
-| line | range_high | 9.9359 GHz | at least 4.5 | pass |
-| line | band_overlap | 79.419 % | at least 10 | pass |
-| line | band_span | 1.9518 ratio | at most 2 | pass |
-| pfdcp | static_phase_error | 0.34794 ps | at most 10 | pass |
+| line | range_low | 1.4012 GHz | at most 2.7 | pass |
+| line | range_high | 9.837 GHz | at least 4.5 | pass |
+| line | band_overlap | 88.654 % | at least 10 | pass |
+| line | band_span | 2.0467 ratio | at most 2 | fail |
+| pfdcp | static_phase_error | 0.2724 ps | at most 10 | pass |
 | gate_phase | no row | 24 figures, listed below | | no limit |
-| bias | bias_wake_block | 6 cycles | at most 10 | pass |
+| bias | bias_wake_block | 5 cycles | at most 10 | pass |
 | cp | no row | 8 figures, listed below | | no limit |
 | pfd | no row | 22 figures, listed below | | no limit |
 | retime | no row | 3 figures, listed below | | no limit |
@@ -47,7 +47,7 @@ Conditions: corner ss, cscale=0.85, rscale=0.85.
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | line | | | | no figure: SIGNOFF ERROR: the deck of bench line never uses {rscale}, which this row or its corners set |
-| pfdcp | static_phase_error | 0.38344 ps | at most 10 | pass |
+| pfdcp | static_phase_error | 0.39804 ps | at most 10 | pass |
 | gate_phase | | | | no figure: SIGNOFF ERROR: the deck of bench gate_phase never uses {rscale}, which this row or its corners set |
 | bias | | | | no figure: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
 | cp | | | | no figure: SIGNOFF ERROR: the deck of bench cp never uses {rscale}, which this row or its corners set |
@@ -62,7 +62,7 @@ Conditions: corner ff, cscale=1.15, rscale=1.15.
 | Bench | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | line | | | | no figure: SIGNOFF ERROR: the deck of bench line never uses {rscale}, which this row or its corners set |
-| pfdcp | static_phase_error |  | at most 10 | no figure: 1 of 1 runs gave no value: at ff cscale=1.15 rscale=1.15, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.706e-09, timestep = 2.5e-24: trouble with node "ref", tran simulation(s) aborted and 1 more |
+| pfdcp | static_phase_error | 0.33303 ps | at most 10 | pass |
 | gate_phase | | | | no figure: SIGNOFF ERROR: the deck of bench gate_phase never uses {rscale}, which this row or its corners set |
 | bias | | | | no figure: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
 | cp | | | | no figure: SIGNOFF ERROR: the deck of bench cp never uses {rscale}, which this row or its corners set |
@@ -115,43 +115,43 @@ signoff sim signoff/mdll.toml combiner --corner ff --at cscale=1.15 --at rscale=
 
 | Figure | xss_cold | xff_hot_low | xss_passives | xff_passives |
 |---|---|---|---|---|
-| vbn_mv | 405.17 | 326.057 |  |  |
-| vbp_mv | 206.647 | 307.424 |  |  |
-| vbn_drift_mv | 2.2638 | 0.2058 |  |  |
-| vbp_drift_mv | -3.284 | -0.2936 |  |  |
+| vbn_mv | 405.186 | 326.316 |  |  |
+| vbp_mv | 206.622 | 307.051 |  |  |
+| vbn_drift_mv | 2.835 | 0.2111 |  |  |
+| vbp_drift_mv | -4.0747 | -0.3003 |  |  |
 | ref_a_ns | 30.5201 | 30.5202 |  |  |
 | en_line_a_ns | 30.8196 | 30.8179 |  |  |
-| rep_a_ns | 30.537 | 30.5332 |  |  |
-| line_a_ns | 30.8336 | 30.8288 |  |  |
-| runt_a_ps | 501.77 | 502.25 |  |  |
+| rep_a_ns | 30.5374 | 30.5336 |  |  |
+| line_a_ns | 30.834 | 30.8292 |  |  |
+| runt_a_ps | 501.52 | 502 |  |  |
 | second_a_ps | 0 | 0 |  |  |
 | ref_b_ns | 36.5201 | 36.5202 |  |  |
 | en_line_b_ns | 37.7196 | 37.718 |  |  |
-| rep_b_ns | 38.537 | 38.5332 |  |  |
-| line_b_ns | 38.537 | 38.5332 |  |  |
-| gate_delay_ps | 16.87 | 13 |  |  |
+| rep_b_ns | 38.5375 | 38.5336 |  |  |
+| line_b_ns | 38.5375 | 38.5336 |  |  |
+| gate_delay_ps | 17.32 | 13.46 |  |  |
 | ref_c_ns | 42.5201 | 42.5202 |  |  |
 | en_pfd_c_ns | 42.8196 | 42.8179 |  |  |
 | en_line_c_ns | 42.8596 | 42.8579 |  |  |
-| rep_c_ns | 42.8336 | 42.8288 |  |  |
-| line_c_ns | 42.8736 | 42.8688 |  |  |
+| rep_c_ns | 42.834 | 42.8292 |  |  |
+| line_c_ns | 42.874 | 42.8692 |  |  |
 | en_skew_c_ps | 40 | 40 |  |  |
-| gap_a_ps | 296.63 | 295.64 |  |  |
+| gap_a_ps | 296.6 | 295.62 |  |  |
 | gap_b_ps | 0 | 0 |  |  |
-| gap_c_ps | 40.01 | 40 |  |  |
+| gap_c_ps | 40.01 | 40.01 |  |  |
 
 ### cp
 
 | Figure | xss_cold | xff_hot_low | xss_passives | xff_passives |
 |---|---|---|---|---|
-| mismatch_lo_pct | -4.16098 | -3.49129 |  |  |
-| mismatch_mid_pct | -4.00345 | -2.27162 |  |  |
-| mismatch_hi_pct | -2.21316 | -1.79897 |  |  |
-| mismatch_pct | 4.16098 | 3.49129 |  |  |
-| icp_ua | 107.917 | 104.037 |  |  |
-| preset_err_mv | 11.069 | 0.8322 |  |  |
+| mismatch_lo_pct | -4.15685 | -3.5172 |  |  |
+| mismatch_mid_pct | -3.99769 | -2.27022 |  |  |
+| mismatch_hi_pct | -2.21175 | -1.83498 |  |  |
+| mismatch_pct | 4.15685 | 3.5172 |  |  |
+| icp_ua | 107.764 | 103.997 |  |  |
+| preset_err_mv | 11.0694 | 0.8306 |  |  |
 | preset_ok | 0 | 1 |  |  |
-| pump_wake_cycles | 3 | 0 |  |  |
+| pump_wake_cycles | 1 | 0 |  |  |
 
 ### pfd
 

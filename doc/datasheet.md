@@ -113,37 +113,37 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 
 At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band. The bench also measures the stair of the band that the loop bench holds at the corner (band 10 at ff), so the committed table serves the loop bench's comparison, and it counts the parameters of the committed table that differ from its own fit by more than one part in a million. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21, on the resized stage and the bias with its wake mend) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band. The bench also measures the stair of the band that the loop bench holds at the corner where that is not the middle band (band 2 at ss), so the committed table serves the loop bench's comparison, and it counts the parameters of the committed table that differ from its own fit by more than one part in a million. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| middle band at 500 MHz (c_lo, c_hi), pump group | 7 (5, 9), 1 | 2 (1, 2), 0 | 12 (7, 16), 2 | |
-| lock vctl | 0.391 V | 0.389 V | 0.470 V | |
-| pump current at the lock point | 114 uA | 116 uA | 63 uA | |
-| loop gain a, with the input buffer term | 0.216 | 0.120 | 0.238 | 0.12 to 0.22 budget |
-| loop bandwidth | 19.4 MHz | 10.2 MHz | 21.7 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 47 cycles | 49 cycles | 47 cycles | at most 50 |
-| bias wake | 9 cycles | 10 cycles | 7 cycles | at most 10 |
-| drift margin at 50 °C either way | 8.2% | 6.0% | 13.4% | at least 1% |
+| middle band at 500 MHz (c_lo, c_hi), pump group | 11 (7, 15), 2 | 3 (1, 5), 0 | 16 (9, 23), 2 | |
+| lock vctl | 0.401 V | 0.366 V | 0.442 V | |
+| pump current at the lock point | 64 uA | 117 uA | 62 uA | |
+| loop gain a, with the input buffer term | 0.129 | 0.157 | 0.212 | 0.12 to 0.22 budget |
+| loop bandwidth | 11.0 MHz | 13.6 MHz | 19.0 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 46 cycles | 48 cycles | 47 cycles | at most 50 |
+| bias wake | 6 cycles | 7 cycles | 5 cycles | at most 10 |
+| drift margin at 50 °C either way | 9.8% | 9.5% | 18.1% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
-| parameters of the committed table that differ from the bench's fit | 0 | 0 | 0 (after the table was renewed) | none |
+| parameters of the committed table that differ from the bench's fit | 0 | 0 | 0 | none |
 
-The relock runs the model's own search on the fitted table, which takes band 11 at ff, where the bench's figures are made at band 12 from the line scans. ss sits at the foot of the loop-gain budget and ff above it, both well inside the bandwidth row.
+With the resized stage the middle band at tt moves into the one-leg pump group, and every corner sits inside the loop-gain budget (doc/failures/dstage-band-plan.md).
 
-The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
+The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21 on the resized stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| output range (300 MHz low end, 500 MHz high end) | 1.13 to 8.47 GHz | 0.93 to 5.71 GHz | 1.13 to 11.20 GHz | 2.7 to 4.5 GHz covered |
-| least overlap of adjacent bands | 72.4% | 52.8% | 84.7% | at least 10% |
-| band span, largest and smallest | 1.55, 1.31 | 1.34, 1.19 | 1.78, 1.56 | at most 2 |
-| largest adjacent step | 9.1% | 9.3% | 9.7% | 7% (plan) |
+| output range (300 MHz low end, 500 MHz high end) | 1.46 to 8.46 GHz | 1.27 to 5.84 GHz | 1.38 to 10.65 GHz | 2.7 to 4.5 GHz covered |
+| least overlap of adjacent bands | 85.7% | 75.9% | 90.8% | at least 10% |
+| band span, largest and smallest | 1.62, 1.38 | 1.41, 1.235 | 1.81, 1.62 | at most 2, and at least 1.222 (plan) |
+| largest adjacent step | 5.9% | 5.9% | 6.4% | 7% (plan) |
 | order violations | 0 | 0 | 0 | none |
-| code 0 after code 31 against after power-up | 0.31% | 1.09% | 0.20% | |
+| code 0 after code 31 against after power-up | 0.41% | 1.01% | 0.29% | |
 
-The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 8, 10 and 7 cycles at tt, ss and ff. The oneshot bench (CI runs of 5e0917b and fec0763, reading runs on gear) read 4 of 16 signs wrong at tt and 1 of 16 at ss, as before the pump change, and has no ff table. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 6, 7 and 5 cycles at tt, ss and ff, over sixteen judged cycles (runs of 2026-12-21, doc/failures/bias-wake-window.md). The oneshot bench (runs of 2026-12-21 on the resized stage, reading runs on gear) read 6 of 16 signs wrong at tt and 2 of 16 at ss, and has no ff table. As before the resizing, every wrong reading is a code that the line bench puts early (by 4 to 63 ps) reading late. The finer band steps put the bracketing codes nearer T, 8 to 10 ps at 500 MHz at tt, so the same late bias of the first edge through an idle line turns more of them (DR-25). The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
-The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. They were repeated after the pump ratio took its band groups, with the same figures within 0.05 ps of static phase error. Every judged row is met there, with the bias wake at ss and -40 °C exactly at its 10-cycle limit. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs three cycles after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
+The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. They were last repeated after the stage's resizing and the bias wake mend (2026-12-21). Every judged row is met there but the band span at ff, 125 °C and 0.665 V, 2.05 against 2, because the bias current there stands 32% above C_s·f_ref·vctl at vhi against 16% at vlo (bias_gain). The bias wakes in 8 cycles at ss and -40 °C and in 5 at ff, 125 °C and 0.665 V. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs one pulse pair after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
@@ -156,21 +156,21 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
 | cp | 59 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group, dummy-node buffer, presets and loop capacitor |
-| bias | 49 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder |
+| bias | 56 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder, o1 precharge and a timed filter bypass for the wake |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
 
 ## Block figures at tt from the first loop
 
-Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias and pump figures were made on the final cells. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
+Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias figures were made on the present bias (runs of 2026-12-21) and the pump figures on the present pump. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|
-| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +14.2% | 5% (missed, open as bias_gain) |
-| bias | ripple on vbp, peak to peak | 2.1 mV | |
+| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +13.3% | 5% (missed, open as bias_gain) |
+| bias | ripple on vbp, peak to peak | 1.3 mV | |
 | bias | settling after a 20 mV control step | 3 cycles | |
-| bias | wake from bias_en to the stage current within 2% | 8 cycles | |
+| bias | wake from bias_en to the stage current within 2% | 6 cycles | |
 | cp | pump current at vmid | 116 µA | |
 | cp | up and down mismatch, worst over vlo to vhi | 4.7% | 5% |
 | cp | preset error after two cycles | 3.6 mV | |

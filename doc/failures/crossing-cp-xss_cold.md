@@ -7,3 +7,5 @@ The preset error is not a cold effect. A copy of the run deck with v(vctl) and v
 The wake failure is a cold effect. The sink gate (xcp.ng) is set by the replica amplifier, whose tail current comes from ibias. At -40 C the gate is still at 1 mV at 10 ns (114 mV at 125 C), because the bias current, and with it the replica branch, starts later (the source mirror diode xcp.pd is at 605 mV at 10 ns against 457 mV at 125 C). It then rises by about 30 mV/ns as the amplifier charges its 300 fF capacitor. At the pump enable (20 ns) it stands at 246 mV against its settled 464 mV, which it reaches only near 30 ns, so the sink is weak for the first four pulse pairs. At 125 C the gate is within 42 mV at 20 ns and only the first pair misses 5%.
 Both items are open. The samples were taken from copies of the run deck in a scratch folder, and the bench and the cells are unchanged.
 After the pump took its band groups, the rerun in make crossings gave preset_err_mv = 11.07 and pump_wake_cycles = 3 at ss with -40 C.
+
+After the bias wake mend (doc/failures/bias-wake-window.md), which starts the bias current two cycles sooner, the rerun in make crossings gave pump_wake_cycles = 1 at ss with -40 C, and preset_err_mv = 11.07 as before.

@@ -1,0 +1,21 @@
+# Band steps and span of the stage
+
+The former stage stepped by up to 9.1%, 9.3% and 9.7% between adjacent codes at tt, ss and ff, and its bands spanned only 1.19 at ss, against a plan of at most 7% a step and at least 1.222 a band (±10%). Its bank unit of about 0.47 fF was large against the 3.85 fF fixed load, so the first codes stepped the most, and its two-fin inverter pmos shared the pull resistance with the starve device and flattened the delay against I_s at ss.
+
+The stage now meets the plan on the line bench at every corner. Its inverter pmos has 3 fins (nmos still 2), its bank capacitors are 0.16, 0.48, 1.09, 2.33 and 4.85 fF (about 0.57 of the former, the LSB trimmed to 0.88 of that, and b2 to b4 made 4, 8 and 12% heavier) and its fixed load is 4.4 fF. The switches, the starve devices, the device count and the code-0 delay (about 140 ps a stage at vmid and tt) are unchanged. The heavier upper bits are needed because a capacitor that floated behind its off switch is not fully charged at the first edge after its bit closes. With plain trims code 16 came out only 0.16% slower than code 15 in the bench's code sequence.
+
+Line bench runs of 2026-12-21 (`signoff sim signoff/mdll.toml line`, schematic):
+
+| Figure | tt before | ss before | ff before | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| fout_min, fout_max (GHz) | 1.13, 8.47 | 0.93, 5.71 | 1.13, 11.2 | 1.46, 8.46 | 1.27, 5.84 | 1.38, 10.7 |
+| least overlap | 72.4% | 52.8% | 84.7% | 85.7% | 75.9% | 90.8% |
+| band span, least and largest | 1.31, 1.55 | 1.19, 1.34 | 1.56, 1.78 | 1.38, 1.62 | 1.235, 1.41 | 1.62, 1.81 |
+| largest adjacent step | 9.1% | 9.3% | 9.7% | 5.9% | 5.9% | 6.4% |
+| order violations | 0 | 0 | 0 | 0 | 0 | 0 |
+| code-0 move with history | 0.31% | 1.09% | 0.20% | 0.41% | 1.01% | 0.29% |
+| middle band at 500 MHz | 7 | 2 | 10 | 10 | 3 | 13 |
+
+Trials that were set aside, on a one-stage scratch deck that matched the bench to 0.1% at ss: three fins on both inverter devices (9.4% step, and the most loop gain at ff), four on both (9.1%), three nmos fins (span 1.230 at ss and a worse duty cycle), four pmos fins (about 30% more line slope at tt, past the bandwidth row) and bank scales of 0.68, 0.63 and 0.60 (steps of 7.0, 6.6 and 6.4%, too little margin).
+
+The middle bands move from 7, 2 and 10 to 11, 3 and 15, and the line slope at the lock point rises. The pump's band groups (bands 0 to 3, 4 to 7 and 8 to 31) were kept, because the model bench then gives a = 0.13, 0.16 and 0.23 at tt, ss and ff, against 0.22, 0.12 and 0.24 before, with tt moving into the one-leg group. The loop bench at tt overrides band 11, the middle band, and keeps bands 2 and 10 at ss and ff, which lie inside the new c_lo to c_hi ranges of 1 to 5 and 8 to 22. The history of the nmos bank (code-0 move) is unchanged by these sizes.
