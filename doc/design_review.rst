@@ -120,7 +120,10 @@ in ``signoff/pending`` with the same reason.
      - At ss the bank reaches far past 2T at 500 MHz (line bench at ss: code 0 at 1.60 to 1.91 ns, code 31 at 7.91 ns at vlo), so some codes give D near 4 ns. An override to such a code, or a wake into an interrupted search, lets acquire settle at D = 2T with lock high while the half-stage pulses merge.
      - Before acquire, every band not confirmed by the search (overrides included) must read late at vlo and early at vhi. A search interrupted by standby restarts on wake. Both are rules of the logic, which is not built yet.
      - Logic bench cases for an override near 2T and for standby during
-       search.
+       search. The override case takes the band whose range holds 2T and
+       lies nearest it at vmid, because on the resized stage no band at tt
+       comes within 15% of 2T at vmid, while band 31 still reaches past 2T
+       at vlo.
    * - DR-13
      - serious
      - At tt the band with D(vmid) nearest T kept 146 ps of fast-side range and lost T entirely at 0.665 V and 125 °C (D(vhi) 93 ps above T). Supply and temperature at fixed process move D(vmid) by -9.9% to +11.1% (doc/cases/drift.md, a study with a bench current source in place of the bias block).
@@ -179,8 +182,9 @@ run that covers each.
        gates.
      - The starve bias carries so little ripple at f_ref that the nine
        intervals differ by at most 1 ps with no mismatch.
-     - Loop bench (``intervals_pp_ps``): 7.42 ps at tt on the present
-       bias. Open as ``bias_ripple``. A sampled-loop bias reached an
+     - Loop bench (``intervals_pp_ps``): 4.96 ps at tt, 3.66 ps at ss and
+       26.7 ps at ff on the present bias and stage (runs of 2026-12-21 and
+       2026-12-22). Open as ``bias_ripple``. A sampled-loop bias reached an
        estimated 0.4 to 1.1 ps on the bias bench and was set aside for its
        wake and run time (doc/failures/bias-sampled-loop.md). A filtered
        continuous bias with precharged poles reached 0.35% stage-current
@@ -229,9 +233,8 @@ run that covers each.
        the dummy taps of the input buffers and the taps of the line bench
        now carry their combiner-input load. The loop bench runs the settling
        and the period step side by side and prints the CPU time of each,
-       1557 s and 1493 s at tt for 70 and 66 cycles in the CI run of fec0763,
-       so the settling run is still over 25 minutes beside seven other
-       benches (lock_run_time). The
+       1298 s and 1014 s at tt for 80 and 66 cycles with gear on the resized
+       stage (run of 2026-12-22, doc/failures/loop-tt-trap-stall.md). The
        lock runs at ss and ff still stop at a 2 ps step, so those corners
        take the two-run form (DR-32). The line runs of the model bench and
        the loop bench's stair take trap at ff (DR-30).

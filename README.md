@@ -30,14 +30,14 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 1.09 ps | 0.33 ps (model) | 0.15 ps (model) | at most 10 ps | loop bench |
-| phase error at the first compared edge | 406 ps | 252 ps (model) | 547 ps (model) | at least 100 ps | loop bench |
+| phase error over the last 20 cycles of the settling run | 1.80 ps | 0.47 ps (model) | 0.12 ps (model) | at most 10 ps | loop bench |
+| phase error at the first compared edge | 481 ps | 144 ps (model) | 641 ps (model) | at least 100 ps | loop bench |
 | output rising edges in each reference cycle | 9 (last 20) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench |
-| corrections against the error in the transistor run | | 0 of 27 | 0 of 16 | none | loop bench, two-run form |
-| supply power in lock at 4.5 GHz into 100 fF | 0.86 mW | 0.75 mW | 0.94 mW | at most 20 mW at tt | loop bench |
-| model against transistors, settling and period step | 15.6% | 15.7% (period step) | 16.7% (period step) | at most 20% | loop bench |
-| nine output intervals, peak to peak | 7.42 ps | 4.48 ps | 20.6 ps | 1 ps budget | loop bench |
-| output duty cycle | 45.7% | 47.7% | 44.5% | 47 to 53% (stretch) | loop bench |
+| corrections against the error in the transistor run | | 0 of 24 | 0 of 12 | none | loop bench, two-run form |
+| supply power in lock at 4.5 GHz into 100 fF | 0.82 mW | 0.72 mW | 0.97 mW | at most 20 mW at tt | loop bench |
+| model against transistors, settling and period step | 8.6% | 14.2% (period step) | 22.1% (period step, missed) | at most 20% | loop bench |
+| nine output intervals, peak to peak | 4.96 ps | 3.66 ps | 26.7 ps | 1 ps budget | loop bench |
+| output duty cycle | 48.8% | 52.3% | 46.3% | 47 to 53% (stretch) | loop bench |
 | static phase error | | 0.24 ps | | at most 10 ps | pfdcp bench |
 | output range over all bands (300 MHz low end, 500 MHz high end) | 1.46 to 8.46 GHz | 1.27 to 5.84 GHz | 1.38 to 10.65 GHz | 2.7 to 4.5 GHz covered | line bench |
 | least overlap of adjacent bands, largest span | 85.7%, 1.62 | 75.9%, 1.41 | 90.8%, 1.81 | at least 10%, at most 2 | line bench |
@@ -54,7 +54,7 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 
 In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Edge spacing, random jitter and the flow have no figure yet. The block benches were also run once at the crossings, with the results in doc/crossings.md.
 
-The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run in the CI run of fec0763.
+The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks).
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 
@@ -73,9 +73,9 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 7 late at vlo and early at vhi, acquires from the vlo preset and locks within 0.4 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 16%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.4 ps, the transistors hold nine edges a cycle through a period step and correct every error in the right direction, and the model follows their step within 17%. The line bench covers 2.7 to 4.5 GHz with overlapping bands at every corner. The pump ratio falls with the band group, which holds the loop bandwidth between 10 and 22 MHz at every corner, and the model relocks within 50 cycles with at least 6% of drift margin. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
+The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 11 late at vlo and early at vhi, acquires from the vlo preset and locks within 1.8 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 9%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.5 ps and the transistors hold nine edges a cycle through a period step and correct every error in the right direction. The model follows their step within 14% at ss and 22% at ff, which misses the 20% row. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.4% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.13 and 0.21 and the bandwidth between 11 and 19 MHz, and the model relocks within 48 cycles with at least 9.5% of drift margin. The bias wakes within 7 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
 
-Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch, the band steps exceed the plan's 7%, and the duty cycle misses the stretch row at tt and ff. A reworked bias and stage that met the ripple and band plans on their own benches were set aside because they doubled the closed loop's run time (doc/failures/bias-sampled-loop.md). The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late. The model's period step differs from the transistors' by 22% at ff. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch after three attempts at it, and the bias current stands up to 14% above C_s·f_ref·vctl against the plan's 5%. A code's delay still depends on the codes before it by up to 1%, and the duty cycle misses the stretch row at ff. The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

@@ -74,44 +74,44 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`), in the clean-clone CI run of commit fec0763, with runs of 70 and 66 cycles and the step at cycle 52. The settling run ends 20 cycles after lock, so its lock figure covers the first 20 locked cycles. With 80 cycles (CI run of 5e0917b) the last 20 cycles gave 0.36 ps. The start error, power, duty cycle and intervals were the same to 0.01 ps or 0.1%, and the step figures moved by up to 0.4 ps and 0.4 points, because the step now comes eight cycles earlier. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator. The bench-only wrapper (benches/cosim/) writes band override 7, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
+The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`, run of 2026-12-22 on the resized stage and the bias with its wake mend), with runs of 80 and 66 cycles and the step at cycle 52. The settling run ends 22 cycles after lock, so its lock figure covers the first locked cycles. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator, integrated with gear at a 2 ps step, because trap stopped the settling run in lock (doc/failures/loop-tt-trap-stall.md). The bench-only wrapper (benches/cosim/) writes band override 11, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
 
 | Figure | Value | Limit |
 |---|---|---|
-| cycles in search (confirmation of band 7 at vlo and vhi), acquire, locked | 22, 28, 20 | |
-| phase error at the first compared edge | 406 ps | at least 100 ps |
-| largest phase error over the last 20 cycles | 1.09 ps | at most 10 ps |
+| cycles in search (confirmation of band 11 at vlo and vhi), acquire, locked | 22, 36, 22 | |
+| phase error at the first compared edge | 481 ps | at least 100 ps |
+| largest phase error over the last 20 cycles | 1.80 ps | at most 10 ps |
 | output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
-| supply power in lock at 4.5 GHz | 0.86 mW | at most 20 mW |
-| output duty cycle | 45.7% | 47 to 53% (stretch, missed) |
-| nine output intervals in lock | 221.5, 224.0, 225.4, 225.7, 224.2, 221.7, 219.4, 218.3, 219.9 ps | |
-| their peak to peak, no mismatch | 7.42 ps | 1 ps budget (missed, bias_ripple) |
-| P9 − P0 − T in lock | −0.35 ps | |
-| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.6 ps | |
-| model against transistors (settling, period step) | 15.6%, 3.9% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1557 s and 1493 s (CI run of fec0763) | 25 minutes each (settling run missed, lock_run_time) |
+| supply power in lock at 4.5 GHz | 0.82 mW | at most 20 mW |
+| output duty cycle | 48.8% | 47 to 53% (stretch) |
+| nine output intervals in lock | 221.5, 223.1, 224.3, 224.5, 223.9, 222.2, 220.7, 219.5, 220.3 ps | |
+| their peak to peak, no mismatch | 4.96 ps | 1 ps budget (missed, bias_ripple) |
+| P9 − P0 − T in lock | 0.11 ps | |
+| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.2 ps | |
+| model against transistors (settling, period step) | 8.6%, 6.0% | at most 20% |
+| CPU time of the settling run and the step run, one thread each | 1298 s and 1014 s | 25 minutes each |
 
-The CPU time of a cycle depends on how busy the machine is, about 19 s in the tt runs made alone (80 and 78 cycles, 2026-12-21) and 22 s in CI beside seven other benches. The duty cycle falls short because the first half of a line stage, which sets the pulse width, takes 0.40 to 0.46 of the stage (doc/failures/line-half-stage-duty.md).
+The CPU time of a cycle depends on the machine and on how busy it is. The runs above were made beside two to four other ngspice runs, at about 16 s a cycle with gear. The former stage took 1557 s for 70 cycles with trap in the CI run of fec0763 on a slower machine.
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
-| band | 2 | 10 | |
-| model settling: first error, largest error over the last 20 cycles | 252 ps, 0.33 ps | 547 ps, 0.15 ps | at least 100 ps, at most 10 ps |
-| transistor run: start vctl | 0.389 V | 0.425 V | |
-| first phase error, and the last before the step | 33.4 ps, -4.4 ps | 25.5 ps, 0.07 ps | |
-| drift over the 8 cycles before the step | 0.17 ps a cycle | 0.22 ps a cycle | |
-| first error after the step, less the pre-step mean | -18.9 ps | -16.9 ps | |
-| model against transistors, period step | 15.7% | 16.7% | at most 20% |
-| corrections against the error (outside 2 ps) | 0 of 27 | 0 of 16 | none |
+| band | 2 | 16 | |
+| model settling: first error, largest error over the last 20 cycles | 144 ps, 0.47 ps | 641 ps, 0.12 ps | at least 100 ps, at most 10 ps |
+| transistor run: start vctl | 0.321 V | 0.442 V | |
+| first phase error, and the last before the step | 35.2 ps, -3.6 ps | 123.7 ps, 0.25 ps | |
+| drift over the 8 cycles before the step | 0.43 ps a cycle | 0.05 ps a cycle | |
+| first error after the step, less the pre-step mean | -18.0 ps | -17.4 ps | |
+| model against transistors, period step | 14.2% | 22.1% | at most 20% (ff missed) |
+| corrections against the error (outside 2 ps) | 0 of 24 | 0 of 12 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | exactly 9 |
-| supply power | 0.75 mW | 0.94 mW | |
-| output duty cycle | 47.7% | 44.5% | 47 to 53% (stretch) |
-| nine output intervals, peak to peak | 4.48 ps | 20.6 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run (CI run of fec0763) | 517 s, 1408 s | 586 s, 1389 s | |
+| supply power | 0.72 mW | 0.97 mW | |
+| output duty cycle | 52.3% | 46.3% | 47 to 53% (stretch) |
+| nine output intervals, peak to peak | 3.66 ps | 26.7 ps | 1 ps budget |
+| CPU time of the bias pre-run and the transistor run | 289 s, 850 s | 398 s, 1139 s | |
 
-At ss the difference from the model grows from 6.5% of the step on the first cycle after it to 15.7% on the twelfth, at about the rate of the drift before the step, so most of that figure is what is left of the transistor run's start transient (doc/failures/loop-check-start-drift.md). At ff the largest difference is on the first cycle after the step.
+These are loop bench runs of 2026-12-21 (ss) and 2026-12-22 (ff) on the resized stage. At ff the loop bench first held band 10, which on the resized stage lies near the low end of the band range, where the check run started 251 ps from lock and the period step differed from the model by 37.6%. It now holds the middle band 16, which starts 124 ps from lock with almost no drift left at the step, and still differs by 22.1%, against 16.7% for band 10 on the former stage (mdll:spec:model_agreement in signoff/pending).
 
 The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21, on the resized stage and the bias with its wake mend) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band. The bench also measures the stair of the band that the loop bench holds at the corner where that is not the middle band (band 2 at ss), so the committed table serves the loop bench's comparison, and it counts the parameters of the committed table that differ from its own fit by more than one part in a million. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
