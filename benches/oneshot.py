@@ -19,20 +19,20 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
 # dlo and dhi at 500 and 300 MHz as printed by the line bench (benches/line.sp) at the
-# corner, runs of 2026-12-21 on the present stage and bias.
+# corner, in the clean-clone CI run of commit ddc0698 on the present stage and bias.
 CODES = {
     "tt": {
-        500: {"vlo": [(6, 1.990, 0), (7, 2.080, 1)], "vhi": [(15, 1.992, 0), (16, 2.016, 1)]},
-        300: {"vlo": [(9, 3.270, 0), (10, 3.404, 1)], "vhi": [(24, 3.246, 0), (25, 3.340, 1)]},
+        500: {"vlo": [(6, 1.989, 0), (7, 2.079, 1)], "vhi": [(15, 1.998, 0), (16, 2.022, 1)]},
+        300: {"vlo": [(9, 3.220, 0), (10, 3.351, 1)], "vhi": [(25, 3.328, 0), (26, 3.410, 1)]},
     },
     "ss": {
-        500: {"vlo": [(0, 1.903, 0), (1, 2.010, 1)], "vhi": [(5, 1.996, 0), (6, 2.088, 1)]},
-        300: {"vlo": [(6, 3.265, 0), (7, 3.420, 1)], "vhi": [(15, 3.298, 0), (16, 3.343, 1)]},
+        500: {"vlo": [(0, 1.903, 0), (1, 2.011, 1)], "vhi": [(5, 1.996, 0), (6, 2.089, 1)]},
+        300: {"vlo": [(6, 3.266, 0), (7, 3.421, 1)], "vhi": [(15, 3.304, 0), (16, 3.350, 1)]},
     },
 }
 # ff has no table, so the bench fails there. its reading runs need the 1 ps step and take about
 # 45 minutes, and the 500 MHz vlo run stopped in its starting point on the former stage; the
-# line bench puts the crossings at 500 MHz vlo 7/8 and vhi 22/23, 300 MHz vlo 7/8 and vhi 26/27
+# line bench puts the crossings at 500 MHz vlo 8/9 and vhi 22/23, 300 MHz vlo 7/8 and vhi 27/28
 
 # the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}

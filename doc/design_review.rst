@@ -214,8 +214,8 @@ run that covers each.
        3.447 ns), so the band order broke at the MSB.
      - Codes monotonic at every corner. The search takes the middle code of
        [c_lo, c_hi] and confirms it, so one code off costs margin, not lock.
-     - Line bench (``mono_violations`` 0 at every corner, smallest adjacent
-       step 1.2%, 1.3% and 1.4% at tt, ss and ff, runs of 2026-12-21) and
+     - Line bench (``mono_violations`` 0 at every corner, CI run of
+       ddc0698) and
        the logic bench case with a non-monotonic code step. The upper bank
        bits are trimmed heavier, because a capacitor that floated behind
        its off switch is short of charge at the first edge after its bit
@@ -233,8 +233,9 @@ run that covers each.
        the dummy taps of the input buffers and the taps of the line bench
        now carry their combiner-input load. The loop bench runs the settling
        and the period step side by side and prints the CPU time of each,
-       1298 s and 1014 s at tt for 80 and 66 cycles with gear on the resized
-       stage (run of 2026-12-22, doc/failures/loop-tt-trap-stall.md). The
+       1224 s and 1013 s at tt for 80 and 66 cycles with gear on the resized
+       stage in the CI run of ddc0698, inside 25 minutes on this machine
+       (doc/failures/loop-tt-trap-stall.md). The
        lock runs at ss and ff still stop at a 2 ps step, so those corners
        take the two-run form (DR-32). The line runs of the model bench and
        the loop bench's stair take trap at ff (DR-30).
@@ -261,9 +262,9 @@ run that covers each.
      - Logic bench cases for loss of lock with and without auto relock and
        for a wake into a band that fails its confirmation. The stage was
        resized (3-fin inverter pmos, bank at 0.57 of the former unit), and
-       the line bench gives a largest step of 5.9%, 5.9% and 6.4% and a
-       least span of 1.38, 1.235 and 1.62 at tt, ss and ff
-       (doc/failures/dstage-band-plan.md). Model bench (``drift_margin``):
+       the line bench gives a largest step of 5.8%, 5.9% and 5.9% and a
+       least span of 1.38, 1.235 and 1.57 at tt, ss and ff (CI run of
+       ddc0698, doc/failures/dstage-band-plan.md). Model bench (``drift_margin``):
        9.8%, 9.5% and 18.1% at tt, ss and ff (runs of 2026-12-21).
    * - DR-23
      - serious

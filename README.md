@@ -24,7 +24,7 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit fec0763 on 2026-12-21 (`signoff run signoff/mdll.toml`, 90 minutes, SIGNOFF OPEN, all three faults caught), and the same benches run alone that day (`signoff sim`) gave the same figures, except the CPU times of the tt lock runs, which depend on how busy the machine is.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit ddc0698 on 2026-12-22 (`signoff run signoff/mdll.toml`, spec check 2386 s and OPEN, every failing spec row on the pending list), unless its row names another run, and the loop and model benches run alone (`signoff sim`) the same days gave the same figures, except the CPU times. That run ended in SIGNOFF FAIL on the fault check, because the band-bit fault patch no longer applied to the resized stage. The pump and logic faults were caught. The patch was made again on the present stage, and the line bench on a patched copy is named in doc/datasheet.md. The whole CI was not run again.
 
 At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model with the committed table of the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 
@@ -38,17 +38,17 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 | model against transistors, settling and period step | 8.6% | 14.2% (period step) | 22.1% (period step, missed) | at most 20% | loop bench |
 | nine output intervals, peak to peak | 4.96 ps | 3.66 ps | 26.7 ps | 1 ps budget | loop bench |
 | output duty cycle | 48.8% | 52.3% | 46.3% | 47 to 53% (stretch) | loop bench |
-| static phase error | | 0.24 ps | | at most 10 ps | pfdcp bench |
-| output range over all bands (300 MHz low end, 500 MHz high end) | 1.46 to 8.46 GHz | 1.27 to 5.84 GHz | 1.38 to 10.65 GHz | 2.7 to 4.5 GHz covered | line bench |
-| least overlap of adjacent bands, largest span | 85.7%, 1.62 | 75.9%, 1.41 | 90.8%, 1.81 | at least 10%, at most 2 | line bench |
-| largest adjacent step, least span, order violations | 5.9%, 1.38, 0 | 5.9%, 1.235, 0 | 6.4%, 1.62, 0 | 7%, 1.222 (plan), none | line bench |
+| static phase error | | 0.29 ps | | at most 10 ps | pfdcp bench |
+| output range over all bands (300 MHz low end, 500 MHz high end) | 1.48 to 8.43 GHz | 1.27 to 5.84 GHz | 1.52 to 10.78 GHz | 2.7 to 4.5 GHz covered | line bench |
+| least overlap of adjacent bands, largest span | 85.5%, 1.60 | 75.9%, 1.41 | 90.0%, 1.89 | at least 10%, at most 2 | line bench |
+| largest adjacent step, least span, order violations | 5.8%, 1.38, 0 | 5.9%, 1.235, 0 | 5.9%, 1.57, 0 | 7%, 1.222 (plan), none | line bench |
 | loop gain a and bandwidth at the middle band | 0.129, 11.0 MHz | 0.157, 13.6 MHz | 0.212, 19.0 MHz | 8 to 25 MHz | model bench (model) |
 | relock from standby | 46 cycles | 48 cycles | 47 cycles | at most 50 | model bench (model) |
 | bias wake, model bench and bias bench | 6 and 6 cycles | 7 and 7 cycles | 5 and 5 cycles | at most 10 | model bench, bias bench |
 | drift margin at 50 °C either way | 9.8% | 9.5% | 18.1% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
 | committed model table parameters that differ from the bench's fit | 0 | 0 | 0 | none | model bench |
-| one-shot sign readings wrong | 6 of 16 | 2 of 16 | no table | none | oneshot bench |
+| one-shot sign readings wrong | 8 of 16 (run of 2026-12-22) | 2 of 16 | no table | none | oneshot bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
@@ -73,9 +73,9 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 11 late at vlo and early at vhi, acquires from the vlo preset and locks within 1.8 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 9%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.5 ps and the transistors hold nine edges a cycle through a period step and correct every error in the right direction. The model follows their step within 14% at ss and 22% at ff, which misses the 20% row. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.4% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.13 and 0.21 and the bandwidth between 11 and 19 MHz, and the model relocks within 48 cycles with at least 9.5% of drift margin. The bias wakes within 7 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
+The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 11 late at vlo and early at vhi, acquires from the vlo preset and locks within 1.8 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 9%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.5 ps and the transistors hold nine edges a cycle through a period step and correct every error in the right direction. The model follows their step within 14% at ss and 22% at ff, which misses the 20% row. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.9% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.13 and 0.21 and the bandwidth between 11 and 19 MHz, and the model relocks within 48 cycles with at least 9.5% of drift margin. The bias wakes within 7 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
 
-Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late. The model's period step differs from the transistors' by 22% at ff. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch after three attempts at it, and the bias current stands up to 14% above C_s·f_ref·vctl against the plan's 5%. A code's delay still depends on the codes before it by up to 1%, and the duty cycle misses the stretch row at ff. The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late (8 of 16 at tt). The model's period step differs from the transistors' by 22% at ff. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch after three attempts at it, and the bias current stands up to 14% above C_s·f_ref·vctl against the plan's 5%. A code's delay still depends on the codes before it by up to 1%, and the duty cycle misses the stretch row at ff. The noise budget, the mismatch run, the doubled wire loads and the logic's flow are not built.
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

@@ -89,9 +89,9 @@ The lock figures come from the loop bench at tt (`make lock`, that is `signoff s
 | P9 − P0 − T in lock | 0.11 ps | |
 | first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.2 ps | |
 | model against transistors (settling, period step) | 8.6%, 6.0% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1298 s and 1014 s | 25 minutes each |
+| CPU time of the settling run and the step run, one thread each | 1224 s and 1013 s (CI run of ddc0698) | 25 minutes each |
 
-The CPU time of a cycle depends on the machine and on how busy it is. The runs above were made beside two to four other ngspice runs, at about 16 s a cycle with gear. The former stage took 1557 s for 70 cycles with trap in the CI run of fec0763 on a slower machine.
+The same runs gave every figure above to the digits shown in the clean-clone CI run of commit ddc0698, beside seven other benches. The CPU time of a cycle depends on the machine and on how busy it is, about 15 s with gear here. The former stage took 1557 s for 70 cycles with trap in the CI run of fec0763 on a machine that ran the same decks about twice as slowly, where these runs would not fit in 25 minutes.
 
 At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
 
@@ -109,7 +109,7 @@ At ss and ff a lock run needs a 1 ps step and would take about an hour of one th
 | supply power | 0.72 mW | 0.97 mW | |
 | output duty cycle | 52.3% | 46.3% | 47 to 53% (stretch) |
 | nine output intervals, peak to peak | 3.66 ps | 26.7 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run | 289 s, 850 s | 398 s, 1139 s | |
+| CPU time of the bias pre-run and the transistor run (CI run of ddc0698) | 378 s, 913 s | 319 s, 1052 s | |
 
 These are loop bench runs of 2026-12-21 (ss) and 2026-12-22 (ff) on the resized stage. At ff the loop bench first held band 10, which on the resized stage lies near the low end of the band range, where the check run started 251 ps from lock and the period step differed from the model by 37.6%. It now holds the middle band 16, which starts 124 ps from lock with almost no drift left at the step, and still differs by 22.1%, against 16.7% for band 10 on the former stage (mdll:spec:model_agreement in signoff/pending).
 
@@ -130,18 +130,18 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behi
 
 With the resized stage the middle band at tt moves into the one-leg pump group, and every corner sits inside the loop-gain budget (doc/failures/dstage-band-plan.md).
 
-The line bench (`signoff sim signoff/mdll.toml line --corner X`, runs of 2026-12-21 on the resized stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.16% over a run.
+The line bench (`signoff sim signoff/mdll.toml line --corner X`, in the clean-clone CI run of commit ddc0698 on the resized stage and the mended bias) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.10% over a run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| output range (300 MHz low end, 500 MHz high end) | 1.46 to 8.46 GHz | 1.27 to 5.84 GHz | 1.38 to 10.65 GHz | 2.7 to 4.5 GHz covered |
-| least overlap of adjacent bands | 85.7% | 75.9% | 90.8% | at least 10% |
-| band span, largest and smallest | 1.62, 1.38 | 1.41, 1.235 | 1.81, 1.62 | at most 2, and at least 1.222 (plan) |
-| largest adjacent step | 5.9% | 5.9% | 6.4% | 7% (plan) |
+| output range (300 MHz low end, 500 MHz high end) | 1.48 to 8.43 GHz | 1.27 to 5.84 GHz | 1.52 to 10.78 GHz | 2.7 to 4.5 GHz covered |
+| least overlap of adjacent bands | 85.5% | 75.9% | 90.0% | at least 10% |
+| band span, largest and smallest | 1.60, 1.38 | 1.41, 1.235 | 1.89, 1.57 | at most 2, and at least 1.222 (plan) |
+| largest adjacent step | 5.8% | 5.9% | 5.9% | 7% (plan) |
 | order violations | 0 | 0 | 0 | none |
-| code 0 after code 31 against after power-up | 0.41% | 1.01% | 0.29% | |
+| code 0 after code 31 against after power-up | 0.40% | 1.01% | 0.26% | |
 
-The pfdcp bench gives a static phase error of 0.24 ps at ss (run of 2026-12-21). The bias bench gives a wake of 6, 7 and 5 cycles at tt, ss and ff, over sixteen judged cycles (runs of 2026-12-21, doc/failures/bias-wake-window.md). The oneshot bench (runs of 2026-12-21 on the resized stage, reading runs on gear) read 6 of 16 signs wrong at tt and 2 of 16 at ss, and has no ff table. As before the resizing, every wrong reading is a code that the line bench puts early (by 4 to 63 ps) reading late. The finer band steps put the bracketing codes nearer T, 8 to 10 ps at 500 MHz at tt, so the same late bias of the first edge through an idle line turns more of them (DR-25). The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 0.29 ps at ss (CI run of ddc0698). The bias bench gives a wake of 6, 7 and 5 cycles at tt, ss and ff, over sixteen judged cycles (runs of 2026-12-21, doc/failures/bias-wake-window.md). The oneshot bench (reading runs on gear) read 8 of 16 signs wrong at tt (run of 2026-12-22, with the code table from the line bench of the CI run of ddc0698) and 2 of 16 at ss (CI run of ddc0698), and has no ff table. As before the resizing, every wrong reading is a code that the line bench puts early (by 2 to 63 ps) reading late. The finer band steps put the bracketing codes nearer T, 2 to 11 ps at 500 MHz at tt, so the same late bias of the first edge through an idle line turns more of them (DR-25). The CI run itself read 6 of 16 at tt with a table taken before the bias wake mend, whose 300 MHz vhi pair the mended bias had moved by one code. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. They were last repeated after the stage's resizing and the bias wake mend (2026-12-21). Every judged row is met there but the band span at ff, 125 °C and 0.665 V, 2.05 against 2, because the bias current there stands 32% above C_s·f_ref·vctl at vhi against 16% at vlo (bias_gain). The bias wakes in 8 cycles at ss and -40 °C and in 5 at ff, 125 °C and 0.665 V. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs one pulse pair after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
