@@ -202,6 +202,8 @@ def main():
     commands.add_parser("model", help="block runs, fits and the model with the controller")
     loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
     loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
+    search = commands.add_parser("search", help="transistor run at tt with the band override off, from reset to lock")
+    search.add_argument("--fref", type=float, choices=(300e6, 500e6), required=True, help="reference rate, Hz")
     args = parser.parse_args()
     try:
         if args.command == "model":
@@ -209,6 +211,9 @@ def main():
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
             sys.exit(loop_bench.main(args.params))
+        elif args.command == "search":
+            from mdllbench import search as search_bench
+            sys.exit(search_bench.main(args.fref))
     except (blocks.BenchError, MeasureError) as error:
         fail(str(error))
 

@@ -2,6 +2,7 @@
 // because vlnggen reorders the ports of the top module.
 module mdll_cosim #(
     parameter int BAND = 0,
+    parameter int OVERRIDE = 1,
     parameter int PRESET = 1,
     parameter int WAKE = 2,
     parameter int LOCK_COUNT = 8,
@@ -51,7 +52,7 @@ module mdll_cosim #(
             4'd4: begin reg_addr = 3'd2; reg_wdata = 16'(WAKE); end
             4'd5: begin reg_addr = 3'd3; reg_wdata = 16'(LOCK_COUNT); end
             4'd6: begin reg_addr = 3'd6; reg_wdata = 16'(SETTLE | (SIGN_WAIT << 4)); end
-            4'd7: begin reg_addr = 3'd0; reg_wdata = 16'(1 | (1 << 3) | (PRESET << 4)); end
+            4'd7: begin reg_addr = 3'd0; reg_wdata = 16'(1 | (OVERRIDE << 3) | (PRESET << 4)); end
             default: reg_we = 1'b0;
         endcase
     end

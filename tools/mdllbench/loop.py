@@ -82,6 +82,7 @@ PROBES = {
     "state2": "v(s_state2)",
     "state1": "v(s_state1)",
     "state0": "v(s_state0)",
+    **{f"b{bit}": f"v(s_b{bit})" for bit in range(5)},
 }
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no such vector|"
                      r"could not find|unknown subckt|not found|cannot open|can't find|unable to",
@@ -105,6 +106,8 @@ class Corner:
     step: float
     duty: float
     method: str = "trap"
+    fref: float = FREF
+    override: bool = True
 
 
 @dataclass
@@ -118,10 +121,10 @@ class Run:
     edges: np.ndarray | None = None
 
 
-def reference_edges(count, step_edge=None):
+def reference_edges(count, step_edge=None, fref=FREF):
     # rising edges of the reference in a lock run, the first 0.3 periods in so that the
     # bias run can end in the low phase
-    period = 1 / FREF
+    period = 1 / fref
     edges = [0.3 * period]
     for index in range(1, count):
         if step_edge is not None and index >= step_edge:
@@ -166,7 +169,7 @@ def write_bias_deck(corner, folder, vctl=None):
     # the bias settles with the line and detector held idle and vctl preset to vlo, the state
     # from which the logic makes its first reading; the final node voltages seed the lock runs.
     # with vctl given, the presets stay off and vctl is held at that level
-    period = 1 / FREF
+    period = 1 / corner.fref
     edges = period / 2 + np.arange(BIAS_CYCLES) * period
     stop = edges[-1] + 0.7 * period
     level = {name: 0.0 for name in CONTROLS[:8]}
@@ -238,7 +241,7 @@ def write_lock_deck(corner, run, library, edges, state):
 
 def write_run_deck(corner, path, title, controls, edges, state, probes):
     # the macro from a settled bias state, under the given control sources
-    stop = edges[-1] + 0.7 / FREF
+    stop = edges[-1] + 0.7 / corner.fref
     lines = deck_head(corner, title)
     lines += [
         f"Vsupply vdd 0 {corner.vdd}",
@@ -295,13 +298,13 @@ def bias_run(corner, folder, vctl=None):
 
 
 def build_logic(corner, run, wake):
-    parameters = {"BAND": corner.band, "PRESET": cosim.PRESETS[run.preset], "WAKE": wake,
+    parameters = {"BAND": corner.band, "OVERRIDE": int(corner.override), "PRESET": cosim.PRESETS[run.preset], "WAKE": wake,
                   "LOCK_COUNT": LOCK_COUNT, "SETTLE": SETTLE, "SIGN_WAIT": SIGN_WAIT}
     return cosim.build(run.folder / "logic", parameters)
 
 
 def lock_run(corner, run, library, state):
-    run.edges = reference_edges(run.cycles, run.step_edge)
+    run.edges = reference_edges(run.cycles, run.step_edge, corner.fref)
     write_lock_deck(corner, run, library, run.edges, state)
     run.cpu = ngspice(run.folder, "lock.sp", "lock.log")
     if not (run.folder / "waves.txt").is_file():
