@@ -5,7 +5,7 @@ PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all build lock test unit signoff line pfdcp loop model model-params crossings logic rtl-lint rtl-synth clean
+.PHONY: all build lock test unit signoff line pfdcp loop model model-params crossings logic rtl-lint rtl-synth clean search search500 search300
 
 all: build
 
@@ -42,6 +42,12 @@ rtl-synth:
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the search on transistors from reset to lock at tt, band override off, outside CI (make -j 2 search)
+search: search500 search300
+
+search500 search300:
+	$(SIGNOFF) sim benches/search.toml $@ --corner tt -j 1 --out build/$@
 
 # committed per-corner model parameters, fitted by the model bench on the present blocks
 MODEL_CORNERS := tt ss ff
