@@ -12,6 +12,7 @@ all: build
 build: rtl-lint
 	$(PYTHON) -m compileall -q tools benches
 	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) validate benches/search.toml
 
 # transistor lock runs with the logic co-simulated, and the model against them, at the typical corner
 lock: build
