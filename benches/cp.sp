@@ -69,6 +69,10 @@ Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240
 Cwbp vbp 0 {15f*cscale}
 Cwbn vbn 0 {15f*cscale}
 
+* copy of the bias reference device, drain at the held vctl, so it carries I_s
+Ncopy dcopy vbp vdd vdd pmos_lvt l=40n nfin=4
+vcopy dcopy 0 {4*vdd/7}
+
 .tran 5p 156n
 
 .control
@@ -108,6 +112,8 @@ let mmid = mm[0]
 let mhi = mm[1]
 meas tran icp avg i(vset) from=59n to=60n
 let icpu = icp * 1e6
+meas tran icopy avg i(vcopy) from=59n to=60n
+let pump_ratio = abs(icp / icopy)
 meas tran ev1 find v(vctl) at=145n
 meas tran eh1 find v(vhi) at=140n
 meas tran ev2 find v(vctl) at=150n
@@ -149,6 +155,7 @@ echo "mismatch_mid_pct = $&mmid"
 echo "mismatch_hi_pct = $&mhi"
 echo "mismatch_pct = $&worst"
 echo "icp_ua = $&icpu"
+echo "pump_ratio = $&pump_ratio"
 echo "preset_err_mv = $&perr"
 echo "preset_ok = $&pok"
 echo "pump_wake_cycles = $&pwake"

@@ -132,6 +132,7 @@ let line_b_ns = 1e9*line_b
 let rep_b_ns = 1e9*rep_b
 let gap_b_ps = 1e12*(line_b - rep_b)
 let gate_delay_ps = 1e12*(rep_b - ref2_b)
+let gate_match_ps = abs(gap_b_ps)
 
 * case (c)
 meas tran ref_c when v(ref)=$&half rise=1 td=42n
@@ -170,6 +171,7 @@ echo "line_c_ns = $&line_c_ns"
 echo "en_skew_c_ps = $&en_skew_c_ps"
 echo "gap_a_ps = $&gap_a_ps"
 echo "gap_b_ps = $&gap_b_ps"
+echo "gate_match_ps = $&gate_match_ps"
 echo "gap_c_ps = $&gap_c_ps"
 .endc
 .end

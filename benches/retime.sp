@@ -62,7 +62,9 @@ while k < 6
   let k = k + 1
 end
 let sign_bias_ps = (lo + hi)/2/1p
+let sign_bias_abs_ps = abs(sign_bias_ps)
 echo "sign_bias_ps = $&sign_bias_ps"
+echo "sign_bias_abs_ps = $&sign_bias_abs_ps"
 
 * window edge by bisection: win is 1 at 10 ps and 0 at 42 ps
 let lo = 10p

@@ -1,10 +1,12 @@
 import argparse
 import csv
+import os
 import sys
 
 import numpy as np
 
 from .loop import PS, measure_loop, phase_errors
+from .order import band_order, read_stage_delays
 from .record import MeasureError, read_record
 
 
@@ -39,6 +41,10 @@ def parse(argv):
     add_common(cycles)
     cycles.add_argument("--vctl")
     cycles.add_argument("--csv", required=True)
+
+    # run after the stage bench's deck, which leaves its log in $SIGNOFF_DIR
+    order = commands.add_parser("order")
+    order.add_argument("log", nargs="?")
     return parser.parse_args(argv)
 
 
@@ -71,11 +77,30 @@ def run_cycles(args):
         raise MeasureError(f"{args.csv}: {error.strerror}") from None
 
 
+def run_order(args):
+    path = args.log
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no log given and SIGNOFF_DIR is not set")
+        path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    violations, step_min, step_max = band_order(read_stage_delays(text))
+    sys.stdout.write(f"band_order = {violations}\nstep_min_pct = {number(step_min)}\n"
+                     f"step_max_pct = {number(step_max)}\n")
+
+
 def main(argv=None):
     args = parse(argv)
     try:
         if args.command == "loop":
             run_loop(args)
+        elif args.command == "order":
+            run_order(args)
         else:
             run_cycles(args)
     except MeasureError as error:
