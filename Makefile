@@ -28,7 +28,7 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing, e.g. make line CORNER=ss
-line pfdcp loop gate_phase bias cp pfd retime combiner model:
+line pfdcp loop gate_phase bias cp pfd retime combiner stage model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # controller: lint, synthesis and the logic bench around the model

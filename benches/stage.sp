@@ -5,7 +5,7 @@ band order of one delay stage at a fixed control voltage
 * holds vctl at the mid tap while the band code steps from 0 to 31, one code
 * a slot, and each slot carries one line edge on a reference rising edge.
 
-.param fref=500meg nslot=2 nwake=60 width=1.5n
+.param fref=500meg nslot=2 nwake=60 width=1n
 .param per={1/fref} slot={nslot*per} start={nwake*per} lead=0.6n
 .param bit0={slot} bit1={2*slot} bit2={4*slot} bit3={8*slot} bit4={16*slot}
 
@@ -63,7 +63,9 @@ Nbp3 b3 n3 vdd vdd pmos_lvt l=20n nfin=2
 Nbn4 b4 n4 0 0 nmos_lvt l=20n nfin=2
 Nbp4 b4 n4 vdd vdd pmos_lvt l=20n nfin=2
 
-* one line edge per slot, on a reference rising edge
+* one line edge per slot, on a reference rising edge. it is high for half a
+* period, because at 1.5 ns the fall of code 31 at ss left the third stage
+* only 0.1 ns before the end of its slot
 Vck ck 0 pulse(0 {vdd} {start} 40p 40p {width} {slot})
 Rck ck ckr 200
 Xgate ckr vdd p0 vdd 0 refgate

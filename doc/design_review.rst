@@ -437,3 +437,39 @@ finding carries the run that covers it.
        cause (DR-18).
      - Bias bench (``wake_cycles``, ``settle_cycles``) at every corner and
        at the crossings (doc/failures/bias-wake-window.md)
+   * - DR-39
+     - serious
+     - The whole CI took 72 to 77 minutes against a 2-hour limit, a third
+       of it the faults rerunning the model and line benches at three
+       corners (the fault check took 1328 s of the 4624 s run), and the
+       spacing and noise benches still have to fit. signoff runs no bench
+       that no row uses, so the gate_phase, cp, pfd, retime and combiner
+       benches never ran in CI ("not run, as no row uses them" in the
+       clean-clone run of 6de835a), and a regression of the pump match,
+       reset pulse, sign bias or pulse paths would have passed.
+     - Each block bench carries project rows for its plan budget, at the
+       corners where the plan binds it: ``gate_match`` (tt),
+       ``pump_match`` (tt), ``pump_ratio`` (tt, ss, ff), ``reset_pulse``
+       (tt, ss, ff), ``sign_bias`` (tt), ``lock_window`` (tt, ss, ff),
+       ``pulse_paths`` (tt) and ``pulse_survival`` (ss). The pump bench
+       prints the pump current over the bias reference current, whose band
+       of 2.9 to 8.8 is the loop-gain budget carried to the pump, and the
+       pump mirror fault is aimed at it. A one-stage bench
+       (benches/stage.sp) steps the band code at vmid with the stage
+       between its neighbours and counts codes that are not slower than the
+       code below (``band_order``), and the band-bit fault is aimed at it.
+       The bandwidth and band_overlap rows stay as they were. Every row is
+       met at its corners. The stage bench takes 272 to 351 s of one thread
+       a corner against 1573 s for the line bench at tt, and the pump bench
+       100 to 112 s. The band-bit fault fails ``band_order`` with 15 codes
+       at tt, ss and ff. The mirror fault gives a ratio of 9.15 at tt and
+       14.7 at ff and fails the row there, but only 5.52 at ss, inside the
+       band: its 1-fin diode needs 0.55 V on ibias at ss, which leaves the
+       bias block's pump copy 0.12 V and puts it in triode, so the pump
+       current rises by 1.33 times instead of four. The bandwidth row
+       would not catch it at ss either.
+     - Block benches and the stage bench at tt, ss and ff (runs of
+       2026-12-22, doc/datasheet.md, Block figures); the two faults on
+       patched copies at tt, ss and ff (doc/datasheet.md, Bench times);
+       tests/test_order.py for the band-order count
+       (doc/failures/ci-block-benches-unused.md)

@@ -161,31 +161,64 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
 
-## Block figures at tt from the first loop
+## Block figures
 
-Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias figures were made on the present bias (runs of 2026-12-21) and the pump figures on the present pump. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
+Each figure comes from the block's own testbench on the schematic. The bias figures were made on the present bias (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-21). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` at tt, ss and ff (runs of 2026-12-22 on the present cells). The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
 
-| Block | Figure | Value | Budget |
+| Block | Figure | Value at tt | Budget |
 |---|---|---|---|
 | bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +13.3% | 5% (missed, open as bias_gain) |
 | bias | ripple on vbp, peak to peak | 1.3 mV | |
 | bias | settling after a 20 mV control step | 3 cycles | |
 | bias | wake from bias_en to the stage current within 2% | 6 cycles | |
-| cp | pump current at vmid | 116 µA | |
-| cp | up and down mismatch, worst over vlo to vhi | 4.7% | 5% |
-| cp | preset error after two cycles | 3.6 mV | |
-| pfd | reset pulse with equal inputs | 42.5 ps | 30 to 60 ps |
-| retime | sign bias (skew at which the sign flips) | 1.1 ps | 3 ps |
-| retime | lock window | 25.5 ps | 15 to 35 ps |
-| combiner | spread of the nine pulse-start paths | under 0.01 ps | 1 ps |
-| combiner | duty cycle, edges per reference cycle, 4.5 GHz | 50.8%, 9 | |
-| combiner | rise and fall at clk_out, 4.5 GHz | 20.7 and 19.5 ps | 33 ps |
 | gate_phase | first line edge when en_line rises in the high phase | 296 ps early, 502 ps runt | |
 | gate_phase | first edges with the enables 40 ps apart in the high phase | 40.0 ps apart | |
+| combiner | duty cycle, edges per reference cycle, 4.5 GHz | 50.8%, 9 | |
+| combiner | rise and fall at clk_out, 4.5 GHz | 20.7 and 19.5 ps | 33 ps |
 
-At ss and ff the same benches gave a reset pulse of 56.0 and 33.5 ps, a sign bias of 1.9 and 0.6 ps and a lock window of 32.5 and 20.5 ps (pfd and retime benches), and a pump mismatch of 3.0 and 2.0% before the loop capacitor and bias change (cp bench).
+| Bench | Figure | tt | ss | ff | Budget | Row |
+|---|---|---|---|---|---|---|
+| gate_phase | line gate against replica gate on one reference edge, the line gate opened in the low phase before it | 0.00 ps | 0.00 ps | 0.00 ps | 1 ps at tt | gate_match (tt) |
+| cp | up and down mismatch, worst of vlo, vmid and vhi | 4.70% | 3.04% | 1.58% | 5% at tt | pump_match (tt) |
+| cp | pump current over the bias reference current I_s at vmid, bands 4 to 7 | 5.17 | 4.16 | 5.78 | 2.9 to 8.8 | pump_ratio (tt, ss, ff) |
+| cp | pump current at vmid | 116 µA | 96 µA | 112 µA | | |
+| cp | preset error after two cycles | 3.6 mV | 11.3 mV | 0.5 mV | | |
+| pfd | reset pulse with equal inputs | 42.5 ps | 56.0 ps | 33.5 ps | 30 to 60 ps | reset_pulse (tt, ss, ff) |
+| retime | sign bias (skew at which the sign flips) | 1.1 ps | 1.9 ps | 0.6 ps | 3 ps at tt | sign_bias (tt) |
+| retime | lock window | 25.5 ps | 32.5 ps | 20.5 ps | 15 to 35 ps | lock_window (tt, ss, ff) |
+| combiner | spread of the nine pulse-start paths, 4.5 GHz | under 0.01 ps | under 0.01 ps | under 0.01 ps | 1 ps at tt | pulse_paths (tt) |
+| combiner | output rising edges in one reference cycle, 4.5 GHz | 9 | 9 | 9 | 9 at ss | pulse_survival (ss) |
+| stage | codes not slower than the code below, vmid, 500 MHz | 0 | 0 | 0 | none | band_order (tt, ss, ff) |
+| stage | least and largest adjacent step | STAGE_STEPS |  | 7% largest (plan) | |
+| stage | stage delay of code 0 and code 31 | STAGE_DELAYS | | | |
 
-These block figures were made on the present cells by the runs of the first closed loop and are not repeated in CI, because no row uses those benches.
+The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a = 0.12 to 0.22 needs α from 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+
+## Bench times
+
+CPU time of one run on one thread, user and system, from `/usr/bin/time` around `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` (runs of 2026-12-22 on this machine, with other engineers' runs beside them, so a time can move by a third between two runs). In CI the benches share eight cores, and signoff runs each one only at the corners where a row takes its figures.
+
+| Bench | Rows | Corners in CI | tt | ss | ff |
+|---|---|---|---|---|---|
+| gate_phase | gate_match | tt | 78 s | 76 s | 82 s |
+| cp | pump_match, pump_ratio | tt, ss, ff | 100 s | 104 s | 113 s |
+| pfd | reset_pulse | tt, ss, ff | 48 s | 43 s | 46 s |
+| retime | sign_bias, lock_window | tt, ss, ff | 30 s | 35 s | 35 s |
+| combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
+| stage | band_order | tt, ss, ff | STAGE_TT | 317 s | STAGE_FF |
+| line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
+
+Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
+
+| Fault | Row | Bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| pump_mirror_x4 | pump_ratio, 2.9 to 8.8 | cp | 9.15, missed, 138 s | 5.52, met, 118 s | 14.7, missed, 142 s |
+| band_bits_swapped | band_order, none | stage | 15 codes, missed, 329 s | 15 codes, missed, 287 s | 15 codes, missed, 349 s |
+| logic_no_vhi_confirm | logic_bench | logic | LOGIC_TIME (no corners) | | |
+
+The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
+
+Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s a corner. They now rerun the pump and stage benches, about 360 s and 965 s of one thread over the three corners. The block rows add about 1600 s of one thread to the spec check, in runs of at most six minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. The last CI run took 4624 s with 1328 s for the fault check, so the whole CI is expected near 60 minutes, within the 90 minutes of the plan. The CI log has not yet been read for this change.
 
 ## Model
 
