@@ -459,9 +459,9 @@ finding carries the run that covers it.
        between its neighbours and counts codes that are not slower than the
        code below (``band_order``), and the band-bit fault is aimed at it.
        The bandwidth and band_overlap rows stay as they were. Every row is
-       met at its corners. The stage bench takes 272 to 351 s of one thread
-       a corner against 1573 s for the line bench at tt, and the pump bench
-       100 to 112 s. The band-bit fault fails ``band_order`` with 15 codes
+       met at its corners. The stage bench takes 317 to 397 s of one thread
+       a corner against 1582 s for the line bench at tt, and the pump bench
+       100 to 113 s. The band-bit fault fails ``band_order`` with 15 codes
        at tt, ss and ff. The mirror fault gives a ratio of 9.15 at tt and
        14.7 at ff and fails the row there, but only 5.52 at ss, inside the
        band: its 1-fin diode needs 0.55 V on ibias at ss, which leaves the

@@ -189,10 +189,10 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | combiner | spread of the nine pulse-start paths, 4.5 GHz | under 0.01 ps | under 0.01 ps | under 0.01 ps | 1 ps at tt | pulse_paths (tt) |
 | combiner | output rising edges in one reference cycle, 4.5 GHz | 9 | 9 | 9 | 9 at ss | pulse_survival (ss) |
 | stage | codes not slower than the code below, vmid, 500 MHz | 0 | 0 | 0 | none | band_order (tt, ss, ff) |
-| stage | least and largest adjacent step | STAGE_STEPS |  | 7% largest (plan) | |
-| stage | stage delay of code 0 and code 31 | STAGE_DELAYS | | | |
+| stage | least and largest adjacent step | 1.67%, 5.51% | 1.79%, 5.64% | 1.92%, 5.80% | 7% largest (plan) | |
+| stage | stage delay of code 0 and code 31 | 136.5, 386.8 ps | 188.4, 546.0 ps | 116.8, 340.9 ps | | |
 
-The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a = 0.12 to 0.22 needs α from 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a = 0.12 to 0.22 needs α from 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 120 ns for the bias to wake, with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
 
 ## Bench times
 
@@ -205,7 +205,7 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | pfd | reset_pulse | tt, ss, ff | 48 s | 43 s | 46 s |
 | retime | sign_bias, lock_window | tt, ss, ff | 30 s | 35 s | 35 s |
 | combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
-| stage | band_order | tt, ss, ff | STAGE_TT | 317 s | STAGE_FF |
+| stage | band_order | tt, ss, ff | 384 s | 317 s | 397 s |
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
@@ -214,11 +214,11 @@ Each fault was planted in a copy of the tree (patch -p1) and its bench run there
 |---|---|---|---|---|---|
 | pump_mirror_x4 | pump_ratio, 2.9 to 8.8 | cp | 9.15, missed, 138 s | 5.52, met, 118 s | 14.7, missed, 142 s |
 | band_bits_swapped | band_order, none | stage | 15 codes, missed, 329 s | 15 codes, missed, 287 s | 15 codes, missed, 349 s |
-| logic_no_vhi_confirm | logic_bench | logic | LOGIC_TIME (no corners) | | |
+| logic_no_vhi_confirm | logic_bench | logic | 399 s for the bench on the clean tree, no corners | | |
 
 The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
 
-Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s a corner. They now rerun the pump and stage benches, about 360 s and 965 s of one thread over the three corners. The block rows add about 1600 s of one thread to the spec check, in runs of at most six minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. The last CI run took 4624 s with 1328 s for the fault check, so the whole CI is expected near 60 minutes, within the 90 minutes of the plan. The CI log has not yet been read for this change.
+Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all, so the whole CI is expected to stay under about 70 minutes, within the 90 minutes of the plan. The CI log has not yet been read for this change.
 
 ## Model
 
