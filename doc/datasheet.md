@@ -192,7 +192,7 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | stage | least and largest adjacent step | 1.67%, 5.51% | 1.79%, 5.64% | 1.92%, 5.80% | 7% largest (plan) | |
 | stage | stage delay of code 0 and code 31 | 136.5, 386.8 ps | 188.4, 546.0 ps | 116.8, 340.9 ps | | |
 
-The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a = 0.12 to 0.22 needs α from 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 120 ns for the bias to wake, with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a leaves 0.12 to 0.22 for every such β once α is outside 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 120 ns for the bias to wake, with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
 
 ## Bench times
 
