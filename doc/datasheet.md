@@ -196,7 +196,7 @@ The pump ratio's band is the plan's loop-gain budget carried to the pump. With a
 
 ## Bench times
 
-CPU time of one run on one thread, user and system, from `/usr/bin/time` around `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` (runs of 2026-12-22 on this machine, with other engineers' runs beside them, so a time can move by a third between two runs). In CI the benches share eight cores, and signoff runs each one only at the corners where a row takes its figures.
+CPU time of one run on one thread, user and system, from `/usr/bin/time` around `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` (runs of 2026-12-22 on this machine, with other runs beside them, so a time can move by a third between two runs). In CI the benches share eight cores, and signoff runs each one only at the corners where a row takes its figures.
 
 | Bench | Rows | Corners in CI | tt | ss | ff |
 |---|---|---|---|---|---|
