@@ -5,7 +5,7 @@ PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all build lock test unit signoff line pfdcp loop model model-params crossings logic rtl-lint rtl-synth clean
+.PHONY: all build lock test unit signoff line pfdcp loop model model-params spacing crossings logic rtl-lint rtl-synth clean
 
 all: build
 
@@ -42,6 +42,11 @@ rtl-synth:
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# fixed-seed mismatch runs at tt; SPACING_RUNS ngspice runs at a time
+SPACING_RUNS ?= 4
+spacing:
+	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim $(CONFIG) spacing --corner tt
 
 # committed per-corner model parameters, fitted by the model bench on the present blocks
 MODEL_CORNERS := tt ss ff

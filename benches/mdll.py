@@ -202,10 +202,14 @@ def main():
     commands.add_parser("model", help="block runs, fits and the model with the controller")
     loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
     loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
+    commands.add_parser("spacing", help="fixed-seed mismatch runs of the path with the line delay set to one period")
     args = parser.parse_args()
     try:
         if args.command == "model":
             model_bench(args)
+        elif args.command == "spacing":
+            from mdllbench import spacing
+            spacing.bench()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
             sys.exit(loop_bench.main(args.params))
