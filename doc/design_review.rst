@@ -437,3 +437,52 @@ finding carries the run that covers it.
        cause (DR-18).
      - Bias bench (``wake_cycles``, ``settle_cycles``) at every corner and
        at the crossings (doc/failures/bias-wake-window.md)
+
+Review of the mismatch plan
+---------------------------
+
+The input buffer, line, taps, combiner and output buffer were read against a
+threshold offset of 15 mV over the root of the fin count on every device.
+Each finding carries the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-35
+     - serious
+     - The stage's delay sigma was estimated at about 5% of a stage. The
+       spacing bench (20 seeds, band 11 at 500 MHz, the line delay set to
+       one period on vctl with the real bias, run of 2026-12-22) gives
+       31.5 ps peak to peak at its worst seed against 15 ps, 13.7 to
+       31.5 ps over the seeds, and 5.5 ps with no mismatch. The
+       stage delay sigma is 6.1 ps (2.75% of 222 ps),
+       99% of it from the first inverter's nmos and nmos starve and the
+       second inverter's pmos and pmos starve, which make the stage's rising
+       edge. The spur of the worst seed is -20.5 dBc against the -35 dBc
+       stretch row, and -25.2 dBc with no mismatch.
+     - Every device that sets the stage delay takes about 10 times its fins
+       to meet the row at the worst seed and about 25 times to meet the
+       1.6 ps budget at 222 ps, with the bank scaled alike. Power stays near
+       6 to 13 mW against 20 mW, and the bias drives about 7 to 14 pF of
+       gates, which its wake preset must carry. By this run's sigma the
+       budget takes about 15 times. Not done yet, and the row stays in
+       ``signoff/pending`` (doc/failures/spacing-stage-mismatch.md).
+     - Spacing bench (``spacing_pp_ps``, ``ref_spur_dbc``, the worst seed's
+       nine intervals, ``stage_sigma_ps`` and the device shares) at tt;
+       tests/test_spacing.py and tests/test_flatten.py
+   * - DR-36
+     - serious
+     - The tap buffer's 1-fin input pair has a threshold sigma of about
+       10.6 mV, and a stage edge moves at about 4.5 mV/ps, so each tap adds
+       about 2.4 ps. The spacing bench gives a sigma of 3.2 ps for
+       the path from a line node to its output edge (tap, pulse gate,
+       merge gates and output buffer), against the 1.0 ps budget.
+     - About 7 fins or more on each tap input device, within the 10%
+       input-load rule after the stage resize. Not done yet.
+     - Spacing bench (``latency_sigma_ps``, ``stage_share_taps_pct``) at tt

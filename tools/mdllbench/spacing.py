@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdllmeas import MeasureError, read_record
+from mdllmeas import read_record
 from mdllmeas import spacing as meas
 
 from . import blocks, fit, model
@@ -25,7 +25,7 @@ PERIOD = 1 / FREF
 # instances of the top cell whose every device takes an offset: input buffer, line with its taps,
 # combiner and output buffer
 MISMATCHED = ("xinline", "xline", "xcomb", "xout")
-# the detector and its retime latch stay out; kit devices of their input fins load ref_det and fb,
+# the detector and its retime latch stay out. Kit devices of their input fins load ref_det and fb,
 # and the pump's steering inputs are tied idle
 LEFT_OUT = ("xpfd", "xret")
 TIES = {"vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd"}
@@ -35,15 +35,15 @@ TOLERANCE = 0.5e-12
 SEARCH_RUNS = 5
 # no search step moves vctl by more than this
 LARGEST_STEP = 0.04
-# the bias alone settles from power-up to 0.01 mV on vbp in 40 cycles, and from a neighbouring
-# level in 24; the path then settles within a cycle of its first edge
+# the bias alone settles vbp to 0.01 mV in 40 cycles from power-up, and a level 10 mV from a
+# settled one is given 24. The path then settles within a cycle of its first edge
 LEVEL_STEP = 0.01
 POWER_UP_CYCLES = 40
 LEVEL_CYCLES = 24
 FIRST_CYCLES = 6
 RUN_CYCLES = 4
 KEPT_CYCLES = 3
-# the line bench's step; against 2 ps it moved seed 1's first eight intervals by at most 0.3 ps
+# the line bench's step. Against 2 ps it moved seed 1's first eight intervals by at most 0.3 ps
 STEP = 4e-12
 METHOD = "gear"
 PROBES = ["v(p0)", *(f"v(xline.p{k})" for k in range(1, 10)), "v(clk_out)", "v(vctl)", "v(vbp)", "v(vbn)"]
@@ -108,7 +108,7 @@ def draw(seed):
 
 def macro_lines(cells, seed):
     """The top cell's body at the deck's top level, the mismatched path flattened with one offset a
-    device; returns the lines and the devices with their offsets."""
+    device. Returns the lines and the devices with their offsets."""
     top = cells["mdll"]
     flat = Flattener(cells)
     offset = None if seed is None else draw(seed)
@@ -306,7 +306,7 @@ def simulate(corner, cells, levels, folder, seed, band, vctl, path_state):
 
 
 def next_vctl(runs, slope):
-    # secant on the last two runs; the given slope for the first step, or where the secant's sign is wrong
+    # secant on the last two runs, with the given slope for the first step or a secant of the wrong sign
     last = runs[-1]
     error = last.figures["line_delay"] - PERIOD
     if len(runs) > 1:
@@ -341,7 +341,7 @@ def search(corner, cells, levels, folder, seed, band, vctl, slope):
 
 def stage_spread(searches, nominal):
     """Stage delays and tap-to-output latencies of each seed less the nominal's, centred on the
-    seed's own mean; returns the pooled sigmas of the stage delay and of the latency, in seconds."""
+    seed's own mean. Returns the pooled sigmas of the stage delay and of the latency, in seconds."""
     base = nominal.final.figures
     base_stages = np.diff(base["line_edges"])
     base_latency = base["edges"][:9] - base["line_edges"][:9]

@@ -187,10 +187,31 @@ At ss and ff the same benches gave a reset pulse of 56.0 and 33.5 ps, a sign bia
 
 These block figures were made on the present cells by the runs of the first closed loop and are not repeated in CI, because no row uses those benches.
 
+## Edge spacing under mismatch
+
+The spacing bench (`make spacing`, that is `signoff sim signoff/mdll.toml spacing --corner tt`, run of 2026-12-22) gives these figures from the schematic. Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md).
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst peak to peak of the nine output intervals (seed 8) | 31.5 ps | at most 15 ps (missed) |
+| median and least over the seeds | 23.5 and 13.7 ps | |
+| no mismatch | 5.5 ps | |
+| reference spur, worst seed's pattern | −20.5 dBc | at most −35 dBc (stretch, missed) |
+| stage delay sigma at 222 ps | 6.1 ps | 1.6 ps budget |
+| line node to output edge, sigma an edge | 3.2 ps | 1.0 ps budget |
+
+| Stage device | Fins | Share of the stage delay variance |
+|---|---|---|
+| first inverter nmos | 2 | 31% |
+| first nmos starve | 8 | 31% |
+| second inverter pmos | 3 | 26% |
+| second pmos starve | 8 | 12% |
+| all others | | under 1% |
+
 ## Model
 
 The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) fits it at its corner from its own block runs and counts the parameters of the committed table that differ from that fit (row model_table). The loop bench and the logic bench read the committed tables.
 
 ## Not yet measured
 
-The noise budget, the mismatch run, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
+The noise budget, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
