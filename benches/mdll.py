@@ -204,10 +204,14 @@ def main():
     loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
     search = commands.add_parser("search", help="transistor run at tt with the band override off, from reset to lock")
     search.add_argument("--fref", type=float, choices=(300e6, 500e6), required=True, help="reference rate, Hz")
+    commands.add_parser("spacing", help="fixed-seed mismatch runs of the path with the line delay set to one period")
     args = parser.parse_args()
     try:
         if args.command == "model":
             model_bench(args)
+        elif args.command == "spacing":
+            from mdllbench import spacing
+            spacing.bench()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
             sys.exit(loop_bench.main(args.params))

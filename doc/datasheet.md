@@ -220,10 +220,31 @@ The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin d
 
 Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all, so the whole CI is expected to stay under about 70 minutes, within the 90 minutes of the plan. The CI log has not yet been read for this change.
 
+## Edge spacing under mismatch
+
+The spacing bench (`make spacing`, that is `signoff sim signoff/mdll.toml spacing --corner tt`, run of 2026-12-22) gives these figures from the schematic. Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md).
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst peak to peak of the nine output intervals (seed 8) | 31.5 ps | at most 15 ps (missed) |
+| median and least over the seeds | 23.5 and 13.7 ps | |
+| no mismatch | 5.5 ps | |
+| reference spur, worst seed's pattern | −20.5 dBc | at most −35 dBc (stretch, missed) |
+| stage delay sigma at 222 ps | 6.1 ps | 1.6 ps budget |
+| line node to output edge, sigma an edge | 3.2 ps | 1.0 ps budget |
+
+| Stage device | Fins | Share of the stage delay variance |
+|---|---|---|
+| first inverter nmos | 2 | 31% |
+| first nmos starve | 8 | 31% |
+| second inverter pmos | 3 | 26% |
+| second pmos starve | 8 | 12% |
+| all others | | under 1% |
+
 ## Model
 
 The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) fits it at its corner from its own block runs and counts the parameters of the committed table that differ from that fit (row model_table). The loop bench and the logic bench read the committed tables.
 
 ## Not yet measured
 
-The noise budget, the mismatch run, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
+The noise budget, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
