@@ -13,6 +13,7 @@ build: rtl-lint
 	$(PYTHON) -m compileall -q tools benches
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate benches/search.toml
+	$(SIGNOFF) validate benches/spacing.toml
 
 # transistor lock runs with the logic co-simulated, and the model against them, at the typical corner
 lock: build
@@ -50,10 +51,10 @@ search: search500 search300
 search500 search300:
 	$(SIGNOFF) sim benches/search.toml $@ --corner tt -j 1 --out build/$@
 
-# fixed-seed mismatch runs at tt; SPACING_RUNS ngspice runs at a time
+# fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
 SPACING_RUNS ?= 4
 spacing:
-	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim $(CONFIG) spacing --corner tt
+	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim benches/spacing.toml spacing --corner tt
 
 # committed per-corner model parameters, fitted by the model bench on the present blocks
 MODEL_CORNERS := tt ss ff

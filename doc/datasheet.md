@@ -207,7 +207,7 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
 | stage | band_order | tt, ss, ff | 384 s | 317 s | 397 s |
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
-| spacing | edge_spacing, reference_spur | tt | 4421 s in 57 runs, 2459 s of wall time at two runs at a time | | |
+| spacing (outside CI) | edge_spacing, reference_spur | tt | 4421 s in 57 runs, 2459 s of wall time at two runs at a time | | |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
@@ -219,7 +219,7 @@ Each fault was planted in a copy of the tree (patch -p1) and its bench run there
 
 The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
 
-Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. The spacing bench adds 4421 s of one thread at tt, in 57 runs of about 80 s, four at a time. That run took 4624 s in all, so the whole CI is expected to stay under about 80 minutes, within the 90 minutes of the plan. The CI log has not yet been read for this change.
+Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all. The clean-clone run of ead62a7, which also held the spacing bench (4421 s of one thread at tt, in 57 runs of about 80 s, four at a time) and had two search runs on transistors beside it, ended in SIGNOFF ERROR after 5400 s of spec check, because the model bench at ss passed its 90-minute time-out (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI (`make spacing`). No clean-clone run has been made since.
 
 ## Edge spacing under mismatch
 
@@ -241,6 +241,23 @@ The spacing bench (`make spacing`, that is `signoff sim signoff/mdll.toml spacin
 | second inverter pmos | 3 | 26% |
 | second pmos starve | 8 | 12% |
 | all others | | under 1% |
+
+## Search on transistors
+
+The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of this release) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
+
+| Figure | 500 MHz | 300 MHz |
+|---|---|---|
+| codes read in the search | 15, 7, 3, 5, 6, then 16, 8, 12, 14, 15 | SEARCH300_CODES |
+| band chosen (table band, its c_lo and c_hi) | 10 (11, 7, 15) | SEARCH300_BAND |
+| cycles of search, of acquire, and from acquire to lock | 157, 27, 27 | SEARCH300_CYCLES |
+| phase error over the last 20 cycles, largest | 0.08 ps | SEARCH300_TAIL |
+| output edges in each reference cycle, last 20 | 9 | SEARCH300_EDGES |
+| nine output intervals, peak to peak | 5.17 ps (221.4 to 224.6 ps) | SEARCH300_INTERVALS |
+| supply power in lock | 0.81 mW | SEARCH300_POWER |
+| CPU time of the run, one thread | 7554 s | SEARCH300_CPU |
+
+At 500 MHz the readings place c_lo and c_hi each one code below the table (6 and 14 against 7 and 15), because the first edge through an idle line is slower than the line bench's steady delay (DR-37), and the band chosen is one code below the table's. The loop still locks within 0.1 ps with nine edges a cycle.
 
 ## Model
 
