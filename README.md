@@ -24,7 +24,7 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit ddc0698 on 2026-12-22 (`signoff run signoff/mdll.toml`, spec check 2386 s and OPEN, every failing spec row on the pending list), unless its row names another run, and the loop and model benches run alone (`signoff sim`) the same days gave the same figures, except the CPU times. That run ended in SIGNOFF FAIL on the fault check, because the band-bit fault patch no longer applied to the resized stage. The pump and logic faults were caught. The patch was made again on the present stage, and the line bench at tt on a patched copy (`signoff sim signoff/mdll.toml line --corner tt`, 2026-12-22) misses band_overlap with -137.6% against at least 10%, so the fault is caught there. The whole CI was not run again. Since then the block benches carry rows for their plan budgets, and the two analog faults aim at short benches (DR-39): the band-bit fault at band_order on the one-stage bench, which then counts 15 codes out of order at tt, ss and ff, and the pump mirror fault at pump_ratio on the pump bench, whose ratio then leaves its band at tt and ff (runs of 2026-12-22, doc/datasheet.md, Bench times).
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. Every figure was made by the clean-clone `.ci/run` of commit ddc0698 on 2026-12-22 (`signoff run signoff/mdll.toml`, spec check 2386 s and OPEN, every failing spec row on the pending list), unless its row names another run, and the loop and model benches run alone (`signoff sim`) the same days gave the same figures, except the CPU times. That run ended in SIGNOFF FAIL on the fault check, because the band-bit fault patch no longer applied to the resized stage. The pump and logic faults were caught. The patch was made again on the present stage, and the line bench at tt on a patched copy (`signoff sim signoff/mdll.toml line --corner tt`, 2026-12-22) misses band_overlap with -137.6% against at least 10%, so the fault is caught there. The whole CI was not run again. Since then the block benches carry rows for their plan budgets, and the two analog faults aim at short benches (DR-39): the band-bit fault at band_order on the one-stage bench, which then counts 15 codes out of order at tt, ss and ff, and the pump mirror fault at pump_ratio on the pump bench, whose ratio then leaves its band at tt and ff (runs of 2026-12-22, doc/datasheet.md, Bench times). The clean-clone run of ead62a7 (2026-12-22), which held these rows and the spacing bench, ended in SIGNOFF ERROR, because the model bench at ss passed its 90-minute time-out with the spacing bench and two search runs beside it (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI, and no clean-clone run has been made since.
 
 At tt the lock run is the whole macro on transistors with the controller co-simulated. At ss and ff a lock run needs a 1 ps step and would take about an hour, so the loop bench takes the specification's two-run form there (DR-32). The settling figures come from the model with the committed table of the corner, and the edge count, power, duty and intervals from 13 reference cycles on transistors alone, started at the band's lock vctl.
 
