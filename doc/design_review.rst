@@ -505,3 +505,20 @@ finding carries the run that covers it.
        patched copies at tt, ss and ff (doc/datasheet.md, Bench times);
        tests/test_order.py for the band-order count
        (doc/failures/ci-block-benches-unused.md)
+   * - DR-40
+     - serious
+     - The search had never run on transistors. The lock run overrides the
+       band, and the logic bench closes the search around the model, whose
+       band table comes from the line runs that DR-37 shows differ from the
+       first edge through an idle line.
+     - The search runs on transistors at tt, 300 and 500 MHz, once per
+       change of the line or bias, outside CI (benches/search.toml, the
+       loop bench's deck with the band override off). The runs of
+       2026-12-22 chose band 10 at 500 MHz against the table's 11 and band
+       17 at 300 MHz against 18, both reading c_lo low, and locked within
+       0.08 and 0.53 ps with nine edges a cycle after 157 and 152 cycles of
+       search. At 300 MHz the nine intervals spread by 46.9 ps with no
+       mismatch (DR-34).
+     - Search runs at 300 and 500 MHz (doc/datasheet.md, Search on
+       transistors); tests/test_search.py for the table band, the codes
+       read and the state counts

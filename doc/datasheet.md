@@ -244,20 +244,20 @@ The spacing bench (`make spacing`, that is `signoff sim signoff/mdll.toml spacin
 
 ## Search on transistors
 
-The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of this release) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
+The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of the present blocks) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
 
 | Figure | 500 MHz | 300 MHz |
 |---|---|---|
-| codes read in the search | 15, 7, 3, 5, 6, then 16, 8, 12, 14, 15 | SEARCH300_CODES |
-| band chosen (table band, its c_lo and c_hi) | 10 (11, 7, 15) | SEARCH300_BAND |
-| cycles of search, of acquire, and from acquire to lock | 157, 27, 27 | SEARCH300_CYCLES |
-| phase error over the last 20 cycles, largest | 0.08 ps | SEARCH300_TAIL |
-| output edges in each reference cycle, last 20 | 9 | SEARCH300_EDGES |
-| nine output intervals, peak to peak | 5.17 ps (221.4 to 224.6 ps) | SEARCH300_INTERVALS |
-| supply power in lock | 0.81 mW | SEARCH300_POWER |
-| CPU time of the run, one thread | 7554 s | SEARCH300_CPU |
+| codes read in the search | 15, 7, 3, 5, 6, then 16, 8, 12, 14, 15 | 15, 7, 11, 9, 8, then 16, 24, 28, 26, 25 |
+| band chosen (table band, its c_lo and c_hi) | 10 (11, 7, 15) | 17 (18, 10, 25) |
+| cycles of search, of acquire, and from acquire to lock | 157, 27, 27 | 152, 23, 23 |
+| phase error over the last 20 cycles, largest | 0.08 ps | 0.53 ps |
+| output edges in each reference cycle, last 20 | 9 | 9 |
+| nine output intervals, peak to peak | 5.17 ps (221.4 to 224.6 ps) | 46.9 ps (347.9 to 394.8 ps) |
+| supply power in lock | 0.81 mW | 0.63 mW |
+| CPU time of the run, one thread | 7554 s | 10191 s |
 
-At 500 MHz the readings place c_lo and c_hi each one code below the table (6 and 14 against 7 and 15), because the first edge through an idle line is slower than the line bench's steady delay (DR-37), and the band chosen is one code below the table's. The loop still locks within 0.1 ps with nine edges a cycle.
+At 500 MHz the readings place c_lo and c_hi each one code below the table (6 and 14 against 7 and 15), because the first edge through an idle line is slower than the line bench's steady delay (DR-37), and the band chosen is one code below the table's. At 300 MHz c_lo reads two codes low (8 against 10) and the band is again one code below the table's. Both runs lock with nine edges a cycle, but at 300 MHz the bias ripple (DR-34) spreads the nine intervals by 46.9 ps with no mismatch, three times the spacing limit. Each run took one thread for two to three hours beside other runs, and CI does not run them.
 
 ## Model
 
