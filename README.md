@@ -54,7 +54,7 @@ At tt the lock run is the whole macro on transistors with the controller co-simu
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Random jitter and the flow have no figure yet. The spacing bench gives 31.5 ps peak to peak at the worst of 20 mismatch seeds against 15 ps, and 5.5 ps with no mismatch (doc/cases/spacing.md). The block benches were also run once at the crossings, with the results in doc/crossings.md.
+In the two-run form the transistor run starts 25 to 33 ps from lock and still drifts by about 0.2 ps a cycle when the period steps, and most of the 15.7% at ss is that drift (doc/failures/loop-check-start-drift.md). At ss the last cycles before the step carry a -4.4 ps phase error, which the ninth interval takes up, so its intervals are not a lock figure. Random jitter and the flow have no figure yet. The spacing bench gives 31.5 ps peak to peak at the worst of 20 mismatch seeds against 15 ps, and 5.5 ps with no mismatch (`make spacing`, run of 2026-12-22 outside CI, doc/cases/spacing.md). The block benches were also run once at the crossings, with the results in doc/crossings.md.
 
 The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks).
 
