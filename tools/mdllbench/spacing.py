@@ -16,6 +16,7 @@ from .blocks import ROOT, BenchError
 from .flatten import Flattener, parse, sigma_v
 from .loop import LoopError, ngspice, read_state
 from .measure import in_parallel
+from .search import table_band
 
 SEEDS = tuple(range(1, 21))
 # threshold sigma of a one-fin device, falling with the root of the fin count
@@ -74,9 +75,7 @@ def table_start(corner_name, period_ps=PERIOD * 1e12):
         return fit.line_delay_ps(coefficients, band, current, values["i_norm_ua"], values["line_x_min"],
                                  values["line_x_max"])
 
-    lows = [delay(band, values["vlo"]) for band in range(fit.BANDS)]
-    highs = [delay(band, values["vhi"]) for band in range(fit.BANDS)]
-    band, _, _ = fit.middle_band(lows, highs, period_ps)
+    band, _, _ = table_band(values, 1e12 / period_ps)
     low, high = values["vlo"], values["vhi"]
     if not delay(band, high) < period_ps < delay(band, low):
         raise BenchError(f"band {band} of the table does not reach {period_ps:.0f} ps over vlo to vhi")
