@@ -1,8 +1,12 @@
-bias block: switched-capacitor line gain, ripple, settling and wake-up
+bias block: stage-current spread, line gain, settling and wake-up at 500 and 300 MHz
 
 .option method=trap
 .param per=2n fref={1/per}
 .param vlo={3*vdd/7} vmid={4*vdd/7} vhi={5*vdd/7}
+
+* schedule in reference periods: wake at vlo, vmid with a 20 mV step, vhi
+.param tlo={2n+22*per} tmid={tlo+2n} tup={tmid+12*per} tdown={tup+12*per} thi={tdown+2n}
+.param tend={thi+12*per}
 
 vsup vdd 0 pwl(0 0 0.5n {vdd})
 ven en 0 pwl(0 0 2n 0 2.04n {vdd})
@@ -13,153 +17,238 @@ rclk cks cki 200
 Nckn clk cki 0 0 nmos_lvt l=20n nfin=2
 Nckp clk cki vdd vdd pmos_lvt l=20n nfin=2
 
-* control voltage: wake-up at vlo as after a relock preset, then vmid, a 20 mV step and vhi
-vctl vctl 0 pwl(0 {vlo} 40n {vlo} 44n {vmid} 60n {vmid} 60.02n {vmid+0.02} 78n {vmid+0.02} 82n {vhi})
+vctl vctl 0 pwl(0 {vlo} {tlo} {vlo} {tmid} {vmid} {tup} {vmid} {tup+20p} {vmid+0.02} {tdown} {vmid+0.02} {thi} {vhi})
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 
-* copy of the reference device with its drain held at vctl, so it carries I_s
+* copy of the ramp device with its drain held at vctl, where the ramp ends, so it carries I_s
 Ncopy dcopy vbp vdd vdd pmos_lvt l=40n nfin=4
 vcopy dcopy vctl 0
 
-* every delay stage of the macro loads vbp and vbn, band code 6, inputs static
-xs1 0 m1 o1 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs2 o1 m2 o2 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs3 o2 m3 o3 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs4 o3 m4 o4 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs5 o4 m5 o5 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs6 o5 m6 o6 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs7 o6 m7 o7 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs8 o7 m8 o8 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs9 o8 m9 o9 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs10 o9 m10 o10 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs11 o10 m11 o11 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs12 o11 m12 o12 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs13 o12 m13 o13 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs14 o13 m14 o14 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
-xs15 o14 m15 o15 vbn vbp 0 vdd vdd 0 0 vdd 0 dstage
+* starve gates of the fifteen stages of the macro at 16 times the former fins (two 128-fin
+* starve devices per bias in each stage), as idle kit devices, less the pair below
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=3712
+Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=3712
 * bias routing along the stages
 Cwbp vbp 0 {15f*cscale}
 Cwbn vbn 0 {15f*cscale}
 
-* copies of one stage starve pair, drains at mid supply, for the stage current
-Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=8
+* one stage starve pair, drains at mid supply, for the stage current
+Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=128
 vsp dsp 0 {vdd/2}
-Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=8
+Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=128
 vsn vdd dsn {vdd/2}
 * pump input diode
 Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
 
 vcs cs 0 {100f*cscale/per}
 vfr fr 0 {fref}
-
-.tran 5p 98n
+vlv lv 0 {vlo}
+vmv mv 0 {vmid}
+vhv hv 0 {vhi}
 
 .control
-run
-meas tran gcs avg v(cs) from=1n to=2n
-meas tran fref avg v(fr) from=1n to=2n
-let per = 1 / fref
+let rates = 0
+foreach period 2n 3.33333333333n
+  alterparam per = $period
+  reset
+  let per = $period
+  let tlo = 2n + 22 * per
+  let tmid = tlo + 2n
+  let tup = tmid + 12 * per
+  let tdown = tup + 12 * per
+  let thi = tdown + 2n
+  let tend = thi + 12 * per
+  save i(vcopy) i(vsp) i(vsn) v(cs) v(fr) v(lv) v(mv) v(hv) v(vctl)
+  tran 5p $&tend
 
-* line gain at the three levels
-meas tran ilo avg i(vcopy) from=34n to=40n
-meas tran vl avg v(vctl) from=34n to=40n
-meas tran istart avg i(vcopy) from=54n to=60n
-meas tran vm avg v(vctl) from=54n to=60n
-meas tran ihi avg i(vcopy) from=92n to=98n
-meas tran vh avg v(vctl) from=92n to=98n
-let imid = istart
-let emid = 100 * (imid / (gcs * vm) - 1)
-let ehi = 100 * (ihi / (gcs * vh) - 1)
-let elo = 100 * (ilo / (gcs * vl) - 1)
-let gerr = abs(emid)
-if abs(ehi) > gerr
-  let gerr = abs(ehi)
-end
-if abs(elo) > gerr
-  let gerr = abs(elo)
+  meas tran gcs avg v(cs) from=1n to=2n
+  meas tran fref avg v(fr) from=1n to=2n
+  meas tran vl avg v(lv) from=1n to=2n
+  meas tran vm avg v(mv) from=1n to=2n
+  meas tran vh avg v(hv) from=1n to=2n
+
+  * line gain at the three levels, last four periods of each
+  let a = tlo - 4 * per
+  meas tran ilo avg i(vcopy) from=$&a to=$&tlo
+  meas tran iplo avg i(vsp) from=$&a to=$&tlo
+  meas tran inlo avg i(vsn) from=$&a to=$&tlo
+  let a = tup - 4 * per
+  meas tran imid avg i(vcopy) from=$&a to=$&tup
+  meas tran ipmid avg i(vsp) from=$&a to=$&tup
+  let a = tend - 4 * per
+  meas tran ihi avg i(vcopy) from=$&a to=$&tend
+  meas tran iphi avg i(vsp) from=$&a to=$&tend
+  * the copy at vctl reads where the ramp ends, the stage device at mid supply
+  let elo = 100 * (ilo / (gcs * vl) - 1)
+  let emid = 100 * (imid / (gcs * vm) - 1)
+  let ehi = 100 * (ihi / (gcs * vh) - 1)
+  let slo = 100 * (iplo / (32 * gcs * vl) - 1)
+  let smid = 100 * (ipmid / (32 * gcs * vm) - 1)
+  let shi = 100 * (iphi / (32 * gcs * vh) - 1)
+  let gerr = abs(smid)
+  if abs(shi) > gerr
+    let gerr = abs(shi)
+  end
+  if abs(slo) > gerr
+    let gerr = abs(slo)
+  end
+
+  * stage-current spread over the nine T/9 windows of the last period at each level
+  let spread = 0
+  let level = 0
+  while level < 3
+    let c0 = tlo - per
+    if level = 1
+      let c0 = tup - per
+    end
+    if level = 2
+      let c0 = tend - per
+    end
+    let side = 0
+    while side < 2
+      let wmax = 0
+      let wmin = 1
+      let k = 0
+      while k < 9
+        let a = c0 + k * per / 9
+        let b = a + per / 9
+        if side = 0
+          meas tran iw avg i(vsp) from=$&a to=$&b
+        else
+          meas tran iw avg i(vsn) from=$&a to=$&b
+        end
+        let iw = abs(iw)
+        if iw > wmax
+          let wmax = iw
+        end
+        if iw < wmin
+          let wmin = iw
+        end
+        let k = k + 1
+      end
+      let b = c0 + per
+      if side = 0
+        meas tran iavg avg i(vsp) from=$&c0 to=$&b
+      else
+        meas tran iavg avg i(vsn) from=$&c0 to=$&b
+      end
+      let s = 100 * (wmax - wmin) / abs(iavg)
+      if s > spread
+        let spread = s
+      end
+      let side = side + 1
+    end
+    let level = level + 1
+  end
+
+  * settling after the 20 mV step, per-cycle averages against 10% of the step.
+  * the settled value is taken after the last window, so a late settling can't pass as its own reference
+  let a = tdown - 2 * per
+  meas tran ifin avg i(vcopy) from=$&a to=$&tdown
+  let tol = 0.1 * abs(ifin - imid)
+  let settle = 0
+  let settle_windows = 6
+  let k = 0
+  while k < settle_windows
+    let a = tup + k * per
+    let b = a + per
+    meas tran ic avg i(vcopy) from=$&a to=$&b
+    if abs(ic - ifin) > tol
+      let settle = k + 1
+    end
+    let k = k + 1
+  end
+
+  * wake-up from en rising at 2 ns with vctl at vlo, per-cycle averages of I_s and both
+  * stage currents against 2% of their settled values; overshoot is the largest excess.
+  * sixteen windows end before the settled values are taken, and a miss in the last one
+  * leaves the figure out, because the wake is then longer than the bench can tell
+  let wake = 0
+  let over = 0
+  let wake_windows = 16
+  let e3 = 0
+  let e4 = 0
+  let k = 0
+  while k < wake_windows
+    let a = 2n + k * per
+    let b = a + per
+    meas tran ic avg i(vcopy) from=$&a to=$&b
+    meas tran ip avg i(vsp) from=$&a to=$&b
+    meas tran inn avg i(vsn) from=$&a to=$&b
+    let err_s = ic / ilo - 1
+    let err_p = ip / iplo - 1
+    let err_n = inn / inlo - 1
+    if abs(err_s) > 0.02
+      let wake = k + 1
+    end
+    if abs(err_p) > 0.02
+      let wake = k + 1
+    end
+    if abs(err_n) > 0.02
+      let wake = k + 1
+    end
+    if 100 * err_p > over
+      let over = 100 * err_p
+    end
+    if 100 * err_n > over
+      let over = 100 * err_n
+    end
+    if k = 3
+      let e3 = err_p
+    end
+    if k = 4
+      let e4 = err_p
+    end
+    let k = k + 1
+  end
+  * per-period trim toward the target, from two cycles after the preset is released
+  let trim = 1 - e4 / e3
+
+  let isu_lo = ilo * 1e6
+  let isu_mid = imid * 1e6
+  let isu_hi = ihi * 1e6
+  * the figures of each rate are kept as variables, since every run opens a new plot
+  if rates = 0
+    set rate = 500
+  else
+    set rate = 300
+  end
+  echo "is_lo_ua_$rate = $&isu_lo"
+  echo "is_mid_ua_$rate = $&isu_mid"
+  echo "is_hi_ua_$rate = $&isu_hi"
+  echo "g_copy_lo_pct_$rate = $&elo"
+  echo "g_copy_mid_pct_$rate = $&emid"
+  echo "g_copy_hi_pct_$rate = $&ehi"
+  echo "g_err_lo_pct_$rate = $&slo"
+  echo "g_err_mid_pct_$rate = $&smid"
+  echo "g_err_hi_pct_$rate = $&shi"
+  echo "trim_gain_$rate = $&trim"
+  echo "wake_$rate""_cycles = $&wake"
+  echo "settle_$rate""_cycles = $&settle"
+  echo "spread_$rate""_pct = $&spread"
+  if rates = 0
+    set gerr_a = "$&gerr"
+    set wake_a = "$&wake"
+    set settle_a = "$&settle"
+    set over_a = "$&over"
+  end
+  let rates = rates + 1
 end
 
-* ripple at vmid
-meas tran rbp pp v(vbp) from=54n to=60n
-meas tran rbn pp v(vbn) from=54n to=60n
-let rbpm = 1000 * rbp
-let rbnm = 1000 * rbn
-let ripple = rbpm
-if rbnm > ripple
-  let ripple = rbnm
+if $gerr_a > gerr
+  let gerr = $gerr_a
 end
-
-* settling after the 20 mV step at 60 ns, per-cycle averages against 10% of the step.
-* the settled value is taken after the last window, so a late settling can't pass as its own reference
-meas tran ifin avg i(vcopy) from=72n to=78n
-let tol = 0.1 * abs(ifin - istart)
-let settle = 0
-let settle_windows = 6
-let k = 0
-while k < settle_windows
-  let a = 60n + k * per
-  let b = a + per
-  meas tran ic avg i(vcopy) from=$&a to=$&b
-  if abs(ic - ifin) > tol
-    let settle = k + 1
-  end
-  let k = k + 1
+if $wake_a > wake
+  let wake = $wake_a
 end
-
-* wake-up from en rising at 2 ns with vctl at vlo, per-cycle averages of I_s and both
-* stage currents against 2% of their settled values; overshoot is the largest excess.
-* sixteen windows end where the settled values are taken, and a miss in the last one
-* leaves the figure out, because the wake is then longer than the bench can tell
-meas tran ipfin avg i(vsp) from=34n to=40n
-meas tran infin avg i(vsn) from=34n to=40n
-let wake = 0
-let over = 0
-let wake_windows = 16
-let k = 0
-while k < wake_windows
-  let a = 2n + k * per
-  let b = a + per
-  meas tran ic avg i(vcopy) from=$&a to=$&b
-  meas tran ip avg i(vsp) from=$&a to=$&b
-  meas tran inn avg i(vsn) from=$&a to=$&b
-  let err_s = ic / ilo - 1
-  let err_p = ip / ipfin - 1
-  let err_n = inn / infin - 1
-  if abs(err_s) > 0.02
-    let wake = k + 1
-  end
-  if abs(err_p) > 0.02
-    let wake = k + 1
-  end
-  if abs(err_n) > 0.02
-    let wake = k + 1
-  end
-  if 100 * err_s > over
-    let over = 100 * err_s
-  end
-  if 100 * err_p > over
-    let over = 100 * err_p
-  end
-  if 100 * err_n > over
-    let over = 100 * err_n
-  end
-  let k = k + 1
+if $settle_a > settle
+  let settle = $settle_a
 end
-
-let isu_mid = imid * 1e6
-let isu_hi = ihi * 1e6
-let isu_lo = ilo * 1e6
-echo "is_lo_ua = $&isu_lo"
-echo "is_mid_ua = $&isu_mid"
-echo "is_hi_ua = $&isu_hi"
-echo "g_err_lo_pct = $&elo"
-echo "g_err_mid_pct = $&emid"
-echo "g_err_hi_pct = $&ehi"
+if $over_a > over
+  let over = $over_a
+end
 echo "g_err_pct = $&gerr"
-echo "ripple_vbp_mv = $&rbpm"
-echo "ripple_vbn_mv = $&rbnm"
-echo "ripple_mv = $&ripple"
 if settle < settle_windows
   echo "settle_cycles = $&settle"
 else

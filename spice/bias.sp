@@ -16,18 +16,24 @@ Cthi vhi vss {200f*cscale}
 Ctmid vmid vss {200f*cscale}
 Ctlo vlo vss {200f*cscale}
 
+* clock buffers
+* eight fins, because a smaller input inverter left unloaded stalled the fast corner on its time step
+Nic clkb clk vss vss nmos_lvt l=20n nfin=8
+Npic clkb clk vdd vdd pmos_lvt l=20n nfin=8
+* two fins drive the flops and the phase gates
+Nid clkd clkb vss vss nmos_lvt l=20n nfin=2
+Npid clkd clkb vdd vdd pmos_lvt l=20n nfin=2
+
 * non-overlapping phases, minimum devices
-Nic clkb clk vss vss nmos_lvt l=20n nfin=1
-Npic clkb clk vdd vdd pmos_lvt l=20n nfin=1
 Nna1 a1 clkb vss vss nmos_lvt l=20n nfin=1
 Nnb1 a1 ph2 vss vss nmos_lvt l=20n nfin=1
 Npna1 s1 clkb vdd vdd pmos_lvt l=20n nfin=2
 Npnb1 a1 ph2 s1 vdd pmos_lvt l=20n nfin=2
-Nna2 a2 clk vss vss nmos_lvt l=20n nfin=1
+Nna2 a2 clkd vss vss nmos_lvt l=20n nfin=1
 Nnb2 a2 ph1 vss vss nmos_lvt l=20n nfin=1
-Npna2 s2 clk vdd vdd pmos_lvt l=20n nfin=2
+Npna2 s2 clkd vdd vdd pmos_lvt l=20n nfin=2
 Npnb2 a2 ph1 s2 vdd pmos_lvt l=20n nfin=2
-* two fins drive the switch gates of both sampling capacitors
+* two fins drive the switch gates of the flying capacitor
 Ni1 ph1b a1 vss vss nmos_lvt l=20n nfin=1
 Npi1 ph1b a1 vdd vdd pmos_lvt l=20n nfin=1
 Ni2 ph1 ph1b vss vss nmos_lvt l=20n nfin=2
@@ -37,111 +43,261 @@ Npi3 ph2b a2 vdd vdd pmos_lvt l=20n nfin=1
 Ni4 ph2 ph2b vss vss nmos_lvt l=20n nfin=2
 Npi4 ph2 ph2b vdd vdd pmos_lvt l=20n nfin=2
 
-* switched-capacitor resistor
-* C_s is split in two halves sampled on opposite phases, so the charge is drawn twice per cycle in half-size packets
-Csa sa vss {50f*cscale}
-Csb sb vss {50f*cscale}
-* transmission gates pass x anywhere in 0.28..0.52 V and settle 50 fF well inside a phase
-Nta x ph1 sa vss nmos_lvt l=20n nfin=4
-Npta x ph1b sa vdd pmos_lvt l=20n nfin=4
-Nda sa ph2 vss vss nmos_lvt l=20n nfin=2
-Ntb x ph2 sb vss nmos_lvt l=20n nfin=4
-Nptb x ph2b sb vdd pmos_lvt l=20n nfin=4
-Ndb sb ph1 vss vss nmos_lvt l=20n nfin=2
-* x is kept small on purpose. the reference current also charges this capacitor, so
-* with 1 pF a 40 mV step of vctl pulled the line current 60% past its final value for
-* two cycles and the closed loop rang. at 100 fF the current settles within a cycle and
-* the larger sampling ripple is filtered at o1 and on vbp instead
-* it is split, and the 40 fF part is held at vdd while en is low. on enable the two
-* parts share charge, so x starts near 0.4 vdd, just under vlo, instead of slewing up from ground
-Cf x vss {60f*cscale}
-Cfp xp vss {40f*cscale}
-* wide precharge device fills the capacitor within a nanosecond of en falling
-Npxp xp en vdd vdd pmos_lvt l=20n nfin=16
-Nxp x en xp vss nmos_lvt l=20n nfin=8
-Npxp2 x enb xp vdd pmos_lvt l=20n nfin=8
+* toggle flop on the rising edge
+* static master-slave, because a dynamic node loses its charge within a 300 MHz period at 125 C
+Ntm1 qb clkb m1 vss nmos_lvt l=20n nfin=1
+Nptm1 qb clkd m1 vdd pmos_lvt l=20n nfin=1
+Nim1 m1b m1 vss vss nmos_lvt l=20n nfin=1
+Npim1 m1b m1 vdd vdd pmos_lvt l=20n nfin=1
+Nik1 k1 m1b vss vss nmos_lvt l=20n nfin=1
+Npik1 k1 m1b vdd vdd pmos_lvt l=20n nfin=1
+Ntk1 k1 clkd m1 vss nmos_lvt l=20n nfin=1
+Nptk1 k1 clkb m1 vdd pmos_lvt l=20n nfin=1
+Nts1 m1b clkd t1 vss nmos_lvt l=20n nfin=1
+Npts1 m1b clkb t1 vdd pmos_lvt l=20n nfin=1
+Nis1 q t1 vss vss nmos_lvt l=20n nfin=1
+Npis1 q t1 vdd vdd pmos_lvt l=20n nfin=1
+Niks1 kt1 q vss vss nmos_lvt l=20n nfin=1
+Npiks1 kt1 q vdd vdd pmos_lvt l=20n nfin=1
+Ntks1 kt1 clkb t1 vss nmos_lvt l=20n nfin=1
+Nptks1 kt1 clkd t1 vdd pmos_lvt l=20n nfin=1
+Niq qb q vss vss nmos_lvt l=20n nfin=1
+Npiq qb q vdd vdd pmos_lvt l=20n nfin=1
 
-* reference device
-Nref x vbpi vdd vdd pmos_lvt l=40n nfin=4
+* q taken on the falling edge, so r marks which half of the period the strobes are in
+Ntm2 q clkd m2 vss nmos_lvt l=20n nfin=1
+Nptm2 q clkb m2 vdd pmos_lvt l=20n nfin=1
+Nim2 m2b m2 vss vss nmos_lvt l=20n nfin=1
+Npim2 m2b m2 vdd vdd pmos_lvt l=20n nfin=1
+Nik2 k2 m2b vss vss nmos_lvt l=20n nfin=1
+Npik2 k2 m2b vdd vdd pmos_lvt l=20n nfin=1
+Ntk2 k2 clkb m2 vss nmos_lvt l=20n nfin=1
+Nptk2 k2 clkd m2 vdd pmos_lvt l=20n nfin=1
+Nts2 m2b clkb t2 vss nmos_lvt l=20n nfin=1
+Npts2 m2b clkd t2 vdd pmos_lvt l=20n nfin=1
+Nis2 r t2 vss vss nmos_lvt l=20n nfin=1
+Npis2 r t2 vdd vdd pmos_lvt l=20n nfin=1
+Niks2 kt2 r vss vss nmos_lvt l=20n nfin=1
+Npiks2 kt2 r vdd vdd pmos_lvt l=20n nfin=1
+Ntks2 kt2 clkd t2 vss nmos_lvt l=20n nfin=1
+Nptks2 kt2 clkb t2 vdd pmos_lvt l=20n nfin=1
+Nir rb r vss vss nmos_lvt l=20n nfin=1
+Npir rb r vdd vdd pmos_lvt l=20n nfin=1
 
-* error amplifier
-* wide input pair and wide loads run in weak inversion, so the pair stays saturated over vctl = 0.28 to 0.52 V
-Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=16
-Nm2 o1 x tail vss nmos_lvt l=40n nfin=16
-Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=6
-Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=6
-* tail biased from the mid tap, so it drops out with the ladder when en is low
-Nt tail vmid vss vss nmos_lvt l=40n nfin=2
-* series zero against the pole of x
-* the compensation capacitor is split the same way, so oz starts at 0.4 vdd, close to
-* the settled o1. rz times the 200 fF is kept near 10 ns, because a slower zero left the
-* line current creeping for some 50 ns after wake and the locked loop tracked the creep
-Rz o1 oz {50k*rscale}
-Cc oz vss {120f*cscale}
-Ccp ozp vss {80f*cscale}
-* dominant pole for the sampling ripple of the small x
-Cp o1 vss {30f*cscale}
-* a second part held at vdd while en is low brings o1 near its settled level on enable,
-* so the driver turns on at once instead of waiting for the tail to slew o1 from ground
-* 25 fF against about 40 fF at o1 gives some 0.45 vdd (settled o1 is 0.31 to 0.52 vdd)
-Cpp o1p vss {25f*cscale}
-* two fins fill 25 fF well within the standby time
-Npo1p o1p en vdd vdd pmos_lvt l=20n nfin=2
-* two fins share the charge within 0.3 ns
-No1p o1 en o1p vss nmos_lvt l=20n nfin=2
-Npo1p2 o1 enb o1p vdd pmos_lvt l=20n nfin=2
-Npozp ozp en vdd vdd pmos_lvt l=20n nfin=16
-Nozp oz en ozp vss nmos_lvt l=20n nfin=8
-Npozp2 oz enb ozp vdd pmos_lvt l=20n nfin=8
+* ramp steering
+* three inverters hold the steering back until the reset strobe of the other capacitor has ended
+Nbq3 qd1 qb vss vss nmos_lvt l=20n nfin=1
+Npbq3 qd1 qb vdd vdd pmos_lvt l=20n nfin=1
+Nbq4 qd2 qd1 vss vss nmos_lvt l=20n nfin=1
+Npbq4 qd2 qd1 vdd vdd pmos_lvt l=20n nfin=1
+Nbq1 qx qd2 vss vss nmos_lvt l=20n nfin=2
+Npbq1 qx qd2 vdd vdd pmos_lvt l=20n nfin=2
+Nbq2 qxb qx vss vss nmos_lvt l=20n nfin=2
+Npbq2 qxb qx vdd vdd pmos_lvt l=20n nfin=2
 
-* gate driver
-* the diode carries twice I_s, so vbpi is a low impedance node (about 2 kohm) that
-* charges the line starve gates in a nanosecond. driver and diode keep the current
-* density of the former 2-fin and 1-fin pair, so o1 and vbpi sit where they did
-Ncs vbpi o1 vss vss nmos_lvt l=40n nfin=16
-Npd vbpi vbpi vdd vdd pmos_lvt l=40n nfin=8
+* dump and reset strobes
+* each is an and of q, r and one phase, so neither can glitch at an edge. the dumps also
+* wait for w2, so nothing reaches the integrator while the replica presets the held gate
+Nn1sha shab qb sha1 vss nmos_lvt l=20n nfin=1
+Nn2sha sha1 r sha2 vss nmos_lvt l=20n nfin=1
+Nn3sha sha2 ph1 sha3 vss nmos_lvt l=20n nfin=1
+Nn4sha sha3 w2 vss vss nmos_lvt l=20n nfin=1
+Np1sha shab qb vdd vdd pmos_lvt l=20n nfin=1
+Np2sha shab r vdd vdd pmos_lvt l=20n nfin=1
+Np3sha shab ph1 vdd vdd pmos_lvt l=20n nfin=1
+Np4sha shab w2 vdd vdd pmos_lvt l=20n nfin=1
+Nisha sha shab vss vss nmos_lvt l=20n nfin=1
+Npisha sha shab vdd vdd pmos_lvt l=20n nfin=1
+Nn1rsa rsab qb rsa1 vss nmos_lvt l=20n nfin=1
+Nn2rsa rsa1 rb rsa2 vss nmos_lvt l=20n nfin=1
+Nn3rsa rsa2 ph2 vss vss nmos_lvt l=20n nfin=1
+Np1rsa rsab qb vdd vdd pmos_lvt l=20n nfin=1
+Np2rsa rsab rb vdd vdd pmos_lvt l=20n nfin=1
+Np3rsa rsab ph2 vdd vdd pmos_lvt l=20n nfin=1
+Nirsa rsa rsab vss vss nmos_lvt l=20n nfin=1
+Npirsa rsa rsab vdd vdd pmos_lvt l=20n nfin=1
+Nn1shb shbb q shb1 vss nmos_lvt l=20n nfin=1
+Nn2shb shb1 rb shb2 vss nmos_lvt l=20n nfin=1
+Nn3shb shb2 ph1 shb3 vss nmos_lvt l=20n nfin=1
+Nn4shb shb3 w2 vss vss nmos_lvt l=20n nfin=1
+Np1shb shbb q vdd vdd pmos_lvt l=20n nfin=1
+Np2shb shbb rb vdd vdd pmos_lvt l=20n nfin=1
+Np3shb shbb ph1 vdd vdd pmos_lvt l=20n nfin=1
+Np4shb shbb w2 vdd vdd pmos_lvt l=20n nfin=1
+Nishb shb shbb vss vss nmos_lvt l=20n nfin=1
+Npishb shb shbb vdd vdd pmos_lvt l=20n nfin=1
+Nn1rsb rsbb q rsb1 vss nmos_lvt l=20n nfin=1
+Nn2rsb rsb1 r rsb2 vss nmos_lvt l=20n nfin=1
+Nn3rsb rsb2 ph2 vss vss nmos_lvt l=20n nfin=1
+Np1rsb rsbb q vdd vdd pmos_lvt l=20n nfin=1
+Np2rsb rsbb r vdd vdd pmos_lvt l=20n nfin=1
+Np3rsb rsbb ph2 vdd vdd pmos_lvt l=20n nfin=1
+Nirsb rsb rsbb vss vss nmos_lvt l=20n nfin=1
+Npirsb rsb rsbb vdd vdd pmos_lvt l=20n nfin=1
 
-* output filter
-* two sections, because one section slow enough to hold the ripple at 1 GHz would not
-* settle the line gates (about 0.3 pF) within the wake-up time
-Rf1 vbpi vbf {4k*rscale}
-Cbf vbf vdd {250f*cscale}
-Rf vbf vbp {4k*rscale}
-Cbp vbp vdd {250f*cscale}
+* ramp device
+* a copy of the stage starve device at its current density (128 fins carry 32 I_s), so I_s
+* is the starve current over 32. it sees vbp only at its gate
+Nramp x vbp vdd vdd pmos_lvt l=40n nfin=4
 
-* wake bypass
-* the two filter sections settle vbp with about a 4 ns time constant, so vbpi is tied to
-* vbp for 7 to 9 ns after enable. the timer ramps r through 200 kohm and the inverter turns
-* the bypass off sharply, because a decaying gate left it off within a nanosecond at -40 C
-* reset within a nanosecond in standby
-Nwr r enb vss vss nmos_lvt l=20n nfin=2
-Rw r en {200k*rscale}
-Ct r vss {50f*cscale}
-Nwi w r vss vss nmos_lvt l=20n nfin=1
-Npwi w r vdd vdd pmos_lvt l=20n nfin=1
-* two fins only, because a wider bypass passed the wake undershoot of vbpi to the line (+35% at ss, -40 C)
-Nbyp vbpi w vbp vss nmos_lvt l=20n nfin=2
+* ramp capacitors
+* each takes the ramp current for one full period, rising edge to rising edge, so the
+* reference duty cycle never enters the charge I_s*T. the steering gates are wide, because
+* their drop at 25 uA adds to the ramp device's drain at the top of the range
+Ncha x qx ca vss nmos_lvt l=20n nfin=8
+Npcha x qxb ca vdd pmos_lvt l=20n nfin=8
+Nchb x qxb cb vss nmos_lvt l=20n nfin=8
+Npchb x qx cb vdd pmos_lvt l=20n nfin=8
+Csa ca vss {100f*cscale}
+Csb cb vss {100f*cscale}
+* in the next high phase the capacitor meets the virtual ground at vctl and leaves
+* I_s*T - C_s*vctl on the integrator, then it is emptied in the low phase. the dump gates
+* settle it well within the high phase, where a residue gives the loop a memory of two periods
+Ntra ca sha vg vss nmos_lvt l=20n nfin=8
+Nptra ca shab vg vdd pmos_lvt l=20n nfin=8
+Ntrb cb shb vg vss nmos_lvt l=20n nfin=8
+Nptrb cb shbb vg vdd pmos_lvt l=20n nfin=8
+Nrsa ca rsa vss vss nmos_lvt l=20n nfin=4
+Nrsb cb rsb vss vss nmos_lvt l=20n nfin=4
+
+* integrator
+* vctl reaches the block only at this gate and at the replica's, so the block draws no
+* current from the loop capacitor. the tail hangs from vhi to keep its headroom with the
+* inputs at vlo
+* the tail runs near the edge of triode at vlo, so it is wide enough to slew the dump of
+* a full ramp capacitor within the high phase
+Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=32
+Nm2 o1 vg tail vss nmos_lvt l=40n nfin=32
+* wide loads stay saturated with o1 near 0.55 V
+Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=48
+Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=48
+Nt tail vhi vss vss nmos_lvt l=40n nfin=48
+* sets the trim per period, about half the error at tt
+Cfb o1 vg {1.2p*cscale}
+
+* flying capacitors
+* each takes the integrator voltage o1 - vg in one phase and sets the held gate g that far
+* above the replica gate vrp in the other, so g is always held by one of them. a single
+* capacitor left g floating for half a period, and the charge of its switch moved the
+* stage current by 2% between the phases. vg follows vctl, so a control step reaches g
+* only through the replica and the next measurement
+Nfa1 o1 ph1 hta vss nmos_lvt l=20n nfin=12
+Npfa1 o1 ph1b hta vdd pmos_lvt l=20n nfin=12
+Nfa2 vg ph1 hba vss nmos_lvt l=20n nfin=12
+Npfa2 vg ph1b hba vdd pmos_lvt l=20n nfin=12
+Nfa3 g ph2 hta vss nmos_lvt l=20n nfin=12
+Npfa3 g ph2b hta vdd pmos_lvt l=20n nfin=12
+Nfa4 vrp ph2 hba vss nmos_lvt l=20n nfin=12
+Npfa4 vrp ph2b hba vdd pmos_lvt l=20n nfin=12
+Cha hta hba {200f*cscale}
+Nfb1 o1 ph2 htb vss nmos_lvt l=20n nfin=12
+Npfb1 o1 ph2b htb vdd pmos_lvt l=20n nfin=12
+Nfb2 vg ph2 hbb vss nmos_lvt l=20n nfin=12
+Npfb2 vg ph2b hbb vdd pmos_lvt l=20n nfin=12
+Nfb3 g ph1 htb vss nmos_lvt l=20n nfin=12
+Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=12
+Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=12
+Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=12
+Chb htb hbb {200f*cscale}
+* the held gate, with the output device's gate
+Cg g vss {60f*cscale}
+
+* output device and stage gate diode
+* the output device and diode carry the stage starve current, 32 I_s, at the stage's own
+* density, so vbp is a low impedance node (about 100 ohm) over the stage gates
+Ncs vbp g vss vss nmos_lvt l=40n nfin=256
+Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=128
+
+* replica
+* vctl across 25 kohm gives the current near C_s*f_ref*vctl between 300 and 500 MHz. the
+* replica diode is a 1/32 copy of the output device, so vrp is the held gate's preset
+Nr1 e1 vr rtail vss nmos_lvt l=40n nfin=8
+Nr2 pg vctl rtail vss nmos_lvt l=40n nfin=8
+Npr1 e1 e1 vdd vdd pmos_lvt l=40n nfin=8
+Npr2 pg e1 vdd vdd pmos_lvt l=40n nfin=8
+Nrt rtail vhi vss vss nmos_lvt l=40n nfin=16
+* dominant pole of the replica loop, well below the pole of vr (25 kohm, 4 fF)
+Cpg pg vdd {400f*cscale}
+* a second half held at vss in standby shares its charge on enable, so pg starts near
+* 0.5 vdd instead of slewing down from vdd
+Cpp pgp vss {400f*cscale}
+Nppd pgp enb vss vss nmos_lvt l=20n nfin=2
+Nppn pgp en pg vss nmos_lvt l=20n nfin=4
+Nppp pgp enb pg vdd pmos_lvt l=20n nfin=4
+Nq1 vr pg vdd vdd pmos_lvt l=40n nfin=4
+Rrep vr vss {25k*rscale}
+* four times I_s into a 32-fin diode, the output device's density, so vrp charges the
+* held gate within a nanosecond on wake
+Nq2 vrp pg vdd vdd pmos_lvt l=40n nfin=16
+Nrd vrp vrp vss vss nmos_lvt l=40n nfin=32
+* takes the bottom plate charge of the flying capacitors at each phase
+Cvrp vrp vss {100f*cscale}
+
+* wake preset
+* two flops count the rising edges after en. until the second, the integrator is shorted
+* (o1 = vg = vctl, no trim) and g is tied to vrp. the flops clear while en is low
+Ntw1 en clkb wm1 vss nmos_lvt l=20n nfin=1
+Nptw1 en clkd wm1 vdd pmos_lvt l=20n nfin=1
+Niw1 wm1b wm1 vss vss nmos_lvt l=20n nfin=1
+Npiw1 wm1b wm1 vdd vdd pmos_lvt l=20n nfin=1
+Nikw1 wk1 wm1b vss vss nmos_lvt l=20n nfin=1
+Npikw1 wk1 wm1b vdd vdd pmos_lvt l=20n nfin=1
+Ntkw1 wk1 clkd wm1 vss nmos_lvt l=20n nfin=1
+Nptkw1 wk1 clkb wm1 vdd pmos_lvt l=20n nfin=1
+Ntsw1 wm1b clkd wt1 vss nmos_lvt l=20n nfin=1
+Nptsw1 wm1b clkb wt1 vdd pmos_lvt l=20n nfin=1
+Nisw1 w1 wt1 vss vss nmos_lvt l=20n nfin=1
+Npisw1 w1 wt1 vdd vdd pmos_lvt l=20n nfin=1
+Niksw1 wkt1 w1 vss vss nmos_lvt l=20n nfin=1
+Npiksw1 wkt1 w1 vdd vdd pmos_lvt l=20n nfin=1
+Ntksw1 wkt1 clkb wt1 vss nmos_lvt l=20n nfin=1
+Nptksw1 wkt1 clkd wt1 vdd pmos_lvt l=20n nfin=1
+Nrw1 wt1 en vdd vdd pmos_lvt l=20n nfin=1
+Ntw2 w1 clkb wm2 vss nmos_lvt l=20n nfin=1
+Nptw2 w1 clkd wm2 vdd pmos_lvt l=20n nfin=1
+Niw2 wm2b wm2 vss vss nmos_lvt l=20n nfin=1
+Npiw2 wm2b wm2 vdd vdd pmos_lvt l=20n nfin=1
+Nikw2 wk2 wm2b vss vss nmos_lvt l=20n nfin=1
+Npikw2 wk2 wm2b vdd vdd pmos_lvt l=20n nfin=1
+Ntkw2 wk2 clkd wm2 vss nmos_lvt l=20n nfin=1
+Nptkw2 wk2 clkb wm2 vdd pmos_lvt l=20n nfin=1
+Ntsw2 wm2b clkd wt2 vss nmos_lvt l=20n nfin=1
+Nptsw2 wm2b clkb wt2 vdd pmos_lvt l=20n nfin=1
+Nisw2 w2 wt2 vss vss nmos_lvt l=20n nfin=1
+Npisw2 w2 wt2 vdd vdd pmos_lvt l=20n nfin=1
+Niksw2 wkt2 w2 vss vss nmos_lvt l=20n nfin=1
+Npiksw2 wkt2 w2 vdd vdd pmos_lvt l=20n nfin=1
+Ntksw2 wkt2 clkb wt2 vss nmos_lvt l=20n nfin=1
+Nptksw2 wkt2 clkd wt2 vdd pmos_lvt l=20n nfin=1
+Nrw2 wt2 en vdd vdd pmos_lvt l=20n nfin=1
+Niw2b w2b w2 vss vss nmos_lvt l=20n nfin=1
+Npiw2b w2b w2 vdd vdd pmos_lvt l=20n nfin=1
+Nzo o1 w2b vg vss nmos_lvt l=20n nfin=4
+Npzo o1 w2 vg vdd pmos_lvt l=20n nfin=4
+Ngp vrp w2b g vss nmos_lvt l=20n nfin=8
+Npgp vrp w2 g vdd pmos_lvt l=20n nfin=8
 
 * nmos bias
-* copy and diode at twice the reference carry 2 I_s, so vbn slews onto the line gates
-* within a cycle; the diode keeps the current density of the line starve devices
-Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=8
-Nd vbn vbn vss vss nmos_lvt l=40n nfin=8
-Cbn vbn vss {100f*cscale}
+* copy and diode carry the stage starve current, so vbn is as stiff as vbp; the diode
+* keeps the current density of the line starve devices
+Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=128
+Nd vbn vbn vss vss nmos_lvt l=40n nfin=128
 
-* pump bias, k1 = 1 with a copy of the reference device
+* pump bias, k1 = 1 with a copy of the ramp device
 Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 
 * shutdown, single fins since they only hold nodes
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
-Noff2 vbpi en vdd vdd pmos_lvt l=20n nfin=1
+Noffg g enb vss vss nmos_lvt l=20n nfin=1
+Noffv vrp enb vss vss nmos_lvt l=20n nfin=1
+Noffp pg en vdd vdd pmos_lvt l=20n nfin=1
 Noff3 vbp en vdd vdd pmos_lvt l=20n nfin=1
-Noff5 vbf en vdd vdd pmos_lvt l=20n nfin=1
 Noff4 vbn enb vss vss nmos_lvt l=20n nfin=1
 
 Cw_enb enb vss {cwire*cscale}
 Cw_top top vss {cwire*cscale}
 Cw_clkb clkb vss {cwire*cscale}
+Cw_clkd clkd vss {cwire*cscale}
 Cw_s1 s1 vss {cwire*cscale}
 Cw_s2 s2 vss {cwire*cscale}
 Cw_a1 a1 vss {cwire*cscale}
@@ -150,18 +306,71 @@ Cw_ph1 ph1 vss {cwire*cscale}
 Cw_ph1b ph1b vss {cwire*cscale}
 Cw_ph2 ph2 vss {cwire*cscale}
 Cw_ph2b ph2b vss {cwire*cscale}
-Cw_sa sa vss {cwire*cscale}
-Cw_sb sb vss {cwire*cscale}
+Cw_m1 m1 vss {cwire*cscale}
+Cw_m1b m1b vss {cwire*cscale}
+Cw_k1 k1 vss {cwire*cscale}
+Cw_t1 t1 vss {cwire*cscale}
+Cw_kt1 kt1 vss {cwire*cscale}
+Cw_q q vss {cwire*cscale}
+Cw_qb qb vss {cwire*cscale}
+Cw_m2 m2 vss {cwire*cscale}
+Cw_m2b m2b vss {cwire*cscale}
+Cw_k2 k2 vss {cwire*cscale}
+Cw_t2 t2 vss {cwire*cscale}
+Cw_kt2 kt2 vss {cwire*cscale}
+Cw_r r vss {cwire*cscale}
+Cw_rb rb vss {cwire*cscale}
+Cw_qx qx vss {cwire*cscale}
+Cw_qd1 qd1 vss {cwire*cscale}
+Cw_qd2 qd2 vss {cwire*cscale}
+Cw_qxb qxb vss {cwire*cscale}
+Cw_sha sha vss {cwire*cscale}
+Cw_shab shab vss {cwire*cscale}
+Cw_rsa rsa vss {cwire*cscale}
+Cw_rsab rsab vss {cwire*cscale}
+Cw_shb shb vss {cwire*cscale}
+Cw_shbb shbb vss {cwire*cscale}
+Cw_rsb rsb vss {cwire*cscale}
+Cw_rsbb rsbb vss {cwire*cscale}
+Cw_sha1 sha1 vss {cwire*cscale}
+Cw_sha2 sha2 vss {cwire*cscale}
+Cw_sha3 sha3 vss {cwire*cscale}
+Cw_rsa1 rsa1 vss {cwire*cscale}
+Cw_rsa2 rsa2 vss {cwire*cscale}
+Cw_shb1 shb1 vss {cwire*cscale}
+Cw_shb2 shb2 vss {cwire*cscale}
+Cw_shb3 shb3 vss {cwire*cscale}
+Cw_rsb1 rsb1 vss {cwire*cscale}
+Cw_rsb2 rsb2 vss {cwire*cscale}
 Cw_x x vss {cwire*cscale}
+Cw_ca ca vss {cwire*cscale}
+Cw_cb cb vss {cwire*cscale}
+Cw_vg vg vss {cwire*cscale}
 Cw_d1 d1 vss {cwire*cscale}
 Cw_o1 o1 vss {cwire*cscale}
-Cw_o1p o1p vss {cwire*cscale}
-Cw_w w vss {cwire*cscale}
-Cw_r r vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
-Cw_oz oz vss {cwire*cscale}
-Cw_ozp ozp vss {cwire*cscale}
-Cw_xp xp vss {cwire*cscale}
-Cw_vbpi vbpi vss {cwire*cscale}
-Cw_vbf vbf vss {cwire*cscale}
+Cw_hta hta vss {cwire*cscale}
+Cw_hba hba vss {cwire*cscale}
+Cw_htb htb vss {cwire*cscale}
+Cw_hbb hbb vss {cwire*cscale}
+Cw_g g vss {cwire*cscale}
+Cw_e1 e1 vss {cwire*cscale}
+Cw_pg pg vss {cwire*cscale}
+Cw_rtail rtail vss {cwire*cscale}
+Cw_vr vr vss {cwire*cscale}
+Cw_vrp vrp vss {cwire*cscale}
+Cw_pgp pgp vss {cwire*cscale}
+Cw_wm1 wm1 vss {cwire*cscale}
+Cw_wm1b wm1b vss {cwire*cscale}
+Cw_wk1 wk1 vss {cwire*cscale}
+Cw_wt1 wt1 vss {cwire*cscale}
+Cw_w1 w1 vss {cwire*cscale}
+Cw_wkt1 wkt1 vss {cwire*cscale}
+Cw_wm2 wm2 vss {cwire*cscale}
+Cw_wm2b wm2b vss {cwire*cscale}
+Cw_wk2 wk2 vss {cwire*cscale}
+Cw_wt2 wt2 vss {cwire*cscale}
+Cw_w2 w2 vss {cwire*cscale}
+Cw_wkt2 wkt2 vss {cwire*cscale}
+Cw_w2b w2b vss {cwire*cscale}
 .ends bias
