@@ -210,23 +210,34 @@ foreach period 2n 3.33333333333n
   let isu_hi = ihi * 1e6
   * the figures of each rate are kept as variables, since every run opens a new plot
   if rates = 0
-    set rate = 500
+    echo "is_lo_ua_500 = $&isu_lo"
+    echo "is_mid_ua_500 = $&isu_mid"
+    echo "is_hi_ua_500 = $&isu_hi"
+    echo "g_copy_lo_pct_500 = $&elo"
+    echo "g_copy_mid_pct_500 = $&emid"
+    echo "g_copy_hi_pct_500 = $&ehi"
+    echo "g_err_lo_pct_500 = $&slo"
+    echo "g_err_mid_pct_500 = $&smid"
+    echo "g_err_hi_pct_500 = $&shi"
+    echo "trim_gain_500 = $&trim"
+    echo "wake_500_cycles = $&wake"
+    echo "settle_500_cycles = $&settle"
+    echo "spread_500_pct = $&spread"
   else
-    set rate = 300
+    echo "is_lo_ua_300 = $&isu_lo"
+    echo "is_mid_ua_300 = $&isu_mid"
+    echo "is_hi_ua_300 = $&isu_hi"
+    echo "g_copy_lo_pct_300 = $&elo"
+    echo "g_copy_mid_pct_300 = $&emid"
+    echo "g_copy_hi_pct_300 = $&ehi"
+    echo "g_err_lo_pct_300 = $&slo"
+    echo "g_err_mid_pct_300 = $&smid"
+    echo "g_err_hi_pct_300 = $&shi"
+    echo "trim_gain_300 = $&trim"
+    echo "wake_300_cycles = $&wake"
+    echo "settle_300_cycles = $&settle"
+    echo "spread_300_pct = $&spread"
   end
-  echo "is_lo_ua_$rate = $&isu_lo"
-  echo "is_mid_ua_$rate = $&isu_mid"
-  echo "is_hi_ua_$rate = $&isu_hi"
-  echo "g_copy_lo_pct_$rate = $&elo"
-  echo "g_copy_mid_pct_$rate = $&emid"
-  echo "g_copy_hi_pct_$rate = $&ehi"
-  echo "g_err_lo_pct_$rate = $&slo"
-  echo "g_err_mid_pct_$rate = $&smid"
-  echo "g_err_hi_pct_$rate = $&shi"
-  echo "trim_gain_$rate = $&trim"
-  echo "wake_$rate""_cycles = $&wake"
-  echo "settle_$rate""_cycles = $&settle"
-  echo "spread_$rate""_pct = $&spread"
   if rates = 0
     set gerr_a = "$&gerr"
     set wake_a = "$&wake"

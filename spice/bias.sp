@@ -166,46 +166,62 @@ Nrsb cb rsb vss vss nmos_lvt l=20n nfin=4
 * inputs at vlo
 * the tail runs near the edge of triode at vlo, so it is wide enough to slew the dump of
 * a full ramp capacitor within the high phase
-Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=32
-Nm2 o1 vg tail vss nmos_lvt l=40n nfin=32
+Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=64
+Nm2 o1 vg tail vss nmos_lvt l=40n nfin=64
 * wide loads stay saturated with o1 near 0.55 V
-Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=48
-Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=48
-Nt tail vhi vss vss nmos_lvt l=40n nfin=48
+Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=96
+Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=96
+Nt tail vhi vss vss nmos_lvt l=40n nfin=96
 * sets the trim per period, about half the error at tt
-Cfb o1 vg {1.2p*cscale}
+Cfb o1 vg {600f*cscale}
+
+* vctl buffer for the flying capacitors' bottom plates
+* as wide as the integrator's half, so it holds within a millivolt against the bottom plate
+* charge; the wake preset ties it to vg, which the integrator brings to vctl within 0.5 ns
+Nb1 d3 vctl btail vss nmos_lvt l=40n nfin=32
+Nb2 vgb vgb btail vss nmos_lvt l=40n nfin=32
+Npb1 d3 d3 vdd vdd pmos_lvt l=40n nfin=48
+Npb2 vgb d3 vdd vdd pmos_lvt l=40n nfin=48
+Nbt btail vhi vss vss nmos_lvt l=40n nfin=48
+* takes the bottom plate charge at each phase
+Cgb vgb vss {200f*cscale}
 
 * flying capacitors
-* each takes the integrator voltage o1 - vg in one phase and sets the held gate g that far
-* above the replica gate vrp in the other, so g is always held by one of them. a single
-* capacitor left g floating for half a period, and the charge of its switch moved the
-* stage current by 2% between the phases. vg follows vctl, so a control step reaches g
-* only through the replica and the next measurement
-Nfa1 o1 ph1 hta vss nmos_lvt l=20n nfin=12
-Npfa1 o1 ph1b hta vdd pmos_lvt l=20n nfin=12
-Nfa2 vg ph1 hba vss nmos_lvt l=20n nfin=12
-Npfa2 vg ph1b hba vdd pmos_lvt l=20n nfin=12
-Nfa3 g ph2 hta vss nmos_lvt l=20n nfin=12
-Npfa3 g ph2b hta vdd pmos_lvt l=20n nfin=12
-Nfa4 vrp ph2 hba vss nmos_lvt l=20n nfin=12
-Npfa4 vrp ph2b hba vdd pmos_lvt l=20n nfin=12
-Cha hta hba {200f*cscale}
-Nfb1 o1 ph2 htb vss nmos_lvt l=20n nfin=12
-Npfb1 o1 ph2b htb vdd pmos_lvt l=20n nfin=12
-Nfb2 vg ph2 hbb vss nmos_lvt l=20n nfin=12
-Npfb2 vg ph2b hbb vdd pmos_lvt l=20n nfin=12
-Nfb3 g ph1 htb vss nmos_lvt l=20n nfin=12
-Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=12
-Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=12
-Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=12
-Chb htb hbb {200f*cscale}
+* each takes the integrator output o1 against vgb, a buffered copy of vctl, in one phase
+* and sets the held gate g that far above the replica gate vrp in the other, so g is always
+* held by one of them. a single capacitor left g floating for half a period, and the charge
+* of its switch moved the stage current by 2% between the phases. vgb and vg both follow
+* vctl, so a control step reaches g only through the replica and the next measurement. the
+* bottom plates go to the buffer, because a capacitor that came back to the summing node
+* with its old voltage pulled the integrator toward it and left a slow tail
+Nfa1 o1 ph1 hta vss nmos_lvt l=20n nfin=20
+Npfa1 o1 ph1b hta vdd pmos_lvt l=20n nfin=20
+Nfa2 vgb ph1 hba vss nmos_lvt l=20n nfin=20
+Npfa2 vgb ph1b hba vdd pmos_lvt l=20n nfin=20
+Nfa3 g ph2 hta vss nmos_lvt l=20n nfin=20
+Npfa3 g ph2b hta vdd pmos_lvt l=20n nfin=20
+Nfa4 vrp ph2 hba vss nmos_lvt l=20n nfin=20
+Npfa4 vrp ph2b hba vdd pmos_lvt l=20n nfin=20
+Cha hta hba {400f*cscale}
+Nfb1 o1 ph2 htb vss nmos_lvt l=20n nfin=20
+Npfb1 o1 ph2b htb vdd pmos_lvt l=20n nfin=20
+Nfb2 vgb ph2 hbb vss nmos_lvt l=20n nfin=20
+Npfb2 vgb ph2b hbb vdd pmos_lvt l=20n nfin=20
+Nfb3 g ph1 htb vss nmos_lvt l=20n nfin=20
+Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=20
+Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=20
+Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=20
+Chb htb hbb {400f*cscale}
 * the held gate, with the output device's gate
 Cg g vss {60f*cscale}
 
 * output device and stage gate diode
 * the output device and diode carry the stage starve current, 32 I_s, at the stage's own
 * density, so vbp is a low impedance node (about 100 ohm) over the stage gates
-Ncs vbp g vss vss nmos_lvt l=40n nfin=256
+* 100 ohm in its source takes up about as much of the gate drive as the device itself at
+* vlo, so the trim per period moves less with temperature and vctl
+Ncs vbp g ncs vss nmos_lvt l=40n nfin=256
+Rcs ncs vss {100*rscale}
 Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=128
 
 * replica
@@ -217,10 +233,10 @@ Npr1 e1 e1 vdd vdd pmos_lvt l=40n nfin=8
 Npr2 pg e1 vdd vdd pmos_lvt l=40n nfin=8
 Nrt rtail vhi vss vss nmos_lvt l=40n nfin=16
 * dominant pole of the replica loop, well below the pole of vr (25 kohm, 4 fF)
-Cpg pg vdd {400f*cscale}
+Cpg pg vdd {200f*cscale}
 * a second half held at vss in standby shares its charge on enable, so pg starts near
 * 0.5 vdd instead of slewing down from vdd
-Cpp pgp vss {400f*cscale}
+Cpp pgp vss {200f*cscale}
 Nppd pgp enb vss vss nmos_lvt l=20n nfin=2
 Nppn pgp en pg vss nmos_lvt l=20n nfin=4
 Nppp pgp enb pg vdd pmos_lvt l=20n nfin=4
@@ -229,13 +245,19 @@ Rrep vr vss {25k*rscale}
 * four times I_s into a 32-fin diode, the output device's density, so vrp charges the
 * held gate within a nanosecond on wake
 Nq2 vrp pg vdd vdd pmos_lvt l=40n nfin=16
-Nrd vrp vrp vss vss nmos_lvt l=40n nfin=32
-* takes the bottom plate charge of the flying capacitors at each phase
-Cvrp vrp vss {100f*cscale}
+Nrd vrp vrp nrd vss nmos_lvt l=40n nfin=32
+Rrd nrd vss {800*rscale}
+* takes the bottom plate charge of the flying capacitors at each phase. it is held at vdd
+* in standby and shares its charge on enable, so vrp and g start a little above their
+* settled level, from which the diode pulls them down within a few hundred picoseconds
+Cvp vpp vss {200f*cscale}
+Nvpu vpp en vdd vdd pmos_lvt l=20n nfin=2
+Nvpn vpp en vrp vss nmos_lvt l=20n nfin=8
+Nvpp vpp enb vrp vdd pmos_lvt l=20n nfin=8
 
 * wake preset
 * two flops count the rising edges after en. until the second, the integrator is shorted
-* (o1 = vg = vctl, no trim) and g is tied to vrp. the flops clear while en is low
+* (o1 = vg = vctl, no trim), vgb is tied to vg and g to vrp. the flops clear while en is low
 Ntw1 en clkb wm1 vss nmos_lvt l=20n nfin=1
 Nptw1 en clkd wm1 vdd pmos_lvt l=20n nfin=1
 Niw1 wm1b wm1 vss vss nmos_lvt l=20n nfin=1
@@ -275,6 +297,8 @@ Npiw2b w2b w2 vdd vdd pmos_lvt l=20n nfin=1
 Nzo o1 w2b vg vss nmos_lvt l=20n nfin=4
 Npzo o1 w2 vg vdd pmos_lvt l=20n nfin=4
 Ngp vrp w2b g vss nmos_lvt l=20n nfin=8
+Nbp vg w2b vgb vss nmos_lvt l=20n nfin=4
+Npbp vg w2 vgb vdd pmos_lvt l=20n nfin=4
 Npgp vrp w2 g vdd pmos_lvt l=20n nfin=8
 
 * nmos bias
@@ -288,6 +312,7 @@ Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 
 * shutdown, single fins since they only hold nodes
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
+Noffb vgb enb vss vss nmos_lvt l=20n nfin=1
 Noffg g enb vss vss nmos_lvt l=20n nfin=1
 Noffv vrp enb vss vss nmos_lvt l=20n nfin=1
 Noffp pg en vdd vdd pmos_lvt l=20n nfin=1
@@ -346,6 +371,9 @@ Cw_x x vss {cwire*cscale}
 Cw_ca ca vss {cwire*cscale}
 Cw_cb cb vss {cwire*cscale}
 Cw_vg vg vss {cwire*cscale}
+Cw_vgb vgb vss {cwire*cscale}
+Cw_d3 d3 vss {cwire*cscale}
+Cw_btail btail vss {cwire*cscale}
 Cw_d1 d1 vss {cwire*cscale}
 Cw_o1 o1 vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
@@ -359,6 +387,9 @@ Cw_pg pg vss {cwire*cscale}
 Cw_rtail rtail vss {cwire*cscale}
 Cw_vr vr vss {cwire*cscale}
 Cw_vrp vrp vss {cwire*cscale}
+Cw_ncs ncs vss {cwire*cscale}
+Cw_nrd nrd vss {cwire*cscale}
+Cw_vpp vpp vss {cwire*cscale}
 Cw_pgp pgp vss {cwire*cscale}
 Cw_wm1 wm1 vss {cwire*cscale}
 Cw_wm1b wm1b vss {cwire*cscale}
