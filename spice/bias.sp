@@ -173,45 +173,34 @@ Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=96
 Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=96
 Nt tail vhi vss vss nmos_lvt l=40n nfin=96
 * sets the trim per period, about half the error at tt
-Cfb o1 vg {600f*cscale}
-
-* vctl buffer for the flying capacitors' bottom plates
-* as wide as the integrator's half, so it holds within a millivolt against the bottom plate
-* charge; the wake preset ties it to vg, which the integrator brings to vctl within 0.5 ns
-Nb1 d3 vctl btail vss nmos_lvt l=40n nfin=32
-Nb2 vgb vgb btail vss nmos_lvt l=40n nfin=32
-Npb1 d3 d3 vdd vdd pmos_lvt l=40n nfin=48
-Npb2 vgb d3 vdd vdd pmos_lvt l=40n nfin=48
-Nbt btail vhi vss vss nmos_lvt l=40n nfin=48
-* takes the bottom plate charge at each phase
-Cgb vgb vss {200f*cscale}
+Cfb o1 vg {300f*cscale}
 
 * flying capacitors
-* each takes the integrator output o1 against vgb, a buffered copy of vctl, in one phase
-* and sets the held gate g that far above the replica gate vrp in the other, so g is always
-* held by one of them. a single capacitor left g floating for half a period, and the charge
-* of its switch moved the stage current by 2% between the phases. vgb and vg both follow
-* vctl, so a control step reaches g only through the replica and the next measurement. the
-* bottom plates go to the buffer, because a capacitor that came back to the summing node
-* with its old voltage pulled the integrator toward it and left a slow tail
-Nfa1 o1 ph1 hta vss nmos_lvt l=20n nfin=20
-Npfa1 o1 ph1b hta vdd pmos_lvt l=20n nfin=20
-Nfa2 vgb ph1 hba vss nmos_lvt l=20n nfin=20
-Npfa2 vgb ph1b hba vdd pmos_lvt l=20n nfin=20
-Nfa3 g ph2 hta vss nmos_lvt l=20n nfin=20
-Npfa3 g ph2b hta vdd pmos_lvt l=20n nfin=20
-Nfa4 vrp ph2 hba vss nmos_lvt l=20n nfin=20
-Npfa4 vrp ph2b hba vdd pmos_lvt l=20n nfin=20
-Cha hta hba {400f*cscale}
-Nfb1 o1 ph2 htb vss nmos_lvt l=20n nfin=20
-Npfb1 o1 ph2b htb vdd pmos_lvt l=20n nfin=20
-Nfb2 vgb ph2 hbb vss nmos_lvt l=20n nfin=20
-Npfb2 vgb ph2b hbb vdd pmos_lvt l=20n nfin=20
-Nfb3 g ph1 htb vss nmos_lvt l=20n nfin=20
-Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=20
-Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=20
-Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=20
-Chb htb hbb {400f*cscale}
+* each takes the integrator voltage o1 - vg in one phase and sets the held gate g that far
+* above the replica gate vrp in the other, so g is always held by one of them. a single
+* capacitor left g floating for half a period, and the charge of its switch moved the stage
+* current by 2% between the phases. vg follows vctl, so a control step reaches g only
+* through the replica and the next measurement. each capacitor comes back to the summing
+* node with the value it gave g, which damps the trim. with the bottom plates on a buffered
+* copy of vctl instead, the trim rang with a period of some eight cycles
+Nfa1 o1 ph1 hta vss nmos_lvt l=20n nfin=12
+Npfa1 o1 ph1b hta vdd pmos_lvt l=20n nfin=12
+Nfa2 vg ph1 hba vss nmos_lvt l=20n nfin=12
+Npfa2 vg ph1b hba vdd pmos_lvt l=20n nfin=12
+Nfa3 g ph2 hta vss nmos_lvt l=20n nfin=12
+Npfa3 g ph2b hta vdd pmos_lvt l=20n nfin=12
+Nfa4 vrp ph2 hba vss nmos_lvt l=20n nfin=12
+Npfa4 vrp ph2b hba vdd pmos_lvt l=20n nfin=12
+Cha hta hba {150f*cscale}
+Nfb1 o1 ph2 htb vss nmos_lvt l=20n nfin=12
+Npfb1 o1 ph2b htb vdd pmos_lvt l=20n nfin=12
+Nfb2 vg ph2 hbb vss nmos_lvt l=20n nfin=12
+Npfb2 vg ph2b hbb vdd pmos_lvt l=20n nfin=12
+Nfb3 g ph1 htb vss nmos_lvt l=20n nfin=12
+Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=12
+Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=12
+Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=12
+Chb htb hbb {150f*cscale}
 * the held gate, with the output device's gate
 Cg g vss {60f*cscale}
 
@@ -257,7 +246,7 @@ Nvpp vpp enb vrp vdd pmos_lvt l=20n nfin=8
 
 * wake preset
 * two flops count the rising edges after en. until the second, the integrator is shorted
-* (o1 = vg = vctl, no trim), vgb is tied to vg and g to vrp. the flops clear while en is low
+* (o1 = vg = vctl, no trim) and g is tied to vrp. the flops clear while en is low
 Ntw1 en clkb wm1 vss nmos_lvt l=20n nfin=1
 Nptw1 en clkd wm1 vdd pmos_lvt l=20n nfin=1
 Niw1 wm1b wm1 vss vss nmos_lvt l=20n nfin=1
@@ -297,8 +286,6 @@ Npiw2b w2b w2 vdd vdd pmos_lvt l=20n nfin=1
 Nzo o1 w2b vg vss nmos_lvt l=20n nfin=4
 Npzo o1 w2 vg vdd pmos_lvt l=20n nfin=4
 Ngp vrp w2b g vss nmos_lvt l=20n nfin=8
-Nbp vg w2b vgb vss nmos_lvt l=20n nfin=4
-Npbp vg w2 vgb vdd pmos_lvt l=20n nfin=4
 Npgp vrp w2 g vdd pmos_lvt l=20n nfin=8
 
 * nmos bias
@@ -312,7 +299,6 @@ Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 
 * shutdown, single fins since they only hold nodes
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
-Noffb vgb enb vss vss nmos_lvt l=20n nfin=1
 Noffg g enb vss vss nmos_lvt l=20n nfin=1
 Noffv vrp enb vss vss nmos_lvt l=20n nfin=1
 Noffp pg en vdd vdd pmos_lvt l=20n nfin=1
@@ -371,9 +357,6 @@ Cw_x x vss {cwire*cscale}
 Cw_ca ca vss {cwire*cscale}
 Cw_cb cb vss {cwire*cscale}
 Cw_vg vg vss {cwire*cscale}
-Cw_vgb vgb vss {cwire*cscale}
-Cw_d3 d3 vss {cwire*cscale}
-Cw_btail btail vss {cwire*cscale}
 Cw_d1 d1 vss {cwire*cscale}
 Cw_o1 o1 vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
