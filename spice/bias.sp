@@ -169,8 +169,8 @@ Nrsb cb rsb vss vss nmos_lvt l=20n nfin=4
 Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=64
 Nm2 o1 vg tail vss nmos_lvt l=40n nfin=64
 * wide loads stay saturated with o1 near 0.55 V
-Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=96
-Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=96
+Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=128
+Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=128
 Nt tail vhi vss vss nmos_lvt l=40n nfin=96
 * sets the trim per period, about half the error at tt
 Cfb o1 vg {300f*cscale}
