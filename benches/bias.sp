@@ -148,7 +148,7 @@ foreach period 2n 3.33333333333n
   meas tran ifin avg i(vcopy) from=$&a to=$&tdown
   let tol = 0.1 * abs(ifin - imid)
   let settle = 0
-  let settle_windows = 6
+  let settle_windows = 10
   let k = 0
   while k < settle_windows
     let a = tup + k * per
@@ -167,8 +167,6 @@ foreach period 2n 3.33333333333n
   let wake = 0
   let over = 0
   let wake_windows = 16
-  let e3 = 0
-  let e4 = 0
   let k = 0
   while k < wake_windows
     let a = 2n + k * per
@@ -194,16 +192,8 @@ foreach period 2n 3.33333333333n
     if 100 * err_n > over
       let over = 100 * err_n
     end
-    if k = 3
-      let e3 = err_p
-    end
-    if k = 4
-      let e4 = err_p
-    end
     let k = k + 1
   end
-  * per-period trim toward the target, from two cycles after the preset is released
-  let trim = 1 - e4 / e3
 
   let isu_lo = ilo * 1e6
   let isu_mid = imid * 1e6
@@ -219,7 +209,6 @@ foreach period 2n 3.33333333333n
     echo "g_err_lo_pct_500 = $&slo"
     echo "g_err_mid_pct_500 = $&smid"
     echo "g_err_hi_pct_500 = $&shi"
-    echo "trim_gain_500 = $&trim"
     echo "wake_500_cycles = $&wake"
     echo "settle_500_cycles = $&settle"
     echo "spread_500_pct = $&spread"
@@ -233,7 +222,6 @@ foreach period 2n 3.33333333333n
     echo "g_err_lo_pct_300 = $&slo"
     echo "g_err_mid_pct_300 = $&smid"
     echo "g_err_hi_pct_300 = $&shi"
-    echo "trim_gain_300 = $&trim"
     echo "wake_300_cycles = $&wake"
     echo "settle_300_cycles = $&settle"
     echo "spread_300_pct = $&spread"

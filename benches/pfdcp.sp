@@ -118,14 +118,9 @@ Cw_vlo vlo 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
 Cw_vhi vhi 0 {cwire*cscale}
 
-* the bias loop starts near its settled state at vctl = vmid in each corner.
-* the values were taken from 80 ns runs of an earlier bias revision, whose filter
-* node took about 20 ns to charge from the operating point. the present bias has a
-* 100 fF filter node and a faster zero, so these starting values are only close
-.param xic={vdd < 0.68 ? 0.386 : (vdd < 0.72 ? 0.402 : 0.422)}
-.param o1ic={vdd < 0.68 ? 0.346 : (vdd < 0.72 ? 0.328 : 0.307)}
-.param ozic={vdd < 0.68 ? 0.362 : (vdd < 0.72 ? 0.332 : 0.308)}
-.ic v(xbias.x)={xic} v(xbias.o1)={o1ic} v(xbias.oz)={ozic}
+* the bias integrator starts with no trim at vctl = vmid, so the held gate starts at the
+* replica's level and the sampled loop only trims it
+.ic v(xbias.o1)={4*vdd/7} v(xbias.vg)={4*vdd/7}
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
 * the step is held at 2 ps. longer steps stall on the pin nodes and move the
