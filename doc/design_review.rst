@@ -437,3 +437,48 @@ finding carries the run that covers it.
        cause (DR-18).
      - Bias bench (``wake_cycles``, ``settle_cycles``) at every corner and
        at the crossings (doc/failures/bias-wake-window.md)
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The loop was read as netlists, failure notes and the figures of the
+clean-clone CI run, and the blocks were read against the coming mismatch,
+noise and wire-load work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-34
+     - serious
+     - The switched capacitor of the V-to-I sampled the control node itself.
+       Each 50 fF packet left a 130 to 200 mV sawtooth on a 100 fF node,
+       which reached the starve gates through the amplifier, and with no
+       mismatch the nine output intervals in lock spread 4.96, 3.66 and
+       26.7 ps at tt, ss and ff (CI run of ddc0698). Three filters after the
+       sampling failed on wake or settling.
+     - The bias is rebuilt so that no switched capacitor touches a node
+       that reaches the stage gates. A 4-fin copy of the starve device ramps
+       one of two 100 fF capacitors over a full period, and in the next high
+       phase the capacitor meets the integrator's summing node at vctl and
+       leaves I_s·T − C_s·vctl there. Two flying capacitors in antiphase
+       set the held gate of a 256-fin output device that far above a replica
+       gate, and a 128-fin diode makes vbp. The replica (vctl across 25 kΩ)
+       presets the held gate until the second edge after enable. The bench
+       now loads the bias with the starve gates of fifteen stages at 16 times
+       the former fins and judges the stage-current spread over the nine
+       T/9 windows at 300 and 500 MHz. The spread is 0.65 and 0.69% at tt
+       and 0.33 and 0.46% at ss, the wake 7 cycles at both
+       (doc/cases/bias.md). At ss and vhi the integrator output runs out of
+       range and the stage current stands 10% low, and the replica's
+       passive spread leaves the trim its largest start at ff and 300 MHz
+       (doc/failures/bias-held-gate.md).
+     - Bias bench (``spread_500_pct``, ``spread_300_pct``, ``wake_cycles``,
+       ``g_err_pct``) at every corner and at the crossings, rows
+       ``bias_spread_500``, ``bias_spread_300`` and ``bias_wake_block``;
+       the loop bench's intervals at every corner wait on the resized stage

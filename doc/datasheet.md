@@ -156,7 +156,7 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
 | cp | 59 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group, dummy-node buffer, presets and loop capacitor |
-| bias | 56 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder, o1 precharge and a timed filter bypass for the wake |
+| bias | 200 | sampled V-to-I (ramp copy of the starve current, ping-pong ramp capacitors, integrator at vctl, two flying capacitors onto a held gate), replica preset for the wake, output device and diodes sized for the stage at 16 times its former fins, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
