@@ -163,14 +163,14 @@ The controller synthesises to 975 generic cells with 149 flops, all with asynchr
 
 ## Block figures at tt from the first loop
 
-Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias figures were made on the present bias (runs of 2026-12-21) and the pump figures on the present pump. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
+Each figure comes from the block's own testbench, run as `signoff sim signoff/mdll.toml BENCH --corner tt` on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (runs of 2026-12-22, doc/cases/bias.md, where the other corners stand) and the pump figures on the present pump. The detector, retime and combiner figures were made on the same cells by the same benches before the bias and pump were reworked, which does not touch these cells.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|
-| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +13.3% | 5% (missed, open as bias_gain) |
-| bias | ripple on vbp, peak to peak | 1.3 mV | |
-| bias | settling after a 20 mV control step | 3 cycles | |
-| bias | wake from bias_en to the stage current within 2% | 6 cycles | |
+| bias | stage current against 32·C_s·f_ref·vctl, worst of vlo, vmid, vhi at 300 and 500 MHz | -3.3% | 5% |
+| bias | stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.65%, 0.69% | 1% |
+| bias | settling after a 20 mV control step, 500 and 300 MHz | 5, 6 cycles | |
+| bias | wake from bias_en to I_s and the stage currents within 2%, worse rate | 7 cycles | 10 |
 | cp | pump current at vmid | 116 µA | |
 | cp | up and down mismatch, worst over vlo to vhi | 4.7% | 5% |
 | cp | preset error after two cycles | 3.6 mV | |

@@ -1,0 +1,19 @@
+# Sampled bias on its bench
+
+The bias bench (benches/bias.sp) drives the reference through 200 Ω and a 2-fin buffer inverter into the bias clock, and loads vbp and vbn with the starve gates of the fifteen stages of the macro at 16 times the former fins (two 128-fin starve devices per bias node in each stage), as idle kit devices less one starve pair whose drains sit at mid supply. The pump input is a 4-fin diode. The deck runs twice, at 500 and at 300 MHz. Each run wakes the bias at vlo, moves vctl to vmid, steps it by 20 mV and moves it to vhi.
+
+The spread is the largest difference between the nine T/9 window averages of a stage starve current over the last period at each level, as a share of its mean, worst of both starve devices and of vlo, vmid and vhi. The wake is the number of reference cycles from bias_en until I_s and both stage currents stay within 2% of their settled values, worse of the two rates. The gain error is the stage pmos starve current against 32·C_s·f_ref·vctl, worst of the three levels and both rates. The copy of the ramp device with its drain held at vctl reads lower at vhi (down to -27% at ss and 500 MHz), because it sits where the ramp ends. The settling is the number of cycles until the current is within 10% of a 20 mV control step.
+
+All figures come from the schematic, in runs of 2026-12-22 of `signoff sim signoff/mdll.toml bias --corner X -j 1 --out build/bias-X` at tt, ss and ff, with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665` for the crossings. The ss run was made on commit 42b7bd5, before the bench judged the control step over ten cycles instead of six; its step settled within six.
+
+| Corner | Spread at 500 MHz | Spread at 300 MHz | Wake (500, 300 MHz) | Gain error | Settling (500, 300 MHz) |
+|---|---|---|---|---|---|
+| tt | 0.65% | 0.69% | 7 (4, 7) | -3.3% | 5, 6 |
+| ss | 0.33% | 0.46% | 7 (7, 1) | -10.0% at vhi and 500 MHz, -7.0% or better elsewhere | 3, 5 |
+| ff | 1.34% | 1.59% | 11 (5, 11) | -2.7% | 7, over 10 |
+| ss, -40 °C | 0.64% | 0.51% | 9 (9, 6) | -4.8% | 2, 4 |
+| ff, 125 °C, 0.665 V | 0.85% | 0.64% | 9 (3, 9) | -1.9% | 4, 6 |
+
+The spread rows are met at tt, ss and both crossings and missed at ff. At ff the trim gains most per period, and from a replica start up to 85% high at 300 MHz it rings for more than ten cycles, so the last period of each level is not yet settled. The ff run's rows read as not measured, because its control step is not settled within the ten judged cycles. At ss and vhi the integrator output reaches the top of its range, so the stage current stands 10% low there (doc/failures/bias-held-gate.md). The replica preset lifts the stage current 34% over its settled value at tt and 300 MHz and 86% at ff and 125 °C, both within the judged wake.
+
+The bias has 200 transistors against the former 56, so the loop bench's runs cost more per cycle.
