@@ -162,17 +162,15 @@ Nrsb cb rsb vss vss nmos_lvt l=20n nfin=4
 
 * integrator
 * vctl reaches the block only at this gate and at the replica's, so the block draws no
-* current from the loop capacitor. the tail hangs from vhi to keep its headroom with the
-* inputs at vlo
-* the tail runs near the edge of triode at vlo, so it is wide enough to slew the dump of
-* a full ramp capacitor within the high phase
+* current from the loop capacitor. the tail hangs from vhi and runs near the edge of triode
+* at vlo, so it is wide enough to settle the dump of a full ramp capacitor within the high phase
 Nm1 d1 vctl tail vss nmos_lvt l=40n nfin=64
 Nm2 o1 vg tail vss nmos_lvt l=40n nfin=64
-* wide loads stay saturated with o1 near 0.55 V
+* wide loads take o1 up to about 0.52 V at ss, still short of what vhi needs there
 Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=128
 Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=128
 Nt tail vhi vss vss nmos_lvt l=40n nfin=96
-* sets the trim per period, about half the error at tt
+* the trim per period. a smaller one rings longer at ff, a larger one slows the wake at ss
 Cfb o1 vg {300f*cscale}
 
 * flying capacitors
