@@ -16,4 +16,6 @@ All figures come from the schematic, in runs of 2026-12-22 of `signoff sim signo
 
 The spread rows are met at tt, ss and both crossings and missed at ff. At ff the trim gains most per period, and from a replica start up to 85% high at 300 MHz it rings for more than ten cycles, so the last period of each level is not yet settled. The ff run's rows read as not measured, because its control step is not settled within the ten judged cycles. At ss and vhi the integrator output reaches the top of its range, so the stage current stands 10% low there (doc/failures/bias-held-gate.md). The replica preset lifts the stage current 34% over its settled value at tt and 300 MHz and 86% at ff and 125 °C, both within the judged wake.
 
+The detector and pump bench now starts the bias settled at each corner, because from its operating point the sampled bias is still trimming through the 15.7 ns run, and the charge it draws through its input gates read as a static phase error of 89.5 ps at ss. Started settled it gives 1.27 ps at ss against 10 ps (`signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp-ss`, 2026-12-22, schematic), where the former bias gave 0.29 ps.
+
 The bias has 200 transistors against the former 56, so the loop bench's runs cost more per cycle.
