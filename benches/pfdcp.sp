@@ -118,7 +118,7 @@ Cw_vlo vlo 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
 Cw_vhi vhi 0 {cwire*cscale}
 
-* the bias starts settled at vctl = vmid in each corner, past its wake preset, with both
+* the bias starts settled at vctl = vmid in each corner, with both
 * flying capacitors holding the trim. the values were taken from 40 ns runs of the bias at
 * 500 MHz into the stage gate load, because from its operating point the sampled bias is
 * still trimming through the whole run and the charge it draws through its input gates
@@ -130,7 +130,7 @@ Cw_vhi vhi 0 {cwire*cscale}
 .param pgic={vdd < 0.68 ? 0.2869 : (vdd < 0.72 ? 0.3078 : 0.3358)}
 .ic v(xbias.o1)={o1ic} v(xbias.vg)={vgic} v(xbias.hta)={o1ic} v(xbias.hba)={vgic}
 .ic v(xbias.g)={gic} v(xbias.htb)={gic} v(xbias.vrp)={vrpic} v(xbias.hbb)={vrpic} v(xbias.vpp)={vrpic}
-.ic v(xbias.pg)={pgic} v(xbias.w1)={vdd} v(xbias.wt1)=0 v(xbias.w2)={vdd} v(xbias.wt2)=0
+.ic v(xbias.pg)={pgic}
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
 * the step is held at 2 ps. longer steps stall on the pin nodes and move the
