@@ -120,9 +120,9 @@ Cw_vhi vhi 0 {cwire*cscale}
 
 * the bias starts settled at vctl = vmid in each corner, with both
 * flying capacitors holding the trim. the values were taken from 40 ns runs of the bias at
-* 500 MHz into the stage gate load, because from its operating point the sampled bias is
-* still trimming through the whole run and the charge it draws through its input gates
-* reads as a phase error of about 90 ps at ss
+* 500 MHz into the stage gate load, because from its operating point the sampled bias was
+* still trimming through the whole run and the charge it drew through its input gates
+* read as a phase error of about 90 ps at ss
 .param o1ic={vdd < 0.68 ? 0.4469 : (vdd < 0.72 ? 0.4208 : 0.4050)}
 .param vgic={vdd < 0.68 ? 0.3759 : (vdd < 0.72 ? 0.3977 : 0.4186)}
 .param gic={vdd < 0.68 ? 0.4181 : (vdd < 0.72 ? 0.3881 : 0.3614)}
