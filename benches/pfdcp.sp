@@ -118,14 +118,19 @@ Cw_vlo vlo 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
 Cw_vhi vhi 0 {cwire*cscale}
 
-* the bias loop starts near its settled state at vctl = vmid in each corner.
-* the values were taken from 80 ns runs of an earlier bias revision, whose filter
-* node took about 20 ns to charge from the operating point. the present bias has a
-* 100 fF filter node and a faster zero, so these starting values are only close
-.param xic={vdd < 0.68 ? 0.386 : (vdd < 0.72 ? 0.402 : 0.422)}
-.param o1ic={vdd < 0.68 ? 0.346 : (vdd < 0.72 ? 0.328 : 0.307)}
-.param ozic={vdd < 0.68 ? 0.362 : (vdd < 0.72 ? 0.332 : 0.308)}
-.ic v(xbias.x)={xic} v(xbias.o1)={o1ic} v(xbias.oz)={ozic}
+* the bias starts settled at vctl = vmid in each corner, with both
+* flying capacitors holding the trim. the values were taken from 40 ns runs of the bias at
+* 500 MHz into the stage gate load, because from its operating point the sampled bias was
+* still trimming through the whole run and the charge it drew through its input gates
+* read as a phase error of about 90 ps at ss
+.param o1ic={vdd < 0.68 ? 0.4469 : (vdd < 0.72 ? 0.4208 : 0.4050)}
+.param vgic={vdd < 0.68 ? 0.3759 : (vdd < 0.72 ? 0.3977 : 0.4186)}
+.param gic={vdd < 0.68 ? 0.4181 : (vdd < 0.72 ? 0.3881 : 0.3614)}
+.param vrpic={vdd < 0.68 ? 0.3466 : (vdd < 0.72 ? 0.3644 : 0.3740)}
+.param pgic={vdd < 0.68 ? 0.2869 : (vdd < 0.72 ? 0.3078 : 0.3358)}
+.ic v(xbias.o1)={o1ic} v(xbias.vg)={vgic} v(xbias.hta)={o1ic} v(xbias.hba)={vgic}
+.ic v(xbias.g)={gic} v(xbias.htb)={gic} v(xbias.vrp)={vrpic} v(xbias.hbb)={vrpic} v(xbias.vpp)={vrpic}
+.ic v(xbias.pg)={pgic}
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
 * the step is held at 2 ps. longer steps stall on the pin nodes and move the

@@ -156,21 +156,21 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
 | cp | 59 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group, dummy-node buffer, presets and loop capacitor |
-| bias | 56 | switched-capacitor V-to-I with an amplifier, filtered mirrors, preset ladder, o1 precharge and a timed filter bypass for the wake |
+| bias | 200 | sampled V-to-I (ramp copy of the starve current, ping-pong ramp capacitors, integrator at vctl, two flying capacitors onto a held gate), replica preset for the wake, output device and diodes sized for the stage at 16 times its former fins, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
 
 ## Block figures
 
-Each figure comes from the block's own testbench on the schematic. The bias figures were made on the present bias (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-21). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` at tt, ss and ff (runs of 2026-12-22 on the present cells). The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
+Each figure comes from the block's own testbench on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-22, doc/cases/bias.md, where the other corners stand). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` at tt, ss and ff (runs of 2026-12-22 on the cells as they then were). The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
 
 | Block | Figure | Value at tt | Budget |
 |---|---|---|---|
-| bias | G against C_s·f_ref, worst of vlo, vmid, vhi | +13.3% | 5% (missed, open as bias_gain) |
-| bias | ripple on vbp, peak to peak | 1.3 mV | |
-| bias | settling after a 20 mV control step | 3 cycles | |
-| bias | wake from bias_en to the stage current within 2% | 6 cycles | |
+| bias | stage current against 32·C_s·f_ref·vctl, worst of vlo, vmid, vhi at 300 and 500 MHz | -3.3% | 5% |
+| bias | stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.65%, 0.69% | 1% |
+| bias | settling after a 20 mV control step, 500 and 300 MHz | 5, 6 cycles | |
+| bias | wake from bias_en to I_s and the stage currents within 2%, worse rate | 7 cycles | 10 |
 | gate_phase | first line edge when en_line rises in the high phase | 296 ps early, 502 ps runt | |
 | gate_phase | first edges with the enables 40 ps apart in the high phase | 40.0 ps apart | |
 | combiner | duty cycle, edges per reference cycle, 4.5 GHz | 50.8%, 9 | |
