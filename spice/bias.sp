@@ -98,16 +98,19 @@ Npozp2 oz enb ozp vdd pmos_lvt l=20n nfin=8
 * the diode carries twice I_s, so vbpi is a low impedance node (about 2 kohm) that
 * charges the line starve gates in a nanosecond. driver and diode keep the current
 * density of the former 2-fin and 1-fin pair, so o1 and vbpi sit where they did
-Ncs vbpi o1 vss vss nmos_lvt l=40n nfin=16
-Npd vbpi vbpi vdd vdd pmos_lvt l=40n nfin=8
+Ncs vbpi o1 vss vss nmos_lvt l=40n nfin=256
+Npd vbpi vbpi vdd vdd pmos_lvt l=40n nfin=128
 
 * output filter
+* the output stage (driver, diode, filter, bypass and nmos copy) is scaled by 16 for the
+* 16-times stage, with the filter resistors at a sixteenth, as an interim until the
+* bias is rebuilt for the new gate load
 * two sections, because one section slow enough to hold the ripple at 1 GHz would not
-* settle the line gates (about 0.3 pF) within the wake-up time
-Rf1 vbpi vbf {4k*rscale}
-Cbf vbf vdd {250f*cscale}
-Rf vbf vbp {4k*rscale}
-Cbp vbp vdd {250f*cscale}
+* settle the line gates (about 5 pF) within the wake-up time
+Rf1 vbpi vbf {250*rscale}
+Cbf vbf vdd {4p*cscale}
+Rf vbf vbp {250*rscale}
+Cbp vbp vdd {4p*cscale}
 
 * wake bypass
 * the two filter sections settle vbp with about a 4 ns time constant, so vbpi is tied to
@@ -119,25 +122,27 @@ Rw r en {200k*rscale}
 Ct r vss {50f*cscale}
 Nwi w r vss vss nmos_lvt l=20n nfin=1
 Npwi w r vdd vdd pmos_lvt l=20n nfin=1
-* two fins only, because a wider bypass passed the wake undershoot of vbpi to the line (+35% at ss, -40 C)
-Nbyp vbpi w vbp vss nmos_lvt l=20n nfin=2
+* the former two fins scaled by 16, because a wider bypass passed the wake undershoot of vbpi
+* to the line (+35% at ss, -40 C)
+Nbyp vbpi w vbp vss nmos_lvt l=20n nfin=32
 
 * nmos bias
 * copy and diode at twice the reference carry 2 I_s, so vbn slews onto the line gates
 * within a cycle; the diode keeps the current density of the line starve devices
-Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=8
-Nd vbn vbn vss vss nmos_lvt l=40n nfin=8
-Cbn vbn vss {100f*cscale}
+Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=128
+Nd vbn vbn vss vss nmos_lvt l=40n nfin=128
+Cbn vbn vss {1.6p*cscale}
 
-* pump bias, k1 = 1 with a copy of the reference device
+* pump bias, k1 = 1 with a copy of the reference device. left at the former size, so
+* the pump carries a sixteenth of its former share of the starve current
 Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 
-* shutdown, single fins since they only hold nodes
+* shutdown, single fins on the small nodes and 16 on the scaled output nodes
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
-Noff2 vbpi en vdd vdd pmos_lvt l=20n nfin=1
-Noff3 vbp en vdd vdd pmos_lvt l=20n nfin=1
-Noff5 vbf en vdd vdd pmos_lvt l=20n nfin=1
-Noff4 vbn enb vss vss nmos_lvt l=20n nfin=1
+Noff2 vbpi en vdd vdd pmos_lvt l=20n nfin=16
+Noff3 vbp en vdd vdd pmos_lvt l=20n nfin=16
+Noff5 vbf en vdd vdd pmos_lvt l=20n nfin=16
+Noff4 vbn enb vss vss nmos_lvt l=20n nfin=16
 
 Cw_enb enb vss {cwire*cscale}
 Cw_top top vss {cwire*cscale}
