@@ -62,10 +62,10 @@ xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 * band pins of bands 4 to 7, the pump ratio of the middle band at tt
 xcp up upb dn dnb ibias pen plo pmid phi vdd 0 0 vlo vmid vhi vctl vdd 0 cp
 
-* the line is not in this bench: its 30 starve gates per bias (8 fins, l = 40n) are lumped
+* the line is not in this bench: its 30 starve gates per bias (128 fins, l = 40n) are lumped
 * into one device each, which gives the bias filter its real load
-Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=240
-Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240
+Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=3840
+Nln 0 vbn 0 0 nmos_lvt l=40n nfin=3840
 Cwbp vbp 0 {15f*cscale}
 Cwbn vbn 0 {15f*cscale}
 

@@ -31,8 +31,8 @@ Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
 
 * starve gates of the thirteen loop stages that are not in this bench, as
 * idle kit devices of the same width, so the bias sees its loop load
-Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=208
-Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=208
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=3328
+Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=3328
 
 * band 6 through inverter drivers
 Vn0 n0 0 {vdd}

@@ -57,29 +57,30 @@ Cwvhi vhi 0 {cwire*cscale}
 * input buffers and replica dummy), as idle kit devices of the same width,
 * less one starve pair that is a replica of the stage's own. its drain sits at
 * mid-supply, and its current shows whether the bias held during the run
-Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=184
-Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=184
-Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=8
-Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=8
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=2944
+Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=2944
+Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=128
+Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=128
 Vrepp rp 0 {vdd/2}
 Vrepn rn 0 {vdd/2}
 
-* band code steps once per slot through inverter drivers
+* band code steps once per slot through inverter drivers, sized for the
+* switch gates of three 16-times stages
 Vn0 n0 0 pulse({vdd} 0 {start-lead+bit0} 40p 40p {bit0-40p} {2*bit0})
 Vn1 n1 0 pulse({vdd} 0 {start-lead+bit1} 40p 40p {bit1-40p} {2*bit1})
 Vn2 n2 0 pulse({vdd} 0 {start-lead+bit2} 40p 40p {bit2-40p} {2*bit2})
 Vn3 n3 0 pulse({vdd} 0 {start-lead+bit3} 40p 40p {bit3-40p} {2*bit3})
 Vn4 n4 0 pulse({vdd} 0 {start-lead+bit4} 40p 40p {bit4-40p} {2*bit4})
-Nbn0 b0 n0 0 0 nmos_lvt l=20n nfin=2
-Nbp0 b0 n0 vdd vdd pmos_lvt l=20n nfin=2
-Nbn1 b1 n1 0 0 nmos_lvt l=20n nfin=2
-Nbp1 b1 n1 vdd vdd pmos_lvt l=20n nfin=2
-Nbn2 b2 n2 0 0 nmos_lvt l=20n nfin=2
-Nbp2 b2 n2 vdd vdd pmos_lvt l=20n nfin=2
-Nbn3 b3 n3 0 0 nmos_lvt l=20n nfin=2
-Nbp3 b3 n3 vdd vdd pmos_lvt l=20n nfin=2
-Nbn4 b4 n4 0 0 nmos_lvt l=20n nfin=2
-Nbp4 b4 n4 vdd vdd pmos_lvt l=20n nfin=2
+Nbn0 b0 n0 0 0 nmos_lvt l=20n nfin=16
+Nbp0 b0 n0 vdd vdd pmos_lvt l=20n nfin=16
+Nbn1 b1 n1 0 0 nmos_lvt l=20n nfin=16
+Nbp1 b1 n1 vdd vdd pmos_lvt l=20n nfin=16
+Nbn2 b2 n2 0 0 nmos_lvt l=20n nfin=16
+Nbp2 b2 n2 vdd vdd pmos_lvt l=20n nfin=16
+Nbn3 b3 n3 0 0 nmos_lvt l=20n nfin=16
+Nbp3 b3 n3 vdd vdd pmos_lvt l=20n nfin=16
+Nbn4 b4 n4 0 0 nmos_lvt l=20n nfin=16
+Nbp4 b4 n4 vdd vdd pmos_lvt l=20n nfin=16
 
 * one line edge per slot, on a reference rising edge
 Vck ck 0 pulse(0 {vdd} {start} 40p 40p {width} {slot})

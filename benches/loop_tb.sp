@@ -9,6 +9,14 @@ Nn2 out x vss vss nmos_lvt l=20n nfin=4
 Np2 out x vdd vdd pmos_lvt l=20n nfin=4
 .ends drv
 
+* band bits drive the switch gates of fifteen stages
+.subckt bitdrv in out vdd vss
+Nn1 x in vss vss nmos_lvt l=20n nfin=16
+Np1 x in vdd vdd pmos_lvt l=20n nfin=16
+Nn2 out x vss vss nmos_lvt l=20n nfin=128
+Np2 out x vdd vdd pmos_lvt l=20n nfin=128
+.ends bitdrv
+
 * reference through the pin resistance
 Rref refsrc ref 200
 
@@ -21,11 +29,11 @@ Xd5 s_clr clr vddb 0 drv
 Xd6 s_en_line en_line vddb 0 drv
 Xd7 s_en_pfd en_pfd vddb 0 drv
 Xd8 s_pump_en pump_en vddb 0 drv
-Xd9 s_b0 b0 vddb 0 drv
-Xd10 s_b1 b1 vddb 0 drv
-Xd11 s_b2 b2 vddb 0 drv
-Xd12 s_b3 b3 vddb 0 drv
-Xd13 s_b4 b4 vddb 0 drv
+Xd9 s_b0 b0 vddb 0 bitdrv
+Xd10 s_b1 b1 vddb 0 bitdrv
+Xd11 s_b2 b2 vddb 0 bitdrv
+Xd12 s_b3 b3 vddb 0 bitdrv
+Xd13 s_b4 b4 vddb 0 bitdrv
 
 * the multiplier
 Xdut ref en_line en_pfd clr pump_en pre_lo pre_mid pre_hi bias_en b0 b1 b2 b3 b4 clk_out ref_clk sign win vctl vdd 0 mdll

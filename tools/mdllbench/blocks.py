@@ -123,9 +123,9 @@ def control(name, vectors, tstop, tmax, uic=False):
             f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
 
 
-def driver(name, net, source):
-    return [f"N{name}n {net} {source} 0 0 nmos_lvt l=20n nfin=2",
-            f"N{name}p {net} {source} vdd vdd pmos_lvt l=20n nfin=2"]
+def driver(name, net, source, fins=2):
+    return [f"N{name}n {net} {source} 0 0 nmos_lvt l=20n nfin={fins}",
+            f"N{name}p {net} {source} vdd vdd pmos_lvt l=20n nfin={fins}"]
 
 
 # line delay
@@ -214,10 +214,10 @@ def line_deck(header, netlist, period, slots, name="line", method="gear"):
         "Cwvbp vbp 0 {cwire*cscale}", "Cwibias ibias 0 {cwire*cscale}",
         # starve gates of the twelve loop stages that are not in this deck, less one pair that
         # is a replica of the stage's own, whose current shows whether the bias held
-        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=184",
-        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=184",
-        "Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=8",
-        "Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=8",
+        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=2944",
+        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=2944",
+        "Nrepp rp vbp vdd vdd pmos_lvt l=40n nfin=128",
+        "Nrepn rn vbn 0 0 nmos_lvt l=40n nfin=128",
         "Vrepp rp 0 {vdd/2}",
         "Vrepn rn 0 {vdd/2}",
     ]
@@ -228,7 +228,7 @@ def line_deck(header, netlist, period, slots, name="line", method="gear"):
     for bit in range(5):
         states = ["0" if (slot.code >> bit) & 1 else "{vdd}" for slot in slots]
         lines.append(f"Vn{bit} n{bit} 0 pwl({pwl(code_changes, states, 40e-12)})")
-        lines += driver(f"b{bit}", f"b{bit}", f"n{bit}")
+        lines += driver(f"b{bit}", f"b{bit}", f"n{bit}", fins=16)
     lines += [
         "Xgate ckr vdd p0 vdd 0 refgate",
         "Xa p0 ma p1 vbn vbp b0 b1 b2 b3 b4 vdd 0 dstage",
@@ -437,8 +437,8 @@ def pump_deck(header, netlist, vdd, name="pump", group=1):
         "xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias",
         f"xcp up upb dn dnb ibias pen 0 0 0 {' '.join(GROUP_PINS[group])} vlo vmid vhi vctl vdd 0 cp",
         # the line's 30 starve gates per bias lumped into one device each
-        "Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=240",
-        "Nln 0 vbn 0 0 nmos_lvt l=40n nfin=240",
+        "Nlp vdd vbp vdd vdd pmos_lvt l=40n nfin=3840",
+        "Nln 0 vbn 0 0 nmos_lvt l=40n nfin=3840",
         "Cwbp vbp 0 {15f*cscale}", "Cwbn vbn 0 {15f*cscale}",
     ]
     lines += control(name, ["i(vset)", "v(vctl)", "v(up)", "v(dn)"], tstop, 5e-12, uic=True)
@@ -546,12 +546,12 @@ def bias_deck(header, netlist, vdd, period, name="bias"):
     for k in range(1, 4):
         lines.append(f"xs{k} {'0' if k == 1 else f'o{k - 1}'} m{k} o{k} vbn vbp 0 vdd vdd 0 0 vdd 0 dstage")
     lines += [
-        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=192",
-        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=192",
+        "Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=3072",
+        "Nstn 0 vbn 0 0 nmos_lvt l=40n nfin=3072",
         "Cwbp vbp 0 {15f*cscale}", "Cwbn vbn 0 {15f*cscale}",
         # stage starve pair copies, drains at mid supply
-        "Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=8", "vsp dsp 0 {vdd/2}",
-        "Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=8", "vsn vdd dsn {vdd/2}",
+        "Nsp dsp vbp vdd vdd pmos_lvt l=40n nfin=128", "vsp dsp 0 {vdd/2}",
+        "Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=128", "vsn vdd dsn {vdd/2}",
         # the pump's own input, idle
         "xcp 0 vdd 0 vdd ibias 0 0 0 0 vdd 0 0 vlo vmid vhi vpump vdd 0 cp",
         "vpump vpump 0 {4*vdd/7}",
