@@ -67,8 +67,9 @@ Vgate en_line_n 0 pulse({vdd} 0 {open} 40p 40p {6*per-40p} {win})
 Ngn en_line en_line_n 0 0 nmos_lvt l=20n nfin=2
 Ngp en_line en_line_n vdd vdd pmos_lvt l=20n nfin=2
 
-* band codes 0, 31, 10, 21 and 16 in turn, set at the start of each idle
-.param c1={start - 0.25*per + win} c2={c1 + win} c3={c2 + win} c4={c3 + win}
+* band codes 0, 31, 10, 21 and 16 in turn, each set half a period before
+* the gate opens, once the edges of the last window have left the line
+.param c1={start + 2.25*per + win} c2={c1 + win} c3={c2 + win} c4={c3 + win}
 Vn0 n0 0 pwl(0 {vdd} {c1} {vdd} {c1+40p} 0 {c2} 0 {c2+40p} {vdd} {c3} {vdd} {c3+40p} 0 {c4} 0 {c4+40p} {vdd})
 Vn1 n1 0 pwl(0 {vdd} {c1} {vdd} {c1+40p} 0 {c3} 0 {c3+40p} {vdd})
 Vn2 n2 0 pwl(0 {vdd} {c1} {vdd} {c1+40p} 0 {c2} 0 {c2+40p} {vdd} {c3} {vdd} {c3+40p} 0 {c4} 0 {c4+40p} {vdd})
@@ -186,7 +187,7 @@ while run < 2
   let per = 1e-9/fref
   let win = 9*per
   let start = nwake*per
-  let tstop = start + windows*win
+  let tstop = start + windows*win + 3*per
   tran 1p $&tstop 0 $&tmax
   let half = vecmax(v(vdd))/2
   let w = 0

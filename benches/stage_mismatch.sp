@@ -1,14 +1,15 @@
 stage delay sensitivity to the threshold of each device
 
 * one stage with true neighbours, as in the line bench, on the bias at vmid.
-* each device of stage xb and of its output tap gets a threshold offset of one
-* sigma (15 mV over the root of its fin count) in turn, and the change of the
+* each device of stage xb that carries its edge (the two inverters and the on
+* switches of code 10) and each device of its output tap gets a threshold
+* offset of one sigma (15 mV over the root of its fin count) in turn, and the change of the
 * rising stage delay p1 to p2 and of the tap path p2 to ta2 is printed. the
 * stage and tap sigmas are the root sums of squares
 
-.param code=10 per=2n
-.param c0={mod(code,2)} c1={mod(floor(code/2),2)} c2={mod(floor(code/4),2)}
-.param c3={mod(floor(code/8),2)} c4={floor(code/16)}
+.param per=2n
+* band 10
+.param c0=0 c1=1 c2=0 c3=1 c4=0
 
 * the bias starts from a supply ramp, because from an operating point at
 * full supply its switched capacitor carries no current
@@ -94,17 +95,17 @@ Cwtmc tmc 0 {cwire*cscale}
 .control
 set noaskquit
 save v(vdd) v(p1) v(p2) v(ta2)
-let tstop = 50n
-let from = 40n
-let edges = 5
+let tstop = 42n
+let from = 33.5n
+let edges = 4
 
 * nominal run, then each device at one sigma
-compose fins values 0 128 48 32 128 128 48 32 128 32 64 128 256 512 32 64 128 256 512 2 4 8 16 32 2 4 8 16 32 16 16 2 2
+compose fins values 0 128 48 32 128 128 48 32 128 32 32 128 128 32 32 128 128 16 16 2 2
 let count = length(fins)
 let stage = vector(count)*0
 let tap = vector(count)*0
 let index = 0
-foreach dev none xb.nnps1 xb.nnpi1 xb.nnni1 xb.nnns1 xb.nnps2 xb.nnpi2 xb.nnni2 xb.nnns2 xb.nnsa0 xb.nnsa1 xb.nnsa2 xb.nnsa3 xb.nnsa4 xb.nnsb0 xb.nnsb1 xb.nnsb2 xb.nnsb3 xb.nnsb4 xb.nnta0 xb.nnta1 xb.nnta2 xb.nnta3 xb.nnta4 xb.nntb0 xb.nntb1 xb.nntb2 xb.nntb3 xb.nntb4 xta2.nnn1 xta2.nnp1 xta2.nnn2 xta2.nnp2
+foreach dev none xb.nnps1 xb.nnpi1 xb.nnni1 xb.nnns1 xb.nnps2 xb.nnpi2 xb.nnni2 xb.nnns2 xb.nnsa1 xb.nnpsa1 xb.nnsa3 xb.nnpsa3 xb.nnsb1 xb.nnpsb1 xb.nnsb3 xb.nnpsb3 xta2.nnn1 xta2.nnp1 xta2.nnn2 xta2.nnp2
   if index > 0
     let sigma = 0.015/sqrt(fins[index])
     alter @n.$dev[delvtrand] = $&sigma

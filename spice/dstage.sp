@@ -4,18 +4,18 @@
 * bank and the fixed load grow alike and the delay stays
 
 * band bit complements
-* local, so the pmos switches of the first bank and the ties of the second
-* need no extra band wires. sized for a code change within 0.6 ns
-Nbi0 nb0 b0 vss vss nmos_lvt l=20n nfin=1
-Npbi0 nb0 b0 vdd vdd pmos_lvt l=20n nfin=1
-Nbi1 nb1 b1 vss vss nmos_lvt l=20n nfin=1
-Npbi1 nb1 b1 vdd vdd pmos_lvt l=20n nfin=1
-Nbi2 nb2 b2 vss vss nmos_lvt l=20n nfin=2
-Npbi2 nb2 b2 vdd vdd pmos_lvt l=20n nfin=2
-Nbi3 nb3 b3 vss vss nmos_lvt l=20n nfin=4
-Npbi3 nb3 b3 vdd vdd pmos_lvt l=20n nfin=4
-Nbi4 nb4 b4 vss vss nmos_lvt l=20n nfin=8
-Npbi4 nb4 b4 vdd vdd pmos_lvt l=20n nfin=8
+* local, so the transmission gates and ties need no extra band wires. sized
+* for a code change within half a reference period
+Nbi0 nb0 b0 vss vss nmos_lvt l=20n nfin=2
+Npbi0 nb0 b0 vdd vdd pmos_lvt l=20n nfin=2
+Nbi1 nb1 b1 vss vss nmos_lvt l=20n nfin=2
+Npbi1 nb1 b1 vdd vdd pmos_lvt l=20n nfin=2
+Nbi2 nb2 b2 vss vss nmos_lvt l=20n nfin=4
+Npbi2 nb2 b2 vdd vdd pmos_lvt l=20n nfin=4
+Nbi3 nb3 b3 vss vss nmos_lvt l=20n nfin=8
+Npbi3 nb3 b3 vdd vdd pmos_lvt l=20n nfin=8
+Nbi4 nb4 b4 vss vss nmos_lvt l=20n nfin=16
+Npbi4 nb4 b4 vdd vdd pmos_lvt l=20n nfin=16
 
 * first inverter
 * starve pair mirrors the 4-fin bias reference at 32:1
@@ -25,18 +25,25 @@ Nni1 mid in sn1 vss nmos_lvt l=20n nfin=32
 Nns1 sn1 vbn vss vss nmos_lvt l=40n nfin=128
 
 * first bank
-* mid idles high, so its switches are pmos and an on capacitor sits at vdd
-* before every falling edge however long the line idled. switch fins follow
-* bit weight so every bit sees the same RC
-Nsa0 mid nb0 ca0 vdd pmos_lvt l=20n nfin=32
-Nsa1 mid nb1 ca1 vdd pmos_lvt l=20n nfin=64
-Nsa2 mid nb2 ca2 vdd pmos_lvt l=20n nfin=128
-Nsa3 mid nb3 ca3 vdd pmos_lvt l=20n nfin=256
-Nsa4 mid nb4 ca4 vdd pmos_lvt l=20n nfin=512
-* an off capacitor is tied to vdd, because one left floating charges towards
-* the idle level of mid and its off switch then leaks into the first edge
-* after an idle (doc/failures/dstage-first-edge-ss.md). a sixteenth of the
-* switch restores it within a cycle
+* transmission gates, so an on capacitor follows mid to both rails. with
+* pmos switches alone the capacitor lagged mid on its falling edge, the rising
+* stage delay at ss exceeded the falling one by some 60 ps at code 31 and the
+* line swallowed its pulses (doc/failures/dstage-first-edge-ss.md). each
+* half follows bit weight so every bit sees the same RC
+Nsa0 mid b0 ca0 vss nmos_lvt l=20n nfin=16
+Npsa0 mid nb0 ca0 vdd pmos_lvt l=20n nfin=16
+Nsa1 mid b1 ca1 vss nmos_lvt l=20n nfin=32
+Npsa1 mid nb1 ca1 vdd pmos_lvt l=20n nfin=32
+Nsa2 mid b2 ca2 vss nmos_lvt l=20n nfin=64
+Npsa2 mid nb2 ca2 vdd pmos_lvt l=20n nfin=64
+Nsa3 mid b3 ca3 vss nmos_lvt l=20n nfin=128
+Npsa3 mid nb3 ca3 vdd pmos_lvt l=20n nfin=128
+Nsa4 mid b4 ca4 vss nmos_lvt l=20n nfin=256
+Npsa4 mid nb4 ca4 vdd pmos_lvt l=20n nfin=256
+* an off capacitor is tied to vdd, the idle level of mid. left floating it
+* charges towards that level while the line idles, and its off switch then
+* leaks into the first edge. a sixteenth of the switch restores it within a
+* cycle, and a bit that closes in an idle line shares no charge
 Nta0 ca0 b0 vdd vdd pmos_lvt l=20n nfin=2
 Nta1 ca1 b1 vdd vdd pmos_lvt l=20n nfin=4
 Nta2 ca2 b2 vdd vdd pmos_lvt l=20n nfin=8
@@ -57,12 +64,17 @@ Nni2 out mid sn2 vss nmos_lvt l=20n nfin=32
 Nns2 sn2 vbn vss vss nmos_lvt l=40n nfin=128
 
 * second bank
-* out idles low, so its switches are nmos, with off capacitors tied to vss
-Nsb0 out b0 cb0 vss nmos_lvt l=20n nfin=32
-Nsb1 out b1 cb1 vss nmos_lvt l=20n nfin=64
-Nsb2 out b2 cb2 vss nmos_lvt l=20n nfin=128
-Nsb3 out b3 cb3 vss nmos_lvt l=20n nfin=256
-Nsb4 out b4 cb4 vss nmos_lvt l=20n nfin=512
+* out idles low, so its off capacitors are tied to vss
+Nsb0 out b0 cb0 vss nmos_lvt l=20n nfin=16
+Npsb0 out nb0 cb0 vdd pmos_lvt l=20n nfin=16
+Nsb1 out b1 cb1 vss nmos_lvt l=20n nfin=32
+Npsb1 out nb1 cb1 vdd pmos_lvt l=20n nfin=32
+Nsb2 out b2 cb2 vss nmos_lvt l=20n nfin=64
+Npsb2 out nb2 cb2 vdd pmos_lvt l=20n nfin=64
+Nsb3 out b3 cb3 vss nmos_lvt l=20n nfin=128
+Npsb3 out nb3 cb3 vdd pmos_lvt l=20n nfin=128
+Nsb4 out b4 cb4 vss nmos_lvt l=20n nfin=256
+Npsb4 out nb4 cb4 vdd pmos_lvt l=20n nfin=256
 Ntb0 cb0 nb0 vss vss nmos_lvt l=20n nfin=2
 Ntb1 cb1 nb1 vss vss nmos_lvt l=20n nfin=4
 Ntb2 cb2 nb2 vss vss nmos_lvt l=20n nfin=8
