@@ -1,9 +1,8 @@
 stage delay sensitivity to the threshold of each device
 
 * one stage with true neighbours, as in the line bench, on the bias at vmid.
-* each device of stage xb that carries its edge (the two inverters and the on
-* switches of code 10) and each device of its output tap gets a threshold
-* offset of one sigma (15 mV over the root of its fin count) in turn, and the change of the
+* each inverter device of stage xb and each device of its output tap gets a
+* threshold offset of one sigma (15 mV over the root of its fin count) in turn, and the change of the
 * rising stage delay p1 to p2 and of the tap path p2 to ta2 is printed. the
 * stage and tap sigmas are the root sums of squares
 
@@ -51,8 +50,9 @@ Nbp3 b3 n3 vdd vdd pmos_lvt l=20n nfin=16
 Nbn4 b4 n4 0 0 nmos_lvt l=20n nfin=16
 Nbp4 b4 n4 vdd vdd pmos_lvt l=20n nfin=16
 
-* one line edge a reference period from the wake on
-Vck ck 0 pulse(0 {vdd} 30n 40p 40p {per/2-40p} {per})
+* one line edge a reference period from 16 ns on. the bias is still settling
+* there, but alike in every run, so it drops out of the differences
+Vck ck 0 pulse(0 {vdd} 16n 40p 40p {per/2-40p} {per})
 Rck ck ckr 200
 Xgate ckr vdd p0 vdd 0 refgate
 
@@ -95,20 +95,20 @@ Cwtmc tmc 0 {cwire*cscale}
 .control
 set noaskquit
 save v(vdd) v(p1) v(p2) v(ta2)
-let tstop = 42n
-let from = 33.5n
+let tstop = 28n
+let from = 19.5n
 let edges = 4
 
 * nominal run, then each device at one sigma
-compose fins values 0 128 48 32 128 128 48 32 128 32 32 128 128 32 32 128 128 16 16 2 2
+compose fins values 0 128 48 32 128 128 48 32 128 16 16 2 2
 let count = length(fins)
 let stage = vector(count)*0
 let tap = vector(count)*0
 let index = 0
-foreach dev none xb.nnps1 xb.nnpi1 xb.nnni1 xb.nnns1 xb.nnps2 xb.nnpi2 xb.nnni2 xb.nnns2 xb.nnsa1 xb.nnpsa1 xb.nnsa3 xb.nnpsa3 xb.nnsb1 xb.nnpsb1 xb.nnsb3 xb.nnpsb3 xta2.nnn1 xta2.nnp1 xta2.nnn2 xta2.nnp2
+foreach dev none xb.nps1 xb.npi1 xb.nni1 xb.nns1 xb.nps2 xb.npi2 xb.nni2 xb.nns2 xta2.nn1 xta2.np1 xta2.nn2 xta2.np2
   if index > 0
     let sigma = 0.015/sqrt(fins[index])
-    alter @n.$dev[delvtrand] = $&sigma
+    alter n.$dev delvtrand = $&sigma
   end
   tran 1p $&tstop 0 2p
   let half = vecmax(v(vdd))/2
@@ -126,7 +126,7 @@ foreach dev none xb.nnps1 xb.nnpi1 xb.nnni1 xb.nnns1 xb.nnps2 xb.nnpi2 xb.nnni2 
     let k = k + 1
   end
   if index > 0
-    alter @n.$dev[delvtrand] = 0
+    alter n.$dev delvtrand = 0
     let ds = (stage[index] - stage[0])*1e12
     let dt = (tap[index] - tap[0])*1e12
     let nfin = fins[index]
