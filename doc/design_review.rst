@@ -437,3 +437,52 @@ finding carries the run that covers it.
        cause (DR-18).
      - Bias bench (``wake_cycles``, ``settle_cycles``) at every corner and
        at the crossings (doc/failures/bias-wake-window.md)
+
+Review of the mismatch and wire-load plan
+-----------------------------------------
+
+The stage was resized for mismatch and its bank rebuilt for the first edge
+after an idle. The rows below carry the runs of 2026-12-22 on the 16-times
+stage, with the bias's output stage scaled alike as an interim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-37
+     - serious
+     - The first edge into a line that idled is 21 to 84 ps slower than five
+       cycles later at tt, because a bank capacitor behind an on nmos switch
+       creeps towards vdd while mid idles high. A first bank on pmos switches
+       fixed tt and left 15.2 ps at ss. On the 16-times stage the pmos bank
+       narrowed the high pulse by 6 to 100 ps a stage at ss, because its
+       capacitor lags mid on the falling edge and the nmos bank lags out on
+       the rising one, so the rising stage delay took both lags. At code 31
+       P9 lost every edge, and P7's first edge came 28 ps after the fourth.
+     - Both banks use transmission gates on the band bits and local
+       complements, and each off capacitor is tied to its node's idle level
+       (vdd on mid, vss on out), so no capacitor creeps or floats while the
+       line idles. At ss and 500 MHz the first edge is within 0.90, 0.83 and
+       0.02 ps of the sixth at codes 0, 10 and 21. Code 31 at 2.5 periods
+       gives 23.3 ps, not traced. The ties also take the history out of
+       code 0 (code0_move_pct 0.027% at tt against 0.41%).
+     - First-edge deck (``first_edge``) at ss, 500 MHz half
+       (doc/failures/dstage-first-edge-ss.md). Its 300 MHz half and the tt
+       and ff runs are not made, and the oneshot bench is not rerun.
+   * - DR-38
+     - minor
+     - The bank's bit trims absorbed exactly 0.15 fF of wire on each bit's
+       node, so at 0.3 fF code 16 came out faster than code 15 and the
+       smallest step grew to about 8.4%.
+     - The bank is 16 times larger (3.22, 7.60, 15.82, 32.13 and 64.5 fF
+       against a 70.4 fF fixed load), so the extra 0.15 fF is under 5% of
+       the smallest bit and about 0.3% of the node between codes 15 and 16,
+       whose step is 3.8% at tt. Each bit is not built from unit cells.
+     - Line bench at tt with ``--at cwire=0.3e-15``, not run yet. The line
+       bench at tt with 0.15 fF gives no order violation and a largest step
+       of 5.84%.

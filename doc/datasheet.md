@@ -150,7 +150,7 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | Block | Devices | Function |
 |---|---|---|
 | refgate | 6 | NAND2 and inverter, gates and squares the reference (three instances) |
-| dstage | 18 | two current-starved inverters, each with a 5-bit switched-capacitor bank (fifteen instances: two per input buffer, nine in the line, two dummies) |
+| dstage | 48 | two current-starved inverters at 16 times the first cut's fins, each with a 5-bit bank of transmission gates whose off capacitors are tied to the node's idle level, and local complements of the band bits (fifteen instances: two per input buffer, nine in the line, two dummies) |
 | tapbuf | 4 | two-inverter side tap (26 instances, the three dummy taps of each input buffer loaded as a combiner input) |
 | combiner | 84 | nine NAND2 pulse gates, three NAND3 and a NOR3 with rotated stacks |
 | outbuf | 6 | three tapered inverters into 100 fF |
