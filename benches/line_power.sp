@@ -190,9 +190,9 @@ Cw_tr2m tr2m 0 {cwire*cscale}
 .control
 set noaskquit
 save v(vdd_line) v(p1) v(p2) v(clk_out) i(vline) i(vtap) i(vcomb) i(vout) i(vbias)
-tran 1p 140n 0 4p
-let from = 120n
-let until = 140n
+tran 1p 60n 0 4p
+let from = 40n
+let until = 60n
 meas tran i_line avg i(vline) from=$&from to=$&until
 meas tran i_tap avg i(vtap) from=$&from to=$&until
 meas tran i_comb avg i(vcomb) from=$&from to=$&until

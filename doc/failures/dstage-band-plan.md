@@ -21,3 +21,21 @@ These study runs were made before the bias wake mend (doc/failures/bias-wake-win
 Trials that were set aside, on a one-stage scratch deck that matched the bench to 0.1% at ss: three fins on both inverter devices (9.4% step, and the most loop gain at ff), four on both (9.1%), three nmos fins (span 1.230 at ss and a worse duty cycle), four pmos fins (about 30% more line slope at tt, past the bandwidth row) and bank scales of 0.68, 0.63 and 0.60 (steps of 7.0, 6.6 and 6.4%, too little margin).
 
 The middle bands move from 7, 2 and 10 to 11, 3 and 16 (model bench), and the line slope at the lock point rises. The pump's band groups (bands 0 to 3, 4 to 7 and 8 to 31) were kept, because the model bench then gives a = 0.13, 0.16 and 0.21 at tt, ss and ff with the mended bias (CI run of ddc0698), against 0.22, 0.12 and 0.24 before, with tt moving into the one-leg group. The loop bench at tt overrides band 11, the middle band, and keeps band 2 at ss, inside the new c_lo to c_hi range of 1 to 5. At ff it holds the middle band 16, because band 10 lies near the low end of the range there and the two-run form's check run started 251 ps from lock (doc/failures/loop-check-start-drift.md). The history of the nmos bank (code-0 move) is unchanged by these sizes.
+
+## The 16-times stage
+
+For mismatch every device that sets the delay is now 16 times the fins above, with the bank at 3.22, 7.60, 15.82, 32.13 and 64.5 fF on transmission gates and a 70.4 fF fixed load (doc/failures/dstage-first-edge-ss.md, doc/cases/stage-mismatch.md).
+The bias's output stage is scaled by 16 as an interim.
+`signoff sim signoff/mdll.toml line --corner tt -j 1` on 2026-12-22 (schematic) gives the figures below.
+
+| Figure | tt |
+|---|---|
+| fout_min, fout_max (GHz) | 1.585, 8.63 |
+| least overlap | 85.0% |
+| band span, least and largest | 1.380, 1.585 |
+| largest adjacent step | 5.84% |
+| order violations | 0 |
+| code-0 move with history | 0.027% |
+| middle band at 500 and 300 MHz | 11, 18 |
+
+The ties of the off capacitors take out the history of code 0, which moved by 0.41% with the floating nmos bank.
