@@ -19,16 +19,15 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
 # dlo and dhi at 500 and 300 MHz as printed by the line bench (benches/line.sp) at the
-# corner. tt is from the line bench run of 2026-12-22 on the 16-times stage and the interim
-# bias, ss from the clean-clone CI run of commit ddc0698 on the former stage.
+# corner, from the line bench runs of 2026-12-22 on the 16-times stage and the interim bias.
 CODES = {
     "tt": {
         500: {"vlo": [(7, 1.995, 0), (8, 2.095, 1)], "vhi": [(16, 1.994, 0), (17, 2.047, 1)]},
         300: {"vlo": [(11, 3.312, 0), (12, 3.449, 1)], "vhi": [(27, 3.295, 0), (28, 3.382, 1)]},
     },
     "ss": {
-        500: {"vlo": [(0, 1.903, 0), (1, 2.011, 1)], "vhi": [(5, 1.996, 0), (6, 2.089, 1)]},
-        300: {"vlo": [(6, 3.266, 0), (7, 3.421, 1)], "vhi": [(15, 3.304, 0), (16, 3.350, 1)]},
+        500: {"vlo": [(1, 1.952, 0), (2, 2.063, 1)], "vhi": [(5, 1.911, 0), (6, 2.001, 1)]},
+        300: {"vlo": [(7, 3.230, 0), (8, 3.391, 1)], "vhi": [(17, 3.286, 0), (18, 3.388, 1)]},
     },
 }
 # ff has no table, so the bench fails there. its reading runs need the 1 ps step and take about

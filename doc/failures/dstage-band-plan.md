@@ -26,16 +26,16 @@ The middle bands move from 7, 2 and 10 to 11, 3 and 16 (model bench), and the li
 
 For mismatch every device that sets the delay is now 16 times the fins above, with the bank at 3.22, 7.60, 15.82, 32.13 and 64.5 fF on transmission gates and a 70.4 fF fixed load (doc/failures/dstage-first-edge-ss.md, doc/cases/stage-mismatch.md).
 The bias's output stage is scaled by 16 as an interim.
-`signoff sim signoff/mdll.toml line --corner tt -j 1` on 2026-12-22 (schematic) gives the figures below.
+`signoff sim signoff/mdll.toml line --corner tt -j 1` and `--corner ss` on 2026-12-22 (schematic) give the figures below. The ff run stopped at the end of its supply ramp (doc/failures/line-ff-ramp-stall.md).
 
-| Figure | tt |
-|---|---|
-| fout_min, fout_max (GHz) | 1.585, 8.63 |
-| least overlap | 85.0% |
-| band span, least and largest | 1.380, 1.585 |
-| largest adjacent step | 5.84% |
-| order violations | 0 |
-| code-0 move with history | 0.027% |
-| middle band at 500 and 300 MHz | 11, 18 |
+| Figure | tt | ss |
+|---|---|---|
+| fout_min, fout_max (GHz) | 1.585, 8.63 | 1.407, 5.98 |
+| least overlap | 85.0% | 76.1% |
+| band span, least and largest | 1.380, 1.585 | 1.237, 1.389 |
+| largest adjacent step | 5.84% | 5.69% |
+| order violations | 0 | 0 |
+| code-0 move with history | 0.027% | 0.017% |
+| middle band at 500 and 300 MHz | 11, 18 | 4, 12 |
 
-The ties of the off capacitors take out the history of code 0, which moved by 0.41% with the floating nmos bank.
+The ties of the off capacitors take out the history of code 0, which moved by 0.41% at tt and 1.01% at ss with the floating nmos bank. At ss and 500 MHz the line bench's delays of codes 0, 10 and 16 at vlo agree with the first edge of the first-edge deck within 1 ps.
