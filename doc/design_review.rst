@@ -469,8 +469,10 @@ stage, with the bias's output stage scaled alike as an interim.
        (vdd on mid, vss on out), so no capacitor creeps or floats while the
        line idles. At ss and 500 MHz the first edge is within 0.90, 0.83 and
        0.02 ps of the sixth at codes 0, 10 and 21. Code 31 at 2.5 periods
-       gives 23.3 ps, not traced. The ties also take the history out of
-       code 0 (code0_move_pct 0.027% at tt against 0.41%).
+       gives 23.3 ps, not traced. The line bench's delays at ss, 500 MHz
+       and vlo agree with the first edge within 1 ps at codes 0, 10 and 16.
+       The ties also take the history out of code 0 (code0_move_pct 0.027%
+       at tt and 0.017% at ss, against 0.41% and 1.01%).
      - First-edge deck (``first_edge``) at ss, 500 MHz half
        (doc/failures/dstage-first-edge-ss.md). Its 300 MHz half and the tt
        and ff runs are not made, and the oneshot bench is not rerun.
@@ -484,5 +486,6 @@ stage, with the bias's output stage scaled alike as an interim.
        the smallest bit and about 0.3% of the node between codes 15 and 16,
        whose step is 3.8% at tt. Each bit is not built from unit cells.
      - Line bench at tt with ``--at cwire=0.3e-15``, not run yet. The line
-       bench at tt with 0.15 fF gives no order violation and a largest step
-       of 5.84%.
+       bench with 0.15 fF gives no order violation and a largest step of
+       5.84% at tt and 5.69% at ss; ff stops at the end of its supply ramp
+       (doc/failures/line-ff-ramp-stall.md).
