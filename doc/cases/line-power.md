@@ -9,8 +9,8 @@ The figures come from the schematic at tt (`signoff sim signoff/mdll.toml line_p
 
 | Block | Power (mW) |
 |---|---|
-| line path, replica and dummies (fifteen stages, three reference gates) | 1.070 |
-| tap buffers (29) | 0.052 |
+| line path, replica and dummies (fifteen stages, two reference gates) | 1.070 |
+| tap buffers (26) | 0.052 |
 | combiner | 0.014 |
 | output buffer into 100 fF | 0.259 |
 | bias, with its ladder and the always-on reference buffer | 1.353 |
