@@ -1,6 +1,6 @@
 # Power by block on the 16-times stage
 
-The deck benches/line_power.sp runs the line path, the replica path, all tap buffers, the combiner, the output buffer into 100 fF and the bias, each block on its own supply source, with the bias at vmid and band 10, the middle band at tt.
+The deck benches/line_power.sp runs the line path, the replica path, all tap buffers, the combiner, the output buffer into 100 fF and the bias, each block on its own supply source, with the bias at vmid and band 10, next to the middle band 11 at tt.
 The detector, the pump and the retiming flop are left out, as are the band-bit drivers.
 The supply currents are averaged from 40 to 60 ns, after the bias has woken.
 The line ran at 209.6 ps a stage (1.89 ns for nine stages at a 2 ns reference period), so the combiner made nine pulses a cycle, close to lock at 4.5 GHz.
