@@ -25,5 +25,15 @@ The inverter devices act through their thresholds against the input edge, and th
 The stage sigma is 0.64% of the stage delay, about 1.43 ps at 222 ps, against the budget of 1.6 ps.
 The 20-seed review run of the first cut gave 3.6%, which scales to 0.9% at 16 times the fins. The one-at-a-time sum leaves out the bank switches, the neighbouring stages and any cross terms, so the seeded spacing run stays the judge of the row.
 
-The bank's transmission gates of band 10 and the tap buffer devices were not run, because the run was stopped after the stage's eight devices for the time of the line bench corners.
-A tap input device of 16 fins has a threshold sigma of 3.75 mV, about 0.8 ps at the 4.5 mV/ps of a stage edge.
+The tap devices were run on a copy of the same deck cut to those four devices (tt, 2026-12-22), for the tap path from P2 to its tap output, whose delay is 7.7 ps.
+
+| Device | Fins | Threshold sigma (mV) | Delay change (ps) |
+|---|---|---|---|
+| Nn1, input nmos | 16 | 3.75 | -0.585 |
+| Np1, input pmos | 16 | 3.75 | 0.374 |
+| Nn2, output nmos | 2 | 10.6 | 0.025 |
+| Np2, output pmos | 2 | 10.6 | -0.184 |
+| Tap path (root sum of squares) | | | 0.719 |
+
+The tap path sigma of 0.72 ps is within the budget of 1.0 ps, and the output pmos is the next device to widen if the spacing run needs it.
+The bank's transmission gates of band 10 were not run.
