@@ -1,6 +1,6 @@
 .subckt tapbuf in out vdd vss
-* sixteen fins on each input device put the tap's threshold sigma near
-* 2.7 mV, under 1 ps on a stage edge, and the input at a few percent of the
+* sixteen fins on each input device hold the tap path sigma to 0.72 ps
+* (doc/cases/stage-mismatch.md) with the input at a few percent of the
 * 16-times stage load
 Nn1 x in vss vss nmos_lvt l=20n nfin=16
 Np1 x in vdd vdd pmos_lvt l=20n nfin=16
