@@ -19,15 +19,15 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
 # dlo and dhi at 500 and 300 MHz as printed by the line bench (benches/line.sp) at the
-# corner, in the clean-clone CI run of commit ddc0698 on the present stage and bias.
+# corner, from the line bench runs of 2026-12-22 on the 16-times stage and the interim bias.
 CODES = {
     "tt": {
-        500: {"vlo": [(6, 1.989, 0), (7, 2.079, 1)], "vhi": [(15, 1.998, 0), (16, 2.022, 1)]},
-        300: {"vlo": [(9, 3.220, 0), (10, 3.351, 1)], "vhi": [(25, 3.328, 0), (26, 3.410, 1)]},
+        500: {"vlo": [(7, 1.995, 0), (8, 2.095, 1)], "vhi": [(16, 1.994, 0), (17, 2.047, 1)]},
+        300: {"vlo": [(11, 3.312, 0), (12, 3.449, 1)], "vhi": [(27, 3.295, 0), (28, 3.382, 1)]},
     },
     "ss": {
-        500: {"vlo": [(0, 1.903, 0), (1, 2.011, 1)], "vhi": [(5, 1.996, 0), (6, 2.089, 1)]},
-        300: {"vlo": [(6, 3.266, 0), (7, 3.421, 1)], "vhi": [(15, 3.304, 0), (16, 3.350, 1)]},
+        500: {"vlo": [(1, 1.952, 0), (2, 2.063, 1)], "vhi": [(5, 1.911, 0), (6, 2.001, 1)]},
+        300: {"vlo": [(7, 3.230, 0), (8, 3.391, 1)], "vhi": [(17, 3.286, 0), (18, 3.388, 1)]},
     },
 }
 # ff has no table, so the bench fails there. its reading runs need the 1 ps step and take about
@@ -75,6 +75,14 @@ Np1 x in vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out x vss vss nmos_lvt l=20n nfin=4
 Np2 out x vdd vdd pmos_lvt l=20n nfin=4
 .ends drv
+
+* band bits drive the switch gates of fifteen stages
+.subckt bitdrv in out vdd vss
+Nn1 x in vss vss nmos_lvt l=20n nfin=16
+Np1 x in vdd vdd pmos_lvt l=20n nfin=16
+Nn2 out x vss vss nmos_lvt l=20n nfin=128
+Np2 out x vdd vdd pmos_lvt l=20n nfin=128
+.ends bitdrv
 """
 
 # the bias, the pump and the reference buffer of the macro under the same instance
@@ -86,8 +94,8 @@ Xrefbuf ref vdd ref_clk vdd vss refgate
 Xcp vss vdd vss vdd ibias pump_en pre_lo pre_mid pre_hi {b2} {b3} {b4} vlo vmid vhi vctl vdd vss cp
 Xbias vctl ref_clk bias_en vbn vbp ibias vlo vmid vhi vdd vss bias
 * starve gates of the fifteen stages as idle kit devices of the same width
-Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=240
-Nstn vss vbn vss vss nmos_lvt l=40n nfin=240
+Nstp vdd vbp vdd vdd pmos_lvt l=40n nfin=3840
+Nstn vss vbn vss vss nmos_lvt l=40n nfin=3840
 Cw_ref ref vss {{cwire*cscale}}
 Cw_ref_clk ref_clk vss {{cwire*cscale}}
 Cw_ibias ibias vss {{cwire*cscale}}
@@ -143,11 +151,11 @@ Xd5 s_clr clr vddb 0 drv
 Xd6 s_en_line en_line vddb 0 drv
 Xd7 s_en_pfd en_pfd vddb 0 drv
 Xd8 s_pump_en pump_en vddb 0 drv
-Xd9 s_b0 b0 vddb 0 drv
-Xd10 s_b1 b1 vddb 0 drv
-Xd11 s_b2 b2 vddb 0 drv
-Xd12 s_b3 b3 vddb 0 drv
-Xd13 s_b4 b4 vddb 0 drv
+Xd9 s_b0 b0 vddb 0 bitdrv
+Xd10 s_b1 b1 vddb 0 bitdrv
+Xd11 s_b2 b2 vddb 0 bitdrv
+Xd12 s_b3 b3 vddb 0 bitdrv
+Xd13 s_b4 b4 vddb 0 bitdrv
 
 * the multiplier
 Xdut ref en_line en_pfd clr pump_en pre_lo pre_mid pre_hi bias_en b0 b1 b2 b3 b4 clk_out ref_clk sign win vctl vdd 0 mdll
