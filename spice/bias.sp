@@ -1,8 +1,17 @@
 .subckt bias vctl clk en vbn vbp ibias vlo vmid vhi vdd vss
 
-* enable complement
-Nie enb en vss vss nmos_lvt l=20n nfin=1
-Npie enb en vdd vdd pmos_lvt l=20n nfin=1
+* enable buffer
+* en meets one single-fin gate pair. with the wide preset switches and the wake flop's
+* input on the pin itself, a single-fin driver stopped the fast corner on its time step
+* at the first clock edge after the flops released (doc/failures/bias-enable-pin-stall.md)
+Nie ena en vss vss nmos_lvt l=20n nfin=1
+Npie ena en vdd vdd pmos_lvt l=20n nfin=1
+* two fins drive the preset switches, the flop inputs and the complement
+Nix enx ena vss vss nmos_lvt l=20n nfin=2
+Npix enx ena vdd vdd pmos_lvt l=20n nfin=2
+* two fins for the ladder header and the enb switches
+Nib enb enx vss vss nmos_lvt l=20n nfin=2
+Npib enb enx vdd vdd pmos_lvt l=20n nfin=2
 
 * control range ladder
 * the top resistor is short by the on resistance of the header (about 100 ohm)
@@ -225,7 +234,7 @@ Cpg pg vdd {200f*cscale}
 * 0.5 vdd instead of slewing down from vdd
 Cpp pgp vss {200f*cscale}
 Nppd pgp enb vss vss nmos_lvt l=20n nfin=2
-Nppn pgp en pg vss nmos_lvt l=20n nfin=4
+Nppn pgp enx pg vss nmos_lvt l=20n nfin=4
 Nppp pgp enb pg vdd pmos_lvt l=20n nfin=4
 Nq1 vr pg vdd vdd pmos_lvt l=40n nfin=4
 Rrep vr vss {25k*rscale}
@@ -238,15 +247,15 @@ Rrd nrd vss {800*rscale}
 * in standby and shares its charge on enable, so vrp and g start a little above their
 * settled level, from which the diode pulls them down within a few hundred picoseconds
 Cvp vpp vss {200f*cscale}
-Nvpu vpp en vdd vdd pmos_lvt l=20n nfin=2
-Nvpn vpp en vrp vss nmos_lvt l=20n nfin=8
+Nvpu vpp enx vdd vdd pmos_lvt l=20n nfin=2
+Nvpn vpp enx vrp vss nmos_lvt l=20n nfin=8
 Nvpp vpp enb vrp vdd pmos_lvt l=20n nfin=8
 
 * wake preset
 * two flops count the rising edges after en. until the second, the integrator is shorted
 * (o1 = vg = vctl, no trim) and g is tied to vrp. the flops clear while en is low
-Ntw1 en clkb wm1 vss nmos_lvt l=20n nfin=1
-Nptw1 en clkd wm1 vdd pmos_lvt l=20n nfin=1
+Ntw1 enx clkb wm1 vss nmos_lvt l=20n nfin=1
+Nptw1 enx clkd wm1 vdd pmos_lvt l=20n nfin=1
 Niw1 wm1b wm1 vss vss nmos_lvt l=20n nfin=1
 Npiw1 wm1b wm1 vdd vdd pmos_lvt l=20n nfin=1
 Nikw1 wk1 wm1b vss vss nmos_lvt l=20n nfin=1
@@ -261,7 +270,7 @@ Niksw1 wkt1 w1 vss vss nmos_lvt l=20n nfin=1
 Npiksw1 wkt1 w1 vdd vdd pmos_lvt l=20n nfin=1
 Ntksw1 wkt1 clkb wt1 vss nmos_lvt l=20n nfin=1
 Nptksw1 wkt1 clkd wt1 vdd pmos_lvt l=20n nfin=1
-Nrw1 wt1 en vdd vdd pmos_lvt l=20n nfin=1
+Nrw1 wt1 enx vdd vdd pmos_lvt l=20n nfin=1
 Ntw2 w1 clkb wm2 vss nmos_lvt l=20n nfin=1
 Nptw2 w1 clkd wm2 vdd pmos_lvt l=20n nfin=1
 Niw2 wm2b wm2 vss vss nmos_lvt l=20n nfin=1
@@ -278,7 +287,7 @@ Niksw2 wkt2 w2 vss vss nmos_lvt l=20n nfin=1
 Npiksw2 wkt2 w2 vdd vdd pmos_lvt l=20n nfin=1
 Ntksw2 wkt2 clkb wt2 vss nmos_lvt l=20n nfin=1
 Nptksw2 wkt2 clkd wt2 vdd pmos_lvt l=20n nfin=1
-Nrw2 wt2 en vdd vdd pmos_lvt l=20n nfin=1
+Nrw2 wt2 enx vdd vdd pmos_lvt l=20n nfin=1
 Niw2b w2b w2 vss vss nmos_lvt l=20n nfin=1
 Npiw2b w2b w2 vdd vdd pmos_lvt l=20n nfin=1
 Nzo o1 w2b vg vss nmos_lvt l=20n nfin=4
@@ -299,10 +308,12 @@ Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
 Noffg g enb vss vss nmos_lvt l=20n nfin=1
 Noffv vrp enb vss vss nmos_lvt l=20n nfin=1
-Noffp pg en vdd vdd pmos_lvt l=20n nfin=1
-Noff3 vbp en vdd vdd pmos_lvt l=20n nfin=1
+Noffp pg enx vdd vdd pmos_lvt l=20n nfin=1
+Noff3 vbp enx vdd vdd pmos_lvt l=20n nfin=1
 Noff4 vbn enb vss vss nmos_lvt l=20n nfin=1
 
+Cw_ena ena vss {cwire*cscale}
+Cw_enx enx vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_top top vss {cwire*cscale}
 Cw_clkb clkb vss {cwire*cscale}
