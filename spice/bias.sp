@@ -26,9 +26,12 @@ Ctmid vmid vss {200f*cscale}
 Ctlo vlo vss {200f*cscale}
 
 * clock buffers
+* the series resistor slows the input edge. at ff the reference buffer and this inverter
+* swung 0.4 V within one 4 ps step and the line bench stopped on its time step
+Rclk clk clki {2k*rscale}
 * eight fins, because a smaller input inverter left unloaded stalled the fast corner on its time step
-Nic clkb clk vss vss nmos_lvt l=20n nfin=8
-Npic clkb clk vdd vdd pmos_lvt l=20n nfin=8
+Nic clkb clki vss vss nmos_lvt l=20n nfin=8
+Npic clkb clki vdd vdd pmos_lvt l=20n nfin=8
 * two fins drive the flops and the phase gates
 Nid clkd clkb vss vss nmos_lvt l=20n nfin=2
 Npid clkd clkb vdd vdd pmos_lvt l=20n nfin=2
@@ -316,6 +319,7 @@ Cw_ena ena vss {cwire*cscale}
 Cw_enx enx vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_top top vss {cwire*cscale}
+Cw_clki clki vss {cwire*cscale}
 Cw_clkb clkb vss {cwire*cscale}
 Cw_clkd clkd vss {cwire*cscale}
 Cw_s1 s1 vss {cwire*cscale}
