@@ -1,9 +1,8 @@
 .subckt bias vctl clk en vbn vbp ibias vlo vmid vhi vdd vss
 
 * enable buffer
-* en meets one single-fin gate pair. with the wide preset switches and the wake flop's
-* input on the pin itself, a single-fin driver stopped the fast corner on its time step
-* at the first clock edge after the flops released (doc/failures/bias-enable-pin-stall.md)
+* en meets one single-fin gate pair, so the pin is a light load. the wide preset switches
+* and the wake flops' inputs take the buffered copy
 Nie ena en vss vss nmos_lvt l=20n nfin=1
 Npie ena en vdd vdd pmos_lvt l=20n nfin=1
 * two fins drive the preset switches, the flop inputs and the complement
@@ -28,6 +27,7 @@ Ctlo vlo vss {200f*cscale}
 * clock buffers
 * the series resistor slows the input edge. at ff the reference buffer and this inverter
 * swung 0.4 V within one 4 ps step and the line bench stopped on its time step
+* (doc/failures/line-ff-clock-edge-stall.md)
 Rclk clk clki {2k*rscale}
 * eight fins, because a smaller input inverter left unloaded stalled the fast corner on its time step
 Nic clkb clki vss vss nmos_lvt l=20n nfin=8
