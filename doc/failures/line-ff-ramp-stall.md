@@ -6,3 +6,5 @@ The supply ramp ends at 1 ns, and the vhi runs differ from the vlo runs only in 
 The 500 MHz vhi run alone, cut to 6 ns on a copy of the bench's deck, stopped at 1.03 ns with gear at the bench's 4 ps step limit and with trap at 4 ps, and ran through with gear at 2 ps.
 The former stage ran this bench at ff with gear and 4 ps.
 The cause was not traced, and the bench was not changed, because a 2 ps limit at every corner doubles its run time. The ff band figures of the 16-times stage are therefore missing.
+
+With the rebuilt bias the stop moved to a reference edge, and the node named in the message turned out to be only the first free node of the deck (doc/failures/line-ff-clock-edge-stall.md).
