@@ -182,8 +182,9 @@ Nm2 o1 vg tail vss nmos_lvt l=40n nfin=64
 Npl1 d1 d1 vdd vdd pmos_lvt l=40n nfin=128
 Npl2 o1 d1 vdd vdd pmos_lvt l=40n nfin=128
 Nt tail vhi vss vss nmos_lvt l=40n nfin=96
-* the trim per period. a smaller one rings longer at ff, a larger one slows the wake at ss
-Cfb o1 vg {300f*cscale}
+* the trim per period. at 300 fF the trim rang at ff for more than ten cycles from the
+* replica start, a larger one slows the wake at ss
+Cfb o1 vg {450f*cscale}
 
 * flying capacitors
 * each takes the integrator voltage o1 - vg in one phase and sets the held gate g that far
