@@ -8,4 +8,4 @@ The replica took about 20 ns to reach its level, because its amplifier slewed a 
 
 With the flying capacitors' bottom plates on a buffered copy of vctl instead of the summing node, the trim rang with a period of about eight cycles, and the stage current still moved by 4% 14 cycles after enable. On the summing node each capacitor comes back with the value it gave the held gate, which damps the trim, and the stage current at tt is within 2% 4 cycles after enable.
 
-Two faults remain. At ss, vhi is 0.475 V, the integrator output must sit about 80 mV above it and the load devices leave saturation near 0.52 V, so the summing node falls about 30 mV below vctl and the stage current stands 10% below 32 C_s·f_ref·vctl at 500 MHz (bias bench at ss, 2026-12-22). Loads widened from 96 to 128 fins gained under one point. The replica current vctl/R differs from C_s·f_ref·vctl by the passive spread and the rate, from 0.61 times at ss and 500 MHz to 1.85 times at ff and 300 MHz, so the trim starts from up to 85% and rings at ff, where its gain per period is highest. There the stage current spreads 1.34% and 1.59% over the nine windows at 500 and 300 MHz and wakes in 11 cycles at 300 MHz (doc/cases/bias.md). A 50% larger integrator capacitor shortened the ff wake by one cycle in a design run and slows ss, whose wake is 7 cycles. A replica referenced to the same capacitor and a wider integrator output range are the next steps.
+Two faults remain. At ss, vhi is 0.475 V, the integrator output must sit about 80 mV above it and the load devices leave saturation near 0.52 V, so the summing node falls about 30 mV below vctl and the stage current stands 10% below 32 C_s·f_ref·vctl at 500 MHz (bias bench at ss, 2026-12-22). Loads widened from 96 to 128 fins gained under one point. The replica current vctl/R differs from C_s·f_ref·vctl by the passive spread and the rate, from 0.61 times at ss and 500 MHz to 1.85 times at ff and 300 MHz, so the trim starts from up to 85% and rings at ff, where its gain per period is highest. There the stage current spreads 1.34% and 1.59% over the nine windows at 500 and 300 MHz and wakes in 11 cycles at 300 MHz (doc/cases/bias.md). The integrator capacitor went from 300 to 450 fF, which lowers the trim per period. At ff the spread fell to 1.09% and 1.01% at 500 and 300 MHz and the wake to 9 cycles, and the control step settles within 9 cycles. The ss wake rose from 7 to 10 cycles, the row's limit, so a larger capacitor is closed. The ss gain error moved from -10.0% to -10.2% (bias bench runs of 2026-12-22, doc/cases/bias.md). A replica referenced to the ramp capacitor, so that its start follows C_s·f_ref instead of 1/R, and a wider integrator output range are the next steps.
