@@ -4,17 +4,17 @@ The bias bench (benches/bias.sp) drives the reference through 200 Ω and a 2-fin
 
 The spread is the largest difference between the nine T/9 window averages of a stage starve current over the last period at each level, as a share of its mean, worst of both starve devices and of vlo, vmid and vhi. The wake is the number of reference cycles from bias_en until I_s and both stage currents stay within 2% of their settled values, worse of the two rates. The gain error is the stage pmos starve current against 32·C_s·f_ref·vctl, worst of the three levels and both rates. The copy of the ramp device with its drain held at vctl reads lower at vhi (down to -27% at ss and 500 MHz), because it sits where the ramp ends. The settling is the number of cycles until the current is within 10% of a 20 mV control step.
 
-All figures come from the schematic, in runs of 2026-12-22 of `signoff sim signoff/mdll.toml bias --corner X -j 1 --out build/bias-X` at tt, ss and ff, with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665` for the crossings. The tt row was run again after the enable buffer and the clock input resistor went in (`signoff sim signoff/mdll.toml bias --corner tt -j 1 --out build/bias-tt`, 2026-12-22), the other rows come from the bias before them. The ss run was made on commit 42b7bd5, before the bench judged the control step over ten cycles instead of six; its step settled within six.
+All figures come from the schematic, in runs of 2026-12-22 of `signoff sim signoff/mdll.toml bias --corner X -j 1 --out build/bias-X` at tt, ss and ff, with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665` for the crossings. The tt, ss and ff rows come from the bias with the enable buffer, the clock input resistor and the 450 fF integrator capacitor. The two crossing rows come from the bias before these changes, with a 300 fF integrator capacitor, and are not yet run again.
 
 | Corner | Spread at 500 MHz | Spread at 300 MHz | Wake (500, 300 MHz) | Gain error | Settling (500, 300 MHz) |
 |---|---|---|---|---|---|
 | tt | 0.64% | 0.70% | 7 (4, 7) | -3.3% | 5, 6 |
-| ss | 0.33% | 0.46% | 7 (7, 1) | -10.0% at vhi and 500 MHz, -7.0% or better elsewhere | 3, 5 |
-| ff | 1.34% | 1.59% | 11 (5, 11) | -2.7% | 7, over 10 |
+| ss | 0.32% | 0.48% | 10 (10, 1) | -10.2% at vhi and 500 MHz, -7.0% or better elsewhere | 4, 6 |
+| ff | 1.09% | 1.01% | 9 (3, 9) | -2.7% | 4, 9 |
 | ss, -40 °C | 0.64% | 0.51% | 9 (9, 6) | -4.8% | 2, 4 |
 | ff, 125 °C, 0.665 V | 0.85% | 0.64% | 9 (3, 9) | -1.9% | 4, 6 |
 
-The spread rows are met at tt, ss and both crossings and missed at ff. At ff the trim gains most per period, and from a replica start up to 85% high at 300 MHz it rings for more than ten cycles, so the last period of each level is not yet settled. The ff run's rows read as not measured, because its control step is not settled within the ten judged cycles. At ss and vhi the integrator output reaches the top of its range, so the stage current stands 10% low there (doc/failures/bias-held-gate.md). The replica preset lifts the stage current 34% over its settled value at tt and 300 MHz and 86% at ff and 125 °C, both within the judged wake.
+The spread rows are met at tt and ss and missed at ff. At ff the trim gains most per period and starts from a replica current up to 87% high at 300 MHz, so the last period of each level still moves. The 450 fF integrator capacitor, up from 300 fF, took the ff spread from 1.34% and 1.59% to 1.09% and 1.01% and the ff wake from 11 to 9 cycles, and the ss wake from 7 to 10 cycles. At ss and vhi the integrator output reaches the top of its range, so the stage current stands 10% low there (doc/failures/bias-held-gate.md). The replica preset lifts the stage current 34% over its settled value at tt and 300 MHz and 86% at ff and 125 °C, both within the judged wake.
 
 The detector and pump bench now starts the bias settled at each corner, because from its operating point the sampled bias is still trimming through the 15.7 ns run, and the charge it draws through its input gates read as a static phase error of 89.5 ps at ss. Started settled it gives 1.27 ps at ss against 10 ps (`signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp-ss`, 2026-12-22, schematic), where the former bias gave 0.29 ps.
 
