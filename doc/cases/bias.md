@@ -8,7 +8,7 @@ All figures come from the schematic, in runs of 2026-12-22 of `signoff sim signo
 
 | Corner | Spread at 500 MHz | Spread at 300 MHz | Wake (500, 300 MHz) | Gain error | Settling (500, 300 MHz) |
 |---|---|---|---|---|---|
-| tt | 0.64% | 0.70% | 7 (4, 7) | -3.3% | 5, 6 |
+| tt | 0.61% | 0.70% | 7 (5, 7) | -3.3% | 5, 6 |
 | ss | 0.32% | 0.48% | 10 (10, 1) | -10.2% at vhi and 500 MHz, -7.0% or better elsewhere | 4, 6 |
 | ff | 1.09% | 1.01% | 9 (3, 9) | -2.7% | 4, 9 |
 | ss, -40 °C | 0.64% | 0.51% | 9 (9, 6) | -4.8% | 2, 4 |
