@@ -52,8 +52,8 @@ STAGES = [f"v(xline.p{k})" for k in range(1, 9)]
 SETTLE_PROBES = ["v(vctl)", "v(vbp)", "v(vbn)", "v(ref_clk)"]
 KEPT_IN_SETTLE = ("xrefbuf", "xcp", "xbias", "cw_ref", "cw_ref_clk", "cw_ibias", "cw_vbn", "cw_vbp", "cw_vlo",
                   "cw_vmid", "cw_vhi")
-# starve gates of the input buffers, line, dummy and replica: fifteen stages of two 8-fin pairs
-STARVE_FINS = 240
+# starve gates of the input buffers, line, dummy and replica: fifteen stages of two 128-fin pairs
+STARVE_FINS = 3840
 # parallel ngspice runs, each on one thread
 RUNS = int(os.environ.get("MDLL_SPACING_RUNS", "4"))
 
@@ -357,12 +357,15 @@ def stage_spread(searches, nominal):
 
 
 ROLES = ["nps1", "npi1", "nni1", "nns1", "nps2", "npi2", "nni2", "nns2"]
+BANK = ["nsa", "npsa", "nsb", "npsb", "nta", "ntb"]
+COMPLEMENTS = ["nbi", "npbi"]
 
 
 def stage_shares(searches, stages):
     """Share of the stage delay variance carried by each device of the stage, from a least-squares
-    fit of the nine stage delays of every seed on the offsets of their own devices; the bank
-    switches are taken together, and the side taps on the stage's two outputs."""
+    fit of the nine stage delays of every seed on the offsets of their own devices. The bank's
+    transmission gates and ties are taken together, the band bit complements together, and the
+    side taps on the stage's two outputs together."""
     rows = []
     for found in searches.values():
         offsets = {label: shift for label, _, shift in found.devices}
@@ -370,7 +373,8 @@ def stage_shares(searches, stages):
         for k in range(1, 10):
             stage = f"n.xline.xs{k}."
             row = [offsets[stage + role] for role in ROLES]
-            row.append(sum(offsets[stage + f"nsa{b}"] + offsets[stage + f"nsb{b}"] for b in range(5)))
+            row.append(sum(offsets[stage + f"{device}{b}"] for device in BANK for b in range(5)))
+            row.append(sum(offsets[stage + f"{device}{b}"] for device in COMPLEMENTS for b in range(5)))
             out_tap = f"n.xline.xa{k + 1}." if k < 9 else "n.xline.xfb."
             row.append(sum(offsets[f"{tap}{device}"] for tap in (out_tap, f"n.xline.xm{k}.")
                            for device in ("nn1", "np1")))
@@ -381,7 +385,7 @@ def stage_shares(searches, stages):
     y = stages.reshape(-1)
     sensitivity, *_ = np.linalg.lstsq(x, y, rcond=None)
     variance = sensitivity ** 2 * np.var(x, axis=0) * len(x) / (len(x) - len(searches))
-    names = ROLES + ["bank", "taps"]
+    names = ROLES + ["bank", "complements", "taps"]
     total = float(variance.sum())
     return {name: (float(s), float(v), float(v / total)) for name, s, v in zip(names, sensitivity, variance)}
 
