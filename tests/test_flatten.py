@@ -63,3 +63,31 @@ def test_wrong_node_count_fails():
     flat = Flattener(parse(CELLS))
     with pytest.raises(BenchError, match="gives 3 nodes"):
         flat.expand(["Xp", "a", "b", "vdd", "pair"], "", ["a", "b", "vdd"])
+
+
+GATE = """
+.subckt tgate a b en vdd vss
+Nbi enb en vss vss nmos_lvt l=20n nfin=2
+Npbi enb en vdd vdd pmos_lvt l=20n nfin=2
+Ns a en c vss nmos_lvt l=20n nfin=16
+Nps a enb c vdd pmos_lvt l=20n nfin=16
+Nt c en vdd vdd pmos_lvt l=20n nfin=2
+Cc c vss 3.22f
+.ends tgate
+"""
+
+
+def test_transmission_gate_keeps_its_complement_and_tie_local():
+    flat = Flattener(parse(GATE))
+    drawn = iter([0.001, 0.002, 0.003, 0.004, 0.005])
+    flat.expand(["Xg", "mid", "y", "b0", "vdd", "0", "tgate"], "xs1", ["xs1.mid", "y", "b0", "vdd", "0"],
+                lambda label, fins: next(drawn))
+    assert flat.lines == [
+        "n.xs1.xg.nbi xs1.xg.enb b0 0 0 nmos_lvt l=20n nfin=2 delvtrand=0.001",
+        "n.xs1.xg.npbi xs1.xg.enb b0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand=0.002",
+        "n.xs1.xg.ns xs1.mid b0 xs1.xg.c 0 nmos_lvt l=20n nfin=16 delvtrand=0.003",
+        "n.xs1.xg.nps xs1.mid xs1.xg.enb xs1.xg.c vdd pmos_lvt l=20n nfin=16 delvtrand=0.004",
+        "n.xs1.xg.nt xs1.xg.c b0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand=0.005",
+        "c.xs1.xg.cc xs1.xg.c 0 3.22f",
+    ]
+    assert [fins for _, fins, _ in flat.devices] == [2, 2, 16, 16, 2]

@@ -207,3 +207,50 @@ def test_garbled_wave_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         read_record(path)
+
+
+def stage_devices(rng):
+    labels = []
+    for k in range(1, 10):
+        stage = f"n.xline.xs{k}."
+        labels += [stage + role for role in ("nps1", "npi1", "nni1", "nns1", "nps2", "npi2", "nni2", "nns2")]
+        labels += [f"{stage}{device}{b}" for device in ("nsa", "npsa", "nsb", "npsb", "nta", "ntb", "nbi", "npbi")
+                   for b in range(5)]
+        labels += [f"n.xline.xm{k}.nn1", f"n.xline.xm{k}.np1"]
+    labels += [f"n.xline.xa{k}.{device}" for k in range(2, 10) for device in ("nn1", "np1")]
+    labels += ["n.xline.xfb.nn1", "n.xline.xfb.np1"]
+    return [(label, 1, float(rng.normal()) * 1e-3) for label in labels]
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, 0.2), (0.2, -0.3)])
+def test_stage_shares_recover_the_device_sensitivities(first, second):
+    from mdllbench.spacing import Search, stage_shares
+
+    rng = np.random.default_rng(5)
+    searches, stages = {}, []
+    for seed in range(1, 21):
+        devices = stage_devices(rng)
+        offsets = {label: shift for label, _, shift in devices}
+        # ps per mV on the first inverter's nmos, the second's pmos starve and the side taps
+        taps = [sum(offsets[f"{tap}.{device}"] for tap in (f"n.xline.xa{k + 1}" if k < 9 else "n.xline.xfb",
+                                                           f"n.xline.xm{k}") for device in ("nn1", "np1"))
+                for k in range(1, 10)]
+        delay = np.array([first * offsets[f"n.xline.xs{k}.nni1"] + second * offsets[f"n.xline.xs{k}.nps2"]
+                          + 0.1 * taps[k - 1] for k in range(1, 10)]) * 1e-9
+        searches[seed] = Search(seed, devices=devices)
+        stages.append(delay - delay.mean())
+    shares = stage_shares(searches, np.array(stages))
+    assert shares["nni1"][0] == pytest.approx(first * 1e-9, rel=1e-6)
+    assert shares["nps2"][0] == pytest.approx(second * 1e-9, rel=1e-6)
+    assert shares["taps"][0] == pytest.approx(0.1 * 1e-9, rel=1e-6)
+    assert abs(shares["bank"][0]) < 1e-15 and abs(shares["complements"][0]) < 1e-15
+    assert sum(share for _, _, share in shares.values()) == pytest.approx(1)
+    assert shares["nni1"][2] > shares["nps2"][2] if abs(first) > abs(second) else shares["nni1"][2] < shares["nps2"][2]
+
+
+def test_stage_shares_fail_on_a_missing_device():
+    from mdllbench.spacing import Search, stage_shares
+
+    devices = stage_devices(np.random.default_rng(1))[1:]
+    with pytest.raises(KeyError):
+        stage_shares({1: Search(1, devices=devices)}, np.zeros((1, 9)))
