@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mdllmeas import read_record
+from mdllmeas import MeasureError, read_record
+from mdllmeas.edges import rising_edges
 from mdllmeas import spacing as meas
 
 from . import blocks, fit, model
@@ -54,6 +55,11 @@ KEPT_IN_SETTLE = ("xrefbuf", "xcp", "xbias", "cw_ref", "cw_ref_clk", "cw_ibias",
                   "cw_vmid", "cw_vhi")
 # starve gates of the input buffers, line, dummy and replica: fifteen stages of two 128-fin pairs
 STARVE_FINS = 3840
+# the committed tt table was fitted on the former blocks. Its band 11 is still the middle band of the
+# 16-times stage at 500 MHz, but its vctl of 0.3928 V gave a line delay of 2136 ps there (run of
+# 2026-12-22), so the search starts where a delay inverse to vctl puts 2 ns, with that law's slope
+START_VCTL = 0.4195
+START_SLOPE = -4.77e-9
 # parallel ngspice runs, each on one thread
 RUNS = int(os.environ.get("MDLL_SPACING_RUNS", "4"))
 
@@ -299,9 +305,21 @@ def simulate(corner, cells, levels, folder, seed, band, vctl, path_state):
     text, devices = deck(corner, cells, seed, band, vctl, state, cycles)
     cpu, end = run_ngspice(folder, text)
     record = read_record(folder / "waves.txt")
-    figures = meas.spacing(record, corner.vdd, PERIOD, p0="v(p0)", p9="v(xline.p9)", out="v(clk_out)",
-                           stages=STAGES)
+    try:
+        figures = meas.spacing(record, corner.vdd, PERIOD, p0="v(p0)", p9="v(xline.p9)", out="v(clk_out)",
+                               stages=STAGES)
+    except MeasureError as error:
+        # far from lock the output can miss an edge in a cycle, and the line delay still steers
+        figures = {"line_delay": delay_only(record, corner.vdd), "unmeasured": str(error)}
     return Run(vctl, figures, cpu, folder), end, devices
+
+
+def delay_only(record, vdd):
+    p0 = rising_edges(record.time, record.column("v(p0)"), vdd / 2)
+    p9 = rising_edges(record.time, record.column("v(xline.p9)"), vdd / 2)
+    if p0.size < 2:
+        raise MeasureError(f"{record.path}: {p0.size} p0 edges, need 2")
+    return meas.line_delay(p0, p9, p0[-2], PERIOD)
 
 
 def next_vctl(runs, slope):
@@ -328,8 +346,14 @@ def search(corner, cells, levels, folder, seed, band, vctl, slope):
                                              seed, band, vctl, state)
         found.runs.append(run)
         error = run.figures["line_delay"] - PERIOD
-        say(f"{label} run {len(found.runs) - 1}: vctl {vctl:.5f} V, D - T {error * 1e12:+.2f} ps, "
-            f"{run.figures['pp'] * 1e12:.2f} ps peak to peak")
+        if "unmeasured" in run.figures:
+            say(f"{label} run {len(found.runs) - 1}: vctl {vctl:.5f} V, D - T {error * 1e12:+.2f} ps, "
+                f"{run.figures['unmeasured']}")
+            if abs(error) <= TOLERANCE:
+                raise BenchError(f"{label}: {run.figures['unmeasured']} with the line delay at the period")
+        else:
+            say(f"{label} run {len(found.runs) - 1}: vctl {vctl:.5f} V, D - T {error * 1e12:+.2f} ps, "
+                f"{run.figures['pp'] * 1e12:.2f} ps peak to peak")
         if abs(error) <= TOLERANCE:
             return found
         vctl = next_vctl(found.runs, slope)
@@ -401,10 +425,11 @@ def bench():
         raise BenchError(f"the mismatch run is set up at tt only, not at {corner.name!r}")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    band, start, slope = table_start(corner.name)
+    band, table_vctl, _ = table_start(corner.name)
+    start, slope = START_VCTL, START_SLOPE
     cells = cells_of(corner)
-    say(f"band {band}, vctl {start:.5f} V from model/params/{corner.name}.txt, {len(SEEDS)} seeds, "
-        f"{RUNS} runs at a time")
+    say(f"band {band} from model/params/{corner.name}.txt (its vctl {table_vctl:.5f} V), search from "
+        f"{start:.5f} V, {len(SEEDS)} seeds, {RUNS} runs at a time")
     levels = BiasLevels(corner, cells, folder, band, start)
     in_parallel({index: (lambda index=index: levels.level(index)) for index in (-1, 0, 1, 2)})
 
