@@ -254,3 +254,35 @@ def test_stage_shares_fail_on_a_missing_device():
     devices = stage_devices(np.random.default_rng(1))[1:]
     with pytest.raises(KeyError):
         stage_shares({1: Search(1, devices=devices)}, np.zeros((1, 9)))
+
+
+def write_line_wave(path, p9_late_ps):
+    # p0 rises every period, p9 one period plus p9_late_ps after each p0 edge
+    p0 = 0.5e-9 + np.arange(3) * PERIOD
+    times, columns = [], {"v(p0)": [], "v(xline.p9)": []}
+    grid = np.linspace(0, 7e-9, 7001)
+    for name, rises in (("v(p0)", p0), ("v(xline.p9)", p0 + PERIOD + p9_late_ps * PS)):
+        phase = np.zeros_like(grid)
+        for rise in rises:
+            phase += np.clip((grid - rise) / RAMP + 0.5, 0, 1) - np.clip((grid - rise - PERIOD / 2) / RAMP + 0.5, 0, 1)
+        columns[name] = VDD * phase
+    np.savetxt(path, np.column_stack([grid, columns["v(p0)"], columns["v(xline.p9)"]]), fmt="%.12e",
+               header=" time v(p0) v(xline.p9)", comments="")
+    return read_record(path)
+
+
+@pytest.mark.parametrize("late", [136.0, -40.0])
+def test_delay_only_reads_the_line_delay_of_the_last_launch(tmp_path, late):
+    from mdllbench.spacing import delay_only
+
+    record = write_line_wave(tmp_path / "line.txt", late)
+    assert delay_only(record, VDD) == pytest.approx(PERIOD + late * PS, abs=0.05 * PS)
+
+
+def test_delay_only_fails_without_a_second_p0_edge(tmp_path):
+    from mdllbench.spacing import delay_only
+
+    record = write_line_wave(tmp_path / "line.txt", 0.0)
+    record.data[:, 1] = 0.0
+    with pytest.raises(MeasureError):
+        delay_only(record, VDD)
