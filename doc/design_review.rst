@@ -494,13 +494,15 @@ noise and wire-load work.
        second inverter's pmos and pmos starve, which make the stage's rising
        edge. The spur of the worst seed is -20.5 dBc against the -35 dBc
        stretch row, and -25.2 dBc with no mismatch.
-     - Every device that sets the stage delay takes about 10 times its fins
-       to meet the row at the worst seed and about 25 times to meet the
-       1.6 ps budget at 222 ps, with the bank scaled alike. Power stays near
-       6 to 13 mW against 20 mW, and the bias drives about 7 to 14 pF of
-       gates, which its wake preset must carry. By this run's sigma the
-       budget takes about 15 times. Not done yet, and the row stays in
-       ``signoff/pending`` (doc/failures/spacing-stage-mismatch.md).
+     - Every device that sets the stage delay took 16 times its fins, with
+       the bank scaled alike. The spacing bench on that stage (run of
+       2026-12-22, ``MDLL_SPACING_RUNS=3 signoff sim benches/spacing.toml
+       spacing --corner tt``) gives 8.5 ps at its worst seed (seed 6),
+       3.2 to 8.5 ps over the seeds and 2.5 ps with no mismatch, and a
+       stage delay sigma of 1.54 ps (0.69% of 222 ps) against the 1.6 ps
+       budget. The row is met, but the bench runs outside CI, so the row
+       stays in ``signoff/pending``. The worst seed's spur is -31.4 dBc
+       against the -35 dBc stretch row (doc/cases/spacing.md).
      - Spacing bench (``spacing_pp_ps``, ``ref_spur_dbc``, the worst seed's
        nine intervals, ``stage_sigma_ps`` and the device shares) at tt;
        tests/test_spacing.py and tests/test_flatten.py
@@ -511,8 +513,9 @@ noise and wire-load work.
        about 2.4 ps. The spacing bench gives a sigma of 3.2 ps for
        the path from a line node to its output edge (tap, pulse gate,
        merge gates and output buffer), against the 1.0 ps budget.
-     - About 7 fins or more on each tap input device, within the 10%
-       input-load rule after the stage resize. Not done yet.
+     - The tap input devices took 16 fins. The spacing bench on the
+       16-times stage (run of 2026-12-22) gives 0.91 ps a sigma for the
+       path from a line node to its output edge, against 1.0 ps.
      - Spacing bench (``latency_sigma_ps``, ``stage_share_taps_pct``) at tt
    * - DR-37
      - serious

@@ -77,7 +77,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 The whole macro is transistor circuits, and the controller RTL runs inside the transistor lock run through ngspice's d_cosim and Verilator. At tt the controller confirms the overridden band 11 late at vlo and early at vhi, acquires from the vlo preset and locks within 1.8 ps, and a second run started in lock follows a reference step from 500 to 495 MHz. The model follows both within 9%. At ss and ff the loop bench takes the two-run form, in which the model settles within 0.5 ps and the transistors hold nine edges a cycle through a period step and correct every error in the right direction. The model follows their step within 14% at ss and 22% at ff, which misses the 20% row. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.9% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.13 and 0.21 and the bandwidth between 11 and 19 MHz, and the model relocks within 48 cycles with at least 9.5% of drift margin. The bias wakes within 7 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed.
 
-Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late (8 of 16 at tt). The model's period step differs from the transistors' by 22% at ff. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch after three attempts at it, and the bias current stands up to 14% above C_s·f_ref·vctl against the plan's 5%. A code's delay still depends on the codes before it by up to 1%, and the duty cycle misses the stretch row at ff. The edge spacing under mismatch misses its row at 31.5 ps, because the stage and tap inputs still have the first cut's fins. The noise budget, the doubled wire loads and the logic's flow are not built.
+Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off. The one-shot readings near a crossing read late (8 of 16 at tt). The model's period step differs from the transistors' by 22% at ff. The bias ripple spreads the output intervals past the 1 ps budget with no mismatch after three attempts at it, and the bias current stands up to 14% above C_s·f_ref·vctl against the plan's 5%. A code's delay still depends on the codes before it by up to 1%, and the duty cycle misses the stretch row at ff. The edge spacing under mismatch meets its row at 8.5 ps on the 16-times stage, but its bench runs outside CI, and the reference spur misses the stretch row at −31.4 dBc. The noise budget, the doubled wire loads and the logic's flow are not built.
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

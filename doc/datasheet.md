@@ -207,7 +207,7 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
 | stage | band_order | tt, ss, ff | 384 s | 317 s | 397 s |
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
-| spacing (outside CI) | edge_spacing, reference_spur | tt | 4421 s in 57 runs, 2459 s of wall time at two runs at a time | | |
+| spacing (outside CI) | edge_spacing, reference_spur | tt | 9452 s in 89 runs, 3236 s of wall time at three runs at a time | | |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
@@ -223,23 +223,23 @@ Before these rows the two faults reran the model bench and the line bench at thr
 
 ## Edge spacing under mismatch
 
-The spacing bench (`make spacing`, that is `signoff sim signoff/mdll.toml spacing --corner tt`, run of 2026-12-22) gives these figures from the schematic. Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md).
+The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=3 signoff sim benches/spacing.toml spacing --corner tt`, run of 2026-12-22 outside CI) gives these figures from the schematic of the 16-times stage. Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md). The first cut's line gave 31.5 ps at its worst seed.
 
 | Figure | Value | Limit |
 |---|---|---|
-| worst peak to peak of the nine output intervals (seed 8) | 31.5 ps | at most 15 ps (missed) |
-| median and least over the seeds | 23.5 and 13.7 ps | |
-| no mismatch | 5.5 ps | |
-| reference spur, worst seed's pattern | −20.5 dBc | at most −35 dBc (stretch, missed) |
-| stage delay sigma at 222 ps | 6.1 ps | 1.6 ps budget |
-| line node to output edge, sigma an edge | 3.2 ps | 1.0 ps budget |
+| worst peak to peak of the nine output intervals (seed 6) | 8.5 ps | at most 15 ps (met) |
+| median and least over the seeds | 6.4 and 3.2 ps | |
+| no mismatch | 2.5 ps | |
+| reference spur, worst seed's pattern | −31.4 dBc | at most −35 dBc (stretch, missed) |
+| stage delay sigma at 222 ps | 1.54 ps | 1.6 ps budget |
+| line node to output edge, sigma an edge | 0.91 ps | 1.0 ps budget |
 
 | Stage device | Fins | Share of the stage delay variance |
 |---|---|---|
-| first inverter nmos | 2 | 31% |
-| first nmos starve | 8 | 31% |
-| second inverter pmos | 3 | 26% |
-| second pmos starve | 8 | 12% |
+| first nmos starve | 128 | 40% |
+| first inverter nmos | 32 | 33% |
+| second inverter pmos | 48 | 17% |
+| second pmos starve | 128 | 10% |
 | all others | | under 1% |
 
 ## Search on transistors
