@@ -65,7 +65,7 @@ The run took 2459 s of wall time at two ngspice runs at a time and 4421 s of ngs
 
 ## Second attempt, the 16-times stage
 
-These figures come from the schematic at tt (`MDLL_SPACING_RUNS=3 signoff sim benches/spacing.toml spacing --corner tt --out /work/scratch/r2/spacing-tt`, run of 2026-12-22). The stage has 16 times the first cut's fins with transmission-gate banks, the tap inputs have 16 fins, and the bias is the rebuilt sampled bias. The row is met at every seed.
+These figures come from the schematic at tt (`MDLL_SPACING_RUNS=3 signoff sim benches/spacing.toml spacing --corner tt --out build/spacing-tt`, run of 2026-12-22). The stage has 16 times the first cut's fins with transmission-gate banks, the tap inputs have 16 fins, and the bias is the rebuilt sampled bias. The row is met at every seed.
 
 | Figure | Value | Limit |
 |---|---|---|
