@@ -207,3 +207,82 @@ def test_garbled_wave_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         read_record(path)
+
+
+def stage_devices(rng):
+    labels = []
+    for k in range(1, 10):
+        stage = f"n.xline.xs{k}."
+        labels += [stage + role for role in ("nps1", "npi1", "nni1", "nns1", "nps2", "npi2", "nni2", "nns2")]
+        labels += [f"{stage}{device}{b}" for device in ("nsa", "npsa", "nsb", "npsb", "nta", "ntb", "nbi", "npbi")
+                   for b in range(5)]
+        labels += [f"n.xline.xm{k}.nn1", f"n.xline.xm{k}.np1"]
+    labels += [f"n.xline.xa{k}.{device}" for k in range(2, 10) for device in ("nn1", "np1")]
+    labels += ["n.xline.xfb.nn1", "n.xline.xfb.np1"]
+    return [(label, 1, float(rng.normal()) * 1e-3) for label in labels]
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, 0.2), (0.2, -0.3)])
+def test_stage_shares_recover_the_device_sensitivities(first, second):
+    from mdllbench.spacing import Search, stage_shares
+
+    rng = np.random.default_rng(5)
+    searches, stages = {}, []
+    for seed in range(1, 21):
+        devices = stage_devices(rng)
+        offsets = {label: shift for label, _, shift in devices}
+        # ps per mV on the first inverter's nmos, the second's pmos starve and the side taps
+        taps = [sum(offsets[f"{tap}.{device}"] for tap in (f"n.xline.xa{k + 1}" if k < 9 else "n.xline.xfb",
+                                                           f"n.xline.xm{k}") for device in ("nn1", "np1"))
+                for k in range(1, 10)]
+        delay = np.array([first * offsets[f"n.xline.xs{k}.nni1"] + second * offsets[f"n.xline.xs{k}.nps2"]
+                          + 0.1 * taps[k - 1] for k in range(1, 10)]) * 1e-9
+        searches[seed] = Search(seed, devices=devices)
+        stages.append(delay - delay.mean())
+    shares = stage_shares(searches, np.array(stages))
+    assert shares["nni1"][0] == pytest.approx(first * 1e-9, rel=1e-6)
+    assert shares["nps2"][0] == pytest.approx(second * 1e-9, rel=1e-6)
+    assert shares["taps"][0] == pytest.approx(0.1 * 1e-9, rel=1e-6)
+    assert abs(shares["bank"][0]) < 1e-15 and abs(shares["complements"][0]) < 1e-15
+    assert sum(share for _, _, share in shares.values()) == pytest.approx(1)
+    assert shares["nni1"][2] > shares["nps2"][2] if abs(first) > abs(second) else shares["nni1"][2] < shares["nps2"][2]
+
+
+def test_stage_shares_fail_on_a_missing_device():
+    from mdllbench.spacing import Search, stage_shares
+
+    devices = stage_devices(np.random.default_rng(1))[1:]
+    with pytest.raises(KeyError):
+        stage_shares({1: Search(1, devices=devices)}, np.zeros((1, 9)))
+
+
+def write_line_wave(path, p9_late_ps):
+    # p0 rises every period, p9 one period plus p9_late_ps after each p0 edge
+    p0 = 0.5e-9 + np.arange(3) * PERIOD
+    times, columns = [], {"v(p0)": [], "v(xline.p9)": []}
+    grid = np.linspace(0, 7e-9, 7001)
+    for name, rises in (("v(p0)", p0), ("v(xline.p9)", p0 + PERIOD + p9_late_ps * PS)):
+        phase = np.zeros_like(grid)
+        for rise in rises:
+            phase += np.clip((grid - rise) / RAMP + 0.5, 0, 1) - np.clip((grid - rise - PERIOD / 2) / RAMP + 0.5, 0, 1)
+        columns[name] = VDD * phase
+    np.savetxt(path, np.column_stack([grid, columns["v(p0)"], columns["v(xline.p9)"]]), fmt="%.12e",
+               header=" time v(p0) v(xline.p9)", comments="")
+    return read_record(path)
+
+
+@pytest.mark.parametrize("late", [136.0, -40.0])
+def test_delay_only_reads_the_line_delay_of_the_last_launch(tmp_path, late):
+    from mdllbench.spacing import delay_only
+
+    record = write_line_wave(tmp_path / "line.txt", late)
+    assert delay_only(record, VDD) == pytest.approx(PERIOD + late * PS, abs=0.05 * PS)
+
+
+def test_delay_only_fails_without_a_second_p0_edge(tmp_path):
+    from mdllbench.spacing import delay_only
+
+    record = write_line_wave(tmp_path / "line.txt", 0.0)
+    record.data[:, 1] = 0.0
+    with pytest.raises(MeasureError):
+        delay_only(record, VDD)
