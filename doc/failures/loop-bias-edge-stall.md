@@ -1,0 +1,17 @@
+# Lock runs stop at the eleventh reference edge with the rebuilt bias
+
+With the sampled bias (DR-34) and the 16-times stage, both lock runs of the loop bench at tt (settling and step) stop with "Timestep too small; time = 2.06e-08 ... trouble with node vbench#branch", on the corner of the eleventh rising reference edge, after the bias has settled and before the logic leaves its bias wait (`signoff sim signoff/mdll.toml loop --corner tt -j 1`, runs of 2026-12-22, schematic).
+
+| Run, tt, 20.4 to 22 ns of the settling deck unless named | Result |
+|---|---|
+| gear, 2 ps, whole bench | stops at 20.6 ns |
+| gear, 2 ps, reltol 5e-4, whole bench | stops at 20.6 ns (the cut deck ran through) |
+| gear, 2 ps, with the 2 kOhm clock input resistor of the bias | stops at 20.6 ns |
+| gear, 1 ps | stops at 10.6 ns |
+| trap, 2 ps | stops at 20.6 ns |
+| gear, 2 ps, maxord 2 | stops at 20.6 ns |
+| reference edges of 80 ps instead of 40 ps | stops at 20.6 ns |
+| rebuilt bias with the former stage, whole bench | stops at 20.6 ns |
+| former bias with its output stage scaled by 16, with the 16-times stage, whole bench | stops at 20.6 ns |
+
+The former bias and stage ran the same bench through its 80 cycles (CI run of c06c898). Either change alone brings the stop, and both scale the bias output stage to a 256-fin driver and 128-fin diodes, so the output stage's large devices are the lead. The cause is not traced, and the loop bench has no figure on the new blocks.
