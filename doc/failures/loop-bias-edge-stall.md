@@ -13,5 +13,6 @@ With the sampled bias (DR-34) and the 16-times stage, both lock runs of the loop
 | reference edges of 80 ps instead of 40 ps | stops at 20.6 ns |
 | rebuilt bias with the former stage, whole bench | stops at 20.6 ns |
 | former bias with its output stage scaled by 16, with the 16-times stage, whole bench | stops at 20.6 ns |
+| rebuilt bias with the former stage, its output device, diode and nmos copy cut to 16, 8, 8 and 8 fins | stops at 20.6 ns |
 
-The former bias and stage ran the same bench through its 80 cycles (CI run of c06c898). Either change alone brings the stop, and both scale the bias output stage to a 256-fin driver and 128-fin diodes, so the output stage's large devices are the lead. The cause is not traced, and the loop bench has no figure on the new blocks.
+The former bias and stage ran the same bench through its 80 cycles (CI run of c06c898). Either change alone brings the stop. Both scale the bias output stage, but the rebuilt bias with its output stage cut back still stops, so the output devices alone are not the cause. The CI run of e0e3a2a on the former blocks passed the same instant. The cause is not traced, and the loop bench has no figure on the new blocks.
