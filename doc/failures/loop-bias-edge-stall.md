@@ -16,3 +16,20 @@ With the sampled bias (DR-34) and the 16-times stage, both lock runs of the loop
 | rebuilt bias with the former stage, its output device, diode and nmos copy cut to 16, 8, 8 and 8 fins | stops at 20.6 ns |
 
 The former bias and stage ran the same bench through its 80 cycles (CI run of c06c898). Either change alone brings the stop. Both scale the bias output stage, but the rebuilt bias with its output stage cut back still stops, so the output devices alone are not the cause. The CI run of e0e3a2a on the former blocks passed the same instant. The cause is not traced, and the loop bench has no figure on the new blocks.
+
+Cut decks of the settling run with the rebuilt bias and the former stage, 20.4 to 22 ns at tt, gear at 2 ps, each changing one part of the bias (runs of 2026-12-22):
+
+| Change | Result |
+|---|---|
+| none | stops at 20.6 ns |
+| flying capacitors at 1 fF | stops |
+| charge-sharing capacitors of the wake preset at 1 fF | stops |
+| integrator capacitor at 1 fF | stops |
+| held gate capacitor at 1 fF | stops |
+| replica pole capacitor at 1 fF | stops |
+| clock input inverter at 1 fin | stops |
+| wire capacitors at 1 aF | stops |
+| ramp capacitors at 1 fF | runs to 22 ns |
+| flying capacitor switches at 2 fins instead of 12 | runs to 22 ns |
+
+The stop needs both the ramp capacitor's charge and the wide switches of the flying capacitors, which meet at the summing node in the same phase, so the dump path is where to look next.
