@@ -32,4 +32,9 @@ Cut decks of the settling run with the rebuilt bias and the former stage, 20.4 t
 | ramp capacitors at 1 fF | runs to 22 ns |
 | flying capacitor switches at 2 fins instead of 12 | runs to 22 ns |
 
-The stop needs both the ramp capacitor's charge and the wide switches of the flying capacitors, which meet at the summing node in the same phase, so the dump path is where to look next.
+| 1 kOhm in series with each dump switch | stops |
+| dump switches at 2 fins instead of 8 | stops |
+| reset switches at 1 fin instead of 4 | stops |
+| flying capacitor switches at 4 or 6 fins | stops |
+
+Only the two changes that remove most of the charge at the phase edges run through, and no moderate change does, so the stop is not yet tied to one device.
