@@ -68,22 +68,20 @@ FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no suc
 # after warnings of a singular matrix on internal device nodes
 STEPPING = re.compile(r"^Warning: singular matrix: +check nodes? n\.\S+#t\b|^Warning: singular matrix: +check nodes? n\.\S+#di\b")
 
-DRIVER = """
-.subckt drv in out vdd vss
-Nn1 x in vss vss nmos_lvt l=20n nfin=2
-Np1 x in vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out x vss vss nmos_lvt l=20n nfin=4
-Np2 out x vdd vdd pmos_lvt l=20n nfin=4
-.ends drv
 
-* band bits drive the switch gates of fifteen stages
-.subckt bitdrv in out vdd vss
-Nn1 x in vss vss nmos_lvt l=20n nfin=16
-Np1 x in vdd vdd pmos_lvt l=20n nfin=16
-Nn2 out x vss vss nmos_lvt l=20n nfin=128
-Np2 out x vdd vdd pmos_lvt l=20n nfin=128
-.ends bitdrv
+def driver(name, first, second):
+    return f"""
+.subckt {name} in out vdd vss
+Nn1 x in vss vss nmos_lvt l=20n nfin={first}
+Np1 x in vdd vdd pmos_lvt l=20n nfin={first}
+Nn2 out x vss vss nmos_lvt l=20n nfin={second}
+Np2 out x vdd vdd pmos_lvt l=20n nfin={second}
+.ends {name}
 """
+
+
+# the band bits drive the switch gates of fifteen stages
+DRIVER = driver("drv", 2, 4) + driver("bitdrv", 16, 128)
 
 # the bias, the pump and the reference buffer of the macro under the same instance
 # and net names, so that their settled nodes can start the reading run. the pump's band
