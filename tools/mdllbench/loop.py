@@ -249,10 +249,10 @@ def write_run_deck(corner, path, title, controls, edges, state, probes):
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
         *controls,
         *ic_lines(state),
-        # at a reference breakpoint the solver cut the step to 1e-21 s, where the bench
-        # supply's idle current (66 nA) is only known to some 0.1 nA, and with abstol at 1 pA
-        # the run stopped on its time step (doc/failures/loop-bias-edge-stall.md)
-        f".option method={corner.method} rshunt=1e9 abstol=1e-10",
+        # a tighter charge tolerance than the default 1e-14 C, since on the default the solver
+        # failed at a reference breakpoint with the sampled bias settled and stopped on its
+        # time step (doc/failures/loop-bias-edge-stall.md)
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
