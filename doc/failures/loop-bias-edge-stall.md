@@ -31,10 +31,34 @@ Cut decks of the settling run with the rebuilt bias and the former stage, 20.4 t
 | wire capacitors at 1 aF | stops |
 | ramp capacitors at 1 fF | runs to 22 ns |
 | flying capacitor switches at 2 fins instead of 12 | runs to 22 ns |
-
 | 1 kOhm in series with each dump switch | stops |
 | dump switches at 2 fins instead of 8 | stops |
 | reset switches at 1 fin instead of 4 | stops |
 | flying capacitor switches at 4 or 6 fins | stops |
 
 Only the two changes that remove most of the charge at the phase edges run through, and no moderate change does, so the stop is not yet tied to one device.
+
+## The solver at the breakpoint
+
+A run that wrote every node from 20.55 ns shows a quiet circuit in 2 ps steps up to 20.600 ns, the corner of the reference source where its rising edge starts, and no node outside the rails. Nothing in the macro switches at that instant. The solver fails its first step after the breakpoint at every size down to 2.5e-24 s. With abstol at 100 pA the cut deck went on from a step of 6e-22 s, at which the bench supply's idle current of 66 nA was only known to about 0.1 nA, and then doubled its step back to 2 ps within 2 ps of time. So the stop is the solver's, at a breakpoint, and not an event of the circuit (cut decks of 2026-12-23, same base as above).
+
+Solver settings on the cut deck of the rebuilt bias and the former stage, and on the lock deck of the 16-times stage cut to 21 ns (runs of 2026-12-23):
+
+| Setting | Cut deck | Lock deck |
+|---|---|---|
+| as before | stops | stops |
+| itl4 100 | stops | |
+| gmin 1e-10 | stops | |
+| vntol 1e-5 | stops | |
+| trtol 1 | stops | |
+| xtrtol 1 | | stops |
+| trap with abstol 1e-10 | | stops |
+| no rshunt | runs through | stops |
+| abstol 1e-11 | stops | |
+| abstol 1e-10 | runs through | stops, also in the whole bench |
+| abstol 1e-9 | | runs through |
+| chgtol 1e-16 | runs through | runs through |
+| bench supply through 10 ohm with 10 pF | stops (named node vsupply#branch) | |
+| bench supply through 1 ohm with 10 pF | stops (named node awrite#branch_1_0) | |
+
+The lock runs now take chgtol at 1e-16 C, a hundred times tighter than the default, which shortens the steps where little charge moves. It is the one setting that ran both decks through and tightens the run instead of widening a tolerance. The cause inside the solver is not traced.
