@@ -18,3 +18,5 @@ A resistor of 2 kOhm (1.7 kOhm at ff) in front of the bias's 8-fin clock inverte
 | en buffered, 5 kOhm at the clock input | stop at 1.03 ns, node en |
 
 The cut decks are copies of the bench's run.sp at ff (-40 °C, 0.735 V) with one transient of 12 to 14 ns, run on 2026-12-22 with the schematic.
+
+The whole line bench at ff with the 2 kOhm resistor ran through all four of its runs (`signoff sim signoff/mdll.toml line --corner ff -j 1`, run of 2026-12-23, 63 minutes of wall time beside other runs). It meets range_low at 1.40 GHz, range_high at 9.37 GHz, band_overlap at 88.0% and band_span at 1.58, with a largest adjacent step of 6.04%, a least span of 1.494, no order violation and a code-0 move of 0.023%.
