@@ -42,8 +42,9 @@ Nnwin wq win 0 0 nmos_lvt l=20n nfin=1
 * power-up state of the retime latches, which have no reset of their own
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
-* a 1 Gohm shunt on every node, without it the operating point and the trapezoidal steps fail at ff (-40 C)
-.option method=trap rshunt=1e9
+* a 1 Gohm shunt on every node, without it the operating point and the trapezoidal steps fail at ff (-40 C).
+* with the 16-fin tap inputs the default charge tolerance stopped ff at 5.08 ns (doc/failures/pfd-ff-convergence.md)
+.option method=trap rshunt=1e9 chgtol=1e-16
 .tran 1p 16.2n 0 1p
 
 .control
