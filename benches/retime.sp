@@ -35,8 +35,9 @@ Nnwin wq win 0 0 nmos_lvt l=20n nfin=1
 * start with sign low and win low so that a flip shows a decision
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
-* a 1 Gohm shunt on every node, without it the operating point and the trapezoidal steps fail at ff (-40 C)
-.option method=trap rshunt=1e9
+* a 1 Gohm shunt on every node, without it the operating point and the trapezoidal steps fail at ff (-40 C).
+* with the 16-fin tap inputs trap stopped ff at the first reset (doc/failures/pfd-ff-convergence.md)
+.option method=gear rshunt=1e9 chgtol=1e-16
 .tran 1p {tstop} 0 1p
 
 .control
