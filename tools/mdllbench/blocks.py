@@ -24,6 +24,10 @@ LINE_TMAX = 4e-12
 # the 4 ps limit ("timestep too small", 352 ns in) and ran through with trap; tt and ss keep
 # gear, on which their fits were made (doc/failures/line-ff-gear-stall.md)
 LINE_METHOD = {"ff": "trap"}
+# with the rebuilt bias the ff line runs stopped with trap too (the 300 MHz scan at 355 ns, the
+# 10 C drift run at 21 ns) and ran through with a charge tolerance of 1e-16 C
+# (doc/failures/line-ff-gear-stall.md)
+LINE_CHARGE_TOLERANCE = {"ff": 1e-16}
 # block runs of one bench at a time. signoff runs up to eight benches side by side on the eight
 # cores, and with no bound the model benches' block runs slowed the line decks past their time
 # (doc/failures/ci-block-runs-unbounded.md); a fault reruns a bench two corners at a time, and
@@ -111,9 +115,11 @@ def pwl(changes, values, ramp):
     return " ".join(points)
 
 
-def preamble(title, header, netlist, method="gear", shunt=True):
+def preamble(title, header, netlist, method="gear", shunt=True, chgtol=None):
     # a weak shunt lets the line's floating bank nodes and the detector at ff converge
     option = f".option method={method}" + (" rshunt=1e9" if shunt else "")
+    if chgtol is not None:
+        option += f" chgtol={chgtol:g}"
     return [title, f".include {header}", f".include {netlist}", option]
 
 
@@ -173,12 +179,12 @@ def slot_edge(index, period):
     return START + index * slot_length(period)
 
 
-def line_deck(header, netlist, period, slots, name="line", method="gear"):
+def line_deck(header, netlist, period, slots, name="line", method="gear", chgtol=None):
     """One stage with true neighbours and the clocked bias, one line edge per slot."""
     count = len(slots)
     slot = slot_length(period)
     tstop = slot_edge(count, period) + slot / 2
-    lines = preamble("* line delay against starve current", header, netlist, method=method)
+    lines = preamble("* line delay against starve current", header, netlist, method=method, chgtol=chgtol)
     lines += [f".param per={period:g}", "Vdd vdd 0 pwl(0 0 1n {vdd})",
               "Ven en_n 0 0", *driver("en", "en", "en_n")]
 
@@ -317,7 +323,8 @@ def bias_drift(slots, currents, name="line"):
 def run_line(corner, folder, period, slots, name, header=None):
     """Line delays of the measured slots; returns the LineRun and the bias drift over the run."""
     text = line_deck(header or corner.header, corner.netlist, period, slots, name=name,
-                     method=LINE_METHOD.get(corner.name, "gear"))
+                     method=LINE_METHOD.get(corner.name, "gear"),
+                     chgtol=LINE_CHARGE_TOLERANCE.get(corner.name))
     record = run_deck(folder, name, text)
     run, currents = measure_line(record, corner.vdd, period, slots)
     worst = bias_drift(slots, currents, name)

@@ -7,3 +7,5 @@ The model bench's 300 MHz line scan at ff stopped with "timestep too small ... t
 - gear with trtol = 1 stopped at 345 ns; gear at a 3 ps limit passed 410 ns; trap at 4 ps ran the whole scan.
 
 The line runs of the model and loop benches use trap at ff and keep gear at tt and ss, where their fits were made and gear runs through. A reference driven through two kit inverters in place of the 200 ohm pin resistance stopped 1.7 ns in, with GIDL the trigger there, so the pin stays a resistance.
+
+With the rebuilt bias and the 16-times stage, trap stopped too: the model bench at ff (`make model-params`, run of 2026-12-23) lost its 300 MHz scan at 355 ns and its 10 °C drift run at 21 ns, both on node en. A copy of the drift deck cut to 30 ns ran through with a charge tolerance of 1e-16 C, with gear and with both, and in about as many time points as the stopped run had used per nanosecond. The line runs at ff keep trap and take the 1e-16 C charge tolerance.
