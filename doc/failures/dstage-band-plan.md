@@ -39,3 +39,5 @@ The bias's output stage is scaled by 16 as an interim.
 | middle band at 500 and 300 MHz | 11, 18 | 4, 12 |
 
 The ties of the off capacitors take out the history of code 0, which moved by 0.41% at tt and 1.01% at ss with the floating nmos bank. At ss and 500 MHz the line bench's delays of codes 0, 10 and 16 at vlo agree with the first edge of the first-edge deck within 1 ps.
+
+On the rebuilt bias (line bench runs of 2026-12-23) the least band span at ss is 1.193, below the plan's 1.222, where the interim bias gave 1.237. tt gives 1.339 and ff 1.494, and the largest steps stay under 7% at every corner. The rebuilt bias's current at ss stands up to 10% below C_s·f_ref·vctl at vhi (bias_gain), which narrows the control range there, so the span at ss rests on the bias gain. Not mended yet.
