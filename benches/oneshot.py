@@ -19,20 +19,21 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
 # dlo and dhi at 500 and 300 MHz as printed by the line bench (benches/line.sp) at the
-# corner, from the line bench runs of 2026-12-22 on the 16-times stage and the interim bias.
+# corner, from the line bench runs of 2026-12-23 on the 16-times stage and the rebuilt bias.
 CODES = {
     "tt": {
-        500: {"vlo": [(7, 1.995, 0), (8, 2.095, 1)], "vhi": [(16, 1.994, 0), (17, 2.047, 1)]},
-        300: {"vlo": [(11, 3.312, 0), (12, 3.449, 1)], "vhi": [(27, 3.295, 0), (28, 3.382, 1)]},
+        500: {"vlo": [(4, 1.926, 0), (5, 2.006, 1)], "vhi": [(12, 1.974, 0), (13, 2.032, 1)]},
+        300: {"vlo": [(7, 3.193, 0), (8, 3.354, 1)], "vhi": [(19, 3.241, 0), (20, 3.346, 1)]},
     },
     "ss": {
-        500: {"vlo": [(1, 1.952, 0), (2, 2.063, 1)], "vhi": [(5, 1.911, 0), (6, 2.001, 1)]},
-        300: {"vlo": [(7, 3.230, 0), (8, 3.391, 1)], "vhi": [(17, 3.286, 0), (18, 3.388, 1)]},
+        500: {"vlo": [(0, 1.956, 0), (1, 2.051, 1)], "vhi": [(3, 1.896, 0), (4, 2.003, 1)]},
+        300: {"vlo": [(5, 3.248, 0), (6, 3.402, 1)], "vhi": [(13, 3.306, 0), (14, 3.422, 1)]},
     },
 }
 # ff has no table, so the bench fails there. its reading runs need the 1 ps step and take about
 # 45 minutes, and the 500 MHz vlo run stopped in its starting point on the former stage; the
-# line bench puts the crossings at 500 MHz vlo 8/9 and vhi 22/23, 300 MHz vlo 7/8 and vhi 27/28
+# line bench of 2026-12-23 puts the crossings at 500 MHz vlo 6/7 and vhi 18/19, 300 MHz vlo 8/9
+# and vhi 22/23
 
 # the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
