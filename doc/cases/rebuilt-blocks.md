@@ -1,0 +1,37 @@
+# Block and loop benches on the rebuilt bias and the 16-times stage
+
+Each bench was run at the corners where a row takes its figures, with `signoff sim signoff/mdll.toml BENCH --corner X -j 1` on the tree of branch integ (runs of 2026-12-23, schematic). Up to fourteen runs shared the eight cores, so no CPU time here is a bench time. The row verdicts are those that signoff sim printed.
+
+| Bench | Row | tt | ss | ff |
+|---|---|---|---|---|
+| bias | bias_spread_500 | 0.61% | 0.32% | 1.09% (missed) |
+| bias | bias_spread_300 | 0.70% | 0.48% | 1.01% (missed) |
+| bias | bias_wake_block | 7 cycles | 10 cycles | 9 cycles |
+| line | range_low | 1.41 GHz | 1.29 GHz | 1.40 GHz |
+| line | range_high | 7.68 GHz | 5.49 GHz | 9.37 GHz |
+| line | band_overlap | 83.2% | 70.6% | 88.0% |
+| line | band_span | 1.48 | 1.33 | 1.58 |
+| stage | band_order | 0 codes | 0 codes | 0 codes |
+| cp | pump_match | 4.85% | 2.81% | 1.81% |
+| cp | pump_ratio | 5.39 | 4.55 | 5.86 |
+| pfd | reset_pulse | 42.5 ps | 56.0 ps | 33.5 ps |
+| retime | sign_bias | 1.13 ps | 1.88 ps | 0.63 ps |
+| retime | lock_window | 25.5 ps | 32.5 ps | 20.5 ps |
+| combiner | pulse_paths | 0.001 ps | 0.001 ps | |
+| combiner | pulse_survival | 9 edges | 9 edges | |
+| gate_phase | gate_match | 0 ps | | |
+| pfdcp | static_phase_error | | 1.06 ps | |
+
+The line bench also gives a largest adjacent step of 5.84%, 5.72% and 6.04%, a least span of 1.339, 1.193 and 1.494, a code-0 move with history of 0.011%, 0.005% and 0.023% and no order violation at tt, ss and ff. The least span at ss is below the plan's 1.222 (band_plan in signoff/pending). The pump bench's preset error is 3.6, 11.4 and 0.5 mV, and ss misses its own 5 mV bound as before (doc/failures/crossing-cp-xss_cold.md).
+
+The pfd and retime benches at ff stopped on their time step at a reference edge, with the tap buffers' inputs at 16 fins, and were run again with their new solver settings (doc/failures/pfd-ff-convergence.md). The figures above are from those second runs.
+
+## Loop
+
+The loop bench at ss (two-run form, on the lock runs' 1e-16 C charge tolerance) meets every row: lock error 0.47 ps, first error 143.6 ps, nine edges a cycle, power 2.42 mW, duty cycle 52.7% and the model's period step within 8.2% of the transistors'. Its nine intervals spread by 1.15 ps (222.16, 222.35, 221.77, 222.16, 222.57, 222.58, 222.34, 221.46 and 222.62 ps), against 3.66 ps on the former bias and the 1 ps row (intervals). The bias pre-run took 1111 s.
+
+The loop benches at tt and ff passed the bench's 90-minute time-out with the other runs beside them. At tt the step run had ended (3342 s of CPU) and the settling run had reached 150 of its 160 ns, both through the breakpoint at 20.6 ns where the lock runs had stopped before (doc/failures/loop-bias-edge-stall.md).
+
+## Faults on the rebuilt blocks
+
+The two analog faults were applied to copies of the tree (`patch -p1`) and their benches run at tt and ff. The pump mirror fault puts pump_ratio at 10.57 at tt and 15.70 at ff, outside 2.9 to 8.8. The band-bit fault makes band_order count 15 codes at tt and ff. Both are caught.
