@@ -7,3 +7,5 @@ The model bench's block runs run at niceness 10, so that the line decks and the 
 The spacing bench now runs outside CI (`make spacing`, benches/spacing.toml), and edge_spacing stays in signoff/pending with the figure of its run. It goes back into the spec check once a clean-clone run without other work beside it shows the time, or once the model bench's block runs take less of the spec check.
 
 The model bench's time-out is now 120 minutes, so that a spec check slowed by a busy machine ends in figures rather than an error, while the whole CI stays inside its 2-hour limit.
+
+On the rebuilt bias and the 16-times stage (bench runs of 2026-12-23, doc/cases/rebuilt-blocks.md) the benches take about twice the CPU of the former blocks. The line bench took 62 to 67 minutes a corner beside other runs, against 26 minutes at tt before, the loop bench's step run 3342 s against 1013 s, and the model bench at ss 6895 s. Summed over the spec check this is about 850 minutes of one thread, about 106 minutes on eight cores at best, so the whole CI would pass the plan's 90 minutes and come near its 2-hour limit. The line bench and the model bench's scans both run every band at vlo and vhi at 300 and 500 MHz on the same blocks, which is the largest share to take out.
