@@ -20,13 +20,11 @@ START = 100e-9
 LEAD = 1.2e-9
 WIDTH = 1.5e-9
 LINE_TMAX = 4e-12
-# integration method of the line runs per corner. at ff the 300 MHz scan stopped with gear at
-# the 4 ps limit ("timestep too small", 352 ns in) and ran through with trap; tt and ss keep
-# gear, on which their fits were made (doc/failures/line-ff-gear-stall.md)
-LINE_METHOD = {"ff": "trap"}
-# with the rebuilt bias the ff line runs stopped with trap too (the 300 MHz scan at 355 ns, the
-# 10 C drift run at 21 ns) and ran through with a charge tolerance of 1e-16 C
-# (doc/failures/line-ff-gear-stall.md)
+# integration method of the line runs per corner. on the former stage the 300 MHz scan at ff
+# stopped with gear ("timestep too small", 352 ns in) and ran through with trap; on the rebuilt
+# bias trap stopped the 10 C drift run at 21 ns, and with a 1e-16 C charge tolerance at 37 ns,
+# where gear ran it through with and without it (doc/failures/line-ff-gear-stall.md)
+LINE_METHOD = {}
 LINE_CHARGE_TOLERANCE = {"ff": 1e-16}
 # block runs of one bench at a time. signoff runs up to eight benches side by side on the eight
 # cores, and with no bound the model benches' block runs slowed the line decks past their time

@@ -8,4 +8,14 @@ The model bench's 300 MHz line scan at ff stopped with "timestep too small ... t
 
 The line runs of the model and loop benches use trap at ff and keep gear at tt and ss, where their fits were made and gear runs through. A reference driven through two kit inverters in place of the 200 ohm pin resistance stopped 1.7 ns in, with GIDL the trigger there, so the pin stays a resistance.
 
-With the rebuilt bias and the 16-times stage, trap stopped too: the model bench at ff (`make model-params`, run of 2026-12-23) lost its 300 MHz scan at 355 ns and its 10 °C drift run at 21 ns, both on node en. A copy of the drift deck cut to 30 ns ran through with a charge tolerance of 1e-16 C, with gear and with both, and in about as many time points as the stopped run had used per nanosecond. The line runs at ff keep trap and take the 1e-16 C charge tolerance.
+With the rebuilt bias and the 16-times stage, trap stopped too: the model bench at ff (`make model-params`, run of 2026-12-23) lost its 300 MHz scan at 355 ns and its 10 °C drift run at 21 ns, both on node en. With a charge tolerance of 1e-16 C the next model bench at ff lost the same drift run at 37 ns. Copies of that whole 246 ns deck (runs of 2026-12-23):
+
+| Setting | Result |
+|---|---|
+| trap, chgtol 1e-16 | stops at 37 ns |
+| trap, chgtol 1e-16, abstol 1e-9 | stops at 33 ns |
+| trap, chgtol 1e-16, 2 ps step limit | runs on past 135 ns, slowly |
+| gear | runs through |
+| gear, chgtol 1e-16 | runs on past 223 ns |
+
+The line bench at ff, which uses gear at a 4 ps limit, runs through on the rebuilt blocks too (doc/failures/line-ff-clock-edge-stall.md). The line runs of the model and loop benches now take gear at every corner, with the 1e-16 C charge tolerance at ff.
