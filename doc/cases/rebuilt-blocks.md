@@ -35,3 +35,21 @@ The loop benches at tt and ff passed the bench's 90-minute time-out with the oth
 ## Faults on the rebuilt blocks
 
 The two analog faults were applied to copies of the tree (`patch -p1`) and their benches run at tt and ff. The pump mirror fault puts pump_ratio at 10.57 at tt and 15.70 at ff, outside 2.9 to 8.8. The band-bit fault makes band_order count 15 codes at tt and ff. Both are caught.
+
+## Model
+
+The model bench refits every parameter from block runs on the rebuilt blocks (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23; the ss run is the ss part of `make model-params`). The committed tables of tt and ss are these fits.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| middle band (c_lo, c_hi), pump group | 9 (5, 12), 2 | 2 (1, 3), 0 | |
+| lock vctl | 0.389 V | 0.335 V | |
+| loop gain a | 0.109 | 0.143 | 0.12 to 0.22 budget |
+| loop bandwidth | 9.17 MHz | 12.3 MHz | 8 to 25 MHz |
+| relock from standby | 56 cycles (missed) | 54 cycles (missed) | at most 50 |
+| bias wake in the model | 5 cycles | 9 cycles | at most 10 |
+| drift margin at 50 °C either way | 9.53% | 6.64% | at least 1% |
+| bias step fit, poles and rms | 0.67 and 10.8 ns, 0.106 | 2.84 and 2.86 ns, 0.022 | |
+| model assertion failures | 0 | 0 | none |
+
+The loop gain at tt falls below the plan's 0.12, since the pump ratio of group 2 is 5.4 and the sampling capacitor over the loop capacitor is about 0.061 there. The model bench at ff stopped on the time step of its 300 MHz scan and of a drift run with trap, and runs again with gear (doc/failures/line-ff-gear-stall.md).
