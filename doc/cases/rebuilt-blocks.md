@@ -30,7 +30,20 @@ The pfd and retime benches at ff stopped on their time step at a reference edge,
 
 The loop bench at ss (two-run form, on the lock runs' 1e-16 C charge tolerance) meets every row: lock error 0.47 ps, first error 143.6 ps, nine edges a cycle, power 2.42 mW, duty cycle 52.7% and the model's period step within 8.2% of the transistors'. Its nine intervals spread by 1.15 ps (222.16, 222.35, 221.77, 222.16, 222.57, 222.58, 222.34, 221.46 and 222.62 ps), against 3.66 ps on the former bias and the 1 ps row (intervals). The bias pre-run took 1111 s.
 
-The loop benches at tt and ff passed the bench's 90-minute time-out with the other runs beside them. At tt the step run had ended (3342 s of CPU) and the settling run had reached 150 of its 160 ns, both through the breakpoint at 20.6 ns where the lock runs had stopped before (doc/failures/loop-bias-edge-stall.md).
+The first loop bench runs at tt and ff passed the bench's 90-minute time-out with the other runs beside them. A second run at tt, with fewer runs beside it, ended inside it: bias pre-run 581 s, settling run 4497 s and step run 3678 s of CPU, against 1224 and 1013 s for the lock runs on the former blocks. Both lock runs went through the breakpoint at 20.6 ns where they had stopped before (doc/failures/loop-bias-edge-stall.md). With band 11 held, the settling run searched for 22 cycles, acquired for 45 (36 on the former blocks) and was locked for 13, so its last 20 cycles still hold the end of the acquisition.
+
+| Figure at tt, band 11 | Value | Limit |
+|---|---|---|
+| first error, largest error over the last 20 cycles | 595 ps, 16.5 ps (missed) | at least 100 ps, at most 10 ps |
+| output rising edges in each of the last 20 cycles | 9 | exactly 9 |
+| power | 3.34 mW | at most 20 mW |
+| duty cycle | 53.05% | 47 to 53% (stretch, missed) |
+| nine intervals | 222.53, 222.78, 221.85, 222.48, 223.08, 223.46, 222.91, 221.64, 219.24 ps | |
+| their peak to peak | 4.22 ps (missed) | at most 1 ps |
+| model against transistors, settling and period step | 9.5%, 68.7% (missed) | at most 20% |
+| step run: lock error, first error after the step, final error | 22.8 ps, -26.7 ps, -15.3 ps | |
+
+The step run ends about 15 ps from lock, where the model locks, which sets the 68.7%. The loop gain a at tt is 0.109 on the rebuilt blocks, below the plan's 0.12, and the held band 11 lies two bands above the new middle band 9, so the slow acquisition and the late lock come first to the pump ratio of group 2 and to the held band.
 
 ## Faults on the rebuilt blocks
 
