@@ -62,3 +62,5 @@ Solver settings on the cut deck of the rebuilt bias and the former stage, and on
 | bench supply through 1 ohm with 10 pF | stops (named node awrite#branch_1_0) | |
 
 The lock runs now take chgtol at 1e-16 C, a hundred times tighter than the default, which shortens the steps where little charge moves. It is the one setting that ran both decks through and tightens the run instead of widening a tolerance. The cause inside the solver is not traced.
+
+With it the whole loop bench at tt ran both lock runs through on the rebuilt bias and the 16-times stage, and the two-run form at ss ran through too (runs of 2026-12-23, doc/cases/rebuilt-blocks.md). The setting costs about 7% of run time on the first 50 ns of the lock deck (863 s against 804 s with abstol at 1 nA, run side by side).
