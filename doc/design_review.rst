@@ -480,8 +480,11 @@ noise and wire-load work.
        (doc/failures/bias-held-gate.md).
      - Bias bench (``spread_500_pct``, ``spread_300_pct``, ``wake_cycles``,
        ``g_err_pct``) at every corner and at the crossings, rows
-       ``bias_spread_500``, ``bias_spread_300`` and ``bias_wake_block``;
-       the loop bench's intervals at every corner wait on the resized stage
+       ``bias_spread_500``, ``bias_spread_300`` and ``bias_wake_block``
+       (ff misses both spread rows at 1.09 and 1.01%); the loop bench's
+       ``intervals`` row gives 4.22 ps at tt and 1.15 ps at ss on the
+       rebuilt blocks, ff not yet run (runs of 2026-12-23,
+       doc/cases/rebuilt-blocks.md)
    * - DR-35
      - serious
      - The stage's delay sigma was estimated at about 5% of a stage. The
@@ -549,9 +552,9 @@ noise and wire-load work.
        the smallest bit and about 0.3% of the node between codes 15 and 16,
        whose step is 3.8% at tt. Each bit is not built from unit cells.
      - Line bench at tt with ``--at cwire=0.3e-15``, not run yet. The line
-       bench with 0.15 fF gives no order violation and a largest step of
-       5.84% at tt and 5.69% at ss; ff stops at the end of its supply ramp
-       (doc/failures/line-ff-ramp-stall.md).
+       bench with 0.15 fF on the rebuilt bias gives no order violation and
+       a largest step of 5.84%, 5.72% and 6.04% at tt, ss and ff (runs of
+       2026-12-23, doc/cases/rebuilt-blocks.md).
    * - DR-39
      - serious
      - The whole CI took 72 to 77 minutes against a 2-hour limit, a third
