@@ -51,18 +51,22 @@ The two analog faults were applied to copies of the tree (`patch -p1`) and their
 
 ## Model
 
-The model bench refits every parameter from block runs on the rebuilt blocks (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23; the ss run is the ss part of `make model-params`). The committed tables of tt and ss are these fits.
+The model bench refits every parameter from block runs on the rebuilt blocks (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23; the ss run is the ss part of `make model-params`). The committed tables of tt, ss and ff are these fits.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| middle band (c_lo, c_hi), pump group | 9 (5, 12), 2 | 2 (1, 3), 0 | |
-| lock vctl | 0.389 V | 0.335 V | |
-| loop gain a | 0.109 | 0.143 | 0.12 to 0.22 budget |
-| loop bandwidth | 9.17 MHz | 12.3 MHz | 8 to 25 MHz |
-| relock from standby | 56 cycles (missed) | 54 cycles (missed) | at most 50 |
-| bias wake in the model | 5 cycles | 9 cycles | at most 10 |
-| drift margin at 50 °C either way | 9.53% | 6.64% | at least 1% |
-| bias step fit, poles and rms | 0.67 and 10.8 ns, 0.106 | 2.84 and 2.86 ns, 0.022 | |
-| model assertion failures | 0 | 0 | none |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| middle band (c_lo, c_hi), pump group | 9 (5, 12), 2 | 2 (1, 3), 0 | 13 (7, 18), 2 | |
+| lock vctl | 0.389 V | 0.335 V | 0.423 V | |
+| loop gain a | 0.109 | 0.143 | 0.163 | 0.12 to 0.22 budget |
+| loop bandwidth | 9.17 MHz | 12.3 MHz | 14.2 MHz | 8 to 25 MHz |
+| relock from standby | 56 cycles (missed) | 54 cycles (missed) | 43 cycles | at most 50 |
+| bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
+| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% |
+| bias step fit, poles and rms | 0.67 and 10.8 ns, 0.106 | 2.84 and 2.86 ns, 0.022 | 0.57 and 8.1 ns, 0.182 | |
+| model assertion failures | 0 | 0 | 0 | none |
 
-The loop gain at tt falls below the plan's 0.12, since the pump ratio of group 2 is 5.4 and the sampling capacitor over the loop capacitor is about 0.061 there. The model bench at ff stopped on the time step of its 300 MHz scan and of a drift run with trap, and runs again with gear (doc/failures/line-ff-gear-stall.md).
+The loop gain at tt falls below the plan's 0.12, since the pump ratio of group 2 is 5.4 and the sampling capacitor over the loop capacitor is about 0.061 there. The model bench at ff first stopped on the time step of its 300 MHz scan and of a drift run with trap. The ff figures come from its run with gear and the 1e-16 C charge tolerance (doc/failures/line-ff-gear-stall.md).
+
+## One-shot readings
+
+With the code table taken from the line bench runs above, the oneshot bench at tt reads all 16 signs as the line bench does (`signoff sim signoff/mdll.toml oneshot --corner tt -j 1`, run of 2026-12-23), where the interim bias and the former banks read 8 of 16 late. The ss run on the same table was not finished this day, and ff still has no table.
