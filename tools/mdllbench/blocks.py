@@ -20,11 +20,10 @@ START = 100e-9
 LEAD = 1.2e-9
 WIDTH = 1.5e-9
 LINE_TMAX = 4e-12
-# integration method of the line runs per corner. on the former stage the 300 MHz scan at ff
-# stopped with gear ("timestep too small", 352 ns in) and ran through with trap; on the rebuilt
-# bias trap stopped the 10 C drift run at 21 ns, and with a 1e-16 C charge tolerance at 37 ns,
-# where gear ran it through with and without it (doc/failures/line-ff-gear-stall.md)
-LINE_METHOD = {}
+# charge tolerance of the line runs per corner, which run on gear. on the former stage the
+# 300 MHz scan at ff stopped with gear and ran through with trap; on the rebuilt bias trap
+# stopped the 10 C drift run at 21 ns, and with 1e-16 C at 37 ns, where gear ran it through
+# with and without it (doc/failures/line-ff-gear-stall.md)
 LINE_CHARGE_TOLERANCE = {"ff": 1e-16}
 # block runs of one bench at a time. signoff runs up to eight benches side by side on the eight
 # cores, and with no bound the model benches' block runs slowed the line decks past their time
@@ -177,12 +176,12 @@ def slot_edge(index, period):
     return START + index * slot_length(period)
 
 
-def line_deck(header, netlist, period, slots, name="line", method="gear", chgtol=None):
+def line_deck(header, netlist, period, slots, name="line", chgtol=None):
     """One stage with true neighbours and the clocked bias, one line edge per slot."""
     count = len(slots)
     slot = slot_length(period)
     tstop = slot_edge(count, period) + slot / 2
-    lines = preamble("* line delay against starve current", header, netlist, method=method, chgtol=chgtol)
+    lines = preamble("* line delay against starve current", header, netlist, chgtol=chgtol)
     lines += [f".param per={period:g}", "Vdd vdd 0 pwl(0 0 1n {vdd})",
               "Ven en_n 0 0", *driver("en", "en", "en_n")]
 
@@ -321,7 +320,6 @@ def bias_drift(slots, currents, name="line"):
 def run_line(corner, folder, period, slots, name, header=None):
     """Line delays of the measured slots; returns the LineRun and the bias drift over the run."""
     text = line_deck(header or corner.header, corner.netlist, period, slots, name=name,
-                     method=LINE_METHOD.get(corner.name, "gear"),
                      chgtol=LINE_CHARGE_TOLERANCE.get(corner.name))
     record = run_deck(folder, name, text)
     run, currents = measure_line(record, corner.vdd, period, slots)
