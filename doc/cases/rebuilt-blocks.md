@@ -65,7 +65,7 @@ The model bench refits every parameter from block runs on the rebuilt blocks (`s
 | bias step fit, poles and rms | 0.67 and 10.8 ns, 0.106 | 2.84 and 2.86 ns, 0.022 | 0.57 and 8.1 ns, 0.182 | |
 | model assertion failures | 0 | 0 | 0 | none |
 
-The loop gain at tt falls below the plan's 0.12, since the pump ratio of group 2 is 5.4 and the sampling capacitor over the loop capacitor is about 0.061 there. The model bench at ff first stopped on the time step of its 300 MHz scan and of a drift run with trap. The ff figures come from its run with gear and the 1e-16 C charge tolerance (doc/failures/line-ff-gear-stall.md).
+The loop gain at tt falls below the plan's 0.12. The fitted sampling capacitor over the loop capacitor is 0.061 there (94.4 fF over 1541 fF), and the middle band 9 is in pump group 2. The model bench at ff first stopped on the time step of its 300 MHz scan and of a drift run with trap. The ff figures come from its run with gear and the 1e-16 C charge tolerance (doc/failures/line-ff-gear-stall.md).
 
 ## One-shot readings
 
