@@ -27,10 +27,10 @@ module mdll_model (
   localparam int PUMP_POINTS = 5;
   localparam int LINE_STAGES = 9;
   localparam int BUFFER_STAGES = 2;
-  // the pump ratio falls with the band: bands 0-3, 4-7 and 8-31 (spice/cp.sp)
+  // the pump ratio falls with the band: bands 0-3, 4-11 and 12-31 (spice/cp.sp)
   localparam int GROUPS = 3;
   localparam int GROUP1_BAND = 4;
-  localparam int GROUP2_BAND = 8;
+  localparam int GROUP2_BAND = 12;
 
   // parameters, units: V, fF, uA, ps
   real vdd, vlo, vmid, vhi;

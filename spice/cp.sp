@@ -16,17 +16,19 @@ Npihi phib pre_hi vdd vdd pmos_lvt l=20n nfin=1
 Ndi ibias ibias cd vss nmos_lvt l=40n nfin=4
 Nsd cd vdd vss vss nmos_lvt l=20n nfin=16
 
-* input copy by band group: 6, 4 and 2 fins for bands 0-3, 4-7 and 8-31
+* input copy by band group: 6, 4 and 2 fins for bands 0-3, 4-11 and 12-31
 * the gain per cycle is a = alpha*beta*Cs/C, and beta, the starved share of the line delay at
 * the lock point, grows with the bank: a = 0.12 at band 1 (ss), 0.22 at band 7 (tt) and 0.45 at
 * band 11 (ff) with one ratio, so the pump ratio alpha falls with the band (DR-31)
+* the 16-times stage moved the middle bands to 2, 9 and 13 at ss, tt and ff, and band 9 in the
+* 2-fin group gave a = 0.109 at tt, so the 4-fin group reaches up to band 11
 * each leg has a series switch, and the diode one of twice its width at the same current
 * density, so that the switch drops (about 7 mV) cancel in the ratio; with switches in the legs
 * alone the pump current fell by 6%
 Nco pd ibias c0 vss nmos_lvt l=40n nfin=2
 Nso c0 vdd vss vss nmos_lvt l=20n nfin=8
 Nco1 pd ibias c1 vss nmos_lvt l=40n nfin=2
-Nso1 c1 below8 vss vss nmos_lvt l=20n nfin=8
+Nso1 c1 below12 vss vss nmos_lvt l=20n nfin=8
 Nco2 pd ibias c2 vss nmos_lvt l=40n nfin=2
 Nso2 c2 below4 vss vss nmos_lvt l=20n nfin=8
 
@@ -34,17 +36,19 @@ Npd pd pd vdd vdd pmos_lvt l=40n nfin=4
 Npsrc sp pg vdd vdd pmos_lvt l=40n nfin=24
 Cpd pd vdd {200f*cscale}
 
-* group decode, minimum devices: below8 = not (b3 or b4), below4 = not (b2 or b3 or b4)
-Np1a below8 b3 p1 vdd pmos_lvt l=20n nfin=1
-Np1b p1 b4 vdd vdd pmos_lvt l=20n nfin=1
-Nn1a below8 b3 vss vss nmos_lvt l=20n nfin=1
-Nn1b below8 b4 vss vss nmos_lvt l=20n nfin=1
-Np1i above8 below8 vdd vdd pmos_lvt l=20n nfin=1
-Nn1i above8 below8 vss vss nmos_lvt l=20n nfin=1
-Np2a below4 b2 p2 vdd pmos_lvt l=20n nfin=1
-Np2b p2 above8 vdd vdd pmos_lvt l=20n nfin=1
+* group decode, minimum devices: below12 = not (b4 or (b3 and b2)), below4 = not (b2 or b3 or b4)
+Np1a p1 b4 vdd vdd pmos_lvt l=20n nfin=1
+Np1b below12 b3 p1 vdd pmos_lvt l=20n nfin=1
+Np1c below12 b2 p1 vdd pmos_lvt l=20n nfin=1
+Nn1a below12 b4 vss vss nmos_lvt l=20n nfin=1
+Nn1b below12 b3 n1 vss nmos_lvt l=20n nfin=1
+Nn1c n1 b2 vss vss nmos_lvt l=20n nfin=1
+Np2a p2 b4 vdd vdd pmos_lvt l=20n nfin=1
+Np2b p3 b3 p2 vdd pmos_lvt l=20n nfin=1
+Np2c below4 b2 p3 vdd pmos_lvt l=20n nfin=1
 Nn2a below4 b2 vss vss nmos_lvt l=20n nfin=1
-Nn2b below4 above8 vss vss nmos_lvt l=20n nfin=1
+Nn2b below4 b3 vss vss nmos_lvt l=20n nfin=1
+Nn2c below4 b4 vss vss nmos_lvt l=20n nfin=1
 
 * sink, gate set by the replica loop
 * narrow sink so that its gate sits above the tail of the replica amplifier at the top of the vctl range
@@ -133,8 +137,9 @@ Cw_cd cd vss {cwire*cscale}
 Cw_c0 c0 vss {cwire*cscale}
 Cw_c1 c1 vss {cwire*cscale}
 Cw_c2 c2 vss {cwire*cscale}
-Cw_below8 below8 vss {cwire*cscale}
-Cw_above8 above8 vss {cwire*cscale}
+Cw_below12 below12 vss {cwire*cscale}
+Cw_n1 n1 vss {cwire*cscale}
+Cw_p3 p3 vss {cwire*cscale}
 Cw_below4 below4 vss {cwire*cscale}
 Cw_p1 p1 vss {cwire*cscale}
 Cw_p2 p2 vss {cwire*cscale}

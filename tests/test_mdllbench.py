@@ -251,7 +251,7 @@ def test_bias_drift_past_the_limit():
         bias_drift(slots, np.array([[0.0, 10.0], [10.1, 10.0], [10.2, 10.0]]))
 
 def test_band_group_edges():
-    # the pump ratio's groups in spice/cp.sp: bands 0-3, 4-7 and 8-31
-    assert [blocks.band_group(band) for band in (0, 3, 4, 7, 8, 31)] == [0, 0, 1, 1, 2, 2]
+    # the pump ratio's groups in spice/cp.sp: bands 0-3, 4-11 and 12-31
+    assert [blocks.band_group(band) for band in (0, 3, 4, 11, 12, 31)] == [0, 0, 1, 1, 2, 2]
     assert blocks.GROUP_PINS[blocks.band_group(5)] == ("vdd", "0", "0")
-    assert blocks.GROUP_PINS[blocks.band_group(9)] == ("0", "vdd", "0")
+    assert blocks.GROUP_PINS[blocks.band_group(13)] == ("vdd", "vdd", "0")

@@ -102,9 +102,9 @@ def test_settles_at_the_loop_gain(model_tb, tmp_path):
     assert ratio == pytest.approx(1 - a, abs=0.02)
 
 
-@pytest.mark.parametrize("band, tolerance", [(2, 0.04), (9, 0.02)])
+@pytest.mark.parametrize("band, tolerance", [(2, 0.04), (13, 0.02)])
 def test_pump_follows_the_band_group(model_tb, tmp_path, band, tolerance):
-    # the test table's pump is 1.5 times band 6's below band 4 and half of it from band 8, so
+    # the test table's pump is 1.5 times band 6's below band 4 and half of it from band 12, so
     # each gain differs from band 6's by far more than the tolerance. at band 2 (a = 0.32) the
     # second root of the late buffer share still shows in the few cycles near lock
     ratio, a = decay_against_gain(model_tb, tmp_path, band)

@@ -355,7 +355,7 @@ PUMP_SETTLE = 10e-9
 PUMP_SPACING = 2e-9
 PUMP_WIDTHS = (100e-12, 300e-12)
 # band groups of the pump ratio (spice/cp.sp): the first band of each, and its pins b2 b3 b4
-GROUP_FIRST_BAND = (0, 4, 8)
+GROUP_FIRST_BAND = (0, 4, 12)
 GROUP_PINS = tuple(tuple("vdd" if (first >> bit) & 1 else "0" for bit in (2, 3, 4)) for first in GROUP_FIRST_BAND)
 
 

@@ -32,11 +32,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # holds 10 locked cycles before its step. The tt runs take gear, because trap stopped the settling
 # run in lock on a 2 ps step (doc/failures/loop-tt-trap-stall.md)
 CORNERS = {
-    "tt": {"form": "lock", "band": 11, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+    "tt": {"form": "lock", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "method": "gear", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
-    "ff": {"form": "two-run", "band": 16, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
+    "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
 }
 # cycles of the check run before its period step that the lock figures are taken over

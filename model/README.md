@@ -27,7 +27,7 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 | bias_tau1_ps, bias_tau2_ps, bias_weight1 | poles of the bias after a control step |
 | bias_wake_ps | time from bias_en until the starve current is within 2% |
 | pump_vctl_K | the five control levels of the pump runs (K = 0 to 4) |
-| pumpG_up_K, pumpG_dn_K | pump currents over the starve current at those levels for band group G: bands 0-3, 4-7 and 8-31 (G = 0 to 2) |
+| pumpG_up_K, pumpG_dn_K | pump currents over the starve current at those levels for band group G: bands 0-3, 4-11 and 12-31 (G = 0 to 2) |
 | pfd_reset_ps, retime_window_ps | detector reset pulse and retime window |
 | gate_ps, tap_ps | reference gate and tap delays, common to both paths |
 
