@@ -15,9 +15,10 @@ build: rtl-lint
 	$(SIGNOFF) validate benches/search.toml
 	$(SIGNOFF) validate benches/spacing.toml
 
-# transistor lock runs with the logic co-simulated, and the model against them, at the typical corner
+# the whole settling on transistors with the logic co-simulated, and the model against it, at the
+# typical corner, outside CI (the spec check takes the two-run form at every corner)
 lock: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim benches/search.toml lock --corner tt -j 1 --out build/lock
 
 test: build unit signoff
 

@@ -40,9 +40,11 @@ def band_table(run, kind):
 def drift_run(corner, folder, band, temp):
     name = f"drift_{temp:g}".replace("-", "m")
     header = blocks.header_at(corner, temp, folder / name)
-    # vctl climbs to vhi through the preset switch and the bias follows, as in the line scans
+    # vctl climbs to vhi through the preset switch and the bias follows, 16 slots as in the line
+    # scans. vlo follows the bias wake, two slots in the scans, and four here (12 cycles) for the
+    # wake of up to 10 cycles at the temperature's far end
     run, _ = blocks.run_line(corner, folder / name, 1 / FREF,
-                             blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=16),
+                             blocks.level_slots(band, [blocks.Level("lo"), blocks.Level("hi")], settle=(4, 16)),
                              name, header=header)
     return run.delays[-3] * 1e12, run.delays[-1] * 1e12
 
@@ -202,6 +204,8 @@ def main():
     commands.add_parser("model", help="block runs, fits and the model with the controller")
     loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
     loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
+    loop.add_argument("--lock", action="store_true",
+                      help="the whole settling on transistors in place of the two-run form (outside CI)")
     search = commands.add_parser("search", help="transistor run at tt with the band override off, from reset to lock")
     search.add_argument("--fref", type=float, choices=(300e6, 500e6), required=True, help="reference rate, Hz")
     commands.add_parser("spacing", help="fixed-seed mismatch runs of the path with the line delay set to one period")
@@ -214,7 +218,7 @@ def main():
             spacing.bench()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
-            sys.exit(loop_bench.main(args.params))
+            sys.exit(loop_bench.main(args.params, args.lock))
         elif args.command == "search":
             from mdllbench import search as search_bench
             sys.exit(search_bench.main(args.fref))

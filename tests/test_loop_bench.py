@@ -198,7 +198,7 @@ def test_check_step_cycle():
         loop.step_cycle(times, edges[-1] + 1e-9, 11)
 
 
-@pytest.mark.parametrize("name", ["ss", "ff"])
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_check_run_lengths(name):
     setting = loop.CORNERS[name]
     edges = loop.reference_edges(setting["check_cycles"], setting["check_step_edge"])

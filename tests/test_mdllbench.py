@@ -255,3 +255,14 @@ def test_band_group_edges():
     assert [blocks.band_group(band) for band in (0, 3, 4, 11, 12, 31)] == [0, 0, 1, 1, 2, 2]
     assert blocks.GROUP_PINS[blocks.band_group(5)] == ("vdd", "0", "0")
     assert blocks.GROUP_PINS[blocks.band_group(13)] == ("vdd", "vdd", "0")
+
+
+def test_level_slots_settle_by_level():
+    lo, hi = blocks.Level("lo"), blocks.Level("hi")
+    slots = blocks.level_slots(7, [lo, hi], settle=(4, 16))
+    assert len(slots) == 4 + 2 + 16 + 2
+    assert [slot.measure for slot in slots[:6]] == [False] * 4 + [True] * 2
+    assert [slot.level.key() for slot in slots if slot.measure] == [lo.key()] * 2 + [hi.key()] * 2
+    assert len(blocks.level_slots(7, [lo, hi], settle=3)) == 10
+    with pytest.raises(BenchError, match="settling counts"):
+        blocks.level_slots(7, [lo, hi], settle=(4,))

@@ -341,10 +341,14 @@ def scan_slots(wake=2, switch=16):
 
 
 def level_slots(code, levels, settle=3):
-    # each level settles, then its last two slots are compared
+    # each level settles, then its last two slots are compared. settle is one count of slots for
+    # every level, or one count a level
+    counts = [settle] * len(levels) if isinstance(settle, int) else list(settle)
+    if len(counts) != len(levels):
+        raise BenchError(f"{len(counts)} settling counts for {len(levels)} levels")
     slots = []
-    for level in levels:
-        slots += [Slot(code, level, False)] * settle + [Slot(code, level), Slot(code, level)]
+    for level, count in zip(levels, counts):
+        slots += [Slot(code, level, False)] * count + [Slot(code, level), Slot(code, level)]
     return slots
 
 

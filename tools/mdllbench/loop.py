@@ -21,23 +21,29 @@ ROOT = Path(__file__).resolve().parents[2]
 # control extreme farther from the period, the step run's preset nearest the lock point, the
 # step limit that the corner's models need, the reference duty cycle, and the run lengths in
 # reference cycles
-# tt runs the whole settling on transistors with the logic co-simulated. ss and ff stop on a
-# reference edge at a 2 ps step and need 1 ps, where one settling run would take about an hour,
-# so they take the specification's two-run form: the settling run on the model fitted at the
-# corner, and a short run on transistors alone, started in lock (doc/failures/loop-timestep.md).
+# A whole settling on transistors takes over an hour of one thread at every corner on the
+# 16-times stage (80 cycles at tt: 4497 s of CPU in the run of 2026-12-23), so every corner takes
+# the specification's two-run form: the settling run on the model fitted at the corner, and a
+# short run on transistors alone, started in lock. ss and ff stop on a reference edge at a 2 ps
+# step and need 1 ps (doc/failures/loop-timestep.md); tt takes gear, because trap stopped the
+# lock run on a 2 ps step (doc/failures/loop-tt-trap-stall.md).
 # The check run steps the period once most of its start transient has gone, after 18 compared
-# cycles at ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
+# cycles at tt and ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
 # (doc/failures/loop-check-start-drift.md)
-# At tt the settling run ends 22 cycles after lock (22 of search, 36 of acquire) and the step run
-# holds 10 locked cycles before its step. The tt runs take gear, because trap stopped the settling
-# run in lock on a 2 ps step (doc/failures/loop-tt-trap-stall.md)
 CORNERS = {
-    "tt": {"form": "lock", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "method": "gear", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
+    "tt": {"form": "two-run", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+           "method": "gear", "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
     "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
            "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
+}
+# the whole settling on transistors with the logic co-simulated, a recorded run outside CI
+# (benches/search.toml, make lock): the settling run from the vlo preset, and the step run
+# from the vmid preset, which holds 10 locked cycles before its period step
+LOCK_RUNS = {
+    "tt": {"form": "lock", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+           "method": "gear", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
 }
 # cycles of the check run before its period step that the lock figures are taken over
 CHECK_HOLD = 10
@@ -108,6 +114,7 @@ class Corner:
     method: str = "trap"
     fref: float = FREF
     override: bool = True
+    setting: dict = None
 
 
 @dataclass
@@ -389,22 +396,22 @@ def measure_step(run, vdd):
     return errors, first, state_cycles(code)
 
 
-def corner_from_environment():
+def corner_from_environment(table=CORNERS):
     header = os.environ.get("SIGNOFF_HEADER", "")
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not path or not Path(path).is_file():
             raise LoopError(f"{name} names no file ({path!r})")
     name = os.environ.get("SIGNOFF_CORNER", "")
-    if name not in CORNERS:
+    if name not in table:
         raise LoopError(f"no lock run is set up for corner {name!r}")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise LoopError(f"corner supply unreadable: {error}") from None
-    setting = CORNERS[name]
+    setting = table[name]
     return Corner(name, header, netlist, vdd, setting["band"], setting["preset"], setting["step"],
-                  setting["duty"], setting.get("method", "trap"))
+                  setting["duty"], setting.get("method", "trap"), setting=setting)
 
 
 def number(value):
@@ -412,7 +419,7 @@ def number(value):
 
 
 def run_corner(corner, folder):
-    setting = CORNERS[corner.name]
+    setting = corner.setting
     runs = [Run("settling", folder / "settling", corner.preset, cycles=setting["settling_cycles"]),
             Run("step", folder / "step", setting["step_preset"], cycles=setting["step_cycles"],
                 step_edge=setting["step_edge"])]
@@ -441,7 +448,7 @@ def run_corner(corner, folder):
 
 def agreement(corner, folder, params, recorded):
     settling_errors, step_errors, first = recorded
-    setting = CORNERS[corner.name]
+    setting = corner.setting
     # the settle scenario counts its cycles from enable, the confirmations included
     settle, step = compare.model_responses(
         params, folder / "model", corner.band, corner.preset, setting["step_preset"],
@@ -546,7 +553,7 @@ def check_corner(corner, folder):
 
 
 def check_run(corner, folder, v_lock):
-    setting = CORNERS[corner.name]
+    setting = corner.setting
     cpu_bias, drift = bias_run(corner, folder / "bias", vctl=v_lock)
     state = read_state(folder / "bias" / "bias_state.raw")
     if state.pop("vctl_hold", None) is None:
@@ -614,7 +621,7 @@ def model_runs(corner, folder, params, errors, first):
     """The model half of the two-run form, fitted at this corner: the settling with the controller
     RTL from the acquire preset with the band overridden, and the period step that the check run
     makes, from lock."""
-    setting = CORNERS[corner.name]
+    setting = corner.setting
     settle, step = compare.model_responses(
         params, folder / "model", corner.band, corner.preset, setting["step_preset"],
         settling_cycles=setting["model_cycles"], step_cycles=len(errors) - first + 2, hold=STEP_BEFORE + 4,
@@ -628,16 +635,17 @@ def model_runs(corner, folder, params, errors, first):
             "step_error_period_pct": period_pct, "step_error_pct": period_pct}
 
 
-def main(params=None):
+def main(params=None, lock=False):
     # params: a model table in place of the committed one, for a quick look while designing.
-    # The model bench fits the committed table on the same blocks and counts what differs
+    # The model bench fits the committed table on the same blocks and counts what differs.
+    # lock: the whole settling on transistors (LOCK_RUNS) in place of the two-run form
     try:
-        corner = corner_from_environment()
+        corner = corner_from_environment(LOCK_RUNS if lock else CORNERS)
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         fitted = Path(params) if params else ROOT / "model" / "params" / f"{corner.name}.txt"
         if not fitted.exists():
             raise LoopError(f"no model table {fitted}")
-        if CORNERS[corner.name]["form"] == "two-run":
+        if corner.setting["form"] == "two-run":
             # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
             # power, duty and intervals from the transistor run. The settling is the model itself,
             # so step_error_pct compares the period step alone
