@@ -155,7 +155,7 @@ The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C a
 | combiner | 84 | nine NAND2 pulse gates, three NAND3 and a NOR3 with rotated stacks |
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
-| cp | 59 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group, dummy-node buffer, presets and loop capacitor |
+| cp | 61 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group (bands 0 to 3, 4 to 11 and 12 to 31), dummy-node buffer, presets and loop capacitor |
 | bias | 200 | sampled V-to-I (ramp copy of the starve current, ping-pong ramp capacitors, integrator at vctl, two flying capacitors onto a held gate), replica preset for the wake, output device and diodes sized for the stage at 16 times its former fins, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 

@@ -45,6 +45,28 @@ The first loop bench runs at tt and ff passed the bench's 90-minute time-out wit
 
 The step run ends about 15 ps from lock, where the model locks, which sets the 68.7%. The loop gain a at tt is 0.109 on the rebuilt blocks, below the plan's 0.12, and the held band 11 lies two bands above the new middle band 9, so the slow acquisition and the late lock come first to the pump ratio of group 2 and to the held band.
 
+## Middle bands and the two-run form at every corner
+
+The tt runs above held band 11 in pump group 2, where the loop gain was 0.109. The 4-fin pump group now reaches up to band 11, and the loop bench holds the middle band at every corner (doc/failures/cp-group-middle-band.md). A whole settling on transistors takes over an hour of one thread at every corner on these blocks, so the spec check takes the two-run form at tt as well, as it did at ss and ff. The whole settling at tt stays as `make lock`, outside CI. Its run on this tree was started and then stopped, to give the cores to the model benches, so it has no figure.
+
+The pump bench on the new decode gives the same figures as before at every corner: pump_match 4.85%, 2.81% and 1.81%, and pump_ratio 5.39, 4.55 and 5.86 at tt, ss and ff (`signoff sim signoff/mdll.toml cp --corner X -j 1`, runs of 2026-12-23). The logic bench meets its three rows with 467 checks and no failure (`signoff sim signoff/mdll.toml logic -j 1`, same day).
+
+The loop bench at tt in the two-run form (`signoff sim signoff/mdll.toml loop --corner tt -j 1`, run of 2026-12-23, committed tt table of that morning) holds band 9. Its transistor run starts at 0.389 V, 3.0 ps from lock, and is within 0.35 ps before the step. No correction of the 9 judged goes against the error.
+
+| Figure at tt, band 9, two-run form | Value | Limit |
+|---|---|---|
+| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | at least 100 ps, at most 10 ps |
+| output rising edges in each reference cycle, before and after the step | 9 | exactly 9 |
+| power | 3.03 mW | at most 20 mW |
+| duty cycle | 52.73% | 47 to 53% (stretch) |
+| nine intervals | 222.21, 222.50, 221.36, 222.04, 222.84, 223.32, 222.62, 220.98, 222.13 ps | |
+| their peak to peak | 2.34 ps (missed) | at most 1 ps |
+| first error after the step from 500 to 495 MHz, less the pre-step mean | -20.5 ps | |
+| model against transistors, period step | 39.0% (missed) | at most 20% |
+| CPU time of the bias pre-run and the transistor run | 601 s, 2398 s | |
+
+After the step the transistors correct 3.6 ps in the first cycle, 8.3 ps in the second and 7.0 ps in the third, then overshoot to a phase error of 2.3 ps. The model corrects 11.3 ps in the first cycle. Its bias is the two-pole step fit, whose fast pole at tt (0.67 ns, weight 1.17) answers within the cycle. The sampled bias on transistors updates the held gate once a period, so the transistor loop takes the step a cycle later. The 39% is that first-cycle difference (7.9 ps of the 20.2 ps step). The model's bias as a once-a-period update, fitted from the bias bench, is the open bias_model item.
+
 ## Faults on the rebuilt blocks
 
 The two analog faults were applied to copies of the tree (`patch -p1`) and their benches run at tt and ff. The pump mirror fault puts pump_ratio at 10.57 at tt and 15.70 at ff, outside 2.9 to 8.8. The band-bit fault makes band_order count 15 codes at tt and ff. Both are caught.
