@@ -33,10 +33,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {
     "tt": {"form": "two-run", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "method": "gear", "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
-    "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
+    "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
-    "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 1e-12, "duty": 0.4,
-           "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
+    "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
+           "method": "gear", "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
 }
 # the whole settling on transistors with the logic co-simulated, a recorded run outside CI
 # (benches/search.toml, make lock): the settling run from the vlo preset, and the step run
@@ -194,7 +194,9 @@ def write_bias_deck(corner, folder, vctl=None):
         f"Vrefsrc refsrc 0 pwl({pulse_train(edges, corner.vdd, corner.duty)})",
         *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
         *band_sources(corner),
-        ".option method=trap rshunt=1e9",
+        # the corner's method and the lock runs' charge tolerance: at ff and a 2 ps step, trap
+        # with the default tolerance stopped at 1.84 ns on node ref
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16",
         ".control",
         # only the last cycle is kept, which is all the seed and the drift check need
         f"tran {corner.step:g} {stop:g} {stop - 1.05 * period:g} {corner.step:g} uic",
