@@ -5,7 +5,7 @@ PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all build lock test unit signoff line pfdcp loop model model-params spacing crossings logic rtl-lint rtl-synth clean search search500 search300
+.PHONY: all build lock test unit signoff line pfdcp loop model model-params spacing oneshot crossings logic rtl-lint rtl-synth clean search search500 search300
 
 all: build
 
@@ -14,6 +14,7 @@ build: rtl-lint
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate benches/search.toml
 	$(SIGNOFF) validate benches/spacing.toml
+	$(SIGNOFF) validate benches/oneshot.toml
 
 # the whole settling on transistors with the logic co-simulated, and the model against it, at the
 # typical corner, outside CI (the spec check takes the two-run form at every corner)
@@ -53,6 +54,10 @@ search500 search300:
 	$(SIGNOFF) sim benches/search.toml $@ --corner tt -j 1 --out build/$@
 
 # fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
+# the one-shot sign readings on the whole macro, outside CI (make oneshot CORNER=ss)
+oneshot:
+	$(SIGNOFF) sim benches/oneshot.toml oneshot --corner $(CORNER) -j 1 --out build/oneshot-$(CORNER)
+
 SPACING_RUNS ?= 4
 spacing:
 	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim benches/spacing.toml spacing --corner tt
