@@ -24,9 +24,10 @@ ROOT = Path(__file__).resolve().parents[2]
 # A whole settling on transistors takes over an hour of one thread at every corner on the
 # 16-times stage (80 cycles at tt: 4497 s of CPU in the run of 2026-12-23), so every corner takes
 # the specification's two-run form: the settling run on the model fitted at the corner, and a
-# short run on transistors alone, started in lock. ss and ff stop on a reference edge at a 2 ps
-# step and need 1 ps (doc/failures/loop-timestep.md); tt takes gear, because trap stopped the
-# lock run on a 2 ps step (doc/failures/loop-tt-trap-stall.md).
+# short run on transistors alone, started in lock. Every corner takes a 2 ps step: ss and ff
+# had needed 1 ps (doc/failures/loop-timestep.md) until the lock runs took the 1e-16 C charge
+# tolerance; tt and ff take gear, because trap stopped the lock run at tt on a 2 ps step
+# (doc/failures/loop-tt-trap-stall.md) and the bias pre-run at ff.
 # The check run steps the period once most of its start transient has gone, after 18 compared
 # cycles at tt and ss and 22 at ff, where it starts furthest from lock, and runs on for 12 and 10
 # (doc/failures/loop-check-start-drift.md)

@@ -9,3 +9,10 @@ The spacing bench now runs outside CI (`make spacing`, benches/spacing.toml), an
 The model bench's time-out is now 120 minutes, so that a spec check slowed by a busy machine ends in figures rather than an error, while the whole CI stays inside its 2-hour limit.
 
 On the rebuilt bias and the 16-times stage (bench runs of 2026-12-23, doc/cases/rebuilt-blocks.md) the benches take about twice the CPU of the former blocks. The line bench took 62 to 67 minutes a corner beside other runs, against 26 minutes at tt before, the loop bench's step run 3342 s against 1013 s, and the model bench at ss 6895 s. Summed over the spec check this is about 850 minutes of one thread, about 106 minutes on eight cores at best, so the whole CI would pass the plan's 90 minutes and come near its 2-hour limit. The line bench and the model bench's scans both run every band at vlo and vhi at 300 and 500 MHz on the same blocks, which is the largest share to take out.
+
+Three changes take CPU out of the spec check on these blocks:
+- Every corner takes the specification's two-run form. The whole transistor settling at tt took 4497 s and its step run 3678 s of CPU, against 601 s for the bias pre-run and 2398 s for the transistor run of the two-run form (runs of 2026-12-23). The whole settling stays as `make lock`, outside CI.
+- The lock runs at ss and ff take a 2 ps step instead of 1 ps. With the lock runs' 1e-16 C charge tolerance, ss runs through with trap. At ff trap stopped the bias pre-run at 1.84 ns on node ref, so ff takes gear, and the bias pre-run takes the corner's method and the same tolerance.
+- The oneshot bench runs outside CI (`make oneshot`, benches/oneshot.toml), about 90 minutes of one thread a corner. Its row stays in the spec check, and it stands in signoff/pending, where ff has no code table.
+
+The model bench's drift runs settle vlo in four slots instead of sixteen, because vlo follows the bias wake of at most 10 cycles.
