@@ -7,3 +7,5 @@ The model bench's block runs run at niceness 10, so that the line decks and the 
 The spacing bench now runs outside CI (`make spacing`, benches/spacing.toml), and edge_spacing stays in signoff/pending with the figure of its run. It goes back into the spec check once a clean-clone run without other work beside it shows the time, or once the model bench's block runs take less of the spec check.
 
 The model bench's time-out is now 120 minutes, so that a spec check slowed by a busy machine ends in figures rather than an error, while the whole CI stays inside its 2-hour limit.
+
+The CI run of c06c898, with the spacing bench outside it and nothing else on the machine, passed in 4558 s (76 minutes).
