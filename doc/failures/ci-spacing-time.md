@@ -8,4 +8,4 @@ The spacing bench now runs outside CI (`make spacing`, benches/spacing.toml), an
 
 The model bench's time-out is now 120 minutes, so that a spec check slowed by a busy machine ends in figures rather than an error, while the whole CI stays inside its 2-hour limit.
 
-The CI run of c06c898, with the spacing bench outside it and nothing else on the machine, passed in 4558 s (76 minutes).
+Without the spacing bench, the CI run of the landed head c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a on 2026-12-22 in 4598 s (spec check 4157 s, faults 362 s), with other runs beside it for its first 30 minutes.
