@@ -8,6 +8,8 @@ The spacing bench now runs outside CI (`make spacing`, benches/spacing.toml), an
 
 The model bench's time-out is now 120 minutes, so that a spec check slowed by a busy machine ends in figures rather than an error, while the whole CI stays inside its 2-hour limit.
 
+Without the spacing bench, the CI run of the landed head c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a on 2026-12-22 in 4598 s (spec check 4157 s, faults 362 s), with other runs beside it for its first 30 minutes.
+
 On the rebuilt bias and the 16-times stage (bench runs of 2026-12-23, doc/cases/rebuilt-blocks.md) the benches take about twice the CPU of the former blocks. The line bench took 62 to 67 minutes a corner beside other runs, against 26 minutes at tt before, the loop bench's step run 3342 s against 1013 s, and the model bench at ss 6895 s. Summed over the spec check this is about 850 minutes of one thread, about 106 minutes on eight cores at best, so the whole CI would pass the plan's 90 minutes and come near its 2-hour limit. The line bench and the model bench's scans both run every band at vlo and vhi at 300 and 500 MHz on the same blocks, which is the largest share to take out.
 
 Three changes take CPU out of the spec check on these blocks:
