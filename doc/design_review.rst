@@ -398,7 +398,12 @@ finding carries the run that covers it.
        resized stage the model bench (runs of 2026-12-21) gives a = 0.129,
        0.157 and 0.212 at the middle bands 11, 3 and 16 of tt, ss and ff,
        in pump groups 2, 0 and 2, with bandwidths of 11.0, 13.6 and
-       19.0 MHz, all inside the 0.12 to 0.22 budget.
+       19.0 MHz, all inside the 0.12 to 0.22 budget. The 16-times stage
+       moved the middle bands to 9, 2 and 13, and band 9 in the one-leg
+       group gave a = 0.109 at tt. The two-leg group now reaches up to band
+       11 (bands 0 to 3, 4 to 11 and 12 to 31), which gives a = 0.209,
+       0.143 and 0.163 and 18.7, 12.3 and 14.2 MHz at tt, ss and ff (model
+       bench runs of 2026-12-23, doc/failures/cp-group-middle-band.md).
      - Model bench at every corner (``pump_group``, ``loop_gain_a``,
        ``loop_bw_mhz``); tests/test_model.py for the group tables; the pump
        fault (a diode of 1 fin) moves the bandwidth out of the row
@@ -406,7 +411,12 @@ finding carries the run that covers it.
      - serious
      - A lock run at ss or ff needs a 1 ps step (DR-20) and would take about
        an hour of one thread.
-     - The specification's two-run form at ss and ff. The settling run is
+     - The specification's two-run form at ss and ff, and at tt as well
+       since the 16-times stage, where the whole settling on transistors
+       took 4497 s of one thread (run of 2026-12-23; it stays as ``make
+       lock``, outside CI). Every corner now runs at a 2 ps step, ff with
+       gear, on the lock runs' 1e-16 C charge tolerance
+       (doc/failures/loop-timestep.md). The settling run is
        the model with the controller RTL and the committed table of the
        corner, from the vlo preset of the middle band. The transistor run
        starts at the band's lock vctl from its line delay over the control
