@@ -492,9 +492,11 @@ noise and wire-load work.
        ``g_err_pct``) at every corner and at the crossings, rows
        ``bias_spread_500``, ``bias_spread_300`` and ``bias_wake_block``
        (ff misses both spread rows at 1.09 and 1.01%); the loop bench's
-       ``intervals`` row gives 4.22 ps at tt and 1.15 ps at ss on the
-       rebuilt blocks, ff not yet run (runs of 2026-12-23,
-       doc/cases/rebuilt-blocks.md)
+       ``intervals`` row gives 2.32, 1.17 and 4.48 ps at tt, ss and ff on
+       the rebuilt blocks in the two-run form, against 4.96, 3.66 and
+       26.7 ps on the former bias (runs of 2026-12-23,
+       doc/cases/rebuilt-blocks.md); the model's bias is still the
+       two-pole fit (``bias_model`` in signoff/pending)
    * - DR-35
      - serious
      - The stage's delay sigma was estimated at about 5% of a stage. The
@@ -551,7 +553,10 @@ noise and wire-load work.
        at tt and 0.017% at ss, against 0.41% and 1.01%).
      - First-edge deck (``first_edge``) at ss, 500 MHz half
        (doc/failures/dstage-first-edge-ss.md). Its 300 MHz half and the tt
-       and ff runs are not made, and the oneshot bench is not rerun.
+       and ff runs are not made. The oneshot bench (outside CI, ``make
+       oneshot``) reads 0 of 16 signs wrong at tt and 2 of 16 at ss, where
+       code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads
+       5.3 ps early (runs of 2026-12-23); ff has no table
    * - DR-38
      - minor
      - The bank's bit trims absorbed exactly 0.15 fF of wire on each bit's
@@ -610,7 +615,9 @@ noise and wire-load work.
      - The search runs on transistors at tt, 300 and 500 MHz, once per
        change of the line or bias, outside CI (benches/search.toml, the
        loop bench's deck with the band override off). The runs of
-       2026-12-22 chose band 10 at 500 MHz against the table's 11 and band
+       2026-12-22, on the former bias and the first-cut stage and not yet
+       repeated on the rebuilt blocks, chose band 10 at 500 MHz against the
+       table's 11 and band
        17 at 300 MHz against 18, both reading c_lo low, and locked within
        0.08 and 0.53 ps with nine edges a cycle after 157 and 152 cycles of
        search. At 300 MHz the nine intervals spread by 46.9 ps with no

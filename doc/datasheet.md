@@ -74,76 +74,66 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-The lock figures come from the loop bench at tt (`make lock`, that is `signoff sim signoff/mdll.toml loop --corner tt`, run of 2026-12-22 on the resized stage and the bias with its wake mend), with runs of 80 and 66 cycles and the step at cycle 52. The settling run ends 22 cycles after lock, so its lock figure covers the first locked cycles. The whole macro is transistors at the schematic level with the controller RTL co-simulated through d_cosim and Verilator, integrated with gear at a 2 ps step, because trap stopped the settling run in lock (doc/failures/loop-tt-trap-stall.md). The bench-only wrapper (benches/cosim/) writes band override 11, the vlo acquire preset, a wake count of 2 (the bias is seeded settled from a 16-cycle bias-only run) and a lock count of 8. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF. The model against which the runs are compared takes the committed table of tt (model/params/tt.txt), which the model bench checks against its own fit on the present blocks (row model_table).
-
-| Figure | Value | Limit |
-|---|---|---|
-| cycles in search (confirmation of band 11 at vlo and vhi), acquire, locked | 22, 36, 22 | |
-| phase error at the first compared edge | 481 ps | at least 100 ps |
-| largest phase error over the last 20 cycles | 1.80 ps | at most 10 ps |
-| output rising edges in each of the last 20 reference cycles | 9 | exactly 9 |
-| supply power in lock at 4.5 GHz | 0.82 mW | at most 20 mW |
-| output duty cycle | 48.8% | 47 to 53% (stretch) |
-| nine output intervals in lock | 221.5, 223.1, 224.3, 224.5, 223.9, 222.2, 220.7, 219.5, 220.3 ps | |
-| their peak to peak, no mismatch | 4.96 ps | 1 ps budget (missed, bias_ripple) |
-| P9 − P0 − T in lock | 0.11 ps | |
-| first error after the period step from 500 to 495 MHz, less the pre-step mean | −19.2 ps | |
-| model against transistors (settling, period step) | 8.6%, 6.0% | at most 20% |
-| CPU time of the settling run and the step run, one thread each | 1224 s and 1013 s (CI run of ddc0698) | 25 minutes each |
-
-The same runs gave every figure above to the digits shown in the clean-clone CI run of commit ddc0698, beside seven other benches. The CPU time of a cycle depends on the machine and on how busy it is, about 15 s with gear here. The former stage took 1557 s for 70 cycles with trap in the CI run of fec0763 on a machine that ran the same decks about twice as slowly, where these runs would not fit in 25 minutes.
-
-At ss and ff a lock run needs a 1 ps step and would take about an hour of one thread, so the loop bench takes the two-run form there (`signoff sim signoff/mdll.toml loop --corner ss` and `--corner ff`, runs of 2026-12-21). The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the band in the table. The transistor run is the whole macro without the logic. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it as at tt. Only the period step is compared in this form, because its settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step.
-
-| Figure | ss | ff | Limit |
-|---|---|---|---|
-| band | 2 | 16 | |
-| model settling: first error, largest error over the last 20 cycles | 144 ps, 0.47 ps | 641 ps, 0.12 ps | at least 100 ps, at most 10 ps |
-| transistor run: start vctl | 0.321 V | 0.442 V | |
-| first phase error, and the last before the step | 35.2 ps, -3.6 ps | 123.7 ps, 0.25 ps | |
-| drift over the 8 cycles before the step | 0.43 ps a cycle | 0.05 ps a cycle | |
-| first error after the step, less the pre-step mean | -18.0 ps | -17.4 ps | |
-| model against transistors, period step | 14.2% | 22.1% | at most 20% (ff missed) |
-| corrections against the error (outside 2 ps) | 0 of 24 | 0 of 12 | none |
-| output rising edges in each reference cycle, before and after the step | 9 | 9 | exactly 9 |
-| supply power | 0.72 mW | 0.97 mW | |
-| output duty cycle | 52.3% | 46.3% | 47 to 53% (stretch) |
-| nine output intervals, peak to peak | 3.66 ps | 26.7 ps | 1 ps budget |
-| CPU time of the bias pre-run and the transistor run (CI run of ddc0698) | 378 s, 913 s | 319 s, 1052 s | |
-
-These are loop bench runs of 2026-12-21 (ss) and 2026-12-22 (ff) on the resized stage. At ff the loop bench first held band 10, which on the resized stage lies near the low end of the band range, where the check run started 251 ps from lock and the period step differed from the model by 37.6%. It now holds the middle band 16, which starts 124 ps from lock with almost no drift left at the step, and still differs by 22.1%, against 16.7% for band 10 on the former stage (mdll:spec:model_agreement in signoff/pending).
-
-The model bench (`signoff sim signoff/mdll.toml model --corner X`, the runs behind `make model-params`, 2026-12-21, on the resized stage and the bias with its wake mend) gives these model figures, with every parameter fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band. The bench also measures the stair of the band that the loop bench holds at the corner where that is not the middle band (band 2 at ss), so the committed table serves the loop bench's comparison, and it counts the parameters of the committed table that differ from its own fit by more than one part in a million. The pump ratio falls with the band group (DR-31), so the table names the group of the middle band: bands 0 to 3, 4 to 7 and 8 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias, the 16-times stage and the new pump groups, with the committed model tables of that day). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| middle band at 500 MHz (c_lo, c_hi), pump group | 11 (7, 15), 2 | 3 (1, 5), 0 | 16 (9, 23), 2 | |
-| lock vctl | 0.401 V | 0.366 V | 0.442 V | |
-| pump current at the lock point | 64 uA | 117 uA | 62 uA | |
-| loop gain a, with the input buffer term | 0.129 | 0.157 | 0.212 | 0.12 to 0.22 budget |
-| loop bandwidth | 11.0 MHz | 13.6 MHz | 19.0 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 46 cycles | 48 cycles | 47 cycles | at most 50 |
-| bias wake | 6 cycles | 7 cycles | 5 cycles | at most 10 |
-| drift margin at 50 °C either way | 9.8% | 9.5% | 18.1% | at least 1% |
+| band held (the middle band) | 9 | 2 | 13 |  |
+| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | 167 ps, 0.22 ps | 537 ps, 0.43 ps | at least 100 ps, at most 10 ps |
+| transistor run: start vctl | 0.389 V | 0.335 V | 0.423 V |  |
+| first phase error, and the last before the step | -3.0 ps, -0.35 ps | -7.3 ps, -0.60 ps | -0.04 ps, -0.31 ps |  |
+| largest error over the 10 cycles before the step | 1.11 ps | 3.03 ps | 0.90 ps |  |
+| drift over the 8 cycles before the step | 0.09 ps a cycle | 0.20 ps a cycle | 0.08 ps a cycle |  |
+| first error after the step, less the pre-step mean | -20.5 ps | -19.9 ps | -20.3 ps |  |
+| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed) | at most 20% |
+| corrections against the error (outside 2 ps) | 0 of 9 | 0 of 18 | 0 of 12 | none |
+| output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
+| supply power at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW |
+| output duty cycle | 52.73% | 52.71% | 53.07% (missed) | 47 to 53% (stretch) |
+| nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps |
+| CPU time of the bias pre-run and the transistor run | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |  |
+
+| Corner | Nine output intervals in lock |
+|---|---|
+| tt | 222.21, 222.50, 221.36, 222.04, 222.84, 223.30, 222.63, 220.98, 222.13 ps |
+| ss | 222.15, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.62 ps |
+| ff | 222.08, 222.67, 220.73, 222.08, 223.46, 224.41, 223.02, 219.93, 221.55 ps |
+
+The model's period step misses at tt and ff because the transistors take the step a cycle later. After the step at tt they correct 3.6 ps in the first cycle, where the model corrects 11.3 ps. The model's bias is a two-pole step fit whose fast pole (0.67 ns at tt, weight 1.17) answers within the cycle, while the sampled bias trims its held gate once a period (bias_model in signoff/pending). At ss the fit is one slow pole pair, and the model agrees within 11.4%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. The bias's stage-current spread over the nine T/9 windows, 0.61 to 0.70% at tt and 1.01 to 1.09% at ff (bias bench), is 1.4 to 2.4 ps of a 222 ps stage, the size of these spreads.
+
+The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
+
+The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23 on the new pump groups, the fits committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| middle band at 500 MHz (c_lo, c_hi), pump group | 9 (5, 12), 1 | 2 (1, 3), 0 | 13 (7, 18), 2 |  |
+| lock vctl | 0.389 V | 0.335 V | 0.423 V |  |
+| line slope at the lock point | 3.01 ps/mV | 2.13 ps/mV | 3.78 ps/mV |  |
+| pump current at the lock point | 100 µA | 112 µA | 52 µA |  |
+| loop gain a, with the input buffer term | 0.209 | 0.143 | 0.163 | 0.12 to 0.22 budget |
+| loop bandwidth | 18.7 MHz | 12.3 MHz | 14.2 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 48 cycles | 54 cycles (missed) | 43 cycles | at most 50 |
+| bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
+| bias step fit: poles, weight of the first, rms | 0.67 and 10.81 ns, 1.17, 0.106 | 2.83 and 2.86 ns, 0.08, 0.022 | 0.56 and 8.08 ns, 1.41, 0.182 |  |
 | model assertion failures | 0 | 0 | 0 | none |
-| parameters of the committed table that differ from the bench's fit | 0 | 0 | 0 | none |
 
-With the resized stage the middle band at tt moves into the one-leg pump group, and every corner sits inside the loop-gain budget (doc/failures/dstage-band-plan.md).
+At ss the model starts the pump 39 cycles after the wake, after the controller has confirmed the band at vlo and vhi, and then acquires in 15 cycles. So relock misses there by 4 cycles, and a larger pump ratio moves it little: 7/6 and 8/6 of the group-0 ratio gave 52 and 50 cycles (doc/failures/cp-group-middle-band.md). The drift margins of these runs are 9.53%, 6.64% and 13.8% at tt, ss and ff, at least 1% required. Those drift runs settled vlo in 16 slots, and the bench now settles it in 4.
 
-The line bench (`signoff sim signoff/mdll.toml line --corner X`, in the clean-clone CI run of commit ddc0698 on the resized stage and the mended bias) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake, and judges the bias by a replica of the stage's starve pair, which moved by at most 0.10% over a run.
+The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias and the 16-times stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| output range (300 MHz low end, 500 MHz high end) | 1.48 to 8.43 GHz | 1.27 to 5.84 GHz | 1.52 to 10.78 GHz | 2.7 to 4.5 GHz covered |
-| least overlap of adjacent bands | 85.5% | 75.9% | 90.0% | at least 10% |
-| band span, largest and smallest | 1.60, 1.38 | 1.41, 1.235 | 1.89, 1.57 | at most 2, and at least 1.222 (plan) |
-| largest adjacent step | 5.8% | 5.9% | 5.9% | 7% (plan) |
+| output range (300 MHz low end, 500 MHz high end) | 1.41 to 7.68 GHz | 1.29 to 5.49 GHz | 1.40 to 9.37 GHz | 2.7 to 4.5 GHz covered |
+| least overlap of adjacent bands | 83.2% | 70.6% | 88.0% | at least 10% |
+| band span, largest and smallest | 1.48, 1.339 | 1.33, 1.193 | 1.58, 1.494 | at most 2, and at least 1.222 (plan) |
+| largest adjacent step | 5.84% | 5.72% | 6.04% | 7% (plan) |
 | order violations | 0 | 0 | 0 | none |
-| code 0 after code 31 against after power-up | 0.40% | 1.01% | 0.26% | |
+| code 0 after code 31 against after power-up | 0.011% | 0.005% | 0.023% | |
 
-The pfdcp bench gives a static phase error of 0.29 ps at ss (CI run of ddc0698). The bias bench gives a wake of 6, 7 and 5 cycles at tt, ss and ff, over sixteen judged cycles (runs of 2026-12-21, doc/failures/bias-wake-window.md). The oneshot bench (reading runs on gear) read 8 of 16 signs wrong at tt (run of 2026-12-22, with the code table from the line bench of the CI run of ddc0698) and 2 of 16 at ss (CI run of ddc0698), and has no ff table. As before the resizing, every wrong reading is a code that the line bench puts early (by 2 to 63 ps) reading late. The finer band steps put the bracketing codes nearer T, 2 to 11 ps at 500 MHz at tt, so the same late bias of the first edge through an idle line turns more of them (DR-25). The CI run itself read 6 of 16 at tt with a table taken before the bias wake mend, whose 300 MHz vhi pair the mended bias had moved by one code. The logic bench (model, run of 2026-12-21) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 1.06 ps at ss (run of 2026-12-23). The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). ff has no table. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
-The block benches were run once at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings`, and doc/crossings.md holds every figure. They were last repeated after the stage's resizing and the bias wake mend (2026-12-21). Every judged row is met there but the band span at ff, 125 °C and 0.665 V, 2.05 against 2, because the bias current there stands 32% above C_s·f_ref·vctl at vhi against 16% at vlo (bias_gain). The bias wakes in 8 cycles at ss and -40 °C and in 5 at ff, 125 °C and 0.665 V. The pump bench misses its own 5 mV preset bound at ss, at -40 °C and at 125 °C alike, because the 4 ns preset window ends before the ladder tap recovers from the charge of the loop capacitor, and at -40 °C the pump's sink needs one pulse pair after its enable (doc/failures/crossing-cp-xss_cold.md). signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
+The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
@@ -163,7 +153,7 @@ The controller synthesises to 975 generic cells with 149 flops, all with asynchr
 
 ## Block figures
 
-Each figure comes from the block's own testbench on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-22, doc/cases/bias.md, where the other corners stand). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` at tt, ss and ff (runs of 2026-12-22 on the cells as they then were). The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
+Each figure comes from the block's own testbench on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-22, doc/cases/bias.md, where the other corners stand). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1` at tt, ss and ff: the pump bench's from runs of 2026-12-23 on the new pump groups, the pfd and retime figures, the combiner's at tt and ss and gate_phase at tt from runs of 2026-12-23 on the rebuilt blocks (doc/cases/rebuilt-blocks.md), and the other figures from runs of 2026-12-22 on the cells as they then were. The stage bench's band_order of 0 at every corner is repeated by the runs of 2026-12-23. The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
 
 | Block | Figure | Value at tt | Budget |
 |---|---|---|---|
@@ -179,10 +169,10 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | Bench | Figure | tt | ss | ff | Budget | Row |
 |---|---|---|---|---|---|---|
 | gate_phase | line gate against replica gate on one reference edge, the line gate opened in the low phase before it | 0.00 ps | 0.00 ps | 0.00 ps | 1 ps at tt | gate_match (tt) |
-| cp | up and down mismatch, worst of vlo, vmid and vhi | 4.70% | 3.04% | 1.58% | 5% at tt | pump_match (tt) |
-| cp | pump current over the bias reference current I_s at vmid, bands 4 to 7 | 5.17 | 4.16 | 5.78 | 2.9 to 8.8 | pump_ratio (tt, ss, ff) |
-| cp | pump current at vmid | 116 µA | 96 µA | 112 µA | | |
-| cp | preset error after two cycles | 3.6 mV | 11.3 mV | 0.5 mV | | |
+| cp | up and down mismatch, worst of vlo, vmid and vhi | 4.85% | 2.81% | 1.81% | 5% at tt | pump_match (tt) |
+| cp | pump current over the bias reference current I_s at vmid, bands 4 to 7 | 5.39 | 4.55 | 5.86 | 2.9 to 8.8 | pump_ratio (tt, ss, ff) |
+| cp | pump current at vmid | 102 µA | 88 µA | 101 µA | | |
+| cp | preset error after two cycles | 3.6 mV | 11.4 mV | 0.5 mV | | |
 | pfd | reset pulse with equal inputs | 42.5 ps | 56.0 ps | 33.5 ps | 30 to 60 ps | reset_pulse (tt, ss, ff) |
 | retime | sign bias (skew at which the sign flips) | 1.1 ps | 1.9 ps | 0.6 ps | 3 ps at tt | sign_bias (tt) |
 | retime | lock window | 25.5 ps | 32.5 ps | 20.5 ps | 15 to 35 ps | lock_window (tt, ss, ff) |
@@ -209,6 +199,15 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
 | spacing (outside CI) | edge_spacing, reference_spur | tt | 9452 s in 89 runs, 3236 s of wall time at three runs at a time | | |
 
+On the rebuilt bias and the 16-times stage (runs of 2026-12-23 with other runs beside them), the loop and oneshot benches took this much CPU, as ngspice and the bench count it. The model bench's figure is its wall time, beside up to sixteen other runs on the eight cores.
+
+| Bench | Corners in CI | tt | ss | ff |
+|---|---|---|---|---|
+| loop, two-run form: bias pre-run and transistor run | tt, ss, ff | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |
+| loop, whole settling at tt, band 11 (make lock, outside CI): settling and step runs | | 4497 s, 3678 s | | |
+| model, wall time | tt, ss, ff | 5341 s | 5397 s | 5765 s |
+| oneshot (make oneshot, outside CI) | | 5319 s | 5021 s | no table |
+
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
 | Fault | Row | Bench | tt | ss | ff |
@@ -217,7 +216,7 @@ Each fault was planted in a copy of the tree (patch -p1) and its bench run there
 | band_bits_swapped | band_order, none | stage | 15 codes, missed, 329 s | 15 codes, missed, 287 s | 15 codes, missed, 349 s |
 | logic_no_vhi_confirm | logic_bench | logic | 399 s for the bench on the clean tree, no corners | | |
 
-The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
+On the rebuilt blocks (runs of 2026-12-23 on patched copies at tt and ff) the mirror fault gives a pump ratio of 10.57 and 15.70 and the band-bit fault 15 codes out of order at both. The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
 
 Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all. The clean-clone run of ead62a7, which also held the spacing bench (4421 s of one thread at tt, in 57 runs of about 80 s, four at a time) and had two search runs on transistors beside it, ended in SIGNOFF ERROR after 5400 s of spec check, because the model bench at ss passed its 90-minute time-out (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI (`make spacing`). Without the spacing bench, the CI run of c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a (2026-12-22) in 4598 s, of which 4157 s were the spec check and 362 s the fault check.
 
@@ -244,7 +243,7 @@ The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=3 signoff sim benches
 
 ## Search on transistors
 
-The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of the present blocks) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
+The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of the former bias and the first-cut stage; they have not been repeated on the rebuilt bias and the 16-times stage) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
 
 | Figure | 500 MHz | 300 MHz |
 |---|---|---|
@@ -265,4 +264,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The noise budget, the doubled wire loads and the flow are not built. The model is compared with the transistors at tt only. signoff/pending lists every such item with its reason.
+The noise budget, the doubled wire loads and the flow are not built. The search runs on transistors, the whole settling at tt (`make lock`) and the crossings have not been run on the rebuilt blocks. signoff/pending lists every open row and every part not built, with its reason.

@@ -67,6 +67,56 @@ The loop bench at tt in the two-run form (`signoff sim signoff/mdll.toml loop --
 
 After the step the transistors correct 3.6 ps in the first cycle, 8.3 ps in the second and 7.0 ps in the third, then overshoot to a phase error of 2.3 ps. The model corrects 11.3 ps in the first cycle. Its bias is the two-pole step fit, whose fast pole at tt (0.67 ns, weight 1.17) answers within the cycle. The sampled bias on transistors updates the held gate once a period, so the transistor loop takes the step a cycle later. The 39% is that first-cycle difference (7.9 ps of the 20.2 ps step). The model's bias as a once-a-period update, fitted from the bias bench, is the open bias_model item.
 
+### Final form at every corner
+
+The spec check's loop bench then took a 2 ps step at every corner, gear at tt and ff, and the bias pre-run the corner's method and the lock runs' charge tolerance (doc/failures/loop-timestep.md). The runs below are `signoff sim signoff/mdll.toml loop --corner X -j 1` on that tree (2026-12-23, committed model tables of that morning), and they stand in doc/datasheet.md. The ff runs at 1 ps passed the bench's 90-minute time-out beside the model benches, and a first ff run at 2 ps with trap stopped in its bias pre-run at 1.84 ns on node ref. The ss runs at 2 ps with and without the tolerance in the bias pre-run gave the same figures.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band held (the middle band) | 9 | 2 | 13 |  |
+| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | 167 ps, 0.22 ps | 537 ps, 0.43 ps | at least 100 ps, at most 10 ps |
+| transistor run: start vctl | 0.389 V | 0.335 V | 0.423 V |  |
+| first phase error, and the last before the step | -3.0 ps, -0.35 ps | -7.3 ps, -0.60 ps | -0.04 ps, -0.31 ps |  |
+| largest error over the 10 cycles before the step | 1.11 ps | 3.03 ps | 0.90 ps |  |
+| drift over the 8 cycles before the step | 0.09 ps a cycle | 0.20 ps a cycle | 0.08 ps a cycle |  |
+| first error after the step, less the pre-step mean | -20.5 ps | -19.9 ps | -20.3 ps |  |
+| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed) | at most 20% |
+| corrections against the error (outside 2 ps) | 0 of 9 | 0 of 18 | 0 of 12 | none |
+| output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
+| supply power at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW |
+| output duty cycle | 52.73% | 52.71% | 53.07% (missed) | 47 to 53% (stretch) |
+| nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps |
+| CPU time of the bias pre-run and the transistor run | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |  |
+
+| Corner | Nine output intervals in lock |
+|---|---|
+| tt | 222.21, 222.50, 221.36, 222.04, 222.84, 223.30, 222.63, 220.98, 222.13 ps |
+| ss | 222.15, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.62 ps |
+| ff | 222.08, 222.67, 220.73, 222.08, 223.46, 224.41, 223.02, 219.93, 221.55 ps |
+
+### Model tables on the new pump groups
+
+The model bench refitted every table on the new pump groups (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23), and the committed tables of tt, ss and ff are these fits. Against the tables before, 5 parameters moved at tt (the stair of band 11, no longer held, and the gate and tap delays), 17 at ss and 72 at ff. The drift runs of these runs settled vlo in 16 slots.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| middle band at 500 MHz (c_lo, c_hi), pump group | 9 (5, 12), 1 | 2 (1, 3), 0 | 13 (7, 18), 2 |  |
+| lock vctl | 0.389 V | 0.335 V | 0.423 V |  |
+| line slope at the lock point | 3.01 ps/mV | 2.13 ps/mV | 3.78 ps/mV |  |
+| pump current at the lock point | 100 µA | 112 µA | 52 µA |  |
+| loop gain a, with the input buffer term | 0.209 | 0.143 | 0.163 | 0.12 to 0.22 budget |
+| loop bandwidth | 18.7 MHz | 12.3 MHz | 14.2 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 48 cycles | 54 cycles (missed) | 43 cycles | at most 50 |
+| bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
+| bias step fit: poles, weight of the first, rms | 0.67 and 10.81 ns, 1.17, 0.106 | 2.83 and 2.86 ns, 0.08, 0.022 | 0.56 and 8.08 ns, 1.41, 0.182 |  |
+| model assertion failures | 0 | 0 | 0 | none |
+
+With the new grouping the model relocks in 48 cycles at tt. At ss it still takes 54: its pump starts 39 cycles after the wake, after the controller's confirmation at vlo and vhi, and acquires in 15. Model runs with 7/6 and 8/6 of the group-0 pump ratio at ss gave 52 and 50 cycles.
+
+### One-shot readings at ss
+
+On the new pump groups the oneshot bench at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23) reads 14 of 16 signs as the line bench does. Code 4 at vhi and 500 MHz, 2003 ps in the line bench, reads 1994.2 ps and early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). Its four runs took 5021 s of CPU. A first run of the same day passed the bench's former 50-minute time-out with nine other runs beside it, after its 300 MHz half, whose eight readings were right.
+
 ## Faults on the rebuilt blocks
 
 The two analog faults were applied to copies of the tree (`patch -p1`) and their benches run at tt and ff. The pump mirror fault puts pump_ratio at 10.57 at tt and 15.70 at ff, outside 2.9 to 8.8. The band-bit fault makes band_order count 15 codes at tt and ff. Both are caught.
