@@ -35,7 +35,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | output rising edges in each reference cycle | 9 (10 before the step and all after) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench, transistor run |
 | corrections against the error in the transistor run | 0 of 9 | 0 of 18 | 0 of 12 | none | loop bench, transistor run |
 | supply power in lock at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW at tt | loop bench, transistor run |
-| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed) | at most 20% | loop bench |
+| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed; 55.1% in the clean-clone CI run of 1062660) | at most 20% | loop bench |
 | nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps | loop bench, transistor run |
 | output duty cycle | 52.7% | 52.7% | 53.1% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | loop gain a and bandwidth at the middle band | 0.209, 18.7 MHz | 0.143, 12.3 MHz | 0.163, 14.2 MHz | 8 to 25 MHz | model bench (model) |

@@ -85,7 +85,7 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | largest error over the 10 cycles before the step | 1.11 ps | 3.03 ps | 0.90 ps |  |
 | drift over the 8 cycles before the step | 0.09 ps a cycle | 0.20 ps a cycle | 0.08 ps a cycle |  |
 | first error after the step, less the pre-step mean | -20.5 ps | -19.9 ps | -20.3 ps |  |
-| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed) | at most 20% |
+| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed; 55.1% in the clean-clone CI run of 1062660, on the refitted ff table) | at most 20% |
 | corrections against the error (outside 2 ps) | 0 of 9 | 0 of 18 | 0 of 12 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
 | supply power at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW |

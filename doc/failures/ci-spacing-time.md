@@ -18,3 +18,5 @@ Three changes take CPU out of the spec check on these blocks:
 - The oneshot bench runs outside CI (`make oneshot`, benches/oneshot.toml), about 90 minutes of one thread a corner. Its row stays in the spec check, and it stands in signoff/pending, where ff has no code table.
 
 The model bench's drift runs settle vlo in four slots instead of sixteen, because vlo follows the bias wake of at most 10 cycles.
+
+The clean-clone `.ci/run` of 1062660 on 2026-12-23, with these three changes and nothing else on the machine, exited 0 after 7190 s: spec check 6203 s (SIGNOFF OPEN, every failing row on the pending list), faults 903 s. That is 10 s inside the 2-hour limit, far past the plan's 90 minutes, so the branch was not landed. The three line decks took 53 to 55 minutes beside the three model benches. The model benches' block runs, at niceness 10, ended at 78 to 84 minutes, and the loop bench at ff started only after 51 minutes, when a line deck freed its slot, and ended at 87 minutes. The model bench's scans run every band at vlo and vhi at both rates, as the line bench does, and that repeat is the next share to take out.
