@@ -53,11 +53,11 @@ search: search500 search300
 search500 search300:
 	$(SIGNOFF) sim benches/search.toml $@ --corner tt -j 1 --out build/$@
 
-# fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
 # the one-shot sign readings on the whole macro, outside CI (make oneshot CORNER=ss)
 oneshot:
 	$(SIGNOFF) sim benches/oneshot.toml oneshot --corner $(CORNER) -j 1 --out build/oneshot-$(CORNER)
 
+# fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
 SPACING_RUNS ?= 4
 spacing:
 	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim benches/spacing.toml spacing --corner tt

@@ -275,3 +275,11 @@ def test_lock_drift():
     assert loop.lock_drift(np.full(10, 3.0), 8) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(loop.LoopError):
         loop.lock_drift(errors, 5)
+
+
+def test_lock_run_follows_the_spec_check_at_tt():
+    lock, check = loop.LOCK_RUNS["tt"], loop.CORNERS["tt"]
+    assert lock["form"] == "lock" and check["form"] == "two-run"
+    for name in ("band", "preset", "step_preset", "step", "duty", "method"):
+        assert lock[name] == check[name]
+    assert lock["step_edge"] < lock["step_cycles"]

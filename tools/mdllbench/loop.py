@@ -41,10 +41,10 @@ CORNERS = {
 }
 # the whole settling on transistors with the logic co-simulated, a recorded run outside CI
 # (benches/search.toml, make lock): the settling run from the vlo preset, and the step run
-# from the vmid preset, which holds 10 locked cycles before its period step
+# from the vmid preset, which holds 10 locked cycles before its period step; the band, presets,
+# step, duty and method are the spec check's own at tt
 LOCK_RUNS = {
-    "tt": {"form": "lock", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "method": "gear", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
+    "tt": {**CORNERS["tt"], "form": "lock", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
 }
 # cycles of the check run before its period step that the lock figures are taken over
 CHECK_HOLD = 10
