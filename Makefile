@@ -26,9 +26,15 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# ten benches at a time on the eight cores: signoff starts the benches in the order of the rows
+# that use them, and with eight the loop bench at ff waited 51 minutes for a line deck's slot and
+# ended the spec check 20 minutes after the model benches (clean-clone run of 1062660,
+# doc/failures/ci-spacing-time.md); with ten every long bench starts at once
+SIGNOFF_JOBS ?= 10
+
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(SIGNOFF) run $$config || status=1; done; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing, e.g. make line CORNER=ss

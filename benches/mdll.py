@@ -93,13 +93,20 @@ def model_bench(args):
     band = chosen["band"]
     figures.update(band_code=band, search_c_lo=chosen["c_lo"], search_c_hi=chosen["c_hi"])
     levels = done.pop("levels")
-    stairs = [levels] + ([done.pop("loop levels")] if "loop levels" in done else [])
+    loop_levels = done.pop("loop levels") if "loop levels" in done else None
+    stairs = [levels] + ([loop_levels] if loop_levels is not None else [])
     # the second of the two compared slots of each level
     v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * 1e12, PERIOD_PS)
     margin, drift_figures = drift(done)
 
     values, coefficients, worst = fit.model_parameters(corner.vdd, bias, bias_fit, pumps, detector,
                                                        [scans[FREF], scans[FSLOW], *stairs], PERIOD_PS)
+    # the loop bench's band and its lock point on this stair, from which the loop bench's
+    # transistor run starts; the model_table row holds the committed value to this one
+    if loop_band is not None:
+        stair = levels if loop_levels is None else loop_levels
+        values["loop_band"] = loop_band
+        values["loop_lock_vctl"] = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * 1e12, PERIOD_PS)[0]
     # the table keeps its final name only once the whole bench has passed
     params = folder / "model_params.work.txt"
     final_params = folder / PARAMS

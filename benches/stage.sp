@@ -5,11 +5,14 @@ band order of one delay stage at a fixed control voltage
 * holds vctl at the mid tap while the band code steps from 0 to 31, one code
 * a slot, and each slot carries one line edge on a reference rising edge.
 
-.param fref=500meg nslot=2 nwake=60 width=1n
+.param fref=500meg nslot=2 nwake=20 width=1n
 .param per={1/fref} slot={nslot*per} start={nwake*per} lead=0.6n
 .param bit0={slot} bit1={2*slot} bit2={4*slot} bit3={8*slot} bit4={16*slot}
 
-* the bias starts from a supply ramp, as in the line bench
+* the bias starts from a supply ramp, as in the line bench, and gets 20 periods
+* before the first slot: the bias wakes within 10 (bias bench), and the stage
+* delays of every code moved by at most 0.006% from 60 periods to 20 at tt, ss
+* and ff (runs of 2026-12-23)
 Vdd vdd 0 pwl(0 0 1n {vdd})
 
 * enable and mid preset through inverter drivers
@@ -113,7 +116,7 @@ set noaskquit
 let slots = 32
 let per = 2n
 let slot = 2*per
-let start = 60*per
+let start = 20*per
 let lead = 0.6n
 let guard = 0.2n
 let tstop = start - lead + slots*slot

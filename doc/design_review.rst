@@ -237,8 +237,9 @@ run that covers each.
        stage in the CI run of ddc0698, inside 25 minutes on this machine
        (doc/failures/loop-tt-trap-stall.md). The
        lock runs at ss and ff still stop at a 2 ps step, so those corners
-       take the two-run form (DR-32). The line runs of the model bench and
-       the loop bench's stair take trap at ff (DR-30).
+       take the two-run form (DR-32). The line runs of the model bench,
+       among them the stair whose lock point the loop bench starts from,
+       take trap at ff (DR-30).
    * - DR-21
      - serious
      - The starve current is C_s·f_ref·vctl, so a period step moves the line

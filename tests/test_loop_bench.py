@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mdllbench import compare, cosim, loop
+from mdllbench import compare, cosim, loop, model
 from mdllbench.blocks import BenchError
 from mdllbench.model import Response
 from mdllmeas import MeasureError, Record
@@ -283,3 +283,47 @@ def test_lock_run_follows_the_spec_check_at_tt():
     for name in ("band", "preset", "step_preset", "step", "duty", "method"):
         assert lock[name] == check[name]
     assert lock["step_edge"] < lock["step_cycles"]
+
+
+def table_corner(name, band=None):
+    setting = loop.CORNERS[name]
+    return loop.Corner(name, "h", "n", 0.7, setting["band"] if band is None else band, setting["preset"],
+                       setting["step"], setting["duty"], setting=setting)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_committed_tables_hold_the_loop_band(name):
+    # each committed table's lock point is the loop bench's band at that corner, inside the ladder
+    table = ROOT / "model" / "params" / f"{name}.txt"
+    v_lock = loop.table_lock_point(table_corner(name), table)
+    values = model.read_params(table)
+    assert values["vlo"] < v_lock < values["vhi"]
+
+
+def test_table_lock_point_known_answer(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("vdd = 0.7\nloop_band = 9\nloop_lock_vctl = 0.3887\n")
+    assert loop.table_lock_point(table_corner("tt", band=9), path) == pytest.approx(0.3887)
+
+
+def test_table_lock_point_of_another_band_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("loop_band = 10\nloop_lock_vctl = 0.3887\n")
+    with pytest.raises(loop.LoopError, match="band 10"):
+        loop.table_lock_point(table_corner("tt", band=9), path)
+
+
+@pytest.mark.parametrize("text", ["loop_band = 9\n", "loop_lock_vctl = 0.38\n",
+                                  "loop_band = 9\nloop_lock_vctl = 0.9\n", "loop_band = 9\nloop_lock_vctl = -0.1\n"])
+def test_table_lock_point_missing_or_outside_fails(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.table_lock_point(table_corner("tt", band=9), path)
+
+
+def test_table_lock_point_garbled_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("loop_band = 9\nloop_lock_vctl = 0.38x\n")
+    with pytest.raises(BenchError):
+        loop.table_lock_point(table_corner("tt", band=9), path)

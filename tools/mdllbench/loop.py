@@ -11,7 +11,7 @@ from mdllmeas import MeasureError, Record, measure_loop, phase_errors, read_reco
 from mdllmeas.edges import rising_edges
 from mdllmeas.loop import edge_counts, edges_of
 
-from . import blocks, compare, cosim, fit, measure
+from . import blocks, compare, cosim, model
 from .measure import in_parallel
 from .blocks import BenchError
 
@@ -545,14 +545,27 @@ def lock_drift(errors, first):
     return np.polyfit(np.arange(STEP_BEFORE), errors[first - STEP_BEFORE:first], 1)[0]
 
 
-def check_corner(corner, folder):
-    """The transistor half of the two-run form: the band's lock point from its line delay over the
-    control range, the bias settled there, then check_cycles reference cycles on transistors with
-    the period stepped from 500 to 495 MHz at check_step_edge."""
-    blocks_corner = blocks.corner_from_environment()
-    stair = measure.measure_band(blocks_corner, folder, 1 / FREF, corner.band)
-    v_lock, _ = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * PS, PS / FREF)
-    return check_run(corner, folder, v_lock)
+def table_lock_point(corner, fitted):
+    """The band's lock point in the model table: the model bench takes it from the band's line
+    delay over the control range, the stair that this bench once ran itself, and its model_table
+    row holds the committed table to the same blocks."""
+    table = model.read_params(fitted)
+    for name in ("loop_band", "loop_lock_vctl"):
+        if name not in table:
+            raise LoopError(f"{fitted}: no {name}; run make model-params")
+    if round(table["loop_band"]) != corner.band:
+        raise LoopError(f"{fitted}: lock point of band {table['loop_band']:g}, this bench runs band "
+                        f"{corner.band}; run make model-params")
+    if not 0 < table["loop_lock_vctl"] < corner.vdd:
+        raise LoopError(f"{fitted}: loop_lock_vctl {table['loop_lock_vctl']:g} V is outside the supply")
+    return table["loop_lock_vctl"]
+
+
+def check_corner(corner, folder, fitted):
+    """The transistor half of the two-run form: the band's lock point from the model table, the
+    bias settled there, then check_cycles reference cycles on transistors with the period stepped
+    from 500 to 495 MHz at check_step_edge."""
+    return check_run(corner, folder, table_lock_point(corner, fitted))
 
 
 def check_run(corner, folder, v_lock):
@@ -652,7 +665,7 @@ def main(params=None, lock=False):
             # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
             # power, duty and intervals from the transistor run. The settling is the model itself,
             # so step_error_pct compares the period step alone
-            figures, errors, first = check_corner(corner, folder)
+            figures, errors, first = check_corner(corner, folder, fitted)
             figures.update(model_runs(corner, folder, fitted, errors, first))
             print(f"loop: two-run form at {corner.name}, step_error_pct compares the period step only, "
                   "because the settling run is on the model", file=sys.stderr)

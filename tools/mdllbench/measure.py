@@ -1,4 +1,4 @@
-"""The block runs that the model is fitted on, and the band stair that the loop bench also takes."""
+"""The block runs that the model is fitted on, among them the band stair whose lock point the loop bench starts from."""
 import threading
 
 from . import blocks, fit

@@ -74,7 +74,7 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias, the 16-times stage and the new pump groups, with the committed model tables of that day). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range, with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias, the 16-times stage and the new pump groups, with the committed model tables of that day). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -182,11 +182,11 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | stage | least and largest adjacent step | 1.67%, 5.51% | 1.79%, 5.64% | 1.92%, 5.80% | 7% largest (plan) | |
 | stage | stage delay of code 0 and code 31 | 136.5, 386.8 ps | 188.4, 546.0 ps | 116.8, 340.9 ps | | |
 
-The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a leaves 0.12 to 0.22 for every such β once α is outside 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 120 ns for the bias to wake, with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a leaves 0.12 to 0.22 for every such β once α is outside 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 20 periods for the bias to wake (60 until 2026-12-23; every code's delay moved by at most 0.006%), with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
 
 ## Bench times
 
-CPU time of one run on one thread, user and system, from `/usr/bin/time` around `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` (runs of 2026-12-22 on this machine, with other runs beside them, so a time can move by a third between two runs). In CI the benches share eight cores, and signoff runs each one only at the corners where a row takes its figures.
+CPU time of one run on one thread, user and system, from `/usr/bin/time` around `signoff sim signoff/mdll.toml BENCH --corner X -j 1 --out build/rows/BENCH-X` (runs of 2026-12-22 on this machine, with other runs beside them; the stage bench's are of 2026-12-23, from `/usr/bin/time` around ngspice on the bench's deck with 20 wake periods, six runs on the eight cores; so a time can move by a third between two runs). In CI the benches share eight cores, and signoff runs each one only at the corners where a row takes its figures.
 
 | Bench | Rows | Corners in CI | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -195,7 +195,7 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | pfd | reset_pulse | tt, ss, ff | 48 s | 43 s | 46 s |
 | retime | sign_bias, lock_window | tt, ss, ff | 30 s | 35 s | 35 s |
 | combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
-| stage | band_order | tt, ss, ff | 384 s | 317 s | 397 s |
+| stage | band_order | tt, ss, ff | 332 s | 338 s | 335 s |
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
 | spacing (outside CI) | edge_spacing, reference_spur | tt | 9452 s in 89 runs, 3236 s of wall time at three runs at a time | | |
 

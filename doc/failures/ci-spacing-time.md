@@ -20,3 +20,10 @@ Three changes take CPU out of the spec check on these blocks:
 The model bench's drift runs settle vlo in four slots instead of sixteen, because vlo follows the bias wake of at most 10 cycles.
 
 The clean-clone `.ci/run` of 1062660 on 2026-12-23, with these three changes and nothing else on the machine, exited 0 after 7190 s: spec check 6203 s (SIGNOFF OPEN, every failing row on the pending list), faults 903 s. That is 10 s inside the 2-hour limit, far past the plan's 90 minutes, so the branch was not landed. The three line decks took 53 to 55 minutes beside the three model benches. The model benches' block runs, at niceness 10, ended at 78 to 84 minutes, and the loop bench at ff started only after 51 minutes, when a line deck freed its slot, and ended at 87 minutes. The model bench's scans run every band at vlo and vhi at both rates, as the line bench does, and that repeat is the next share to take out.
+
+Three further changes take the spec check's tail and some CPU out; the rows' figures stay the same or move by at most 0.006%:
+- signoff starts the benches in the order of the rows that use them, and with eight at a time the loop bench at ff waited for a line deck's slot. `make signoff` now runs `signoff run -j 10`, so that the three line decks, the three model benches, the three loop runs and the detector-and-pump bench at ss start at once; the model bench's block runs stay at niceness 10.
+- The loop bench no longer runs its own stair of the band (52019 points at tt, the same deck and band as the model bench's `levels` run, which gave the same lock vctl to six digits in the run of 1062660). The model bench keeps the stair's lock point in the model table (loop_band, loop_lock_vctl), its model_table row holds the committed table to its own fit in the same spec check, and the loop bench starts its bias pre-run there and fails on a table of another band.
+- The stage bench gives the bias 20 periods before its first slot instead of 60. Every code's delay moved by at most 0.006% at tt, ss and ff, and a run took 332 to 338 s of one thread (runs of 2026-12-23 with six runs on the eight cores).
+
+The same cut in the line bench (20 periods at 500 MHz and 12 at 300 MHz instead of 60 and 36, about 1900 s of one thread a corner against 53 minutes in CI) did not hold: the band tables moved by up to 0.12% at tt and 0.14% at ss, and at ff the replica starve current moved by 1.08% over the run, past the bench's 1% bound, so the ff run ended in errors. After a supply ramp the rebuilt bias settles more slowly than after its enable, which the bias bench times. The line bench keeps 60 and 36 periods.
