@@ -606,7 +606,9 @@ noise and wire-load work.
        2026-12-22, doc/datasheet.md, Block figures); the two faults on
        patched copies at tt, ss and ff (doc/datasheet.md, Bench times);
        tests/test_order.py for the band-order count
-       (doc/failures/ci-block-benches-unused.md)
+       (doc/failures/ci-block-benches-unused.md). On the rebuilt blocks the
+       whole clean-clone .ci/run of 1361c11 took 5330 s, with the spec
+       check running ten benches at a time (doc/failures/ci-spacing-time.md)
    * - DR-40
      - serious
      - The search had never run on transistors. The lock run overrides the

@@ -218,7 +218,7 @@ Each fault was planted in a copy of the tree (patch -p1) and its bench run there
 
 On the rebuilt blocks (runs of 2026-12-23 on patched copies at tt and ff) the mirror fault gives a pump ratio of 10.57 and 15.70 and the band-bit fault 15 codes out of order at both. The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
 
-Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all. The clean-clone run of ead62a7, which also held the spacing bench (4421 s of one thread at tt, in 57 runs of about 80 s, four at a time) and had two search runs on transistors beside it, ended in SIGNOFF ERROR after 5400 s of spec check, because the model bench at ss passed its 90-minute time-out (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI (`make spacing`). Without the spacing bench, the CI run of c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a (2026-12-22) in 4598 s, of which 4157 s were the spec check and 362 s the fault check.
+Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all. The clean-clone run of ead62a7, which also held the spacing bench (4421 s of one thread at tt, in 57 runs of about 80 s, four at a time) and had two search runs on transistors beside it, ended in SIGNOFF ERROR after 5400 s of spec check, because the model bench at ss passed its 90-minute time-out (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI (`make spacing`). Without the spacing bench, the CI run of c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a (2026-12-22) in 4598 s, of which 4157 s were the spec check and 362 s the fault check. On the rebuilt bias and the 16-times stage, the clean-clone run of 1062660 (2026-12-23) passed in 7190 s, past the plan's 90 minutes, and that of 1361c11 (2026-12-23), with ten benches at a time, the loop bench starting from the model table's lock point and the stage bench's shorter wake, in 5330 s: 4920 s of spec check, which the model benches end at 76 to 82 minutes, and 332 s of fault check (doc/failures/ci-spacing-time.md).
 
 ## Edge spacing under mismatch
 
