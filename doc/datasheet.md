@@ -120,7 +120,7 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 
 
 At ss the model starts the pump 39 cycles after the wake, after the controller has confirmed the band at vlo and vhi, and then acquires in 15 cycles. So relock misses there by 4 cycles, and a larger pump ratio moves it little: 7/6 and 8/6 of the group-0 ratio gave 52 and 50 cycles (doc/failures/cp-group-middle-band.md). The drift margins of these runs are 9.53%, 6.64% and 13.8% at tt, ss and ff, at least 1% required. Those drift runs settled vlo in 16 slots, and the bench now settles it in 4.
 
-The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias and the 16-times stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake.
+The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias and the 16-times stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake. With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

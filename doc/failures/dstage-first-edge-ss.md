@@ -37,3 +37,15 @@ With the ties a bit that closes in an idle line shares no charge with its node.
 Code 31 at 500 MHz and ss is 2.5 periods long, with five edges in the line at once, and the search never reads a code that far from T.
 Its gap was not traced.
 The sixth edge of code 16 fell after the end of that run, which now lasts three periods longer, and the 300 MHz half of the run was stopped for run time, so first_edge_ps was not printed.
+
+`signoff sim signoff/mdll.toml first_edge --corner tt` and `--corner ff` on 2026-12-23 (500 MHz at vlo, schematic, the same blocks) gave these delays from P0 to P9. The 300 MHz halves were stopped for run time.
+
+| Code | tt first (ps) | tt sixth (ps) | tt gap (ps) | ff first (ps) | ff sixth (ps) | ff gap (ps) |
+|---|---|---|---|---|---|---|
+| 0 | 1571.15 | 1572.35 | 1.20 | 1439.47 | 1440.75 | 1.28 |
+| 31 | 4361.69 | 4372.64 | 10.95 | 4109.27 | 4123.57 | 14.30 |
+| 10 | 2459.57 | 2465.96 | 6.39 | 2292.82 | 2305.25 | 12.43 |
+| 21 | 3447.25 | 3457.19 | 9.94 | 3243.01 | 3249.90 | 6.89 |
+| 16 | 3016.18 | 3026.26 | 10.08 | 2818.72 | 2833.97 | 15.25 |
+
+At tt and ff the first edge after the idle is early by 6 to 15 ps at every code but 0, past the 5 ps of DR-37, while at ss it was within 0.9 ps at codes 0, 10 and 21. The early first edge at the faster corners has not been traced: the tied-off capacitors and the bias during the idle are the first places to look.
