@@ -104,9 +104,9 @@ def model_bench(args):
     # the loop bench's band and its lock point on this stair, from which the loop bench's
     # transistor run starts; the model_table row holds the committed value to this one
     if loop_band is not None:
-        stair = levels if loop_levels is None else loop_levels
         values["loop_band"] = loop_band
-        values["loop_lock_vctl"] = fit.lock_point(stair.vctl[1::2], stair.delays[1::2] * 1e12, PERIOD_PS)[0]
+        values["loop_lock_vctl"] = v_lock if loop_levels is None else fit.lock_point(
+            loop_levels.vctl[1::2], loop_levels.delays[1::2] * 1e12, PERIOD_PS)[0]
     # the table keeps its final name only once the whole bench has passed
     params = folder / "model_params.work.txt"
     final_params = folder / PARAMS
