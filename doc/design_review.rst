@@ -552,9 +552,12 @@ noise and wire-load work.
        and vlo agree with the first edge within 1 ps at codes 0, 10 and 16.
        The ties also take the history out of code 0 (code0_move_pct 0.027%
        at tt and 0.017% at ss, against 0.41% and 1.01%).
-     - First-edge deck (``first_edge``) at ss, 500 MHz half
-       (doc/failures/dstage-first-edge-ss.md). Its 300 MHz half and the tt
-       and ff runs are not made. The oneshot bench (outside CI, ``make
+     - First-edge deck (``first_edge``) at ss, tt and ff, 500 MHz halves
+       (runs of 2026-12-22 and 2026-12-23,
+       doc/failures/dstage-first-edge-ss.md). At tt and ff the first edge is
+       early by 6 to 15 ps at codes 10, 16, 21 and 31 and by 1.2 and 1.3 ps
+       at code 0, past the 5 ps at every code but 0 (``first_edge`` in
+       signoff/pending). The 300 MHz halves were stopped for run time. The oneshot bench (outside CI, ``make
        oneshot``) reads 0 of 16 signs wrong at tt and 2 of 16 at ss, where
        code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads
        5.3 ps early (runs of 2026-12-23); ff has no table
@@ -567,10 +570,13 @@ noise and wire-load work.
        against a 70.4 fF fixed load), so the extra 0.15 fF is under 5% of
        the smallest bit and about 0.3% of the node between codes 15 and 16,
        whose step is 3.8% at tt. Each bit is not built from unit cells.
-     - Line bench at tt with ``--at cwire=0.3e-15``, not run yet. The line
-       bench with 0.15 fF on the rebuilt bias gives no order violation and
-       a largest step of 5.84%, 5.72% and 6.04% at tt, ss and ff (runs of
-       2026-12-23, doc/cases/rebuilt-blocks.md).
+     - Line bench at tt with ``--at cwire=0.3e-15`` (run of 2026-12-23,
+       schematic): no code out of order and a largest step of 5.82%, with
+       range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and
+       band_span 1.484 (doc/datasheet.md). The line bench with 0.15 fF on
+       the rebuilt bias gives no order violation and a largest step of
+       5.84%, 5.72% and 6.04% at tt, ss and ff (runs of 2026-12-23,
+       doc/cases/rebuilt-blocks.md).
    * - DR-39
      - serious
      - The whole CI took 72 to 77 minutes against a 2-hour limit, a third
