@@ -29,11 +29,11 @@ CODES = {
         500: {"vlo": [(0, 1.956, 0), (1, 2.051, 1)], "vhi": [(3, 1.896, 0), (4, 2.003, 1)]},
         300: {"vlo": [(5, 3.248, 0), (6, 3.402, 1)], "vhi": [(13, 3.306, 0), (14, 3.422, 1)]},
     },
+    "ff": {
+        500: {"vlo": [(6, 1.943, 0), (7, 2.024, 1)], "vhi": [(18, 1.992, 0), (19, 2.042, 1)]},
+        300: {"vlo": [(8, 3.323, 0), (9, 3.443, 1)], "vhi": [(22, 3.303, 0), (23, 3.380, 1)]},
+    },
 }
-# ff has no table, so the bench fails there. its reading runs need the 1 ps step and take about
-# 45 minutes, and the 500 MHz vlo run stopped in its starting point on the former stage; the
-# line bench of 2026-12-23 puts the crossings at 500 MHz vlo 6/7 and vhi 18/19, 300 MHz vlo 8/9
-# and vhi 22/23
 
 # the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
