@@ -39,7 +39,8 @@ module mdll_model (
   real line_c0 [BANDS];
   real line_c1 [BANDS];
   real line_c2 [BANDS];
-  real bias_tau1_ps, bias_tau2_ps, bias_weight1, bias_wake_ps;
+  real bias_replica_ratio, bias_replica_tau_ps, bias_trim_gain, bias_trim_delay_ps, bias_trim_tau_ps;
+  real bias_wake_ps;
   real pump_vctl [PUMP_POINTS];
   real pump_up [GROUPS][PUMP_POINTS];
   real pump_dn [GROUPS][PUMP_POINTS];
@@ -48,7 +49,7 @@ module mdll_model (
   // state
   real t_last;
   real v_state;
-  real y1, y2;
+  real replica_ua, trim_set_ua, trim_ua, ramp_charge;
   real t_wake;
   logic bias_on;
   real t_ref_prev, period_ps;
@@ -57,6 +58,8 @@ module mdll_model (
   real preset_level;
   real t_up, t_dn;
   int trace_fd;
+  int bias_fd;
+  real bias_sample_ps;
   real t_pump_rise;
   bit settled_start;
   bit pump_seen;
@@ -159,9 +162,11 @@ module mdll_model (
       line_c1[b] = get($sformatf("line_%02d_c1", b));
       line_c2[b] = get($sformatf("line_%02d_c2", b));
     end
-    bias_tau1_ps = get("bias_tau1_ps");
-    bias_tau2_ps = get("bias_tau2_ps");
-    bias_weight1 = get("bias_weight1");
+    bias_replica_ratio = get("bias_replica_ratio");
+    bias_replica_tau_ps = get("bias_replica_tau_ps");
+    bias_trim_gain = get("bias_trim_gain");
+    bias_trim_delay_ps = get("bias_trim_delay_ps");
+    bias_trim_tau_ps = get("bias_trim_tau_ps");
     bias_wake_ps = get("bias_wake_ps");
     for (int k = 0; k < PUMP_POINTS; k++) begin
       pump_vctl[k] = get($sformatf("pump_vctl_%0d", k));
@@ -174,7 +179,8 @@ module mdll_model (
     retime_window_ps = get("retime_window_ps");
     gate_ps = get("gate_ps");
     tap_ps = get("tap_ps");
-    if (c_loop_ff <= 0 || cs_ff <= 0 || cs_slow_ff <= 0 || i_norm_ua <= 0 || bias_tau1_ps <= 0 || bias_tau2_ps <= 0 ||
+    if (c_loop_ff <= 0 || cs_ff <= 0 || cs_slow_ff <= 0 || i_norm_ua <= 0 || bias_replica_ratio < 0 ||
+        bias_replica_tau_ps <= 0 || bias_trim_gain < 0 || bias_trim_delay_ps < 0 || bias_trim_tau_ps <= 0 ||
         bias_wake_ps <= 0 || line_x_max <= line_x_min)
       $fatal(1, "mdll_model: a parameter is out of its range");
     for (int k = 1; k < PUMP_POINTS; k++)
@@ -186,6 +192,14 @@ module mdll_model (
       trace_fd = $fopen(trace, "w");
       if (trace_fd == 0) $fatal(1, "mdll_model: cannot write %s", trace);
       $fdisplay(trace_fd, "time_ps phase_error_ps vctl_v band pump");
+    end
+    bias_fd = 0;
+    if ($value$plusargs("model_bias_trace=%s", trace)) begin
+      bias_fd = $fopen(trace, "w");
+      if (bias_fd == 0) $fatal(1, "mdll_model: cannot write %s", trace);
+      $fdisplay(bias_fd, "time_ps starve_ua vctl_v event");
+      bias_sample_ps = 20.0;
+      void'($value$plusargs("model_bias_sample_ps=%f", bias_sample_ps));
     end
   endtask
 
@@ -239,15 +253,31 @@ module mdll_model (
     return (period_ps > 0) ? cs_at(period_ps) * v / period_ps * 1.0e3 : 0.0;
   endfunction
 
+  // vctl across the replica resistor, bias_replica_ratio times C_s f_ref vctl at 500 MHz
+  function automatic real replica_target_ua(real v);
+    return bias_replica_ratio * cs_ff * v / 2000.0 * 1.0e3;
+  endfunction
+
   function automatic real starve_ua(real t);
     real envelope;
     envelope = !bias_on ? 0.0 : settled_start ? 1.0
              : 1.0 - $exp(-(t - t_wake) / (bias_wake_ps / $ln(50.0)));
-    return envelope * (bias_weight1 * y1 + (1.0 - bias_weight1) * y2);
+    return envelope * clamp(replica_ua + trim_ua, 0.0, 1.0e9);
   endfunction
 
   function automatic real pole(real y, real u, real rate, real tau, real dt);
     return u + rate * dt - rate * tau + (y - u + rate * tau) * $exp(-dt / tau);
+  endfunction
+
+  function automatic real pole_integral(real y, real u, real rate, real tau, real dt);
+    return u * dt + rate * dt * dt / 2.0 - rate * tau * dt + (y - u + rate * tau) * tau * (1.0 - $exp(-dt / tau));
+  endfunction
+
+  // replica at its level and the trim holding the rest of the target
+  function automatic void settle_bias();
+    replica_ua = replica_target_ua(v_state);
+    trim_set_ua = target_ua(v_state) - replica_ua;
+    trim_ua = trim_set_ua;
   endfunction
 
   // brings vctl and the bias poles from t_last to t under the pin state held since t_last
@@ -265,9 +295,11 @@ module mdll_model (
     end
     v_end = clamp(v_state + rate * dt, 0.0, vdd);
     if (dt > 0) rate = (v_end - v_state) / dt;
-    u = target_ua(v_state);
-    y1 = pole(y1, u, target_ua(rate), bias_tau1_ps, dt);
-    y2 = pole(y2, u, target_ua(rate), bias_tau2_ps, dt);
+    u = replica_target_ua(v_state);
+    ramp_charge += pole_integral(replica_ua, u, replica_target_ua(rate), bias_replica_tau_ps, dt)
+                 + pole_integral(trim_ua, trim_set_ua, 0.0, bias_trim_tau_ps, dt);
+    replica_ua = pole(replica_ua, u, replica_target_ua(rate), bias_replica_tau_ps, dt);
+    trim_ua = pole(trim_ua, trim_set_ua, 0.0, bias_trim_tau_ps, dt);
     v_state = v_end;
     t_last = t;
     vctl = v_state;
@@ -333,6 +365,24 @@ module mdll_model (
     end
   endtask
 
+  // sampled trim
+
+  // the ramp of the period just ended against the target; the integrator takes a charge, so
+  // the step per period grows with the period
+  function automatic real trim_step_ua();
+    return bias_trim_gain * period_ps / 2000.0 * (target_ua(v_state) - ramp_charge / period_ps);
+  endfunction
+
+  task automatic trim_after(real step_ua);
+    fork
+      begin
+        #(bias_trim_delay_ps);
+        advance($realtime);
+        trim_set_ua += step_ua;
+      end
+    join_none
+  endtask
+
   // edge paths
 
   task automatic launch(bit line_path);
@@ -369,8 +419,10 @@ module mdll_model (
     t_last = 0.0;
     v_state = 0.0;
     vctl = 0.0;
-    y1 = 0.0;
-    y2 = 0.0;
+    replica_ua = 0.0;
+    trim_set_ua = 0.0;
+    trim_ua = 0.0;
+    ramp_charge = 0.0;
     bias_on = 0;
     t_wake = 0.0;
     t_ref_prev = -1.0;
@@ -396,11 +448,13 @@ module mdll_model (
     if (t_ref_prev >= 0) begin
       if (settled_start && period_ps == 0.0) begin
         period_ps = $realtime - t_ref_prev;
-        y1 = target_ua(v_state);
-        y2 = y1;
+        settle_bias();
       end
       period_ps = $realtime - t_ref_prev;
+      if (bias_on && t_wake <= t_ref_prev) trim_after(trim_step_ua());
     end
+    ramp_charge = 0.0;
+    bias_line(1);
     t_ref_prev = $realtime;
   end
 
@@ -411,7 +465,11 @@ module mdll_model (
   always @(bias_en) begin
     advance($realtime);
     bias_on = (bias_en === 1'b1);
-    if (bias_on) t_wake = $realtime;
+    // the wake is the envelope alone, so the bias starts settled at the present vctl
+    if (bias_on) begin
+      t_wake = $realtime;
+      settle_bias();
+    end
   end
 
   // presets pull vctl to the ladder taps, which are dead while the bias is off
@@ -422,10 +480,8 @@ module mdll_model (
     if (preset_q) begin
       v_state = preset_level;
       vctl = v_state;
-      if (settled_start && !pump_seen) begin
-        y1 = target_ua(v_state);
-        y2 = y1;
-      end
+      if (settled_start && !pump_seen || bias_on && $realtime == t_wake) settle_bias();
+      bias_line(2);
     end
   end
 
@@ -461,6 +517,26 @@ module mdll_model (
     end
   end
 
-  final if (trace_fd != 0) $fclose(trace_fd);
+  // event 0 is a sample, 1 a reference edge and 2 a preset
+  function automatic void bias_line(int event_kind);
+    if (bias_fd != 0) $fdisplay(bias_fd, "%.3f %.9f %.6f %0d", $realtime, starve_ua($realtime), v_state, event_kind);
+  endfunction
+
+  // starve current at a fixed step, for the unit tests of the bias. The samples split the
+  // pump's intervals, so a loop run with this trace differs slightly from one without
+  initial begin
+    #0;
+    if (bias_fd != 0)
+      forever begin
+        advance($realtime);
+        bias_line(0);
+        #(bias_sample_ps);
+      end
+  end
+
+  final begin
+    if (trace_fd != 0) $fclose(trace_fd);
+    if (bias_fd != 0) $fclose(bias_fd);
+  end
 
 endmodule

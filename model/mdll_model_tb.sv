@@ -18,6 +18,7 @@ module mdll_model_tb;
   int step_cycles = 0;
   int code = 6;
   int retune = -1;
+  int bias_steps = 0;
   string preset = "mid";
 
   mdll_model u_model (
@@ -53,6 +54,7 @@ module mdll_model_tb;
     void'($value$plusargs("step_cycles=%d", step_cycles));
     void'($value$plusargs("delay_scale=%f", delay_scale));
     void'($value$plusargs("retune=%d", retune));
+    void'($value$plusargs("bias_steps=%d", bias_steps));
     band = code[4:0];
 
     cycles(2);
@@ -61,6 +63,17 @@ module mdll_model_tb;
     pre_hi = (preset == "hi");
     pre_mid = (preset == "mid");
     cycles(wake_cycles);
+
+    // the bias alone: the preset steps vctl from vmid to vhi, then the period steps, each
+    // followed by bias_steps cycles
+    if (bias_steps > 0) begin
+      pre_mid = 0;
+      pre_hi = 1;
+      cycles(bias_steps);
+      period_ps = step_period_ps;
+      cycles(bias_steps);
+      $finish;
+    end
 
     // pairing: line first, detector one cycle later
     en_line = 1;

@@ -115,17 +115,67 @@ def test_middle_band():
         fit.middle_band(d_hi, d_lo, 2000)
 
 
-def test_bias_step_fit():
-    period = 2e-9
-    tau1, tau2, weight = 0.6e-9, 12e-9, 0.85
+BIAS_PERIOD = 2e-9
+BIAS_TRUTH = {"ratio": 1.2, "replica_tau": 1.2e-9, "gain": 0.4, "trim_delay": 0.35e-9, "trim_tau": 1.4e-9}
+
+
+def synthetic_bias(**changes):
+    # a step up and back of 2 uA on 10 uA, both on reference edges as in the bias deck, with ripple
+    truth = {**BIAS_TRUTH, **changes}
+    period = BIAS_PERIOD
     time = np.arange(0, 120e-9, 5e-12)
-    t_step = 20e-9
-    ripple = 0.03 * np.sin(2 * np.pi * time / period)
-    value = 10 + 2 * np.where(time > t_step, fit.two_pole_step(time - t_step, tau1, tau2, weight), 0) + ripple
-    got = fit.fit_bias_step(time, value, [(t_step, 10.0, 12.0, 40)], period)
-    assert got[0] == pytest.approx(tau1, rel=0.05)
-    assert got[1] == pytest.approx(tau2, rel=0.05)
-    assert got[2] == pytest.approx(weight, abs=0.02)
+    edges = period * np.arange(61)
+    parameters = [truth[name] for name in ("ratio", "replica_tau", "gain", "trim_delay", "trim_tau")]
+    value = 10 + 0.03 * np.sin(2 * np.pi * time / period)
+    for at, size in ((20e-9, 2.0), (70e-9, -2.0)):
+        value = value + size * fit.sampled_bias_step(time - at, edges - at, period, *parameters)
+    steps = [(20e-9, 10.0, 12.0, 19), (70e-9, 12.0, 10.0, 19)]
+    return time, value, steps, period, edges
+
+
+def test_sampled_bias_step_parts():
+    offset = np.linspace(-2e-9, 40e-9, 4201)
+    edges = BIAS_PERIOD * np.arange(-1, 21)
+    replica = fit.sampled_bias_step(offset, edges, BIAS_PERIOD, 0.7, 1e-9, 0.0, 0.3e-9, 1e-9)
+    assert replica == pytest.approx(0.7 * (1 - np.exp(-np.maximum(offset, 0) / 1e-9)), abs=1e-12)
+    # no replica: the trim alone takes gain of the shortfall, after the first edge and its delay
+    trim = fit.sampled_bias_step(offset, edges, BIAS_PERIOD, 0.0, 1e-9, 0.5, 0.3e-9, 1e-15)
+    assert trim[offset < 2.3e-9] == pytest.approx(0, abs=1e-12)
+    assert np.interp(4.0e-9, offset, trim) == pytest.approx(0.5, abs=1e-9)
+    # the second edge's period held no trim for its first 0.3 ns and 0.5 after it
+    assert np.interp(6.0e-9, offset, trim) == pytest.approx(0.5 + 0.5 * (1 - 0.5 * 1.7 / 2), abs=1e-5)
+    assert trim[-1] == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("changes", [{}, {"ratio": 0.7, "gain": 0.9}, {"gain": 0.8}, {"ratio": 2.4}])
+def test_sampled_bias_fit_recovers_replica_and_trim(changes):
+    truth = {**BIAS_TRUTH, **changes}
+    got = fit.fit_sampled_bias(*synthetic_bias(**changes))
+    for name, value in truth.items():
+        assert got[name] == pytest.approx(value, rel=0.02), name
+    assert got["rms"] < 0.005
+
+
+def test_sampled_bias_fit_refuses_bad_input():
+    time, value, steps, period, edges = synthetic_bias()
+    # the steps given the wrong sign
+    swapped = [(at, after, before, span) for at, before, after, span in steps]
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time, value, swapped, period, edges)
+    garbled = value.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time, garbled, steps, period, edges)
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time, value, [], period, edges)
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time, value, steps, period, edges[:5])
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time[:10000], value, steps, period, edges)
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time[:10000], value[:10000], steps, period, edges)
+    with pytest.raises(BenchError):
+        fit.fit_sampled_bias(time, value, [(20e-9, 10.0, 10.0, 19)], period, edges)
 
 
 def test_wake_cycles_worst_of_both_orders():

@@ -71,10 +71,11 @@ def settle(model_tb, tmp_path, *extra, params=PARAMS, band=6):
 
 
 def decay_against_gain(model_tb, tmp_path, band):
-    # a bias much faster than the reference, so that only the line and the input buffer act;
-    # the band takes band 6's line so that only its pump group differs
+    # a replica much faster than the reference that carries the whole target, and no trim, so
+    # that only the line and the input buffer act; the band takes band 6's line so that only
+    # its pump group differs
     table = model.read_params(PARAMS)
-    table.update(bias_tau1_ps=1.0, bias_tau2_ps=1.0)
+    table.update(bias_replica_ratio=1.0, bias_replica_tau_ps=1.0, bias_trim_gain=0.0)
     for index in range(3):
         table[f"line_{band:02d}_c{index}"] = table[f"line_06_c{index}"]
     fast = tmp_path / "fast.txt"
@@ -116,6 +117,52 @@ def test_pump_follows_the_band_group(model_tb, tmp_path, band, tolerance):
 def test_band_change_with_pump_on_is_flagged(model_tb, tmp_path):
     error, failures = settle(model_tb, tmp_path, "+preset=mid", "+settle=30", "+retune=9")
     assert failures == 1
+
+
+def bias_steps(model_tb, tmp_path, params):
+    trace = tmp_path / "bias.txt"
+    result = run(model_tb, f"+model_params={params}", f"+model_bias_trace={trace}", "+wake=40",
+                 "+bias_steps=30", "+step_period_ps=2020", cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, current, vctl, event = np.loadtxt(trace, skiprows=1, unpack=True)
+    return time, current, event
+
+
+def test_bias_follows_the_fitted_equations(model_tb, tmp_path):
+    # the model's starve current after a vctl step and after a period step, against the
+    # equations that the model bench fits to the bias block
+    table = model.read_params(PARAMS)
+    time, current, event = bias_steps(model_tb, tmp_path, PARAMS)
+    samples = event == 0
+    edges = time[event == 1]
+    t_vctl = time[event == 2][-1]
+    trim = [table[name] for name in ("bias_replica_tau_ps", "bias_trim_gain", "bias_trim_delay_ps",
+                                      "bias_trim_tau_ps")]
+
+    def target(v, period):
+        return fit.cs_at(table["cs_ff"], table["cs_slow_ff"], period) * v / period * 1e3
+
+    # vctl from vmid to vhi: the replica takes its ratio at once, the trim the rest by periods
+    before, after = target(table["vmid"], 2000), target(table["vhi"], 2000)
+    first_long = edges[np.flatnonzero(np.diff(edges) > 2010)[0]]
+    keep = samples & (time > t_vctl - 1000) & (time < first_long)
+    offset = time[keep] - t_vctl
+    expected = fit.sampled_bias_step(offset, edges - t_vctl, 2000.0, table["bias_replica_ratio"], *trim)
+    got = (current[keep] - before) / (after - before)
+    assert np.abs(got - expected).max() < 1e-3
+    assert np.abs(got[offset > 40000] - 1).max() < 1e-3
+
+    # the period from 2000 to 2020 ps at vhi: no replica part, and nothing but what is left of
+    # the vctl step before the first long period has ended
+    before, after = target(table["vhi"], 2000), target(table["vhi"], 2020)
+    keep = samples & (time > first_long - 1000)
+    offset = time[keep] - first_long
+    gain = trim[1] * 2020 / 2000
+    expected = fit.sampled_bias_step(offset, edges - first_long, 2020.0, 0.0, trim[0], gain, *trim[2:])
+    got = (current[keep] - before) / (after - before)
+    assert np.abs(got - expected).max() < 1e-3
+    assert np.abs(got[offset < 2020]).max() < 1e-4
+    assert np.abs(got[-1] - 1) < 1e-3
 
 
 @pytest.fixture(scope="module")

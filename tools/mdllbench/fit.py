@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import numpy as np
@@ -227,47 +228,105 @@ def wake_cycles(averages, settled, tolerance=0.02):
     return int(bad[-1] + 1) if bad.size else 0
 
 
-def two_pole_step(t, tau1, tau2, weight):
-    t = np.maximum(t, 0.0)
-    return 1.0 - weight * np.exp(-t / tau1) - (1.0 - weight) * np.exp(-t / tau2)
+# a step response fitted this badly is not the bias's, for example a step given the wrong sign
+MAX_BIAS_RMS = 0.5
 
 
-def fit_bias_step(time, value, steps, period, oversample=8):
-    """Fit the normalised step responses of the starve current with two shared poles.
+def _filtered_integral(at, size, tau, low, high):
+    # integral over [low, high] of a step of `size` at `at` through one pole
+    low = max(low, at)
+    if high <= low:
+        return 0.0
+    return size * (high - low + tau * (math.exp(-(high - at) / tau) - math.exp(-(low - at) / tau)))
 
-    steps: list of (t_step, before, after, span_cycles), before and after the settled values.
-    The data and the model are both averaged over a sliding reference period, which removes the
-    switched-capacitor ripple. Returns (tau1, tau2, weight, rms) in seconds.
+
+def sampled_bias_step(offset, edges, period, ratio, replica_tau, gain, trim_delay, trim_tau):
+    """Starve current after a unit step of the target at offset 0, as mdll_model builds it.
+
+    The replica takes `ratio` of the step through one pole. At every reference edge after the
+    step the trim takes `gain` times the shortfall of the last period's mean current from the
+    target, trim_delay after the edge, through a pole of its own. edges and offset are times from
+    the step, in the unit of period.
     """
-    kernel = np.ones(400) / 400
+    steps = [(0.0, ratio, replica_tau)]
+    for edge in np.sort(np.asarray(edges, dtype=float)):
+        if edge <= 0:
+            continue
+        if edge > offset[-1]:
+            break
+        mean = sum(_filtered_integral(at, size, tau, edge - period, edge) for at, size, tau in steps) / period
+        steps.append((edge + trim_delay, gain * (1.0 - mean), trim_tau))
+    out = np.zeros(len(offset))
+    for at, size, tau in steps:
+        out += size * (1.0 - np.exp(-np.maximum(offset - at, 0.0) / tau))
+    return out
+
+
+def _sliding_mean(values, width):
+    total = np.concatenate(([0.0], np.cumsum(values)))
+    return (total[width:] - total[:-width]) / width
+
+
+def fit_sampled_bias(time, value, steps, period, edges, oversample=8):
+    """Fit the replica and trim of the sampled bias to the starve current after control steps.
+
+    steps: list of (t_step, before, after, span_cycles), before and after the settled values;
+    edges: the reference edges of the bias clock. The data and the model are both averaged over
+    a sliding reference period, which removes the switched-capacitor ripple. Returns a dict of
+    ratio, replica_tau, gain, trim_delay, trim_tau (times in seconds) and rms.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.size < 2 or time.size != value.size or np.any(np.diff(time) <= 0):
+        raise BenchError("the bias record has no rising time axis of the length of its values")
+    if not np.all(np.isfinite(value)):
+        raise BenchError("the bias record holds a value that is not a number")
+    if not steps:
+        raise BenchError("no control step to fit the bias on")
+    width = 400
     cases = []
     for t_step, before, after, span in steps:
-        if after == before:
+        if not (np.isfinite(before) and np.isfinite(after)) or after == before:
             raise BenchError("the control step moved no current")
-        grid = np.arange(t_step - period, t_step + (span + 1) * period, period / 400)
+        if span < 4:
+            raise BenchError(f"{span} cycles after the control step, at least 4 needed")
+        if t_step - period < time[0] or t_step + (span + 1) * period > time[-1]:
+            raise BenchError("the record does not cover the control step")
+        after_step = edges[(edges > t_step) & (edges < t_step + span * period)]
+        if after_step.size < span - 1:
+            raise BenchError(f"{after_step.size} reference edges in the {span} cycles after the step")
+        grid = np.arange(t_step - period, t_step + (span + 1) * period, period / width)
         data = (np.interp(grid, time, value) - before) / (after - before)
-        ends = grid[399:]
+        if abs(np.mean(data[:width])) > 0.25 or abs(np.mean(data[-width:]) - 1) > 0.25:
+            raise BenchError(f"the current at the step of {t_step * 1e9:.3f} ns does not move between the given levels")
+        ends = grid[width - 1:]
         sample = t_step + period * np.arange(1, span * oversample + 1) / oversample
-        measured = np.interp(sample, ends, np.convolve(data, kernel, mode="valid"))
-        cases.append((grid - t_step, ends, sample, measured))
+        measured = np.interp(sample, ends, _sliding_mean(data, width))
+        cases.append((grid - t_step, ends, sample, measured, edges - t_step))
 
-    def residual(p):
+    # times in periods, because the solver's difference step is relative only above one
+    scale = np.array([1.0, period, 1.0, period, period])
+
+    def residual(q):
         out = []
-        for offset, ends, sample, measured in cases:
-            model = np.convolve(two_pole_step(offset, p[0], p[1], p[2]), kernel, mode="valid")
+        for offset, ends, sample, measured, relative in cases:
+            model = _sliding_mean(sampled_bias_step(offset, relative, period, *(q * scale)), width)
             out.append(np.interp(sample, ends, model) - measured)
         return np.concatenate(out)
 
+    bounds = ([0.0, 0.01, 0.0, 0.0, 0.01], [3.0, 10.0, 2.5, 2.0, 20.0])
     best = None
-    for start in ((0.3 * period, 5 * period, 0.8), (period, 10 * period, 0.9), (0.1 * period, 3 * period, 0.7)):
-        result = least_squares(residual, start,
-                               bounds=([period / 100, period / 100, 0.0], [50 * period, 500 * period, 2.0]))
+    for ratio, gain, delay, trim_tau in itertools.product((0.8, 1.4), (0.3, 0.8), (0.2, 1.0), (0.3, 1.5)):
+        result = least_squares(residual, [ratio, 0.5, gain, delay, trim_tau], bounds=bounds)
         if best is None or result.cost < best.cost:
             best = result
-    tau1, tau2, weight = best.x
-    if tau2 < tau1:
-        tau1, tau2, weight = tau2, tau1, 1.0 - weight
-    return float(tau1), float(tau2), float(weight), float(np.sqrt(np.mean(best.fun ** 2)))
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if rms > MAX_BIAS_RMS:
+        raise BenchError(f"the replica and trim fit leaves {rms:.2f} of the step, more than {MAX_BIAS_RMS}")
+    ratio, replica_tau, gain, trim_delay, trim_tau = (float(x) for x in best.x * scale)
+    return {"ratio": ratio, "replica_tau": replica_tau, "gain": gain, "trim_delay": trim_delay,
+            "trim_tau": trim_tau, "rms": rms}
 
 
 # drift and relock
@@ -308,7 +367,7 @@ def relock_cycles(times_ps, errors_ps, wake_ps, period_ps, tolerance_ps=5.0, fin
 
 
 def bias_response(run):
-    """Wake cycles and the two-pole step fit from a bias run (blocks.run_bias)."""
+    """Wake cycles and the replica and trim fit from a bias run (blocks.run_bias)."""
     record, period = run.record, run.period
     time = record.time
     copies = [np.abs(record.column(name)) for name in ("i(vcopy)", "i(vsp)", "i(vsn)")]
@@ -328,8 +387,10 @@ def bias_response(run):
         end = t_next if t_next is not None else time[-1]
         after = cycle_averages(time, stage, end - 5 * period, period, 4).mean()
         steps.append((t_step, before, after, int((end - t_step) / period) - 6))
-    tau1, tau2, weight, rms = fit_bias_step(time, stage, steps, period)
-    return {"wake_cycles": wake, "tau1": tau1, "tau2": tau2, "weight": weight, "fit_rms": rms}
+    # the deck's bias clock rises at every whole period from zero
+    edges = period * np.arange(int(time[-1] / period) + 2)
+    fitted = fit_sampled_bias(time, stage, steps, period, edges)
+    return {"wake_cycles": wake, **fitted}
 
 
 def model_parameters(vdd, bias, bias_fit, pumps, detector, runs, period_ps=2000.0):
@@ -354,9 +415,13 @@ def model_parameters(vdd, bias, bias_fit, pumps, detector, runs, period_ps=2000.
     for band in range(BANDS):
         for index, value in enumerate(coefficients[band]):
             values[f"line_{band:02d}_c{index}"] = value
-    values["bias_tau1_ps"] = bias_fit["tau1"] * 1e12
-    values["bias_tau2_ps"] = bias_fit["tau2"] * 1e12
-    values["bias_weight1"] = bias_fit["weight"]
+    # the model takes both at 500 MHz: the replica current is fixed by vctl and the trim's step
+    # is a charge, so each goes with the period of the bias run
+    values["bias_replica_ratio"] = bias_fit["ratio"] * FAST_PS / (bias.period * 1e12)
+    values["bias_replica_tau_ps"] = bias_fit["replica_tau"] * 1e12
+    values["bias_trim_gain"] = bias_fit["gain"] * FAST_PS / (bias.period * 1e12)
+    values["bias_trim_delay_ps"] = bias_fit["trim_delay"] * 1e12
+    values["bias_trim_tau_ps"] = bias_fit["trim_tau"] * 1e12
     values["bias_wake_ps"] = max(bias_fit["wake_cycles"], 1) * bias.period * 1e12
     # the levels are held by the bench, the same for every group; the base group's are kept
     starve = starve_ua(cs_ff, pumps[1].vctl, period_ps)

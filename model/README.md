@@ -4,7 +4,13 @@
 
 ## Equations
 
-The bias forces vctl across a switched-capacitor resistor clocked by the buffered reference, so its target current is I = C_s·f_ref·vctl, with f_ref taken from the last two reference edges. At equal C_s·f_ref·vctl the line runs slower with the bias clocked at 500 MHz than at 300 MHz (by 13 to 15% on the blocks of the first model runs), so C_s is an effective value fitted at both clocks and taken on a straight line in the period between them. The starve current follows the target through two real poles, I_s = w·y1 + (1 − w)·y2 with y_i' = (I − y_i)/τ_i, and after bias_en rises it is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. With bias_en low the starve current is zero and the ladder taps are dead.
+The bias forces vctl across a switched-capacitor resistor clocked by the buffered reference, so its target current is I = C_s·f_ref·vctl, with f_ref taken from the last two reference edges. At equal C_s·f_ref·vctl the line runs slower with the bias clocked at 500 MHz than at 300 MHz (by 13 to 15% on the blocks of the first model runs), so C_s is an effective value fitted at both clocks and taken on a straight line in the period between them. The bias block reaches that target in two parts, and the model follows both. The replica forces vctl across a resistor, so its current is I_r = ρ·C_s·vctl/2000 ps whatever the reference rate, and the starve current takes it through one pole, y_r' = (I_r − y_r)/τ_r. The trim holds the rest. At every reference edge the ramp of the period just ended is compared with vctl, and the trim's set value moves by
+
+ΔI_t = g·(T/2000 ps)·(I − Q/T)
+
+a time d after the edge, where T is that period, I the target at the edge and Q the charge of the starve current over the period. The factor T/2000 ps is there because the integrator takes a charge, I·T − Q, once a period. The trim follows its set value through a pole of its own, y_t' = (I_t − y_t)/τ_t, and the starve current is y_r + y_t. A control step therefore reaches the line at once through the replica (the share ρ of it) and the remainder a period at a time, while a step of the reference period, which leaves vctl and the replica alone, reaches it only after the first long period has ended.
+
+When bias_en rises, the replica and the trim start at their settled values (I_r and I − I_r at the present vctl) and the starve current is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. The trim takes no step from a period in which the bias was off. With bias_en low the starve current is zero and the ladder taps are dead.
 
 The delay of the nine line stages is a fit per band against the starve current, ln D = c0 + c1·x + c2·x² with x = ln(I_s/I_norm), straight in log-log outside the fitted range, and multiplied by the `delay_scale` pin. One stage is D/9. Each stage delay is taken from the starve current at the middle of its transition. The line path is the gate, the two stages of the input buffer, the nine line stages and a tap; the replica path is the gate, two stages and a tap. A correction made at a comparison has already missed the input buffer of the edge then entering the line, so 2/9 of it reaches the comparison one cycle later. An edge that meets a starve current under 0.1% of I_norm is dropped.
 
@@ -24,14 +30,17 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 | c_loop_ff | loop capacitance, from one pump pulse into the free control node |
 | i_norm_ua, line_x_min, line_x_max | current of x = 0 and the fitted range of x |
 | line_NN_c0, line_NN_c1, line_NN_c2 | delay fit of band NN (00 to 31) |
-| bias_tau1_ps, bias_tau2_ps, bias_weight1 | poles of the bias after a control step |
+| bias_replica_ratio | replica current ρ over C_s·f_ref·vctl at 500 MHz |
+| bias_replica_tau_ps | pole τ_r of the replica part |
+| bias_trim_gain | share g of the period's shortfall that the trim takes, at 500 MHz |
+| bias_trim_delay_ps, bias_trim_tau_ps | delay d of the trim step after its reference edge, and its pole τ_t |
 | bias_wake_ps | time from bias_en until the starve current is within 2% |
 | pump_vctl_K | the five control levels of the pump runs (K = 0 to 4) |
 | pumpG_up_K, pumpG_dn_K | pump currents over the starve current at those levels for band group G: bands 0-3, 4-11 and 12-31 (G = 0 to 2) |
 | pfd_reset_ps, retime_window_ps | detector reset pulse and retime window |
 | gate_ps, tap_ps | reference gate and tap delays, common to both paths |
 
-Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does.
+Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does. `+model_bias_trace=FILE` writes the starve current every `+model_bias_sample_ps` (20 ps by default) and at every reference edge and preset. These samples split the pump's intervals, so it serves the bias tests and not the loop runs.
 
 The committed tables in params/ come from `make model-params`, which runs the model bench at tt, ss and ff. The bench fits the model from its own block runs at its corner, with the stair of the middle band and of the band that the loop bench holds there, and prints params_changed, the count of parameters of the committed table that differ from that fit (row model_table, at most 0). The loop and logic benches read the committed tables.
 
