@@ -446,12 +446,14 @@ module mdll_model (
   always @(posedge \ref ) begin
     advance($realtime);
     if (t_ref_prev >= 0) begin
-      if (settled_start && period_ps == 0.0) begin
+      // the target is known from the second edge on, so a bias woken before it starts there
+      if (period_ps == 0.0 && (settled_start || bias_on)) begin
         period_ps = $realtime - t_ref_prev;
         settle_bias();
+      end else begin
+        period_ps = $realtime - t_ref_prev;
+        if (bias_on && t_wake <= t_ref_prev) trim_after(trim_step_ua());
       end
-      period_ps = $realtime - t_ref_prev;
-      if (bias_on && t_wake <= t_ref_prev) trim_after(trim_step_ua());
     end
     ramp_charge = 0.0;
     bias_line(1);
