@@ -8,9 +8,9 @@ The bias forces vctl across a switched-capacitor resistor clocked by the buffere
 
 ΔI_t = g·(T/2000 ps)·(I − Q/T)
 
-a time d after the edge, where T is that period, I the target at the edge and Q the charge of the starve current over the period. The factor T/2000 ps is there because the integrator takes a charge, I·T − Q, once a period. The trim follows its set value through a pole of its own, y_t' = (I_t − y_t)/τ_t, and the starve current is y_r + y_t. A control step therefore reaches the line at once through the replica (the share ρ of it) and the remainder a period at a time, while a step of the reference period, which leaves vctl and the replica alone, reaches it only after the first long period has ended.
+a time d after the edge, where T is that period, I the target at the edge and Q the charge of the starve current over the period. The factor T/2000 ps is there because the integrator takes a charge, I·T − Q, once a period. The trim follows its set value through a pole of its own, y_t' = (I_t − y_t)/τ_t, and the starve current is y_r + y_t. A control step therefore reaches the line at once through the replica (the share ρ of it) and the remainder a period at a time, while a step of the reference period, which leaves vctl and the replica alone, reaches it only after the first long period has ended. The model bench fits ρ, τ_r, g, d and τ_t to the stage current of its bias block run after a 20 mV control step up and back at 500 MHz, model and run both averaged over a sliding reference period.
 
-When bias_en rises, the replica and the trim start at their settled values (I_r and I − I_r at the present vctl) and the starve current is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. The trim takes no step from a period in which the bias was off. With bias_en low the starve current is zero and the ladder taps are dead.
+When bias_en rises, the replica and the trim start at their settled values (I_r and I − I_r at the present vctl), or at the second reference edge if the period is not known by then, and the starve current is scaled by the wake envelope 1 − exp(−t·ln 50/t_wake), which is within 2% at t_wake. The trim takes no step from a period in which the bias was off. With bias_en low the starve current is zero and the ladder taps are dead.
 
 The delay of the nine line stages is a fit per band against the starve current, ln D = c0 + c1·x + c2·x² with x = ln(I_s/I_norm), straight in log-log outside the fitted range, and multiplied by the `delay_scale` pin. One stage is D/9. Each stage delay is taken from the starve current at the middle of its transition. The line path is the gate, the two stages of the input buffer, the nine line stages and a tap; the replica path is the gate, two stages and a tap. A correction made at a comparison has already missed the input buffer of the edge then entering the line, so 2/9 of it reaches the comparison one cycle later. An edge that meets a starve current under 0.1% of I_norm is dropped.
 
