@@ -225,8 +225,9 @@ Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=12
 Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=12
 Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=12
 Chb htb hbb {150f*cscale}
-* the held gate, with the output device's gate
-Cg g vss {60f*cscale}
+* the held gate, with the gates of both output devices. 30 fF, down from 60 fF when the
+* second device came, keeps the ff wake at 9 cycles
+Cg g vss {30f*cscale}
 
 * output device and diode
 * the output device and diode carry the stage starve current, 32 I_s, at the stage's own
