@@ -87,6 +87,19 @@ Cb3 cb3 vss {32.13f*cscale}
 Cb4 cb4 vss {64.5f*cscale}
 Cfb out vss {70.4f*cscale}
 
+* starve gate charge balance
+* a starve device's gate charge changes while it conducts, so an edge entering
+* the line pulls vbn up and vbp down through the bias's output resistance until
+* it leaves. the first edge after an idle ran with edges entering behind it and
+* none leaving ahead, and came out up to 11 ps early at tt. each cap takes the
+* opposite charge from the other inverter's starve node, which moves in the same
+* transition. caps matching the starve gate charge (2.65 and 3.7 fF) removed only
+* 40% of the gap, which falls in proportion to the cap, so they are 2.5 times that
+Ckn1 vbn sp2 {6.6f*cscale}
+Ckn2 vbn sp1 {6.6f*cscale}
+Ckp1 vbp sn1 {9.25f*cscale}
+Ckp2 vbp sn2 {9.25f*cscale}
+
 * wire loads
 Cwsp1 sp1 vss {cwire*cscale}
 Cwsn1 sn1 vss {cwire*cscale}
