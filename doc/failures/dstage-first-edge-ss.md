@@ -48,4 +48,52 @@ The sixth edge of code 16 fell after the end of that run, which now lasts three 
 | 21 | 3447.25 | 3457.19 | 9.94 | 3243.01 | 3249.90 | 6.89 |
 | 16 | 3016.18 | 3026.26 | 10.08 | 2818.72 | 2833.97 | 15.25 |
 
-At tt and ff the first edge after the idle is early by 6 to 15 ps at every code but 0, past the 5 ps of DR-37, while at ss it was within 0.9 ps at codes 0, 10 and 21. The early first edge at the faster corners has not been traced: the tied-off capacitors and the bias during the idle are the first places to look.
+At tt and ff the first edge after the idle is early by 6 to 15 ps at every code but 0, past the 5 ps of DR-37, while at ss it was within 0.9 ps at codes 0, 10 and 21.
+
+## Early first edge at tt and ff
+
+A starve device's gate charge changes while it conducts.
+At tt, with vbn and vbp at the bench's vlo levels, an nmos starve device takes 0.53 fC from vbn as its node sn rises by the 0.185 V of a transition, and a pmos one 0.68 fC from vbp as sp falls by 0.2 V.
+An edge entering the line therefore pulls vbn up and vbp down through the bias's output resistance, and gives the charge back when it leaves the line's end.
+In steady running the edges entering and leaving balance, but the first edge after an idle runs with edges entering behind it and none leaving ahead of it, so both its starve gates are stronger than for a steady edge.
+The gap grows with the number of edges that enter during the first edge's transit, which is why code 0 (one line delay under a period) shows about 1 ps.
+
+The probed copy of the first-edge deck at tt and 500 MHz (build/trace, ngspice by hand on the signoff netlist, 2026-12-23, schematic) shows it on the bias nodes.
+At code 31 the period mean of vbp was 0.35 to 0.41 mV above 319 mV in the three periods after the gate opened and 0.53 to 0.56 mV in the next three, and vbn 0.66 to 0.74 mV above 345 mV against 0.53 to 0.55 mV, with spikes of about 1.8 mV on both at each edge entering the input buffer.
+Just before each stage's input edge, the stage's own nodes (bank capacitors, starve nodes, band bit complements) differed by at most 0.1 mV between the first and the sixth edge at code 10, and vctl, the band bits and the held gate g moved by 0.1 mV at most.
+At code 31 the out node and its on capacitors had not quite settled from the previous falling edge (2.7 mV above vss), which makes a steady edge slightly earlier and accounts for the 2.2 ps that remains with the bias isolated.
+The runs below, all on the same deck at codes 0, 31 and 10, separate the paths (first edge minus the sixth, so a negative gap is an early first edge).
+
+| Variant | Code 0 (ps) | Code 31 (ps) | Code 10 (ps) |
+|---|---|---|---|
+| as built | -1.20 | -10.94 | -6.39 (signoff run) |
+| line starve gates from a 5 ns low-pass copy of the bias outputs (diagnostic only) | +0.17 | +2.19 | +0.46 (second edge) |
+| 4096-fin mos capacitors on vbp and vbn | -0.77 | -11.23 | -4.41 |
+| 12288-fin mos capacitors on vbp and vbn | -0.76 | -10.04 | -4.04 |
+| ramp device gate on a 5 ns low-pass copy of vbp | +1.14 | -14.72 | -4.15 |
+| output device gate on a fixed source, no trim | -1.38 | -10.03 | -4.29 |
+| charge-balance caps at 0.5 times the starve gate charge | -1.13 | -8.80 | -5.01 |
+
+Decoupling does not help, because a kick's area on the node is the charge times the output resistance whatever the capacitance, and the fill lasts a line delay, far longer than any practical time constant there.
+The bias loop's trim is not the cause either, since the gap stays with the ramp device blind to the line or the held gate replaced by a fixed source.
+
+## Fix for the early first edge
+
+Each stage balances the charge with four capacitors between a starve gate line and the starve node of the other inverter, which moves the other way in the same transition (vbn to sp1 and sp2, vbp to sn1 and sn2).
+Capacitors matching the starve gate charge (2.65 and 3.7 fF) left gaps of 1.0, 6.7, 3.3, 7.3 and 7.5 ps at codes 0, 31, 10, 21 and 16 at tt, and the gap fell in proportion to the capacitor, so the stage carries 2.5 times that (6.6 and 9.25 fF).
+The 500 MHz halves of `signoff sim signoff/mdll.toml first_edge --corner tt` and `--corner ff` on 2026-12-23 (schematic) then gave these delays from P0 to P9. The 300 MHz halves were stopped for run time, so first_edge_ps is not printed.
+
+| Code | tt first (ps) | tt sixth (ps) | tt gap (ps) | ff first (ps) | ff sixth (ps) | ff gap (ps) |
+|---|---|---|---|---|---|---|
+| 0 | 1545.17 | 1545.74 | -0.57 | 1384.16 | 1377.49 | +6.67 |
+| 31 | 4344.46 | 4345.02 | -0.56 | 4068.27 | 4069.14 | -0.87 |
+| 10 | 2432.99 | 2430.33 | +2.66 | 2251.43 | 2261.51 | -10.08 |
+| 21 | 3416.15 | 3414.36 | +1.79 | 3200.35 | 3195.04 | +5.31 |
+| 16 | 2996.37 | 2999.78 | -3.41 | 2779.07 | 2775.49 | +3.58 |
+
+Every code is within 5 ps at tt, but at ff codes 0, 10 and 21 are not, with code 0 now late, so the balance depends on the corner and one capacitor value does not hold it.
+The capacitors also load the starve nodes and speed the stage, by 1.7% at code 0 and 0.4% at code 31 at tt and by 3.8% at code 0 at ff, so the line bench, the band plan and the model tables have to be run again on this stage.
+The ss corner, the 300 MHz halves and the one-shot bench were not run on it.
+
+This stage is kept in the history as commit a100065 and is not in the macro's cells, which stay as they were until the stage has had its line, loop and model runs at every corner.
+The intervals in lock spread for the same reason, kicks of the line's own edges on the shared vbp and vbn (doc/failures/intervals-gate-kicks.md), so a lower output resistance of the bias at the stage gates, or a line run before each reading, is the route that does not depend on the corner.
