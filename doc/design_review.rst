@@ -496,8 +496,15 @@ noise and wire-load work.
        ``intervals`` row gives 2.32, 1.17 and 4.48 ps at tt, ss and ff on
        the rebuilt blocks in the two-run form, against 4.96, 3.66 and
        26.7 ps on the former bias (runs of 2026-12-23,
-       doc/cases/rebuilt-blocks.md); the model's bias is still the
-       two-pole fit (``bias_model`` in signoff/pending)
+       doc/cases/rebuilt-blocks.md). The model takes the bias as a
+       replica through one pole and a trim stepped once a reference
+       period, fitted by the model bench from its bias block run (tests
+       in tests/test_mdllbench.py and tests/test_model.py), and its period
+       step agrees with the transistors' within 11.7, 10.2 and 9.2% at tt,
+       ss and ff (loop bench model runs on the tables of ``make
+       model-params`` of 2026-12-23); the intervals' remaining spread is
+       the line's own kicks on the shared stage gates
+       (doc/failures/intervals-gate-kicks.md)
    * - DR-35
      - serious
      - The stage's delay sigma was estimated at about 5% of a stage. The

@@ -79,13 +79,13 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | band held (the middle band) | 9 | 2 | 13 |  |
-| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | 167 ps, 0.22 ps | 537 ps, 0.43 ps | at least 100 ps, at most 10 ps |
+| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | 167 ps, 0.22 ps | 539 ps, 0.40 ps | at least 100 ps, at most 10 ps |
 | transistor run: start vctl | 0.389 V | 0.335 V | 0.423 V |  |
 | first phase error, and the last before the step | -3.0 ps, -0.35 ps | -7.3 ps, -0.60 ps | -0.04 ps, -0.31 ps |  |
 | largest error over the 10 cycles before the step | 1.11 ps | 3.03 ps | 0.90 ps |  |
 | drift over the 8 cycles before the step | 0.09 ps a cycle | 0.20 ps a cycle | 0.08 ps a cycle |  |
 | first error after the step, less the pre-step mean | -20.5 ps | -19.9 ps | -20.3 ps |  |
-| model against transistors, period step | 39.0% (missed) | 11.4% | 54.8% (missed; 55.1% in the clean-clone CI run of 1062660, on the refitted ff table) | at most 20% |
+| model against transistors, period step | 11.7% | 10.2% | 9.2% | at most 20% |
 | corrections against the error (outside 2 ps) | 0 of 9 | 0 of 18 | 0 of 12 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
 | supply power at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW |
@@ -99,7 +99,7 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | ss | 222.15, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.62 ps |
 | ff | 222.08, 222.67, 220.73, 222.08, 223.46, 224.41, 223.02, 219.93, 221.55 ps |
 
-The model's period step misses at tt and ff because the transistors take the step a cycle later. After the step at tt they correct 3.6 ps in the first cycle, where the model corrects 11.3 ps. The model's bias is a two-pole step fit whose fast pole (0.67 ns at tt, weight 1.17) answers within the cycle, while the sampled bias trims its held gate once a period (bias_model in signoff/pending). At ss the fit is one slow pole pair, and the model agrees within 11.4%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. The bias's stage-current spread over the nine T/9 windows, 0.61 to 0.70% at tt and 1.01 to 1.09% at ff (bias bench), is 1.4 to 2.4 ps of a 222 ps stage, the size of these spreads.
+The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors correct 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the refitted tables of 2026-12-23 against the transistor runs of the same day (`loop.model_runs` on the records of `signoff sim signoff/mdll.toml loop --corner X -j 1`). With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup are not yet in the macro (doc/failures/intervals-gate-kicks.md).
 
 The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
 
@@ -113,12 +113,12 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 
 | pump current at the lock point | 100 µA | 112 µA | 52 µA |  |
 | loop gain a, with the input buffer term | 0.209 | 0.143 | 0.163 | 0.12 to 0.22 budget |
 | loop bandwidth | 18.7 MHz | 12.3 MHz | 14.2 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 48 cycles | 54 cycles (missed) | 43 cycles | at most 50 |
+| relock from standby, wake count 12 | 46 cycles | 55 cycles (missed) | 44 cycles | at most 50 |
 | bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
-| bias step fit: poles, weight of the first, rms | 0.67 and 10.81 ns, 1.17, 0.106 | 2.83 and 2.86 ns, 0.08, 0.022 | 0.56 and 8.08 ns, 1.41, 0.182 |  |
+| bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.235, 1.64 ns, 0.449, 0.32 ns, 0.0094 | 0.529, 1.92 ns, 0.322, 0.06 ns, 0.0074 | 1.818, 1.31 ns, 0.641, 0.93 ns, 0.015 |  |
 | model assertion failures | 0 | 0 | 0 | none |
 
-At ss the model starts the pump 39 cycles after the wake, after the controller has confirmed the band at vlo and vhi, and then acquires in 15 cycles. So relock misses there by 4 cycles, and a larger pump ratio moves it little: 7/6 and 8/6 of the group-0 ratio gave 52 and 50 cycles (doc/failures/cp-group-middle-band.md). The drift margins of these runs are 9.53%, 6.64% and 13.8% at tt, ss and ff, at least 1% required. Those drift runs settled vlo in 16 slots, and the bench now settles it in 4.
+The figures of this table are from the model bench runs of `make model-params` of 2026-12-23 on the sampled bias model, whose tables are committed. The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. At ss the model starts the pump 39 cycles after the wake, after the controller has confirmed the band at vlo and vhi, and then acquires. So relock misses there by 5 cycles (4 with the two-pole bias), and a larger pump ratio moves it little: 7/6 and 8/6 of the group-0 ratio gave 52 and 50 cycles (doc/failures/cp-group-middle-band.md). The drift margins of these runs are 9.53%, 6.64% and 13.8% at tt, ss and ff, at least 1% required. Those drift runs settled vlo in 16 slots, and the bench now settles it in 4.
 
 The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias and the 16-times stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake. With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
 

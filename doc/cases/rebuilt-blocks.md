@@ -142,3 +142,17 @@ The loop gain at tt falls below the plan's 0.12. The fitted sampling capacitor o
 ## One-shot readings
 
 With the code table taken from the line bench runs above, the oneshot bench at tt reads all 16 signs as the line bench does (`signoff sim signoff/mdll.toml oneshot --corner tt -j 1`, run of 2026-12-23), where the interim bias and the former banks read 8 of 16 late. The ss run on the same table was not finished this day, and ff still has no table.
+
+## Sampled bias in the model
+
+The model's bias was a two-pole fit of the stage current after a control step, whose fast pole answered a period step within the cycle. It now follows the circuit: a replica part, ρ·C_s·vctl/2000 ps through one pole, and a trim whose set value steps at every reference edge by a share g of the period's shortfall against C_s·f_ref·vctl, through a pole of its own (model/README.md). The model bench fits both parts to its bias block run, a 20 mV control step up and back at 500 MHz, and `make model-params` (2026-12-23) gave these fits, which are the committed tables.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| replica ratio ρ, replica pole | 1.235, 1637 ps | 0.529, 1924 ps | 1.818, 1306 ps |
+| trim gain a period, trim pole | 0.449, 320 ps | 0.322, 57 ps | 0.641, 925 ps |
+| rms of the step fit, as a share of the step (two-pole fit before) | 0.0094 (0.106) | 0.0074 (0.022) | 0.015 (0.182) |
+| model against transistors, period step (two-pole fit before) | 11.7% (39.0%) | 10.2% (11.4%) | 9.2% (54.8%) |
+| relock from standby (two-pole fit before) | 46 (48) cycles | 55 (54) cycles | 44 (43) cycles |
+
+The period-step figures are the loop bench's model runs on these tables against the transistor runs of `signoff sim signoff/mdll.toml loop --corner X -j 1` of the same day, on the same blocks. At tt the transistors correct 3.64, 8.31 and 7.04 ps in the first three cycles after the step, and the model 5.72, 7.95 and 5.43 ps, where the two-pole fit corrected 11.3 ps in the first. The fit's trim delay came out at zero at every corner, and the trim pole carries the lag. The model's own settling from the vlo preset over 80 cycles at ff does not stay within 5 ps of its final value in its last 20 comparisons, which the bench reports and no row judges. The logic bench meets its three rows on these tables with 467 checks (`signoff sim signoff/mdll.toml logic -j 1`, same day).
