@@ -48,7 +48,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.61%, 0.70% | 0.32%, 0.48% | 1.09%, 1.01% (missed) | at most 1% | bias bench |
 | drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% | model bench (schematic line runs, vlo settled in 16 slots) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
-| one-shot sign readings wrong | 0 of 16 (before the pump groups moved) | 2 of 16 | no table | none | oneshot bench, outside CI |
+| one-shot sign readings wrong | 0 of 16 (before the pump groups moved) | 2 of 16 | no reading (a reading run stopped at its time point 0) | none | oneshot bench, outside CI |
 | pump current over the bias reference current at vmid | 5.39 | 4.55 | 5.86 | 2.9 to 8.8 | pump bench |
 | band codes not slower than the code below, at vmid | 0 | 0 | 0 | none | stage bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
@@ -81,7 +81,7 @@ Several figures are still open, and every one stands in `signoff/pending` with i
 - The nine output intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup are not yet in the macro.
 - The bias spreads the stage current by 1.09% at ff against 1%.
 - Relock takes 55 cycles at ss.
-- The one-shot readings miss 2 of 16 at ss and have no table at ff. Their bench runs outside CI.
+- The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
 - The edge spacing under mismatch meets its row at 8.5 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −31.4 dBc.
 - The noise budget, the doubled wire loads and the logic's flow are not built, and the crossings, the search runs and the whole settling have not been run on the rebuilt blocks.

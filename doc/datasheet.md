@@ -131,7 +131,7 @@ The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 20
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up | 0.011% | 0.005% | 0.023% | |
 
-The pfdcp bench gives a static phase error of 1.06 ps at ss (run of 2026-12-23). The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). ff has no table. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The pfdcp bench gives a static phase error of 1.06 ps at ss (run of 2026-12-23). The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). The early first edge is traced to the line's own kicks on the shared stage gates (doc/failures/dstage-first-edge-ss.md). At ff the table comes from the ff line bench run of 2026-12-23, and the reading run at 300 MHz and vhi stopped at its initial time point with the time step too small on node ref (`make oneshot CORNER=ff`, run of 2026-12-23), so ff has no reading. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
@@ -206,7 +206,7 @@ On the rebuilt bias and the 16-times stage (runs of 2026-12-23 with other runs b
 | loop, two-run form: bias pre-run and transistor run | tt, ss, ff | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |
 | loop, whole settling at tt, band 11 (make lock, outside CI): settling and step runs | | 4497 s, 3678 s | | |
 | model, wall time | tt, ss, ff | 5341 s | 5397 s | 5765 s |
-| oneshot (make oneshot, outside CI) | | 5319 s | 5021 s | no table |
+| oneshot (make oneshot, outside CI) | | 5319 s | 5021 s | stopped at time 0 in one run |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
