@@ -620,7 +620,8 @@ noise and wire-load work.
        patched copies at tt, ss and ff (doc/datasheet.md, Bench times);
        tests/test_order.py for the band-order count
        (doc/failures/ci-block-benches-unused.md). On the rebuilt blocks the
-       whole clean-clone .ci/run of 1361c11 took 5330 s, with the spec
+       whole clean-clone .ci/run of 1361c11 took 5330 s, and that of 4cb076e
+       3830 s, with the spec
        check running ten benches at a time (doc/failures/ci-spacing-time.md)
    * - DR-40
      - serious
@@ -631,13 +632,14 @@ noise and wire-load work.
      - The search runs on transistors at tt, 300 and 500 MHz, once per
        change of the line or bias, outside CI (benches/search.toml, the
        loop bench's deck with the band override off). The runs of
-       2026-12-22, on the former bias and the first-cut stage and not yet
-       repeated on the rebuilt blocks, chose band 10 at 500 MHz against the
+       2026-12-22, on the former bias and the first-cut stage, chose band 10 at 500 MHz against the
        table's 11 and band
        17 at 300 MHz against 18, both reading c_lo low, and locked within
        0.08 and 0.53 ps with nine edges a cycle after 157 and 152 cycles of
        search. At 300 MHz the nine intervals spread by 46.9 ps with no
-       mismatch (DR-34).
+       mismatch (DR-34). On the rebuilt bias and the 16-times stage the 500 MHz
+       run of 2026-12-23 chose the table band 9 and locked within 0.19 ps
+       after 147 cycles of search; the 300 MHz run was stopped unfinished.
      - Search runs at 300 and 500 MHz (doc/datasheet.md, Search on
        transistors); tests/test_search.py for the table band, the codes
        read and the state counts

@@ -243,7 +243,7 @@ The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=3 signoff sim benches
 
 ## Search on transistors
 
-The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of the former bias and the first-cut stage; they have not been repeated on the rebuilt bias and the 16-times stage) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
+The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml search500 --corner tt` and `search300`, runs of 2026-12-22 on the schematic of the former bias and the first-cut stage, and the 500 MHz run again on 2026-12-23 on the rebuilt bias and the 16-times stage) close the whole macro on transistors at tt with the controller co-simulated and the band override off, so the logic reads the line's own first edges to choose the band. Each starts from a bias settled at vlo and the acquire preset of the register's reset value (vmid). The table band is the middle band that the committed model table of tt puts T in, from its line delays at vlo and vhi at the run's reference rate.
 
 | Figure | 500 MHz | 300 MHz |
 |---|---|---|
@@ -257,6 +257,8 @@ The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml se
 | CPU time of the run, one thread | 7554 s | 10191 s |
 
 At 500 MHz the readings place c_lo and c_hi each one code below the table (6 and 14 against 7 and 15), because the first edge through an idle line is slower than the line bench's steady delay (DR-37), and the band chosen is one code below the table's. At 300 MHz c_lo reads two codes low (8 against 10) and the band is again one code below the table's. Both runs lock with nine edges a cycle, but at 300 MHz the bias ripple (DR-34) spreads the nine intervals by 46.9 ps with no mismatch, three times the spacing limit. Each run took one thread for two to three hours beside other runs, and CI does not run them.
+
+On the rebuilt bias and the 16-times stage the 500 MHz run (`signoff sim benches/search.toml search500 --corner tt -j 1`, run of 2026-12-23 on the blocks of f7b830d, schematic) read codes 15, 7, 3, 5 and 4 at vlo, then 16, 8, 12, 14 and 13 at vhi, and confirmed band 9, which is the table band (c_lo 5 and c_hi 12, as in the table). It searched for 147 cycles, acquired for 19 and was locked 19 cycles after acquire began, with a largest phase error of 0.19 ps over the last 20 cycles, nine output edges in every cycle, 3.03 mW and a duty cycle of 52.75%. Its nine intervals (222.22, 222.52, 221.37, 222.06, 222.85, 223.33, 222.65, 221.02 and 221.98 ps) spread by 2.31 ps, as in the loop bench at tt. The run took 9749 s of one thread and its bias pre-run 414 s. The 300 MHz run on these blocks was stopped at 441 of 867 ns to give the cores to the model tables' refit, so it has no figure.
 
 ## Model
 

@@ -29,3 +29,5 @@ Three further changes take the spec check's tail and some CPU out; the rows' fig
 The same cut in the line bench (20 periods at 500 MHz and 12 at 300 MHz instead of 60 and 36, about 1900 s of one thread a corner against 53 minutes in CI) did not hold: the band tables moved by up to 0.12% at tt and 0.14% at ss, and at ff the replica starve current moved by 1.08% over the run, past the bench's 1% bound, so the ff run ended in errors. After a supply ramp the rebuilt bias settles more slowly than after its enable, which the bias bench times. The line bench keeps 60 and 36 periods.
 
 The clean-clone `.ci/run` of 1361c11 on 2026-12-23, with these changes and nothing else on the machine, exited 0 after 5330 s, 70 s inside the plan's 90 minutes: unit tests 66 s, spec check 4920 s (SIGNOFF OPEN, the same eleven failing items as in the run of 1062660, every one on the pending list), faults 332 s (PASS, 3 of 3). The model tables held: params_changed was 0 at tt, ss and ff with the new loop_band and loop_lock_vctl entries, and the loop bench's figures at tt were those of the run of 1062660 (a run of the loop bench at tt outside CI on the same commit gave every figure but the CPU times to the printed digits). All ten long benches started at once; the line decks ended at 54 to 56 minutes, the loop runs at 35, 42 and 53, and the block benches between 5 and 47 minutes. The model benches ended at 76, 77 and 82 minutes: their block runs at niceness 10 had little of the cores while the line and loop runs held them, and the 500 MHz scans, which the drift runs wait for, ended after the line decks. The margin is thin. The next shares to take out are the model bench's scans, which repeat the line bench's every band at both rates, and the line bench's 120 ns wake, which needs a start of the bias that settles as quickly as its enable does.
+
+The clean-clone `.ci/run` of 4cb076e on 2026-12-23, with the sampled bias model and its refitted tables, exited 0 after 3830 s: unit tests 86 s, spec check 3489 s (SIGNOFF OPEN, ten failing items, every one on the pending list) and faults 244 s (PASS, 3 of 3), with params_changed 0 at every corner. A search run on transistors at niceness 19 was beside it for its whole length and took the cores that the spec check's tail left idle. Why this run was 25 minutes shorter than that of 1361c11 on the same blocks and benches was not traced.
