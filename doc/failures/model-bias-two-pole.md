@@ -4,4 +4,4 @@ The model took the sampled bias as a two-pole step response to C_s·f_ref·vctl.
 
 The model now follows the circuit, with a replica part that follows vctl through one pole and a trim stepped once a reference period through a pole of its own (model/README.md). The model bench fits both to its bias block run, and the step fit's rms fell from 0.106, 0.022 and 0.182 of the step to 0.0094, 0.0074 and 0.015 at tt, ss and ff. On the tables of `make model-params` (2026-12-23) the period step agrees within 11.7%, 10.2% and 9.2%, and the clean-clone CI run of 4cb076e printed the same (doc/cases/rebuilt-blocks.md).
 
-The former fit also handed least_squares times in seconds, where its finite-difference step is far too coarse for values under one, so its poles were barely moved from their starting points. The new fit works in units of the period.
+The former fit also handed least_squares times in seconds, where its finite-difference step (at least about 1.5e-8 for any value under one) is far coarser than a pole of a few nanoseconds, so the poles were poorly determined. The new fit works in units of the period.
