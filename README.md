@@ -54,7 +54,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.7%, 10.2% and 9.2% at tt, ss and ff (loop bench model runs on the tables of `make model-params` of 2026-12-23, doc/datasheet.md). Relock at ss is mostly the controller's confirmation of the band, 39 cycles before the pump starts. Random jitter and the flow have no figure yet. The spacing bench gives 8.5 ps peak to peak at the worst of 20 mismatch seeds against 15 ps on the 16-times stage, and 2.5 ps with no mismatch (`make spacing`, run of 2026-12-22 outside CI, doc/cases/spacing.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
+The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.7%, 10.2% and 9.2% at tt, ss and ff (model runs on the tables of `make model-params` of 2026-12-23 against the schematic transistor runs of the loop bench of the same day, and the clean-clone CI run of 4cb076e, doc/datasheet.md). Relock at ss is mostly the controller's confirmation of the band, 39 cycles before the pump starts. Random jitter and the flow have no figure yet. The spacing bench gives 8.5 ps peak to peak at the worst of 20 mismatch seeds against 15 ps on the 16-times stage, and 2.5 ps with no mismatch (`make spacing`, run of 2026-12-22 outside CI, doc/cases/spacing.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
 
 The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks is `make lock`, which has not been run with the new pump groups.
 
@@ -78,13 +78,13 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 0.5 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 and the bandwidth between 12 and 19 MHz at the middle bands. The model relocks within 46 cycles at tt and 44 at ff, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
-- The nine output intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup are not yet in the macro.
+- The nine output intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
 - The bias spreads the stage current by 1.09% at ff against 1%.
 - Relock takes 55 cycles at ss.
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
 - The edge spacing under mismatch meets its row at 8.5 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −31.4 dBc.
-- The noise budget, the doubled wire loads and the logic's flow are not built, and the crossings, the search run at 300 MHz and the whole settling have not been run on the rebuilt blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (doc/datasheet.md).
+- The noise budget, the doubled wire loads and the logic's flow are not built, and the crossings, the search run at 300 MHz and the whole settling have not been run on the rebuilt blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

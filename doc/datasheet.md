@@ -99,7 +99,7 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | ss | 222.15, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.62 ps |
 | ff | 222.08, 222.67, 220.73, 222.08, 223.46, 224.41, 223.02, 219.93, 221.55 ps |
 
-The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors correct 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the refitted tables of 2026-12-23 against the transistor runs of the same day (`loop.model_runs` on the records of `signoff sim signoff/mdll.toml loop --corner X -j 1`). With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup are not yet in the macro (doc/failures/intervals-gate-kicks.md).
+The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors correct 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the refitted tables of 2026-12-23 against the transistor runs of the same day (`loop.model_runs` on the records of `signoff sim signoff/mdll.toml loop --corner X -j 1`). With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup with no mismatch (hand runs of 2026-12-23, schematic) are not yet in the macro (doc/failures/intervals-gate-kicks.md).
 
 The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
 
