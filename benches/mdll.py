@@ -217,6 +217,7 @@ def main():
     search = commands.add_parser("search", help="transistor run at tt with the band override off, from reset to lock")
     search.add_argument("--fref", type=float, choices=(300e6, 500e6), required=True, help="reference rate, Hz")
     commands.add_parser("spacing", help="fixed-seed mismatch runs of the path with the line delay set to one period")
+    commands.add_parser("pfdcp", help="fixed-seed mismatch runs of the detector and pump static phase error at ss")
     args = parser.parse_args()
     try:
         if args.command == "model":
@@ -224,6 +225,9 @@ def main():
         elif args.command == "spacing":
             from mdllbench import spacing
             spacing.bench()
+        elif args.command == "pfdcp":
+            from mdllbench import pfdcp
+            pfdcp.bench()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
             sys.exit(loop_bench.main(args.params, args.lock))

@@ -8,12 +8,15 @@ detector and pump static phase error
 * cycle carries about a tenth of the previous cycle's charge.
 *
 * vctl is held at vmid and the net pump charge of each cycle is taken from the
-* hold source (positive for up). the static phase error spe_ps is the error
-* of p9 against p0 + T where that charge crosses zero, with p0 and r0 from the
-* same pin edge, and is positive when p9 is late.
+* hold source (positive for up). the static phase error is the error of p9
+* against p0 + T where that charge crosses zero, with p0 and r0 from the same
+* pin edge, and is positive when p9 is late.
+*
+* benches/mdll.py pfdcp runs this deck with and without threshold offsets on
+* the mismatched instances and takes the crossing from pfdcp.txt
 .include spice/inbuf.sp
 
-.param per=2n code=4 step=6p centre=1p
+.param per=2n code=4 step=12p centre=1p
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)}
@@ -139,86 +142,9 @@ Cw_vhi vhi 0 {cwire*cscale}
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 tran 2p 15.7n 0 2p
-let half = v(vdd)[0]/2
-meas tran ta when v(rs)=$&half rise=2
-meas tran tb when v(rs)=$&half rise=3
-let per = tb - ta
-
-* points in falling skew, each the second cycle at its skew
-let npt = 3
-let edge = vector(npt)
-let edge[0] = 5
-let edge[1] = 3
-let edge[2] = 7
-let sv = vector(npt)
-let ev = vector(npt)
-let dv = vector(npt)
-let rv = vector(npt)
-let qv = vector(npt)
-let k = 0
-while k < npt
-  let rf = edge[k]
-  let rr = rf + 1
-  meas tran tcs when v(cs)=$&half rise=$&rf
-  meas tran tp9 when v(p9)=$&half rise=$&rf
-  meas tran tfb when v(fb)=$&half rise=$&rf
-  meas tran trs when v(rs)=$&half rise=$&rr
-  meas tran tp0 when v(p0)=$&half rise=$&rr
-  meas tran tr0 when v(r0)=$&half rise=$&rr
-  meas tran trd when v(ref_det)=$&half rise=$&rr
-  let a = trd - per/2
-  let b = trd + per/2
-  meas tran qc integ i(vhold) from=$&a to=$&b
-  let sv[k] = (tcs - trs)/1p
-  let ev[k] = (tp9 - tp0)/1p
-  let dv[k] = (tfb - trd)/1p
-  let rv[k] = (tr0 - tp0)/1p
-  let qv[k] = qc/1f
-  let k = k + 1
-end
-
-* zero crossing of the charge, extrapolated from the end pair outside the points
-let bracketed = 0
-let j = 0
-if qv[npt-1] > 0
-  let j = npt - 2
-end
-let k = 0
-while k < npt - 1
-  if qv[k]*qv[k+1] <= 0
-    let j = k
-    let bracketed = 1
-  end
-  let k = k + 1
-end
-let f = qv[j]/(qv[j] - qv[j+1])
-let spe_ps = ev[j] + f*(ev[j+1] - ev[j])
-let spe_abs_ps = abs(spe_ps)
-let det_offset_ps = dv[j] + f*(dv[j+1] - dv[j])
-let rep_late_ps = mean(rv)
-let gain_fc_per_ps = (qv[0] - qv[npt-1])/(ev[0] - ev[npt-1])
-
-let k = 0
-while k < npt
-  let sk = floor(sv[k] + 0.5)
-  let qq = qv[k]
-  let ee = ev[k]
-  if sk < 0
-    let sk = -sk
-    echo "q_fc_m$&sk = $&qq"
-    echo "err_ps_m$&sk = $&ee"
-  else
-    echo "q_fc_p$&sk = $&qq"
-    echo "err_ps_p$&sk = $&ee"
-  end
-  let k = k + 1
-end
-echo "gain_fc_per_ps = $&gain_fc_per_ps"
-echo "rep_late_ps = $&rep_late_ps"
-echo "det_offset_ps = $&det_offset_ps"
-echo "bracketed = $&bracketed"
-echo "spe_ps = $&spe_ps"
-echo "spe_abs_ps = $&spe_abs_ps"
+wrdata pfdcp.txt v(rs) v(cs) v(p0) v(r0) v(p9) v(ref_det) v(fb) i(vhold)
 .endc
 .end
