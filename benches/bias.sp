@@ -39,7 +39,7 @@ vsp dsp 0 {vdd/2}
 Nsn dsn vbn 0 0 nmos_lvt l=40n nfin=128
 vsn vdd dsn {vdd/2}
 * pump input diode
-Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Npump ibias ibias 0 0 nmos_lvt l=40n nfin=16
 
 vcs cs 0 {100f*cscale/per}
 vfr fr 0 {fref}

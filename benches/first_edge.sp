@@ -38,7 +38,7 @@ Xrefbuf ref vdd ref_clk vdd 0 refgate
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 
 * the idle pump's input diode, loop capacitor and preset gates
-Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=16
 Cl vctl 0 {1.5p*cscale}
 Nglo vctl pre_lo vlo 0 nmos_lvt l=20n nfin=40
 Npglo vctl plob vlo vdd pmos_lvt l=20n nfin=40

@@ -27,7 +27,7 @@ Cwvbp vbp 0 {cwire*cscale}
 Cwibias ibias 0 {cwire*cscale}
 
 * diode standing for the pump input on ibias
-Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Npump ibias ibias 0 0 nmos_lvt l=40n nfin=16
 
 * starve gates of the thirteen loop stages that are not in this bench, as
 * idle kit devices of the same width, so the bias sees its loop load

@@ -39,7 +39,7 @@ Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 * the idle pump only loads ibias with its input diode and holds vctl on its
 * loop capacitor through a preset gate, so those parts of spice/cp.sp stand in
 * for it at the same sizes
-Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=16
 Cl vctl 0 {1.5p*cscale}
 Nglo vctl pre_lo vlo 0 nmos_lvt l=20n nfin=40
 Npglo vctl plob vlo vdd pmos_lvt l=20n nfin=40

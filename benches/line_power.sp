@@ -29,7 +29,7 @@ Nep en en_n vdd vdd pmos_lvt l=20n nfin=1
 Xrefbuf ref vdd_bias ref_clk vdd_bias 0 refgate
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd_bias 0 bias
 Rctl vmid vctl 10k
-Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=16
 Cwref_clk ref_clk 0 {cwire*cscale}
 Cwvctl vctl 0 {cwire*cscale}
 Cwvbn vbn 0 {cwire*cscale}

@@ -218,6 +218,7 @@ def main():
     search.add_argument("--fref", type=float, choices=(300e6, 500e6), required=True, help="reference rate, Hz")
     commands.add_parser("spacing", help="fixed-seed mismatch runs of the path with the line delay set to one period")
     commands.add_parser("pfdcp", help="fixed-seed mismatch runs of the detector and pump static phase error at ss")
+    commands.add_parser("pump-seeds", help="fixed-seed mismatch runs of the pump ratio, with the loop gain scaled")
     args = parser.parse_args()
     try:
         if args.command == "model":
@@ -228,6 +229,9 @@ def main():
         elif args.command == "pfdcp":
             from mdllbench import pfdcp
             pfdcp.bench()
+        elif args.command == "pump-seeds":
+            from mdllbench import pumpseeds
+            pumpseeds.main()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
             sys.exit(loop_bench.main(args.params, args.lock))

@@ -32,7 +32,7 @@ Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 
 * idle pump as in the line bench: its input diode, loop capacitor and the
 * mid preset gate of spice/cp.sp at the same sizes
-Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=16
 Cl vctl 0 {1.5p*cscale}
 Ngmid vctl pre_mid vmid 0 nmos_lvt l=20n nfin=40
 Npgmid vctl pmidb vmid vdd pmos_lvt l=20n nfin=40

@@ -23,7 +23,7 @@ Rref refpin ref 200
 Xrefbuf ref vdd ref_clk vdd 0 refgate
 Xbias vctl ref_clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
 Rctl vmid vctl 10k
-Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=4
+Ndi ibias ibias 0 0 nmos_lvt l=40n nfin=16
 Cwvctl vctl 0 {cwire*cscale}
 Cwvbn vbn 0 {cwire*cscale}
 Cwvbp vbp 0 {cwire*cscale}

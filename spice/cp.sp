@@ -11,29 +11,30 @@ Nihi phib pre_hi vss vss nmos_lvt l=20n nfin=1
 Npihi phib pre_hi vdd vdd pmos_lvt l=20n nfin=1
 
 * input diode and source mirror
-* k2 = 6 by fins, about 5.2 in use because the source runs at a lower drain voltage than its diode
+* k2 = 5.25 by fins. the mirrors carry four times the fins of the first cut, because their
+* offsets set the spread of the pump ratio
 * l = 40n on every mirror device for matching
-Ndi ibias ibias cd vss nmos_lvt l=40n nfin=4
-Nsd cd vdd vss vss nmos_lvt l=20n nfin=16
+Ndi ibias ibias cd vss nmos_lvt l=40n nfin=16
+Nsd cd vdd vss vss nmos_lvt l=20n nfin=64
 
-* input copy by band group: 6, 4 and 2 fins for bands 0-3, 4-11 and 12-31
+* input copy by band group: 24, 16 and 8 fins for bands 0-3, 4-11 and 12-31
 * the gain per cycle is a = alpha*beta*Cs/C, and beta, the starved share of the line delay at
 * the lock point, grows with the bank: a = 0.12 at band 1 (ss), 0.22 at band 7 (tt) and 0.45 at
 * band 11 (ff) with one ratio, so the pump ratio alpha falls with the band (DR-31)
 * the 16-times stage moved the middle bands to 2, 9 and 13 at ss, tt and ff, and band 9 in the
-* 2-fin group gave a = 0.109 at tt, so the 4-fin group reaches up to band 11
+* one-leg group gave a = 0.109 at tt, so the two-leg group reaches up to band 11
 * each leg has a series switch, and the diode one of twice its width at the same current
-* density, so that the switch drops (about 7 mV) cancel in the ratio; with switches in the legs
+* density, so that the switch drops cancel in the ratio; with switches in the legs
 * alone the pump current fell by 6%
-Nco pd ibias c0 vss nmos_lvt l=40n nfin=2
-Nso c0 vdd vss vss nmos_lvt l=20n nfin=8
-Nco1 pd ibias c1 vss nmos_lvt l=40n nfin=2
-Nso1 c1 below12 vss vss nmos_lvt l=20n nfin=8
-Nco2 pd ibias c2 vss nmos_lvt l=40n nfin=2
-Nso2 c2 below4 vss vss nmos_lvt l=20n nfin=8
+Nco pd ibias c0 vss nmos_lvt l=40n nfin=8
+Nso c0 vdd vss vss nmos_lvt l=20n nfin=32
+Nco1 pd ibias c1 vss nmos_lvt l=40n nfin=8
+Nso1 c1 below12 vss vss nmos_lvt l=20n nfin=32
+Nco2 pd ibias c2 vss nmos_lvt l=40n nfin=8
+Nso2 c2 below4 vss vss nmos_lvt l=20n nfin=32
 
-Npd pd pd vdd vdd pmos_lvt l=40n nfin=4
-Npsrc sp pg vdd vdd pmos_lvt l=40n nfin=24
+Npd pd pd vdd vdd pmos_lvt l=40n nfin=16
+Npsrc sp pg vdd vdd pmos_lvt l=40n nfin=84
 Cpd pd vdd {200f*cscale}
 
 * group decode, minimum devices: below12 = not (b4 or (b3 and b2)), below4 = not (b2 or b3 or b4)
@@ -51,58 +52,62 @@ Nn2b below4 b3 vss vss nmos_lvt l=20n nfin=1
 Nn2c below4 b4 vss vss nmos_lvt l=20n nfin=1
 
 * sink, gate set by the replica loop
-* narrow sink so that its gate sits above the tail of the replica amplifier at the top of the vctl range
-Nsk sn sg vss vss nmos_lvt l=40n nfin=12
+* two fins narrower than its replica. the drain capacitance of the wide source and sink keeps the
+* charge of the steering crossover, which left down about 4% stronger than up in short pulses
+* (doc/failures/cp-drain-capacitance.md)
+Nsk sn sg vss vss nmos_lvt l=40n nfin=46
 
 * output gate switches
 * en cuts only the gates of the source and the sink. the mirror and the replica loop run
 * whenever the bias does, so both gates are settled when the pump is enabled; the
 * replica loop alone needs several reference cycles to charge its 300 fF from ground.
 * the pass gates are wide because their resistance parts each gate from its decoupling
-* capacitor, and the steering edges then kick the gate (about 0.5% mismatch at 8 fins)
-Ntpg pd en pg vss nmos_lvt l=20n nfin=24
-Nptpg pd enb pg vdd pmos_lvt l=20n nfin=24
+* capacitor, and the steering edges then kick the gate through the source's and sink's own
+* gate-drain capacitance
+Ntpg pd en pg vss nmos_lvt l=20n nfin=96
+Nptpg pd enb pg vdd pmos_lvt l=20n nfin=96
 Nppg pg en vdd vdd pmos_lvt l=20n nfin=1
-Ntsg ng en sg vss nmos_lvt l=20n nfin=24
-Nptsg ng enb sg vdd pmos_lvt l=20n nfin=24
+Ntsg ng en sg vss nmos_lvt l=20n nfin=96
+Nptsg ng enb sg vdd pmos_lvt l=20n nfin=96
 Nnsg sg enb vss vss nmos_lvt l=20n nfin=1
 
-* replica branch at one sixth scale
+* replica branch at full scale, the size of the source and sink that it copies
 * the switch replicas are always on so the replica node sees the drops of the steered branch
-Nprp rp pd vdd vdd pmos_lvt l=40n nfin=4
-Nprs rp vss rep vdd pmos_lvt l=20n nfin=3
-Nrns rep vdd rn vss nmos_lvt l=20n nfin=2
-Nrn rn ng vss vss nmos_lvt l=40n nfin=2
+Nprp rp pd vdd vdd pmos_lvt l=40n nfin=84
+Nprs rp vss rep vdd pmos_lvt l=20n nfin=18
+Nrns rep vdd rn vss nmos_lvt l=20n nfin=12
+Nrn rn ng vss vss nmos_lvt l=40n nfin=48
 
 * replica amplifier
 * wide loads at low current keep the input pair out of triode up to vctl = 0.52 V at the slow corner
 * servoes the sink gate until the replica node sits at vctl, where the sink then equals the source
-Na1 da rep ta vss nmos_lvt l=40n nfin=4
-Na2 ng vctl ta vss nmos_lvt l=40n nfin=4
-Npa1 da da vdd vdd pmos_lvt l=40n nfin=8
-Npa2 ng da vdd vdd pmos_lvt l=40n nfin=8
-Nta ta ibias vss vss nmos_lvt l=40n nfin=2
+Na1 da rep ta vss nmos_lvt l=40n nfin=16
+Na2 ng vctl ta vss nmos_lvt l=40n nfin=16
+Npa1 da da vdd vdd pmos_lvt l=40n nfin=32
+Npa2 ng da vdd vdd pmos_lvt l=40n nfin=32
+Nta ta ibias vss vss nmos_lvt l=40n nfin=8
 * dominant pole of the replica loop, also decouples the sink gate
 Cng ng vss {300f*cscale}
 
 * steering switches
-* six times the replica switches; the pmos pair is wider because its gate drive is only vctl at the low end
+* the size of the replica switches; the pmos pair is wider because its gate drive is only vctl at the low end
 Npup vctl upb sp vdd pmos_lvt l=20n nfin=18
 Npud dum up sp vdd pmos_lvt l=20n nfin=18
 Ndn vctl dn sn vss nmos_lvt l=20n nfin=12
 Ndnd dum dnb sn vss nmos_lvt l=20n nfin=12
 
 * dummy node buffer, unity gain
-Nb1 db vctl tb vss nmos_lvt l=40n nfin=8
-Nb2 dum dum tb vss nmos_lvt l=40n nfin=8
-Npb1 db db vdd vdd pmos_lvt l=40n nfin=8
-Npb2 dum db vdd vdd pmos_lvt l=40n nfin=8
-Ntb tb ibias vss vss nmos_lvt l=40n nfin=4
+Nb1 db vctl tb vss nmos_lvt l=40n nfin=32
+Nb2 dum dum tb vss nmos_lvt l=40n nfin=32
+Npb1 db db vdd vdd pmos_lvt l=40n nfin=32
+Npb2 dum db vdd vdd pmos_lvt l=40n nfin=32
+Ntb tb ibias vss vss nmos_lvt l=40n nfin=16
 * holds the dummy node while the buffer cannot follow a steering pulse
 Cdum dum vss {500f*cscale}
 
 * loop capacitor
-* 1.5 pF puts the gain per cycle near 0.2 with about 110 uA and the 2.5 to 2.7 ps/mV line gain of bands 5 and 6 at tt
+* with the pump ratio of the band group it sets the gain per cycle a = alpha*beta*Cs/C, which the
+* model bench prints at the middle band (loop_gain_a)
 Cl vctl vss {1.5p*cscale}
 
 * presets
