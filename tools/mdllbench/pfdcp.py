@@ -13,21 +13,22 @@ from mdllmeas import pfdcp as meas
 
 from . import blocks
 from .blocks import ROOT, BenchError
-from .flatten import Flattener
+from .flatten import Flattener, sigma_v
 from .measure import in_parallel
-from .spacing import cells_of, draw
+from .spacing import cells_of
 
 DECK = ROOT / "benches" / "pfdcp.sp"
 SEEDS = tuple(range(1, 21))
 # threshold sigma of a one-fin device is 15 mV, falling with the root of the device's fin count
-# (flatten.sigma_v); drawn per seed in Python, because signoff's header fixes ngspice's own seed
+# drawn per seed in Python, because signoff's header fixes ngspice's own seed
 ONE_FIN_SIGMA = 0.015
 # instances of the deck whose every device takes an offset: both input buffers with their
 # reference gates, the R0 dummy stage, the taps, the detector and the pump. The copy pin's
 # buffer stands for line stage 9 and its dummy, and the bias sets the pump current alone
 MISMATCHED = ("xinline", "xinrep", "xrepdummy", "xa1", "xm1", "xa2", "xm2", "xreptap", "xfb", "xpfd", "xcp")
-# the deck's initial bias state is tabulated for these corners' supplies
-CORNERS = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
+# the deck's initial bias state is tabulated by supply, at 0.665, 0.7 and 0.735 V, and the nearest
+# row serves a crossing at another temperature or supply
+SUPPLY = (0.64, 0.76)
 # copy pin rise of each skew point, the second cycle at its skew
 RISES = (3, 5, 7)
 STOP = 15.7e-9
@@ -40,6 +41,11 @@ BENIGN = re.compile(r"^warning: singular matrix", re.IGNORECASE)
 
 def say(message):
     print(f"pfdcp: {message}", file=sys.stderr, flush=True)
+
+
+def draw(seed):
+    rng = np.random.default_rng(seed)
+    return lambda label, fin_count: float(rng.normal()) * sigma_v(fin_count, ONE_FIN_SIGMA)
 
 
 def deck(corner, cells, seed):
@@ -122,9 +128,8 @@ def number(value):
 def bench():
     begin = time.time()
     corner = blocks.corner_from_environment()
-    if corner.name not in CORNERS or abs(corner.vdd - CORNERS[corner.name]) > 1e-6:
-        raise BenchError(f"the deck's bias start is set for {', '.join(CORNERS)} at their own supply, "
-                         f"not {corner.name!r} at {corner.vdd:g} V")
+    if not SUPPLY[0] <= corner.vdd <= SUPPLY[1]:
+        raise BenchError(f"the deck's bias start is tabulated for 0.665 to 0.735 V, not {corner.vdd:g} V")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cells = cells_of(corner)

@@ -11,7 +11,7 @@ from . import blocks
 from .blocks import ROOT, BenchError
 from .flatten import Flattener, parse
 from .measure import in_parallel
-from .spacing import draw
+from .pfdcp import draw
 
 DECK = ROOT / "benches" / "cp.sp"
 SEEDS = tuple(range(1, 21))
