@@ -137,8 +137,10 @@ Cw_vhi vhi 0 {cwire*cscale}
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
 * the step is held at 2 ps. longer steps stall on the pin nodes and move the
-* edge times by more than a picosecond
-.option method=trap rshunt=1e9
+* edge times by more than a picosecond. with threshold offsets on the pump the
+* operating point failed at 1e9 for three seeds of 20, and 10 nS draws at most
+* 0.1 fC from any node over the run
+.option method=trap rshunt=1e8
 
 .control
 set noaskquit
