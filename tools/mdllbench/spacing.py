@@ -55,11 +55,6 @@ KEPT_IN_SETTLE = ("xrefbuf", "xcp", "xbias", "cw_ref", "cw_ref_clk", "cw_ibias",
                   "cw_vmid", "cw_vhi")
 # starve gates of the input buffers, line, dummy and replica: fifteen stages of two 128-fin pairs
 STARVE_FINS = 3840
-# the committed tt table was fitted on the former blocks. Its band 11 is still the middle band of the
-# 16-times stage at 500 MHz, but its vctl of 0.3928 V gave a line delay of 2136 ps there (run of
-# 2026-12-22), so the search starts where a delay inverse to vctl puts 2 ns, with that law's slope
-START_VCTL = 0.4195
-START_SLOPE = -4.77e-9
 # parallel ngspice runs, each on one thread
 RUNS = int(os.environ.get("MDLL_SPACING_RUNS", "4"))
 
@@ -425,11 +420,10 @@ def bench():
         raise BenchError(f"the mismatch run is set up at tt only, not at {corner.name!r}")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    band, table_vctl, _ = table_start(corner.name)
-    start, slope = START_VCTL, START_SLOPE
+    band, start, slope = table_start(corner.name)
     cells = cells_of(corner)
-    say(f"band {band} from model/params/{corner.name}.txt (its vctl {table_vctl:.5f} V), search from "
-        f"{start:.5f} V, {len(SEEDS)} seeds, {RUNS} runs at a time")
+    say(f"band {band} from model/params/{corner.name}.txt, search from its vctl {start:.5f} V, "
+        f"{len(SEEDS)} seeds, {RUNS} runs at a time")
     levels = BiasLevels(corner, cells, folder, band, start)
     in_parallel({index: (lambda index=index: levels.level(index)) for index in (-1, 0, 1, 2)})
 
@@ -450,6 +444,8 @@ def bench():
         "spacing_pp_ps": figures["pp"] * 1e12,
         "ref_spur_dbc": figures["spur_dbc"],
         "worst_seed": worst,
+        "band_code": band,
+        "start_vctl_v": start,
         **{f"worst_interval_{k}_ps": value * 1e12 for k, value in enumerate(figures["intervals"], start=1)},
         **{f"worst_spur_{m}fref_dbc": value for m, value in enumerate(figures["spurs_dbc"], start=1)},
         "nominal_pp_ps": base["pp"] * 1e12,
