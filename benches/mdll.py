@@ -90,6 +90,9 @@ def model_bench(args):
     figures["line_scan_drift_pct"] = 100 * scan_drift
     d_lo = band_table(scans[FREF], "lo")
     d_hi = band_table(scans[FREF], "hi")
+    # range rows from the same scans, which the line deck also runs for design and the crossings
+    figures.update(fit.band_figures({rate: (band_table(run, "lo"), band_table(run, "hi"))
+                                     for rate, run in scans.items()}))
     band = chosen["band"]
     figures.update(band_code=band, search_c_lo=chosen["c_lo"], search_c_hi=chosen["c_hi"])
     levels = done.pop("levels")

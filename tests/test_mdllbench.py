@@ -133,6 +133,67 @@ def synthetic_bias(**changes):
     return time, value, steps, period, edges
 
 
+# range figures of the band scan
+
+def geometric_scan(first_lo, step, span):
+    lo = first_lo * step ** np.arange(fit.BANDS)
+    return lo, lo / span
+
+
+def test_band_figures_known_scan():
+    # bands 6% apart, each spanning 1.2: neighbours overlap by (1 - 1.06/1.2) / (1 - 1/1.2) = 70%
+    lo5, hi5 = geometric_scan(1500.0, 1.06, 1.2)
+    lo3, hi3 = geometric_scan(2500.0, 1.06, 1.2)
+    found = fit.band_figures({500e6: (lo5, hi5), 300e6: (lo3, hi3)})
+    assert found["fout_max_ghz"] == pytest.approx(9 / 1.25, rel=1e-9)
+    assert found["fout_min_ghz"] == pytest.approx(9e3 / lo3[-1], rel=1e-9)
+    ranges = lo5 - hi5
+    assert found["overlap_min_pct"] == pytest.approx(100 * (lo5[0] - hi5[1]) / ranges[0], rel=1e-9)
+    assert found["overlap_min_pct"] == pytest.approx(70.0, rel=1e-9)
+    assert found["band_span_max"] == pytest.approx(1.2)
+    assert found["step_max_pct"] == pytest.approx(6.0)
+    assert found["mono_violations"] == 0
+
+
+def test_band_figures_worst_rate_in_both_orders():
+    wide = geometric_scan(2500.0, 1.06, 1.5)
+    narrow = geometric_scan(1500.0, 1.06, 1.2)
+    for first, second in ((wide, narrow), (narrow, wide)):
+        found = fit.band_figures({300e6: first, 500e6: second})
+        assert found["band_span_max"] == pytest.approx(1.5)
+        assert found["span_min"] == pytest.approx(1.2)
+    # the lower band of the pair whose overlap is least, at either rate
+    lo, hi = geometric_scan(1500.0, 1.06, 1.2)
+    tight_lo, tight_hi = lo.copy(), hi.copy()
+    tight_hi[8] = tight_lo[7] * 0.99
+    a = fit.band_figures({500e6: (lo, hi), 300e6: (tight_lo, tight_hi)})
+    b = fit.band_figures({500e6: (tight_lo, tight_hi), 300e6: (lo, hi)})
+    assert a["overlap_min_pct"] == pytest.approx(b["overlap_min_pct"])
+    assert a["overlap_min_pct"] == pytest.approx(100 * 0.01 / 0.07)
+
+
+def test_band_figures_order_violation():
+    lo, hi = geometric_scan(1500.0, 1.06, 1.2)
+    lo[4], lo[5] = lo[5], lo[4]
+    found = fit.band_figures({500e6: (lo, hi), 300e6: geometric_scan(2500.0, 1.06, 1.2)})
+    assert found["mono_violations"] == 1
+
+
+def test_band_figures_refuses_bad_scans():
+    good = geometric_scan(1500.0, 1.06, 1.2)
+    with pytest.raises(BenchError):
+        fit.band_figures({500e6: good})
+    with pytest.raises(BenchError):
+        fit.band_figures({500e6: good, 300e6: (good[0][:31], good[1][:31])})
+    broken = (good[0].copy(), good[1].copy())
+    broken[0][3] = np.nan
+    with pytest.raises(BenchError):
+        fit.band_figures({500e6: good, 300e6: broken})
+    # a band that tunes the wrong way
+    with pytest.raises(BenchError):
+        fit.band_figures({500e6: good, 300e6: (good[1], good[0])})
+
+
 def test_sampled_bias_step_parts():
     offset = np.linspace(-2e-9, 40e-9, 4201)
     edges = BIAS_PERIOD * np.arange(-1, 21)

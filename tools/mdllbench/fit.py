@@ -99,6 +99,47 @@ def middle_band(delay_lo_ps, delay_hi_ps, period_ps):
     return (c_lo + c_hi + 1) // 2, c_lo, c_hi
 
 
+def band_figures(scans):
+    """Range figures of the band scan, worst of the rates, as the line deck computes them.
+
+    scans maps each bias clock in Hz to the line delays (ps) of every code at vlo and at vhi.
+    The lowest output frequency comes from the slowest rate and the highest from the fastest.
+    """
+    if len(scans) < 2:
+        raise BenchError("the range figures need the band scan at two rates")
+    tables = {}
+    for rate, (lo, hi) in scans.items():
+        lo, hi = np.asarray(lo, dtype=float), np.asarray(hi, dtype=float)
+        if lo.shape != (BANDS,) or hi.shape != (BANDS,):
+            raise BenchError(f"the scan at {rate / 1e6:g} MHz has {lo.size} and {hi.size} codes, not {BANDS}")
+        if not np.all(np.isfinite(lo)) or not np.all(np.isfinite(hi)) or np.any(hi <= 0):
+            raise BenchError(f"the scan at {rate / 1e6:g} MHz holds a delay that is not a positive number")
+        if np.any(lo <= hi):
+            code = int(np.flatnonzero(lo <= hi)[0])
+            raise BenchError(f"code {code} at {rate / 1e6:g} MHz is not slower at vlo than at vhi")
+        tables[rate] = (lo, hi)
+
+    spans = np.concatenate([lo / hi for lo, hi in tables.values()])
+    overlaps, steps, violations = [], [], 0
+    for lo, hi in tables.values():
+        ranges = lo - hi
+        overlaps.append(100 * (lo[:-1] - hi[1:]) / np.minimum(ranges[:-1], ranges[1:]))
+        for delays in (lo, hi):
+            step = 100 * (delays[1:] / delays[:-1] - 1)
+            steps.append(step)
+            violations += int(np.count_nonzero(step <= 0))
+    slowest, fastest = min(tables), max(tables)
+    return {
+        "fout_min_ghz": 9 / tables[slowest][0].max() * 1e3,
+        "fout_max_ghz": 9 / tables[fastest][1].min() * 1e3,
+        "overlap_min_pct": float(np.concatenate(overlaps).min()),
+        "band_span_max": float(spans.max()),
+        "span_min": float(spans.min()),
+        "step_max_pct": float(np.concatenate(steps).max()),
+        "mono_violations": violations,
+    }
+
+
 def lock_point(vctl, delay_ps, period_ps):
     """Lock vctl of a band and the static slope dD/dvctl there (ps/V), from a local quadratic."""
     v = np.asarray(vctl, dtype=float)
