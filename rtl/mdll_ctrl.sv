@@ -39,6 +39,7 @@ module mdll_ctrl (
   logic       search_clear;
   logic       search_start;
   logic       confirm_start;
+  logic       confirm_high;
   logic [4:0] confirm_code;
   logic       search_done;
   logic       search_found;
@@ -121,6 +122,7 @@ module mdll_ctrl (
     .clear         (search_clear),
     .start_search  (search_start),
     .start_confirm (confirm_start),
+    .confirm_high  (confirm_high),
     .confirm_code  (confirm_code),
     .awake         (awake),
     .settle_count  (settle_count),
@@ -164,6 +166,7 @@ module mdll_ctrl (
     .search_clear   (search_clear),
     .search_start   (search_start),
     .confirm_start  (confirm_start),
+    .confirm_high   (confirm_high),
     .confirm_code   (confirm_code),
     .search_done    (search_done),
     .search_found   (search_found),

@@ -4,6 +4,7 @@ module mdll_reading (
   input  logic       clear,
   input  logic       start,
   input  logic       at_high,
+  input  logic       short_wait,
   input  logic       awake,
   input  logic [3:0] settle_count,
   input  logic [3:0] sign_wait,
@@ -30,6 +31,7 @@ module mdll_reading (
   logic [2:0] phase;
   logic [3:0] count;
   logic       high;
+  logic       quick;
   logic       active;
   logic       held;
   logic [3:0] settle_min;
@@ -49,8 +51,8 @@ module mdll_reading (
   // An early reading is decided at the replica edge, while a late one may wait for
   // a line edge several periods later. A late value or a changed value at the
   // first look is therefore final, and only an unchanged early value waits for
-  // the full sign wait.
-  assign finish = (phase == WAIT) && ((count == FIRST_LOOK && (sign || sign != held)) || count == wait_min);
+  // the full sign wait. A short reading takes every value at the first look.
+  assign finish = (phase == WAIT) && ((count == FIRST_LOOK && (quick || sign || sign != held)) || count == wait_min);
   assign done   = finish;
   assign late   = sign;
 
@@ -59,6 +61,7 @@ module mdll_reading (
       phase  <= IDLE;
       count  <= 4'd0;
       high   <= 1'b0;
+      quick  <= 1'b0;
       active <= 1'b0;
       held   <= 1'b0;
     end else begin
@@ -73,6 +76,7 @@ module mdll_reading (
               phase  <= SETTLE;
               count  <= 4'd1;
               high   <= at_high;
+              quick  <= short_wait;
               active <= 1'b1;
             end
           end

@@ -4,6 +4,7 @@ module mdll_search (
   input  logic       clear,
   input  logic       start_search,
   input  logic       start_confirm,
+  input  logic       confirm_high,
   input  logic [4:0] confirm_code,
   input  logic       awake,
   input  logic [3:0] settle_count,
@@ -36,6 +37,7 @@ module mdll_search (
   logic [4:0] middle;
   logic       read_start;
   logic       read_high;
+  logic       single;
   logic       read_done;
   logic       read_late;
   logic       finishing;
@@ -83,6 +85,7 @@ module mdll_search (
     .clear        (clear),
     .start        (read_start),
     .at_high      (read_high),
+    .short_wait   (single),
     .awake        (awake),
     .settle_count (settle_count),
     .sign_wait    (sign_wait),
@@ -101,6 +104,7 @@ module mdll_search (
       phase     <= IDLE;
       bit_index <= 3'd4;
       pending   <= 1'b0;
+      single    <= 1'b0;
       code      <= 5'd0;
       low_code  <= 5'd0;
       high_code <= 5'd0;
@@ -112,11 +116,13 @@ module mdll_search (
         phase     <= FIND_LOW;
         bit_index <= 3'd4;
         pending   <= 1'b0;
+        single    <= 1'b0;
         low_code  <= 5'd0;
         high_code <= 5'd0;
       end else if (start_confirm) begin
-        phase   <= CHECK_LO;
+        phase   <= confirm_high ? CHECK_HI : CHECK_LO;
         pending <= 1'b0;
+        single  <= confirm_high;
         code    <= confirm_code;
       end else if (read_start) begin
         pending <= 1'b1;

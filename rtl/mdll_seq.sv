@@ -16,6 +16,7 @@ module mdll_seq #(
   output logic       search_clear,
   output logic       search_start,
   output logic       confirm_start,
+  output logic       confirm_high,
   output logic [4:0] confirm_code,
   input  logic       search_done,
   input  logic       search_found,
@@ -73,6 +74,7 @@ module mdll_seq #(
   logic [4:0] band_kept, band_kept_next;
   logic       valid, valid_next;
   logic       fail_kept, fail_kept_next;
+  logic       lock_kept, lock_kept_next;
   logic [1:0] phase, phase_next;
   logic [3:0] step, step_next;
   logic [7:0] cycles, cycles_next;
@@ -98,6 +100,7 @@ module mdll_seq #(
     band_kept_next = band_kept;
     valid_next     = valid;
     fail_kept_next = fail_kept;
+    lock_kept_next = lock_kept;
     phase_next     = phase;
     step_next      = step;
     cycles_next    = cycles;
@@ -106,6 +109,7 @@ module mdll_seq #(
     fail_next      = fail_flag;
     search_start   = 1'b0;
     confirm_start  = 1'b0;
+    confirm_high   = 1'b0;
     confirm_code   = band_kept;
     loss_event     = 1'b0;
     restart        = 1'b0;
@@ -117,6 +121,7 @@ module mdll_seq #(
     end else if (standby && state != STANDBY) begin
       state_next     = STANDBY;
       fail_kept_next = (state == FAIL);
+      lock_kept_next = (state == LOCKED) && locked;
     end else begin
       case (state)
         RESET: begin
@@ -225,8 +230,13 @@ module mdll_seq #(
         confirm_start = 1'b1;
         confirm_code  = override_band;
       end else if (valid_next) begin
+        // A band that held lock when standby was entered is read once, at vhi, and the
+        // reading is taken at its first look to keep the wake within the relock time. A
+        // line that has slowed past the band reads late there, and one that has become
+        // faster than the band is left to the acquire bound.
         mode_next     = KEPT;
         confirm_start = 1'b1;
+        confirm_high  = (state == STANDBY) && lock_kept;
         confirm_code  = band_kept;
       end else begin
         mode_next    = FULL;
@@ -301,6 +311,7 @@ module mdll_seq #(
       band_kept   <= 5'd0;
       valid       <= 1'b0;
       fail_kept   <= 1'b0;
+      lock_kept   <= 1'b0;
       phase       <= SETTLE;
       step        <= 4'd0;
       cycles      <= 8'd0;
@@ -321,6 +332,7 @@ module mdll_seq #(
       band_kept <= band_kept_next;
       valid     <= valid_next;
       fail_kept <= fail_kept_next;
+      lock_kept <= lock_kept_next;
       phase     <= phase_next;
       step      <= step_next;
       cycles    <= cycles_next;

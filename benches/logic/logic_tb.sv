@@ -20,6 +20,9 @@ module logic_tb;
 
   localparam int ACQUIRE_LIMIT = 200;
   localparam int SEARCH_LIMIT  = 1500;
+  // wake count, one reading at vhi and the acquire settle, which leaves 24 cycles of the relock
+  // time of 50 for settling
+  localparam int WAKE_PUMP_LIMIT = 26;
 
   logic        ref_pin;
   logic        rst_n;
@@ -522,11 +525,12 @@ module logic_tb;
     set_control(1, 1'b0);
     cycles(2);
     kept_mode = int'(dut.seq.mode);
-    check(dut.state == SEARCH && kept_mode == 1 && dut.search.phase == 3'd3,
-          $sformatf("wake confirms the kept band (state %0d, mode %0d)", dut.state, kept_mode));
+    check(dut.state == SEARCH && kept_mode == 1 && dut.search.phase == 3'd4,
+          $sformatf("wake reads the locked band at vhi (state %0d, mode %0d, phase %0d)", dut.state, kept_mode,
+                    dut.search.phase));
     if (kept_holds) begin
       wait_state(ACQUIRE, SEARCH_LIMIT, waited);
-      check(waited >= 0 && readings - readings_before == 2, "the kept band still holds T and is confirmed");
+      check(waited >= 0 && readings - readings_before == 1, "the kept band still holds T and is confirmed");
       wait_lock(ACQUIRE_LIMIT, waited);
       check(waited >= 0 && band == 5'(found), $sformatf("band %0d locks again", found));
     end else begin
@@ -543,9 +547,9 @@ module logic_tb;
     end
   endtask
 
-  // a kept band that still holds T is confirmed and used again
+  // a band locked at standby is read at vhi alone on the wake, and the pump starts within the bound
   task automatic case_standby_locked();
-    int found, waited, start, relock, readings_before;
+    int found, waited, start, relock, readings_before, pump_at;
     logic [15:0] data;
     control_word = 16'h0001;
     write_reg(CONTROL, control_word);
@@ -559,12 +563,24 @@ module logic_tb;
     set_control(1, 1'b0);
     start = cycle_count;
     settle_from = cycle_count;
+    pump_at = -1;
+    fork
+      begin
+        wait (pump_en === 1'b1);
+        pump_at = cycle_count - start;
+      end
+    join_none
     wait_lock(SEARCH_LIMIT, waited);
     relock = cycle_count - start;
     cycles(40);
     $display("note %s phase error inside 5 ps from %0d cycles after the wake write", case_name,
              settled_at - start);
-    check(waited >= 0 && readings - readings_before == 2, $sformatf("relock after confirming the kept band, %0d cycles", relock));
+    check(pump_at >= int'(dut.wake_count) && pump_at <= WAKE_PUMP_LIMIT,
+          $sformatf("pump connects %0d cycles after the wake write (%0d to %0d)", pump_at, dut.wake_count,
+                    WAKE_PUMP_LIMIT));
+    check(readings - readings_before == 1 && readings_wrong == 0,
+          $sformatf("one reading confirms the locked band on the wake (%0d)", readings - readings_before));
+    check(waited >= 0, $sformatf("relock after confirming the kept band, %0d cycles", relock));
     $display("note %s relock %0d cycles from the wake write", case_name, relock);
     read_reg(BAND, data);
     check(int'(data[12:8]) == found, $sformatf("band %0d kept through standby", found));
