@@ -39,6 +39,21 @@ Nnsign sq sign 0 0 nmos_lvt l=20n nfin=1
 Npwin wq win vdd vdd pmos_lvt l=20n nfin=1
 Nnwin wq win 0 0 nmos_lvt l=20n nfin=1
 
+* wire on the bench nets
+Cw_ri ri 0 {cwire*cscale}
+Cw_fi fi 0 {cwire*cscale}
+Cw_ref ref 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_clr clr 0 {cwire*cscale}
+Cw_up up 0 {cwire*cscale}
+Cw_upb upb 0 {cwire*cscale}
+Cw_dn dn 0 {cwire*cscale}
+Cw_dnb dnb 0 {cwire*cscale}
+Cw_sign sign 0 {cwire*cscale}
+Cw_win win 0 {cwire*cscale}
+Cw_sq sq 0 {cwire*cscale}
+Cw_wq wq 0 {cwire*cscale}
+
 * power-up state of the retime latches, which have no reset of their own
 .ic v(xret.q)=0 v(xret.s)={vdd}
 

@@ -1,6 +1,7 @@
 retime bench: sign arbiter bias, lock window and hold
 
-.param skew=0 tstop=0.33n
+* the outputs are read at 0.48 ns, since at ss with 0.3 fF of wire the decision comes as late as 0.33 ns
+.param skew=0 tstop=0.5n
 Vsup vdd 0 {vdd}
 
 * detector inputs through tap buffers from 200 ohm, 40 ps sources
@@ -32,6 +33,21 @@ Nnsign sq sign 0 0 nmos_lvt l=20n nfin=1
 Npwin wq win vdd vdd pmos_lvt l=20n nfin=1
 Nnwin wq win 0 0 nmos_lvt l=20n nfin=1
 
+* wire on the bench nets
+Cw_ri ri 0 {cwire*cscale}
+Cw_fi fi 0 {cwire*cscale}
+Cw_ref ref 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_clr clr 0 {cwire*cscale}
+Cw_up up 0 {cwire*cscale}
+Cw_upb upb 0 {cwire*cscale}
+Cw_dn dn 0 {cwire*cscale}
+Cw_dnb dnb 0 {cwire*cscale}
+Cw_sign sign 0 {cwire*cscale}
+Cw_win win 0 {cwire*cscale}
+Cw_sq sq 0 {cwire*cscale}
+Cw_wq wq 0 {cwire*cscale}
+
 * start with sign low and win low so that a flip shows a decision
 .ic v(xret.q)=0 v(xret.s)={vdd}
 
@@ -53,7 +69,7 @@ while k < 6
   alterparam skew = $&mid
   reset
   run
-  meas tran s_end find v(sign) at=0.32n
+  meas tran s_end find v(sign) at=0.48n
   if s_end gt half
     let hi = mid
   else
@@ -76,7 +92,7 @@ while k < 5
   alterparam skew = $&mid
   reset
   run
-  meas tran w_end find v(win) at=0.32n
+  meas tran w_end find v(win) at=0.48n
   if w_end gt half
     let lo = mid
   else
@@ -93,8 +109,8 @@ alterparam skew = 10p
 alterparam tstop = 1.3n
 reset
 run
-meas tran sign_min min v(sign) from=0.35n to=1.3n
-meas tran win_min min v(win) from=0.35n to=1.3n
+meas tran sign_min min v(sign) from=0.5n to=1.3n
+meas tran win_min min v(win) from=0.5n to=1.3n
 let hold_ok = (sign_min gt 0.9*vnom) * (win_min gt 0.9*vnom)
 echo "hold_ok = $&hold_ok"
 .endc

@@ -4,7 +4,8 @@
 Npxr1 pxr rst vdd vdd pmos_lvt l=20n nfin=2
 Npxr2 xr ref pxr vdd pmos_lvt l=20n nfin=2
 Npxr3 xr xrb pxr vdd pmos_lvt l=20n nfin=1
-Nnxr1 xr rst vss vss nmos_lvt l=20n nfin=2
+* four fins, the reset pull-down is a leg of the reset pulse
+Nnxr1 xr rst vss vss nmos_lvt l=20n nfin=4
 Nnxr2 xr ref nxr vss nmos_lvt l=20n nfin=1
 Nnxr3 nxr xrb vss vss nmos_lvt l=20n nfin=1
 * state feedback, one fin
@@ -12,7 +13,8 @@ Npxrb xrb xr vdd vdd pmos_lvt l=20n nfin=1
 Nnxrb xrb xr vss vss nmos_lvt l=20n nfin=1
 
 * ref side output latch, yr = ~(xr & (ref | ur))
-Npyr1 yr xr vdd vdd pmos_lvt l=20n nfin=2
+* four fins, the rise of yr after reset is a leg of the reset pulse
+Npyr1 yr xr vdd vdd pmos_lvt l=20n nfin=4
 Npyr2 pyr ref vdd vdd pmos_lvt l=20n nfin=1
 Npyr3 yr ur pyr vdd pmos_lvt l=20n nfin=1
 * three-fin stack on the ref-to-up path
@@ -27,13 +29,13 @@ Nnur ur yr vss vss nmos_lvt l=20n nfin=3
 Npxf1 pxf rst vdd vdd pmos_lvt l=20n nfin=2
 Npxf2 xf fb pxf vdd pmos_lvt l=20n nfin=2
 Npxf3 xf xfb pxf vdd pmos_lvt l=20n nfin=1
-Nnxf1 xf rst vss vss nmos_lvt l=20n nfin=2
+Nnxf1 xf rst vss vss nmos_lvt l=20n nfin=4
 Nnxf2 xf fb nxf vss nmos_lvt l=20n nfin=1
 Nnxf3 nxf xfb vss vss nmos_lvt l=20n nfin=1
 Npxfb xfb xf vdd vdd pmos_lvt l=20n nfin=1
 Nnxfb xfb xf vss vss nmos_lvt l=20n nfin=1
 
-Npyf1 yf xf vdd vdd pmos_lvt l=20n nfin=2
+Npyf1 yf xf vdd vdd pmos_lvt l=20n nfin=4
 Npyf2 pyf fb vdd vdd pmos_lvt l=20n nfin=1
 Npyf3 yf uf pyf vdd pmos_lvt l=20n nfin=1
 Nnyf1 yf fb nyf vss nmos_lvt l=20n nfin=3
@@ -43,27 +45,32 @@ Npuf uf yf vdd vdd pmos_lvt l=20n nfin=3
 Nnuf uf yf vss vss nmos_lvt l=20n nfin=3
 
 * reset nand
-* two one-fin nand2 with swapped inputs in parallel give both sides the same stack position
+* two nand2 with swapped inputs in parallel give both sides the same stack position.
+* two-fin pull-downs drive the delay node, one-fin pull-ups since the rise only ends the reset
 Npa1 ab ur vdd vdd pmos_lvt l=20n nfin=1
 Npa2 ab uf vdd vdd pmos_lvt l=20n nfin=1
-Nna1 ab ur na1 vss nmos_lvt l=20n nfin=1
-Nna2 na1 uf vss vss nmos_lvt l=20n nfin=1
+Nna1 ab ur na1 vss nmos_lvt l=20n nfin=2
+Nna2 na1 uf vss vss nmos_lvt l=20n nfin=2
 Npa3 ab uf vdd vdd pmos_lvt l=20n nfin=1
 Npa4 ab ur vdd vdd pmos_lvt l=20n nfin=1
-Nna3 ab uf na2 vss nmos_lvt l=20n nfin=1
-Nna4 na2 ur vss vss nmos_lvt l=20n nfin=1
+Nna3 ab uf na2 vss nmos_lvt l=20n nfin=2
+Nna4 na2 ur vss vss nmos_lvt l=20n nfin=2
 
 * reset delay
-* the resistor into the reset gate sets part of the reset pulse, because its delay spreads less over the corners than gate delay
-Rd ab abr {33k*rscale}
+* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.21 fF of gates,
+* so the wire is under 15% of the node. Its capacitance grows as the threshold falls (1.15 fF at ss,
+* 1.75 fF at ff), so the RC spreads little over the corners and takes up the spread of the gates.
+* A cscale capacitor spreads as rscale times cscale, 1.83 times from ff to ss (doc/failures/pfd-wire-delay.md)
+Rd ab abr {9.5k*rscale}
+Ncd vss abr vss vss nmos_lvt l=20n nfin=24
 
 * reset or clear, rst = ~(abr & clrb)
 * clear is static, so its inverter is one fin
 Npcb clrb clr vdd vdd pmos_lvt l=20n nfin=1
 Nncb clrb clr vss vss nmos_lvt l=20n nfin=1
-* three fins drive the reset gates of both sides
-Npr1 rst abr vdd vdd pmos_lvt l=20n nfin=3
-Npr2 rst clrb vdd vdd pmos_lvt l=20n nfin=3
+* five fins drive the reset gates of both sides, one fin for the static clear
+Npr1 rst abr vdd vdd pmos_lvt l=20n nfin=5
+Npr2 rst clrb vdd vdd pmos_lvt l=20n nfin=1
 Nnr1 rst abr nrs vss nmos_lvt l=20n nfin=2
 Nnr2 nrs clrb vss vss nmos_lvt l=20n nfin=2
 

@@ -12,33 +12,34 @@ Nns2b ns2 s1 vss vss nmos_lvt l=20n nfin=2
 
 * metastability filter
 * the pmos source sits on the other latch node, so a grant passes only once the two nodes differ by a threshold
-* one fin, the grants drive one gate each
-Npgu gu s1 s2 vdd pmos_lvt l=20n nfin=1
-Nngu gu s1 vss vss nmos_lvt l=20n nfin=1
-Npgd gd s2 s1 vdd pmos_lvt l=20n nfin=1
-Nngd gd s2 vss vss nmos_lvt l=20n nfin=1
+* two fins, since the grant, gating and latch must settle inside the reset pulse, 60 ps at ss with 0.3 fF of wire
+Npgu gu s1 s2 vdd pmos_lvt l=20n nfin=2
+Nngu gu s1 vss vss nmos_lvt l=20n nfin=2
+Npgd gd s2 s1 vdd pmos_lvt l=20n nfin=2
+Nngd gd s2 vss vss nmos_lvt l=20n nfin=2
 
 * grant gating
-* a grant is taken only while the other request is still high. If the winner resets first the loser is granted, and this keeps that late grant out of the latch
-Npsu1 sub gu vdd vdd pmos_lvt l=20n nfin=1
-Npsu2 sub dn vdd vdd pmos_lvt l=20n nfin=1
-Nnsu1 sub gu nsu vss nmos_lvt l=20n nfin=1
-Nnsu2 nsu dn vss vss nmos_lvt l=20n nfin=1
-Npsd1 sdb gd vdd vdd pmos_lvt l=20n nfin=1
-Npsd2 sdb up vdd vdd pmos_lvt l=20n nfin=1
-Nnsd1 sdb gd nsd vss nmos_lvt l=20n nfin=1
-Nnsd2 nsd up vss vss nmos_lvt l=20n nfin=1
+* a grant is taken only while the other request is still high. If the winner resets first the loser is granted, and this keeps that late grant out of the latch.
+* two fins, as for the filter
+Npsu1 sub gu vdd vdd pmos_lvt l=20n nfin=2
+Npsu2 sub dn vdd vdd pmos_lvt l=20n nfin=2
+Nnsu1 sub gu nsu vss nmos_lvt l=20n nfin=2
+Nnsu2 nsu dn vss vss nmos_lvt l=20n nfin=2
+Npsd1 sdb gd vdd vdd pmos_lvt l=20n nfin=2
+Npsd2 sdb up vdd vdd pmos_lvt l=20n nfin=2
+Nnsd1 sdb gd nsd vss nmos_lvt l=20n nfin=2
+Nnsd2 nsd up vss vss nmos_lvt l=20n nfin=2
 
 * decision latch, q = ~(sub & qb)
-* minimum devices, the latch holds a static level
-Npq1 q sub vdd vdd pmos_lvt l=20n nfin=1
-Npq2 q qb vdd vdd pmos_lvt l=20n nfin=1
-Nnq1 q sub nq vss nmos_lvt l=20n nfin=1
-Nnq2 nq qb vss vss nmos_lvt l=20n nfin=1
-Npqb1 qb sdb vdd vdd pmos_lvt l=20n nfin=1
-Npqb2 qb q vdd vdd pmos_lvt l=20n nfin=1
-Nnqb1 qb sdb nqb vss nmos_lvt l=20n nfin=1
-Nnqb2 nqb q vss vss nmos_lvt l=20n nfin=1
+* two fins, the latch must close before the requests fall
+Npq1 q sub vdd vdd pmos_lvt l=20n nfin=2
+Npq2 q qb vdd vdd pmos_lvt l=20n nfin=2
+Nnq1 q sub nq vss nmos_lvt l=20n nfin=2
+Nnq2 nq qb vss vss nmos_lvt l=20n nfin=2
+Npqb1 qb sdb vdd vdd pmos_lvt l=20n nfin=2
+Npqb2 qb q vdd vdd pmos_lvt l=20n nfin=2
+Nnqb1 qb sdb nqb vss nmos_lvt l=20n nfin=2
+Nnqb2 nqb q vss vss nmos_lvt l=20n nfin=2
 
 * sign output
 * two fins drive the synchroniser flop, and the dummy on q keeps the latch loads equal
@@ -69,15 +70,18 @@ Nnor3 ob dn vss vss nmos_lvt l=20n nfin=1
 Nnor4 ob up vss vss nmos_lvt l=20n nfin=1
 
 * window delay
-* the resistor into the first inverter sets most of the 25 ps lock window, because its delay spreads less over the corners than gate delay
-Rw ob obr {80k*rscale}
-* minimum inverters, one fin each
-Npw1 w1 obr vdd vdd pmos_lvt l=20n nfin=1
-Nnw1 w1 obr vss vss nmos_lvt l=20n nfin=1
-Npw2 w2 w1 vdd vdd pmos_lvt l=20n nfin=1
-Nnw2 w2 w1 vss vss nmos_lvt l=20n nfin=1
-Npw3 ck w2 vdd vdd pmos_lvt l=20n nfin=1
-Nnw3 ck w2 vss vss nmos_lvt l=20n nfin=1
+* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.16 fF of gate,
+* so the wire is under 15% of the node. As in the detector reset, its capacitance grows as the threshold
+* falls, so the RC holds the window nearly flat over the corners (doc/failures/pfd-wire-delay.md)
+Rw ob obr {12k*rscale}
+Ncw vss obr vss vss nmos_lvt l=20n nfin=24
+* two-fin inverters keep the wire a small part of the clock delay, ckb has one fin
+Npw1 w1 obr vdd vdd pmos_lvt l=20n nfin=2
+Nnw1 w1 obr vss vss nmos_lvt l=20n nfin=2
+Npw2 w2 w1 vdd vdd pmos_lvt l=20n nfin=2
+Nnw2 w2 w1 vss vss nmos_lvt l=20n nfin=2
+Npw3 ck w2 vdd vdd pmos_lvt l=20n nfin=2
+Nnw3 ck w2 vss vss nmos_lvt l=20n nfin=2
 Npw4 ckb ck vdd vdd pmos_lvt l=20n nfin=1
 Nnw4 ckb ck vss vss nmos_lvt l=20n nfin=1
 
