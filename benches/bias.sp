@@ -41,6 +41,16 @@ vsn vdd dsn {vdd/2}
 * pump input diode
 Npump ibias ibias 0 0 nmos_lvt l=40n nfin=4
 
+* wire on the bench nets
+Cwcki cki 0 {cwire*cscale}
+Cwclk clk 0 {cwire*cscale}
+Cwvbn vbn 0 {cwire*cscale}
+Cwvbp vbp 0 {cwire*cscale}
+Cwibias ibias 0 {cwire*cscale}
+Cwvlo vlo 0 {cwire*cscale}
+Cwvmid vmid 0 {cwire*cscale}
+Cwvhi vhi 0 {cwire*cscale}
+
 vcs cs 0 {100f*cscale/per}
 vfr fr 0 {fref}
 vlv lv 0 {vlo}

@@ -72,6 +72,46 @@ Xcomb a1 a2 a3 a4 a5 a6 a7 a8 a9 m1 m2 m3 m4 m5 m6 m7 m8 m9 mix vdut 0 combiner
 Xout mix clk vdut 0 outbuf
 Cload clk 0 100f
 
+* wire on the bench nets
+Cwp0 p0 0 {cwire*cscale}
+Cwp1 p1 0 {cwire*cscale}
+Cwp2 p2 0 {cwire*cscale}
+Cwp3 p3 0 {cwire*cscale}
+Cwp4 p4 0 {cwire*cscale}
+Cwp5 p5 0 {cwire*cscale}
+Cwp6 p6 0 {cwire*cscale}
+Cwp7 p7 0 {cwire*cscale}
+Cwp8 p8 0 {cwire*cscale}
+Cwq1 q1 0 {cwire*cscale}
+Cwq2 q2 0 {cwire*cscale}
+Cwq3 q3 0 {cwire*cscale}
+Cwq4 q4 0 {cwire*cscale}
+Cwq5 q5 0 {cwire*cscale}
+Cwq6 q6 0 {cwire*cscale}
+Cwq7 q7 0 {cwire*cscale}
+Cwq8 q8 0 {cwire*cscale}
+Cwq9 q9 0 {cwire*cscale}
+Cwa1 a1 0 {cwire*cscale}
+Cwa2 a2 0 {cwire*cscale}
+Cwa3 a3 0 {cwire*cscale}
+Cwa4 a4 0 {cwire*cscale}
+Cwa5 a5 0 {cwire*cscale}
+Cwa6 a6 0 {cwire*cscale}
+Cwa7 a7 0 {cwire*cscale}
+Cwa8 a8 0 {cwire*cscale}
+Cwa9 a9 0 {cwire*cscale}
+Cwm1 m1 0 {cwire*cscale}
+Cwm2 m2 0 {cwire*cscale}
+Cwm3 m3 0 {cwire*cscale}
+Cwm4 m4 0 {cwire*cscale}
+Cwm5 m5 0 {cwire*cscale}
+Cwm6 m6 0 {cwire*cscale}
+Cwm7 m7 0 {cwire*cscale}
+Cwm8 m8 0 {cwire*cscale}
+Cwm9 m9 0 {cwire*cscale}
+Cwmix mix 0 {cwire*cscale}
+Cwclk clk 0 {cwire*cscale}
+
 .control
 foreach fr 500e6 300e6
   alterparam fref=$fr

@@ -629,7 +629,7 @@ def detector_deck(header, netlist, name="detector"):
         "Nwl1 wl win 0 0 nmos_lvt l=20n nfin=1", "Nwl2 wl win vdd vdd pmos_lvt l=20n nfin=1",
     ]
     lines += [f"Cw{net} {net} 0 {{cwire*cscale}}" for net in
-              ("ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "ibias")]
+              ("rsi", "fsi", "ref_det", "fb", "up", "upb", "dn", "dnb", "sign", "win", "sl", "wl", "ibias")]
     # a 1 ps limit, because the detector stalls at ff with longer steps (pfd-ff-convergence.md)
     lines += control(name, ["v(ref_det)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(win)"], tstop, 1e-12,
                      uic=True)
