@@ -7,6 +7,7 @@ Nn1 x in vss vss nmos_lvt l=20n nfin=2
 Np1 x in vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out x vss vss nmos_lvt l=20n nfin=4
 Np2 out x vdd vdd pmos_lvt l=20n nfin=4
+Cwx x vss {cwire*cscale}
 .ends drv
 
 * band bits drive the switch gates of fifteen stages
@@ -15,6 +16,7 @@ Nn1 x in vss vss nmos_lvt l=20n nfin=16
 Np1 x in vdd vdd pmos_lvt l=20n nfin=16
 Nn2 out x vss vss nmos_lvt l=20n nfin=128
 Np2 out x vdd vdd pmos_lvt l=20n nfin=128
+Cwx x vss {cwire*cscale}
 .ends bitdrv
 
 * reference through the pin resistance
@@ -43,3 +45,25 @@ Cload clk_out 0 100f
 Xl1 ref_clk ref_clk_l vddb 0 drv
 Xl2 sign sign_l vddb 0 drv
 Xl3 win win_l vddb 0 drv
+
+* wire on the bench nets that the macro does not load with its own
+Cwbias_en bias_en 0 {cwire*cscale}
+Cwpre_lo pre_lo 0 {cwire*cscale}
+Cwpre_mid pre_mid 0 {cwire*cscale}
+Cwpre_hi pre_hi 0 {cwire*cscale}
+Cwclr clr 0 {cwire*cscale}
+Cwen_line en_line 0 {cwire*cscale}
+Cwen_pfd en_pfd 0 {cwire*cscale}
+Cwpump_en pump_en 0 {cwire*cscale}
+Cwb0 b0 0 {cwire*cscale}
+Cwb1 b1 0 {cwire*cscale}
+Cwb2 b2 0 {cwire*cscale}
+Cwb3 b3 0 {cwire*cscale}
+Cwb4 b4 0 {cwire*cscale}
+Cwclk_out clk_out 0 {cwire*cscale}
+Cwsign sign 0 {cwire*cscale}
+Cwwin win 0 {cwire*cscale}
+Cwvctl vctl 0 {cwire*cscale}
+Cwref_clk_l ref_clk_l 0 {cwire*cscale}
+Cwsign_l sign_l 0 {cwire*cscale}
+Cwwin_l win_l 0 {cwire*cscale}

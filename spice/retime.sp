@@ -1,14 +1,14 @@
 .subckt retime up dn sign win vdd vss
 * mutual exclusion, s1 falls if up came first and s2 if dn came first
-* two fins on both sides resolve a near tie inside the reset pulse
-Nps1a s1 up vdd vdd pmos_lvt l=20n nfin=2
-Nps1b s1 s2 vdd vdd pmos_lvt l=20n nfin=2
-Nns1a s1 up ns1 vss nmos_lvt l=20n nfin=2
-Nns1b ns1 s2 vss vss nmos_lvt l=20n nfin=2
-Nps2a s2 dn vdd vdd pmos_lvt l=20n nfin=2
-Nps2b s2 s1 vdd vdd pmos_lvt l=20n nfin=2
-Nns2a s2 dn ns2 vss nmos_lvt l=20n nfin=2
-Nns2b ns2 s1 vss vss nmos_lvt l=20n nfin=2
+* three fins on both sides resolve a near tie inside the reset pulse, also at ss with 0.3 fF of wire
+Nps1a s1 up vdd vdd pmos_lvt l=20n nfin=3
+Nps1b s1 s2 vdd vdd pmos_lvt l=20n nfin=3
+Nns1a s1 up ns1 vss nmos_lvt l=20n nfin=3
+Nns1b ns1 s2 vss vss nmos_lvt l=20n nfin=3
+Nps2a s2 dn vdd vdd pmos_lvt l=20n nfin=3
+Nps2b s2 s1 vdd vdd pmos_lvt l=20n nfin=3
+Nns2a s2 dn ns2 vss nmos_lvt l=20n nfin=3
+Nns2b ns2 s1 vss vss nmos_lvt l=20n nfin=3
 
 * metastability filter
 * the pmos source sits on the other latch node, so a grant passes only once the two nodes differ by a threshold
