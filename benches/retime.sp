@@ -1,6 +1,6 @@
 retime bench: sign arbiter bias, lock window and hold
 
-* the outputs are read at 0.48 ns, since at ss with 0.3 fF of wire the decision comes as late as 0.33 ns
+* the outputs are read at 0.48 ns, since at ss with 0.3 fF of wire win rises as late as 0.32 ns
 .param skew=0 tstop=0.5n
 Vsup vdd 0 {vdd}
 
