@@ -57,7 +57,7 @@ Nna3 ab uf na2 vss nmos_lvt l=20n nfin=2
 Nna4 na2 ur vss vss nmos_lvt l=20n nfin=2
 
 * reset delay
-* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.21 fF of gates,
+* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.3 fF of gates,
 * so the wire is under 15% of the node. Its capacitance grows as the threshold falls (1.15 fF at ss,
 * 1.75 fF at ff), so the RC spreads little over the corners and takes up the spread of the gates.
 * A cscale capacitor spreads as rscale times cscale, 1.83 times from ff to ss (doc/failures/pfd-wire-delay.md)

@@ -70,7 +70,7 @@ Nnor3 ob dn vss vss nmos_lvt l=20n nfin=1
 Nnor4 ob up vss vss nmos_lvt l=20n nfin=1
 
 * window delay
-* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.16 fF of gate,
+* The capacitor is the gate of a 24-fin nmos, 1.4 fF on the falling edge at tt against 0.2 fF of gate,
 * so the wire is under 15% of the node. As in the detector reset, its capacitance grows as the threshold
 * falls, so the RC holds the window nearly flat over the corners (doc/failures/pfd-wire-delay.md)
 Rw ob obr {12k*rscale}
