@@ -2,7 +2,7 @@
 
 The detector reset pulse and the retime lock window each take part of their delay from a resistor into a capacitor.
 In both cells the capacitor is the gate of a 24-fin nmos_lvt with source, drain and body on vss, placed beside the gates that the node drives.
-On the falling edge, which starts the reset and the window clock, that gate is in inversion and gives 1.15 fF at ss, 1.39 fF at tt and 1.75 fF at ff.
+On the falling edge, which starts the reset and the window clock, that gate is in inversion and gives 1.15 fF at ss, 1.39 fF at tt and 1.75 fF at ff (a 0.7 V step through 10 kΩ at each corner's temperature).
 The capacitance rises as the threshold falls, while the resistor and the gates speed up, so the RC delay moves against the gate delays over the corners.
 A `{1f*cscale}` capacitor would instead spread as rscale times cscale, 1.83 times from ff to ss (doc/failures/pfd-wire-delay.md).
 
@@ -14,7 +14,7 @@ A `{1f*cscale}` capacitor would instead spread as rscale times cscale, 1.83 time
 The wire share is the change of the node's 50% time through 10 kΩ when 0.15 fF·cscale of wire is added, from a scratch deck of each node with its gate loads at the three corners (2026-12-24, schematic).
 The rising edge only ends the reset and the window clock, and there the nmos gate is below threshold for most of the swing.
 
-Three changes around the delays keep the wire on the gate nodes small against their drive.
+Wider gates around the delays keep the wire on the gate nodes small against their drive.
 The reset nand has two-fin pull-downs, since it drives the delay resistor and its capacitor, the reset pull-down of each state node (Nnxr1, Nnxf1) and the pull-up of each output latch (Npyr1, Npyf1) have four fins, and the reset pull-up Npr1 has five.
 In the retime cell the delay inverters, the metastability filter, the grant gating and the decision latch have two fins and the arbiter three.
 With one-fin decision devices, the latch at ss with 0.3 fF of wire did not close before the detector outputs fell, and a 10 ps lead of up left sign low.
