@@ -113,3 +113,48 @@ The bank's transmission gates and ties are fitted as one sum, and so are the com
 ### Run time
 
 The run took 3236 s of wall time at three ngspice runs at a time and 9452 s of ngspice CPU: 5 bias levels and 84 path runs, four for every seed. A path cycle took about 22 s of one thread on the shared machine. A start at the lock vctl, near 0.442 V, would save about one run a seed.
+
+## Third run, the table's middle band
+
+The second run held band 11 at 0.442 V, while the committed tt table, fitted on the present blocks, puts T in the middle of band 9 at 0.389 V. The bench now takes the table's middle band and starts its search at the table's lock vctl with the table's slope. These figures come from the schematic at tt (`MDLL_SPACING_RUNS=2 signoff sim benches/spacing.toml spacing --corner tt -j 1`, run of 2026-12-24 on the blocks of ebc1d97, with the pump before its resize for mismatch, which stays off in this bench). The row is met at every seed, and the stage sigma is over its budget at this band.
+
+| Figure | Value | Limit |
+|---|---|---|
+| band, and the table's lock vctl where the search starts | 9, 0.3892 V | |
+| worst peak to peak of the nine intervals (spacing_pp_ps), seed 6 | 9.89 ps | at most 15 ps (met) |
+| seed 6's intervals | 219.67, 223.24, 220.55, 224.66, 226.23, 219.24, 225.24, 216.33, 224.87 ps | |
+| seed 6's spur (ref_spur_dbc), at f_ref | −30.0 dBc | at most −35 dBc (stretch, missed) |
+| seed 6's spur at 2 f_ref, 3 f_ref and 4 f_ref | −37.8, −41.9 and −30.9 dBc | |
+| peak to peak over the 20 seeds, least, median and worst | 3.26, 6.60 and 9.89 ps | |
+| no mismatch, peak to peak and spur | 2.95 ps and −35.3 dBc | |
+| no mismatch, intervals | 221.87, 222.56, 222.06, 222.40, 223.59, 222.88, 222.45, 220.64, 221.59 ps | |
+| lock vctl with no mismatch, and over the seeds | 0.3869 V, 0.3842 to 0.3912 V | |
+| largest line delay error, and move between the last two cycles | 0.32 ps and 0.12 ps | |
+| largest interval move between the last two cycles | 0.34 ps | |
+| stage delay sigma at 222.2 ps, and path sigma from a line node to its output edge | 1.71 ps and 0.93 ps | 1.6 ps and 1.0 ps (budget) |
+
+| Seed | pp (ps) | spur (dBc) | Seed | pp (ps) | spur (dBc) |
+|---|---|---|---|---|---|
+| 1 | 5.11 | −32.4 | 11 | 6.72 | −36.0 |
+| 2 | 5.40 | −29.2 | 12 | 6.47 | −26.7 |
+| 3 | 7.43 | −30.4 | 13 | 9.53 | −24.9 |
+| 4 | 8.47 | −25.9 | 14 | 6.76 | −34.9 |
+| 5 | 8.05 | −27.5 | 15 | 7.86 | −33.1 |
+| 6 | 9.89 | −30.0 | 16 | 6.49 | −30.1 |
+| 7 | 3.26 | −39.7 | 17 | 6.15 | −30.6 |
+| 8 | 4.52 | −30.6 | 18 | 6.11 | −34.7 |
+| 9 | 4.97 | −31.0 | 19 | 7.53 | −31.5 |
+| 10 | 7.76 | −31.2 | 20 | 5.82 | −31.0 |
+
+Band 9 holds less bank capacitance than band 11, so T is reached at a lower vctl and a smaller starve current, and the starve devices set more of the stage delay. The first nmos starve's share of the stage variance rises from 39.6% to 49.6% and the stage sigma from 1.54 to 1.71 ps, and the worst seed from 8.49 to 9.89 ps.
+
+| Device | Fins | Sensitivity (ps/mV) | Share of the stage variance |
+|---|---|---|---|
+| first nmos starve (Nns1) | 128 | −0.840 | 49.6% |
+| first inverter nmos (Nni1) | 32 | −0.299 | 24.5% |
+| second inverter pmos (Npi2) | 48 | −0.288 | 13.3% |
+| second pmos starve (Nps2) | 128 | −0.460 | 12.0% |
+| first inverter pmos, second inverter nmos | 48, 32 | 0.037, 0.032 | 0.5% |
+| bank gates and ties, complements, side taps, other starves | | under 0.013 | 0.1% |
+
+The run took 1815 s of wall time at two ngspice runs at a time and 3606 s of ngspice CPU: 4 bias levels and 42 path runs, at most two a seed, because the search now starts at the lock vctl.
