@@ -7,3 +7,48 @@ The static phase error is untrimmed, so the row binds under mismatch and reads t
 The deck holds vctl at vmid through a source, and a copy pin fed one period and a skew after the reference pin drives the p9 path. Each skew is held for two cycles and the second is read, because a cycle carries about a tenth of the previous cycle's net charge (doc/failures/pfdcp-skew-steps.md). The points are the centre (1 ps), the centre plus 12 ps and the centre less 12 ps. For each point the net pump charge over the period centred on the detector's reference edge is taken from the hold source (positive for up) against the error p9 − p0. The static phase error is the error at which that charge crosses zero, linear between the two points that bracket it, and it is positive when p9 is late. A charge that does not rise with the error, or a crossing outside the points, fails the run. The step of 12 ps covers errors of about −11 to +13 ps. Over that span the charge per picosecond differed by 3% between the two halves in the run with no offsets, which moves a crossing 8 ps from the centre by less than 0.1 ps. The measurement is tools/mdllmeas/pfdcp.py with its tests in tests/test_pfdcp.py.
 
 The bench runs up to MDLL_PFDCP_RUNS ngspice runs at a time (default 4), each on one thread in a folder of its own, and exits non-zero when a run fails or a crossing is not found. Each run takes 15.7 ns of simulated time at a 2 ps step, about 2.4 minutes of one thread at ss, so the 21 runs take about 13 minutes at four at a time. The operating point warns of a singular matrix at the gate-only tap loads of the input buffers and completes by gmin stepping, as in the nominal deck, so the bench's log check passes that warning and fails on every other error line.
+
+## Pump
+
+The replica that the servo compares is now the size of the source and sink it copies, so up and down differ by the offsets of two equal devices on each side rather than of a 4-fin replica against a 24-fin source and a 2-fin replica against a 12-fin sink. The mirrors carry four times their former fins with the ratios kept, and the replica amplifier's pair 16 fins. The source and its replica have 84 fins rather than 96, which holds the pump ratio at tt near its former value, and the sink is two fins narrower than its 48-fin replica to cancel the longer down pulse that the larger drain capacitance leaves (doc/failures/cp-drain-capacitance.md). The preset switches and the loop capacitor are unchanged.
+
+| Device | Before | Now |
+|---|---|---|
+| input diode and its series switch | 4, 16 | 16, 64 |
+| input copies and their switches, each leg | 2, 8 | 8, 32 |
+| source mirror diode | 4 | 16 |
+| source and its replica | 24, 4 | 84, 84 |
+| sink and its replica | 12, 2 | 46, 48 |
+| replica switches (pmos, nmos) | 3, 2 | 18, 12 |
+| replica amplifier pair, loads, tail | 4, 8, 2 | 16, 32, 8 |
+| dummy buffer pair, loads, tail | 8, 8, 4 | 32, 32, 16 |
+| output gate pass gates | 24 | 96 |
+
+The deck benches/line.sp and the other block decks that stand in for the pump's input with one diode on ibias (first_edge, line_power, stage, stage_mismatch, bias and gate_phase) now give it 16 fins.
+
+## First attempt
+
+The first 20-seed run was made on the resized pump and the detector of the branch point (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp_a1`, run of 2026-12-24, schematic). Seeds 1, 6 and 19 stopped in the operating point (timestep too small at the first time point, after gmin and source stepping failed), so the bench exited non-zero. A copy of seed 1's deck passed the operating point with rshunt = 1e8 in place of 1e9, and with the pump's offsets removed, so the deck now takes rshunt = 1e8. The 17 seeds that ran gave the following static phase errors, with the error of the detector's own inputs (fb − ref_det) and of the replica path (r0 − p0) at the crossing.
+
+| Seed | spe (ps) | fb − ref_det (ps) | r0 − p0 (ps) |
+|---|---|---|---|
+| 2 | −8.16 | −1.20 | −5.02 |
+| 3 | −1.55 | −2.77 | +2.62 |
+| 4 | −2.42 | +2.62 | −2.74 |
+| 5 | +4.37 | +4.56 | −0.32 |
+| 7 | +1.83 | +1.95 | −1.78 |
+| 8 | +1.28 | −1.71 | +2.32 |
+| 9 | +0.83 | +2.22 | −0.69 |
+| 10 | −7.26 | −6.28 | −1.33 |
+| 11 | +2.10 | +0.41 | +1.52 |
+| 12 | +6.23 | −0.91 | +5.25 |
+| 13 | −1.16 | +0.49 | −1.28 |
+| 14 | −7.30 | −7.66 | −0.86 |
+| 15 | +3.98 | +4.04 | −0.65 |
+| 16 | −2.62 | +1.44 | −1.76 |
+| 17 | −10.64 | −8.91 | −2.49 |
+| 18 | −2.06 | +0.58 | −1.55 |
+| 20 | −0.21 | −1.30 | −1.93 |
+| no offsets | −1.56 | −1.55 | 0.00 |
+
+Seed 17 misses the 10 ps row and the plan's 8 ps budget. The 17 seeds have a mean of −1.34 ps and a sigma of 4.74 ps, and the charge per picosecond of skew spread from 0.076 to 0.112 fC/ps. Over these seeds the detector's input error at the crossing, which is the detector's and the pump's own offset, has a sigma of 3.86 ps, the replica path 2.40 ps, and the rest (the taps on ref_det and fb) 1.51 ps.
