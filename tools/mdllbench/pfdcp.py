@@ -85,7 +85,9 @@ def simulate(folder, text):
         wave.unlink()
     log = folder / "pfdcp.log"
     with SLOTS, open(log, "w") as handle:
+        begin = time.time()
         result = subprocess.run(["ngspice", "-b", "pfdcp.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        seconds = time.time() - begin
     # ngspice can abort with exit code 0, so the log is read as well
     bad = [line for line in log.read_text(errors="replace").splitlines()
            if blocks.FAILURE.search(line) and not BENIGN.match(line.strip())]
@@ -93,14 +95,13 @@ def simulate(folder, text):
         raise BenchError(f"{log}: ngspice failed (exit {result.returncode}): {bad[:3]}")
     if not wave.is_file():
         raise BenchError(f"{log}: ngspice wrote no waveforms")
-    return read_record(wave)
+    return read_record(wave), seconds
 
 
 def run(corner, cells, folder, seed):
     label = "nominal" if seed is None else f"seed{seed:02d}"
     text, devices = deck(corner, cells, seed)
-    begin = time.time()
-    record = simulate(folder / label, text)
+    record, seconds = simulate(folder / label, text)
     if record.time[-1] < STOP * (1 - 1e-6):
         raise BenchError(f"{label}: the run stopped at {record.time[-1] * 1e9:.3f} ns")
     rows = meas.points(record, corner.vdd, RISES)
@@ -115,7 +116,7 @@ def run(corner, cells, folder, seed):
         return float(np.interp(spe, np.asarray(errors)[order], np.array([row[key] for row in rows])[order]))
 
     result = {"spe_ps": spe, "gain_fc_per_ps": gain, "det_offset_ps": at("detector_ps"),
-              "rep_late_ps": at("replica_ps"), "devices": len(devices), "wall_s": time.time() - begin}
+              "rep_late_ps": at("replica_ps"), "devices": len(devices), "wall_s": seconds}
     say(f"{label}: spe {spe:+.3f} ps, {gain:.4f} fC/ps, detector {result['det_offset_ps']:+.2f} ps, "
         f"replica {result['rep_late_ps']:+.2f} ps")
     return result

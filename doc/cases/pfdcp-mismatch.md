@@ -52,3 +52,31 @@ The first 20-seed run was made on the resized pump and the detector of the branc
 | no offsets | −1.56 | −1.55 | 0.00 |
 
 Seed 17 misses the 10 ps row and the plan's 8 ps budget. The 17 seeds have a mean of −1.34 ps and a sigma of 4.74 ps, and the charge per picosecond of skew spread from 0.076 to 0.112 fC/ps. Over these seeds the detector's input error at the crossing, which is the detector's and the pump's own offset, has a sigma of 3.86 ps, the replica path 2.40 ps, and the rest (the taps on ref_det and fb) 1.51 ps.
+
+## Second attempt, on the detector with designed delay capacitors
+
+The recorded run is on the same pump with the detector whose reset delay node carries a designed capacitor (merged from main before the run), and with rshunt = 1e8 in the deck (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp_a2`, run of 2026-12-24, schematic). Every seed ran. The detector's devices changed, so each seed's draw falls on other devices than in the first attempt and the two runs are not seed for seed alike.
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst of 20 seeds (spe_abs_ps), seed 12 | +8.18 ps | at most 10 ps (met), plan budget 8 ps (missed by 0.18 ps) |
+| no offsets (spe_nominal_ps) | +0.18 ps | |
+| mean and sigma over the seeds | −0.94 ps and 4.22 ps | |
+| charge per ps of skew, no offsets, and over the seeds | 0.099 fC/ps, 0.081 to 0.113 fC/ps | |
+| devices with offsets | 444 | |
+| wall time, three runs at a time | 18.2 minutes | |
+
+| Seed | spe (ps) | fb − ref_det (ps) | r0 − p0 (ps) | Seed | spe (ps) | fb − ref_det (ps) | r0 − p0 (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | +3.20 | −0.36 | +3.51 | 11 | +4.00 | +2.35 | +1.51 |
+| 2 | −5.33 | +1.65 | −5.02 | 12 | +8.18 | +1.22 | +5.07 |
+| 3 | +3.95 | +2.65 | +2.71 | 13 | −8.02 | −6.47 | −1.21 |
+| 4 | −5.62 | −0.61 | −2.74 | 14 | −0.14 | −0.54 | −0.85 |
+| 5 | −0.50 | −0.32 | −0.32 | 15 | −0.99 | −1.03 | −0.54 |
+| 6 | −1.40 | +2.37 | −3.58 | 16 | −2.51 | +1.46 | −1.69 |
+| 7 | −1.87 | −1.75 | −1.76 | 17 | −2.79 | −0.91 | −2.64 |
+| 8 | +3.98 | +0.97 | +2.32 | 18 | −7.81 | −5.33 | −1.43 |
+| 9 | −3.81 | −2.35 | −0.77 | 19 | −1.12 | −0.85 | −2.18 |
+| 10 | −2.20 | −1.24 | −1.32 | 20 | +2.08 | +0.92 | −1.78 |
+
+Over these seeds the detector's input error at the crossing (the detector's and the pump's own offset) has a sigma of 2.37 ps, the replica path (r0 − p0, both input buffers with their reference gates) 2.50 ps, and the taps on ref_det and fb 1.44 ps. The worst seed is set by the replica path (+5.07 ps of its +8.18 ps), and the next two (seeds 13 and 18) by the detector and the pump. The plan's split (pump 2 ps, input paths 1.6 ps, detector 1 ps sigma) is therefore missed on the input paths, whose cells the pump does not contain. The row is met, and the 8 ps budget is missed by 0.18 ps.
