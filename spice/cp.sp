@@ -79,7 +79,7 @@ Nrns rep vdd rn vss nmos_lvt l=20n nfin=12
 Nrn rn ng vss vss nmos_lvt l=40n nfin=48
 
 * replica amplifier
-* wide loads at low current keep the input pair out of triode up to vctl = 0.52 V at the slow corner
+* wide loads at low current keep the input pair out of triode at the top of the vctl range
 * servoes the sink gate until the replica node sits at vctl, where the sink then equals the source
 Na1 da rep ta vss nmos_lvt l=40n nfin=16
 Na2 ng vctl ta vss nmos_lvt l=40n nfin=16

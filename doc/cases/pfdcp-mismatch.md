@@ -80,3 +80,19 @@ The recorded run is on the same pump with the detector whose reset delay node ca
 | 10 | −2.20 | −1.24 | −1.32 | 20 | +2.08 | +0.92 | −1.78 |
 
 Over these seeds the detector's input error at the crossing (the detector's and the pump's own offset) has a sigma of 2.37 ps, the replica path (r0 − p0, both input buffers with their reference gates) 2.50 ps, and the taps on ref_det and fb 1.44 ps. The worst seed is set by the replica path (+5.07 ps of its +8.18 ps), and the next two (seeds 13 and 18) by the detector and the pump. The plan's split (pump 2 ps, input paths 1.6 ps, detector 1 ps sigma) is therefore missed on the input paths, whose cells the pump does not contain. The row is met, and the 8 ps budget is missed by 0.18 ps.
+
+## Pump bench on the resized pump
+
+The pump bench ran on the committed cell at each corner (`signoff sim signoff/mdll.toml cp --corner X -j 1`, runs of 2026-12-24, schematic). The first cut gave pump_match 4.85% and a pump ratio of 5.39 at tt, and pump ratios of 4.55 and 5.86 at ss and ff.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| net charge of equal pulses at vlo, vmid, vhi | −3.48, −0.32, +0.81% | +0.09, +0.47, −1.86% | +0.96, −0.60, +1.28% | |
+| pump_match (mismatch_pct) | 3.48% | 1.86% | 1.28% | at most 5% at tt |
+| pump current at vmid (icp_ua) | 103.4 µA | 103.6 µA | 95.6 µA | |
+| pump ratio (pump_ratio) | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 |
+| preset error, wake pulse pairs | 3.63 mV, 0 | 11.42 mV, 0 | 0.52 mV, 0 | |
+
+The pump ratio at ss rises by 17% over the first cut's 4.55, where tt moves by 1.5% and ff falls by 5%. The first cut's input diode ran at four times the present current density, and at ss its higher gate voltage left the bias's 4-fin pump copy less drain voltage, so its ratio was the lowest. With the committed loop gains scaled by the ratio, a becomes 0.212 at tt, 0.167 at ss and 0.154 at ff (0.209, 0.143 and 0.163 before), inside the plan's 0.12 to 0.22. The model tables take the pump currents and are refitted after this change, so these gains are estimates from the ratio alone. The preset error at ss is the known 4 ns preset window (doc/failures/crossing-cp-xss_cold.md).
+
+The planted fault tests/faults/pump_mirror_x4.patch makes the input diode 4 fins against the 16 its copies assume. On a patched copy of the tree the pump bench read a pump ratio of 14.66 at tt (277 µA) and 18.30 at ff (315 µA), both above 8.8, so pump_ratio catches it (`signoff sim signoff/mdll.toml cp --corner tt -j 1` and `--corner ff`, runs of 2026-12-24, schematic).
