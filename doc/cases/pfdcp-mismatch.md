@@ -93,6 +93,6 @@ The pump bench ran on the committed cell at each corner (`signoff sim signoff/md
 | pump ratio (pump_ratio) | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 |
 | preset error, wake pulse pairs | 3.63 mV, 0 | 11.42 mV, 0 | 0.52 mV, 0 | |
 
-The pump ratio at ss rises by 17% over the first cut's 4.55, where tt moves by 1.5% and ff falls by 5%. The first cut's input diode ran at four times the present current density, and at ss its higher gate voltage left the bias's 4-fin pump copy less drain voltage, so its ratio was the lowest. With the committed loop gains scaled by the ratio, a becomes 0.212 at tt, 0.167 at ss and 0.154 at ff (0.209, 0.143 and 0.163 before), inside the plan's 0.12 to 0.22. The model tables take the pump currents and are refitted after this change, so these gains are estimates from the ratio alone. The preset error at ss is the known 4 ns preset window (doc/failures/crossing-cp-xss_cold.md).
+The pump ratio at ss rises by 17% over the first cut's 4.55, where tt moves by 1.5% and ff falls by 5%. The mirrors now run at a quarter of their former current density, and which device moves the ratio at ss was not traced in a run. With the committed loop gains scaled by the ratio, a becomes 0.212 at tt, 0.167 at ss and 0.155 at ff (0.209, 0.143 and 0.163 before), inside the plan's 0.12 to 0.22. The model tables take the pump currents and are refitted after this change, so these gains are estimates from the ratio alone. The preset error at ss is the known 4 ns preset window (doc/failures/crossing-cp-xss_cold.md).
 
 The planted fault tests/faults/pump_mirror_x4.patch makes the input diode 4 fins against the 16 its copies assume. On a patched copy of the tree the pump bench read a pump ratio of 14.66 at tt (277 µA) and 18.30 at ff (315 µA), both above 8.8, so pump_ratio catches it (`signoff sim signoff/mdll.toml cp --corner tt -j 1` and `--corner ff`, runs of 2026-12-24, schematic).
