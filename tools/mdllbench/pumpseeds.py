@@ -11,7 +11,7 @@ from . import blocks
 from .blocks import ROOT, BenchError
 from .flatten import Flattener, parse
 from .measure import in_parallel
-from .pfdcp import draw
+from .pfdcp import BENIGN, draw
 
 DECK = ROOT / "benches" / "cp.sp"
 SEEDS = tuple(range(1, 21))
@@ -89,7 +89,7 @@ def run(corner, cells, folder, seed):
     with SLOTS, open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "cp.sp"], cwd=path, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if blocks.FAILURE.search(line)]
+    bad = [line for line in text.splitlines() if blocks.FAILURE.search(line) and not BENIGN.match(line.strip())]
     found = [line for line in text.splitlines() if line.startswith("pump_ratio = ")]
     if result.returncode != 0 or bad or len(found) != 1:
         raise BenchError(f"{log}: ngspice failed (exit {result.returncode}): {bad[:3]}")
