@@ -96,3 +96,18 @@ The pump bench ran on the committed cell at each corner (`signoff sim signoff/md
 The pump ratio at ss rises by 17% over the first cut's 4.55, where tt moves by 1.5% and ff falls by 5%. The mirrors now run at a quarter of their former current density, and which device moves the ratio at ss was not traced in a run. With the committed loop gains scaled by the ratio, a becomes 0.212 at tt, 0.167 at ss and 0.155 at ff (0.209, 0.143 and 0.163 before), inside the plan's 0.12 to 0.22. The model tables take the pump currents and are refitted after this change, so these gains are estimates from the ratio alone. The preset error at ss is the known 4 ns preset window (doc/failures/crossing-cp-xss_cold.md).
 
 The planted fault tests/faults/pump_mirror_x4.patch makes the input diode 4 fins against the 16 its copies assume. On a patched copy of the tree the pump bench read a pump ratio of 14.66 at tt (277 µA) and 18.30 at ff (315 µA), both above 8.8, so pump_ratio catches it (`signoff sim signoff/mdll.toml cp --corner tt -j 1` and `--corner ff`, runs of 2026-12-24, schematic).
+
+## Pump ratio under mismatch
+
+`benches/mdll.py pump-seeds` (tools/mdllbench/pumpseeds.py, benches/pump_seeds.toml, outside CI) runs the pump bench up to its pump-ratio reading for no offsets and for seeds 1 to 20, with offsets on every device of the pump, on the bias's pump copy and on the ramp device whose current it copies. The bench's copy of the ramp device, which reads I_s, takes the ramp device's offset. The loop gain is scaled from the committed one by the pump ratio (a = 0.209 at tt and 0.143 at ss at ratios of 5.39 and 4.55), and the bandwidth is −ln(1 − a) · 500 MHz / 2π.
+
+The runs were made at tt and ss (`MDLL_PUMP_SEED_RUNS=1 signoff sim benches/pump_seeds.toml pump_seeds --corner tt -j 1` and `MDLL_PUMP_SEED_RUNS=2 ... --corner ss`, runs of 2026-12-24, schematic). Every run finished, but the script's log check then stopped on the operating point's singular-matrix warning at the lumped starve-gate device, which it now passes as the pfdcp bench does. The figures below were read from those runs' logs with the corrected check.
+
+| Figure | tt | ss |
+|---|---|---|
+| pump ratio, no offsets | 5.47 (a = 0.212, 19.0 MHz) | 5.32 (a = 0.167, 14.6 MHz) |
+| highest seed (seed 9) | 7.46 (a = 0.289, 27.2 MHz) | 6.39 (a = 0.201, 17.8 MHz) |
+| lowest seed (seed 3) | 3.24 (a = 0.126, 10.7 MHz) | 3.94 (a = 0.124, 10.5 MHz) |
+| sigma over the seeds | 19.1% | 11.5% |
+
+The pump ratio spreads as much as before the resize. The four-times mirrors of the pump leave the bias's 4-fin pump copy against its 4-fin ramp device (10.6 mV sigma) as the largest term, and that pair is not resized here. The highest seed at tt puts a at 0.289, above the plan's 0.22.
