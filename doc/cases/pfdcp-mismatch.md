@@ -110,4 +110,4 @@ The runs were made at tt and ss (`MDLL_PUMP_SEED_RUNS=1 signoff sim benches/pump
 | lowest seed (seed 3) | 3.24 (a = 0.126, 10.7 MHz) | 3.94 (a = 0.124, 10.5 MHz) |
 | sigma over the seeds | 19.1% | 11.5% |
 
-The pump ratio spreads as much as before the resize. The four-times mirrors of the pump leave the bias's 4-fin pump copy against its 4-fin ramp device (10.6 mV sigma) as the largest term, and that pair is not resized here. The highest seed at tt puts a at 0.289, above the plan's 0.22.
+The pump ratio spreads about as much as the 18% sigma estimated for the first cut. By fin count the largest term left is the bias's 4-fin pump copy against its 4-fin ramp device (10.6 mV sigma), which is not resized here, and no run separates the terms. The highest seed at tt puts a at 0.289, above the plan's 0.22.
