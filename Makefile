@@ -5,7 +5,7 @@ PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all build lock test unit signoff line pfdcp loop model model-params spacing oneshot crossings logic rtl-lint rtl-synth clean search search500 search300
+.PHONY: all build lock test unit signoff line pfdcp loop model model-params spacing oneshot pump-seeds crossings logic rtl-lint rtl-synth clean search search500 search300
 
 all: build
 
@@ -15,6 +15,7 @@ build: rtl-lint
 	$(SIGNOFF) validate benches/search.toml
 	$(SIGNOFF) validate benches/spacing.toml
 	$(SIGNOFF) validate benches/oneshot.toml
+	$(SIGNOFF) validate benches/pump_seeds.toml
 
 # the whole settling on transistors with the logic co-simulated, and the model against it, at the
 # typical corner, outside CI (the spec check takes the two-run form at every corner)
@@ -62,6 +63,10 @@ search500 search300:
 # the one-shot sign readings on the whole macro, outside CI (make oneshot CORNER=ss)
 oneshot:
 	$(SIGNOFF) sim benches/oneshot.toml oneshot --corner $(CORNER) -j 1 --out build/oneshot-$(CORNER)
+
+# pump ratio under fixed-seed offsets at tt and ss, outside CI (make pump-seeds CORNER=ss)
+pump-seeds:
+	$(SIGNOFF) sim benches/pump_seeds.toml pump_seeds --corner $(CORNER) -j 1 --out build/pump-seeds-$(CORNER)
 
 # fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
 SPACING_RUNS ?= 4
