@@ -67,10 +67,10 @@ The controller `mdll_ctrl` (rtl/) drives every control pin from ref_clk. Its own
 | 1 | search | bias on, pump off, one-shot sign readings at vlo or vhi | the band is confirmed (to acquire); a failed full search or override goes to fail, and a kept band that fails its confirmation gets a full search |
 | 2 | acquire | preset for the settle count with the pump off, en_line and one cycle later en_pfd, then the preset released and the pump on | lock_count win cycles (to locked); after 200 cycles a new search, or fail for an override or on the third attempt |
 | 3 | locked | line, detector and pump on, lock follows the detector | loss_count missing win cycles set the loss flag; with auto_relock a new search |
-| 4 | standby | bias_en, en_line, en_pfd and pump_en low, band kept | standby cleared: an interrupted search starts over, otherwise the kept band is confirmed first |
+| 4 | standby | bias_en, en_line, en_pfd and pump_en low, band kept | standby cleared: an interrupted search starts over, a band that held lock at standby is read once at vhi, and any other kept band is confirmed at vlo and vhi |
 | 5 | fail | pre_mid, pump off, bias on, lock low, search_fail set | a band write or enable toggled |
 
-Start-up follows the table from reset. The search makes two binary searches on the sign: c_lo is the lowest code that reads late at vlo and c_hi the highest that reads early at vhi, and the band is the middle code of the two, rounded up, because with a delay of about 1/vctl the code that locks nearest vmid lies at or above the middle. One reading closes both gates with the detector cleared for the settle count (the line empties in three cycles), presets vctl to the extreme, opens en_line before reference edge k and en_pfd one cycle later, and takes the first detector decision, which is the sign of D − T. Every band that the search did not confirm, an override included, must read late at vlo and early at vhi before acquire, so a code near 2T is never used. Every wake from standby waits the wake count with bias_en high before the preset is released.
+Start-up follows the table from reset. The search makes two binary searches on the sign: c_lo is the lowest code that reads late at vlo and c_hi the highest that reads early at vhi, and the band is the middle code of the two, rounded up, because with a delay of about 1/vctl the code that locks nearest vmid lies at or above the middle. One reading closes both gates with the detector cleared for the settle count (the line empties in three cycles), presets vctl to the extreme, opens en_line before reference edge k and en_pfd one cycle later, and takes the first detector decision, which is the sign of D − T. Every band that the search did not confirm, an override included, must read late at vlo and early at vhi before acquire, so a code near 2T is never used. Every wake from standby waits the wake count with bias_en high before the preset is released. A band that held lock when standby was entered is read once, at vhi, and that reading takes its value at the first look, so the pump connects 26 cycles after the wake. A line that has slowed past the band reads late there and starts a full search. A line that has become faster than the band is not read, and the loop locks below vlo with less drift margin, or the acquire bound ends the attempt (doc/failures/relock-confirmation.md).
 
 ## Performance
 
