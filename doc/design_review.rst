@@ -316,7 +316,8 @@ run that covers each.
        and 300 MHz.
      - The confirmation is kept, because a kept band that no longer holds T
        must be searched again. The budget is carried by the model bench's
-       relock row at 500 MHz.
+       relock row at 500 MHz. DR-43 later cut the wake into a band that held
+       lock to one reading at vhi.
      - Model bench (``relock``) at every corner; logic bench wake cases
    * - DR-27
      - minor
