@@ -21,7 +21,7 @@ With one-fin decision devices, the latch at ss with 0.3 fF of wire did not close
 
 ## Runs
 
-Every figure below is from the schematic, on branch h-delays on 2026-12-24, one bench at one corner at a time:
+Every figure below is from the schematic of the cells of 96409d8, runs of 2026-12-24, one bench at one corner at a time:
 
     signoff sim signoff/mdll.toml pfd --corner X -j 1
     signoff sim signoff/mdll.toml pfd --corner X -j 1 --at cwire=0.3e-15

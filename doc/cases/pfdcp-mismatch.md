@@ -28,7 +28,7 @@ The deck benches/line.sp and the other block decks that stand in for the pump's 
 
 ## First attempt
 
-The first 20-seed run was made on the resized pump and the detector of the branch point (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp_a1`, run of 2026-12-24, schematic). Seeds 1, 6 and 19 stopped in the operating point (timestep too small at the first time point, after gmin and source stepping failed), so the bench exited non-zero. A copy of seed 1's deck passed the operating point with rshunt = 1e8 in place of 1e9, and with the pump's offsets removed, so the deck now takes rshunt = 1e8. The 17 seeds that ran gave the following static phase errors, with the error of the detector's own inputs (fb − ref_det) and of the replica path (r0 − p0) at the crossing.
+The first 20-seed run was made on the resized pump and the detector before its delay node took a gate capacitor (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1 --out build/pfdcp_a1`, run of 2026-12-24, schematic). Seeds 1, 6 and 19 stopped in the operating point (timestep too small at the first time point, after gmin and source stepping failed), so the bench exited non-zero. A copy of seed 1's deck passed the operating point with rshunt = 1e8 in place of 1e9, and with the pump's offsets removed, so the deck now takes rshunt = 1e8. The 17 seeds that ran gave the following static phase errors, with the error of the detector's own inputs (fb − ref_det) and of the replica path (r0 − p0) at the crossing.
 
 | Seed | spe (ps) | fb − ref_det (ps) | r0 − p0 (ps) |
 |---|---|---|---|
