@@ -59,7 +59,7 @@ vpmid pmid 0 pwl(0 0 146n 0 146.04n {vdd} 150n {vdd} 150.04n 0)
 vphi phi 0 pwl(0 0 141n 0 141.04n {vdd} 145n {vdd} 145.04n 0)
 
 xbias vctl clk en vbn vbp ibias vlo vmid vhi vdd 0 bias
-* band pins of bands 4 to 7, the pump ratio of the middle band at tt
+* band pins of band 4, pump group 1 (bands 4 to 11), the group of the middle band at tt
 xcp up upb dn dnb ibias pen plo pmid phi vdd 0 0 vlo vmid vhi vctl vdd 0 cp
 
 * the line is not in this bench: its 30 starve gates per bias (128 fins, l = 40n) are lumped
@@ -72,6 +72,32 @@ Cwbn vbn 0 {15f*cscale}
 * copy of the bias reference device, drain at the held vctl, so it carries I_s
 Ncopy dcopy vbp vdd vdd pmos_lvt l=40n nfin=4
 vcopy dcopy 0 {4*vdd/7}
+
+* wire on the bench's own nets
+Cwcks cks 0 {cwire*cscale}
+Cwcki cki 0 {cwire*cscale}
+Cwclk clk 0 {cwire*cscale}
+Cwen en 0 {cwire*cscale}
+Cwpen pen 0 {cwire*cscale}
+Cwupi upi 0 {cwire*cscale}
+Cwdni dni 0 {cwire*cscale}
+Cwub ub 0 {cwire*cscale}
+Cwux ux 0 {cwire*cscale}
+Cwup up 0 {cwire*cscale}
+Cwupb upb 0 {cwire*cscale}
+Cwdb db 0 {cwire*cscale}
+Cwdx dx 0 {cwire*cscale}
+Cwdn dn 0 {cwire*cscale}
+Cwdnb dnb 0 {cwire*cscale}
+Cwvctl vctl 0 {cwire*cscale}
+Cwibias ibias 0 {cwire*cscale}
+Cwvlo vlo 0 {cwire*cscale}
+Cwvmid vmid 0 {cwire*cscale}
+Cwvhi vhi 0 {cwire*cscale}
+Cwplo plo 0 {cwire*cscale}
+Cwpmid pmid 0 {cwire*cscale}
+Cwphi phi 0 {cwire*cscale}
+Cwdcopy dcopy 0 {cwire*cscale}
 
 .tran 5p 156n
 
