@@ -644,3 +644,108 @@ noise and wire-load work.
      - Search runs at 300 and 500 MHz (doc/datasheet.md, Search on
        transistors); tests/test_search.py for the table band, the codes
        read and the state counts
+   * - DR-41
+     - serious
+     - The static phase error row is untrimmed, so it binds under mismatch,
+       yet the pfdcp bench ran with every device nominal (1.06 ps at ss).
+       The pump's servo compared a 4-fin replica source with a 24-fin
+       source and a 2-fin replica sink with a 12-fin sink, about 13% sigma
+       between up and down, and eight seeds with per-device offsets gave
+       -12.0 ps at one of them.
+     - The pump's replica is the size of the source and sink it copies
+       (84 and 48 fins, the sink itself 46 fins to cancel the longer down
+       pulse of the steering crossover), the mirrors take four times their
+       fins and the amplifier pair 16. pfdcp is a command bench at ss with
+       20 fixed seeds and offsets on every device of both reference gates
+       and input buffers, the R0 dummy, the taps, the detector and the
+       pump. The worst seed gives 8.18 ps against the 10 ps row, 0.18 ps
+       over the plan's 8 ps budget, and is set by the input path (5.07 ps
+       of it), which the pump does not contain. The pump ratio still
+       spreads by 19% sigma at tt, because the bias's 4-fin pump copy was
+       not resized, so the bandwidth reaches 27.2 MHz at the highest of
+       20 seeds at tt and 10.5 MHz at the lowest at ss.
+     - pfdcp bench at ss (``static_phase_error``), pump bench at tt, ss and
+       ff (``pump_match``, ``pump_ratio``), ``make pump-seeds`` at tt and
+       ss (doc/cases/pfdcp-mismatch.md); tests/test_pfdcp.py and
+       tests/test_pump_seeds.py
+   * - DR-42
+     - serious
+     - The two-run form's settling run is the SystemVerilog model, so
+       lock_start and lock_error are model figures, and no transistor
+       detector, pump or bias settles a large error anywhere in CI.
+     - Pending: the settling run in ngspice with a behavioural line and
+       bias fitted at the corner is not built yet.
+     - ``lock_run`` and ``settling_ngspice`` in signoff/pending
+   * - DR-43
+     - serious
+     - Relock at ss took 55 cycles against 50. On a wake the controller
+       confirmed the kept band at vlo and at vhi, each reading holding its
+       preset for 6 cycles with a sign wait of up to 10, so the pump
+       started 39 cycles after the wake.
+     - A band that held lock when standby was entered is read once, at
+       vhi, at the first look, so the pump connects 26 cycles after the
+       wake. A line that has slowed past the band reads late and starts a
+       full search, which the logic bench's wake with the line 1.10 slower
+       shows. A line that has become faster is not read and locks below
+       vlo (doc/failures/relock-confirmation.md). Relock is 34, 40 and 33 cycles at tt, ss and
+       ff (model bench runs of make model-params of 2026-12-24).
+     - Model bench (``relock``) at tt, ss and ff; logic bench cases
+       standby_locked, drift_wake, drift_edge and standby_acquire
+   * - DR-44
+     - serious
+     - The window and the detector reset were a large resistor into a node
+       made mostly of wire. With the wire doubled the reset pulse reached
+       75.5 ps at ss, the window 40.5 ps at tt, and at ss the window flop
+       no longer fired.
+     - Each delay node carries the gate of a 24-fin nmos as its capacitor
+       (1.15 to 1.75 fF over the corners), with 9.5 and 12 kohm, so the
+       wire is 6 to 12% of the node on the edge that sets the delay. A
+       capacitor written with cscale was tried first and spread by rscale
+       times cscale, 1.83 times from ff to ss, past the reset row at 0.3 fF
+       (doc/failures/pfd-wire-delay.md). Every bench deck names {cwire} on
+       its own nets. At 0.15 and 0.3 fF the reset pulse is 34.6 to 56.6 ps,
+       the window 25.5 to 29.5 ps and the sign bias at most 2.1 ps at every
+       corner.
+     - pfd and retime benches at tt, ss and ff at 0.15 and 0.3 fF
+       (doc/cases/delays-wire.md; ``reset_pulse``, ``lock_window``,
+       ``sign_bias`` in CI at 0.15 fF)
+   * - DR-45
+     - serious
+     - .noise at a frozen switch state can't show the sampled bias's noise,
+       and the sources inside the bias loop are low-passed by it before the
+       DLL loop high-passes them.
+     - Pending: the noise bench and budget are not built yet. The method
+       of the plan carries the sampled sources in discrete time.
+     - ``noise`` and ``random_jitter`` in signoff/pending
+   * - DR-46
+     - serious
+     - The line's band scan ran twice a corner, in the line bench and in the
+       model bench's fit, and the spacing and one-shot benches ran outside
+       CI.
+     - The model bench prints the range rows from its own scan of every band
+       at vlo and vhi at 300 and 500 MHz (``fit.band_figures``, the line
+       deck's arithmetic), and the locked range rows read them. The line
+       deck stays as ``make line`` for design and the crossings.
+       On the same tree the model bench's four figures and the line
+       bench's agree within 0.12% at tt, ss and ff (runs of 2026-12-24).
+       They are not equal, because the two scans hold each code for two
+       periods against three at 500 MHz, wake the bias over two slots
+       against 120 ns, and load ibias with the pump cell against its
+       input diode. The spacing and one-shot benches are still outside
+       CI.
+     - Model bench (``range_low``, ``range_high``, ``band_overlap``,
+       ``band_span``) at tt, ss and ff; tests/test_mdllbench.py for the
+       range figures; ``edge_spacing`` and ``oneshot`` in signoff/pending
+   * - DR-47
+     - minor
+     - Statements that the files contradicted: the spacing case's middle
+       band, the C_s/C of the pump-ratio row, the README's tuning range at
+       ss, the detector and retime comments on what sets their delays, and
+       the pump cell's old bands and currents.
+     - The spacing bench starts at the committed table's middle band and
+       lock vctl, and its run at band 9 gives 9.89 ps at the worst of 20
+       seeds (doc/cases/spacing.md). The pump-ratio row gives the tables'
+       C_s/C of 0.059 to 0.065, the README gives the tuning range as
+       measured, the delay comments give the gate capacitor, and the pump
+       cell's comment is removed.
+     - The documents against the runs they name
