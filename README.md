@@ -38,23 +38,23 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | model against transistors, period step | 11.7% | 10.2% | 9.2% | at most 20% | loop bench |
 | nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps | loop bench, transistor run |
 | output duty cycle | 52.7% | 52.7% | 53.1% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
-| loop gain a and bandwidth at the middle band | 0.209, 18.7 MHz | 0.143, 12.3 MHz | 0.163, 14.2 MHz | 8 to 25 MHz | model bench (model) |
-| relock from standby | 46 cycles | 55 cycles (missed) | 44 cycles | at most 50 | model bench (model) |
-| static phase error | | 1.06 ps | | at most 10 ps | pfdcp bench |
-| output range over all bands (300 MHz low end, 500 MHz high end) | 1.41 to 7.68 GHz | 1.29 to 5.49 GHz | 1.40 to 9.37 GHz | 2.7 to 4.5 GHz covered | line bench |
-| least overlap of adjacent bands, largest span | 83.2%, 1.48 | 70.6%, 1.33 | 88.0%, 1.58 | at least 10%, at most 2 | line bench |
-| largest adjacent step, least span, order violations | 5.84%, 1.339, 0 | 5.72%, 1.193, 0 | 6.04%, 1.494, 0 | 7%, 1.222 (plan), none | line bench |
+| loop gain a and bandwidth at the middle band | 0.206, 18.4 MHz | 0.169, 14.8 MHz | 0.150, 12.9 MHz | 8 to 25 MHz | model bench (model) |
+| relock from standby | 34 cycles | 40 cycles | 33 cycles | at most 50 | model bench (model) |
+| static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | at most 10 ps | pfdcp bench |
+| output range over all bands (300 MHz low end, 500 MHz high end) | 1.41 to 7.68 GHz | 1.29 to 5.49 GHz | 1.40 to 9.37 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
+| least overlap of adjacent bands, largest span | 83.2%, 1.48 | 70.6%, 1.33 | 88.0%, 1.58 | at least 10%, at most 2 | model bench (schematic line runs) |
+| largest adjacent step, least span, order violations | 5.84%, 1.339, 0 | 5.72%, 1.193, 0 | 6.05%, 1.494, 0 | 7%, 1.222 (plan), none | model bench (schematic line runs) |
 | bias wake, model bench and bias bench | 5 and 7 cycles | 9 and 10 cycles | 3 and 9 cycles | at most 10 | model bench, bias bench |
-| bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.61%, 0.70% | 0.32%, 0.48% | 1.09%, 1.01% (missed) | at most 1% | bias bench |
-| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% | model bench (schematic line runs, vlo settled in 16 slots) |
+| bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.61%, 0.69% | 0.32%, 0.49% | 1.01% (missed), 0.96% | at most 1% | bias bench |
+| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
 | one-shot sign readings wrong | 0 of 16 (before the pump groups moved) | 2 of 16 | no reading (a reading run stopped at its time point 0) | none | oneshot bench, outside CI |
-| pump current over the bias reference current at vmid | 5.39 | 4.55 | 5.86 | 2.9 to 8.8 | pump bench |
+| pump current over the bias reference current at vmid | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 | pump bench |
 | band codes not slower than the code below, at vmid | 0 | 0 | 0 | none | stage bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.7%, 10.2% and 9.2% at tt, ss and ff (model runs on the tables of `make model-params` of 2026-12-23 against the schematic transistor runs of the loop bench of the same day, and the clean-clone CI run of 4cb076e, doc/datasheet.md). Relock at ss is mostly the controller's confirmation of the band, 39 cycles before the pump starts. Random jitter and the flow have no figure yet. The spacing bench gives 8.5 ps peak to peak at the worst of 20 mismatch seeds against 15 ps on the 16-times stage, and 2.5 ps with no mismatch (`make spacing`, run of 2026-12-22 outside CI, doc/cases/spacing.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
+The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.7%, 10.2% and 9.2% at tt, ss and ff (model runs on the tables of `make model-params` of 2026-12-23 against the schematic transistor runs of the loop bench of the same day, and the clean-clone CI run of 4cb076e, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.89 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 2.95 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
 
 The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks is `make lock`, which has not been run with the new pump groups.
 
@@ -75,16 +75,17 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 0.5 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The line bench covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6% and tune by at least ±10%. The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 and the bandwidth between 12 and 19 MHz at the middle bands. The model relocks within 46 cycles at tt and 44 at ff, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 0.5 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.05% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 and the bandwidth between 12 and 19 MHz at the middle bands. The model relocks within 40 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
-- The bias spreads the stage current by 1.09% at ff against 1%.
-- Relock takes 55 cycles at ss.
+- The bias spreads the stage current by 1.01% at ff and 500 MHz against 1%.
+- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 27.2 MHz.
+- A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
-- The edge spacing under mismatch meets its row at 8.5 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −31.4 dBc.
-- The noise budget, the doubled wire loads and the logic's flow are not built, and the crossings, the search run at 300 MHz and the whole settling have not been run on the rebuilt blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
+- The edge spacing under mismatch meets its row at 9.89 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −30.0 dBc.
+- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings, the search run at 300 MHz and the whole settling have not been run on the rebuilt blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 
