@@ -103,35 +103,41 @@ The model's bias follows the sampled circuit: a replica part that follows vctl t
 
 The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, runs of 2026-12-23 on the new pump groups, the fits committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the runs of `make model-params` of 2026-12-24 on the resized pump and the detector and retime with gate capacitors, whose fits are committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | middle band at 500 MHz (c_lo, c_hi), pump group | 9 (5, 12), 1 | 2 (1, 3), 0 | 13 (7, 18), 2 |  |
 | lock vctl | 0.389 V | 0.335 V | 0.423 V |  |
 | line slope at the lock point | 3.01 ps/mV | 2.13 ps/mV | 3.78 ps/mV |  |
-| pump current at the lock point | 100 µA | 112 µA | 52 µA |  |
-| loop gain a, with the input buffer term | 0.209 | 0.143 | 0.163 | 0.12 to 0.22 budget |
-| loop bandwidth | 18.7 MHz | 12.3 MHz | 14.2 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 46 cycles | 55 cycles (missed) | 44 cycles | at most 50 |
+| pump current at the lock point (up, down) | 101, 97 µA | 134, 129 µA | 48.5, 47.1 µA |  |
+| loop gain a, with the input buffer term | 0.206 | 0.169 | 0.150 | 0.12 to 0.22 budget |
+| loop bandwidth | 18.4 MHz | 14.8 MHz | 12.9 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 34 cycles | 40 cycles | 33 cycles | at most 50 |
 | bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
 | bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.235, 1.64 ns, 0.449, 0.32 ns, 0.0094 | 0.529, 1.92 ns, 0.322, 0.06 ns, 0.0074 | 1.818, 1.31 ns, 0.641, 0.93 ns, 0.015 |  |
+| detector reset and retime window in the model | 39.4 ps, 25 ps | 47.1 ps, 25 ps | 34.6 ps, 25 ps |  |
+| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
 
-The figures of this table are from the model bench runs of `make model-params` of 2026-12-23 on the sampled bias model, whose tables are committed. The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. At ss the model starts the pump 39 cycles after the wake, after the controller has confirmed the band at vlo and vhi, and then acquires. So relock misses there by 5 cycles (4 with the two-pole bias), and a larger pump ratio moves it little: 7/6 and 8/6 of the group-0 ratio gave 52 and 50 cycles (doc/failures/cp-group-middle-band.md). The drift margins of these runs are 9.53%, 6.64% and 13.8% at tt, ss and ff, at least 1% required. Those drift runs settled vlo in 16 slots, and the bench now settles it in 4.
+The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. A wake into a band that held lock reads it once at vhi, so the model connects the pump 27 cycles after the wake at every corner and then acquires. Before that change the kept band was read at vlo and vhi and relock took 46, 55 and 44 cycles (doc/failures/relock-confirmation.md). The resized pump raised the pump ratio at ss from 4.55 to 5.32, which raised the loop gain there from 0.143 to 0.169.
 
-The line bench (`signoff sim signoff/mdll.toml line --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias and the 16-times stage) runs every band at vlo and vhi with the bias clocked at 500 and at 300 MHz, after 120 ns for the bias to wake. With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
+The range rows read the model bench's own scan of every band at vlo and vhi with the bias clocked at 500 and at 300 MHz (DR-46), which the fit uses as well. The line bench (`make line CORNER=X`, that is `signoff sim signoff/mdll.toml line --corner X -j 1`) makes the same scan with one stage between true neighbours and the pump's input diode in place of the pump, and stays outside CI for design and the crossings. On the same tree the two agree within 0.12% on every figure (runs of 2026-12-24). They are not equal, because the model bench holds each code for two reference periods where the line bench holds it for three at 500 MHz and two at 300 MHz, wakes the bias over two slots where the line bench gives it 120 ns, and loads ibias with the pump cell.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| output range (300 MHz low end, 500 MHz high end) | 1.41 to 7.68 GHz | 1.29 to 5.49 GHz | 1.40 to 9.37 GHz | 2.7 to 4.5 GHz covered |
-| least overlap of adjacent bands | 83.2% | 70.6% | 88.0% | at least 10% |
-| band span, largest and smallest | 1.48, 1.339 | 1.33, 1.193 | 1.58, 1.494 | at most 2, and at least 1.222 (plan) |
-| largest adjacent step | 5.84% | 5.72% | 6.04% | 7% (plan) |
+| output range, model bench (300 MHz low end, 500 MHz high end) | 1.406 to 7.676 GHz | 1.288 to 5.488 GHz | 1.401 to 9.371 GHz | 2.7 to 4.5 GHz covered |
+| output range, line bench | 1.406 to 7.677 GHz | 1.288 to 5.488 GHz | 1.399 to 9.371 GHz | |
+| least overlap of adjacent bands, model and line bench | 83.19%, 83.17% | 70.63%, 70.63% | 88.04%, 87.98% | at least 10% |
+| largest band span, model and line bench | 1.4808, 1.4809 | 1.3312, 1.3312 | 1.5793, 1.5812 | at most 2 |
+| least band span, model and line bench | 1.3395, 1.3394 | 1.1926, 1.1927 | 1.4938, 1.4943 | at least 1.222 (plan) |
+| largest adjacent step, model and line bench | 5.84%, 5.84% | 5.72%, 5.72% | 6.05%, 6.04% | 7% (plan) |
 | order violations | 0 | 0 | 0 | none |
-| code 0 after code 31 against after power-up | 0.011% | 0.005% | 0.023% | |
+| code 0 after code 31 against after power-up (line bench) | 0.011% | 0.005% | 0.023% | |
 
-The pfdcp bench gives a static phase error of 1.06 ps at ss (run of 2026-12-23). The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). The early first edge is traced to the line's own kicks on the shared stage gates (doc/failures/dstage-first-edge-ss.md). At ff the table comes from the ff line bench run of 2026-12-23, and the reading run at 300 MHz and vhi stopped at its initial time point with the time step too small on node ref (`make oneshot CORNER=ff`, run of 2026-12-23), so ff has no reading. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
+
+The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. Its worst seed gives 8.18 ps against 10 ps and the run with no offsets 0.18 ps (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The plan's 8 ps at the worst seed is missed by 0.18 ps, mostly through the replica path, whose sigma is 2.50 ps against 1.6 ps. The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). The early first edge is traced to the line's own kicks on the shared stage gates (doc/failures/dstage-first-edge-ss.md). At ff the table comes from the ff line bench run of 2026-12-23, and the reading run at 300 MHz and vhi stopped at its initial time point with the time step too small on node ref (`make oneshot CORNER=ff`, run of 2026-12-23), so ff has no reading. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
@@ -153,7 +159,7 @@ The controller synthesises to 975 generic cells with 149 flops, all with asynchr
 
 ## Block figures
 
-Each figure comes from the block's own testbench on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-22, doc/cases/bias.md, where the other corners stand). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1` at tt, ss and ff: the pump bench's from runs of 2026-12-23 on the new pump groups, the pfd and retime figures, the combiner's at tt and ss and gate_phase at tt from runs of 2026-12-23 on the rebuilt blocks (doc/cases/rebuilt-blocks.md), and the other figures from runs of 2026-12-22 on the cells as they then were. The stage bench's band_order of 0 at every corner is repeated by the runs of 2026-12-23. The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
+Each figure comes from the block's own testbench on the schematic. The bias figures were made on the rebuilt sampled bias with the stage gate load at 16 times the former fins (`signoff sim signoff/mdll.toml bias --corner tt`, runs of 2026-12-22, doc/cases/bias.md, where the other corners stand). The other figures come from `signoff sim signoff/mdll.toml BENCH --corner X -j 1` at tt, ss and ff: the pump bench's from runs of 2026-12-24 on the pump resized for mismatch with wire on the bench's own nets, the pfd and retime figures from runs of 2026-12-24 with the gate capacitors on their delay nodes (doc/cases/delays-wire.md, where the runs at 0.3 fF stand too), the combiner's at tt and ss and gate_phase at tt from runs of 2026-12-23 on the rebuilt blocks (doc/cases/rebuilt-blocks.md), and the other figures from runs of 2026-12-22 on the cells as they then were. The stage bench's band_order of 0 at every corner is repeated by the runs of 2026-12-23. The Row column names the project row in signoff/mdll.toml that gates the figure in CI, at the corners where the plan binds it.
 
 | Block | Figure | Value at tt | Budget |
 |---|---|---|---|
@@ -169,20 +175,22 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | Bench | Figure | tt | ss | ff | Budget | Row |
 |---|---|---|---|---|---|---|
 | gate_phase | line gate against replica gate on one reference edge, the line gate opened in the low phase before it | 0.00 ps | 0.00 ps | 0.00 ps | 1 ps at tt | gate_match (tt) |
-| cp | up and down mismatch, worst of vlo, vmid and vhi | 4.85% | 2.81% | 1.81% | 5% at tt | pump_match (tt) |
-| cp | pump current over the bias reference current I_s at vmid, bands 4 to 7 | 5.39 | 4.55 | 5.86 | 2.9 to 8.8 | pump_ratio (tt, ss, ff) |
-| cp | pump current at vmid | 102 µA | 88 µA | 101 µA | | |
+| cp | up and down mismatch, worst of vlo, vmid and vhi | 0.79% | 3.41% | 4.84% | 5% at tt | pump_match (tt) |
+| cp | pump current over the bias reference current I_s at vmid, bands 4 to 11 | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 | pump_ratio (tt, ss, ff) |
+| cp | pump current at vmid | 103 µA | 104 µA | 96 µA | | |
 | cp | preset error after two cycles | 3.6 mV | 11.4 mV | 0.5 mV | | |
-| pfd | reset pulse with equal inputs | 42.5 ps | 56.0 ps | 33.5 ps | 30 to 60 ps | reset_pulse (tt, ss, ff) |
-| retime | sign bias (skew at which the sign flips) | 1.1 ps | 1.9 ps | 0.6 ps | 3 ps at tt | sign_bias (tt) |
-| retime | lock window | 25.5 ps | 32.5 ps | 20.5 ps | 15 to 35 ps | lock_window (tt, ss, ff) |
+| pfd | reset pulse with equal inputs | 39.5 ps | 47.4 ps | 34.6 ps | 30 to 60 ps | reset_pulse (tt, ss, ff) |
+| retime | sign bias (skew at which the sign flips) | 0.9 ps | 1.6 ps | 0.6 ps | 3 ps at tt | sign_bias (tt) |
+| retime | lock window | 25.5 ps | 27.5 ps | 25.5 ps | 15 to 35 ps | lock_window (tt, ss, ff) |
+| pfd, retime | reset pulse, window and sign bias with the wire at 0.3 fF | 45.4, 27.5, 0.9 ps | 56.6, 29.5, 2.1 ps | 38.2, 26.5, 0.6 ps | as above | |
+| pfdcp | static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | 10 ps at ss | static_phase_error (ss) |
 | combiner | spread of the nine pulse-start paths, 4.5 GHz | under 0.01 ps | under 0.01 ps | under 0.01 ps | 1 ps at tt | pulse_paths (tt) |
 | combiner | output rising edges in one reference cycle, 4.5 GHz | 9 | 9 | 9 | 9 at ss | pulse_survival (ss) |
 | stage | codes not slower than the code below, vmid, 500 MHz | 0 | 0 | 0 | none | band_order (tt, ss, ff) |
 | stage | least and largest adjacent step | 1.67%, 5.51% | 1.79%, 5.64% | 1.92%, 5.80% | 7% largest (plan) | |
 | stage | stage delay of code 0 and code 31 | 136.5, 386.8 ps | 188.4, 546.0 ps | 116.8, 340.9 ps | | |
 
-The pump ratio's band is the plan's loop-gain budget carried to the pump. With a = α·β·C_s/C, the plan's β of 0.35 to 0.55 and C_s/C of 0.071 to 0.074 as built (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), a leaves 0.12 to 0.22 for every such β once α is outside 2.9 to 8.8. The pump bench selects bands 4 to 7, and the model bench's table gives the same ratio for that group (5.17 at tt). The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 20 periods for the bias to wake (60 until 2026-12-23; every code's delay moved by at most 0.006%), with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+The pump ratio's band is the plan's loop-gain budget carried to the pump. The loop gain is a = α·β·C_s/C, with C_s/C of 0.059 to 0.065 (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), so a mirror ratio off by a factor of two takes a out of the plan's 0.12 to 0.22 at the middle bands. The pump bench selects band 4, in group 1 (bands 4 to 11). Under 20 fixed seeds of offsets on the pump, the bias's pump copy and its ramp device (`make pump-seeds CORNER=X`, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md) the ratio spreads by 19.1% sigma at tt and 11.5% at ss. The highest seed gives 7.46 at tt, where the loop gain scaled from the model bench's becomes 0.289 and the bandwidth 27.2 MHz, and the lowest 3.94 at ss, 0.124 and 10.5 MHz. The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 20 periods for the bias to wake (60 until 2026-12-23; every code's delay moved by at most 0.006%), with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
 
 ## Bench times
 
