@@ -230,23 +230,23 @@ Before these rows the two faults reran the model bench and the line bench at thr
 
 ## Edge spacing under mismatch
 
-The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=3 signoff sim benches/spacing.toml spacing --corner tt`, run of 2026-12-22 outside CI) gives these figures from the schematic of the 16-times stage. Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md). The first cut's line gave 31.5 ps at its worst seed.
+The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=2 signoff sim benches/spacing.toml spacing --corner tt -j 1`, run of 2026-12-24 outside CI) gives these figures from the schematic of the 16-times stage at the committed table's middle band 9, on the blocks before the pump's resize (the pump is off in this bench). Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md). The run of 2026-12-22 at band 11 gave 8.5 ps, and the first cut's line 31.5 ps.
 
 | Figure | Value | Limit |
 |---|---|---|
-| worst peak to peak of the nine output intervals (seed 6) | 8.5 ps | at most 15 ps (met) |
-| median and least over the seeds | 6.4 and 3.2 ps | |
-| no mismatch | 2.5 ps | |
-| reference spur, worst seed's pattern | −31.4 dBc | at most −35 dBc (stretch, missed) |
-| stage delay sigma at 222 ps | 1.54 ps | 1.6 ps budget |
-| line node to output edge, sigma an edge | 0.91 ps | 1.0 ps budget |
+| worst peak to peak of the nine output intervals (seed 6) | 9.89 ps | at most 15 ps (met) |
+| median and least over the seeds | 6.60 and 3.26 ps | |
+| no mismatch | 2.95 ps | |
+| reference spur, worst seed's pattern | −30.0 dBc | at most −35 dBc (stretch, missed) |
+| stage delay sigma at 222 ps | 1.71 ps | 1.6 ps budget (missed) |
+| line node to output edge, sigma an edge | 0.93 ps | 1.0 ps budget |
 
 | Stage device | Fins | Share of the stage delay variance |
 |---|---|---|
-| first nmos starve | 128 | 40% |
-| first inverter nmos | 32 | 33% |
-| second inverter pmos | 48 | 17% |
-| second pmos starve | 128 | 10% |
+| first nmos starve | 128 | 50% |
+| first inverter nmos | 32 | 24% |
+| second inverter pmos | 48 | 13% |
+| second pmos starve | 128 | 12% |
 | all others | | under 1% |
 
 ## Search on transistors
