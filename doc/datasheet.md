@@ -274,4 +274,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The noise budget, the doubled wire loads and the flow are not built. The search runs on transistors, the whole settling at tt (`make lock`) and the crossings have not been run on the rebuilt blocks. signoff/pending lists every open row and every part not built, with its reason.
+The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors, the whole settling at tt (`make lock`), the one-shot readings and the crossings have not been run on the present blocks, whose pump, detector and retime cell changed on 2026-12-24. signoff/pending lists every open row and every part not built, with its reason.
