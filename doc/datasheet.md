@@ -74,32 +74,34 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X -j 1`, runs of 2026-12-23 on the rebuilt bias, the 16-times stage and the new pump groups, with the committed model tables of that day). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`, here the runs of the clean-clone CI run of e974e3f on 2026-12-24, on the pump resized for mismatch, the detector and retime with gate capacitors on their delay nodes, and the model tables refitted on them). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | band held (the middle band) | 9 | 2 | 13 |  |
-| model settling: first error, largest error over the last 20 cycles | 365 ps, 0.16 ps | 167 ps, 0.22 ps | 539 ps, 0.40 ps | at least 100 ps, at most 10 ps |
+| model settling: first error, largest error over the last 20 cycles | 365 ps, 1.77 ps | 167 ps, 1.55 ps | 539 ps, 1.05 ps | at least 100 ps, at most 10 ps |
 | transistor run: start vctl | 0.389 V | 0.335 V | 0.423 V |  |
-| first phase error, and the last before the step | -3.0 ps, -0.35 ps | -7.3 ps, -0.60 ps | -0.04 ps, -0.31 ps |  |
-| largest error over the 10 cycles before the step | 1.11 ps | 3.03 ps | 0.90 ps |  |
-| drift over the 8 cycles before the step | 0.09 ps a cycle | 0.20 ps a cycle | 0.08 ps a cycle |  |
-| first error after the step, less the pre-step mean | -20.5 ps | -19.9 ps | -20.3 ps |  |
-| model against transistors, period step | 11.7% | 10.2% | 9.2% | at most 20% |
-| corrections against the error (outside 2 ps) | 0 of 9 | 0 of 18 | 0 of 12 | none |
+| first phase error, and the last before the step | -3.0 ps, -1.05 ps | -7.3 ps, -0.57 ps | -0.05 ps, -1.36 ps |  |
+| largest error over the 10 cycles before the step | 1.84 ps | 2.29 ps | 2.09 ps |  |
+| drift over the cycles before the step | 0.07 ps a cycle | 0.12 ps a cycle | 0.07 ps a cycle |  |
+| first error after the step, less the pre-step mean | -20.5 ps | -20.2 ps | -20.3 ps |  |
+| model against transistors, period step | 11.6% | 9.1% | 9.2% | at most 20% |
+| corrections against the error (outside 2 ps) | 0 of 10 | 0 of 15 | 0 of 21 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
-| supply power at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW |
-| output duty cycle | 52.73% | 52.71% | 53.07% (missed) | 47 to 53% (stretch) |
-| nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps |
-| CPU time of the bias pre-run and the transistor run | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |  |
+| supply power at 4.5 GHz into 100 fF | 3.09 mW | 2.52 mW | 3.66 mW | at most 20 mW |
+| output duty cycle | 52.71% | 52.71% | 53.03% (missed) | 47 to 53% (stretch) |
+| nine output intervals, peak to peak, no mismatch | 2.27 ps (missed) | 1.14 ps (missed) | 4.58 ps (missed) | at most 1 ps |
+| CPU time of the bias pre-run and the transistor run | 345 s, 1351 s | 348 s, 1030 s | 369 s, 1695 s |  |
 
 | Corner | Nine output intervals in lock |
 |---|---|
-| tt | 222.21, 222.50, 221.36, 222.04, 222.84, 223.30, 222.63, 220.98, 222.13 ps |
-| ss | 222.15, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.62 ps |
-| ff | 222.08, 222.67, 220.73, 222.08, 223.46, 224.41, 223.02, 219.93, 221.55 ps |
+| tt | 222.11, 222.43, 221.32, 221.95, 222.79, 223.18, 222.56, 220.91, 222.74 ps |
+| ss | 222.16, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.60 ps |
+| ff | 221.93, 222.57, 220.58, 221.97, 223.34, 224.28, 222.98, 219.70, 222.56 ps |
 
-The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors correct 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the refitted tables of 2026-12-23 against the transistor runs of the same day (`loop.model_runs` on the records of `signoff sim signoff/mdll.toml loop --corner X -j 1`). With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup with no mismatch (hand runs of 2026-12-23, schematic) are not yet in the macro (doc/failures/intervals-gate-kicks.md).
+The model now settles to 1.05 to 1.77 ps where it settled to 0.16 to 0.43 ps on the former pump. The resized pump's sink is two fins narrower than its replica so that equal short pulses carry equal charge (doc/failures/cp-drain-capacitance.md), and its DC down current at the lock point is about 4% below the up current in the pump runs that the model is fitted on (101 against 97 µA at tt), so the model holds a small static offset that the transistor run does not show in the same way.
+
+The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. In the runs of 2026-12-23 on the former pump, after the step at tt the transistors corrected 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the tables refitted on 2026-12-24, in the same CI run. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup with no mismatch (hand runs of 2026-12-23, schematic) are not yet in the macro (doc/failures/intervals-gate-kicks.md).
 
 The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
 
@@ -227,6 +229,10 @@ Each fault was planted in a copy of the tree (patch -p1) and its bench run there
 On the rebuilt blocks (runs of 2026-12-23 on patched copies at tt and ff) the mirror fault gives a pump ratio of 10.57 and 15.70 and the band-bit fault 15 codes out of order at both. The mirror fault does not move the pump ratio out of its band at ss. Its 1-fin diode needs 0.55 V on ibias there, against 0.41 V for the 4-fin diode, which leaves the bias block's pump copy 0.12 V from the supply and puts it in triode, so the pump current rises from 96 to 128 µA instead of four times (ngspice runs of the pump bench's first 61 ns at ss on both trees, 2026-12-22). signoff's fault check needs one item that the fault turns from passing to failing, which tt and ff give.
 
 Before these rows the two faults reran the model bench and the line bench at three corners, and the line bench alone takes 1582 s at tt. They now rerun the pump and stage benches, about 400 s and 970 s of one thread over the three corners. The block rows add about 1800 s of one thread to the spec check, in runs of at most seven minutes, while its length of 2386 s in the last CI run is set by the loop and line benches. With the logic bench's 399 s, the fault check holds about 1800 s of one thread in runs of at most seven minutes, against 1328 s of wall time for the last CI run's fault check. That run took 4624 s in all. The clean-clone run of ead62a7, which also held the spacing bench (4421 s of one thread at tt, in 57 runs of about 80 s, four at a time) and had two search runs on transistors beside it, ended in SIGNOFF ERROR after 5400 s of spec check, because the model bench at ss passed its 90-minute time-out (doc/failures/ci-spacing-time.md). The spacing bench now runs outside CI (`make spacing`). Without the spacing bench, the CI run of c06c898 passed in 4558 s, and the clean-clone run of e0e3a2a (2026-12-22) in 4598 s, of which 4157 s were the spec check and 362 s the fault check. On the rebuilt bias and the 16-times stage, the clean-clone run of 1062660 (2026-12-23) passed in 7190 s, past the plan's 90 minutes, and that of 1361c11 (2026-12-23), with ten benches at a time, the loop bench starting from the model table's lock point and the stage bench's shorter wake, in 5330 s: 4920 s of spec check, which the model benches end at 76 to 82 minutes, and 332 s of fault check (doc/failures/ci-spacing-time.md).
+
+On the resized pump (runs of 2026-12-24 on patched copies at tt and ff) the mirror fault, a 4-fin input diode against the 16 fins its copies assume, gives a pump ratio of 14.66 and 18.30, and pump_ratio catches it (doc/cases/pfdcp-mismatch.md).
+
+The clean-clone CI run of e974e3f (2026-12-24, empty HOME, CI=true, nothing else on the machine) took 3183 s: 67 s of unit tests, 2868 s of spec check and 238 s of fault check. The line bench no longer runs in CI, because the range rows read the model bench's scan (DR-46). The model benches ended the spec check at 43 to 48 minutes of wall time each, the loop benches at 28 to 40 minutes, and the pfdcp bench's 21 runs at ss took 1308 s of wall time at four at a time.
 
 ## Edge spacing under mismatch
 
