@@ -24,20 +24,20 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from bench runs of 2026-12-23 (`signoff sim signoff/mdll.toml BENCH --corner X -j 1`) on the rebuilt sampled bias, the 16-times stage and the new pump groups, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from the clean-clone CI run of e974e3f on 2026-12-24 (`signoff run signoff/mdll.toml` through `make test`) on the rebuilt sampled bias, the 16-times stage, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
 
-Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes over an hour of one thread on these blocks (DR-32). The settling figures come from the model with the committed table of the corner. The edge count, power, duty, intervals and the sign of every correction come from 30 to 32 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them.
+Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes over an hour of one thread on these blocks (DR-32). The settling figures come from the model with the committed table of the corner. The edge count, power, duty, intervals and the sign of every correction come from 30 to 32 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them. The settling run is still the model, not an ngspice run (DR-42).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 0.16 ps (model) | 0.22 ps (model) | 0.43 ps (model) | at most 10 ps | loop bench, two-run form |
-| phase error at the first compared edge | 365 ps (model) | 167 ps (model) | 537 ps (model) | at least 100 ps | loop bench, two-run form |
+| phase error over the last 20 cycles of the settling run | 1.77 ps (model) | 1.55 ps (model) | 1.05 ps (model) | at most 10 ps | loop bench, two-run form |
+| phase error at the first compared edge | 365 ps (model) | 167 ps (model) | 539 ps (model) | at least 100 ps | loop bench, two-run form |
 | output rising edges in each reference cycle | 9 (10 before the step and all after) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench, transistor run |
-| corrections against the error in the transistor run | 0 of 9 | 0 of 18 | 0 of 12 | none | loop bench, transistor run |
-| supply power in lock at 4.5 GHz into 100 fF | 3.03 mW | 2.42 mW | 3.62 mW | at most 20 mW at tt | loop bench, transistor run |
-| model against transistors, period step | 11.7% | 10.2% | 9.2% | at most 20% | loop bench |
-| nine output intervals, peak to peak, no mismatch | 2.32 ps (missed) | 1.17 ps (missed) | 4.48 ps (missed) | at most 1 ps | loop bench, transistor run |
-| output duty cycle | 52.7% | 52.7% | 53.1% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
+| corrections against the error in the transistor run | 0 of 10 | 0 of 15 | 0 of 21 | none | loop bench, transistor run |
+| supply power in lock at 4.5 GHz into 100 fF | 3.09 mW | 2.52 mW | 3.66 mW | at most 20 mW at tt | loop bench, transistor run |
+| model against transistors, period step | 11.6% | 9.1% | 9.2% | at most 20% | loop bench |
+| nine output intervals, peak to peak, no mismatch | 2.27 ps (missed) | 1.14 ps (missed) | 4.58 ps (missed) | at most 1 ps | loop bench, transistor run |
+| output duty cycle | 52.7% | 52.7% | 53.03% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | loop gain a and bandwidth at the middle band | 0.206, 18.4 MHz | 0.169, 14.8 MHz | 0.150, 12.9 MHz | 8 to 25 MHz | model bench (model) |
 | relock from standby | 34 cycles | 40 cycles | 33 cycles | at most 50 | model bench (model) |
 | static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | at most 10 ps | pfdcp bench |
@@ -54,7 +54,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.7%, 10.2% and 9.2% at tt, ss and ff (model runs on the tables of `make model-params` of 2026-12-23 against the schematic transistor runs of the loop bench of the same day, and the clean-clone CI run of 4cb076e, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.89 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 2.95 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
+The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.6%, 9.1% and 9.2% at tt, ss and ff (CI run of e974e3f, on the tables of `make model-params` of 2026-12-24, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.89 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 2.95 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
 
 The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks is `make lock`, which has not been run with the new pump groups.
 
@@ -69,16 +69,16 @@ Two commands on a fresh machine, from the project root:
 | `make lock` | the whole settling on transistors at the typical corner with the controller RTL co-simulated, and the model against it (`signoff sim benches/search.toml lock --corner tt`, about two hours of two threads, outside CI) |
 | `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs ten benches at a time on the eight cores (3830 s for the whole clean-clone `.ci/run` of 4cb076e). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss` or `make loop`. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt (outside CI for now, doc/failures/ci-spacing-time.md), `make oneshot CORNER=ss` the one-shot sign readings on the whole macro (outside CI, about 90 minutes of one thread a corner, doc/failures/ci-spacing-time.md), `make stage CORNER=ss` the one-stage band-order bench, and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
+`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs ten benches at a time on the eight cores (3183 s for the whole clean-clone `.ci/run` of e974e3f). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`. The line bench is outside CI, because the range rows read the model bench's own band scan. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt (outside CI for now, doc/failures/ci-spacing-time.md), `make oneshot CORNER=ss` the one-shot sign readings on the whole macro (outside CI, about 90 minutes of one thread a corner, doc/failures/ci-spacing-time.md), `make stage CORNER=ss` the one-stage band-order bench, `make pump-seeds CORNER=ss` the pump ratio under 20 mismatch seeds (outside CI), and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog, Yosys with read_slang, the ASAP7 PDK under `$PDK_ROOT` with its BSIM-CMG OSDI model, Python 3.11, and `signoff`, the sign-off command installed on the design machines. signoff judges every bench against the locked limits in `signoff/mdll.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`, which CI prints, and the design is not signed off.
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 0.5 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.05% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 and the bandwidth between 12 and 19 MHz at the middle bands. The model relocks within 40 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.05% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.15 and 0.21 and the bandwidth between 12.9 and 18.4 MHz at the middle bands. The model relocks within 40 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
-- The nine output intervals spread by 2.3, 1.2 and 4.5 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
+- The nine output intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
 - The bias spreads the stage current by 1.01% at ff and 500 MHz against 1%.
 - The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 27.2 MHz.
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
