@@ -96,9 +96,9 @@ doc/design_review.rst holds the review findings with the run or test that covers
 | spice/ | one subcircuit a file: the nine leaf blocks (refgate, dstage, tapbuf, combiner, outbuf, pfd, cp, bias, retime) and the parents inbuf, line and mdll |
 | rtl/ | the controller mdll_ctrl: sequencer, synchronisers, one-shot reading, band search, lock detector, registers, falling-edge launch |
 | model/ | the real-number model of the macro, its assertions, the top that joins it to the controller, and the committed per-corner fits in params/ (written by `make model-params`) |
-| benches/ | signoff decks (line, pfdcp and the block benches), `mdll.py` (the model and loop benches), `oneshot.py`, the logic bench in logic/, the co-simulation wrapper in cosim/, and the behavioural stand-in loop in behav/ |
-| tools/mdllbench/ | block runs, model fits, model runs, the co-simulated lock runs, the two-run form and the model comparison of the model and loop benches |
-| tools/mdllmeas/ | edge, phase error, edge count, duty, power, interval, step agreement and one-shot measurements of the loop waveforms |
+| benches/ | signoff decks (line, the pfdcp deck and the block benches), `mdll.py` (the model, loop, pfdcp, spacing and pump-seed benches), `oneshot.py`, the logic bench in logic/, the co-simulation wrapper in cosim/, and the behavioural stand-in loop in behav/ |
+| tools/mdllbench/ | block runs, model fits and range figures, model runs, the co-simulated lock runs, the two-run form and the model comparison of the model and loop benches, and the mismatch seeds of the spacing, pfdcp and pump-seed benches |
+| tools/mdllmeas/ | edge, phase error, edge count, duty, power, interval, step agreement, one-shot and static phase error measurements |
 | tools/plot_lock.py | generator of doc/figures/lock_tt.png |
 | tools/crossings.py | generator of doc/crossings.md from the runs of `make crossings` |
 | tests/ | pytest tests of the measurement and bench code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
