@@ -56,7 +56,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 
 The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.6%, 9.1% and 9.2% at tt, ss and ff (CI run of e974e3f, on the tables of `make model-params` of 2026-12-24, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.89 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 2.95 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
 
-The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks is `make lock`, which has not been run with the new pump groups.
+The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks (`make lock`, run of 2026-12-24, schematic, outside CI) started 426 ps from lock, locked in band 9 and held within 0.83 ps over its last 20 cycles, and the model agreed with it within 14.1%.
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 
@@ -85,7 +85,7 @@ Several figures are still open, and every one stands in `signoff/pending` with i
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
 - The edge spacing under mismatch meets its row at 9.89 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −30.0 dBc.
-- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings, the search run at 300 MHz and the whole settling have not been run on the rebuilt blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
+- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings and the search run at 300 MHz have not been run on the present blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

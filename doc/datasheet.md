@@ -103,7 +103,7 @@ The model now settles to 1.05 to 1.77 ps where it settled to 0.16 to 0.43 ps on 
 
 The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. In the runs of 2026-12-23 on the former pump, after the step at tt the transistors corrected 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the tables refitted on 2026-12-24, in the same CI run. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup with no mismatch (hand runs of 2026-12-23, schematic) are not yet in the macro (doc/failures/intervals-gate-kicks.md).
 
-The whole settling on transistors at tt, with band 11 held and the former pump groups, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). With band 9 and the larger pump group it has not been run again (`make lock`).
+The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on the tree of e974e3f, schematic, with the controller RTL co-simulated) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.83 ps, with nine output edges in every cycle, 3.09 mW, a duty cycle of 52.74% and intervals spreading by 2.24 ps. The model agreed with it within 14.1% on the settling and 10.9% on the period step. The settling run took 4267 s of one thread and the step run 3399 s, so the whole settling stays outside CI. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). 
 
 The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the runs of `make model-params` of 2026-12-24 on the resized pump and the detector and retime with gate capacitors, whose fits are committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
@@ -280,4 +280,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors, the whole settling at tt (`make lock`), the one-shot readings and the crossings have not been run on the present blocks, whose pump, detector and retime cell changed on 2026-12-24. signoff/pending lists every open row and every part not built, with its reason.
+The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors, the one-shot readings and the crossings have not been run on the present blocks, whose pump, detector and retime cell changed on 2026-12-24. signoff/pending lists every open row and every part not built, with its reason.
