@@ -674,8 +674,12 @@ noise and wire-load work.
        lock_start and lock_error are model figures, and no transistor
        detector, pump or bias settles a large error anywhere in CI.
      - Pending: the settling run in ngspice with a behavioural line and
-       bias fitted at the corner is not built yet.
-     - ``lock_run`` and ``settling_ngspice`` in signoff/pending
+       bias fitted at the corner is not built yet. ``make lock`` on the
+       present blocks (run of 2026-12-24) started 426 ps from lock and held
+       within 0.83 ps over its last 20 cycles at tt, with the model within
+       14.1%.
+     - ``settling_ngspice`` in signoff/pending; ``make lock`` at tt
+       (doc/datasheet.md)
    * - DR-43
      - serious
      - Relock at ss took 55 cycles against 50. On a wake the controller
