@@ -80,7 +80,7 @@ The whole macro is transistor circuits. The bias is the sampled V-to-I of the pl
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
 - The bias spreads the stage current by 1.01% at ff and 500 MHz against 1%.
-- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 27.2 MHz.
+- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 26.2 MHz on the refitted tt table (27.2 MHz scaled from the former one).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
