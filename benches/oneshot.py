@@ -328,8 +328,10 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         *(f".ic v({name})={value:.6g}" for name, value in nodes.items()),
         # with trap the 300 MHz vhi run at tt stopped at a detector reset ("timestep too small",
         # 38.5 ns) once the pump had its band decode, and at 1.5 ps sooner; gear ran it through
-        # (doc/failures/oneshot-trap-stall.md)
-        ".option method=gear rshunt=1e9",
+        # (doc/failures/oneshot-trap-stall.md). at ff the 300 MHz vhi run stopped at its initial
+        # time point on node ref; the lock runs' charge tolerance is taken at every corner
+        # (doc/failures/oneshot-ff-time-zero.md)
+        ".option method=gear rshunt=1e9 chgtol=1e-16",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -45,15 +45,28 @@ Nna2 a2 clkd vss vss nmos_lvt l=20n nfin=1
 Nnb2 a2 ph1 vss vss nmos_lvt l=20n nfin=1
 Npna2 s2 clkd vdd vdd pmos_lvt l=20n nfin=2
 Npnb2 a2 ph1 s2 vdd pmos_lvt l=20n nfin=2
-* two fins drive the switch gates of the flying capacitor
-Ni1 ph1b a1 vss vss nmos_lvt l=20n nfin=1
-Npi1 ph1b a1 vdd vdd pmos_lvt l=20n nfin=1
-Ni2 ph1 ph1b vss vss nmos_lvt l=20n nfin=2
-Npi2 ph1 ph1b vdd vdd pmos_lvt l=20n nfin=2
-Ni3 ph2b a2 vss vss nmos_lvt l=20n nfin=1
-Npi3 ph2b a2 vdd vdd pmos_lvt l=20n nfin=1
-Ni4 ph2 ph2b vss vss nmos_lvt l=20n nfin=2
-Npi4 ph2 ph2b vdd vdd pmos_lvt l=20n nfin=2
+* switch gates of the flying capacitors
+* each phase comes through two inverters and its complement through a pass gate and one
+* inverter, so both halves of every switch let go together and their channel charges cancel.
+* with the complement taken from the phase's own input, the pmos halves let go 20 ps early
+* and lifted the held gate by 2.4 mV at every swap. two fins drive the 48 switch fins
+Ni1 a1x a1 vss vss nmos_lvt l=20n nfin=1
+Npi1 a1x a1 vdd vdd pmos_lvt l=20n nfin=1
+Ni2 ph1 a1x vss vss nmos_lvt l=20n nfin=2
+Npi2 ph1 a1x vdd vdd pmos_lvt l=20n nfin=2
+* single fins, about the delay of the one-fin inverter beside them
+Nd1 a1 vdd a1d vss nmos_lvt l=20n nfin=1
+Npd1 a1 vss a1d vdd pmos_lvt l=20n nfin=1
+Ni5 ph1b a1d vss vss nmos_lvt l=20n nfin=2
+Npi5 ph1b a1d vdd vdd pmos_lvt l=20n nfin=2
+Ni3 a2x a2 vss vss nmos_lvt l=20n nfin=1
+Npi3 a2x a2 vdd vdd pmos_lvt l=20n nfin=1
+Ni4 ph2 a2x vss vss nmos_lvt l=20n nfin=2
+Npi4 ph2 a2x vdd vdd pmos_lvt l=20n nfin=2
+Nd2 a2 vdd a2d vss nmos_lvt l=20n nfin=1
+Npd2 a2 vss a2d vdd pmos_lvt l=20n nfin=1
+Ni6 ph2b a2d vss vss nmos_lvt l=20n nfin=2
+Npi6 ph2b a2d vdd vdd pmos_lvt l=20n nfin=2
 
 * toggle flop on the rising edge
 * static master-slave, because a dynamic node loses its charge within a 300 MHz period at 125 C
@@ -149,8 +162,8 @@ Npirsb rsb rsbb vdd vdd pmos_lvt l=20n nfin=1
 
 * ramp device
 * a copy of the stage starve device at its current density (128 fins carry 32 I_s), so I_s
-* is the starve current over 32. it sees vbp only at its gate
-Nramp x vbp vdd vdd pmos_lvt l=40n nfin=4
+* is the starve current over 32. it sees vbi only at its gate
+Nramp x vbi vdd vdd pmos_lvt l=40n nfin=4
 
 * ramp capacitors
 * each takes the ramp current for one full period, rising edge to rising edge, so the
@@ -212,17 +225,29 @@ Npfb3 g ph1b htb vdd pmos_lvt l=20n nfin=12
 Nfb4 vrp ph1 hbb vss nmos_lvt l=20n nfin=12
 Npfb4 vrp ph1b hbb vdd pmos_lvt l=20n nfin=12
 Chb htb hbb {150f*cscale}
-* the held gate, with the output device's gate
-Cg g vss {60f*cscale}
+* the held gate, with the gates of both output devices. 30 fF, down from 60 fF when the
+* second device came, keeps the ff wake at 9 cycles
+Cg g vss {30f*cscale}
 
-* output device and stage gate diode
+* output device and diode
 * the output device and diode carry the stage starve current, 32 I_s, at the stage's own
-* density, so vbp is a low impedance node (about 100 ohm) over the stage gates
+* density. the ramp device, the nmos copy and the pump bias take their gates from this diode
 * 100 ohm in its source takes up about as much of the gate drive as the device itself at
 * vlo, so the trim per period moves less with temperature and vctl
-Ncs vbp g ncs vss nmos_lvt l=40n nfin=256
+Ncs vbi g ncs vss nmos_lvt l=40n nfin=256
 Rcs ncs vss {100*rscale}
-Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=128
+Npd vbi vbi vdd vdd pmos_lvt l=40n nfin=128
+
+* stage gate copy
+* a second output device and diode, both matched to the pair above, drive the stage gates.
+* the stages' gate charge kicks vbp at every edge, and the input buffers, replica and dummy
+* stages add kicks off the line's T/9 rhythm. on the shared diode these reached the ramp
+* device, and 2 pF there slowed the trim so the ff wake rose to 12 cycles. here the
+* capacitor filters vbp alone and the trim never sees it
+Ncso vbp g ncso vss nmos_lvt l=40n nfin=256
+Rcso ncso vss {100*rscale}
+Npdo vbp vbp vdd vdd pmos_lvt l=40n nfin=128
+Cdp vbp vdd {2p*cscale}
 
 * replica
 * vctl across 25 kohm gives the current near C_s*f_ref*vctl between 300 and 500 MHz. the
@@ -302,18 +327,21 @@ Npgp vrp w2 g vdd pmos_lvt l=20n nfin=8
 * nmos bias
 * copy and diode carry the stage starve current, so vbn is as stiff as vbp; the diode
 * keeps the current density of the line starve devices
-Nc vbn vbp vdd vdd pmos_lvt l=40n nfin=128
+Nc vbn vbi vdd vdd pmos_lvt l=40n nfin=128
 Nd vbn vbn vss vss nmos_lvt l=40n nfin=128
+* takes the stage kicks on vbn as Cdp does on vbp
+Cdn vbn vss {2p*cscale}
 
 * pump bias, k1 = 1 with a copy of the ramp device
-Ni ibias vbp vdd vdd pmos_lvt l=40n nfin=4
+Ni ibias vbi vdd vdd pmos_lvt l=40n nfin=4
 
 * shutdown, single fins since they only hold nodes
 Noff1 o1 enb vss vss nmos_lvt l=20n nfin=1
 Noffg g enb vss vss nmos_lvt l=20n nfin=1
 Noffv vrp enb vss vss nmos_lvt l=20n nfin=1
 Noffp pg enx vdd vdd pmos_lvt l=20n nfin=1
-Noff3 vbp enx vdd vdd pmos_lvt l=20n nfin=1
+Noff3 vbi enx vdd vdd pmos_lvt l=20n nfin=1
+Noff5 vbp enx vdd vdd pmos_lvt l=20n nfin=1
 Noff4 vbn enb vss vss nmos_lvt l=20n nfin=1
 
 Cw_ena ena vss {cwire*cscale}
@@ -331,6 +359,10 @@ Cw_ph1 ph1 vss {cwire*cscale}
 Cw_ph1b ph1b vss {cwire*cscale}
 Cw_ph2 ph2 vss {cwire*cscale}
 Cw_ph2b ph2b vss {cwire*cscale}
+Cw_a1x a1x vss {cwire*cscale}
+Cw_a1d a1d vss {cwire*cscale}
+Cw_a2x a2x vss {cwire*cscale}
+Cw_a2d a2d vss {cwire*cscale}
 Cw_m1 m1 vss {cwire*cscale}
 Cw_m1b m1b vss {cwire*cscale}
 Cw_k1 k1 vss {cwire*cscale}
@@ -385,6 +417,8 @@ Cw_rtail rtail vss {cwire*cscale}
 Cw_vr vr vss {cwire*cscale}
 Cw_vrp vrp vss {cwire*cscale}
 Cw_ncs ncs vss {cwire*cscale}
+Cw_ncso ncso vss {cwire*cscale}
+Cw_vbi vbi vss {cwire*cscale}
 Cw_nrd nrd vss {cwire*cscale}
 Cw_vpp vpp vss {cwire*cscale}
 Cw_pgp pgp vss {cwire*cscale}

@@ -17,6 +17,22 @@ Npbi3 nb3 b3 vdd vdd pmos_lvt l=20n nfin=8
 Nbi4 nb4 b4 vss vss nmos_lvt l=20n nfin=16
 Npbi4 nb4 b4 vdd vdd pmos_lvt l=20n nfin=16
 
+* local bit copies
+* the bank's nmos halves and the ties take a local copy of each bit, so a band wire sees one
+* inverter gate a stage. with the bank gates on the wires, the input buffers, replica and
+* dummy stages kicked the shared wires off the line's T/9 rhythm, which spread the nine
+* intervals by 0.9 ps at tt. sized as the complements
+Nbt0 bt0 nb0 vss vss nmos_lvt l=20n nfin=2
+Npbt0 bt0 nb0 vdd vdd pmos_lvt l=20n nfin=2
+Nbt1 bt1 nb1 vss vss nmos_lvt l=20n nfin=2
+Npbt1 bt1 nb1 vdd vdd pmos_lvt l=20n nfin=2
+Nbt2 bt2 nb2 vss vss nmos_lvt l=20n nfin=4
+Npbt2 bt2 nb2 vdd vdd pmos_lvt l=20n nfin=4
+Nbt3 bt3 nb3 vss vss nmos_lvt l=20n nfin=8
+Npbt3 bt3 nb3 vdd vdd pmos_lvt l=20n nfin=8
+Nbt4 bt4 nb4 vss vss nmos_lvt l=20n nfin=16
+Npbt4 bt4 nb4 vdd vdd pmos_lvt l=20n nfin=16
+
 * first inverter
 * starve pair mirrors the 4-fin bias reference at 32:1
 Nps1 sp1 vbp vdd vdd pmos_lvt l=40n nfin=128
@@ -30,25 +46,25 @@ Nns1 sn1 vbn vss vss nmos_lvt l=40n nfin=128
 * stage delay at ss exceeded the falling one by some 60 ps at code 31 and the
 * line swallowed its pulses (doc/failures/dstage-first-edge-ss.md). each
 * half follows bit weight so every bit sees the same RC
-Nsa0 mid b0 ca0 vss nmos_lvt l=20n nfin=16
+Nsa0 mid bt0 ca0 vss nmos_lvt l=20n nfin=16
 Npsa0 mid nb0 ca0 vdd pmos_lvt l=20n nfin=16
-Nsa1 mid b1 ca1 vss nmos_lvt l=20n nfin=32
+Nsa1 mid bt1 ca1 vss nmos_lvt l=20n nfin=32
 Npsa1 mid nb1 ca1 vdd pmos_lvt l=20n nfin=32
-Nsa2 mid b2 ca2 vss nmos_lvt l=20n nfin=64
+Nsa2 mid bt2 ca2 vss nmos_lvt l=20n nfin=64
 Npsa2 mid nb2 ca2 vdd pmos_lvt l=20n nfin=64
-Nsa3 mid b3 ca3 vss nmos_lvt l=20n nfin=128
+Nsa3 mid bt3 ca3 vss nmos_lvt l=20n nfin=128
 Npsa3 mid nb3 ca3 vdd pmos_lvt l=20n nfin=128
-Nsa4 mid b4 ca4 vss nmos_lvt l=20n nfin=256
+Nsa4 mid bt4 ca4 vss nmos_lvt l=20n nfin=256
 Npsa4 mid nb4 ca4 vdd pmos_lvt l=20n nfin=256
 * an off capacitor is tied to vdd, the idle level of mid. left floating it
 * charges towards that level while the line idles, and its off switch then
 * leaks into the first edge. a sixteenth of the switch restores it within a
 * cycle, and a bit that closes in an idle line shares no charge
-Nta0 ca0 b0 vdd vdd pmos_lvt l=20n nfin=2
-Nta1 ca1 b1 vdd vdd pmos_lvt l=20n nfin=4
-Nta2 ca2 b2 vdd vdd pmos_lvt l=20n nfin=8
-Nta3 ca3 b3 vdd vdd pmos_lvt l=20n nfin=16
-Nta4 ca4 b4 vdd vdd pmos_lvt l=20n nfin=32
+Nta0 ca0 bt0 vdd vdd pmos_lvt l=20n nfin=2
+Nta1 ca1 bt1 vdd vdd pmos_lvt l=20n nfin=4
+Nta2 ca2 bt2 vdd vdd pmos_lvt l=20n nfin=8
+Nta3 ca3 bt3 vdd vdd pmos_lvt l=20n nfin=16
+Nta4 ca4 bt4 vdd vdd pmos_lvt l=20n nfin=32
 Ca0 ca0 vss {3.22f*cscale}
 Ca1 ca1 vss {7.60f*cscale}
 Ca2 ca2 vss {15.82f*cscale}
@@ -65,15 +81,15 @@ Nns2 sn2 vbn vss vss nmos_lvt l=40n nfin=128
 
 * second bank
 * out idles low, so its off capacitors are tied to vss
-Nsb0 out b0 cb0 vss nmos_lvt l=20n nfin=16
+Nsb0 out bt0 cb0 vss nmos_lvt l=20n nfin=16
 Npsb0 out nb0 cb0 vdd pmos_lvt l=20n nfin=16
-Nsb1 out b1 cb1 vss nmos_lvt l=20n nfin=32
+Nsb1 out bt1 cb1 vss nmos_lvt l=20n nfin=32
 Npsb1 out nb1 cb1 vdd pmos_lvt l=20n nfin=32
-Nsb2 out b2 cb2 vss nmos_lvt l=20n nfin=64
+Nsb2 out bt2 cb2 vss nmos_lvt l=20n nfin=64
 Npsb2 out nb2 cb2 vdd pmos_lvt l=20n nfin=64
-Nsb3 out b3 cb3 vss nmos_lvt l=20n nfin=128
+Nsb3 out bt3 cb3 vss nmos_lvt l=20n nfin=128
 Npsb3 out nb3 cb3 vdd pmos_lvt l=20n nfin=128
-Nsb4 out b4 cb4 vss nmos_lvt l=20n nfin=256
+Nsb4 out bt4 cb4 vss nmos_lvt l=20n nfin=256
 Npsb4 out nb4 cb4 vdd pmos_lvt l=20n nfin=256
 Ntb0 cb0 nb0 vss vss nmos_lvt l=20n nfin=2
 Ntb1 cb1 nb1 vss vss nmos_lvt l=20n nfin=4
@@ -97,6 +113,11 @@ Cwnb1 nb1 vss {cwire*cscale}
 Cwnb2 nb2 vss {cwire*cscale}
 Cwnb3 nb3 vss {cwire*cscale}
 Cwnb4 nb4 vss {cwire*cscale}
+Cwbt0 bt0 vss {cwire*cscale}
+Cwbt1 bt1 vss {cwire*cscale}
+Cwbt2 bt2 vss {cwire*cscale}
+Cwbt3 bt3 vss {cwire*cscale}
+Cwbt4 bt4 vss {cwire*cscale}
 Cwca0 ca0 vss {cwire*cscale}
 Cwca1 ca1 vss {cwire*cscale}
 Cwca2 ca2 vss {cwire*cscale}
