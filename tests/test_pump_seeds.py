@@ -1,9 +1,10 @@
+import math
 import re
 from pathlib import Path
 
 import pytest
 
-from mdllbench import pumpseeds
+from mdllbench import fit, pumpseeds
 from mdllbench.blocks import BenchError, Corner
 from mdllbench.flatten import parse
 
@@ -53,6 +54,39 @@ def test_nominal_deck_has_no_offsets(corner):
 
 
 def test_bias_without_its_pump_copy_fails(corner):
-    text = corner.netlist.read_text().replace("Ni ibias vbp vdd vdd", "Nj ibias vbp vdd vdd")
+    text = corner.netlist.read_text().replace("\nNi ibias ", "\nNj ibias ")
+    assert "\nNj ibias " in text
     with pytest.raises(BenchError, match="n.xbias.ni"):
         pumpseeds.deck(corner, parse(text), 5)
+
+
+def known_table(**changes):
+    # line delay 2000 ps * (I / I_norm)^-1, I_norm at vctl 0.4 (20 uA), so dD/dvctl = -5000 ps/V
+    # there; pump currents half the starve current at every point: a0 = 10 uA * 5 ns/V / 1 pF
+    params = {"loop_band": 9, "loop_lock_vctl": 0.4, "cs_ff": 100.0, "i_norm_ua": 20.0,
+              "line_x_min": -1.0, "line_x_max": 1.0, "c_loop_ff": 1000.0,
+              "line_09_c0": math.log(2000.0), "line_09_c1": -1.0, "line_09_c2": 0.0}
+    for k, v in enumerate((0.3, 0.4, 0.5)):
+        params[f"pump_vctl_{k}"] = v
+        params[f"pump1_up_{k}"] = 0.5
+        params[f"pump1_dn_{k}"] = 0.5
+    params.update(changes)
+    return params
+
+
+def test_loop_gain_of_a_known_table():
+    a, a0 = fit.table_loop_gain(known_table(), 1)
+    assert a0 == pytest.approx(0.05, rel=1e-4)
+    assert a == pytest.approx(fit.loop_gain(10.0, -5000.0, 1000.0)[0], rel=1e-6)
+    # the up and down currents count by their mean, and a larger capacitor lowers the gain
+    assert fit.table_loop_gain(known_table(pump1_up_1=1.0), 1)[1] == pytest.approx(0.075, rel=1e-4)
+    assert fit.table_loop_gain(known_table(c_loop_ff=2000.0), 1)[1] == pytest.approx(0.025, rel=1e-4)
+
+
+def test_loop_gain_of_a_table_without_its_group_fails():
+    with pytest.raises(BenchError, match="pump2_up_0"):
+        fit.table_loop_gain(known_table(), 2)
+    params = known_table()
+    del params["loop_lock_vctl"]
+    with pytest.raises(BenchError, match="loop_lock_vctl"):
+        fit.table_loop_gain(params, 1)

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,24 +85,37 @@ def spiceinit(folder):
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def run_deck(folder, name, text):
+def run_ngspice(folder, name, text, slots=BLOCK_RUNS, benign=None):
+    """Write name.sp into folder and run it on one thread, under slots. Returns the log's text and
+    the run's wall seconds. ngspice can abort with exit code 0, so the log is read as well; a
+    failure line that the pattern benign matches at its start is let through."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
-    wave = folder / f"{name}.txt"
-    if wave.exists():
-        wave.unlink()
     log = folder / f"{name}.log"
-    with BLOCK_RUNS, open(log, "w") as handle:
+    with slots, open(log, "w") as handle:
         nice = ["nice", "-n", str(BLOCK_NICE)] if BLOCK_NICE else []
+        begin = time.time()
         result = subprocess.run([*nice, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    bad = [line for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
+        seconds = time.time() - begin
+    lines = log.read_text(errors="replace")
+    bad = [line for line in lines.splitlines()
+           if FAILURE.search(line) and not (benign is not None and benign.match(line.strip()))]
     if result.returncode != 0 or bad:
         raise BenchError(f"{log}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    return lines, seconds
+
+
+def run_deck(folder, name, text, slots=BLOCK_RUNS, benign=None):
+    """run_ngspice, and the record that the deck writes to name.txt."""
+    wave = Path(folder) / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    run_ngspice(folder, name, text, slots, benign)
     if not wave.is_file():
-        raise BenchError(f"{log}: ngspice wrote no waveforms")
+        raise BenchError(f"{Path(folder) / name}.log: ngspice wrote no waveforms")
     return read_record(wave)
 
 

@@ -182,6 +182,40 @@ def loop_gain(pump_ua, slope_ps_per_v, c_loop_ff, buffer_stages=2, line_stages=9
     return 1.0 - float(np.max(np.abs(roots))), a0
 
 
+def table_loop_gain(params, group, period_ps=FAST_PS):
+    """Loop gain (a, a0) of a committed model table at its loop band and lock vctl.
+
+    The mean of the up and down currents of the band's pump group, straight between the table's
+    vctl points, and the slope of the table's fitted line delay there. The model bench takes the
+    slope of its own stair of line runs instead, so the two differ by the line fit's error in
+    slope. group is the pump group of the table's loop band.
+    """
+    try:
+        band = int(params["loop_band"])
+        v_lock = float(params["loop_lock_vctl"])
+        cs_ff = params["cs_ff"]
+        points = sorted(int(name.rsplit("_", 1)[1]) for name in params if name.startswith("pump_vctl_"))
+        vctl = np.array([params[f"pump_vctl_{k}"] for k in points])
+        starve = starve_ua(cs_ff, vctl, period_ps)
+        up = np.array([params[f"pump{group}_up_{k}"] for k in points]) * starve
+        dn = np.array([params[f"pump{group}_dn_{k}"] for k in points]) * starve
+        coefficients = {band: tuple(params[f"line_{band:02d}_c{k}"] for k in range(3))}
+        limits = (params["i_norm_ua"], params["line_x_min"], params["line_x_max"])
+        c_loop_ff = params["c_loop_ff"]
+    except KeyError as error:
+        raise BenchError(f"the model table has no {error.args[0]}") from None
+    if len(points) < 2:
+        raise BenchError("the model table has fewer than two pump points")
+    pump_ua = (float(np.interp(v_lock, vctl, up)) + float(np.interp(v_lock, vctl, dn))) / 2
+
+    def delay(v):
+        return line_delay_ps(coefficients, band, float(starve_ua(cs_ff, v, period_ps)), *limits)
+
+    step = 1e-4
+    slope = (delay(v_lock + step) - delay(v_lock - step)) / (2 * step)
+    return loop_gain(pump_ua, slope, c_loop_ff)
+
+
 def characteristic(a0, late):
     return [1.0, -(1.0 - (1.0 - late) * a0), late * a0]
 

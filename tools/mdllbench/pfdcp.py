@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -77,24 +76,12 @@ def deck(corner, cells, seed):
 
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    blocks.spiceinit(folder)
-    (folder / "pfdcp.sp").write_text(text)
     wave = folder / "pfdcp.txt"
     if wave.exists():
         wave.unlink()
-    log = folder / "pfdcp.log"
-    with SLOTS, open(log, "w") as handle:
-        begin = time.time()
-        result = subprocess.run(["ngspice", "-b", "pfdcp.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        seconds = time.time() - begin
-    # ngspice can abort with exit code 0, so the log is read as well
-    bad = [line for line in log.read_text(errors="replace").splitlines()
-           if blocks.FAILURE.search(line) and not BENIGN.match(line.strip())]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{log}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    seconds = blocks.run_ngspice(folder, "pfdcp", text, SLOTS, BENIGN)[1]
     if not wave.is_file():
-        raise BenchError(f"{log}: ngspice wrote no waveforms")
+        raise BenchError(f"{folder / 'pfdcp.log'}: ngspice wrote no waveforms")
     return read_record(wave), seconds
 
 

@@ -1,13 +1,12 @@
 import math
 import os
-import subprocess
 import sys
 import threading
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks
+from . import blocks, fit, model
 from .blocks import ROOT, BenchError
 from .flatten import Flattener, parse
 from .measure import in_parallel
@@ -16,8 +15,9 @@ from .pfdcp import BENIGN, draw
 DECK = ROOT / "benches" / "cp.sp"
 SEEDS = tuple(range(1, 21))
 FREF = 500e6
-# committed loop gain at the middle band with the pump ratio of the committed tables
-COMMITTED = {"tt": (0.209, 5.39), "ss": (0.143, 4.55), "ff": (0.163, 5.86)}
+# the loop gain of a seed is the committed table's at its loop band, scaled by the seed's pump
+# ratio over the nominal run's
+TABLES = ROOT / "model" / "params"
 # the bias's pump copy and the ramp device whose current it copies. The bench's copy of the ramp
 # device reads I_s, so it takes the ramp device's offset
 BIAS_DEVICES = ("n.xbias.ni", "n.xbias.nramp")
@@ -83,16 +83,10 @@ def run(corner, cells, folder, seed):
     label = "nominal" if seed is None else f"seed{seed:02d}"
     path = folder / label
     path.mkdir(parents=True, exist_ok=True)
-    blocks.spiceinit(path)
-    (path / "cp.sp").write_text(deck(corner, cells, seed))
-    log = path / "cp.log"
-    with SLOTS, open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "cp.sp"], cwd=path, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if blocks.FAILURE.search(line) and not BENIGN.match(line.strip())]
+    text = blocks.run_ngspice(path, "cp", deck(corner, cells, seed), SLOTS, BENIGN)[0]
     found = [line for line in text.splitlines() if line.startswith("pump_ratio = ")]
-    if result.returncode != 0 or bad or len(found) != 1:
-        raise BenchError(f"{log}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    if len(found) != 1:
+        raise BenchError(f"{path / 'cp.log'}: {len(found)} pump_ratio lines, 1 expected")
     ratio = float(found[0].split("=")[1])
     say(f"{corner.name} {label}: pump ratio {ratio:.4f}")
     return ratio
@@ -104,21 +98,23 @@ def bandwidth_mhz(a):
 
 def main():
     corner = blocks.corner_from_environment()
-    if corner.name not in COMMITTED:
-        raise BenchError(f"no committed loop gain at {corner.name!r}")
+    table = TABLES / f"{corner.name}.txt"
+    if not table.is_file():
+        raise BenchError(f"no committed model table {table.relative_to(ROOT)}")
+    params = model.read_params(table)
+    a_committed = fit.table_loop_gain(params, blocks.band_group(int(params["loop_band"])))[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "pump_seeds"
     cells = parse(Path(corner.netlist).read_text(), str(corner.netlist))
     jobs = {"nominal": lambda: run(corner, cells, folder, None)}
     jobs.update({seed: (lambda seed=seed: run(corner, cells, folder, seed)) for seed in SEEDS})
     ratios = in_parallel(jobs)
     nominal = ratios.pop("nominal")
-    a_committed, ratio_committed = COMMITTED[corner.name]
     high = max(sorted(ratios), key=lambda seed: ratios[seed])
     low = min(sorted(ratios), key=lambda seed: ratios[seed])
     values = np.array([ratios[seed] for seed in SEEDS])
-    out = {"pump_ratio_nominal": nominal, "a_nominal": a_committed * nominal / ratio_committed}
+    out = {"pump_ratio_nominal": nominal, "a_nominal": a_committed}
     for name, seed in (("high", high), ("low", low)):
-        a = a_committed * ratios[seed] / ratio_committed
+        a = a_committed * ratios[seed] / nominal
         out.update({f"{name}_seed": seed, f"pump_ratio_{name}": ratios[seed], f"a_{name}": a,
                     f"bw_{name}_mhz": bandwidth_mhz(a)})
     out.update({"bw_nominal_mhz": bandwidth_mhz(out["a_nominal"]),
