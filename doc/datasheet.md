@@ -148,13 +148,13 @@ The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.
 | Block | Devices | Function |
 |---|---|---|
 | refgate | 6 | NAND2 and inverter, gates and squares the reference (three instances) |
-| dstage | 48 | two current-starved inverters at 16 times the first cut's fins, each with a 5-bit bank of transmission gates whose off capacitors are tied to the node's idle level, and local complements of the band bits (fifteen instances: two per input buffer, nine in the line, two dummies) |
+| dstage | 58 | two current-starved inverters at 16 times the first cut's fins, each with a 5-bit bank of transmission gates whose off capacitors are tied to the node's idle level, and local complements and copies of the band bits, so a band wire sees one inverter gate a stage (fifteen instances: two per input buffer, nine in the line, two dummies) |
 | tapbuf | 4 | two-inverter side tap (26 instances, the three dummy taps of each input buffer loaded as a combiner input) |
 | combiner | 84 | nine NAND2 pulse gates, three NAND3 and a NOR3 with rotated stacks |
 | outbuf | 6 | three tapered inverters into 100 fF |
 | pfd | 70 | static tri-state detector with a resistor reset delay |
 | cp | 61 | current-steering pump with a replica-servoed sink, an input copy of three legs selected by band group (bands 0 to 3, 4 to 11 and 12 to 31), dummy-node buffer, presets and loop capacitor |
-| bias | 200 | sampled V-to-I (ramp copy of the starve current, ping-pong ramp capacitors, integrator at vctl, two flying capacitors onto a held gate), replica preset for the wake, output device and diodes sized for the stage at 16 times its former fins, preset ladder |
+| bias | 215 | sampled V-to-I (ramp copy of the starve current, ping-pong ramp capacitors, integrator at vctl, two flying capacitors onto a held gate whose switch phases and complements turn over together), replica preset for the wake, an output device and diode for the trim and a matched copy with 2 pF that drives only the stage gates, 2 pF on vbn, preset ladder |
 | retime | 78 | sign arbiter with a decision latch, and the window flop |
 
 The controller synthesises to 975 generic cells with 149 flops, all with asynchronous reset, three of them on the falling edge, and no latch (`make rtl-synth`, Yosys with read_slang). Its area on the kit's cells comes with the flow.
