@@ -18,20 +18,21 @@ from mdllmeas.record import MeasureError, read_record  # noqa: E402
 
 # codes on both sides of the crossing of T at each control extreme, as
 # (code, line delay in ns, expected sign), the sign being 1 when the line is late.
-# dlo and dhi at 500 and 300 MHz as printed by the line bench (benches/line.sp) at the
-# corner, from the line bench runs of 2026-12-23 on the 16-times stage and the rebuilt bias.
+# dlo and dhi at 500 and 300 MHz from the model bench's band scan at the corner (the line
+# deck's slots), in the make model-params run of 2026-12-24 on the bias with the stage-gate
+# copy and the stage with local band bits. code 8 at ff, 300 MHz and vlo lies 0.6 ps inside T
 CODES = {
     "tt": {
-        500: {"vlo": [(4, 1.926, 0), (5, 2.006, 1)], "vhi": [(12, 1.974, 0), (13, 2.032, 1)]},
-        300: {"vlo": [(7, 3.193, 0), (8, 3.354, 1)], "vhi": [(19, 3.241, 0), (20, 3.346, 1)]},
+        500: {"vlo": [(4, 1.9289, 0), (5, 2.0078, 1)], "vhi": [(12, 1.9728, 0), (13, 2.0319, 1)]},
+        300: {"vlo": [(7, 3.2005, 0), (8, 3.3624, 1)], "vhi": [(19, 3.2398, 0), (20, 3.3436, 1)]},
     },
     "ss": {
-        500: {"vlo": [(0, 1.956, 0), (1, 2.051, 1)], "vhi": [(3, 1.896, 0), (4, 2.003, 1)]},
-        300: {"vlo": [(5, 3.248, 0), (6, 3.402, 1)], "vhi": [(13, 3.306, 0), (14, 3.422, 1)]},
+        500: {"vlo": [(0, 1.9558, 0), (1, 2.0502, 1)], "vhi": [(4, 1.9992, 0), (5, 2.0787, 1)]},
+        300: {"vlo": [(5, 3.2528, 0), (6, 3.4061, 1)], "vhi": [(13, 3.3047, 0), (14, 3.4202, 1)]},
     },
     "ff": {
-        500: {"vlo": [(6, 1.943, 0), (7, 2.024, 1)], "vhi": [(18, 1.992, 0), (19, 2.042, 1)]},
-        300: {"vlo": [(8, 3.323, 0), (9, 3.443, 1)], "vhi": [(22, 3.303, 0), (23, 3.380, 1)]},
+        500: {"vlo": [(6, 1.9474, 0), (7, 2.0240, 1)], "vhi": [(18, 1.9926, 0), (19, 2.0440, 1)]},
+        300: {"vlo": [(8, 3.3327, 0), (9, 3.4532, 1)], "vhi": [(22, 3.2990, 0), (23, 3.3754, 1)]},
     },
 }
 
