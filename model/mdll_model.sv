@@ -40,6 +40,7 @@ module mdll_model (
   real line_c1 [BANDS];
   real line_c2 [BANDS];
   real bias_replica_ratio, bias_replica_tau_ps, bias_trim_gain, bias_trim_delay_ps, bias_trim_tau_ps;
+  real bias_out_tau_ps;
   real bias_wake_ps;
   real pump_vctl [PUMP_POINTS];
   real pump_up [GROUPS][PUMP_POINTS];
@@ -49,7 +50,7 @@ module mdll_model (
   // state
   real t_last;
   real v_state;
-  real replica_ua, trim_set_ua, trim_ua, ramp_charge;
+  real replica_ua, trim_set_ua, trim_ua, ramp_charge, stage_ua;
   real t_wake;
   logic bias_on;
   real t_ref_prev, period_ps;
@@ -167,6 +168,7 @@ module mdll_model (
     bias_trim_gain = get("bias_trim_gain");
     bias_trim_delay_ps = get("bias_trim_delay_ps");
     bias_trim_tau_ps = get("bias_trim_tau_ps");
+    bias_out_tau_ps = get("bias_out_tau_ps");
     bias_wake_ps = get("bias_wake_ps");
     for (int k = 0; k < PUMP_POINTS; k++) begin
       pump_vctl[k] = get($sformatf("pump_vctl_%0d", k));
@@ -181,6 +183,7 @@ module mdll_model (
     tap_ps = get("tap_ps");
     if (c_loop_ff <= 0 || cs_ff <= 0 || cs_slow_ff <= 0 || i_norm_ua <= 0 || bias_replica_ratio < 0 ||
         bias_replica_tau_ps <= 0 || bias_trim_gain < 0 || bias_trim_delay_ps < 0 || bias_trim_tau_ps <= 0 ||
+        bias_out_tau_ps < 0 ||
         bias_wake_ps <= 0 || line_x_max <= line_x_min)
       $fatal(1, "mdll_model: a parameter is out of its range");
     for (int k = 1; k < PUMP_POINTS; k++)
@@ -258,11 +261,18 @@ module mdll_model (
     return bias_replica_ratio * cs_ff * v / 2000.0 * 1.0e3;
   endfunction
 
+  function automatic real envelope_at(real t);
+    return !bias_on ? 0.0 : settled_start ? 1.0 : 1.0 - $exp(-(t - t_wake) / (bias_wake_ps / $ln(50.0)));
+  endfunction
+
+  // I_s on the trim's own diode, which the ramp device and the pump copy see
   function automatic real starve_ua(real t);
-    real envelope;
-    envelope = !bias_on ? 0.0 : settled_start ? 1.0
-             : 1.0 - $exp(-(t - t_wake) / (bias_wake_ps / $ln(50.0)));
-    return envelope * clamp(replica_ua + trim_ua, 0.0, 1.0e9);
+    return envelope_at(t) * clamp(replica_ua + trim_ua, 0.0, 1.0e9);
+  endfunction
+
+  // the stage gates, behind the output copy's pole
+  function automatic real stage_starve_ua(real t);
+    return envelope_at(t) * clamp(stage_ua, 0.0, 1.0e9);
   endfunction
 
   function automatic real pole(real y, real u, real rate, real tau, real dt);
@@ -278,11 +288,12 @@ module mdll_model (
     replica_ua = replica_target_ua(v_state);
     trim_set_ua = target_ua(v_state) - replica_ua;
     trim_ua = trim_set_ua;
+    stage_ua = replica_ua + trim_ua;
   endfunction
 
   // brings vctl and the bias poles from t_last to t under the pin state held since t_last
   function automatic void advance(real t);
-    real dt, rate, i_net, i_s, u, v_end;
+    real dt, rate, i_net, i_s, u, v_end, copy_in;
     if (t <= t_last) return;
     dt = t - t_last;
     rate = 0.0;
@@ -296,10 +307,16 @@ module mdll_model (
     v_end = clamp(v_state + rate * dt, 0.0, vdd);
     if (dt > 0) rate = (v_end - v_state) / dt;
     u = replica_target_ua(v_state);
+    copy_in = replica_ua + trim_ua;
     ramp_charge += pole_integral(replica_ua, u, replica_target_ua(rate), bias_replica_tau_ps, dt)
                  + pole_integral(trim_ua, trim_set_ua, 0.0, bias_trim_tau_ps, dt);
     replica_ua = pole(replica_ua, u, replica_target_ua(rate), bias_replica_tau_ps, dt);
     trim_ua = pole(trim_ua, trim_set_ua, 0.0, bias_trim_tau_ps, dt);
+    // the copy's input taken straight over the step, which the stage mid points keep short
+    if (bias_out_tau_ps > 0)
+      stage_ua = pole(stage_ua, copy_in, (replica_ua + trim_ua - copy_in) / dt, bias_out_tau_ps, dt);
+    else
+      stage_ua = replica_ua + trim_ua;
     v_state = v_end;
     t_last = t;
     vctl = v_state;
@@ -308,7 +325,7 @@ module mdll_model (
   function automatic real stage_ps(real t);
     real i_s;
     advance(t);
-    i_s = starve_ua(t);
+    i_s = stage_starve_ua(t);
     // a stage with almost no starve current holds its edge; the edge is dropped
     if (i_s < 1.0e-3 * i_norm_ua) return -1.0;
     return line_delay_ps(int'(band), i_s) / LINE_STAGES * delay_scale;
@@ -422,6 +439,7 @@ module mdll_model (
     replica_ua = 0.0;
     trim_set_ua = 0.0;
     trim_ua = 0.0;
+    stage_ua = 0.0;
     ramp_charge = 0.0;
     bias_on = 0;
     t_wake = 0.0;
@@ -521,7 +539,7 @@ module mdll_model (
 
   // event 0 is a sample, 1 a reference edge and 2 a preset
   function automatic void bias_line(int event_kind);
-    if (bias_fd != 0) $fdisplay(bias_fd, "%.3f %.9f %.6f %0d", $realtime, starve_ua($realtime), v_state, event_kind);
+    if (bias_fd != 0) $fdisplay(bias_fd, "%.3f %.9f %.6f %0d", $realtime, stage_starve_ua($realtime), v_state, event_kind);
   endfunction
 
   // starve current at a fixed step, for the unit tests of the bias. The samples split the

@@ -119,7 +119,7 @@ BIAS_PERIOD = 2e-9
 BIAS_TRUTH = {"ratio": 1.2, "replica_tau": 1.2e-9, "gain": 0.4, "trim_delay": 0.35e-9, "trim_tau": 1.4e-9}
 
 
-def synthetic_bias(**changes):
+def synthetic_bias(out_tau=0.0, **changes):
     # a step up and back of 2 uA on 10 uA, both on reference edges as in the bias deck, with ripple
     truth = {**BIAS_TRUTH, **changes}
     period = BIAS_PERIOD
@@ -128,7 +128,7 @@ def synthetic_bias(**changes):
     parameters = [truth[name] for name in ("ratio", "replica_tau", "gain", "trim_delay", "trim_tau")]
     value = 10 + 0.03 * np.sin(2 * np.pi * time / period)
     for at, size in ((20e-9, 2.0), (70e-9, -2.0)):
-        value = value + size * fit.sampled_bias_step(time - at, edges - at, period, *parameters)
+        value = value + size * fit.sampled_bias_step(time - at, edges - at, period, *parameters, out_tau)
     steps = [(20e-9, 10.0, 12.0, 19), (70e-9, 12.0, 10.0, 19)]
     return time, value, steps, period, edges
 
@@ -215,6 +215,64 @@ def test_sampled_bias_fit_recovers_replica_and_trim(changes):
     for name, value in truth.items():
         assert got[name] == pytest.approx(value, rel=0.02), name
     assert got["rms"] < 0.005
+
+
+def test_sampled_bias_fit_with_the_output_pole():
+    # the stage current lags by a known pole; fitted with it the trim is found again, and fitted
+    # without it the lag goes into the trim's timing
+    got = fit.fit_sampled_bias(*synthetic_bias(out_tau=0.5e-9), out_tau=0.5e-9)
+    for name, value in BIAS_TRUTH.items():
+        assert got[name] == pytest.approx(value, rel=0.02), name
+    blind = fit.fit_sampled_bias(*synthetic_bias(out_tau=0.5e-9))
+    assert blind["rms"] > got["rms"]
+
+
+def test_sampled_bias_step_output_pole():
+    offset = np.linspace(0, 20e-9, 2001)
+    edges = BIAS_PERIOD * np.arange(-1, 11)
+    # replica alone through 1 ns and 0.5 ns: 1 - 2 exp(-t/1n) + exp(-t/0.5n)
+    both = fit.sampled_bias_step(offset, edges, BIAS_PERIOD, 1.0, 1e-9, 0.0, 0.0, 1e-9, 0.5e-9)
+    assert both == pytest.approx(1 - 2 * np.exp(-offset / 1e-9) + np.exp(-offset / 0.5e-9), abs=1e-9)
+    # equal poles: 1 - (1 + t/tau) exp(-t/tau)
+    equal = fit.sampled_bias_step(offset, edges, BIAS_PERIOD, 1.0, 1e-9, 0.0, 0.0, 1e-9, 1e-9)
+    assert equal == pytest.approx(1 - (1 + offset / 1e-9) * np.exp(-offset / 1e-9), abs=1e-5)
+
+
+def pole_record(tau, ripple=2e-3):
+    # the trim's diode steps by 20 mV and back with reference ripple, the stage gate follows through tau
+    time = np.arange(0, 60e-9, 1e-12)
+    source = 0.45 + 0.02 * ((time > 20e-9) & (time < 40e-9)) + ripple * np.sin(2 * np.pi * time / 2e-9)
+    keep = np.exp(-1e-12 / tau)
+    output = np.empty_like(source)
+    level = source[0] + 3e-3
+    for k, value in enumerate(source):
+        level = value + 3e-3 + (level - value - 3e-3) * keep
+        output[k] = level
+    return time, source, output
+
+
+@pytest.mark.parametrize("tau", [0.25e-9, 0.5e-9, 1.0e-9])
+def test_output_pole_known_answer(tau):
+    time, source, output = pole_record(tau)
+    assert fit.output_pole(time, source, output, 10e-9, 59e-9) == pytest.approx(tau, rel=0.03)
+
+
+def test_output_pole_refuses_bad_input():
+    time, source, output = pole_record(0.5e-9)
+    # no lag at all lies at the edge of the search
+    with pytest.raises(BenchError):
+        fit.output_pole(time, source, source, 10e-9, 59e-9)
+    garbled = output.copy()
+    garbled[30000] = np.nan
+    with pytest.raises(BenchError):
+        fit.output_pole(time, source, garbled, 10e-9, 59e-9)
+    with pytest.raises(BenchError):
+        fit.output_pole(time, source[:100], output, 10e-9, 59e-9)
+    with pytest.raises(BenchError):
+        fit.output_pole(time, source, output, 10e-9, 80e-9)
+    flat = np.full_like(source, 0.45)
+    with pytest.raises(BenchError):
+        fit.output_pole(time, flat, flat, 10e-9, 59e-9)
 
 
 def test_sampled_bias_fit_refuses_bad_input():

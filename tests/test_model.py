@@ -71,11 +71,11 @@ def settle(model_tb, tmp_path, *extra, params=PARAMS, band=6):
 
 
 def decay_against_gain(model_tb, tmp_path, band):
-    # a replica much faster than the reference that carries the whole target, and no trim, so
-    # that only the line and the input buffer act; the band takes band 6's line so that only
-    # its pump group differs
+    # a replica much faster than the reference that carries the whole target, no trim and no
+    # output pole, so that only the line and the input buffer act; the band takes band 6's line
+    # so that only its pump group differs
     table = model.read_params(PARAMS)
-    table.update(bias_replica_ratio=1.0, bias_replica_tau_ps=1.0, bias_trim_gain=0.0)
+    table.update(bias_replica_ratio=1.0, bias_replica_tau_ps=1.0, bias_trim_gain=0.0, bias_out_tau_ps=0.0)
     for index in range(3):
         table[f"line_{band:02d}_c{index}"] = table[f"line_06_c{index}"]
     fast = tmp_path / "fast.txt"
@@ -129,8 +129,8 @@ def bias_steps(model_tb, tmp_path, params):
 
 
 def test_bias_follows_the_fitted_equations(model_tb, tmp_path):
-    # the model's starve current after a vctl step and after a period step, against the
-    # equations that the model bench fits to the bias block
+    # the model's stage starve current after a vctl step and after a period step, against the
+    # equations that the model bench fits to the bias block, output pole included
     table = model.read_params(PARAMS)
     time, current, event = bias_steps(model_tb, tmp_path, PARAMS)
     samples = event == 0
@@ -147,7 +147,8 @@ def test_bias_follows_the_fitted_equations(model_tb, tmp_path):
     first_long = edges[np.flatnonzero(np.diff(edges) > 2010)[0]]
     keep = samples & (time > t_vctl - 1000) & (time < first_long)
     offset = time[keep] - t_vctl
-    expected = fit.sampled_bias_step(offset, edges - t_vctl, 2000.0, table["bias_replica_ratio"], *trim)
+    expected = fit.sampled_bias_step(offset, edges - t_vctl, 2000.0, table["bias_replica_ratio"], *trim,
+                                     table["bias_out_tau_ps"])
     got = (current[keep] - before) / (after - before)
     assert np.abs(got - expected).max() < 1e-3
     assert np.abs(got[offset > 40000] - 1).max() < 1e-3
@@ -158,7 +159,8 @@ def test_bias_follows_the_fitted_equations(model_tb, tmp_path):
     keep = samples & (time > first_long - 1000)
     offset = time[keep] - first_long
     gain = trim[1] * 2020 / 2000
-    expected = fit.sampled_bias_step(offset, edges - first_long, 2020.0, 0.0, trim[0], gain, *trim[2:])
+    expected = fit.sampled_bias_step(offset, edges - first_long, 2020.0, 0.0, trim[0], gain, *trim[2:],
+                                     table["bias_out_tau_ps"])
     got = (current[keep] - before) / (after - before)
     assert np.abs(got - expected).max() < 1e-3
     assert np.abs(got[offset < 2020]).max() < 1e-4

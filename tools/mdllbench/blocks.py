@@ -577,8 +577,9 @@ def bias_deck(header, netlist, vdd, period, name="bias"):
         "xcp 0 vdd 0 vdd ibias 0 0 0 0 vdd 0 0 vlo vmid vhi vpump vdd 0 cp",
         "vpump vpump 0 {4*vdd/7}",
     ]
-    lines += control(name, ["i(vcopy)", "i(vsp)", "i(vsn)", "v(vlo)", "v(vmid)", "v(vhi)"], tstop, 5e-12,
-                     uic=True)
+    # the trim's own diode and the stage gate, for the pole between them
+    lines += control(name, ["i(vcopy)", "i(vsp)", "i(vsn)", "v(vlo)", "v(vmid)", "v(vhi)", "v(xbias.vbi)",
+                            "v(vbp)"], tstop, 5e-12, uic=True)
     return "\n".join(lines) + "\n", t_up, t_down, wake_end
 
 

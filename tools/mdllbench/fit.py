@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import lfilter
 
 from .blocks import BenchError
 
@@ -315,13 +316,23 @@ def _filtered_integral(at, size, tau, low, high):
     return size * (high - low + tau * (math.exp(-(high - at) / tau) - math.exp(-(low - at) / tau)))
 
 
-def sampled_bias_step(offset, edges, period, ratio, replica_tau, gain, trim_delay, trim_tau):
-    """Starve current after a unit step of the target at offset 0, as mdll_model builds it.
+def _through_two_poles(t, tau, out_tau):
+    # unit step through tau and then out_tau, t >= 0
+    if out_tau <= 0:
+        return 1.0 - np.exp(-t / tau)
+    if abs(tau - out_tau) < 1e-6 * max(tau, out_tau):
+        out_tau = tau * (1 + 1e-6)
+    return 1.0 - (tau * np.exp(-t / tau) - out_tau * np.exp(-t / out_tau)) / (tau - out_tau)
+
+
+def sampled_bias_step(offset, edges, period, ratio, replica_tau, gain, trim_delay, trim_tau, out_tau=0.0):
+    """Stage starve current after a unit step of the target at offset 0, as mdll_model builds it.
 
     The replica takes `ratio` of the step through one pole. At every reference edge after the
     step the trim takes `gain` times the shortfall of the last period's mean current from the
-    target, trim_delay after the edge, through a pole of its own. edges and offset are times from
-    the step, in the unit of period.
+    target, trim_delay after the edge, through a pole of its own. The ramp integrates the current
+    before the output copy, and the stage gates take it through out_tau. edges and offset are
+    times from the step, in the unit of period.
     """
     steps = [(0.0, ratio, replica_tau)]
     for edge in np.sort(np.asarray(edges, dtype=float)):
@@ -333,7 +344,7 @@ def sampled_bias_step(offset, edges, period, ratio, replica_tau, gain, trim_dela
         steps.append((edge + trim_delay, gain * (1.0 - mean), trim_tau))
     out = np.zeros(len(offset))
     for at, size, tau in steps:
-        out += size * (1.0 - np.exp(-np.maximum(offset - at, 0.0) / tau))
+        out += size * _through_two_poles(np.maximum(offset - at, 0.0), tau, out_tau)
     return out
 
 
@@ -342,13 +353,14 @@ def _sliding_mean(values, width):
     return (total[width:] - total[:-width]) / width
 
 
-def fit_sampled_bias(time, value, steps, period, edges, oversample=8):
-    """Fit the replica and trim of the sampled bias to the starve current after control steps.
+def fit_sampled_bias(time, value, steps, period, edges, out_tau=0.0, oversample=8):
+    """Fit the replica and trim of the sampled bias to the stage current after control steps.
 
     steps: list of (t_step, before, after, span_cycles), before and after the settled values;
     edges: the reference edges of the bias clock. The data and the model are both averaged over
-    a sliding reference period, which removes the switched-capacitor ripple. Returns a dict of
-    ratio, replica_tau, gain, trim_delay, trim_tau (times in seconds) and rms.
+    a sliding reference period, which removes the switched-capacitor ripple. out_tau is the
+    output copy's pole, fitted beforehand (output_pole). Returns a dict of ratio, replica_tau,
+    gain, trim_delay, trim_tau (times in seconds) and rms.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -386,7 +398,7 @@ def fit_sampled_bias(time, value, steps, period, edges, oversample=8):
     def residual(q):
         out = []
         for offset, ends, sample, measured, relative in cases:
-            model = _sliding_mean(sampled_bias_step(offset, relative, period, *(q * scale)), width)
+            model = _sliding_mean(sampled_bias_step(offset, relative, period, *(q * scale), out_tau), width)
             out.append(np.interp(sample, ends, model) - measured)
         return np.concatenate(out)
 
@@ -441,6 +453,47 @@ def relock_cycles(times_ps, errors_ps, wake_ps, period_ps, tolerance_ps=5.0, fin
     return int(math.floor((t[first] - wake_ps) / period_ps)), float(final)
 
 
+def output_pole(time, source, output, start, stop, taus=np.geomspace(1e-12, 1e-8, 241)):
+    """Pole between the trim's diode and the stage gate, from their voltages over [start, stop].
+
+    The source passed through one pole must follow the output up to a constant offset, which
+    the matched diodes keep small. Both are put on a grid of 2 ps, and the pole is the grid
+    value of least rms, refined by a parabola through its neighbours. Returns seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.size < 2 or source.shape != time.shape or output.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise BenchError("the bias record has no rising time axis of the length of its values")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(output))):
+        raise BenchError("the bias record holds a value that is not a number")
+    if start < time[0] or stop > time[-1] or stop - start < 100 * (taus[-1] - taus[0]) / len(taus):
+        raise BenchError("the record does not cover the window of the output pole")
+    step = 2e-12
+    grid = np.arange(start, stop, step)
+    x = np.interp(grid, time, source)
+    y = np.interp(grid, time, output)
+    if np.ptp(x) < 1e-4:
+        raise BenchError("the trim's diode does not move in the window of the output pole")
+
+    # the filter starts settled at the output's own level less the window's offset
+    start_level = y[0] - (np.mean(y[:50]) - np.mean(x[:50]))
+
+    def misfit(tau):
+        keep = math.exp(-step / tau)
+        filtered = lfilter([1 - keep], [1, -keep], x, zi=[keep * start_level])[0]
+        difference = y - filtered
+        return float(np.sqrt(np.mean((difference - difference.mean()) ** 2)))
+
+    errors = np.array([misfit(tau) for tau in taus])
+    k = int(np.argmin(errors))
+    if k == 0 or k == len(taus) - 1:
+        raise BenchError(f"the output pole lies at the edge of its search, {taus[k]:.3g} s")
+    a, b, c = errors[k - 1:k + 2]
+    shift = 0.5 * (a - c) / (a - 2 * b + c) if a - 2 * b + c > 0 else 0.0
+    return float(taus[k] * (taus[k + 1] / taus[k]) ** shift)
+
+
 def bias_response(run):
     """Wake cycles and the replica and trim fit from a bias run (blocks.run_bias)."""
     record, period = run.record, run.period
@@ -464,8 +517,10 @@ def bias_response(run):
         steps.append((t_step, before, after, int((end - t_step) / period) - 6))
     # the deck's bias clock rises at every whole period from zero
     edges = period * np.arange(int(time[-1] / period) + 2)
-    fitted = fit_sampled_bias(time, stage, steps, period, edges)
-    return {"wake_cycles": wake, **fitted}
+    out_tau = output_pole(time, record.column("v(xbias.vbi)"), record.column("v(vbp)"),
+                          run.t_up - 4 * period, time[-1])
+    fitted = fit_sampled_bias(time, stage, steps, period, edges, out_tau)
+    return {"wake_cycles": wake, "out_tau": out_tau, **fitted}
 
 
 def model_parameters(vdd, bias, bias_fit, pumps, detector, runs, period_ps=2000.0):
@@ -497,6 +552,7 @@ def model_parameters(vdd, bias, bias_fit, pumps, detector, runs, period_ps=2000.
     values["bias_trim_gain"] = bias_fit["gain"] * FAST_PS / (bias.period * 1e12)
     values["bias_trim_delay_ps"] = bias_fit["trim_delay"] * 1e12
     values["bias_trim_tau_ps"] = bias_fit["trim_tau"] * 1e12
+    values["bias_out_tau_ps"] = bias_fit["out_tau"] * 1e12
     values["bias_wake_ps"] = max(bias_fit["wake_cycles"], 1) * bias.period * 1e12
     # the levels are held by the bench, the same for every group; the base group's are kept
     starve = starve_ua(cs_ff, pumps[1].vctl, period_ps)
