@@ -158,3 +158,45 @@ Band 9 holds less bank capacitance than band 11, so T is reached at a lower vctl
 | bank gates and ties, complements, side taps, other starves | | under 0.013 | 0.1% |
 
 The run took 1815 s of wall time at two ngspice runs at a time and 3606 s of ngspice CPU: 4 bias levels and 42 path runs, at most two a seed, because the search now starts at the lock vctl.
+
+## Fourth run, the bias's stage-gate copy and local band bits
+
+The bias now drives the stage gates through a matched output copy with 2 pF on vbp and vbn, and each stage takes local copies of the band bits (doc/failures/intervals-gate-kicks.md). These figures come from the schematic at tt (`MDLL_SPACING_RUNS=2 signoff sim benches/spacing.toml spacing --corner tt -j 1`, run of 2026-12-24 on the tree of af1ba8a, band 9 of the table refitted on these cells). The row is met at every seed. The no-mismatch spread fell from 2.95 to 0.92 ps and its spur from −35.3 to −45.7 dBc, while the worst seed moved from 9.89 to 9.98 ps and its spur from −30.0 to −26.4 dBc, so the mismatch of the stage devices now sets the row.
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst peak to peak of the nine intervals (spacing_pp_ps), seed 10 | 9.98 ps | at most 15 ps |
+| seed 10's intervals | 221.89, 218.02, 221.09, 220.96, 228.00, 222.93, 223.36, 221.38, 222.41 ps | |
+| seed 10's spur (ref_spur_dbc), at f_ref | −26.4 dBc | at most −35 dBc (stretch, missed) |
+| seed 10's spur at 2, 3 and 4 f_ref | −34.1, −54.1 and −36.9 dBc | |
+| peak to peak over the 20 seeds, least, median and worst | 3.57, 6.30 and 9.98 ps | |
+| no mismatch, peak to peak and spur | 0.92 ps and −45.7 dBc | |
+| no mismatch, intervals | 222.08, 222.38, 221.96, 222.11, 222.49, 222.77, 222.42, 221.85, 221.98 ps | |
+| lock vctl with no mismatch, and over the seeds | 0.3877 V, 0.3839 to 0.3910 V | |
+| largest line delay error, and move between the last two cycles | 0.28 ps and 0.06 ps | |
+| largest interval move between the last two cycles | 0.23 ps | |
+| stage delay sigma at 222.2 ps, and path sigma from a line node to its output edge | 1.67 ps and 0.82 ps | 1.6 ps and 1.0 ps (budget) |
+
+| Seed | pp (ps) | spur (dBc) | Seed | pp (ps) | spur (dBc) |
+|---|---|---|---|---|---|
+| 1 | 5.69 | −29.7 | 11 | 6.71 | −34.3 |
+| 2 | 4.23 | −30.2 | 12 | 5.00 | −31.0 |
+| 3 | 6.89 | −34.9 | 13 | 6.63 | −29.8 |
+| 4 | 6.34 | −29.7 | 14 | 8.05 | −30.2 |
+| 5 | 8.10 | −30.9 | 15 | 6.59 | −33.0 |
+| 6 | 5.96 | −37.1 | 16 | 6.33 | −26.4 |
+| 7 | 3.57 | −35.4 | 17 | 4.04 | −33.7 |
+| 8 | 4.35 | −36.3 | 18 | 4.26 | −33.5 |
+| 9 | 5.16 | −36.0 | 19 | 6.27 | −30.2 |
+| 10 | 9.98 | −26.4 | 20 | 8.64 | −28.9 |
+
+| Device | Fins | Sensitivity (ps/mV) | Share of the stage variance |
+|---|---|---|---|
+| first nmos starve (Nns1) | 128 | −0.857 | 54.0% |
+| first inverter nmos (Nni1) | 32 | −0.296 | 19.4% |
+| second pmos starve (Nps2) | 128 | −0.484 | 16.3% |
+| second inverter pmos (Npi2) | 48 | −0.260 | 9.7% |
+| second inverter nmos, first inverter pmos | 32, 48 | 0.041, 0.017 | 0.5% |
+| bank gates and ties, bit copies and complements, side taps, other starves | | under 0.006 | 0.04% |
+
+The run took 3083 s of wall time at two ngspice runs at a time, beside other runs, and 4961 s of ngspice CPU: 4 bias levels and 41 path runs, at most two a seed.
