@@ -493,18 +493,21 @@ noise and wire-load work.
      - Bias bench (``spread_500_pct``, ``spread_300_pct``, ``wake_cycles``,
        ``g_err_pct``) at every corner and at the crossings, rows
        ``bias_spread_500``, ``bias_spread_300`` and ``bias_wake_block``
-       (ff misses both spread rows at 1.09 and 1.01%); the loop bench's
-       ``intervals`` row gives 2.32, 1.17 and 4.48 ps at tt, ss and ff on
-       the rebuilt blocks in the two-run form, against 4.96, 3.66 and
-       26.7 ps on the former bias (runs of 2026-12-23,
-       doc/cases/rebuilt-blocks.md). The model takes the bias as a
+       (ff missed both spread rows at 1.09 and 1.01% before the switch
+       phases were matched and the stage gates took their own output copy;
+       on those cells the spread is 0.49 and 0.70% at ff, bias bench runs
+       of 2026-12-24, doc/cases/bias.md); the loop bench's ``intervals``
+       row gives 0.76, 0.47 and 1.90 ps at tt, ss and ff on those cells in
+       the two-run form (runs of 2026-12-24), against 2.32, 1.17 and
+       4.48 ps before them and 4.96, 3.66 and 26.7 ps on the former bias. The model takes the bias as a
        replica through one pole and a trim stepped once a reference
-       period, fitted by the model bench from its bias block run (tests
-       in tests/test_mdllbench.py and tests/test_model.py), and its period
-       step agrees with the transistors' within 11.7, 10.2 and 9.2% at tt,
-       ss and ff (loop bench model runs on the tables of ``make
-       model-params`` of 2026-12-23); the intervals' remaining spread is
-       the line's own kicks on the shared stage gates
+       period, with the output copy's pole between the trim's diode and
+       the stage gates, fitted by the model bench from its bias block run
+       (tests in tests/test_mdllbench.py and tests/test_model.py,
+       doc/failures/model-output-copy-pole.md), and its period step agrees
+       with the transistors' within MODEL_AGREEMENT at tt, ss and ff (loop bench
+       model runs on the tables of ``make model-params`` of 2026-12-24);
+       the intervals' remaining spread at ff is not traced
        (doc/failures/intervals-gate-kicks.md)
    * - DR-35
      - serious
@@ -526,7 +529,10 @@ noise and wire-load work.
        stage delay sigma of 1.54 ps (0.69% of 222 ps) against the 1.6 ps
        budget. The row is met, but the bench runs outside CI, so the row
        stays in ``signoff/pending``. The worst seed's spur is -31.4 dBc
-       against the -35 dBc stretch row (doc/cases/spacing.md).
+       against the -35 dBc stretch row (doc/cases/spacing.md). On the
+       bias's stage-gate copy and the stage with local band bits, at the
+       table's middle band 9 (run of 2026-12-24), the worst seed gives
+       9.98 ps, no mismatch 0.92 ps and the stage delay sigma 1.67 ps.
      - Spacing bench (``spacing_pp_ps``, ``ref_spur_dbc``, the worst seed's
        nine intervals, ``stage_sigma_ps`` and the device shares) at tt;
        tests/test_spacing.py and tests/test_flatten.py
