@@ -505,7 +505,7 @@ noise and wire-load work.
        the stage gates, fitted by the model bench from its bias block run
        (tests in tests/test_mdllbench.py and tests/test_model.py,
        doc/failures/model-output-copy-pole.md), and its period step agrees
-       with the transistors' within MODEL_AGREEMENT at tt, ss and ff (loop bench
+       with the transistors' within 8.2, 8.0 and 8.6% at tt, ss and ff (loop bench
        model runs on the tables of ``make model-params`` of 2026-12-24);
        the intervals' remaining spread at ff is not traced
        (doc/failures/intervals-gate-kicks.md)

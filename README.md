@@ -24,29 +24,29 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from the clean-clone CI run of e974e3f on 2026-12-24 (`signoff run signoff/mdll.toml` through `make test`) on the rebuilt sampled bias, the 16-times stage, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from runs of 2026-12-24 on the sampled bias with matched switch phases and a stage-gate copy, the 16-times stage with local band bits, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes: the loop bench's transistor runs (`signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3`), the model bench's runs of `make model-params` whose tables are committed, and the loop bench's model runs on those tables, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
 
 Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes over an hour of one thread on these blocks (DR-32). The settling figures come from the model with the committed table of the corner. The edge count, power, duty, intervals and the sign of every correction come from 30 to 32 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them. The settling run is still the model, not an ngspice run (DR-42).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 1.77 ps (model) | 1.55 ps (model) | 1.05 ps (model) | at most 10 ps | loop bench, two-run form |
-| phase error at the first compared edge | 365 ps (model) | 167 ps (model) | 539 ps (model) | at least 100 ps | loop bench, two-run form |
+| phase error over the last 20 cycles of the settling run | 1.71 ps (model) | 1.51 ps (model) | 1.08 ps (model) | at most 10 ps | loop bench, two-run form |
+| phase error at the first compared edge | 367 ps (model) | 166 ps (model) | 541 ps (model) | at least 100 ps | loop bench, two-run form |
 | output rising edges in each reference cycle | 9 (10 before the step and all after) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench, transistor run |
-| corrections against the error in the transistor run | 0 of 10 | 0 of 15 | 0 of 21 | none | loop bench, transistor run |
-| supply power in lock at 4.5 GHz into 100 fF | 3.09 mW | 2.52 mW | 3.66 mW | at most 20 mW at tt | loop bench, transistor run |
-| model against transistors, period step | 11.6% | 9.1% | 9.2% | at most 20% | loop bench |
-| nine output intervals, peak to peak, no mismatch | 2.27 ps (missed) | 1.14 ps (missed) | 4.58 ps (missed) | at most 1 ps | loop bench, transistor run |
-| output duty cycle | 52.7% | 52.7% | 53.03% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
-| loop gain a and bandwidth at the middle band | 0.206, 18.4 MHz | 0.169, 14.8 MHz | 0.150, 12.9 MHz | 8 to 25 MHz | model bench (model) |
-| relock from standby | 34 cycles | 40 cycles | 33 cycles | at most 50 | model bench (model) |
+| corrections against the error in the transistor run | 0 of 4 | 0 of 14 | 0 of 4 | none | loop bench, transistor run |
+| supply power in lock at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW at tt | loop bench, transistor run |
+| model against transistors, period step | 8.2% | 8.0% | 8.6% | at most 20% | loop bench |
+| nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps | loop bench, transistor run |
+| output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
+| loop gain a and bandwidth at the middle band | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | 8 to 25 MHz | model bench (model) |
+| relock from standby | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
 | static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | at most 10 ps | pfdcp bench |
-| output range over all bands (300 MHz low end, 500 MHz high end) | 1.41 to 7.68 GHz | 1.29 to 5.49 GHz | 1.40 to 9.37 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
-| least overlap of adjacent bands, largest span | 83.2%, 1.48 | 70.6%, 1.33 | 88.0%, 1.58 | at least 10%, at most 2 | model bench (schematic line runs) |
-| largest adjacent step, least span, order violations | 5.84%, 1.339, 0 | 5.72%, 1.193, 0 | 6.05%, 1.494, 0 | 7%, 1.222 (plan), none | model bench (schematic line runs) |
+| output range over all bands (300 MHz low end, 500 MHz high end) | 1.40 to 7.66 GHz | 1.29 to 5.49 GHz | 1.40 to 9.31 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
+| least overlap of adjacent bands, largest span | 83.4%, 1.48 | 70.9%, 1.33 | 88.3%, 1.58 | at least 10%, at most 2 | model bench (schematic line runs) |
+| largest adjacent step, least span, order violations | 5.78%, 1.341, 0 | 5.67%, 1.194, 0 | 5.98%, 1.491, 0 | 7%, 1.222 (plan), none | model bench (schematic line runs) |
 | bias wake, model bench and bias bench | 5 and 7 cycles | 9 and 10 cycles | 3 and 9 cycles | at most 10 | model bench, bias bench |
-| bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.61%, 0.69% | 0.32%, 0.49% | 1.01% (missed), 0.96% | at most 1% | bias bench |
-| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% | model bench (schematic line runs) |
+| bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.27%, 0.26% | 0.07%, 0.15% | 0.49%, 0.70% | at most 1% | bias bench |
+| drift margin at 50 °C either way | 9.57% | 5.33% | 13.8% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
 | one-shot sign readings wrong | 0 of 16 (before the pump groups moved) | 2 of 16 | no reading (a reading run stopped at its time point 0) | none | oneshot bench, outside CI |
 | pump current over the bias reference current at vmid | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 | pump bench |
@@ -54,9 +54,9 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part and a trim stepped once a reference period, as in the circuit, and the model's period step agrees with the transistors' within 11.6%, 9.1% and 9.2% at tt, ss and ff (CI run of e974e3f, on the tables of `make model-params` of 2026-12-24, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.89 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 2.95 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
-The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks (`make lock`, run of 2026-12-24, schematic, outside CI) started 426 ps from lock, locked in band 9 and held within 0.83 ps over its last 20 cycles, and the model agreed with it within 14.1%.
+The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks (`make lock`, run of 2026-12-24 on the tree of 4121e38, schematic, outside CI) started 426 ps from lock, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model with the output pole agrees with it within 13.6% on the settling and 7.9% on the period step.
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 
@@ -75,16 +75,15 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The model's bias is a replica and a trim stepped once a reference period, and the model follows the transistors' period step within 12% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 6.05% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.15 and 0.21 and the bandwidth between 12.9 and 18.4 MHz at the middle bands. The model relocks within 40 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 and the bandwidth between 12.1 and 18.6 MHz at the middle bands. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
-- The nine output intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch against 1 ps. The line's own kicks on the shared stage gates cause most of it, and the cells that cut it to 0.92 ps at tt and 1.71 ps at ff in the spacing setup (hand runs of 2026-12-23, schematic, doc/failures/intervals-gate-kicks.md) are not yet in the macro.
-- The bias spreads the stage current by 1.01% at ff and 500 MHz against 1%.
+- The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
 - The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 26.2 MHz on the refitted tt table (27.2 MHz scaled from the former one).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
-- The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.07 points.
-- The edge spacing under mismatch meets its row at 9.89 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −30.0 dBc.
+- The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.
+- The edge spacing under mismatch meets its row at 9.98 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −26.4 dBc.
 - The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings and the search run at 300 MHz have not been run on the present blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.

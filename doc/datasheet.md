@@ -74,66 +74,67 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`, here the runs of the clean-clone CI run of e974e3f on 2026-12-24, on the pump resized for mismatch, the detector and retime with gate capacitors on their delay nodes, and the model tables refitted on them). A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`). The transistor figures here come from the runs of 2026-12-24 (`signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3` on the tree of 4121e38) on the bias with matched switch phases and its stage-gate copy and the stage with local band bits, and the model figures from the loop bench's model runs on the tables of `make model-params` of 2026-12-24 that hold the bias's output pole, against those transistor runs. The transistor netlists did not change between the two. A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band held (the middle band) | 9 | 2 | 13 |  |
-| model settling: first error, largest error over the last 20 cycles | 365 ps, 1.77 ps | 167 ps, 1.55 ps | 539 ps, 1.05 ps | at least 100 ps, at most 10 ps |
-| transistor run: start vctl | 0.389 V | 0.335 V | 0.423 V |  |
-| first phase error, and the last before the step | -3.0 ps, -1.05 ps | -7.3 ps, -0.57 ps | -0.05 ps, -1.36 ps |  |
-| largest error over the 10 cycles before the step | 1.84 ps | 2.29 ps | 2.09 ps |  |
-| drift over the cycles before the step | 0.07 ps a cycle | 0.12 ps a cycle | 0.07 ps a cycle |  |
-| first error after the step, less the pre-step mean | -20.5 ps | -20.2 ps | -20.3 ps |  |
-| model against transistors, period step | 11.6% | 9.1% | 9.2% | at most 20% |
-| corrections against the error (outside 2 ps) | 0 of 10 | 0 of 15 | 0 of 21 | none |
+| band held | 9 | 2 | 13 |  |
+| model settling: first error, largest error over the last 20 cycles | 367 ps, 1.71 ps | 166 ps, 1.51 ps | 541 ps, 1.08 ps | at least 100 ps, at most 10 ps |
+| transistor run: start vctl | 0.388 V | 0.334 V | 0.422 V |  |
+| first phase error, and the last before the step | -1.79 ps, -0.79 ps | -5.08 ps, -0.47 ps | 1.31 ps, -0.81 ps |  |
+| largest error over the 10 cycles before the step | 0.96 ps | 1.68 ps | 0.93 ps |  |
+| drift over the cycles before the step | 0.02 ps a cycle | 0.09 ps a cycle | -0.02 ps a cycle |  |
+| first error after the step, less the pre-step mean | -19.9 ps | -19.9 ps | -19.7 ps |  |
+| model against transistors, period step | 8.2% | 8.0% | 8.6% | at most 20% |
+| corrections against the error (outside 2 ps) | 0 of 4 | 0 of 14 | 0 of 4 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
-| supply power at 4.5 GHz into 100 fF | 3.09 mW | 2.52 mW | 3.66 mW | at most 20 mW |
-| output duty cycle | 52.71% | 52.71% | 53.03% (missed) | 47 to 53% (stretch) |
-| nine output intervals, peak to peak, no mismatch | 2.27 ps (missed) | 1.14 ps (missed) | 4.58 ps (missed) | at most 1 ps |
-| CPU time of the bias pre-run and the transistor run | 345 s, 1351 s | 348 s, 1030 s | 369 s, 1695 s |  |
+| supply power at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW |
+| output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) |
+| nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps |
+| CPU time of the bias pre-run and the transistor run | 392 s, 1545 s | 377 s, 1210 s | 389 s, 2040 s |  |
 
 | Corner | Nine output intervals in lock |
 |---|---|
-| tt | 222.11, 222.43, 221.32, 221.95, 222.79, 223.18, 222.56, 220.91, 222.74 ps |
-| ss | 222.16, 222.36, 221.76, 222.17, 222.56, 222.58, 222.34, 221.46, 222.60 ps |
-| ff | 221.93, 222.57, 220.58, 221.97, 223.34, 224.28, 222.98, 219.70, 222.56 ps |
+| tt | 222.00, 222.31, 221.87, 221.98, 222.30, 222.62, 222.39, 221.89, 222.64 ps |
+| ss | 222.11, 222.22, 222.10, 222.11, 222.22, 222.33, 222.30, 222.07, 222.54 ps |
+| ff | 221.91, 222.44, 221.52, 221.94, 222.65, 223.25, 222.68, 221.34, 222.21 ps |
 
-The model now settles to 1.05 to 1.77 ps where it settled to 0.16 to 0.43 ps on the former pump. The resized pump's sink is two fins narrower than its replica so that equal short pulses carry equal charge (doc/failures/cp-drain-capacitance.md), and its DC down current at the lock point is about 4% below the up current in the pump runs that the model is fitted on (101 against 97 µA at tt), so the model holds a small static offset that the transistor run does not show in the same way.
+The band held at ss is the loop bench's own, band 2, where the model bench's scan on the present stage now puts T in the middle of band 3. The model settles to 1.08 to 1.71 ps where it settled to 0.16 to 0.43 ps on the former pump. The resized pump's sink is two fins narrower than its replica so that equal short pulses carry equal charge (doc/failures/cp-drain-capacitance.md), and its DC down current at the lock point is about 4% below the up current in the pump runs that the model is fitted on (101 against 97 µA at tt), so the model holds a small static offset that the transistor run does not show in the same way.
 
-The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, and a trim stepped once a reference period toward C_s·f_ref·vctl (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. In the runs of 2026-12-23 on the former pump, after the step at tt the transistors corrected 3.6, 8.3 and 7.0 ps in the first three cycles and the model 5.7, 8.0 and 5.4 ps. The model figures of this table (settling and period step) come from the loop bench's model runs on the tables refitted on 2026-12-24, in the same CI run. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 2.3, 1.1 and 4.6 ps with no mismatch, against 4.96, 3.66 and 26.7 ps on the former bias. Most of the rest comes from the line's own kicks on the shared stage gates and band wires, and cells that cut them to 0.92 ps at tt and 1.71 ps at ff in the spacing setup with no mismatch (hand runs of 2026-12-23, schematic) are not yet in the macro (doc/failures/intervals-gate-kicks.md).
+The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.2%, 8.0% and 8.6%. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.76, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
 
-The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on the tree of e974e3f, schematic, with the controller RTL co-simulated) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.83 ps, with nine output edges in every cycle, 3.09 mW, a duty cycle of 52.74% and intervals spreading by 2.24 ps. The model agreed with it within 14.1% on the settling and 10.9% on the period step. The settling run took 4267 s of one thread and the step run 3399 s, so the whole settling stays outside CI. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md). 
+The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on the tree of 4121e38, schematic, with the controller RTL co-simulated) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.79 ps, with nine output edges in every cycle, 3.53 mW, a duty cycle of 52.76% and intervals spreading by 0.74 ps. Against the model with the output pole on the tables of 2026-12-24 it agrees within 13.6% on the settling and 7.9% on the period step (the model runs of the bench's agreement on that run's recorded errors; the model without the pole gave 13.7% and 18.2%). The settling run took 3324 s of one thread and the step run 2687 s, so the whole settling stays outside CI. The run on the tree of e974e3f, before the stage-gate copy, held 0.83 ps with intervals of 2.24 ps. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md).
 
-The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the runs of `make model-params` of 2026-12-24 on the resized pump and the detector and retime with gate capacitors, whose fits are committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
+The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the runs of `make model-params` of 2026-12-24 on the bias with its stage-gate copy and the stage with local band bits, with the bias's output pole, whose fits are committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| middle band at 500 MHz (c_lo, c_hi), pump group | 9 (5, 12), 1 | 2 (1, 3), 0 | 13 (7, 18), 2 |  |
-| lock vctl | 0.389 V | 0.335 V | 0.423 V |  |
-| line slope at the lock point | 3.01 ps/mV | 2.13 ps/mV | 3.78 ps/mV |  |
-| pump current at the lock point (up, down) | 101, 97 µA | 134, 129 µA | 48.5, 47.1 µA |  |
-| loop gain a, with the input buffer term | 0.206 | 0.169 | 0.150 | 0.12 to 0.22 budget |
-| loop bandwidth | 18.4 MHz | 14.8 MHz | 12.9 MHz | 8 to 25 MHz |
-| relock from standby, wake count 12 | 34 cycles | 40 cycles | 33 cycles | at most 50 |
+| middle band at 500 MHz (c_lo, c_hi), pump group | 9 (5, 12), 1 | 3 (1, 4), 0 | 13 (7, 18), 2 |  |
+| lock vctl | 0.388 V | 0.378 V | 0.422 V |  |
+| line slope at the lock point | 3.03 ps/mV | 1.73 ps/mV | 3.81 ps/mV |  |
+| pump current at the lock point (up, down) | 101, 97 µA | 139, 135 µA | 48.6, 47.1 µA |  |
+| loop gain a, with the input buffer term | 0.208 | 0.141 | 0.151 | 0.12 to 0.22 budget |
+| loop bandwidth | 18.6 MHz | 12.1 MHz | 13.0 MHz | 8 to 25 MHz |
+| relock from standby, wake count 12 | 34 cycles | 37 cycles | 32 cycles | at most 50 |
 | bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
-| bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.235, 1.64 ns, 0.449, 0.32 ns, 0.0094 | 0.529, 1.92 ns, 0.322, 0.06 ns, 0.0074 | 1.818, 1.31 ns, 0.641, 0.93 ns, 0.015 |  |
+| bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.254, 1.24 ns, 0.429, 0.37 ns, 0.0067 | 0.645, 1.74 ns, 0.258, 0.02 ns, 0.0054 | 1.817, 1.04 ns, 0.628, 0.84 ns, 0.012 |  |
+| output copy's pole | 354 ps | 478 ps | 254 ps |  |
 | detector reset and retime window in the model | 39.4 ps, 25 ps | 47.1 ps, 25 ps | 34.6 ps, 25 ps |  |
-| drift margin at 50 °C either way | 9.53% | 6.64% | 13.8% | at least 1% |
+| drift margin at 50 °C either way | 9.57% | 5.33% | 13.8% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
 
-The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. A wake into a band that held lock reads it once at vhi, so the model connects the pump 27 cycles after the wake at every corner and then acquires. Before that change the kept band was read at vlo and vhi and relock took 46, 55 and 44 cycles (doc/failures/relock-confirmation.md). The resized pump raised the pump ratio at ss from 4.55 to 5.32, which raised the loop gain there from 0.143 to 0.169.
+The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. A wake into a band that held lock reads it once at vhi, so the model connects the pump 27 cycles after the wake at every corner and then acquires. Before that change the kept band was read at vlo and vhi and relock took 46, 55 and 44 cycles (doc/failures/relock-confirmation.md). At ss the present stage puts T in the middle of band 3, in pump group 0, where the loop gain is 0.141. The loop bench holds band 2 at ss, also in group 0.
 
-The range rows read the model bench's own scan of every band at vlo and vhi with the bias clocked at 500 and at 300 MHz (DR-46), which the fit uses as well. The line bench (`make line CORNER=X`, that is `signoff sim signoff/mdll.toml line --corner X -j 1`) makes the same scan with one stage between true neighbours and the pump's input diode in place of the pump, and stays outside CI for design and the crossings. On the same tree the two agree within 0.12% on every figure (runs of 2026-12-24). They are not equal, because the model bench holds each code for two reference periods where the line bench holds it for three at 500 MHz and two at 300 MHz, wakes the bias over two slots where the line bench gives it 120 ns, and loads ibias with the pump cell.
+The range rows read the model bench's own scan of every band at vlo and vhi with the bias clocked at 500 and at 300 MHz (DR-46), which the fit uses as well. The line bench (`make line CORNER=X`, that is `signoff sim signoff/mdll.toml line --corner X -j 1`) makes the same scan with one stage between true neighbours and the pump's input diode in place of the pump, and stays outside CI for design and the crossings. On the same tree, before the bias's stage-gate copy and the local band bits, the two agreed within 0.12% on every figure (runs of 2026-12-24). The model bench figures below come from the present blocks (`make model-params`, 2026-12-24) and the line bench figures from those earlier runs, which were not repeated. They are not equal, because the model bench holds each code for two reference periods where the line bench holds it for three at 500 MHz and two at 300 MHz, wakes the bias over two slots where the line bench gives it 120 ns, and loads ibias with the pump cell.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| output range, model bench (300 MHz low end, 500 MHz high end) | 1.406 to 7.676 GHz | 1.288 to 5.488 GHz | 1.401 to 9.371 GHz | 2.7 to 4.5 GHz covered |
+| output range, model bench (300 MHz low end, 500 MHz high end) | 1.404 to 7.659 GHz | 1.287 to 5.494 GHz | 1.398 to 9.307 GHz | 2.7 to 4.5 GHz covered |
 | output range, line bench | 1.406 to 7.677 GHz | 1.288 to 5.488 GHz | 1.399 to 9.371 GHz | |
-| least overlap of adjacent bands, model and line bench | 83.19%, 83.17% | 70.63%, 70.63% | 88.04%, 87.98% | at least 10% |
-| largest band span, model and line bench | 1.4808, 1.4809 | 1.3312, 1.3312 | 1.5793, 1.5812 | at most 2 |
-| least band span, model and line bench | 1.3395, 1.3394 | 1.1926, 1.1927 | 1.4938, 1.4943 | at least 1.222 (plan) |
-| largest adjacent step, model and line bench | 5.84%, 5.84% | 5.72%, 5.72% | 6.05%, 6.04% | 7% (plan) |
+| least overlap of adjacent bands, model and line bench | 83.39%, 83.17% | 70.92%, 70.63% | 88.26%, 87.98% | at least 10% |
+| largest band span, model and line bench | 1.4839, 1.4809 | 1.3329, 1.3312 | 1.5849, 1.5812 | at most 2 |
+| least band span, model and line bench | 1.3405, 1.3394 | 1.1939, 1.1927 | 1.4912, 1.4943 | at least 1.222 (plan) |
+| largest adjacent step, model and line bench | 5.78%, 5.84% | 5.67%, 5.72% | 5.98%, 6.04% | 7% (plan) |
 | order violations | 0 | 0 | 0 | none |
 | code 0 after code 31 against after power-up (line bench) | 0.011% | 0.005% | 0.023% | |
 
