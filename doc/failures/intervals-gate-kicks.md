@@ -50,3 +50,7 @@ The capacitor on the shared vbp diode sits inside the trim loop, because the ram
 The after column is from the committed cells (30 fF held-gate capacitor), but for the ff intervals, which come from commits c2a1ec9 (bias, 60 fF) and 2bdcd49 (stage). With 60 fF the bias bench gave 0.22 and 0.24% at tt, 0.06 and 0.12% at ss with a wake of 10 and a gain error of -10.0%, and 0.46 and 0.75% at ff with a wake of 10. The ff intervals still miss 1 ps, with stage 6 long and stage 8 short as before, which points to kicks still on the bias nodes there, not traced. The second output branch adds 32 I_s of supply current. The loop, line and model benches have not been run on these cells.
 
 These cells are kept in the history as commits c2a1ec9, 2bdcd49 and 00e1679 and are not in the macro, whose bias and stage stay as they were until the new cells have had their line, loop and model runs at every corner and the model tables are fitted on them. The early first edge after an idle line comes from the same kicks (doc/failures/dstage-first-edge-ss.md).
+
+## In the macro
+
+The three cells went into the macro together (62569a9), with the 30 fF held-gate capacitor. In the loop bench's transistor runs (runs of 2026-12-24, `signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3` on 4121e38, schematic) the intervals spread by 0.76, 0.47 and 1.90 ps at tt, ss and ff, against 2.27, 1.14 and 4.58 ps before, and the spacing bench's no-mismatch case by 0.92 ps at tt. The bias bench gives 0.27 and 0.26%, 0.07 and 0.15% and 0.49 and 0.70% at 500 and 300 MHz, with wakes of 7, 10 and 9 cycles (doc/cases/bias.md). At ff stage 6 is still long (223.2 ps) and stage 8 short (221.3 ps), so the row stays missed there after the three attempts above. The second output branch raised the supply power at tt from 3.09 to 3.53 mW. The copy's pole lagged the model's stage current behind the circuit's, which the model now holds (doc/failures/model-output-copy-pole.md).
