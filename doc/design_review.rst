@@ -668,9 +668,9 @@ noise and wire-load work.
        over the plan's 8 ps budget, and is set by the input path (5.07 ps
        of it), which the pump does not contain. The pump ratio still
        spreads by 19% sigma at tt, because the bias's 4-fin pump copy was
-       not resized, so the bandwidth reaches 26.2 MHz at the highest of
-       20 seeds at tt and 10.6 MHz at the lowest at ss (scaled from the
-       refitted tables).
+       not resized, so the bandwidth reaches 25.9 MHz at the highest of
+       20 seeds at tt (run of 2026-12-24 on the present tables) and
+       11.3 MHz at the lowest at ss (scaled to the present ss table).
      - pfdcp bench at ss (``static_phase_error``), pump bench at tt, ss and
        ff (``pump_match``, ``pump_ratio``), ``make pump-seeds`` at tt and
        ss (doc/cases/pfdcp-mismatch.md); tests/test_pfdcp.py and

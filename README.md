@@ -79,7 +79,7 @@ The whole macro is transistor circuits. The bias is the sampled V-to-I of the pl
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
-- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 26.2 MHz on the refitted tt table (27.2 MHz scaled from the former one).
+- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.

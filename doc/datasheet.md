@@ -193,7 +193,7 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | stage | least and largest adjacent step | 1.67%, 5.51% | 1.79%, 5.64% | 1.92%, 5.80% | 7% largest (plan) | |
 | stage | stage delay of code 0 and code 31 | 136.5, 386.8 ps | 188.4, 546.0 ps | 116.8, 340.9 ps | | |
 
-The pump ratio's band is the plan's loop-gain budget carried to the pump. The loop gain is a = α·β·C_s/C, with C_s/C of 0.059 to 0.065 (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), so a mirror ratio off by a factor of two takes a out of the plan's 0.12 to 0.22 at the middle bands. The pump bench selects band 4, in group 1 (bands 4 to 11). Under 20 fixed seeds of offsets on the pump, the bias's pump copy and its ramp device (`make pump-seeds CORNER=X`, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md) the ratio spreads by 19.1% sigma at tt and 11.5% at ss. The highest seed gives 7.46 at tt and the lowest 3.94 at ss. The script scales the loop gain of the tables before the pump's resize (0.209 at a ratio of 5.39 at tt, 0.143 at 4.55 at ss), which gives 0.289 and 27.2 MHz at tt and 0.124 and 10.5 MHz at ss. Scaled from the refitted tables of 2026-12-24 (0.206 at 5.47, 0.169 at 5.32) the same seeds give 0.281 and 26.2 MHz at tt and 0.125 and 10.6 MHz at ss, so the highest seed at tt is still over 25 MHz. The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 20 periods for the bias to wake (60 until 2026-12-23; every code's delay moved by at most 0.006%), with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
+The pump ratio's band is the plan's loop-gain budget carried to the pump. The loop gain is a = α·β·C_s/C, with C_s/C of 0.059 to 0.065 (the model tables' fitted sampling capacitor over the loop capacitor at the three corners), so a mirror ratio off by a factor of two takes a out of the plan's 0.12 to 0.22 at the middle bands. The pump bench selects band 4, in group 1 (bands 4 to 11). Under 20 fixed seeds of offsets on the pump, the bias's pump copy and its ramp device (`make pump-seeds CORNER=X`, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md) the ratio spreads by 19.1% sigma at tt and 11.5% at ss. The highest seed gives 7.46 at tt and the lowest 3.94 at ss. The script scales the committed table's loop gain at the loop band's pump group by each seed's ratio over the nominal one. On the present tables (the tt run of 2026-12-24 on the tree of a14b6f8, 0.204 at a ratio of 5.48) the highest seed gives a = 0.277 and 25.9 MHz at tt, still over 25 MHz, and the lowest 0.120 and 10.2 MHz. The ss seeds scaled to the present ss table (0.179 at 5.32) give 0.133 and 11.3 MHz at the lowest. The preset error at ss misses the pump bench's own 5 mV bound (preset_ok), which no row gates (doc/failures/crossing-cp-xss_cold.md). The stage bench holds vctl at vmid through the pump's mid preset gate and steps the band code every two reference periods at 500 MHz, after 20 periods for the bias to wake (60 until 2026-12-23; every code's delay moved by at most 0.006%), with the stage between a stage and a stage and their taps as in the line. Its least step is the carry from code 15 to 16, where the bank history of DR-29 shows. The two gates and the nine pulse paths are equal to the solver's rounding, because the two gates carry the same load and the combiner's stacks are rotated (doc/failures/combiner-stack-skew.md).
 
 ## Bench times
 

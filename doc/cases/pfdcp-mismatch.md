@@ -111,3 +111,7 @@ The runs were made at tt and ss (`MDLL_PUMP_SEED_RUNS=1 signoff sim benches/pump
 | sigma over the seeds | 19.1% | 11.5% |
 
 The pump ratio spreads about as much as the 18% sigma estimated for the first cut. By fin count the largest term left is the bias's 4-fin pump copy against its 4-fin ramp device (10.6 mV sigma), which is not resized here, and no run separates the terms. The highest seed at tt puts a at 0.289, above the plan's 0.22.
+
+### On the present tables
+
+The script now takes the loop gain of the committed table at the loop band's pump group (fit.table_loop_gain) and scales it by each seed's ratio over the nominal one. Its tt run on the tables refitted with the bias's output pole (`MDLL_PUMP_SEED_RUNS=4 make pump-seeds CORNER=tt`, run of 2026-12-24 on the tree of a14b6f8, schematic, four ngspice runs at a time) read the same ratios as before to the fourth digit: 5.48 with no offsets, 7.46 at seed 9 and 3.24 at seed 3, 19.1% sigma. With a = 0.204 at the loop band, the highest seed gives a = 0.277 and 25.9 MHz, over the 25 MHz row, and the lowest 0.120 and 10.2 MHz. ss was not rerun; its seeds scaled to the present ss table (0.179 at 5.32) give 0.216 and 19.3 MHz at seed 9 and 0.133 and 11.3 MHz at seed 3.
