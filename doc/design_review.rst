@@ -572,9 +572,10 @@ noise and wire-load work.
        early by 6 to 15 ps at codes 10, 16, 21 and 31 and by 1.2 and 1.3 ps
        at code 0, past the 5 ps at every code but 0 (``first_edge`` in
        signoff/pending). The 300 MHz halves were stopped for run time. The oneshot bench (outside CI, ``make
-       oneshot``) reads 0 of 16 signs wrong at tt and 2 of 16 at ss, where
-       code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads
-       5.3 ps early (runs of 2026-12-23); ff has no table
+       oneshot``) reads 0 of 16 signs wrong at tt and ss and 2 of 16 at
+       ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the band
+       scan, reads 4.06 and 5.63 ps late (runs of 2026-12-24 on the
+       present blocks, doc/cases/oneshot.md)
    * - DR-38
      - minor
      - The bank's bit trims absorbed exactly 0.15 fF of wire on each bit's

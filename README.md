@@ -48,7 +48,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.27%, 0.26% | 0.07%, 0.15% | 0.49%, 0.70% | at most 1% | bias bench |
 | drift margin at 50 °C either way | 9.57% | 5.33% | 13.8% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
-| one-shot sign readings wrong | 0 of 16 (before the pump groups moved) | 2 of 16 | no reading (a reading run stopped at its time point 0) | none | oneshot bench, outside CI |
+| one-shot sign readings wrong | 0 of 16 | 0 of 16 | 2 of 16 (missed) | none | oneshot bench, outside CI |
 | pump current over the bias reference current at vmid | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 | pump bench |
 | band codes not slower than the code below, at vmid | 0 | 0 | 0 | none | stage bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
@@ -81,7 +81,7 @@ Several figures are still open, and every one stands in `signoff/pending` with i
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
 - The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
-- The one-shot readings miss 2 of 16 at ss, and at ff a reading run stopped on its time step at time 0. Their bench runs outside CI.
+- The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (`make oneshot CORNER=X`, runs of 2026-12-24, schematic, doc/cases/oneshot.md). Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.
 - The edge spacing under mismatch meets its row at 9.98 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −26.4 dBc.
 - The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings and the search run at 300 MHz have not been run on the present blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).

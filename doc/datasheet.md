@@ -217,7 +217,7 @@ On the rebuilt bias and the 16-times stage (runs of 2026-12-23 with other runs b
 | loop, two-run form: bias pre-run and transistor run | tt, ss, ff | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |
 | loop, whole settling at tt, band 11 (make lock, outside CI): settling and step runs | | 4497 s, 3678 s | | |
 | model, wall time | tt, ss, ff | 5341 s | 5397 s | 5765 s |
-| oneshot (make oneshot, outside CI) | | 5319 s | 5021 s | stopped at time 0 in one run |
+| oneshot (make oneshot, outside CI; runs of 2026-12-24 on the present blocks) | | 5106 s | 4184 s | 9418 s |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
@@ -277,8 +277,8 @@ On the rebuilt bias and the 16-times stage the 500 MHz run (`signoff sim benches
 
 ## Model
 
-The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias response to a control step (two poles) and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) fits it at its corner from its own block runs and counts the parameters of the committed table that differ from that fit (row model_table). The loop bench and the logic bench read the committed tables.
+The real-number model (model/) holds the line delay of every band against the starve current I = C_s·f_ref·vctl, fitted at a 300 and a 500 MHz bias clock, the input buffer and replica tuning, the pump currents over the control range, the loop capacitor, the detector reset pulse, the retime window, the bias as a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, and its wake time. It runs around the controller RTL in Verilator, with assertions on lock, band and standby. model/README.md gives its equations and parameters. The model bench (`benches/mdll.py model`) fits it at its corner from its own block runs and counts the parameters of the committed table that differ from that fit (row model_table). The loop bench and the logic bench read the committed tables.
 
 ## Not yet measured
 
-The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors, the one-shot readings and the crossings have not been run on the present blocks, whose pump, detector and retime cell changed on 2026-12-24. signoff/pending lists every open row and every part not built, with its reason.
+The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors and the crossings have not been run on the present blocks. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md); the first-edge deck has not been rerun on them. signoff/pending lists every open row and every part not built, with its reason.
