@@ -571,7 +571,10 @@ noise and wire-load work.
        doc/failures/dstage-first-edge-ss.md). At tt and ff the first edge is
        early by 6 to 15 ps at codes 10, 16, 21 and 31 and by 1.2 and 1.3 ps
        at code 0, past the 5 ps at every code but 0 (``first_edge`` in
-       signoff/pending). The 300 MHz halves were stopped for run time. The oneshot bench (outside CI, ``make
+       signoff/pending). On the stage with local band bits and the bias
+       with its stage-gate copy (runs of 2026-12-24) the 500 MHz halves
+       read 0.18 to 4.78 ps early at tt, within 5 ps at every code, and
+       0.26 to 8.38 ps at ff, past it at codes 31, 10 and 16. The 300 MHz halves were stopped for run time. The oneshot bench (outside CI, ``make
        oneshot``) reads 0 of 16 signs wrong at tt and ss and 2 of 16 at
        ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the band
        scan, reads 4.06 and 5.63 ps late (runs of 2026-12-24 on the

@@ -97,3 +97,7 @@ The ss corner, the 300 MHz halves and the one-shot bench were not run on it.
 
 This stage is kept in the history as commit a100065 and is not in the macro's cells, which stay as they were until the stage has had its line, loop and model runs at every corner.
 The intervals in lock spread for the same reason, kicks of the line's own edges on the shared vbp and vbn (doc/failures/intervals-gate-kicks.md), so a lower output resistance of the bias at the stage gates, or a line run before each reading, is the route that does not depend on the corner.
+
+## On the present blocks
+
+With the stage's local band bits and the bias's stage-gate copy (2 pF on vbp and vbn behind the output copy), the first-edge deck's 500 MHz halves (`signoff sim signoff/mdll.toml first_edge --corner tt -j 1` and `--corner ff`, runs of 2026-12-24, schematic) read the first edge early by 0.18, 4.43, 1.86, 1.78 and 4.78 ps at tt and 0.26, 8.38, 5.31, 3.30 and 7.49 ps at ff at codes 0, 31, 10, 21 and 16, against 1.2 to 11.0 and 1.3 to 15.3 ps on 2026-12-23. tt is within 5 ps at every code; ff still misses at codes 31, 10 and 16. Both runs passed signoff's 30-minute time-out in the 300 MHz half, so the deck printed no first_edge_ps.
