@@ -668,9 +668,13 @@ noise and wire-load work.
        fins and the amplifier pair 16. pfdcp is a command bench at ss with
        20 fixed seeds and offsets on every device of both reference gates
        and input buffers, the R0 dummy, the taps, the detector and the
-       pump. The worst seed gives 8.18 ps against the 10 ps row, 0.18 ps
-       over the plan's 8 ps budget, and is set by the input path (5.07 ps
-       of it), which the pump does not contain. The pump ratio still
+       pump. The worst seed gave 8.18 ps against the 10 ps row, 0.18 ps
+       over the plan's 8 ps budget, set by the input path (5.07 ps of
+       it), which the pump does not contain. On the present blocks the
+       deck holds 494 mismatched devices, each seed draws anew, and the
+       worst seed gives 13.30 ps with a sigma of 4.99 ps over the seeds
+       (run of 2026-12-24), so the row is open (``static_phase_error`` in
+       signoff/pending). The pump ratio still
        spreads by 19% sigma at tt, because the bias's 4-fin pump copy was
        not resized, so the bandwidth reaches 25.9 MHz at the highest of
        20 seeds at tt (run of 2026-12-24 on the present tables) and

@@ -40,7 +40,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | loop gain a and bandwidth at the middle band | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | 8 to 25 MHz | model bench (model) |
 | relock from standby | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
-| static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | at most 10 ps | pfdcp bench |
+| static phase error, worst of 20 mismatch seeds (no mismatch) | | 13.30 ps (0.22 ps) (missed) | | at most 10 ps | pfdcp bench |
 | output range over all bands (300 MHz low end, 500 MHz high end) | 1.40 to 7.66 GHz | 1.29 to 5.49 GHz | 1.40 to 9.31 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
 | least overlap of adjacent bands, largest span | 83.4%, 1.48 | 70.9%, 1.33 | 88.3%, 1.58 | at least 10%, at most 2 | model bench (schematic line runs) |
 | largest adjacent step, least span, order violations | 5.78%, 1.341, 0 | 5.67%, 1.194, 0 | 5.98%, 1.491, 0 | 7%, 1.222 (plan), none | model bench (schematic line runs) |
@@ -54,7 +54,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 8.18 ps against 10 ps (pfdcp bench, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
 The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks (`make lock`, run of 2026-12-24 on the tree of 4121e38, schematic, outside CI) started 426 ps from lock, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model with the output pole agrees with it within 13.6% on the settling and 7.9% on the period step.
 
@@ -79,7 +79,7 @@ The whole macro is transistor circuits. The bias is the sampled V-to-I of the pl
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
-- The static phase error meets its row but not the plan's 8 ps at the worst seed, and the pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
+- The static phase error misses its row at 13.30 ps at the worst of 20 seeds at ss, with a sigma of 4.99 ps over the seeds, and at the crossings by 11.9 to 14.9 ps (`make crossings`, runs of 2026-12-24, doc/crossings.md). The pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (`make oneshot CORNER=X`, runs of 2026-12-24, schematic, doc/cases/oneshot.md). Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.

@@ -140,7 +140,7 @@ The range rows read the model bench's own scan of every band at vlo and vhi with
 
 With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
 
-The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. Its worst seed gives 8.18 ps against 10 ps and the run with no offsets 0.18 ps (`MDLL_PFDCP_RUNS=3 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The plan's 8 ps at the worst seed is missed by 0.18 ps, mostly through the replica path, whose sigma is 2.50 ps against 1.6 ps. The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the table taken from the line bench runs above it reads 0 of 16 signs wrong at tt (run of 2026-12-23, before the pump groups moved) and 2 of 16 at ss (`signoff sim benches/oneshot.toml oneshot --corner ss -j 1`, run of 2026-12-23 on the new groups). At ss code 4 at vhi and 500 MHz, 3 ps late in the line bench, reads 5.3 ps early in both enable orders, so the first edge through the idle line is 9 ps faster than the steady one there (DR-37). The early first edge is traced to the line's own kicks on the shared stage gates (doc/failures/dstage-first-edge-ss.md). At ff the table comes from the ff line bench run of 2026-12-23, and the reading run at 300 MHz and vhi stopped at its initial time point with the time step too small on node ref (`make oneshot CORNER=ff`, run of 2026-12-23), so ff has no reading. The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. On the present blocks its worst seed gives 13.30 ps against 10 ps, missed, and the run with no offsets 0.22 ps, with a sigma of 4.99 ps over the seeds (`MDLL_PFDCP_RUNS=7 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24 on the tree of 65de047, schematic, doc/cases/pfdcp-mismatch.md). The former run's draw gave 8.18 ps with a sigma of 4.22 ps; the deck's devices changed, so each seed draws anew, and a worst of 20 under 10 ps wants a sigma of about 4.5 ps or less. The replica path's sigma was 2.50 ps against the plan's 1.6 ps. The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the code table of the model bench's band scan it reads 0 of 16 signs wrong at tt and ss and 2 of 16 at ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the scan, reads late by 4.06 and 5.63 ps (runs of 2026-12-24 on the present blocks, doc/cases/oneshot.md). The first-edge deck's 500 MHz halves read the first edge after three idle cycles within 4.78 ps of the steady one at tt and within 8.38 ps at ff (runs of 2026-12-24, first_edge in signoff/pending). The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
@@ -186,7 +186,7 @@ Each figure comes from the block's own testbench on the schematic. The bias figu
 | retime | sign bias (skew at which the sign flips) | 0.9 ps | 1.6 ps | 0.6 ps | 3 ps at tt | sign_bias (tt) |
 | retime | lock window | 25.5 ps | 27.5 ps | 25.5 ps | 15 to 35 ps | lock_window (tt, ss, ff) |
 | pfd, retime | reset pulse, window and sign bias with the wire at 0.3 fF | 45.4, 27.5, 0.9 ps | 56.6, 29.5, 2.1 ps | 38.2, 26.5, 0.6 ps | as above | |
-| pfdcp | static phase error, worst of 20 mismatch seeds (no mismatch) | | 8.18 ps (0.18 ps) | | 10 ps at ss | static_phase_error (ss) |
+| pfdcp | static phase error, worst of 20 mismatch seeds (no mismatch) | | 13.30 ps (0.22 ps), missed | | 10 ps at ss | static_phase_error (ss) |
 | combiner | spread of the nine pulse-start paths, 4.5 GHz | under 0.01 ps | under 0.01 ps | under 0.01 ps | 1 ps at tt | pulse_paths (tt) |
 | combiner | output rising edges in one reference cycle, 4.5 GHz | 9 | 9 | 9 | 9 at ss | pulse_survival (ss) |
 | stage | codes not slower than the code below, vmid, 500 MHz | 0 | 0 | 0 | none | band_order (tt, ss, ff) |

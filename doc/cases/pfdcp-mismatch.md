@@ -115,3 +115,18 @@ The pump ratio spreads about as much as the 18% sigma estimated for the first cu
 ### On the present tables
 
 The script now takes the loop gain of the committed table at the loop band's pump group (fit.table_loop_gain) and scales it by each seed's ratio over the nominal one. Its tt run on the tables refitted with the bias's output pole (`MDLL_PUMP_SEED_RUNS=4 make pump-seeds CORNER=tt`, run of 2026-12-24 on the tree of a14b6f8, schematic, four ngspice runs at a time) read the same ratios as before to the fourth digit: 5.48 with no offsets, 7.46 at seed 9 and 3.24 at seed 3, 19.1% sigma. With a = 0.204 at the loop band, the highest seed gives a = 0.277 and 25.9 MHz, over the 25 MHz row, and the lowest 0.120 and 10.2 MHz. ss was not rerun; its seeds scaled to the present ss table (0.179 at 5.32) give 0.216 and 19.3 MHz at seed 9 and 0.133 and 11.3 MHz at seed 3.
+
+## On the present blocks
+
+The pfdcp bench on the stage with local band bits and the bias with its stage-gate copy (`MDLL_PFDCP_RUNS=7 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24 on the tree of 65de047, schematic, 595 s of wall time at seven runs at a time) misses the row.
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst of 20 seeds (spe_abs_ps), seed 20 | −13.30 ps (detector offset −4.23 ps, replica path −5.65 ps) | at most 10 ps (missed) |
+| next worst, seed 10 | +10.08 ps | |
+| no offsets (spe_nominal_ps) | +0.22 ps | |
+| mean and sigma over the seeds | −0.95 ps and 4.99 ps | |
+| charge per ps of skew over the seeds | 0.070 to 0.115 fC/ps | |
+| devices with offsets | 494 | |
+
+The deck's mismatched instances hold 494 devices against 444 in the run above, and the bench draws one offset a device in turn from each seed's generator, so every seed is a new draw and seed 12's +8.18 ps became −2.44 ps. The sigma over the seeds, 4.99 ps against 4.22 ps, is within the spread of a sigma estimated from 20 seeds (about 16%). The worst of 20 normal draws lies near 2.2 sigma, so the 10 ps row wants a sigma of about 4.5 ps or less, and the former pass at 8.18 ps was within what the draw can move. The crossings (`make crossings`, runs of 2026-12-24, doc/crossings.md) give 14.85 ps at ss −40 °C, 12.63 ps at ff 125 °C 0.665 V and 11.91 ps at ss with the passives at 0.85, all at seed 20. Half of the worst seed is the input path (reference gates and input buffers), which was not resized; the row stands in signoff/pending.
