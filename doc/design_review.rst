@@ -650,7 +650,9 @@ noise and wire-load work.
        search. At 300 MHz the nine intervals spread by 46.9 ps with no
        mismatch (DR-34). On the rebuilt bias and the 16-times stage the 500 MHz
        run of 2026-12-23 chose the table band 9 and locked within 0.19 ps
-       after 147 cycles of search; the 300 MHz run was stopped unfinished.
+       after 147 cycles of search; the 300 MHz run of 2026-12-24 on the
+       present blocks chose the table band 14 and locked within 1.22 ps
+       with intervals spreading by 2.28 ps.
      - Search runs at 300 and 500 MHz (doc/datasheet.md, Search on
        transistors); tests/test_search.py for the table band, the codes
        read and the state counts

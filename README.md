@@ -84,7 +84,7 @@ Several figures are still open, and every one stands in `signoff/pending` with i
 - The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (`make oneshot CORNER=X`, runs of 2026-12-24, schematic, doc/cases/oneshot.md). Their bench runs outside CI.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.
 - The edge spacing under mismatch meets its row at 9.98 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −26.4 dBc.
-- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the crossings and the search run at 300 MHz have not been run on the present blocks. The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
+- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the search at 300 MHz on transistors chose the table band 14 and locked within 1.22 ps with intervals of 2.28 ps (`make search300`, run of 2026-12-24, schematic). The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 

@@ -273,7 +273,7 @@ The search runs (`make -j 2 search`, that is `signoff sim benches/search.toml se
 
 At 500 MHz the readings place c_lo and c_hi each one code below the table (6 and 14 against 7 and 15), because the first edge through an idle line is slower than the line bench's steady delay (DR-37), and the band chosen is one code below the table's. At 300 MHz c_lo reads two codes low (8 against 10) and the band is again one code below the table's. Both runs lock with nine edges a cycle, but at 300 MHz the bias ripple (DR-34) spreads the nine intervals by 46.9 ps with no mismatch, three times the spacing limit. Each run took one thread for two to three hours beside other runs, and CI does not run them.
 
-On the rebuilt bias and the 16-times stage the 500 MHz run (`signoff sim benches/search.toml search500 --corner tt -j 1`, run of 2026-12-23 on the blocks of f7b830d, schematic) read codes 15, 7, 3, 5 and 4 at vlo, then 16, 8, 12, 14 and 13 at vhi, and confirmed band 9, which is the table band (c_lo 5 and c_hi 12, as in the table). It searched for 147 cycles, acquired for 19 and was locked 19 cycles after acquire began, with a largest phase error of 0.19 ps over the last 20 cycles, nine output edges in every cycle, 3.03 mW and a duty cycle of 52.75%. Its nine intervals (222.22, 222.52, 221.37, 222.06, 222.85, 223.33, 222.65, 221.02 and 221.98 ps) spread by 2.31 ps, as in the loop bench at tt. The run took 9749 s of one thread and its bias pre-run 414 s. The 300 MHz run on these blocks was stopped at 441 of 867 ns to give the cores to the model tables' refit, so it has no figure.
+On the rebuilt bias and the 16-times stage the 500 MHz run (`signoff sim benches/search.toml search500 --corner tt -j 1`, run of 2026-12-23 on the blocks of f7b830d, schematic) read codes 15, 7, 3, 5 and 4 at vlo, then 16, 8, 12, 14 and 13 at vhi, and confirmed band 9, which is the table band (c_lo 5 and c_hi 12, as in the table). It searched for 147 cycles, acquired for 19 and was locked 19 cycles after acquire began, with a largest phase error of 0.19 ps over the last 20 cycles, nine output edges in every cycle, 3.03 mW and a duty cycle of 52.75%. Its nine intervals (222.22, 222.52, 221.37, 222.06, 222.85, 223.33, 222.65, 221.02 and 221.98 ps) spread by 2.31 ps, as in the loop bench at tt. The run took 9749 s of one thread and its bias pre-run 414 s. The 300 MHz run on the present blocks (`make search300`, run of 2026-12-24 on the tree of 17150bb, schematic, with the bias's stage-gate copy and the stage's local band bits) confirmed band 14, which is the table band (c_lo 8 and c_hi 19 in the table). It searched for 147 cycles, acquired for 22 and was locked 22 cycles after acquire began, with a largest phase error of 1.22 ps over the last 20 cycles, nine output edges in every cycle, 2.52 mW and a duty cycle of 52.79%. Its nine intervals (370.00, 370.73, 369.62, 370.02, 370.86, 371.54, 370.99, 369.25 and 370.07 ps) spread by 2.28 ps with no mismatch, against 46.9 ps on the former bias. The 500 MHz run was not repeated on the present blocks.
 
 ## Model
 
@@ -281,4 +281,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The search at 300 MHz on transistors and the crossings have not been run on the present blocks. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md); the first-edge deck has not been rerun on them. signoff/pending lists every open row and every part not built, with its reason.
+The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The crossings were rerun on the present blocks (doc/crossings.md) and miss static_phase_error. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md); the first-edge deck has not been rerun on them. signoff/pending lists every open row and every part not built, with its reason.
