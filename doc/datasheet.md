@@ -233,7 +233,7 @@ Before these rows the two faults reran the model bench and the line bench at thr
 
 On the resized pump (runs of 2026-12-24 on patched copies at tt and ff) the mirror fault, a 4-fin input diode against the 16 fins its copies assume, gives a pump ratio of 14.66 and 18.30, and pump_ratio catches it (doc/cases/pfdcp-mismatch.md).
 
-The clean-clone CI run of e974e3f (2026-12-24, empty HOME, CI=true, nothing else on the machine) took 3183 s: 67 s of unit tests, 2868 s of spec check and 238 s of fault check. The line bench no longer runs in CI, because the range rows read the model bench's scan (DR-46). The model benches ended the spec check at 43 to 48 minutes of wall time each, the loop benches at 28 to 40 minutes, and the pfdcp bench's 21 runs at ss took 1308 s of wall time at four at a time.
+The clean-clone CI run of e974e3f (2026-12-24, empty HOME, CI=true, nothing else on the machine) took 3183 s: 67 s of unit tests, 2868 s of spec check and 238 s of fault check. The line bench no longer runs in CI, because the range rows read the model bench's scan (DR-46). The model benches ended the spec check at 43 to 48 minutes of wall time each, the loop benches at 28 to 40 minutes, and the pfdcp bench's 21 runs at ss took 1308 s of wall time at four at a time. The CI run of bb65278 (2026-12-24), the commit that closed the rebuilt line and its bias, passed in 3692 s when it landed; its per-bench times were not kept.
 
 ## Edge spacing under mismatch
 
