@@ -13,7 +13,6 @@ build: rtl-lint
 	$(PYTHON) -m compileall -q tools benches
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate benches/search.toml
-	$(SIGNOFF) validate benches/spacing.toml
 	$(SIGNOFF) validate benches/oneshot.toml
 	$(SIGNOFF) validate benches/pump_seeds.toml
 
@@ -68,10 +67,10 @@ oneshot:
 pump-seeds:
 	$(SIGNOFF) sim benches/pump_seeds.toml pump_seeds --corner $(CORNER) -j 1 --out build/pump-seeds-$(CORNER)
 
-# fixed-seed mismatch runs at tt, outside CI; SPACING_RUNS ngspice runs at a time
+# fixed-seed mismatch runs at tt; SPACING_RUNS ngspice runs at a time
 SPACING_RUNS ?= 4
 spacing:
-	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim benches/spacing.toml spacing --corner tt
+	MDLL_SPACING_RUNS=$(SPACING_RUNS) $(SIGNOFF) sim $(CONFIG) spacing --corner tt
 
 # committed per-corner model parameters, fitted by the model bench on the present blocks
 MODEL_CORNERS := tt ss ff
