@@ -56,7 +56,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 
 The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
-The lock transient at tt (schematic) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the loop bench's settling run of 2026-12-22 (`signoff sim signoff/mdll.toml loop --corner tt` on commit 039cc0e's blocks, the former bias and stage). The whole settling on the present blocks (`make lock`, run of 2026-12-24 on the tree of 4121e38, schematic, outside CI) started 426 ps from lock, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model with the output pole agrees with it within 13.6% on the settling and 7.9% on the period step.
+The lock transient at tt (schematic, controller RTL co-simulated) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the whole settling on transistors (`make lock`, run of 2026-12-24 on bb65278, the present blocks, outside CI). It started 426 ps from lock, searched for 22 cycles, acquired for 30, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model agrees with it within 13.6% on the settling and 7.9% on the period step.
 
 ![lock transient at tt](doc/figures/lock_tt.png)
 

@@ -103,7 +103,7 @@ The band held at ss is the loop bench's own, band 2, where the model bench's sca
 
 The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.2%, 8.0% and 8.6%. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.76, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
 
-The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on the tree of 4121e38, schematic, with the controller RTL co-simulated) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.79 ps, with nine output edges in every cycle, 3.53 mW, a duty cycle of 52.76% and intervals spreading by 0.74 ps. Against the model with the output pole on the tables of 2026-12-24 it agrees within 13.6% on the settling and 7.9% on the period step (the model runs of the bench's agreement on that run's recorded errors; the model without the pole gave 13.7% and 18.2%). The settling run took 3324 s of one thread and the step run 2687 s, so the whole settling stays outside CI. The run on the tree of e974e3f, before the stage-gate copy, held 0.83 ps with intervals of 2.24 ps. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md).
+The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on bb65278, schematic, with the controller RTL co-simulated; the run on the tree of 4121e38 of the same blocks gave the same figures) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.79 ps, with nine output edges in every cycle, 3.53 mW, a duty cycle of 52.76% and intervals spreading by 0.74 ps. Against the model with the output pole on the tables of 2026-12-24 it agrees within 13.6% on the settling and 7.9% on the period step (the model runs of the bench's agreement on that run's recorded errors; the model without the pole gave 13.7% and 18.2%). The settling run took 3491 s of one thread and the step run 2730 s, so the whole settling stays outside CI. Its first error after the period step, less the pre-step mean, was -19.4 ps. The run on the tree of e974e3f, before the stage-gate copy, held 0.83 ps with intervals of 2.24 ps. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md).
 
 The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the runs of `make model-params` of 2026-12-24 on the bias with its stage-gate copy and the stage with local band bits, with the bias's output pole, whose fits are committed as model/params/) gives these model figures. Every parameter is fitted from schematic block runs at the corner. The bench runs its block runs side by side, at most four at a time, each on one thread in a folder of its own. The middle band's stair and the drift runs start as soon as the 500 MHz scan has chosen the band, and the bench counts the parameters of the committed table that differ from its own fit by more than one part in a million (row model_table). The pump ratio falls with the band group (DR-31): bands 0 to 3, 4 to 11 and 12 to 31 are groups 0, 1 and 2. The search rounds the middle of c_lo and c_hi up (DR-23).
 
