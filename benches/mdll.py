@@ -216,6 +216,7 @@ def main():
     commands.add_parser("model", help="block runs, fits and the model with the controller")
     loop = commands.add_parser("loop", help="transistor lock runs with the logic co-simulated, against the model")
     loop.add_argument("--params", help="model table in place of the committed one, for a quick look")
+    loop.add_argument("--duty", type=float, help="reference duty cycle in place of the corner's 0.4")
     loop.add_argument("--lock", action="store_true",
                       help="the whole settling on transistors in place of the two-run form (outside CI)")
     search = commands.add_parser("search", help="transistor run at tt with the band override off, from reset to lock")
@@ -238,7 +239,7 @@ def main():
             pumpseeds.main()
         elif args.command == "loop":
             from mdllbench import loop as loop_bench
-            sys.exit(loop_bench.main(args.params, args.lock))
+            sys.exit(loop_bench.main(args.params, args.lock, args.duty))
         elif args.command == "search":
             from mdllbench import search as search_bench
             sys.exit(search_bench.main(args.fref))

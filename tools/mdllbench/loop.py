@@ -33,11 +33,13 @@ ROOT = Path(__file__).resolve().parents[2]
 # (doc/failures/loop-check-start-drift.md)
 CORNERS = {
     "tt": {"form": "two-run", "band": 9, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "method": "gear", "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
+           "method": "gear", "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120,
+           "settling_cycles": 80},
     "ss": {"form": "two-run", "band": 2, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120},
+           "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120, "settling_cycles": 80},
     "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
-           "method": "gear", "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120},
+           "method": "gear", "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120,
+           "settling_cycles": 80},
 }
 # the whole settling on transistors with the logic co-simulated, a recorded run outside CI
 # (benches/search.toml, make lock): the settling run from the vlo preset, and the step run
@@ -283,9 +285,10 @@ def ngspice(folder, deck, log):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / log).read_text(errors="replace")
     # the operating point under .ic reaches the floating thermal nodes of the devices only by
-    # gmin stepping, which warns of a singular matrix on the way
+    # gmin stepping, or with the fitted blocks of the settling run by source stepping, which
+    # warns of a singular matrix on the way
     before, _, after = text.partition("Initial Transient Solution")
-    if "gmin stepping completed" in before:
+    if "gmin stepping completed" in before or "Source stepping completed" in before:
         before = "\n".join(line for line in before.splitlines() if "singular matrix" not in line)
     bad = [line for line in (before + after).splitlines() if FAILURE.search(line)]
     if process.returncode != 0 or bad:
@@ -633,45 +636,57 @@ def check_agreement(errors_ps, first, response):
     return compare.period_agreement(errors_ps, first, response, PS / FREF, PS / FREF_STEP)
 
 
-def model_runs(corner, folder, params, errors, first):
+def model_runs(corner, folder, params, errors, first, settling_errors):
     """The model half of the two-run form, fitted at this corner: the settling with the controller
-    RTL from the acquire preset with the band overridden, and the period step that the check run
-    makes, from lock."""
+    RTL from the acquire preset with the band overridden, against the ngspice settling run cycle by
+    cycle, and the period step that the check run makes, from lock."""
     setting = corner.setting
     settle, step = compare.model_responses(
         params, folder / "model", corner.band, corner.preset, setting["step_preset"],
-        settling_cycles=setting["model_cycles"], step_cycles=len(errors) - first + 2, hold=STEP_BEFORE + 4,
-        wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
-    settling = settle.error_ps
-    if settling.size <= HOLD:
-        raise LoopError(f"model settling run: {settling.size} compared cycles, more than {HOLD} needed")
-    period_pct = check_agreement(errors * PS, first, step)
-    return {"start_error_ps": abs(settling[0]), "start_error_signed_ps": settling[0],
-            "lock_error_ps": float(np.max(np.abs(settling[-HOLD:]))), "model_settling_cycles": settling.size,
-            "step_error_period_pct": period_pct, "step_error_pct": period_pct}
+        settling_cycles=max(setting["model_cycles"], len(settling_errors) + 40), step_cycles=len(errors) - first + 2,
+        hold=STEP_BEFORE + 4, wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
+    modelled = settle.error_ps
+    if modelled.size <= HOLD:
+        raise LoopError(f"model settling run: {modelled.size} compared cycles, more than {HOLD} needed")
+    settling_pct, _ = compare.settling_agreement(settling_errors * PS, settle, HOLD)
+    # the model bench drives its reference at 40% duty whatever the duty of the transistor runs
+    period_pct = compare.period_agreement(errors * PS, first, step, PS / FREF, PS / FREF_STEP)
+    return {"model_start_error_ps": modelled[0], "model_lock_error_ps": float(np.max(np.abs(modelled[-HOLD:]))),
+            "model_settling_cycles": modelled.size, "step_error_settling_pct": settling_pct,
+            "step_error_period_pct": period_pct, "step_error_pct": max(settling_pct, period_pct)}
 
 
-def main(params=None, lock=False):
+def main(params=None, lock=False, duty=None):
     # params: a model table in place of the committed one, for a quick look while designing.
     # The model bench fits the committed table on the same blocks and counts what differs.
-    # lock: the whole settling on transistors (LOCK_RUNS) in place of the two-run form
+    # lock: the whole settling on transistors (LOCK_RUNS) in place of the two-run form.
+    # duty: the reference duty cycle in place of the corner's
+    from . import settle
+
     try:
         corner = corner_from_environment(LOCK_RUNS if lock else CORNERS)
+        if duty is not None:
+            if not 0.2 <= duty <= 0.8:
+                raise LoopError(f"reference duty {duty:g} is outside 0.2 to 0.8")
+            corner.duty = duty
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         fitted = Path(params) if params else ROOT / "model" / "params" / f"{corner.name}.txt"
         if not fitted.exists():
             raise LoopError(f"no model table {fitted}")
         if corner.setting["form"] == "two-run":
-            # lock_error_ps and start_error_ps come from the model's settling run, the pin counts,
-            # power, duty and intervals from the transistor run. The settling is the model itself,
-            # so step_error_pct compares the period step alone
-            figures, errors, first = check_corner(corner, folder, fitted)
-            figures.update(model_runs(corner, folder, fitted, errors, first))
-            print(f"loop: two-run form at {corner.name}, step_error_pct compares the period step only, "
-                  "because the settling run is on the model", file=sys.stderr)
+            # the settling figures come from the ngspice settling run on the fitted stages and bias,
+            # the pin counts, power, duty, intervals and period step from the transistor check run;
+            # the two run side by side
+            done = in_parallel({"check": lambda: check_corner(corner, folder, fitted),
+                                "settling": lambda: settle.settling_run(corner, folder / "settling", fitted)})
+            figures, errors, first = done["check"]
+            settling, settling_errors = done["settling"]
+            figures.update(settling)
+            figures.update(model_runs(corner, folder, fitted, errors, first, settling_errors))
         else:
             figures, recorded = run_corner(corner, folder)
             figures.update(agreement(corner, folder, fitted, recorded))
+        figures["reference_duty_pct"] = corner.duty * 100
     except (LoopError, cosim.CosimError, MeasureError, BenchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
