@@ -88,3 +88,37 @@ vlo is the preset farther from T in band 4. It starts at +185 ps, while vhi star
 The pairing works as planned. After three gated cycles, en_line before edge 3 and en_pfd one cycle later make the first decision compare replica edge 4 with the line copy of edge 3, which gives the sign of D − T. Both gates are opened in the low phase of the reference. A gate opened while the reference is high passes an edge at the moment it opens. In 14 ns runs with both gates opened 80 ps after a rising edge, the first error stayed at 184.6 ps, because the two false edges cancel. With en_line alone opened that way, it read 302.8 ps. The logic must therefore open en_line and en_pfd at the same phase of its clock, and the low phase of the reference is the safe choice.
 
 The first correction shows only 7/9 of its effect on the next pair (error ratio 0.875). The reference edge of that pair passes the replica input buffer at the new vctl, while its line edge passed the line input buffer before the correction. After that the error falls by about 0.83 a cycle, which is the dominant root of z² − (1 − 7a/9)·z + 2a/9 = 0 for a = 0.16, against 0.84 for a plain first-order loop. The error reaches 5 ps after 20 compared pairs and levels off at 0.6 ps. This residual belongs to the stand-ins at a 2 ps step, and it moved from 0.2 ps to 0.6 ps when the reset delay was trimmed by 1 ps.
+
+## Fitted stage and bias
+
+The loop bench's settling run (tools/mdllbench/settle.py) closes the loop in ngspice on two behavioural blocks that follow the real-number model (model/README.md, section Equations) with the numbers of the corner's committed table. The reference gates, tap buffers, detector, retime and pump are the transistor cells, and the controller RTL runs in d_cosim, as in the lock form. mdll_fit.sp holds the macro of spice/mdll.sp with dstage_fit in place of every stage (input buffers, line, replica and line dummies) and bias_fit in place of the bias. The combiner and output buffer are left out. Every tap buffer is kept, and each tap output carries the gate load of one combiner input.
+
+A behavioural node meets a transistor cell only through kitbuffer, two kit inverters of 2 and 4 fins as the bench drivers are. The transistor reference gates drive the stage inputs directly. The bench holds bias_en high from the start, because the model's settling run starts its bias settled, and the bias nodes start at their settled values at vlo.
+
+| Cell | Ports | Behaviour |
+|---|---|---|
+| dstage_fit | in mid out vbn vbp b0 b1 b2 b3 b4 vdd vss | two inverters of D/18 each, from the band's fit at the starve current that vbn carries |
+| bias_fit | vctl clk en vbn vbp ibias vlo vmid vhi vdd vss | replica, sampled trim and output pole of the model, driving vbn and a real ibias |
+
+### Stage
+
+The band word b4..b0 chooses c0, c1 and c2 of the table's line_NN fit, and the stage takes x = ln(I_s/i_norm_ua) with I_s = v(vbn)·bias_ua_per_v. Between line_x_min and line_x_max the line delay is ln D = c0 + c1·x + c2·x², and outside that range it continues on the tangent, as the model's line_delay_ps does. Each half of the stage slews an inner 1 fF node at the rate that takes it from one rail to vdd/2 in D/18, at the present current, so the delay follows the current over the transition as the model's mid-transition reading does. The ports mid and out copy the inner nodes through voltage sources, so their loads leave the delay alone, and every port swings from rail to rail over about 2·D/18. The input presents 4.5 fF, the load of the transistor stage's first inverter.
+
+Against the fit the stage runs 0.1 to 0.5 ps slow a stage at tt, band 9 and 18.9 µA (218.8 to 219.3 ps against 218.78 ps, hand run of 2026-12-24 on the first three stages behind a transistor reference gate, behavioural).
+
+### Bias
+
+The bias takes the rising edges of clk through the transistor bias's own clock input (2 kΩ and two kit inverters). At every rising edge it holds the time and the starve charge since the previous edge and vctl at the edge, and from these it forms, in µA and ns:
+
+| Quantity | Expression |
+|---|---|
+| C_s | cs_ff + (cs_slow_ff − cs_ff)·(1000·T − 2000)/(10⁶/300 − 2000) |
+| target I | C_s·vctl/T |
+| replica part | bias_replica_ratio·cs_ff·vctl/2, through the pole bias_replica_tau_ps |
+| trim step | bias_trim_gain·(T/2)·(I − Q/T), added to the set value bias_trim_delay_ps after the edge (at least 5 ps), through the pole bias_trim_tau_ps |
+| stage current | replica and trim through the pole bias_out_tau_ps |
+| wake envelope | 1 − exp(−t·ln 50/bias_wake_ps) from en |
+
+After a 20 mV control step up and back at 500 MHz and tt, the stage current of bias_fit stays within 1.2% of the step of the model's bias equations integrated on the same clock edges (hand run of 2026-12-24 with the tt table, behavioural). The trim is armed from the second edge after en, since the first ramp is not a whole period. While en is low every pole follows its settled value within a picosecond, so a wake starts settled at the present vctl, as in the model. vbn carries the stage current at bias_ua_per_v (50 µA a volt) and vbp its mirror about vdd. The starve current times 32 is drawn from the 128-fin pmos diode of the transistor bias, and the 4-fin copy of that diode sources ibias into the pump, so the pump sees the current and the mirror that it sees in the macro, and its table ratios pumpG_up_K and pumpG_dn_K stay its own. The ladder and its header are those of the transistor bias.
+
+The loop bench writes the table entries into fit.sp in the run folder as .param lines under their own names, with bias_ua_per_v and bias_trim_strobe_ps added. A missing or garbled entry stops the bench.

@@ -1,0 +1,19 @@
+# The settling run on the fitted blocks found no operating point
+
+The first decks of the loop bench's settling run on the fitted stage and bias (benches/behav/mdll_fit.sp) stopped before their first time step, with "The operating point could not be simulated successfully" or, started from initial values with the supplies ramped, "Timestep too small; initial timepoint" (hand runs of 2026-12-24 at tt, behavioural and schematic).
+
+| Deck at tt | Result |
+|---|---|
+| fitted bias and three fitted stages behind a transistor reference gate | runs |
+| the same with kit gate-only loads (drain and source on a rail) on a stage input | no operating point |
+| one fitted stage with kitbuffer on its output, vbn from a source | no operating point |
+| the same with 10 Ω between the stage's inner node and its port | no operating point |
+| the same, started from initial values with the supply ramped over 500 ps | stops at the first time point |
+| the same with the second half's slew replaced by a linear pull to its rail | runs |
+| the same with the inner nodes of the stage given as initial values | runs |
+
+The cause is the slew of the stage's inner nodes. Each half pulls its node toward a rail with a current that saturates a few tens of millivolts from that rail, so at the operating point, where the node capacitors are open, the pull has no slope away from the rail and the Newton steps run off. With a kit gate on the port the solver took those steps. The deck now gives every stage's inner nodes their levels before the first edge (mid at the supply, out at ground, all inputs low) as initial values, and the operating point completes by source stepping.
+
+The first edges of the same run showed a second fault. The bias's trim was armed by a held level that leaked a thousandth through the clock gates as they crossed, and with the set value's gate at 1 S on 1 pF that leak moved the trim by about 3 µA on the first edge, whose ramp is not a whole period. The arm is now taken through a threshold, and the bias holds its settled current from the first edge (within 0.001 µA over 19 ns at 18.9 µA).
+
+The kit gate-only loads on the stage inputs and on the tap outputs were replaced by the capacitance that they present (4.5 fF and 0.22 fF at tt).
