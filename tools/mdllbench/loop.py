@@ -23,8 +23,9 @@ ROOT = Path(__file__).resolve().parents[2]
 # reference cycles
 # A whole settling on transistors takes over an hour of one thread at every corner on the
 # 16-times stage (80 cycles at tt: 4497 s of CPU in the run of 2026-12-23), so every corner takes
-# the specification's two-run form: the settling run on the model fitted at the corner, and a
-# short run on transistors alone, started in lock. Every corner takes a 2 ps step: ss and ff
+# the specification's two-run form: the settling run in ngspice on the stage and bias fitted at
+# the corner (tools/mdllbench/settle.py), and a short run on transistors alone, started in lock.
+# Every corner takes a 2 ps step: ss and ff
 # had needed 1 ps (doc/failures/loop-timestep.md) until the lock runs took the 1e-16 C charge
 # tolerance; tt and ff take gear, because trap stopped the lock run at tt on a 2 ps step
 # (doc/failures/loop-tt-trap-stall.md) and the bias pre-run at ff.
