@@ -89,7 +89,9 @@ def write_deck(corner, folder, library, edges, table):
         # every stage input is low before the first edge. the solver found no operating point
         # without these, because each inner node's pull saturates away from its rail
         *(f".ic v({stage}.mi)={corner.vdd:g} v({stage}.oi)=0" for stage in STAGES),
-        f".option method={corner.method} rshunt=1e9 chgtol=1e-16",
+        # at ff the operating point needs more iterations than the default 100, and gmin stepping
+        # then completes
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16 itl1=1000 itl6=1000",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
