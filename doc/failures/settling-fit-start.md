@@ -17,3 +17,5 @@ The cause is the slew of the stage's inner nodes. Each half pulls its node towar
 The first edges of the same run showed a second fault. The bias's trim was armed by a held level that leaked a thousandth through the clock gates as they crossed, and with the set value's gate at 1 S on 1 pF that leak moved the trim by about 3 µA on the first edge, whose ramp is not a whole period. The arm is now taken through a threshold, and the bias holds its settled current from the first edge (within 0.001 µA over 19 ns at 18.9 µA).
 
 The kit gate-only loads on the stage inputs and on the tap outputs were replaced by the capacitance that they present (4.5 fF and 0.22 fF at tt).
+
+At ff the deck with those initial values still found no operating point (loop bench run of 2026-12-24, `signoff sim signoff/mdll.toml loop --corner ff -j 1`): gmin stepping and source stepping both gave up on their default 100 iterations, with the gate-capacitor devices of the detector and retime reported singular on the way. With itl1 and itl6 at 1000, dynamic gmin stepping completes at ff (hand run of the same deck over 3 ns), so the settling deck now sets both.
