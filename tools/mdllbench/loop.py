@@ -40,7 +40,7 @@ CORNERS = {
            "check_cycles": 32, "check_step_edge": 19, "model_cycles": 120, "settling_cycles": 80},
     "ff": {"form": "two-run", "band": 13, "preset": "lo", "step_preset": "mid", "step": 2e-12, "duty": 0.4,
            "method": "gear", "check_cycles": 34, "check_step_edge": 23, "model_cycles": 120,
-           "settling_cycles": 80},
+           "settling_cycles": 80, "op_iterations": 1000},
 }
 # the whole settling on transistors with the logic co-simulated, a recorded run outside CI
 # (benches/search.toml, make lock): the settling run from the vlo preset, and the step run

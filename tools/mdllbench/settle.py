@@ -73,6 +73,10 @@ def write_deck(corner, folder, library, edges, table):
     (folder / "fit.sp").write_text("\n".join(parameter_lines(table)) + "\n")
     stop = edges[-1] + 0.7 / corner.fref
     vlo = table["vlo"]
+    # at ff the operating point needs more iterations than the default 100, and gmin stepping
+    # then completes; at tt the same limits left it unsolved (doc/failures/settling-fit-start.md)
+    limit = corner.setting.get("op_iterations")
+    iterations = f" itl1={limit} itl6={limit}" if limit else ""
     lines = [
         "* mdll settling run on the fitted stages and bias",
         f".include {corner.header}",
@@ -89,9 +93,7 @@ def write_deck(corner, folder, library, edges, table):
         # every stage input is low before the first edge. the solver found no operating point
         # without these, because each inner node's pull saturates away from its rail
         *(f".ic v({stage}.mi)={corner.vdd:g} v({stage}.oi)=0" for stage in STAGES),
-        # at ff the operating point needs more iterations than the default 100, and gmin stepping
-        # then completes
-        f".option method={corner.method} rshunt=1e9 chgtol=1e-16 itl1=1000 itl6=1000",
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16{iterations}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

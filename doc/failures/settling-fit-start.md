@@ -19,3 +19,5 @@ The first edges of the same run showed a second fault. The bias's trim was armed
 The kit gate-only loads on the stage inputs and on the tap outputs were replaced by the capacitance that they present (4.5 fF and 0.22 fF at tt).
 
 At ff the deck with those initial values still found no operating point (loop bench run of 2026-12-24, `signoff sim signoff/mdll.toml loop --corner ff -j 1`): gmin stepping and source stepping both gave up on their default 100 iterations, with the gate-capacitor devices of the detector and retime reported singular on the way. With itl1 and itl6 at 1000, dynamic gmin stepping completes at ff (hand run of the same deck over 3 ns), so the settling deck now sets both.
+
+The same limits at tt left the operating point of the tt deck with the reference at 60% duty unsolved (loop_duty60 bench run of 2026-12-24 on b564250), while that deck with the default limits completes by source stepping (hand run over 3 ns). The limits are therefore set for ff alone, in the loop bench's corner table (op_iterations).
