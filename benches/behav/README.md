@@ -122,3 +122,21 @@ The bias takes the rising edges of clk through the transistor bias's own clock i
 After a 20 mV control step up and back at 500 MHz and tt, the stage current of bias_fit stays within 1.2% of the step of the model's bias equations integrated on the same clock edges (hand run of 2026-12-24 with the tt table, behavioural). The trim is armed from the second edge after en, since the first ramp is not a whole period. While en is low every pole follows its settled value within a picosecond, so a wake starts settled at the present vctl, as in the model. vbn carries the stage current at bias_ua_per_v (50 µA a volt) and vbp its mirror about vdd. The starve current times 32 is drawn from the 128-fin pmos diode of the transistor bias, and the 4-fin copy of that diode sources ibias into the pump, so the pump sees the current and the mirror that it sees in the macro, and its table ratios pumpG_up_K and pumpG_dn_K stay its own. The ladder and its header are those of the transistor bias.
 
 The loop bench writes the table entries into fit.sp in the run folder as .param lines under their own names, with bias_ua_per_v and bias_trim_strobe_ps added. A missing or garbled entry stops the bench.
+
+### Settling runs
+
+The loop bench at each corner (`signoff sim signoff/mdll.toml loop --corner X -j 1`, runs of 2026-12-24, tt on 6742a7d, ss on bab38f0, ff on c6b9420) runs 80 reference cycles from the vlo preset of the corner's band with the band override on. The settling figures are from the fitted stages and bias with the transistor gates, taps, detector, retime and pump (behavioural and schematic), and the model figures from the model with the same table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band | 9 | 2 | 13 |
+| start_error_ps (model) | 427.6 (366.9) | 162.6 (166.5) | 475.7 (541.0) |
+| lock_error_ps, last 20 compared cycles (model) | 2.39 (1.71) | 0.44 (1.51) | 7.16 (1.08) |
+| compared cycles, and cycles before the error stays within 5 ps | 50, 20 | 50, 12 | 50, 36 |
+| step_error_settling_pct | 14.0 | 3.9 | 13.8 |
+| step_error_period_pct (check run) | 8.2 | 8.0 | 8.6 |
+| CPU of the settling run, one thread | 1236 s | 1083 s | 1360 s |
+
+At tt the first two compared cycles set the settling difference. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, and the line starts 427.6 ps late. The model's settling run starts its bias settled at each preset until the pump is first enabled, so it starts at 366.9 ps. From the third compared cycle on the two agree within 7 ps, and from the seventh within 1.2 ps. The whole settling on transistors of `make lock` started 426 ps late on the same blocks.
+
+At ff the loop is still settling over the last 20 of the 50 compared cycles, in ngspice and in the model alike (4.8 ps in the model and 6.0 ps in ngspice at the 33rd), so lock_error_ps there holds the tail of the settling. The model reaches 1.08 ps over its own last 20 of 87 cycles.
