@@ -137,6 +137,6 @@ The loop bench at each corner (`signoff sim signoff/mdll.toml loop --corner X -j
 | step_error_period_pct (check run) | 8.2 | 8.0 | 8.6 |
 | CPU of the settling run, one thread | 1236 s | 1083 s | 1360 s |
 
-At tt the first two compared cycles set the settling difference. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, and the line starts 427.6 ps late. The model's settling run starts its bias settled at each preset until the pump is first enabled, so it starts at 366.9 ps. From the third compared cycle on the two agree within 7 ps, and from the seventh within 1.2 ps. The whole settling on transistors of `make lock` started 426 ps late on the same blocks.
+At tt the first two compared cycles set the settling difference. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, and the line starts 427.6 ps late. The model's settling run starts its bias settled at each preset until the pump is first enabled, so it starts at 366.9 ps. From the third compared cycle on the two agree within 6.9 ps, and from the seventh within 2.0 ps, each after its own mean over the last 20 cycles is removed. The whole settling on transistors of `make lock` started 426 ps late on the same blocks.
 
 At ff the loop is still settling over the last 20 of the 50 compared cycles, in ngspice and in the model alike (4.8 ps in the model and 6.0 ps in ngspice at the 33rd), so lock_error_ps there holds the tail of the settling. The model reaches 1.08 ps over its own last 20 of 87 cycles.
