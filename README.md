@@ -26,16 +26,16 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from runs of 2026-12-24 on the sampled bias with matched switch phases and a stage-gate copy, the 16-times stage with local band bits, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes: the loop bench's transistor runs (`signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3`), the model bench's runs of `make model-params` whose tables are committed, and the loop bench's model runs on those tables, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
 
-Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes over an hour of one thread on these blocks (DR-32). The settling figures come from the model with the committed table of the corner. The edge count, power, duty, intervals and the sign of every correction come from 30 to 32 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them. The settling run is still the model, not an ngspice run (DR-42).
+Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes about an hour of one thread on these blocks. The settling run is an ngspice run of 80 reference cycles from the vlo preset of the corner's band, with the controller RTL in d_cosim, in which the stages (input buffers, line, replica and dummies) and the bias are behavioural, fitted by the bench's own script from the corner's committed model table (benches/behav/, dstage_fit and bias_fit), and the reference gates, tap buffers, detector, retime and pump are the transistor cells. The edge count, power, duty, intervals and the sign of every correction come from 32 to 34 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them. The model is compared with the settling run cycle by cycle and with the transistor run over the period step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 1.71 ps (model) | 1.51 ps (model) | 1.08 ps (model) | at most 10 ps | loop bench, two-run form |
-| phase error at the first compared edge | 367 ps (model) | 166 ps (model) | 541 ps (model) | at least 100 ps | loop bench, two-run form |
+| phase error over the last 20 cycles of the settling run | 2.39 ps | 0.44 ps | 7.16 ps | at most 10 ps | loop bench, settling run (fitted line and bias) |
+| phase error at the first compared edge | 428 ps | 163 ps | 476 ps | at least 100 ps | loop bench, settling run (fitted line and bias) |
 | output rising edges in each reference cycle | 9 (10 before the step and all after) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench, transistor run |
 | corrections against the error in the transistor run | 0 of 4 | 0 of 14 | 0 of 4 | none | loop bench, transistor run |
 | supply power in lock at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW at tt | loop bench, transistor run |
-| model against transistors, period step | 8.2% | 8.0% | 8.6% | at most 20% | loop bench |
+| model against the settling run and the transistor run's period step | 14.0%, 8.2% | 3.9%, 8.0% | 13.8%, 8.6% | at most 20% each | loop bench |
 | nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps | loop bench, transistor run |
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | loop gain a and bandwidth at the middle band | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | 8 to 25 MHz | model bench (model) |
@@ -54,7 +54,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
 The lock transient at tt (schematic, controller RTL co-simulated) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the whole settling on transistors (`make lock`, run of 2026-12-24 on bb65278, the present blocks, outside CI). It started 426 ps from lock, searched for 22 cycles, acquired for 30, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model agrees with it within 13.6% on the settling and 7.9% on the period step.
 

@@ -74,24 +74,27 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`). The transistor figures here come from the runs of 2026-12-24 (`signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3` on the tree of 4121e38) on the bias with matched switch phases and its stage-gate copy and the stage with local band bits, and the model figures from the loop bench's model runs on the tables of `make model-params` of 2026-12-24 that hold the bias's output pole, against those transistor runs. The transistor netlists did not change between the two. A whole settling on transistors takes over an hour of one thread on these blocks (4497 s at tt), so it stays outside CI as `make lock`. The settling run is the model with the controller RTL and the committed table of the corner, from the vlo preset of the middle band. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz, and the model's step from lock is compared with it. Only the period step is compared, because the settling run is the model itself. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`). The settling figures come from the bench's ngspice settling runs of 2026-12-24 (`signoff sim signoff/mdll.toml loop --corner X -j 1`, tt on 6742a7d, ss on bab38f0 and ff on c6b9420, which differ only in the settling deck's operating-point limits), the transistor figures from the transistor runs of the same bench (the same figures as the runs of 4121e38, whose blocks are the present ones), and the model figures from the bench's model runs on the tables of `make model-params` of 2026-12-24. The settling run is 80 reference cycles from the vlo preset of the band, with the controller RTL in d_cosim and the band override on. Its stages (input buffers, line, replica and dummies) and its bias are behavioural, fitted by the bench's own script from the corner's committed table (benches/behav/README.md): each stage takes its delay from the band's fit against the starve current, and the bias forms the replica part, the once-a-period trim and the output pole of the model. The reference gates, tap buffers, detector, retime, pump and the bias's ladder and pump mirror are transistors, and every behavioural node reaches a transistor cell through two kit inverters. The combiner and output buffer are left out, and each tap output carries the gate load of one combiner input. bias_en is held high by the bench from the start, as the model starts its bias settled. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz. The model is compared with the settling run cycle by cycle and with the transistor run over the period step, each after its own pre-step mean is removed, and step_error_pct is the larger. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | band held | 9 | 2 | 13 |  |
-| model settling: first error, largest error over the last 20 cycles | 367 ps, 1.71 ps | 166 ps, 1.51 ps | 541 ps, 1.08 ps | at least 100 ps, at most 10 ps |
+| settling run (fitted line and bias): first error, largest error over the last 20 cycles | 428 ps, 2.39 ps | 163 ps, 0.44 ps | 476 ps, 7.16 ps | at least 100 ps, at most 10 ps |
+| model's own settling: first error, largest error over its last 20 cycles | 367 ps, 1.71 ps | 167 ps, 1.51 ps | 541 ps, 1.08 ps |  |
+| compared cycles of the settling run, and cycles until the error stays within 5 ps | 50, 20 | 50, 12 | 50, 36 |  |
 | transistor run: start vctl | 0.388 V | 0.334 V | 0.422 V |  |
 | first phase error, and the last before the step | -1.79 ps, -0.79 ps | -5.08 ps, -0.47 ps | 1.31 ps, -0.81 ps |  |
 | largest error over the 10 cycles before the step | 0.96 ps | 1.68 ps | 0.93 ps |  |
 | drift over the cycles before the step | 0.02 ps a cycle | 0.09 ps a cycle | -0.02 ps a cycle |  |
 | first error after the step, less the pre-step mean | -19.9 ps | -19.9 ps | -19.7 ps |  |
+| model against the settling run | 14.0% | 3.9% | 13.8% | at most 20% |
 | model against transistors, period step | 8.2% | 8.0% | 8.6% | at most 20% |
 | corrections against the error (outside 2 ps) | 0 of 4 | 0 of 14 | 0 of 4 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
 | supply power at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW |
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) |
 | nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps |
-| CPU time of the bias pre-run and the transistor run | 392 s, 1545 s | 377 s, 1210 s | 389 s, 2040 s |  |
+| CPU time of the bias pre-run, the transistor run and the settling run | 457 s, 1613 s, 1236 s | 439 s, 1343 s, 1083 s | 456 s, 2126 s, 1360 s |  |
 
 | Corner | Nine output intervals in lock |
 |---|---|
@@ -100,6 +103,8 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | ff | 221.91, 222.44, 221.52, 221.94, 222.65, 223.25, 222.68, 221.34, 222.21 ps |
 
 The band held at ss is the loop bench's own, band 2, where the model bench's scan on the present stage now puts T in the middle of band 3. The model settles to 1.08 to 1.71 ps where it settled to 0.16 to 0.43 ps on the former pump. The resized pump's sink is two fins narrower than its replica so that equal short pulses carry equal charge (doc/failures/cp-drain-capacitance.md), and its DC down current at the lock point is about 4% below the up current in the pump runs that the model is fitted on (101 against 97 µA at tt), so the model holds a small static offset that the transistor run does not show in the same way.
+
+At tt the first two compared cycles set the settling run's agreement. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, so the line starts 427.6 ps late, as the whole settling on transistors of `make lock` (426 ps) does. The model starts its bias settled at each preset until the pump is first enabled, and starts at 366.9 ps. From the third compared cycle on the two agree within 6.9 ps, and from the seventh within 2.0 ps. At ff the loop is still settling over the last 20 of the 50 compared cycles in ngspice and in the model alike (6.0 ps and 4.8 ps at the 33rd), so the 7.16 ps there is the tail of the settling, which a run of about 100 cycles would take past the plan's 25 minutes. With the model's pump currents doubled in a scratch copy of the tt table, the model's runs against the same tt settling and transistor runs read 35.0% on the settling and 44.7% on the period step, so the comparison catches a pump off by a factor of two.
 
 The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.2%, 8.0% and 8.6%. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.76, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
 
