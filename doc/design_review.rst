@@ -690,13 +690,20 @@ noise and wire-load work.
      - The two-run form's settling run is the SystemVerilog model, so
        lock_start and lock_error are model figures, and no transistor
        detector, pump or bias settles a large error anywhere in CI.
-     - Pending: the settling run in ngspice with a behavioural line and
-       bias fitted at the corner is not built yet. ``make lock`` on the
-       present blocks (run of 2026-12-24) started 426 ps from lock and held
-       within 0.83 ps over its last 20 cycles at tt, with the model within
-       14.1%.
-     - ``settling_ngspice`` in signoff/pending; ``make lock`` at tt
-       (doc/datasheet.md)
+     - The loop bench's settling run is an ngspice run of 80 cycles from
+       the vlo preset with the controller RTL in d_cosim. The stages and
+       the bias are behavioural (benches/behav/dstage_fit.sp and
+       bias_fit.sp), fitted by the bench's script from the corner's
+       committed table, and the reference gates, taps, detector, retime
+       and pump are transistors. It starts 428, 163 and 476 ps from lock
+       and ends within 2.39, 0.44 and 7.16 ps at tt, ss and ff, in 1236
+       to 1360 s of one thread, and the model agrees with it within
+       14.0%, 3.9% and 13.8% (runs of 2026-12-24). ``make lock`` on
+       bb65278 started 426 ps from lock and held within 0.79 ps over its
+       last 20 cycles at tt, with the model within 13.6% and 7.9%.
+     - Loop bench at tt, ss and ff (``lock``, ``lock_typical``,
+       ``lock_start``, ``model_agreement``); tests/test_settle.py;
+       ``make lock`` at tt (doc/datasheet.md)
    * - DR-43
      - serious
      - Relock at ss took 55 cycles against 50. On a wake the controller
