@@ -14,7 +14,6 @@ build: rtl-lint
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate benches/search.toml
 	$(SIGNOFF) validate benches/spacing.toml
-	$(SIGNOFF) validate benches/oneshot.toml
 	$(SIGNOFF) validate benches/pump_seeds.toml
 
 # the whole settling on transistors with the logic co-simulated, and the model against it, at the
@@ -60,9 +59,9 @@ search: search500 search300
 search500 search300:
 	$(SIGNOFF) sim benches/search.toml $@ --corner tt -j 1 --out build/$@
 
-# the one-shot sign readings on the whole macro, outside CI (make oneshot CORNER=ss)
+# the one-shot sign readings at one corner (make oneshot CORNER=ss)
 oneshot:
-	$(SIGNOFF) sim benches/oneshot.toml oneshot --corner $(CORNER) -j 1 --out build/oneshot-$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) oneshot --corner $(CORNER) -j 1 --out build/oneshot-$(CORNER)
 
 # pump ratio under fixed-seed offsets at tt and ss, outside CI (make pump-seeds CORNER=ss)
 pump-seeds:

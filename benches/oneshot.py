@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""One-shot sign readings of the band search on the whole transistor multiplier at one signoff corner."""
+"""One-shot sign readings of the band search on the transistor multiplier at one signoff corner."""
+import math
 import os
 import re
 import resource
@@ -16,32 +17,21 @@ sys.path.insert(0, str(ROOT / "tools"))
 from mdllmeas.oneshot import read_signs  # noqa: E402
 from mdllmeas.record import MeasureError, read_record  # noqa: E402
 
-# codes on both sides of the crossing of T at each control extreme, as
-# (code, line delay in ns, expected sign), the sign being 1 when the line is late.
-# dlo and dhi at 500 and 300 MHz from the model bench's band scan at the corner (the line
-# deck's slots), in the make model-params run of 2026-12-24 on the bias with the stage-gate
-# copy and the stage with local band bits. code 8 at ff, 300 MHz and vlo lies 0.6 ps inside T
-CODES = {
-    "tt": {
-        500: {"vlo": [(4, 1.9289, 0), (5, 2.0078, 1)], "vhi": [(12, 1.9728, 0), (13, 2.0319, 1)]},
-        300: {"vlo": [(7, 3.2005, 0), (8, 3.3624, 1)], "vhi": [(19, 3.2398, 0), (20, 3.3436, 1)]},
-    },
-    "ss": {
-        500: {"vlo": [(0, 1.9558, 0), (1, 2.0502, 1)], "vhi": [(4, 1.9992, 0), (5, 2.0787, 1)]},
-        300: {"vlo": [(5, 3.2528, 0), (6, 3.4061, 1)], "vhi": [(13, 3.3047, 0), (14, 3.4202, 1)]},
-    },
-    "ff": {
-        500: {"vlo": [(6, 1.9474, 0), (7, 2.0240, 1)], "vhi": [(18, 1.9926, 0), (19, 2.0440, 1)]},
-        300: {"vlo": [(8, 3.3327, 0), (9, 3.4532, 1)], "vhi": [(22, 3.2990, 0), (23, 3.3754, 1)]},
-    },
-}
+# the line's delay of every code comes from the committed model table of the corner, the fits of
+# the model bench's band scan, and the readings take the two codes on each side of T
+RATES = (500, 300)
+EXTREMES = ("vlo", "vhi")
+BANDS = 32
 
-# the fast corner needs the 1 ps step (doc/failures/loop-timestep.md)
-STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+# the fast corner needs the 1 ps step in the settling run (doc/failures/loop-timestep.md)
+SETTLE_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+# the reading run's step limit; its edges take shorter steps by the truncation error alone
+STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
+FIRST_STEP = 0.1e-12
 
 DUTY = 0.4
 SETTLE = 30
-WAKE = 4
+WAKE = 2
 # the reading run starts in the middle of a low phase, where the settling run ends
 LEAD = (1 - DUTY) / 2
 SPACING = 5
@@ -49,9 +39,12 @@ EARLY = 60e-12
 SKEW = 40e-12
 RAMP = 30e-12
 ORDERS = ("pfd_early", "pfd_late")
-WORKERS = 2
+WORKERS = int(os.environ.get("MDLL_ONESHOT_WORKERS", "2"))
 
-PARENTS = ["spice/inbuf.sp", "spice/line.sp", "spice/mdll.sp"]
+PARENTS = ["spice/inbuf.sp", "spice/line.sp"]
+# the combiner and the output buffer bear on no reading, so the reading deck leaves them out
+# and loads every tap with the combiner's own gate inputs
+LEFT_OUT = ("Xcomb", "Xout", "Cw_comb")
 PROBES = {
     "ref": "v(xdut.ref_det)",
     "fb": "v(xdut.fb)",
@@ -158,10 +151,9 @@ Xd12 s_b3 b3 vddb 0 bitdrv
 Xd13 s_b4 b4 vddb 0 bitdrv
 
 * the multiplier
-Xdut ref en_line en_pfd clr pump_en pre_lo pre_mid pre_hi bias_en b0 b1 b2 b3 b4 clk_out ref_clk sign win vctl vdd 0 mdll
+Xdut ref en_line en_pfd clr pump_en pre_lo pre_mid pre_hi bias_en b0 b1 b2 b3 b4 ref_clk sign win vctl vdd 0 mdll_reading
 
-* fabric clock and logic loads
-Cload clk_out 0 100f
+* logic loads
 Xl1 ref_clk ref_clk_l vddb 0 drv
 Xl2 sign sign_l vddb 0 drv
 Xl3 win win_l vddb 0 drv
@@ -180,33 +172,98 @@ def environment():
         if not path or not Path(path).is_file():
             fail(f"{name} names no file ({path!r})")
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CODES:
-        fail(f"no code table for corner {corner!r}")
+    if corner not in STEP:
+        fail(f"no time step for corner {corner!r}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     return Path(header).resolve(), Path(netlist).resolve(), corner, vdd, folder
 
 
-def readings_of(corner):
+def read_table(path):
+    table = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, start=1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            table[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a name = value line") from None
+    return table
+
+
+def line_delay(table, band, rate, extreme):
+    # the model's line fit at the preset's starve current, straight in log-log outside its range
+    try:
+        cs = table["cs_ff"] if rate == 500 else table["cs_slow_ff"]
+        current = cs * 1e-15 * rate * 1e6 * table[extreme] * 1e6
+        x = math.log(current / table["i_norm_ua"])
+        edge = min(max(x, table["line_x_min"]), table["line_x_max"])
+        c0, c1, c2 = (table[f"line_{band:02d}_c{term}"] for term in range(3))
+    except KeyError as error:
+        raise MeasureError(f"model table has no {error.args[0]}") from None
+    return math.exp(c0 + c1 * edge + c2 * edge * edge + (c1 + 2 * c2 * edge) * (x - edge)) * 1e-12
+
+
+def bracket(table, rate, extreme):
+    # the last code whose line is faster than T and the first one slower
+    period = 1 / (rate * 1e6)
+    delays = [line_delay(table, band, rate, extreme) for band in range(BANDS)]
+    for code in range(BANDS - 1):
+        if delays[code] < period < delays[code + 1]:
+            return [(code, delays[code], 0), (code + 1, delays[code + 1], 1)]
+    raise MeasureError(f"{rate} MHz at {extreme}: no two codes bracket T in the model table")
+
+
+def readings_of(table):
     runs = []
-    if sorted(CODES[corner]) != [300, 500]:
-        fail(f"{corner}: the table needs 300 and 500 MHz")
-    for rate, extremes in CODES[corner].items():
-        if sorted(extremes) != ["vhi", "vlo"]:
-            fail(f"{corner} {rate} MHz: the table needs vlo and vhi")
-        period = 1e3 / rate * 1e-9
-        for extreme, codes in extremes.items():
-            if len(codes) != 2:
-                fail(f"{corner} {rate} MHz {extreme}: two codes needed, the table has {len(codes)}")
-            if sorted(sign for _, _, sign in codes) != [0, 1]:
-                fail(f"{corner} {rate} MHz {extreme}: the codes must read one early and one late")
-            for code, delay, sign in codes:
-                if sign != int(delay * 1e-9 > period):
-                    fail(f"{corner} {rate} MHz code {code} at {extreme}: sign {sign} does not follow "
-                         f"from {delay} ns against {period * 1e9:.3f} ns")
+    for rate in RATES:
+        for extreme in EXTREMES:
+            codes = bracket(table, rate, extreme)
             readings = [(code, order, sign) for code, _, sign in codes for order in ORDERS]
-            runs.append({"rate": rate, "extreme": extreme, "period": period, "readings": readings})
+            runs.append({"rate": rate, "extreme": extreme, "period": 1 / (rate * 1e6),
+                         "codes": codes, "readings": readings})
     return runs
+
+
+def reading_top():
+    macro = (ROOT / "spice/mdll.sp").read_text().splitlines()
+    combiner = (ROOT / "spice/combiner.sp").read_text().splitlines()
+    head = macro[0].split()
+    pins = combiner[0].split()[2:]
+    if head[:2] != [".subckt", "mdll"] or "clk_out" not in head or combiner[0].split()[:2] != [".subckt", "combiner"]:
+        raise MeasureError("spice/mdll.sp or spice/combiner.sp does not open with its subcircuit")
+
+    kept = [" ".join([".subckt", "mdll_reading"] + [pin for pin in head[2:] if pin != "clk_out"])]
+    dropped = []
+    for line in macro[1:]:
+        if line.split()[:1] and line.split()[0] in LEFT_OUT:
+            dropped.append(line.split()[0])
+        else:
+            kept.append(line)
+    if sorted(dropped) != sorted(LEFT_OUT):
+        raise MeasureError(f"spice/mdll.sp: found {dropped} of {list(LEFT_OUT)}")
+
+    # every gate input of the combiner on a tap, with drain and source on its own bulk
+    loads = []
+    taps = set(pins[:18])
+    for line in combiner:
+        fields = line.split()
+        if fields[:1] and fields[0].startswith("N") and len(fields) > 5 and fields[2] in taps:
+            bulk = fields[4]
+            loads.append(f"Nload_{fields[0][1:]} {bulk} {fields[2]} {bulk} {bulk} " + " ".join(fields[5:]))
+    loaded = {line.split()[2] for line in loads}
+    if loaded != taps:
+        raise MeasureError(f"spice/combiner.sp: taps with no gate input {sorted(taps - loaded)}")
+    end = kept.index(".ends mdll")
+    return "\n".join(kept[:end] + ["* combiner gate inputs on the taps"] + loads + [".ends mdll_reading"]) + "\n"
 
 
 def pwl(start, steps):
@@ -255,7 +312,7 @@ def settle_end(period):
 def write_settle(folder, header, netlist, corner, run):
     period = run["period"]
     stop = settle_end(period)
-    step = STEP[corner]
+    step = SETTLE_STEP[corner]
     first = run["readings"][0][0]
     pins = {f"b{bit}": "vdd" if (first >> bit) & 1 else "vss" for bit in (2, 3, 4)}
     body = SETTLE_BODY.format(
@@ -267,7 +324,7 @@ def write_settle(folder, header, netlist, corner, run):
         f".include {header}",
         f".include {netlist}",
         body,
-        ".option method=trap rshunt=1e9",
+        ".option method=trap rshunt=1e9 klu",
         ".control",
         "set filetype=ascii",
         f"tran {step:g} {stop:g} {stop - 10 * step:g} {step:g} uic",
@@ -324,6 +381,7 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         f".include {header}",
         f".include {netlist}",
         *(f".include {ROOT / p}" for p in PARENTS),
+        reading_top(),
         body,
         "* bias and pump from the settling run",
         *(f".ic v({name})={value:.6g}" for name, value in nodes.items()),
@@ -332,11 +390,11 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         # (doc/failures/oneshot-trap-stall.md). at ff the 300 MHz vhi run stopped at its initial
         # time point on node ref; the lock runs' charge tolerance is taken at every corner
         # (doc/failures/oneshot-ff-time-zero.md)
-        ".option method=gear rshunt=1e9 chgtol=1e-16",
+        ".option method=gear rshunt=1e9 chgtol=1e-16 klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"tran {FIRST_STEP:g} {stop:g} 0 {step:g}",
         "wrdata waves.txt " + " ".join(PROBES.values()),
         "rusage totiter cputime",
         ".endc",
@@ -354,24 +412,28 @@ def write_run(folder, name, lines):
 
 
 def simulate(folder, deck, output):
+    # returns the run's own CPU seconds
     log_path = folder / deck.replace(".sp", ".log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FAILURE.search(line) and not STEPPING.search(line)]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"{folder.name}/{deck}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    if code != 0 or bad:
+        raise MeasureError(f"{folder.name}/{deck}: ngspice failed (exit {code}): {bad[:3]}")
     if not (folder / output).is_file():
         raise MeasureError(f"{folder.name}/{deck}: ngspice wrote no {output}")
+    return usage.ru_utime
 
 
 def perform(run, header, netlist, corner):
     folder = run["folder"]
     try:
         write_settle(folder, header, netlist, corner, run)
-        simulate(folder, "settle.sp", "settle.raw")
+        run["cpu_settle"] = simulate(folder, "settle.sp", "settle.raw")
         write_deck(folder, header, netlist, corner, run, settled_nodes(folder / "settle.raw"))
-        simulate(folder, "oneshot.sp", "waves.txt")
+        run["cpu_reading"] = simulate(folder, "oneshot.sp", "waves.txt")
     except MeasureError as error:
         return str(error)
     return None
@@ -394,7 +456,11 @@ def measure(folder, run, vdd):
 
 def main():
     header, netlist, corner, vdd, folder = environment()
-    runs = readings_of(corner)
+    try:
+        runs = readings_of(read_table(ROOT / "model" / "params" / f"{corner}.txt"))
+        reading_top()
+    except MeasureError as error:
+        fail(str(error))
     for run in runs:
         run["folder"] = folder / f"run_{run['rate']}_{run['extreme']}"
 
@@ -415,6 +481,8 @@ def main():
         except MeasureError as error:
             fail(str(error))
         tag = f"{run['rate']}_{run['extreme']}"
+        for code, delay, _ in run["codes"]:
+            print(f"table_delay_{run['rate']}_{code}_{run['extreme']}_ps = {delay * 1e12:.2f}")
         for (code, order, expected), reading in zip(run["readings"], found):
             name = f"{run['rate']}_{code}_{run['extreme']}_{order}"
             print(f"sign_{name} = {reading['sign']}")
@@ -423,6 +491,8 @@ def main():
             wrong += int(reading["sign"] != expected)
         print(f"vctl_{tag}_v = {figures['vctl_v']:.4f}")
         print(f"vbp_drift_{tag}_mv = {figures['vbp_drift_mv']:.3f}")
+        print(f"cpu_settle_{tag}_s = {run['cpu_settle']:.1f}")
+        print(f"cpu_reading_{tag}_s = {run['cpu_reading']:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"oneshot_wrong = {wrong}")
 

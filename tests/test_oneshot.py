@@ -146,35 +146,84 @@ def test_enables_open_in_low_phases(order, gap_ps):
     assert codes == [(0.0, 5)]
 
 
-TABLE = {
-    500: {"vlo": [(3, 1.95, 0), (4, 2.05, 1)], "vhi": [(8, 1.97, 0), (9, 2.01, 1)]},
-    300: {"vlo": [(6, 3.30, 0), (7, 3.40, 1)], "vhi": [(15, 3.20, 0), (16, 3.34, 1)]},
-}
+def model_table(**changes):
+    # D = (1450 + 100 band) ps x i_norm / I, so at 500 MHz and vlo the starve current is i_norm
+    table = {"cs_ff": 100.0, "cs_slow_ff": 100.0, "vlo": 0.3, "vhi": 0.5, "i_norm_ua": 15.0,
+             "line_x_min": -1.0, "line_x_max": 1.0}
+    for band in range(32):
+        table.update({f"line_{band:02d}_c0": np.log(1450 + 100 * band), f"line_{band:02d}_c1": -1.0,
+                      f"line_{band:02d}_c2": 0.0})
+    table.update(changes)
+    return table
 
 
-def test_table_sign_must_follow_the_delay(monkeypatch):
+def write_table(path, table):
+    path.write_text("# generated\n" + "".join(f"{name} = {float(value)!r}\n" for name, value in table.items()))
+    return path
+
+
+def test_codes_bracket_the_period(tmp_path):
     bench = load_bench()
-    monkeypatch.setitem(bench.CODES, "nokit", TABLE)
-    runs = bench.readings_of("nokit")
+    runs = bench.readings_of(bench.read_table(write_table(tmp_path / "tt.txt", model_table())))
     assert [(run["rate"], run["extreme"]) for run in runs] == [(500, "vlo"), (500, "vhi"), (300, "vlo"), (300, "vhi")]
+    expected = {
+        (500, "vlo"): [(5, 1950.0), (6, 2050.0)],
+        (500, "vhi"): [(18, 1950.0), (19, 2010.0)],
+        (300, "vlo"): [(5, 3250.0), (6, 3416.667)],
+        (300, "vhi"): [(18, 3250.0), (19, 3350.0)],
+    }
+    for run in runs:
+        codes = expected[run["rate"], run["extreme"]]
+        assert [code for code, _, _ in run["codes"]] == [code for code, _ in codes]
+        assert [delay / PS for _, delay, _ in run["codes"]] == pytest.approx([delay for _, delay in codes], abs=1e-3)
+        assert [sign for _, _, sign in run["codes"]] == [0, 1]
     assert [r[2] for r in runs[0]["readings"]] == [0, 0, 1, 1]
     assert [r[1] for r in runs[0]["readings"]] == ["pfd_early", "pfd_late"] * 2
 
-    # code 6 at 3.30 ns is early against 3.333 ns, so an expected 1 is refused
-    swapped = {**TABLE, 300: {**TABLE[300], "vlo": [(6, 3.30, 1), (7, 3.40, 0)]}}
-    monkeypatch.setitem(bench.CODES, "nokit", swapped)
-    with pytest.raises(SystemExit):
-        bench.readings_of("nokit")
 
-
-@pytest.mark.parametrize("drop", [300, "vhi"])
-def test_table_must_be_whole(monkeypatch, drop):
+def test_delay_is_straight_outside_the_fit():
     bench = load_bench()
-    table = {rate: {extreme: codes for extreme, codes in extremes.items() if extreme != drop}
-             for rate, extremes in TABLE.items() if rate != drop}
-    monkeypatch.setitem(bench.CODES, "nokit", table)
-    with pytest.raises(SystemExit):
-        bench.readings_of("nokit")
+    # at 300 MHz and vlo x is ln 0.6, below a range that starts at -0.2
+    table = model_table(line_x_min=-0.2, line_07_c2=0.5)
+    inside = np.log(1450 + 700) + 0.2 + 0.5 * 0.04
+    slope = -1.0 + 2 * 0.5 * -0.2
+    assert bench.line_delay(table, 7, 300, "vlo") / PS == pytest.approx(np.exp(inside + slope * (np.log(0.6) + 0.2)))
+
+
+def test_no_bracket_fails():
+    bench = load_bench()
+    table = model_table(**{f"line_{band:02d}_c0": np.log(1000.0) for band in range(32)})
+    with pytest.raises(MeasureError, match="no two codes bracket T"):
+        bench.readings_of(table)
+
+
+@pytest.mark.parametrize("change", ["drop", "garble"])
+def test_bad_model_table_fails(tmp_path, change):
+    bench = load_bench()
+    path = write_table(tmp_path / "tt.txt", model_table())
+    lines = path.read_text().splitlines()
+    if change == "drop":
+        lines = [line for line in lines if not line.startswith("line_19_c1")]
+    else:
+        lines[3] = "vlo 0.3"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        bench.readings_of(bench.read_table(path))
+
+
+def test_reading_top_leaves_out_the_combiner():
+    bench = load_bench()
+    top = bench.reading_top().splitlines()
+    assert top[0].startswith(".subckt mdll_reading ref ") and "clk_out" not in top[0]
+    assert top[-1] == ".ends mdll_reading"
+    assert not [line for line in top if line.split()[:1] and line.split()[0] in bench.LEFT_OUT]
+    loads = [line.split() for line in top if line.startswith("Nload_")]
+    taps = [f"a{i}" for i in range(1, 10)] + [f"m{i}" for i in range(1, 10)]
+    # one 3-fin nmos and one 2-fin pmos on every tap, drain and source on the bulk
+    for tap in taps:
+        mine = sorted((fields[5], fields[-1]) for fields in loads if fields[2] == tap)
+        assert mine == [("nmos_lvt", "nfin=3"), ("pmos_lvt", "nfin=2")]
+    assert all(fields[1] == fields[3] == fields[4] for fields in loads)
 
 
 RAW = """Title: settle
