@@ -25,9 +25,10 @@ BANDS = 32
 
 # the fast corner needs the 1 ps step in the settling run (doc/failures/loop-timestep.md)
 SETTLE_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
-# the reading run's step limit; its edges take shorter steps by the truncation error alone
+# the reading run's step limit and first step (doc/failures/oneshot-step-limit.md); at ff a
+# 0.1 ps first step stopped the run on node ref at 40 ps
 STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
-FIRST_STEP = 0.1e-12
+FIRST_STEP = {"tt": 0.1e-12, "ss": 0.1e-12, "ff": 2e-12}
 
 DUTY = 0.4
 SETTLE = 30
@@ -394,7 +395,7 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {FIRST_STEP:g} {stop:g} 0 {step:g}",
+        f"tran {FIRST_STEP[corner]:g} {stop:g} 0 {step:g}",
         "wrdata waves.txt " + " ".join(PROBES.values()),
         "rusage totiter cputime",
         ".endc",
