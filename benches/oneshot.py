@@ -25,10 +25,13 @@ BANDS = 32
 
 # the fast corner needs the 1 ps step in the settling run (doc/failures/loop-timestep.md)
 SETTLE_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
-# the reading run's step limit and first step (doc/failures/oneshot-step-limit.md); at ff a
-# 0.1 ps first step stopped the run on node ref at 40 ps
+# the reading run's step limit (doc/failures/oneshot-step-limit.md)
 STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
-FIRST_STEP = {"tt": 0.1e-12, "ss": 0.1e-12, "ff": 2e-12}
+FIRST_STEP = 0.1e-12
+# with the 4 ps limit the reading run stopped on node ref 40 to 72 ps after its start, where the
+# nodes leave their .ic values, so a source with a breakpoint every picosecond holds the steps
+# short there
+START = 300
 
 DUTY = 0.4
 SETTLE = 30
@@ -126,6 +129,10 @@ Vbench vddb 0 {{vdd}}
 * reference through the pin resistance
 Vrefsrc refsrc 0 pulse(0 {{vdd}} {tdref} 40p 40p {high} {period})
 Rref refsrc ref 200
+
+* step breakpoints over the start
+Vstart start 0 pwl({start})
+Rstart start 0 1k
 
 * control drivers
 Vbias_en s_bias_en 0 {{vdd}}
@@ -371,11 +378,12 @@ def write_deck(folder, header, netlist, corner, run, nodes):
     for bit in range(5):
         levels = [(time, (code >> bit) & 1) for time, code in codes]
         bits.append(f"Vb{bit} s_b{bit} 0 {pwl(levels[0][1], levels[1:])}")
+    start = " ".join(f"{time}p 0" for time in range(START + 1))
     body = BODY.format(
         tdref=f"{LEAD * period * 1e12:.1f}p", high=f"{(DUTY * period - 40e-12) * 1e12:.1f}p",
         period=f"{period * 1e12:.1f}p",
         prelo=int(run["extreme"] == "vlo"), prehi=int(run["extreme"] == "vhi"),
-        clr=pwl(1, clr), en_line=pwl(0, en_line), en_pfd=pwl(0, en_pfd), bits="\n".join(bits))
+        clr=pwl(1, clr), en_line=pwl(0, en_line), en_pfd=pwl(0, en_pfd), bits="\n".join(bits), start=start)
     step = STEP[corner]
     lines = [
         f"* one-shot sign readings, {run['rate']} MHz, vctl at {run['extreme']}",
@@ -395,7 +403,7 @@ def write_deck(folder, header, netlist, corner, run, nodes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {FIRST_STEP[corner]:g} {stop:g} 0 {step:g}",
+        f"tran {FIRST_STEP:g} {stop:g} 0 {step:g}",
         "wrdata waves.txt " + " ".join(PROBES.values()),
         "rusage totiter cputime",
         ".endc",
