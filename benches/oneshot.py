@@ -65,6 +65,8 @@ FAILURE = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no suc
                      r"could not find|unknown subckt|not found", re.IGNORECASE)
 # the operating point of the reading run reaches its answer by gmin or source stepping,
 # after warnings of a singular matrix on internal device nodes
+STEPPING_START = re.compile(r"^Note: Starting .*stepping", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^Note: .*stepping completed", re.IGNORECASE)
 STEPPING = re.compile(r"^Warning: singular matrix: +check nodes? n\.\S+#t\b|^Warning: singular matrix: +check nodes? n\.\S+#di\b")
 
 
@@ -420,6 +422,23 @@ def write_run(folder, name, lines):
         f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
+def failures(text):
+    # a singular matrix met inside a gmin or source stepping that completed is a step of the
+    # operating point's search, not its answer; every other one fails the run
+    bad, held = [], None
+    for line in text.splitlines():
+        if STEPPING_START.search(line):
+            held = held or []
+        elif STEPPING_DONE.search(line) and held is not None:
+            held = None
+        elif FAILURE.search(line) and not STEPPING.search(line):
+            if held is not None and line.startswith("Warning: singular matrix"):
+                held.append(line)
+            else:
+                bad.append(line)
+    return bad + (held or [])
+
+
 def simulate(folder, deck, output):
     # returns the run's own CPU seconds
     log_path = folder / deck.replace(".sp", ".log")
@@ -428,7 +447,7 @@ def simulate(folder, deck, output):
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line) and not STEPPING.search(line)]
+    bad = failures(text)
     if code != 0 or bad:
         raise MeasureError(f"{folder.name}/{deck}: ngspice failed (exit {code}): {bad[:3]}")
     if not (folder / output).is_file():

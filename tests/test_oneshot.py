@@ -274,3 +274,25 @@ def test_settling_run_ends_where_the_reading_run_starts(period):
     to_next_edge = (0.5 - bench.settle_end(period) / period) % 1
     assert to_next_edge == pytest.approx(bench.LEAD)
     assert bench.DUTY < 1 - bench.LEAD < 1
+
+
+OPERATING_POINT = """Warning: singular matrix:  check node n.xdut.nload_pm1#di
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xdut.p0
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_inside_a_completed_stepping_passes():
+    bench = load_bench()
+    assert bench.failures(OPERATING_POINT) == []
+    failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdut.p0\n"
+    assert bench.failures(failed) == ["Warning: singular matrix:  check node xdut.p0"]
+
+
+def test_singular_matrix_after_the_stepping_fails():
+    bench = load_bench()
+    late = OPERATING_POINT + "Warning: singular matrix:  check node xdut.fb\n"
+    assert bench.failures(late) == ["Warning: singular matrix:  check node xdut.fb"]
+    stall = OPERATING_POINT + 'doAnalyses: TRAN:  Timestep too small; time = 4e-11: trouble with node "ref"\n'
+    assert len(bench.failures(stall)) == 1
