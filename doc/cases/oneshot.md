@@ -1,26 +1,48 @@
-# One-shot readings on the present blocks
+# One-shot readings
 
-The oneshot bench (`make oneshot CORNER=X`, that is `signoff sim benches/oneshot.toml oneshot --corner X -j 1`, outside CI, schematic) settles the bias and pump at vlo or vhi, idles the line three cycles, and reads the sign of D − T with the real detector and retime at the two codes on each side of T, in both enable orders, at 500 and 300 MHz. Its code table (benches/oneshot.py) is the model bench's band scan of `make model-params` of 2026-12-24, on the bias with its stage-gate copy and the stage with local band bits. The runs below are of 2026-12-24 on those blocks.
+The oneshot bench (benches/oneshot.py, row oneshot of signoff/mdll.toml, `make oneshot CORNER=X`) reads the sign of D − T that the search takes, with the real bias, pump, detector and retime, at the two codes on each side of T, at vlo and vhi, at 500 and 300 MHz and in both enable orders, so 16 readings a corner. Every reading follows exactly three idle cycles of the line. It runs in the spec check at tt, ss and ff.
 
-| Corner | Tree | Readings wrong | CPU |
+## Code table
+
+The bench takes each code's line delay from the committed model table of its corner (model/params/CORNER.txt), which is the model bench's fit of its own band scan. At each rate and preset it evaluates the line fit of every band at the starve current C_s·f_ref·vctl, with cs_ff at 500 MHz and cs_slow_ff at 300 MHz, and reads the last code faster than T and the first one slower. On the tables of `make model-params` of 2026-12-24 this gives the same 24 codes at tt, ss and ff as the table that the bench held before, which came from the scan slots of the same runs, and the delays differ from those slots by at most 3.3 ps. A table with a missing or garbled entry, or a rate and preset at which no two codes bracket T, fails the bench.
+
+## Deck
+
+Each rate and preset takes two ngspice runs. The settling run holds the bias, the pump and the reference buffer under the macro's own instance and net names for 30 reference cycles, with the starve gates of the fifteen stages as idle kit devices (doc/failures/oneshot-bias-start.md). Its last point seeds the bias and pump nodes of the reading run through .ic.
+
+The reading run holds the macro without the combiner and the output buffer, since neither bears on a reading. The bench writes this subcircuit (mdll_reading) from spice/mdll.sp by leaving out their two instances and the combiner output's wire, and loads each of the eighteen taps with the combiner's own gate inputs on that tap (a 3-fin nmos and a 2-fin pmos) with drain and source on their bulk, as the input buffers load their dummy taps. The reference gates, input buffers, line, replica stage, tap buffers, detector, retime, pump and bias are the transistor cells. The first reading opens after three idle cycles from the start and every later one after three idle cycles behind the reading before it, four readings a run, five cycles apart.
+
+The reading run takes gear with a 1e-16 C charge tolerance, KLU, a 4 ps step limit and a 0.1 ps first step, and a breakpoint every picosecond over its first 300 ps (doc/failures/oneshot-step-limit.md). The settling run keeps trap with a 2 ps step (1 ps at ff).
+
+## Runs
+
+The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba62283, with two runs at a time.
+
+| Corner | Commit | Command | Readings wrong | CPU, settling runs | CPU, reading runs | CPU, corner |
+|---|---|---|---|---|---|---|
+| tt | | `make oneshot CORNER=tt` | | | | |
+| ss | | `make oneshot CORNER=ss` | | | | |
+| ff | | `make oneshot CORNER=ff` | | | | |
+
+## Against the former deck
+
+The former bench read the whole macro with its combiner, output buffer and 100 fF load, with the sparse solver and a 2 ps step limit (1 ps at ff), and opened its first reading after five idle cycles. It took 5106, 4184 and 9418 s a corner at tt, ss and ff (runs of 2026-12-24 on the same blocks), with 0 of 16 readings wrong at tt and ss and 2 of 16 at ff.
+
+Its 300 MHz half was run again at tt on ba62283 (the bench of that commit with one run at a time, 2026-12-24, schematic). The short deck's readings against it:
+
+| Reading at tt | former deck, phase error and line delay | short deck | difference |
 |---|---|---|---|
-| tt | af1ba8a | 0 of 16 | 5106 s |
-| ss | 17150bb | 0 of 16 | 4184 s |
-| ff | 62569a9 (same codes as the present table) | 2 of 16 | 9418 s |
+| 300 MHz vlo, code 7, pfd early | −128.65 ps, 3204.32 ps | −128.36 ps, 3204.68 ps | +0.29 ps, +0.36 ps |
+| 300 MHz vlo, code 7, pfd late | −126.79 ps, 3203.03 ps | −126.23 ps, 3203.49 ps | +0.56 ps, +0.46 ps |
+| 300 MHz vlo, code 8, pfd early | +29.95 ps, 3363.32 ps | +30.14 ps, 3363.54 ps | +0.19 ps, +0.22 ps |
+| 300 MHz vlo, code 8, pfd late | +31.70 ps, 3361.69 ps | +32.20 ps, 3361.95 ps | +0.50 ps, +0.26 ps |
+| 300 MHz vhi, code 19, pfd early | −91.93 ps, 3239.46 ps | −91.28 ps, 3239.98 ps | +0.65 ps, +0.52 ps |
+| 300 MHz vhi, code 19, pfd late | −92.36 ps, 3240.10 ps | −91.88 ps, 3240.51 ps | +0.48 ps, +0.41 ps |
+| 300 MHz vhi, code 20, pfd early | +10.50 ps, 3341.86 ps | +10.86 ps, 3342.24 ps | +0.36 ps, +0.38 ps |
+| 300 MHz vhi, code 20, pfd late | +10.16 ps, 3342.62 ps | +10.54 ps, 3342.97 ps | +0.38 ps, +0.35 ps |
 
-At ff, code 8 at 300 MHz and vlo reads late by 4.06 and 5.63 ps in the two enable orders, where the band scan puts it 0.6 ps early (doc/failures/oneshot-ff-time-zero.md), so the row stays open at ff.
+Every sign is the same, and the short deck's phase errors and line delays are within 0.65 ps and 0.52 ps of the former deck's, all a little later. The former deck's 500 MHz half was not run again. Its first reading there (code 4 at vlo, pfd early) read −71.29 ps and 1928.20 ps in a hand run of the short deck with the former 2 ps step limit, against −71.25 ps and 1928.61 ps in the bench run.
 
-At ss every sign is right. The line delays that the readings print, against the band scan's steady delays of the same codes:
+## Time
 
-| Reading at ss | one-shot delay, both enable orders | band scan | difference |
-|---|---|---|---|
-| 500 MHz vlo, code 0 | 1946.2, 1946.3 ps | 1955.8 ps | −9.6 ps |
-| 500 MHz vlo, code 1 | 2040.0, 2040.1 ps | 2050.2 ps | −10.2 ps |
-| 500 MHz vhi, code 4 | 1993.3, 1993.1 ps | 1999.2 ps | −6.0 ps |
-| 500 MHz vhi, code 5 | 2072.4, 2072.3 ps | 2078.7 ps | −6.4 ps |
-| 300 MHz vlo, code 5 | 3251.9, 3251.7 ps | 3252.8 ps | −1.0 ps |
-| 300 MHz vlo, code 6 | 3404.7, 3404.3 ps | 3406.1 ps | −1.6 ps |
-| 300 MHz vhi, code 13 | 3303.3, 3303.4 ps | 3304.7 ps | −1.4 ps |
-| 300 MHz vhi, code 14 | 3418.8, 3418.9 ps | 3420.2 ps | −1.3 ps |
-
-The two columns come from different runs (the reading deck and the model bench's line deck), whose vctl presets are not the same node, so the difference is not the first-edge error of DR-37 alone; that error is measured by the first-edge deck, which was not rerun on these blocks (first_edge in signoff/pending). At 500 MHz the one-shot edge is 6 to 10 ps faster than the scan, twice the 5 ps of DR-37, and every code still reads on its own side of T: the nearest, code 4 at vhi and 500 MHz, lies 0.8 ps inside T in the scan, and a faster first edge only moves it further inside, while the late codes lie 40 ps or more past T.
+A corner takes about half the CPU of the former deck. At tt the settling runs took 582 s and the reading runs 1920 s. The settling runs' steps are set by the bias's own switching, so they gain nothing from a longer step limit, and the reading runs' steps are held at the 4 ps limit for most of their length, idle cycles included. A limit of 8 ps or more stopped the runs on node ref (doc/failures/oneshot-step-limit.md).

@@ -31,3 +31,5 @@ The same cut in the line bench (20 periods at 500 MHz and 12 at 300 MHz instead 
 The clean-clone `.ci/run` of 1361c11 on 2026-12-23, with these changes and nothing else on the machine, exited 0 after 5330 s, 70 s inside the plan's 90 minutes: unit tests 66 s, spec check 4920 s (SIGNOFF OPEN, the same eleven failing items as in the run of 1062660, every one on the pending list), faults 332 s (PASS, 3 of 3). The model tables held: params_changed was 0 at tt, ss and ff with the new loop_band and loop_lock_vctl entries, and the loop bench's figures at tt were those of the run of 1062660 (a run of the loop bench at tt outside CI on the same commit gave every figure but the CPU times to the printed digits). All ten long benches started at once; the line decks ended at 54 to 56 minutes, the loop runs at 35, 42 and 53, and the block benches between 5 and 47 minutes. The model benches ended at 76, 77 and 82 minutes: their block runs at niceness 10 had little of the cores while the line and loop runs held them, and the 500 MHz scans, which the drift runs wait for, ended after the line decks. The margin is thin. The next shares to take out are the model bench's scans, which repeat the line bench's every band at both rates, and the line bench's 120 ns wake, which needs a start of the bias that settles as quickly as its enable does.
 
 The clean-clone `.ci/run` of 4cb076e on 2026-12-23, with the sampled bias model and its refitted tables, exited 0 after 3830 s: unit tests 86 s, spec check 3489 s (SIGNOFF OPEN, ten failing items, every one on the pending list) and faults 244 s (PASS, 3 of 3), with params_changed 0 at every corner. A search run on transistors at niceness 19 was beside it for its whole length and took the cores that the spec check's tail left idle. Why this run was 25 minutes shorter than that of 1361c11 on the same blocks and benches was not traced.
+
+The oneshot bench is back in the spec check on a short deck (doc/cases/oneshot.md): the macro without the combiner and output buffer, KLU and a 4 ps step limit in the reading runs, and three idle cycles before the first reading. It took 2502 s of CPU at tt against 5106 s for the former deck, in 21 minutes with its two runs at a time and nothing else on the machine (run of 2026-12-24), so the spec check gains about 2500 to 3000 s of CPU a corner. No clean-clone CI run with it has been made.
