@@ -4,7 +4,7 @@ The oneshot bench (benches/oneshot.py, row oneshot of signoff/mdll.toml, `make o
 
 ## Code table
 
-The bench takes each code's line delay from the committed model table of its corner (model/params/CORNER.txt), which is the model bench's fit of its own band scan. At each rate and preset it evaluates the line fit of every band at the starve current C_s·f_ref·vctl, with cs_ff at 500 MHz and cs_slow_ff at 300 MHz, and reads the last code faster than T and the first one slower. On the tables of `make model-params` of 2026-12-24 this gives the same 24 codes at tt, ss and ff as the table that the bench held before, which came from the scan slots of the same runs, and the delays differ from those slots by at most 3.3 ps. A table with a missing or garbled entry, or a rate and preset at which no two codes bracket T, fails the bench.
+The bench takes each code's line delay from the committed model table of its corner (model/params/CORNER.txt), which is the model bench's fit of its own band scan. At each rate and preset it evaluates the line fit of every band at the starve current C_s·f_ref·vctl, with cs_ff at 500 MHz and cs_slow_ff at 300 MHz, and reads the last code faster than T and the first one slower. On the tables of `make model-params` of 2026-12-24 this gives the same 24 codes at tt, ss and ff as the table that the bench held before, which came from the scan slots of the same runs, and the delays differ from those slots by at most 3.4 ps. A table with a missing or garbled entry, or a rate and preset at which no two codes bracket T, fails the bench.
 
 ## Deck
 
@@ -16,13 +16,15 @@ The reading run takes gear with a 1e-16 C charge tolerance, KLU, a 4 ps step lim
 
 ## Runs
 
-The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba62283, with two runs at a time.
+The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba62283, two runs at a time with nothing else of the bench's beside them. The CPU is ngspice's own, as the bench prints it (cpu_settle_*, cpu_reading_*, cpu_s).
 
 | Corner | Commit | Command | Readings wrong | CPU, settling runs | CPU, reading runs | CPU, corner |
 |---|---|---|---|---|---|---|
-| tt | | `make oneshot CORNER=tt` | | | | |
+| tt | 23319e0 | `make oneshot CORNER=tt` | 0 of 16 | 582 s | 1920 s | 2502 s, 21 minutes of wall time |
 | ss | | `make oneshot CORNER=ss` | | | | |
-| ff | | `make oneshot CORNER=ff` | | | | |
+| ff | 23319e0 | `make oneshot CORNER=ff` | 2 of 16 | 1254 s | 2308 s | 3561 s, 30 minutes of wall time |
+
+At ff, code 8 at 300 MHz and vlo reads late by 4.17 and 6.18 ps in the two enable orders (line delays 3338.25 and 3332.75 ps), where the model table puts it 0.6 ps early at 3332.73 ps, so the row misses at ff as it did on the former deck (4.06 and 5.63 ps). The first edge through the idle line is slower than the steady one there. Every other reading at ff is on its own side of T by 7.4 ps or more. The nearest at tt is code 5 at 500 MHz and vlo, 6.8 and 7.4 ps late against a table delay 7.4 ps past T. The bias moved vbp by at most 0.40 mV from the first reading of a run to its last.
 
 ## Against the former deck
 
