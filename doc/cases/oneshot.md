@@ -16,7 +16,7 @@ The reading run takes gear with a 1e-16 C charge tolerance, KLU, a 4 ps step lim
 
 ## Runs
 
-The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba62283, two runs at a time with nothing else of the bench's beside them. The CPU is ngspice's own, as the bench prints it (cpu_settle_*, cpu_reading_*, cpu_s).
+The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba62283, two ngspice runs at a time beside other work on the machine. The CPU is ngspice's own, as the bench prints it (cpu_settle_*, cpu_reading_*, cpu_s).
 
 | Corner | Commit | Command | Readings wrong | CPU, settling runs | CPU, reading runs | CPU, corner |
 |---|---|---|---|---|---|---|

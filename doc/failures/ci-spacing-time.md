@@ -32,4 +32,4 @@ The clean-clone `.ci/run` of 1361c11 on 2026-12-23, with these changes and nothi
 
 The clean-clone `.ci/run` of 4cb076e on 2026-12-23, with the sampled bias model and its refitted tables, exited 0 after 3830 s: unit tests 86 s, spec check 3489 s (SIGNOFF OPEN, ten failing items, every one on the pending list) and faults 244 s (PASS, 3 of 3), with params_changed 0 at every corner. A search run on transistors at niceness 19 was beside it for its whole length and took the cores that the spec check's tail left idle. Why this run was 25 minutes shorter than that of 1361c11 on the same blocks and benches was not traced.
 
-The oneshot bench is back in the spec check on a short deck (doc/cases/oneshot.md): the macro without the combiner and output buffer, KLU and a 4 ps step limit in the reading runs, and three idle cycles before the first reading. It took 2502 s of CPU at tt against 5106 s for the former deck, in 21 minutes with its two runs at a time and nothing else on the machine (run of 2026-12-24), and 3561 s at ff against 9418 s, in 30 minutes. No clean-clone CI run with it has been made.
+The oneshot bench is back in the spec check on a short deck (doc/cases/oneshot.md): the macro without the combiner and output buffer, KLU and a 4 ps step limit in the reading runs, and three idle cycles before the first reading. It took 2502 s of CPU at tt against 5106 s for the former deck, in 21 minutes with its two runs at a time beside other work on the machine (run of 2026-12-24), and 3561 s at ff against 9418 s, in 30 minutes. No clean-clone CI run with it has been made.
