@@ -43,8 +43,8 @@ Its 300 MHz half was run again at tt on ba62283 (the bench of that commit with o
 | 300 MHz vhi, code 20, pfd early | +10.50 ps, 3341.86 ps | +10.86 ps, 3342.24 ps | +0.36 ps, +0.38 ps |
 | 300 MHz vhi, code 20, pfd late | +10.16 ps, 3342.62 ps | +10.54 ps, 3342.97 ps | +0.38 ps, +0.35 ps |
 
-Every sign is the same, and the short deck's phase errors and line delays are within 0.65 ps and 0.52 ps of the former deck's, all a little later. The former deck's 500 MHz half was not run again. Its first reading there (code 4 at vlo, pfd early) read −71.29 ps and 1928.20 ps in a hand run of the short deck with the former 2 ps step limit, against −71.25 ps and 1928.61 ps in the bench run.
+Every sign is the same, and the short deck's phase errors and line delays are within 0.65 ps and 0.52 ps of the former deck's, all a little later. The former deck's 500 MHz half was not run again. The first 500 MHz reading (code 4 at vlo, pfd early) read −71.29 ps and 1928.20 ps in a hand run of the short deck with a 2 ps step limit, against −71.25 ps and 1928.61 ps in the bench run.
 
 ## Time
 
-A corner takes about half the CPU of the former deck. At tt the settling runs took 582 s and the reading runs 1920 s. The settling runs' steps are set by the bias's own switching, so they gain nothing from a longer step limit, and the reading runs' steps are held at the 4 ps limit for most of their length, idle cycles included. A limit of 8 ps or more stopped the runs on node ref (doc/failures/oneshot-step-limit.md).
+A corner takes about half the CPU of the former deck. At tt the settling runs took 582 s and the reading runs 1920 s. The settling runs' steps are set by the bias's own switching, so they gain nothing from a longer step limit, and the reading runs' steps are held at the 4 ps limit for most of their length, idle cycles included. An 8 ps limit stopped the reading run and a 20 ps limit the settling run on node ref (doc/failures/oneshot-step-limit.md).
