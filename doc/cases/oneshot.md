@@ -21,7 +21,7 @@ The runs of 2026-12-24 below are schematic runs of the bench on the blocks of ba
 | Corner | Commit | Command | Readings wrong | CPU, settling runs | CPU, reading runs | CPU, corner |
 |---|---|---|---|---|---|---|
 | tt | 23319e0 | `make oneshot CORNER=tt` | 0 of 16 | 582 s | 1920 s | 2502 s, 21 minutes of wall time |
-| ss | | `make oneshot CORNER=ss` | | | | |
+| ss | 8607423 | `make oneshot CORNER=ss` | 0 of 16 | 589 s | 1805 s | 2394 s, 20 minutes of wall time |
 | ff | 23319e0 | `make oneshot CORNER=ff` | 2 of 16 | 1254 s | 2308 s | 3561 s, 30 minutes of wall time |
 
 At ff, code 8 at 300 MHz and vlo reads late by 4.17 and 6.18 ps in the two enable orders (line delays 3338.25 and 3332.75 ps), where the model table puts it 0.6 ps early at 3332.73 ps, so the row misses at ff as it did on the former deck (4.06 and 5.63 ps). The first edge through the idle line is slower than the steady one there. Every other reading at ff is on its own side of T by 7.4 ps or more. The nearest at tt is code 5 at 500 MHz and vlo, 6.8 and 7.4 ps late against a table delay 7.4 ps past T. The bias moved vbp by at most 0.40 mV from the first reading of a run to its last.
