@@ -25,11 +25,12 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# ten benches at a time on the eight cores: signoff starts the benches in the order of the rows
-# that use them, and with eight the loop bench at ff waited 51 minutes for a line deck's slot and
-# ended the spec check 20 minutes after the model benches (clean-clone run of 1062660,
-# doc/failures/ci-spacing-time.md); with ten every long bench starts at once
-SIGNOFF_JOBS ?= 10
+# sixteen benches at a time on the eight cores: signoff starts the benches in the order of the
+# rows that use them, and with eight the loop bench at ff waited 51 minutes for a line deck's slot
+# and ended the spec check 20 minutes after the model benches (clean-clone run of 1062660,
+# doc/failures/ci-spacing-time.md); with the spacing and three oneshot benches there are fourteen
+# long benches, and sixteen slots start every one of them at once
+SIGNOFF_JOBS ?= 16
 
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
