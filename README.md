@@ -48,7 +48,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | bias stage-current spread over the nine T/9 windows, 500 and 300 MHz | 0.27%, 0.26% | 0.07%, 0.15% | 0.49%, 0.70% | at most 1% | bias bench |
 | drift margin at 50 °C either way | 9.57% | 5.33% | 13.8% | at least 1% | model bench (schematic line runs) |
 | model assertion failures | 0 | 0 | 0 | none | model bench (model) |
-| one-shot sign readings wrong | 0 of 16 | 0 of 16 | 2 of 16 (missed) | none | oneshot bench, outside CI |
+| one-shot sign readings wrong | 0 of 16 | 0 of 16 | 2 of 16 (missed) | none | oneshot bench (short reading deck) |
 | pump current over the bias reference current at vmid | 5.47 | 5.32 | 5.56 | 2.9 to 8.8 | pump bench |
 | band codes not slower than the code below, at vmid | 0 | 0 | 0 | none | stage bench |
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
@@ -69,7 +69,7 @@ Two commands on a fresh machine, from the project root:
 | `make lock` | the whole settling on transistors at the typical corner with the controller RTL co-simulated, and the model against it (`signoff sim benches/search.toml lock --corner tt`, about two hours of two threads, outside CI) |
 | `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs ten benches at a time on the eight cores (3183 s for the whole clean-clone `.ci/run` of e974e3f, and 3692 s for the CI run of bb65278 when it landed). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`. The line bench is outside CI, because the range rows read the model bench's own band scan. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt (outside CI for now, doc/failures/ci-spacing-time.md), `make oneshot CORNER=ss` the one-shot sign readings on the whole macro (outside CI, about 90 minutes of one thread a corner, doc/failures/ci-spacing-time.md), `make stage CORNER=ss` the one-stage band-order bench, `make pump-seeds CORNER=ss` the pump ratio under 20 mismatch seeds (outside CI), and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
+`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs sixteen benches at a time on the eight cores (3183 s for the whole clean-clone `.ci/run` of e974e3f, and 3692 s for the CI run of bb65278 when it landed). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`. The line bench is outside CI, because the range rows read the model bench's own band scan. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt, `make oneshot CORNER=ss` the one-shot sign readings on the short reading deck (both also in the spec check), `make stage CORNER=ss` the one-stage band-order bench, `make pump-seeds CORNER=ss` the pump ratio under 20 mismatch seeds (outside CI), and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog, Yosys with read_slang, the ASAP7 PDK under `$PDK_ROOT` with its BSIM-CMG OSDI model, Python 3.11, and `signoff`, the sign-off command installed on the design machines. signoff judges every bench against the locked limits in `signoff/mdll.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`, which CI prints, and the design is not signed off.
 
@@ -81,10 +81,10 @@ Several figures are still open, and every one stands in `signoff/pending` with i
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
 - The static phase error misses its row at 13.30 ps at the worst of 20 seeds at ss, with a sigma of 4.99 ps over the seeds, and reads 11.9 to 14.9 ps at the crossings (`make crossings`, runs of 2026-12-24, doc/crossings.md). The pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
-- The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (`make oneshot CORNER=X`, runs of 2026-12-24, schematic, doc/cases/oneshot.md). Their bench runs outside CI.
+- The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (oneshot bench on the short reading deck, runs of 2026-12-24, schematic, doc/cases/oneshot.md). The bench takes 2394 to 3561 s of one thread a corner, past the plan's 15 minutes.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.
-- The edge spacing under mismatch meets its row at 9.98 ps, but its bench runs outside CI, and the reference spur misses the stretch row at −26.4 dBc.
-- The settling run in ngspice, the noise budget, the doubled wire loads of every bench and the logic's flow are not built, and the search at 300 MHz on transistors chose the table band 14 and locked within 1.22 ps with intervals of 2.28 ps (`make search300`, run of 2026-12-24, schematic). The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
+- The reference spur misses the stretch row at −26.4 dBc at the worst mismatch seed, while the edge spacing meets its row at 9.98 ps.
+- The noise budget, the doubled wire loads of every bench and the logic's flow are not built. The model reads the reference at 40% duty only. The search at 300 MHz on transistors chose the table band 14 and locked within 1.22 ps with intervals of 2.28 ps (`make search300`, run of 2026-12-24, schematic). The search at 500 MHz on transistors chose the table band 9 and locked within 0.19 ps (`signoff sim benches/search.toml search500 --corner tt`, run of 2026-12-23, schematic, doc/datasheet.md).
 
 doc/design_review.rst holds the review findings with the run or test that covers each, doc/cases/ the studies behind them, and doc/failures/ one short note for each design failure met so far.
 
@@ -95,8 +95,8 @@ doc/design_review.rst holds the review findings with the run or test that covers
 | spice/ | one subcircuit a file: the nine leaf blocks (refgate, dstage, tapbuf, combiner, outbuf, pfd, cp, bias, retime) and the parents inbuf, line and mdll |
 | rtl/ | the controller mdll_ctrl: sequencer, synchronisers, one-shot reading, band search, lock detector, registers, falling-edge launch |
 | model/ | the real-number model of the macro, its assertions, the top that joins it to the controller, and the committed per-corner fits in params/ (written by `make model-params`) |
-| benches/ | signoff decks (line, the pfdcp deck and the block benches), `mdll.py` (the model, loop, pfdcp, spacing and pump-seed benches), `oneshot.py`, the logic bench in logic/, the co-simulation wrapper in cosim/, and the behavioural stand-in loop in behav/ |
-| tools/mdllbench/ | block runs, model fits and range figures, model runs, the co-simulated lock runs, the two-run form and the model comparison of the model and loop benches, and the mismatch seeds of the spacing, pfdcp and pump-seed benches |
+| benches/ | signoff decks (line, the pfdcp deck and the block benches), `mdll.py` (the model, loop, pfdcp, spacing and pump-seed benches), `oneshot.py`, the logic bench in logic/, the co-simulation wrapper in cosim/, the fitted stage and bias of the loop bench's settling run and the behavioural stand-in loop in behav/ |
+| tools/mdllbench/ | block runs, model fits and range figures, model runs, the co-simulated lock runs, the two-run form with its ngspice settling run (settle.py) and the model comparison of the model and loop benches, and the mismatch seeds of the spacing, pfdcp and pump-seed benches |
 | tools/mdllmeas/ | edge, phase error, edge count, duty, power, interval, step agreement, one-shot and static phase error measurements |
 | tools/plot_lock.py | generator of doc/figures/lock_tt.png |
 | tools/crossings.py | generator of doc/crossings.md from the runs of `make crossings` |
