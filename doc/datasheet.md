@@ -145,7 +145,7 @@ The range rows read the model bench's own scan of every band at vlo and vhi with
 
 With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corner tt --at cwire=0.3e-15 -j 1`, run of 2026-12-23, schematic) the codes stay monotonic at tt (no adjacent code out of order, largest step 5.82%), with range_low 1.402 GHz, range_high 7.676 GHz, band_overlap 83.3% and band_span 1.484, all met.
 
-The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. On the present blocks its worst seed gives 13.30 ps against 10 ps, missed, and the run with no offsets 0.22 ps, with a sigma of 4.99 ps over the seeds (`MDLL_PFDCP_RUNS=7 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24 on the tree of 65de047, schematic, doc/cases/pfdcp-mismatch.md). The former run's draw gave 8.18 ps with a sigma of 4.22 ps; the deck's devices changed, so each seed draws anew, and a worst of 20 under 10 ps wants a sigma of about 4.5 ps or less. The replica path's sigma was 2.50 ps against the plan's 1.6 ps. The oneshot bench runs outside CI (`make oneshot CORNER=X`). On the code table of the model bench's band scan it reads 0 of 16 signs wrong at tt and ss and 2 of 16 at ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the scan, reads late by 4.06 and 5.63 ps (runs of 2026-12-24 on the present blocks, doc/cases/oneshot.md). The first-edge deck's 500 MHz halves read the first edge after three idle cycles within 4.78 ps of the steady one at tt and within 8.38 ps at ff (runs of 2026-12-24, first_edge in signoff/pending). The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
+The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. On the present blocks its worst seed gives 13.30 ps against 10 ps, missed, and the run with no offsets 0.22 ps, with a sigma of 4.99 ps over the seeds (`MDLL_PFDCP_RUNS=7 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24 on the tree of 65de047, schematic, doc/cases/pfdcp-mismatch.md). The former run's draw gave 8.18 ps with a sigma of 4.22 ps; the deck's devices changed, so each seed draws anew, and a worst of 20 under 10 ps wants a sigma of about 4.5 ps or less. The replica path's sigma was 2.50 ps against the plan's 1.6 ps. The oneshot bench runs in the spec check at tt, ss and ff on a short reading deck: the macro without the combiner and output buffer, each tap loaded with the combiner's own input gates, with the codes that bracket T taken from the committed model table. It reads 0 of 16 signs wrong at tt and ss and 2 of 16 at ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the table, reads late by 4.17 and 6.18 ps (`make oneshot CORNER=X`, runs of 2026-12-24 on the present blocks, schematic, doc/cases/oneshot.md); the former whole-macro deck gave the same signs, and 4.06 and 5.63 ps at that reading. The first-edge deck's 500 MHz halves read the first edge after three idle cycles within 4.78 ps of the steady one at tt and within 8.38 ps at ff (runs of 2026-12-24, first_edge in signoff/pending). The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
 The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
@@ -213,16 +213,19 @@ CPU time of one run on one thread, user and system, from `/usr/bin/time` around 
 | combiner | pulse_paths, pulse_survival | tt, ss | 24 s | 30 s | 34 s |
 | stage | band_order | tt, ss, ff | 332 s | 338 s | 335 s |
 | line | range_low, range_high, band_overlap, band_span | tt, ss, ff | 1582 s | | |
-| spacing (outside CI) | edge_spacing, reference_spur | tt | 9452 s in 89 runs, 3236 s of wall time at three runs at a time | | |
+| spacing | edge_spacing, reference_spur | tt | 4961 s in 45 runs, 3083 s of wall time at two runs at a time (run of 2026-12-24) | | |
 
 On the rebuilt bias and the 16-times stage (runs of 2026-12-23 with other runs beside them), the loop and oneshot benches took this much CPU, as ngspice and the bench count it. The model bench's figure is its wall time, beside up to sixteen other runs on the eight cores.
 
 | Bench | Corners in CI | tt | ss | ff |
 |---|---|---|---|---|
 | loop, two-run form: bias pre-run and transistor run | tt, ss, ff | 464 s, 1536 s | 475 s, 1208 s | 473 s, 2012 s |
+| loop, two-run form on the present blocks: bias pre-run, transistor run and ngspice settling run (runs of 2026-12-24) | tt, ss, ff | 457 s, 1613 s, 1236 s | 439 s, 1343 s, 1083 s | 456 s, 2126 s, 1360 s |
 | loop, whole settling at tt, band 11 (make lock, outside CI): settling and step runs | | 4497 s, 3678 s | | |
+| loop, whole settling at tt, band 9 (make lock on bb65278, outside CI): settling and step runs | | 3491 s, 2730 s | | |
 | model, wall time | tt, ss, ff | 5341 s | 5397 s | 5765 s |
-| oneshot (make oneshot, outside CI; runs of 2026-12-24 on the present blocks) | | 5106 s | 4184 s | 9418 s |
+| oneshot, former whole-macro deck (runs of 2026-12-24 on the present blocks) | | 5106 s | 4184 s | 9418 s |
+| oneshot, short reading deck: bias settling and reading runs (runs of 2026-12-24) | tt, ss, ff | 582 s, 1920 s | 589 s, 1805 s | 1254 s, 2308 s |
 
 Each fault was planted in a copy of the tree (patch -p1) and its bench run there at each corner.
 
