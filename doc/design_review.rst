@@ -777,3 +777,16 @@ noise and wire-load work.
        measured, the delay comments give the gate capacitor, and the pump
        cell's comment is removed.
      - The documents against the runs they name
+   * - DR-48
+     - minor
+     - The benches drove the reference at 40% duty only, and the model's
+       period-step agreement at tt fell from 11.7% to 19.7% at 60% duty.
+     - Open: the loop bench takes the duty as an argument
+       (``loop_duty60`` in benches/search.toml, outside CI). At 60% the
+       settling run and the transistor run (pieced from a settling rerun
+       and a stopped bench's transistor run, 2026-12-24) hold the
+       intervals (0.75 ps), duty (52.75%) and power (3.53 mW), and the
+       model agrees within 13.96% on the settling and 13.45% on the period
+       step, against 14.0% and 8.2% at 40%. The model does not take the
+       reference's falling edge yet.
+     - ``reference_duty`` in signoff/pending; benches/behav/README.md
