@@ -106,6 +106,16 @@ The band held at ss is the loop bench's own, band 2, where the model bench's sca
 
 At tt the first two compared cycles set the settling run's agreement. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, so the line starts 427.6 ps late, as the whole settling on transistors of `make lock` (426 ps) does. The model starts its bias settled at each preset until the pump is first enabled, and starts at 366.9 ps. From the third compared cycle on the two agree within 6.9 ps, and from the seventh within 2.0 ps. At ff the loop is still settling over the last 20 of the 50 compared cycles in ngspice and in the model alike (6.0 ps and 4.8 ps at the 33rd), so the 7.16 ps there is the tail of the settling, which a run of about 100 cycles would take past the plan's 25 minutes. With the model's pump currents doubled in a scratch copy of the tt table, the model's runs against the same tt settling and transistor runs read 35.0% on the settling and 44.7% on the period step, so the comparison catches a pump off by a factor of two.
 
+With the reference at 60% duty at tt (`signoff sim benches/search.toml loop_duty60 --corner tt`, outside CI) the bench stopped on b564250, because the settling deck's operating-point limits, then set at every corner, left its operating point unsolved. The figures below are pieced from the settling run rerun alone on 52c337d and the transistor run of the stopped bench, measured by the bench's own steps (runs of 2026-12-24, behavioural and schematic). The model drives its reference at 40% duty in both.
+
+| Figure at tt | 40% duty | 60% duty |
+|---|---|---|
+| settling run: first error, largest error over the last 20 cycles | 427.6 ps, 2.39 ps | 427.3 ps, 3.19 ps |
+| model against the settling run, and against the period step | 14.0%, 8.2% | 13.96%, 13.45% |
+| nine output intervals, peak to peak | 0.76 ps | 0.75 ps |
+| output duty cycle, supply power | 52.75%, 3.53 mW | 52.75%, 3.53 mW |
+| output edges a cycle, corrections against the error | 9, 0 of 4 | 9, 0 of 7 |
+
 The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.2%, 8.0% and 8.6%. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.76, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
 
 The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on bb65278, schematic, with the controller RTL co-simulated; the run on the tree of 4121e38 of the same blocks gave the same figures) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.79 ps, with nine output edges in every cycle, 3.53 mW, a duty cycle of 52.76% and intervals spreading by 0.74 ps. Against the model with the output pole on the tables of 2026-12-24 it agrees within 13.6% on the settling and 7.9% on the period step (the model runs of the bench's agreement on that run's recorded errors; the model without the pole gave 13.7% and 18.2%). The settling run took 3491 s of one thread and the step run 2730 s, so the whole settling stays outside CI. Its first error after the period step, less the pre-step mean, was -19.4 ps. The run on the tree of e974e3f, before the stage-gate copy, held 0.83 ps with intervals of 2.24 ps. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md).
@@ -289,4 +299,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The settling run in ngspice, the noise budget, the doubled wire loads of every bench but the detector and retime, the 60% duty run and the flow are not built. The crossings were rerun on the present blocks (doc/crossings.md) and miss static_phase_error. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md); the first-edge deck has not been rerun on them. signoff/pending lists every open row and every part not built, with its reason.
+The noise budget, the doubled wire loads of every bench but the detector and retime, and the flow are not built, and the model does not take the reference's duty. The crossings were rerun on the present blocks (doc/crossings.md) and miss static_phase_error. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md). The first-edge deck's 300 MHz half has no figure on them. signoff/pending lists every open row and every part not built, with its reason.
