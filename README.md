@@ -40,6 +40,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | loop gain a and bandwidth at the middle band | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | 8 to 25 MHz | model bench (model) |
 | relock from standby | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
+| edge spacing and reference spur, worst of 20 mismatch seeds | 9.98 ps, −26.4 dBc (spur missed) | | | at most 15 ps, −35 dBc (stretch) | spacing bench |
 | static phase error, worst of 20 mismatch seeds (no mismatch) | | 13.30 ps (0.22 ps) (missed) | | at most 10 ps | pfdcp bench |
 | output range over all bands (300 MHz low end, 500 MHz high end) | 1.40 to 7.66 GHz | 1.29 to 5.49 GHz | 1.40 to 9.31 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
 | least overlap of adjacent bands, largest span | 83.4%, 1.48 | 70.9%, 1.33 | 88.3%, 1.58 | at least 10%, at most 2 | model bench (schematic line runs) |
@@ -54,7 +55,7 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (`make spacing`, run of 2026-12-24 outside CI, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds (seed 10) against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (spec check of the clean-clone CI run of 91a64a9, 2026-12-24, and `make spacing` of the same day, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
 The lock transient at tt (schematic, controller RTL co-simulated) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the whole settling on transistors (`make lock`, run of 2026-12-24 on bb65278, the present blocks, outside CI). It started 426 ps from lock, searched for 22 cycles, acquired for 30, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model agrees with it within 13.6% on the settling and 7.9% on the period step.
 
