@@ -759,11 +759,17 @@ noise and wire-load work.
        They are not equal, because the two scans hold each code for two
        periods against three at 500 MHz, wake the bias over two slots
        against 120 ns, and load ibias with the pump cell against its
-       input diode. The spacing and one-shot benches are still outside
-       CI.
+       input diode. The spacing bench is back in the spec check at tt
+       (9.98 ps at the worst of 20 seeds), and the one-shot readings run
+       in it at tt, ss and ff on a short reading deck without the
+       combiner and output buffer, at 2331 to 3295 s of one thread a
+       corner against the plan's 15 minutes. With both, the clean-clone
+       CI run of 91a64a9 took 5944 s, past the plan's 90 minutes.
      - Model bench (``range_low``, ``range_high``, ``band_overlap``,
        ``band_span``) at tt, ss and ff; tests/test_mdllbench.py for the
-       range figures; ``edge_spacing`` and ``oneshot`` in signoff/pending
+       range figures; spacing bench (``edge_spacing``) at tt and oneshot
+       bench (``oneshot``) at tt, ss and ff; ``oneshot_time`` and
+       ``ci_time`` in signoff/pending
    * - DR-47
      - minor
      - Statements that the files contradicted: the spacing case's middle

@@ -253,6 +253,8 @@ On the resized pump (runs of 2026-12-24 on patched copies at tt and ff) the mirr
 
 The clean-clone CI run of e974e3f (2026-12-24, empty HOME, CI=true, nothing else on the machine) took 3183 s: 67 s of unit tests, 2868 s of spec check and 238 s of fault check. The line bench no longer runs in CI, because the range rows read the model bench's scan (DR-46). The model benches ended the spec check at 43 to 48 minutes of wall time each, the loop benches at 28 to 40 minutes, and the pfdcp bench's 21 runs at ss took 1308 s of wall time at four at a time. The CI run of bb65278 (2026-12-24), the commit that closed the rebuilt line and its bias, passed in 3692 s when it landed; its per-bench times were not kept.
 
+The clean-clone `.ci/run` of 91a64a9 (2026-12-24, empty HOME, CI=true) exited 0 after 5944 s: 85 s of unit tests, 5578 s of spec check (SIGNOFF OPEN, 33 of 40 items passed, every failing item on the pending list) and 272 s of fault check (PASS, 3 of 3). It held the ngspice settling runs, the spacing bench and the three one-shot benches, fourteen long benches at sixteen at a time. A loop bench at 60% duty ran beside it at niceness 19 until about minute 65, when it passed its time-out, and a second one at niceness 10 from minute 71 to 86, when it was stopped. The spacing bench ended at 56 minutes (4949 s of one thread), the one-shot benches at 56 to 65 minutes (2510, 2331 and 3295 s), the loop benches at 63 to 77 minutes (settling runs 1362 s and 1174 s at tt and ss) and the model benches, whose block runs at niceness 10 waited for the cores, at 89 to 95 minutes. The pfdcp bench at ss passed its 30-minute time-out, so static_phase_error has no figure in that run; its time-out is now 60 minutes. The whole run is past the plan's 75 and 90 minutes (ci_time in signoff/pending).
+
 ## Edge spacing under mismatch
 
 The spacing bench (`make spacing`, here `MDLL_SPACING_RUNS=2 signoff sim benches/spacing.toml spacing --corner tt -j 1`, run of 2026-12-24 outside CI) gives these figures from the schematic of the 16-times stage at the committed table's middle band 9, on the blocks before the pump's resize (the pump is off in this bench). Every device of the input buffer, line, taps, combiner and output buffer takes a threshold offset of 15 mV over the root of its fins, over 20 fixed seeds, and each seed's line delay is set to one period on vctl through the real bias (doc/cases/spacing.md). The run of 2026-12-22 at band 11 gave 8.5 ps, and the first cut's line 31.5 ps.

@@ -33,3 +33,5 @@ The clean-clone `.ci/run` of 1361c11 on 2026-12-23, with these changes and nothi
 The clean-clone `.ci/run` of 4cb076e on 2026-12-23, with the sampled bias model and its refitted tables, exited 0 after 3830 s: unit tests 86 s, spec check 3489 s (SIGNOFF OPEN, ten failing items, every one on the pending list) and faults 244 s (PASS, 3 of 3), with params_changed 0 at every corner. A search run on transistors at niceness 19 was beside it for its whole length and took the cores that the spec check's tail left idle. Why this run was 25 minutes shorter than that of 1361c11 on the same blocks and benches was not traced.
 
 The oneshot bench is back in the spec check on a short deck (doc/cases/oneshot.md): the macro without the combiner and output buffer, KLU and a 4 ps step limit in the reading runs, and three idle cycles before the first reading. It took 2502 s of CPU at tt against 5106 s for the former deck, in 21 minutes with its two runs at a time beside other work on the machine (run of 2026-12-24), and 3561 s at ff against 9418 s, in 30 minutes. No clean-clone CI run with it has been made.
+
+The clean-clone `.ci/run` of 91a64a9 (2026-12-24, empty HOME, CI=true) exited 0 after 5944 s: 85 s of unit tests, 5578 s of spec check (SIGNOFF OPEN, 33 of 40 items passed, every failing item on the pending list) and 272 s of fault check (PASS, 3 of 3). It held the ngspice settling runs, the spacing bench and the three one-shot benches, fourteen long benches at sixteen at a time. A loop bench at 60% duty ran beside it at niceness 19 until about minute 65, when it passed its time-out, and a second one at niceness 10 from minute 71 to 86, when it was stopped. The spacing bench ended at 56 minutes (4949 s of one thread), the one-shot benches at 56 to 65 minutes (2510, 2331 and 3295 s), the loop benches at 63 to 77 minutes (settling runs 1362 s and 1174 s at tt and ss) and the model benches, whose block runs at niceness 10 waited for the cores, at 89 to 95 minutes. The pfdcp bench at ss passed its 30-minute time-out, so static_phase_error has no figure in that run; its time-out is now 60 minutes. The whole run is past the plan's 75 and 90 minutes (ci_time in signoff/pending). The CPU that the spacing (about 4950 s) and one-shot benches (about 8100 s) and the settling runs (about 3900 s) add is about 280 minutes of one thread, about 35 minutes of the eight cores, which matches the run's growth from 3692 s. The model benches' block runs are the last to finish, because they yield the cores to everything else, so the next shares to take out are the one-shot bench's bias settling runs and reading steps (doc/failures/oneshot-step-limit.md) and the model bench's scans..
