@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """One-shot sign readings of the band search on the transistor multiplier at one signoff corner."""
-import math
 import os
 import re
 import resource
@@ -16,6 +15,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from mdllmeas.oneshot import read_signs  # noqa: E402
 from mdllmeas.record import MeasureError, read_record  # noqa: E402
+from mdllbench import fit, model  # noqa: E402
+from mdllbench.blocks import BenchError  # noqa: E402
 
 # the line's delay of every code comes from the committed model table of the corner, the fits of
 # the model bench's band scan, and the readings take the two codes on each side of T
@@ -190,36 +191,23 @@ def environment():
 
 
 def read_table(path):
-    table = {}
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(lines, start=1):
-        line = line.split("#")[0].strip()
-        if not line:
-            continue
-        name, equals, value = line.partition("=")
-        try:
-            if not equals:
-                raise ValueError
-            table[name.strip()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a name = value line") from None
-    return table
+        return model.read_params(path)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
 
 
 def line_delay(table, band, rate, extreme):
-    # the model's line fit at the preset's starve current, straight in log-log outside its range
+    # the model's line fit at the preset's starve current
     try:
         cs = table["cs_ff"] if rate == 500 else table["cs_slow_ff"]
-        current = cs * 1e-15 * rate * 1e6 * table[extreme] * 1e6
-        x = math.log(current / table["i_norm_ua"])
-        edge = min(max(x, table["line_x_min"]), table["line_x_max"])
-        c0, c1, c2 = (table[f"line_{band:02d}_c{term}"] for term in range(3))
+        current = float(fit.starve_ua(cs, table[extreme], 1e6 / rate))
+        coefficients = {band: tuple(table[f"line_{band:02d}_c{term}"] for term in range(3))}
+        delay = fit.line_delay_ps(coefficients, band, current, table["i_norm_ua"], table["line_x_min"],
+                                  table["line_x_max"])
     except KeyError as error:
         raise MeasureError(f"model table has no {error.args[0]}") from None
-    return math.exp(c0 + c1 * edge + c2 * edge * edge + (c1 + 2 * c2 * edge) * (x - edge)) * 1e-12
+    return delay * 1e-12
 
 
 def bracket(table, rate, extreme):
