@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Multiplier benches on the block netlists of one signoff corner: the real-number model."""
 import argparse
-import math
 import os
 import sys
 import time
@@ -129,7 +128,8 @@ def model_bench(args):
             f"{', '.join(changed[:6])}{' and more' if len(changed) > 6 else ''}; run make model-params")
     figures["params_changed"] = len(changed)
 
-    # loop gain at the lock point of the middle band, with the pump ratio of its group
+    # the first-order estimate at the lock point of the middle band, from the line's static slope
+    # and the pump current of its group, which leaves out the bias's own response
     pump = pumps[blocks.band_group(band)]
     up = float(fit.np.interp(v_lock, pump.vctl, pump.up_ua))
     dn = float(fit.np.interp(v_lock, pump.vctl, pump.dn_ua))
@@ -139,8 +139,7 @@ def model_bench(args):
         pump_group=blocks.band_group(band), lock_vctl_v=v_lock, line_slope_ps_per_mv=abs(slope) / 1e3,
         pump_up_ua=up, pump_dn_ua=dn,
         pump_mismatch_pct=100 * (up - dn) / pump_ua, c_loop_ff=pump.c_loop_ff,
-        loop_gain_a0=a0, loop_gain_a=a, loop_bw_mhz=fit.loop_bandwidth_hz(a0, FREF) / 1e6,
-        loop_bw_ln_mhz=-math.log(1 - a) * FREF / (2 * math.pi) / 1e6,
+        loop_gain_a0=a0, loop_gain_a=a, loop_bw_estimate_mhz=fit.loop_bandwidth_hz(a0, FREF) / 1e6,
     )
     d_vmid = fit.line_delay_ps(coefficients, band, fit.starve_ua(bias.cs_ff, bias.vmid, PERIOD_PS),
                                values["i_norm_ua"], values["line_x_min"], values["line_x_max"])
@@ -164,6 +163,11 @@ def model_bench(args):
     workdir = folder / "model"
     workdir.mkdir(exist_ok=True)
     binary = model.build(workdir)
+
+    # closed-loop bandwidth at the middle band, measured as the loop bench measures the transistors
+    measured = model.bandwidth(binary, params, workdir, band, period_ps=PERIOD_PS)
+    figures["loop_bw_mhz"] = measured.pop("bw_mhz")
+    figures.update({f"loop_{name}": value for name, value in measured.items()})
     relock = model.run(binary, params, workdir, "relock",
                        ["+scenario=relock", f"+period_ps={PERIOD_PS}", f"+run={RELOCK_RUN}",
                         f"+lock_limit={LOCK_LIMIT}"])

@@ -60,6 +60,7 @@ module mdll_model (
   real t_up, t_dn;
   int trace_fd;
   int bias_fd;
+  int line_fd;
   real bias_sample_ps;
   real t_pump_rise;
   bit settled_start;
@@ -196,6 +197,12 @@ module mdll_model (
       if (trace_fd == 0) $fatal(1, "mdll_model: cannot write %s", trace);
       $fdisplay(trace_fd, "time_ps phase_error_ps vctl_v band pump");
     end
+    line_fd = 0;
+    if ($value$plusargs("model_line_trace=%s", trace)) begin
+      line_fd = $fopen(trace, "w");
+      if (line_fd == 0) $fatal(1, "mdll_model: cannot write %s", trace);
+      $fdisplay(line_fd, "p0_ps p9_ps");
+    end
     bias_fd = 0;
     if ($value$plusargs("model_bias_trace=%s", trace)) begin
       bias_fd = $fopen(trace, "w");
@@ -289,6 +296,13 @@ module mdll_model (
     trim_set_ua = target_ua(v_state) - replica_ua;
     trim_ua = trim_set_ua;
     stage_ua = replica_ua + trim_ua;
+  endfunction
+
+  // charge taken from the loop capacitor by a bench, in fC
+  function automatic void draw_charge(real charge_fc);
+    advance($realtime);
+    v_state = clamp(v_state - charge_fc / c_loop_ff, 0.0, vdd);
+    vctl = v_state;
   endfunction
 
   // brings vctl and the bias poles from t_last to t under the pin state held since t_last
@@ -405,13 +419,14 @@ module mdll_model (
   task automatic launch(bit line_path);
     fork
       begin
-        real d, mid;
+        real d, mid, t_p0;
         bit alive = 1;
         int stages = line_path ? BUFFER_STAGES + LINE_STAGES : BUFFER_STAGES;
         #(gate_ps);
         // each stage delay is taken at the middle of its transition, so a change of the
         // starve current during the transition reaches the stage as it does on silicon
         for (int s = 0; s < stages && alive; s++) begin
+          if (s == BUFFER_STAGES) t_p0 = $realtime;
           d = stage_ps($realtime);
           if (d < 0) alive = 0;
           else begin
@@ -421,6 +436,7 @@ module mdll_model (
             else if (mid > d / 2.0) #(mid - d / 2.0);
           end
         end
+        if (alive && line_path && line_fd != 0) $fdisplay(line_fd, "%.4f %.4f", t_p0, $realtime);
         if (alive) begin
           #(tap_ps);
           detector_edge(!line_path);
@@ -557,6 +573,7 @@ module mdll_model (
   final begin
     if (trace_fd != 0) $fclose(trace_fd);
     if (bias_fd != 0) $fclose(bias_fd);
+    if (line_fd != 0) $fclose(line_fd);
   end
 
 endmodule

@@ -26,6 +26,7 @@ module mdll_tb;
   int hold_cycles = 40;
   int standby_cycles = 30;
   int run_cycles = 150;
+  real kick_fc = 0.0;
   bit locked;
 
   mdll_top u_top (
@@ -88,6 +89,7 @@ module mdll_tb;
     void'($value$plusargs("standby=%d", standby_cycles));
     void'($value$plusargs("run=%d", run_cycles));
     void'($value$plusargs("delay_scale=%f", delay_scale));
+    void'($value$plusargs("kick_fc=%f", kick_fc));
 
     cycles(4);
     rst_n = 1;
@@ -125,6 +127,17 @@ module mdll_tb;
         @(negedge ref_pin);
         period_ps = step_period_ps;
         $display("step_ps = %.3f", $realtime);
+        cycles(run_cycles);
+      end
+    end else if (scenario == "kick") begin
+      // charge drawn from vctl in mid-cycle after the hold; a run with kick_fc = 0 is its twin
+      wait_lock();
+      if (locked) begin
+        cycles(hold_cycles);
+        @(posedge ref_pin);
+        #(period_ps / 2);
+        u_top.u_model.draw_charge(kick_fc);
+        $display("kick_ps = %.3f", $realtime);
         cycles(run_cycles);
       end
     end else begin

@@ -327,3 +327,52 @@ def test_table_lock_point_garbled_fails(tmp_path):
     path.write_text("loop_band = 9\nloop_lock_vctl = 0.38x\n")
     with pytest.raises(BenchError):
         loop.table_lock_point(table_corner("tt", band=9), path)
+
+
+def test_kick_draws_its_charge_in_mid_cycle():
+    edges = loop.reference_edges(32, step_edge=19)
+    line, middle = loop.kick_source(edges, 4e-15)
+    assert line.startswith("Ikick vctl 0 pwl(")
+    points = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(4e-15, rel=1e-9)
+    assert middle == pytest.approx(edges[loop.KICK_EDGE] + 1e-9)
+    # the check run's source keeps the breakpoints and carries no current
+    quiet, _ = loop.kick_source(edges, 0.0)
+    zero = np.array(quiet[quiet.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    assert zero[:, 0] == pytest.approx(points[:, 0], abs=0) and not zero[:, 1].any()
+
+
+@pytest.mark.parametrize("conditions, expected", [
+    ({"SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "0.665", "SIGNOFF_CSCALE": "1.15", "SIGNOFF_RSCALE": "1.15"}, None),
+    ({"SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "0.665", "SIGNOFF_CSCALE": "1.15", "SIGNOFF_RSCALE": "1.15"},
+     ("ss", -40.0, 0.665)),
+    ({"SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "0.735", "SIGNOFF_CSCALE": "1.15", "SIGNOFF_RSCALE": "1.15"},
+     ("ss", 125.0, 0.735)),
+])
+def test_crossing_of_the_slow_corner(monkeypatch, conditions, expected):
+    for name, value in conditions.items():
+        monkeypatch.setenv(name, value)
+    assert loop.crossing_of("ss") == expected
+
+
+@pytest.mark.parametrize("conditions, message", [
+    ({"SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "0.665", "SIGNOFF_CSCALE": "0.85", "SIGNOFF_RSCALE": "0.85"},
+     "passives"),
+    ({"SIGNOFF_TEMP": "hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_CSCALE": "1.15", "SIGNOFF_RSCALE": "1.15"},
+     "unreadable"),
+    ({"SIGNOFF_VDD": "0.665", "SIGNOFF_CSCALE": "1.15", "SIGNOFF_RSCALE": "1.15"}, "unreadable"),
+])
+def test_crossing_of_garbled_or_passive_fails(monkeypatch, conditions, message):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    for name, value in conditions.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.crossing_of("ss")
+
+
+def test_crossing_without_a_band_fails(tmp_path):
+    corner = loop.Corner("ss", "h", "n", 0.665, 2, "lo", 2e-12, 0.4)
+    with pytest.raises(loop.LoopError, match="no band is set"):
+        loop.crossing_run(corner, tmp_path, ("ss", 125.0, 0.735))
+    with pytest.raises(loop.LoopError, match="not in signoff"):
+        loop.crossing_of("nocorner")

@@ -2,17 +2,19 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from mdllmeas import MeasureError, Record, measure_loop, phase_errors, read_record
+from mdllmeas.bandwidth import line_delays, measure_bandwidth
 from mdllmeas.edges import rising_edges
 from mdllmeas.loop import edge_counts, edges_of
 
-from . import blocks, compare, cosim, model
-from .measure import in_parallel
+from . import blocks, compare, cosim, fit, model
+from .measure import in_parallel, measure_band
 from .blocks import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -49,10 +51,21 @@ CORNERS = {
 LOCK_RUNS = {
     "tt": {**CORNERS["tt"], "form": "lock", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
 }
+# the check run and its kick at a crossing of process with the other temperature or supply,
+# outside CI (make crossings), at the middle band of the 500 MHz line scan there (model bench
+# runs of 2026-12-25 at the crossings) and from its lock point on a stair of line runs. The
+# settling run and the model take the corner's own table, so neither runs at a crossing
+CROSSING_BANDS = {("ss", -40.0, 0.665): 4, ("ff", 125.0, 0.665): 9, ("ff", 125.0, 0.735): 12}
 # cycles of the check run before its period step that the lock figures are taken over
 CHECK_HOLD = 10
 # the check run judges the sign of a correction only where the error is larger than this
 CHECK_DEAD_ZONE = 2e-12
+# the bandwidth run is the check run with KICK_CHARGE drawn from vctl over KICK_WIDTH, in the
+# middle of the cycle after reference edge KICK_EDGE; the check run carries the same source at
+# zero, so that the two runs take the same time steps up to the kick
+KICK_CHARGE = 4e-15
+KICK_WIDTH = 100e-12
+KICK_EDGE = 4
 FREF = 500e6
 FREF_STEP = 495e6
 EDGE = 40e-12
@@ -490,9 +503,19 @@ def check_sources(corner):
     return lines + band_sources(corner)
 
 
-def write_check_deck(corner, run, edges, state):
+def kick_source(edges, charge):
+    # charge drawn from vctl through a bench current source, with 10 ps ramps
+    middle = edges[KICK_EDGE] + 0.5 / FREF
+    start, stop = middle - KICK_WIDTH / 2, middle + KICK_WIDTH / 2
+    current = charge / KICK_WIDTH
+    points = [(0, 0), (start - 5e-12, 0), (start + 5e-12, current), (stop - 5e-12, current), (stop + 5e-12, 0)]
+    return f"Ikick vctl 0 pwl({' '.join(f'{t:.9g} {i:.6g}' for t, i in points)})", middle
+
+
+def write_check_deck(corner, run, edges, state, charge=0.0):
+    source, _ = kick_source(edges, charge)
     write_run_deck(corner, run.folder / "check.sp", "* mdll on transistors alone, started in lock",
-                   check_sources(corner), edges, state, (PROBES[key] for key in CHECK_PROBES))
+                   check_sources(corner) + [source], edges, state, (PROBES[key] for key in CHECK_PROBES))
 
 
 CHECK_PROBES = ["ref_clk", "ref", "fb", "out", "p0", "p9", "vctl", "vbn", "vbp", "supply"]
@@ -581,14 +604,24 @@ def check_run(corner, folder, v_lock):
     held = state["vctl"]
     state["vctl"] = v_lock
 
-    run = Run("check", folder / "check", "none", cycles=setting["check_cycles"],
-              step_edge=setting["check_step_edge"])
-    run.folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(run.folder)
-    run.edges = reference_edges(run.cycles, run.step_edge)
-    write_check_deck(corner, run, run.edges, state)
-    run.cpu = ngspice(run.folder, "check.sp", "check.log")
+    # the check run and its twin with the kick, side by side
+    runs = {}
+    for name, charge in (("check", 0.0), ("kick", KICK_CHARGE)):
+        run = Run(name, folder / name, "none", cycles=setting["check_cycles"], step_edge=setting["check_step_edge"])
+        run.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(run.folder)
+        run.edges = reference_edges(run.cycles, run.step_edge)
+        write_check_deck(corner, run, run.edges, state, charge)
+        runs[name] = run
+
+    def simulate_run(run):
+        run.cpu = ngspice(run.folder, "check.sp", "check.log")
+
+    in_parallel({name: (lambda run=run: simulate_run(run)) for name, run in runs.items()})
+    run, kicked = runs["check"], runs["kick"]
     record = read_record(run.folder / "waves.txt")
+    bandwidth = kick_bandwidth(corner, record, read_record(kicked.folder / "waves.txt"), run.edges,
+                               kicked.folder / "response.csv")
 
     # the detector compares from the second reference edge on
     period = 1 / FREF
@@ -628,8 +661,24 @@ def check_run(corner, folder, v_lock):
                    check_drift_ps_per_cycle=lock_drift(errors, first) * PS,
                    step_first_error_ps=(errors[first] - lock.mean()) * PS,
                    step_final_error_ps=(errors[-1] - lock.mean()) * PS,
-                   cpu_bias_s=cpu_bias, cpu_check_s=run.cpu)
+                   cpu_bias_s=cpu_bias, cpu_check_s=run.cpu, cpu_kick_s=kicked.cpu)
+    figures.update(bandwidth)
     return figures, errors, first
+
+
+def kick_bandwidth(corner, unchanged, drawn, edges, path):
+    """Closed-loop bandwidth from the check run and its twin with charge drawn from vctl. Both
+    cross the period step, which the difference of the two removes."""
+    _, kick_time = kick_source(edges, KICK_CHARGE)
+    delays = []
+    for record in (drawn, unchanged):
+        p0 = edges_of(record, PROBES["p0"], corner.vdd / 2)
+        p9 = edges_of(record, PROBES["p9"], corner.vdd / 2)
+        delays.append(line_delays(p0, p9, 1 / FREF))
+    figures, response = measure_bandwidth(*delays, kick_time, 1 / FREF)
+    rows = ["cycle,response_ps"] + [f"{index},{value * PS:.5f}" for index, value in enumerate(response)]
+    Path(path).write_text("\n".join(rows) + "\n")
+    return figures
 
 
 def check_agreement(errors_ps, first, response):
@@ -642,19 +691,58 @@ def model_runs(corner, folder, params, errors, first, settling_errors):
     RTL from the acquire preset with the band overridden, against the ngspice settling run cycle by
     cycle, and the period step that the check run makes, from lock."""
     setting = corner.setting
+    workdir = folder / "model"
+    workdir.mkdir(parents=True, exist_ok=True)
+    binary = model.build(workdir)
     settle, step = compare.model_responses(
-        params, folder / "model", corner.band, corner.preset, setting["step_preset"],
+        params, workdir, corner.band, corner.preset, setting["step_preset"],
         settling_cycles=max(setting["model_cycles"], len(settling_errors) + 40), step_cycles=len(errors) - first + 2,
-        hold=STEP_BEFORE + 4, wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP)
+        hold=STEP_BEFORE + 4, wake=WAKE, period_ps=PS / FREF, step_period_ps=PS / FREF_STEP, binary=binary)
+    # the same kick on the model at the band of the transistor run
+    measured = model.bandwidth(binary, Path(params).resolve(), workdir, corner.band, period_ps=PS / FREF)
     modelled = settle.error_ps
     if modelled.size <= HOLD:
         raise LoopError(f"model settling run: {modelled.size} compared cycles, more than {HOLD} needed")
     settling_pct, _ = compare.settling_agreement(settling_errors * PS, settle, HOLD)
     # the model bench drives its reference at 40% duty whatever the duty of the transistor runs
     period_pct = compare.period_agreement(errors * PS, first, step, PS / FREF, PS / FREF_STEP)
-    return {"model_start_error_ps": modelled[0], "model_lock_error_ps": float(np.max(np.abs(modelled[-HOLD:]))),
+    return {"model_bw_mhz": measured["bw_mhz"], "model_tail_ratio": measured["tail_ratio"],
+            "model_start_error_ps": modelled[0], "model_lock_error_ps": float(np.max(np.abs(modelled[-HOLD:]))),
             "model_settling_cycles": modelled.size, "step_error_settling_pct": settling_pct,
             "step_error_period_pct": period_pct, "step_error_pct": max(settling_pct, period_pct)}
+
+
+def crossing_of(name):
+    """(corner, temp, vdd) where the run's temperature or supply is not the corner's own, else
+    None. A run with other passives has no crossing form."""
+    limits = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())
+    own = next((entry for entry in limits["corner"] if entry["name"] == name), None)
+    if own is None:
+        raise LoopError(f"corner {name!r} is not in signoff/mdll.limits.toml")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        scales = {key: float(os.environ[f"SIGNOFF_{key.upper()}"]) for key in ("cscale", "rscale")}
+    except (KeyError, ValueError) as error:
+        raise LoopError(f"run conditions unreadable: {error}") from None
+    if any(abs(value - own["params"][key]) > 1e-9 for key, value in scales.items()):
+        raise LoopError("the loop bench has no form with the passives moved from the corner's own")
+    if abs(temp - own["temp"]) < 1e-9 and abs(vdd - own["vdd"]) < 1e-9:
+        return None
+    return name, temp, vdd
+
+
+def crossing_run(corner, folder, key):
+    """The check run and its kick at a crossing, from the lock point of the crossing's band on a
+    stair of line runs."""
+    if key not in CROSSING_BANDS:
+        raise LoopError(f"no band is set for corner {key[0]} at {key[1]:g} C and {key[2]:g} V")
+    corner.band = CROSSING_BANDS[key]
+    levels = measure_band(blocks.corner_from_environment(), folder, 1 / FREF, corner.band)
+    v_lock, slope = fit.lock_point(levels.vctl[1::2], levels.delays[1::2] * PS, PS / FREF)
+    figures, _, _ = check_run(corner, folder, v_lock)
+    figures.update(crossing_line_slope_ps_per_mv=abs(slope) / 1e3)
+    return figures
 
 
 def main(params=None, lock=False, duty=None):
@@ -674,7 +762,10 @@ def main(params=None, lock=False, duty=None):
         fitted = Path(params) if params else ROOT / "model" / "params" / f"{corner.name}.txt"
         if not fitted.exists():
             raise LoopError(f"no model table {fitted}")
-        if corner.setting["form"] == "two-run":
+        crossing = crossing_of(corner.name)
+        if crossing is not None:
+            figures = crossing_run(corner, folder, crossing)
+        elif corner.setting["form"] == "two-run":
             # the settling figures come from the ngspice settling run on the fitted stages and bias,
             # the pin counts, power, duty, intervals and period step from the transistor check run;
             # the two run side by side

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from mdllmeas import MeasureError
+from mdllmeas.bandwidth import measure_bandwidth
+
 from .blocks import ROOT, BenchError
 
 MODEL_FILES = ["model/mdll_model.sv", "model/mdll_checks.sv", "model/mdll_top.sv", "model/mdll_tb.sv"]
@@ -200,3 +203,50 @@ def run_scenario(params_file, scenario, workdir, band, preset="lo", period_ps=20
     else:
         step = float(time[0])
     return Response(time[keep], error[keep], step, int(result.figures["band_code"]))
+
+
+def read_line_trace(path, period_ps):
+    """Launch times (s) and line delays less one period (s) of a +model_line_trace file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split() != ["p0_ps", "p9_ps"]:
+        raise BenchError(f"{path}: not a line trace")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not two numbers") from None
+    if not rows:
+        raise BenchError(f"{path}: no line edge")
+    data = np.array(rows) * 1e-12
+    return data[:, 0], data[:, 1] - data[:, 0] - period_ps * 1e-12
+
+
+def bandwidth(binary, params, workdir, band, charge_fc=4.0, hold=20, cycles=32, period_ps=2000.0):
+    """Closed-loop bandwidth of the model in lock at a band, from charge_fc drawn from vctl in
+    mid-cycle after `hold` locked cycles against the same run without it, as the loop bench
+    measures the transistors. Returns the figures of mdllmeas.bandwidth.measure_bandwidth."""
+    delays, kick = [], None
+    for name, charge in (("kick", charge_fc), ("kick_none", 0.0)):
+        line = Path(workdir) / f"{name}.line"
+        result = run(binary, params, workdir, name,
+                     ["+scenario=kick", f"+band={band}", "+preset=0", "+wake=2", f"+period_ps={period_ps}",
+                      f"+run={cycles}", f"+hold={hold}", f"+kick_fc={charge}", f"+model_line_trace={line}"],
+                     bias_settled=True)
+        if "kick_ps" not in result.figures:
+            raise BenchError(f"model run {name}: no lock, so no kick")
+        if kick is not None and result.figures["kick_ps"] != kick:
+            raise BenchError(f"model runs kick at {kick} and {result.figures['kick_ps']} ps")
+        kick = result.figures["kick_ps"]
+        delays.append(read_line_trace(line, period_ps))
+    try:
+        figures, _ = measure_bandwidth(*delays, kick * 1e-12, period_ps * 1e-12)
+    except MeasureError as error:
+        raise BenchError(f"model bandwidth: {error}") from None
+    return figures
