@@ -87,22 +87,26 @@ model-params:
 	    tail -n +2 "$$found"; } > model/params/$$corner.txt; \
 	done
 
-# the deck benches once at each crossing of process with the other temperature, supply or passive extreme
-CROSSINGS := xss_cold xff_hot_low xss_passives xff_passives
+# the deck benches once at each crossing of process with the other temperature, supply or passive
+# extreme, and the loop bench at the supply and temperature crossings alone
+CROSSINGS := xss_cold xff_hot_low xff_hot xss_passives xff_passives
 CROSS_BENCHES := line pfdcp gate_phase bias cp pfd retime combiner
+CROSS_LOOP := xss_cold xff_hot_low xff_hot
 CROSS_JOBS ?= 2
 cross_xss_cold := --corner ss --at temp=-40
 cross_xff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+cross_xff_hot := --corner ff --at temp=125
 cross_xss_passives := --corner ss --at cscale=0.85 --at rscale=0.85
 cross_xff_passives := --corner ff --at cscale=1.15 --at rscale=1.15
 CROSS_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(crossing)-$(bench).log))
+CROSS_LOGS += $(foreach crossing,$(CROSS_LOOP),build/crossings/$(crossing)-loop.log)
 cross_command = $(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(cross_$(word 1,$(subst -, ,$*))) -j 1 --out build/crossings/$*
 
 crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(MAKE) --no-print-directory -j $(CROSS_JOBS) $(CROSS_LOGS)
-	$(PYTHON) tools/crossings.py build/crossings doc/crossings.md --crossings "$(CROSSINGS)" --benches "$(CROSS_BENCHES)"
+	$(PYTHON) tools/crossings.py build/crossings doc/crossings.md --crossings "$(CROSSINGS)" --benches "$(CROSS_BENCHES) loop@$(subst $(space),$(comma),$(CROSS_LOOP))"
 
 # a failed run goes on record in its log, and the collector reports it
 .PHONY: $(CROSS_LOGS)

@@ -119,3 +119,66 @@ def test_garbled_values(tmp_path, values):
     assert crossings.main([str(folder), str(output), "--crossings", "xss_cold", "--benches", "line",
                            "--config", ROWS]) == 2
     assert not output.exists()
+
+
+def test_loop_at_a_crossing(tmp_path):
+    status, text = collect(tmp_path, "loop", benches="loop", crossing="xff_hot")
+    assert status == 0
+    lines = text.splitlines()
+    assert "Conditions: corner ff, temp=125." in lines
+    assert "| loop | power | 4.223 mW | at most 20 | pass |" in lines
+    assert "| loop | intervals | 1.4055 ps | at most 1 | fail |" in lines
+    assert "| loop | duty_cycle | 53.236 % | at least 47, at most 53 | fail |" in lines
+
+    reason = crossings.CROSSING_FORM["loop"][1]
+    assert f"| loop | model_agreement |  | at most 20 | not run at a crossing: {reason} |" in lines
+    for row, limit in [("lock_typical", "at most 10"), ("lock", "at most 10"), ("lock_start", "at least 100")]:
+        assert f"| loop | {row} |  | {limit} | not run, as above |" in lines
+    assert "supply and temperature crossings alone" in lines[4]
+    assert "model_agreement, lock_typical, lock or lock_start" in lines[4]
+
+
+def test_loop_row_without_figure(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "loop", folder)
+    spec = folder / "xff_hot-loop" / "spec"
+    table = spec / "table.md"
+    table.write_text(table.read_text().replace(
+        "| at most 1 | 1.4055 | ps | ff temp=125.0 | 1.4055 | 1.4055 | missed on the schematic |",
+        "| at most 1 |  | ps |  |  |  | not measured |"))
+    values = spec / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("intervals,")))
+    log = folder / "xff_hot-loop.log"
+    log.write_text(log.read_text().replace(
+        "row intervals, missed on the schematic: 1.40547 ps (at most 1) at ff temp=125.0",
+        "row intervals, not measured: 1 of 1 runs gave no value: at ff temp=125.0, no line "
+        "'intervals_pp_ps = number' was printed (only: band_code and 32 more)"))
+    output = tmp_path / "crossings.md"
+    assert crossings.main([str(folder), str(output), "--crossings", "xff_hot", "--benches", "loop",
+                           "--config", ROWS]) == 1
+    lines = output.read_text().splitlines()
+    assert ("| loop | intervals |  | at most 1 | no figure: 1 of 1 runs gave no value: at ff temp=125.0, no line "
+            "'intervals_pp_ps = number' was printed (only: band_code and 32 more) |") in lines
+    assert any(line.startswith("| loop | lock | ") and line.endswith("| not run, as above |") for line in lines)
+
+
+def test_bench_at_chosen_crossings(tmp_path):
+    status, text = collect(tmp_path, "loop", benches="loop@xff_hot", crossing="xss_cold xff_hot")
+    assert status == 0
+    cold = text.split("## xss_cold")[1].split("## xff_hot")[0]
+    assert "| loop |" not in cold
+    assert "no xss_cold-loop.log" not in text
+    assert "| loop | power | 4.223 mW | at most 20 | pass |" in text.split("## xff_hot")[1].splitlines()
+
+
+@pytest.mark.parametrize("benches, message", [
+    ("loop@xff_hot,xff_passives", "names xff_passives, which --crossings does not list"),
+    ("loop@", "is neither NAME nor NAME@CROSSING,CROSSING"),
+    ("@xff_hot", "is neither NAME nor NAME@CROSSING,CROSSING"),
+    ("loop loop@xff_hot", "bench loop is named twice"),
+])
+def test_garbled_benches(tmp_path, capsys, benches, message):
+    status, text = collect(tmp_path, "loop", benches=benches, crossing="xss_cold xff_hot")
+    assert status == 2 and text == ""
+    assert message in capsys.readouterr().err
