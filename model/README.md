@@ -18,6 +18,8 @@ The detector is a tri-state phase-frequency detector. The first of the two edges
 
 While pump_en is high, up sources I_up = r_up(vctl)·I_s and dn sinks I_dn = r_dn(vctl)·I_s into the loop capacitor, with r_up and r_dn piecewise linear in vctl. A preset pin holds vctl at its ladder tap, and vctl stays within 0 and vdd.
 
+The closed-loop bandwidth is read from the model as the loop bench reads it from the transistors. The kick scenario of `mdll_tb` holds lock for `+hold` cycles, then `draw_charge` takes `+kick_fc` femtocoulombs from the loop capacitor in the middle of the next cycle, and the run goes on for `+run` cycles. The same run with `+kick_fc=0` is its twin. The difference of the line delay P9 − P0 − T of the two line traces, cycle by cycle, is the closed loop's impulse response, and its −3 dB point is read against its own DC value with a geometric tail (tools/mdllmeas/bandwidth.py).
+
 ## Parameters
 
 The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` starts a comment). A missing file, a missing name, a name given twice or a value that is not a number is a `$fatal`. Units are V, fF, uA and ps.
@@ -41,7 +43,7 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 | pfd_reset_ps, retime_window_ps | detector reset pulse and retime window |
 | gate_ps, tap_ps | reference gate and tap delays, common to both paths |
 
-Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does. `+model_bias_trace=FILE` writes the stage starve current every `+model_bias_sample_ps` (20 ps by default) and at every reference edge and preset. These samples split the pump's intervals, so it serves the bias tests and not the loop runs.
+Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), `+model_line_trace=FILE` writes the P0 and P9 times of every edge that passes the line, and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does. `+model_bias_trace=FILE` writes the stage starve current every `+model_bias_sample_ps` (20 ps by default) and at every reference edge and preset. These samples split the pump's intervals, so it serves the bias tests and not the loop runs.
 
 The committed tables in params/ come from `make model-params`, which runs the model bench at tt, ss and ff. The bench fits the model from its own block runs at its corner, with the stair of the middle band and of the band that the loop bench holds there, and prints params_changed, the count of parameters of the committed table that differ from that fit (row model_table, at most 0). The loop and logic benches read the committed tables.
 
