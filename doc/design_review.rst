@@ -796,3 +796,9 @@ noise and wire-load work.
        step, against 14.0% and 8.2% at 40%. The model does not take the
        reference's falling edge yet.
      - ``reference_duty`` in signoff/pending; benches/behav/README.md
+   * - DR-49
+     - moderate
+     - The bandwidth came from a first-order formula without the bias's
+       replica and trim. At ss the loop measures 23.6 MHz, the formula 12.1.
+     - A 4 fC kick on vctl against a twin run.
+     - ``closed_loop_bandwidth`` (loop bench, ``make crossings``)

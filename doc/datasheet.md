@@ -94,7 +94,18 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | supply power at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW |
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) |
 | nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps |
-| CPU time of the bias pre-run, the transistor run and the settling run | 457 s, 1613 s, 1236 s | 439 s, 1343 s, 1083 s | 456 s, 2126 s, 1360 s |  |
+| closed-loop bandwidth on transistors, and the tail's ratio a cycle | 18.2 MHz, 0.835 | 23.6 MHz, 0.846 | 10.4 MHz, 0.890 | 8 to 25 MHz |
+| closed-loop bandwidth of the model at the same band | 24.2 MHz | 22.1 MHz | 11.5 MHz |  |
+| CPU time of the bias pre-run, the transistor run, its kick and the settling run | 345 s, 1379 s, 1380 s, 978 s | 398 s, 1119 s, 1117 s, 1057 s | 425 s, 1951 s, 2011 s, 1355 s |  |
+
+The closed-loop bandwidth rows come from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt -j 1` and `--corner ss,ff -j 2` on b0fc885, schematic), which also gave every other transistor figure of the table within 0.01 ps, 0.01 mW and 0.01 points, and the CPU times above. The transistor run is made twice from the same bias state, the second time with 4 fC drawn from vctl by a bench current source of 40 µA for 100 ps in the middle of the cycle after the fifth reference edge. The first run carries the same source at zero, so both take the same time steps up to the kick, and their line delays agree to 0.000 ps before it. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response from the detector input to the line delay. Both runs cross the period step, which the difference removes. The transfer of the response is read against its own DC value, so the pump's gain drops out, and the response is continued past the run by a geometric tail whose ratio comes from the last twelve cycles (a tail that has crossed zero and holds under 5% of the response adds nothing). The model takes the same kick on the committed table at the same band (the kick scenario of model/README.md).
+
+| Line delay change after the kick, ps | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.65 | 7.42 | 8.44 | 6.45 | 3.82 | 1.88 | 0.95 | 0.70 | 0.78 | 0.93 | 0.91 |
+| ss | 0.34 | 2.47 | 4.02 | 4.40 | 4.05 | 3.38 | 2.63 | 1.94 | 1.36 | 0.93 | 0.61 |
+| ff | 4.82 | 15.77 | 14.18 | 8.24 | 3.82 | 2.56 | 2.94 | 3.42 | 3.41 | 2.88 | 2.36 |
+| ff, 0.735 V, 125 °C | 3.57 | 14.50 | 14.07 | 8.43 | 3.84 | 1.91 | 1.83 | 2.26 | 2.53 | 2.35 | 2.05 |
 
 | Corner | Nine output intervals in lock |
 |---|---|
@@ -128,8 +139,9 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the
 | lock vctl | 0.388 V | 0.378 V | 0.422 V |  |
 | line slope at the lock point | 3.03 ps/mV | 1.73 ps/mV | 3.81 ps/mV |  |
 | pump current at the lock point (up, down) | 101, 97 µA | 139, 135 µA | 48.6, 47.1 µA |  |
+| closed-loop bandwidth, the model's kick at the middle band | 24.2 MHz | 15.2 MHz | 11.5 MHz | 8 to 25 MHz |
 | loop gain a, with the input buffer term | 0.208 | 0.141 | 0.151 | 0.12 to 0.22 budget |
-| loop bandwidth | 18.6 MHz | 12.1 MHz | 13.0 MHz | 8 to 25 MHz |
+| first-order estimate of the bandwidth from a | 18.6 MHz | 12.1 MHz | 13.0 MHz |  |
 | relock from standby, wake count 12 | 34 cycles | 37 cycles | 32 cycles | at most 50 |
 | bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
 | bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.254, 1.24 ns, 0.429, 0.37 ns, 0.0067 | 0.645, 1.74 ns, 0.258, 0.02 ns, 0.0054 | 1.817, 1.04 ns, 0.628, 0.84 ns, 0.012 |  |
@@ -138,7 +150,7 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the
 | drift margin at 50 °C either way | 9.57% | 5.33% | 13.8% | at least 1% |
 | model assertion failures | 0 | 0 | 0 | none |
 
-The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. A wake into a band that held lock reads it once at vhi, so the model connects the pump 27 cycles after the wake at every corner and then acquires. Before that change the kept band was read at vlo and vhi and relock took 46, 55 and 44 cycles (doc/failures/relock-confirmation.md). At ss the present stage puts T in the middle of band 3, in pump group 0, where the loop gain is 0.141. The loop bench holds band 2 at ss, also in group 0.
+The closed-loop bandwidth row is the model's own kick at the middle band, the measurement of the loop bench (the model bench's measurement on the committed tables, run of 2026-12-25 on b0fc885). The model bench also prints the first-order estimate (loop_bw_estimate_mhz) from the static slope and the pump current. The bias fit's trim delay came out at zero at every corner, and its trim pole carries the lag. A wake into a band that held lock reads it once at vhi, so the model connects the pump 27 cycles after the wake at every corner and then acquires. Before that change the kept band was read at vlo and vhi and relock took 46, 55 and 44 cycles (doc/failures/relock-confirmation.md). At ss the present stage puts T in the middle of band 3, in pump group 0, where the loop gain is 0.141. The loop bench holds band 2 at ss, also in group 0.
 
 The range rows read the model bench's own scan of every band at vlo and vhi with the bias clocked at 500 and at 300 MHz (DR-46), which the fit uses as well. The line bench (`make line CORNER=X`, that is `signoff sim signoff/mdll.toml line --corner X -j 1`) makes the same scan with one stage between true neighbours and the pump's input diode in place of the pump, and stays outside CI for design and the crossings. On the same tree, before the bias's stage-gate copy and the local band bits, the two agreed within 0.12% on every figure (runs of 2026-12-24). The model bench figures below come from the present blocks (`make model-params`, 2026-12-24) and the line bench figures from those earlier runs, which were not repeated. They are not equal, because the model bench holds each code for two reference periods where the line bench holds it for three at 500 MHz and two at 300 MHz, wakes the bias over two slots where the line bench gives it 120 ns, and loads ibias with the pump cell.
 
