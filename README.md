@@ -40,8 +40,8 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
 | closed-loop bandwidth at the loop bench's band, transistors and model | 18.2, 24.2 MHz | 23.6, 22.1 MHz | 10.4, 11.5 MHz | 8 to 25 MHz | loop bench, transistor run and its kick, and the model's kick on the committed table |
 | closed-loop bandwidth at the middle band | 24.2 MHz | 15.2 MHz | 11.5 MHz | 8 to 25 MHz | model bench (model) |
-| loop gain a and bandwidth at the middle band, first-order estimate | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | | model bench (model) |
-| relock from standby | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
+| loop gain a and the first-order estimate of the bandwidth at the middle band, from the static line slope and the pump current, without the bias's own dynamics | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | | model bench (model) |
+| relock from standby, with acquire_preset at vmid (reset value) | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
 | edge spacing and reference spur, worst of 20 mismatch seeds | 9.98 ps, −26.4 dBc (spur missed) | | | at most 15 ps, −35 dBc (stretch) | spacing bench |
 | static phase error, worst of 20 mismatch seeds (no mismatch) | | 13.30 ps (0.22 ps) (missed) | | at most 10 ps | pfdcp bench |
 | output range over all bands (300 MHz low end, 500 MHz high end) | 1.40 to 7.66 GHz | 1.29 to 5.49 GHz | 1.40 to 9.31 GHz | 2.7 to 4.5 GHz covered | model bench (schematic line runs) |
@@ -80,7 +80,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.2, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. Its bandwidth of 12.1 to 18.6 MHz there is the first-order estimate from the static line slope and the pump current, which leaves out the bias's own dynamics, and at ss the loop's closed-loop response is faster than this estimate. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.2, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).

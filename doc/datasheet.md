@@ -43,7 +43,7 @@ The controller `mdll_ctrl` (rtl/) drives every control pin from ref_clk. Its own
 | | standby | 1 | 0 | rw | enters standby from any state, clearing it wakes |
 | | auto_relock | 2 | 0 | rw | search again after a loss of lock |
 | | band_override | 3 | 0 | rw | use the override band, confirmed before acquire, with no retry |
-| | acquire_preset | 5:4 | 0 | rw | 0 vmid, 1 vlo, 2 vhi, 3 vmid |
+| | acquire_preset | 5:4 | 0 | rw | 0 vmid, 1 vlo, 2 vhi, 3 vmid. Relock from standby meets 50 cycles with vmid only. With vlo or vhi it takes more than 50 cycles at ff, and with vhi also at tt |
 | 1 band | override band | 4:0 | 16 | rw | a write leaves fail |
 | | current band | 12:8 | 16 | ro | the band pins |
 | 2 wake | wake count | 7:0 | 12 | rw | cycles from bias_en rising to the first line opening or pump connection |
@@ -141,8 +141,8 @@ The model bench (`signoff sim signoff/mdll.toml model --corner X -j 1`, here the
 | pump current at the lock point (up, down) | 101, 97 µA | 139, 135 µA | 48.6, 47.1 µA |  |
 | closed-loop bandwidth, the model's kick at the middle band | 24.2 MHz | 15.2 MHz | 11.5 MHz | 8 to 25 MHz |
 | loop gain a, with the input buffer term | 0.208 | 0.141 | 0.151 | 0.12 to 0.22 budget |
-| first-order estimate of the bandwidth from a | 18.6 MHz | 12.1 MHz | 13.0 MHz |  |
-| relock from standby, wake count 12 | 34 cycles | 37 cycles | 32 cycles | at most 50 |
+| first-order estimate of the bandwidth from a, from the static line slope and the pump current without the bias's own dynamics (the closed loop is faster at ss) | 18.6 MHz | 12.1 MHz | 13.0 MHz |  |
+| relock from standby, wake count 12, with acquire_preset at vmid (reset value) | 34 cycles | 37 cycles | 32 cycles | at most 50 |
 | bias wake in the model | 5 cycles | 9 cycles | 3 cycles | at most 10 |
 | bias fit: replica ratio and pole, trim gain a period and pole, rms of the step | 1.254, 1.24 ns, 0.429, 0.37 ns, 0.0067 | 0.645, 1.74 ns, 0.258, 0.02 ns, 0.0054 | 1.817, 1.04 ns, 0.628, 0.84 ns, 0.012 |  |
 | output copy's pole | 354 ps | 478 ps | 254 ps |  |
