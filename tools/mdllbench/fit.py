@@ -5,6 +5,8 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.signal import lfilter
 
+from mdllmeas.bandwidth import crossing_hz
+
 from .blocks import BenchError
 
 BANDS = 32
@@ -231,14 +233,7 @@ def loop_bandwidth_hz(a0, f_ref, late=2 / 9, points=20001):
         raise BenchError(f"loop gain {a0} is not positive")
     theta = np.linspace(0.0, math.pi, points)
     z = np.exp(-1j * theta)
-    gain = np.abs(a0 / (1 - z + a0 * ((1 - late) * z + late * z * z)))
-    below = np.flatnonzero(gain < 2 ** -0.5)
-    if below.size == 0:
-        return f_ref / 2
-    k = below[0]
-    # straight between the two grid points around the crossing
-    share = (gain[k - 1] - 2 ** -0.5) / (gain[k - 1] - gain[k])
-    return (theta[k - 1] + share * (theta[k] - theta[k - 1])) * f_ref / (2 * math.pi)
+    return crossing_hz(theta, np.abs(a0 / (1 - z + a0 * ((1 - late) * z + late * z * z))), f_ref)
 
 
 def bandwidth_hz(a, f_ref):

@@ -105,7 +105,12 @@ def bandwidth_hz(response, f_ref, ratio=0.0, points=20001):
     gain = transfer(response, ratio, theta)
     if gain[0].real <= 0:
         raise MeasureError("the response has no positive DC gain")
-    gain = np.abs(gain) / gain[0].real
+    return crossing_hz(theta, np.abs(gain) / gain[0].real, f_ref)
+
+
+def crossing_hz(theta, gain, f_ref):
+    """Frequency of the first fall of a gain below -3 dB on a grid of theta = 2 pi f / f_ref from
+    0 to pi, straight between the grid points around it; f_ref / 2 when it never falls."""
     below = np.flatnonzero(gain < 2 ** -0.5)
     if below.size == 0:
         return f_ref / 2
