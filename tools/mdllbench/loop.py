@@ -52,8 +52,9 @@ LOCK_RUNS = {
     "tt": {**CORNERS["tt"], "form": "lock", "settling_cycles": 80, "step_cycles": 66, "step_edge": 52},
 }
 # the check run and its kick at a crossing of process with the other temperature or supply,
-# outside CI (make crossings), at the middle band of the 500 MHz line scan there (model bench
-# runs of 2026-12-25 at the crossings) and from its lock point on a stair of line runs. The
+# outside CI (make crossings), from the lock point of the crossing's middle band on a stair of
+# line runs. The bands are the middle of the 500 MHz scan there (the line bench's centre_500 of
+# the crossing runs of 2026-12-24, and the model bench at ff and 125 C of 2026-12-25). The
 # settling run and the model take the corner's own table, so neither runs at a crossing
 CROSSING_BANDS = {("ss", -40.0, 0.665): 4, ("ff", 125.0, 0.665): 9, ("ff", 125.0, 0.735): 12}
 # cycles of the check run before its period step that the lock figures are taken over
