@@ -797,8 +797,8 @@ noise and wire-load work.
        reference's falling edge yet.
      - ``reference_duty`` in signoff/pending; benches/behav/README.md
    * - DR-49
-     - moderate
-     - The bandwidth came from a first-order formula without the bias's
-       replica and trim. At ss the loop measures 23.6 MHz, the formula 12.1.
-     - A 4 fC kick on vctl against a twin run.
-     - ``closed_loop_bandwidth`` (loop bench, ``make crossings``)
+     - serious
+     - A first-order formula without the bias's two paths gave 12.1 MHz at
+       ss, 23.6 measured; at ff, 125 °C, 0.665 V the loop rings, 80.4 MHz.
+     - Measured by a 4 fC kick on vctl; bias not mended.
+     - ``closed_loop_bandwidth``, ``bandwidth_crossing``

@@ -57,9 +57,9 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The closed-loop bandwidth is measured, not computed. The loop bench runs its transistor run twice, the second time with 4 fC drawn from vctl over 100 ps in the middle of the fifth cycle. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response, and its −3 dB point is read against its own DC value with a geometric tail past the run, so it does not depend on the pump's gain. The model bench and the loop bench take the same measurement on the model. The transistor figures are from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt` and `--corner ss,ff -j 2`, schematic), the middle-band model figures from the model bench's measurement on the committed tables (run of 2026-12-25), and the crossing figures from `signoff sim signoff/mdll.toml loop --corner ss --at temp=-40` and `--corner ff --at temp=125` (runs of 2026-12-25, schematic). At ss the replica carries 0.65 of a control step at once and the trim the rest over the following periods, so the response peaks in its third cycle and the transistor figure is nearly twice the first-order estimate. At tt the model reads 33% above the transistors.
+The closed-loop bandwidth is measured, not computed. The loop bench runs its transistor run twice, the second time with 4 fC drawn from vctl over 100 ps in the middle of the fifth cycle. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response, and its −3 dB point is read against its own DC value with a geometric tail past the run, so it does not depend on the pump's gain. The model bench and the loop bench take the same measurement on the model. The transistor figures are from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt` and `--corner ss,ff -j 2`, schematic), the middle-band model figures from the model bench's measurement on the committed tables (run of 2026-12-25), and the crossing figures from `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md). At ss the replica carries 0.65 of a control step at once and the trim the rest over the following periods, so the response peaks in its third cycle and the transistor figure is nearly twice the first-order estimate. At tt the model reads 33% above the transistors. At ff, 0.665 V and 125 °C (band 9) the loop overshoots and rings with a period of about seven cycles, and its transfer stays within 3 dB of DC up to 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
 
-The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds (seed 10) against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (spec check of the clean-clone CI run of 91a64a9, 2026-12-24, and `make spacing` of the same day, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). The block benches were run at the crossings on 2026-12-21, before the bias and the stage were rebuilt (doc/crossings.md). The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds (seed 10) against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (spec check of the clean-clone CI run of 91a64a9, 2026-12-24, and `make spacing` of the same day, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). `make crossings` ran the block benches at the five crossings and the loop bench at the three supply and temperature crossings on the present blocks (runs of 2026-12-25, schematic, doc/crossings.md): the loop holds nine edges a cycle at each, and misses the intervals row at all three and the duty cycle at ff and 125 °C, as at ff. The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
 The lock transient at tt (schematic, controller RTL co-simulated) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the whole settling on transistors (`make lock`, run of 2026-12-24 on bb65278, the present blocks, outside CI). It started 426 ps from lock, searched for 22 cycles, acquired for 30, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model agrees with it within 13.6% on the settling and 7.9% on the period step.
 
@@ -80,11 +80,12 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. Its bandwidth of 12.1 to 18.6 MHz there is the first-order estimate from the static line slope and the pump current, which leaves out the bias's own dynamics, and at ss the loop's closed-loop response is faster than this estimate. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.2, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. Its bandwidth of 12.1 to 18.6 MHz there is the first-order estimate from the static line slope and the pump current, which leaves out the bias's own dynamics, and at ss the loop's closed-loop response is faster than this estimate. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.2, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C; at ff, 0.665 V and 125 °C it rings and reads 80.4 MHz, over the row. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
-- The static phase error misses its row at 13.30 ps at the worst of 20 seeds at ss, with a sigma of 4.99 ps over the seeds, and reads 11.9 to 14.9 ps at the crossings (`make crossings`, runs of 2026-12-24, doc/crossings.md). The pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
+- The static phase error misses its row at 13.30 ps at the worst of 20 seeds at ss, with a sigma of 4.99 ps over the seeds, and reads 11.3 to 14.9 ps at the crossings (`make crossings`, runs of 2026-12-25, doc/crossings.md). The pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
+- The closed-loop bandwidth misses its row at ff, 0.665 V and 125 °C, where the loop rings and its transfer stays within 3 dB of DC up to 80.4 MHz. The bias's replica carries 0.65 to 1.82 of a control step at once in the committed tables, and its sampled trim the rest over the following periods, so the loop is not first order. No mend has been run yet (doc/failures/loop-bandwidth-estimate.md).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (oneshot bench on the short reading deck, runs of 2026-12-24, schematic, doc/cases/oneshot.md). The bench takes 2394 to 3561 s of one thread a corner, past the plan's 15 minutes.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.

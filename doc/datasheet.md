@@ -98,14 +98,16 @@ Every corner takes the specification's two-run form in the loop bench (`signoff 
 | closed-loop bandwidth of the model at the same band | 24.2 MHz | 22.1 MHz | 11.5 MHz |  |
 | CPU time of the bias pre-run, the transistor run, its kick and the settling run | 345 s, 1379 s, 1380 s, 978 s | 398 s, 1119 s, 1117 s, 1057 s | 425 s, 1951 s, 2011 s, 1355 s |  |
 
-The closed-loop bandwidth rows come from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt -j 1` and `--corner ss,ff -j 2` on b0fc885, schematic), which also gave every other transistor figure of the table within 0.01 ps, 0.01 mW and 0.01 points, and the CPU times above. The transistor run is made twice from the same bias state, the second time with 4 fC drawn from vctl by a bench current source of 40 µA for 100 ps in the middle of the cycle after the fifth reference edge. The first run carries the same source at zero, so both take the same time steps up to the kick, and their line delays agree to 0.000 ps before it. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response from the detector input to the line delay. Both runs cross the period step, which the difference removes. The transfer of the response is read against its own DC value, so the pump's gain drops out, and the response is continued past the run by a geometric tail whose ratio comes from the last twelve cycles (a tail that has crossed zero and holds under 5% of the response adds nothing). The model takes the same kick on the committed table at the same band (the kick scenario of model/README.md).
+The closed-loop bandwidth rows come from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt -j 1` and `--corner ss,ff -j 2` on b0fc885, schematic), which also gave every other transistor figure of the table within 0.01 ps, 0.01 mW and 0.01 points, and the CPU times above. The transistor run is made twice from the same bias state, the second time with 4 fC drawn from vctl by a bench current source of 40 µA for 100 ps in the middle of the cycle after the fifth reference edge. The first run carries the same source at zero, so both take the same time steps up to the kick, and their line delays agree to 0.000 ps before it. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response from the detector input to the line delay. Both runs cross the period step, which the difference removes. The transfer of the response is read against its own DC value, so the pump's gain drops out, and the response is continued past the run by a geometric tail whose ratio comes from the last twelve cycles (a tail that has crossed zero and holds under 5% of the response adds nothing). The model takes the same kick on the committed table at the same band (the kick scenario of model/README.md). At the crossings `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md) holds the band that the search picks there and reads 15.0 MHz at ss and −40 °C (band 4, tail 0.846) and 11.5 MHz at ff, 0.735 V and 125 °C (band 12, tail 0.853). At ff, 0.665 V and 125 °C (band 9) the response overshoots and rings with a period of about seven cycles, and the transfer is −2.7 dB at 25 MHz and dips to −2.9 dB at 34 MHz before it crosses −3 dB at 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
 
 | Line delay change after the kick, ps | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.65 | 7.42 | 8.44 | 6.45 | 3.82 | 1.88 | 0.95 | 0.70 | 0.78 | 0.93 | 0.91 |
 | ss | 0.34 | 2.47 | 4.02 | 4.40 | 4.05 | 3.38 | 2.63 | 1.94 | 1.36 | 0.93 | 0.61 |
 | ff | 4.82 | 15.77 | 14.18 | 8.24 | 3.82 | 2.56 | 2.94 | 3.42 | 3.41 | 2.88 | 2.36 |
+| ss, −40 °C | 0.69 | 3.56 | 5.09 | 5.27 | 4.76 | 4.00 | 3.23 | 2.56 | 2.02 | 1.59 | 1.26 |
 | ff, 0.735 V, 125 °C | 3.57 | 14.50 | 14.07 | 8.43 | 3.84 | 1.91 | 1.83 | 2.26 | 2.53 | 2.35 | 2.05 |
+| ff, 0.665 V, 125 °C | 3.18 | 14.53 | 14.52 | 7.46 | 0.67 | −2.18 | −1.39 | 0.78 | 2.22 | 2.17 | 1.26 |
 
 | Corner | Nine output intervals in lock |
 |---|---|
@@ -169,7 +171,7 @@ With the wire load doubled to 0.3 fF (`signoff sim signoff/mdll.toml line --corn
 
 The static phase error is untrimmed, so the pfdcp bench runs at ss with 20 fixed seeds of threshold offsets (15 mV over the root of the fins) on every device of both reference gates and input buffers, the R0 dummy, the taps, the detector and the pump. On the present blocks its worst seed gives 13.30 ps against 10 ps, missed, and the run with no offsets 0.22 ps, with a sigma of 4.99 ps over the seeds (`MDLL_PFDCP_RUNS=7 signoff sim signoff/mdll.toml pfdcp --corner ss -j 1`, run of 2026-12-24 on the tree of 65de047, schematic, doc/cases/pfdcp-mismatch.md). The former run's draw gave 8.18 ps with a sigma of 4.22 ps; the deck's devices changed, so each seed draws anew, and a worst of 20 under 10 ps wants a sigma of about 4.5 ps or less. The replica path's sigma was 2.50 ps against the plan's 1.6 ps. The oneshot bench runs in the spec check at tt, ss and ff on a short reading deck: the macro without the combiner and output buffer, each tap loaded with the combiner's own input gates, with the codes that bracket T taken from the committed model table. It reads 0 of 16 signs wrong at tt and ss and 2 of 16 at ff, where code 8 at 300 MHz and vlo, 0.6 ps early in the table, reads late by 4.17 and 6.18 ps (`make oneshot CORNER=X`, runs of 2026-12-24 on the present blocks, schematic, doc/cases/oneshot.md); the former whole-macro deck gave the same signs, and 4.06 and 5.63 ps at that reading. The first-edge deck's 500 MHz halves read the first edge after three idle cycles within 4.78 ps of the steady one at tt and within 8.38 ps at ff (runs of 2026-12-24, first_edge in signoff/pending). The logic bench (model, run of 2026-12-23) made 467 checks with no failure on the fits of all three corners. The Icarus reset test leaves no output unknown.
 
-The block benches were run at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V) with `make crossings` on 2026-12-21, before the bias and the stage were rebuilt, and doc/crossings.md holds those figures. They have not been repeated on the rebuilt blocks. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
+`make crossings` (runs of 2026-12-25 on the present blocks, schematic) runs the block benches at ss and −40 °C, at ff and 125 °C at 0.665 V and at the corner's 0.735 V, and at ss and ff with the passives at the other extreme, and the loop bench at the three supply and temperature crossings; doc/crossings.md holds every figure. Every judged block row is met there but static_phase_error, 11.3 to 14.9 ps at the worst of 20 seeds. The loop holds nine edges a cycle and meets power at all three, misses intervals at all three (1.42, 1.26 and 1.41 ps) and the duty cycle at ff and 125 °C (53.09% and 53.24%), as at ff, and misses the closed-loop bandwidth at ff, 0.665 V and 125 °C (80.4 MHz). At ff with the passives at 1.15 the pfdcp deck stops on its time step in 17 of its 21 runs and gives no figure. signoff refuses the passive crossings of seven block decks, and runs with the one passive each deck accepts stand in (doc/failures/crossing-passives-refused.md).
 
 ## Blocks
 
@@ -313,4 +315,4 @@ The real-number model (model/) holds the line delay of every band against the st
 
 ## Not yet measured
 
-The noise budget, the doubled wire loads of every bench but the detector and retime, and the flow are not built, and the model does not take the reference's duty. The crossings were rerun on the present blocks (doc/crossings.md) and miss static_phase_error. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md). The first-edge deck's 300 MHz half has no figure on them. signoff/pending lists every open row and every part not built, with its reason.
+The noise budget, the doubled wire loads of every bench but the detector and retime, and the flow are not built, and the model does not take the reference's duty. At the crossings (doc/crossings.md) the blocks miss static_phase_error, and the loop misses intervals, the duty cycle at ff and 125 °C and the closed-loop bandwidth at ff, 0.665 V and 125 °C. The one-shot readings on them miss 2 of 16 at ff and none at tt and ss (doc/cases/oneshot.md). The first-edge deck's 300 MHz half has no figure on them. signoff/pending lists every open row and every part not built, with its reason.

@@ -13,6 +13,14 @@ A reading at fast transistors, 0.735 V and 125 °C had given 5.7 MHz, with half 
 | pair after a wake in the sequencer's order (vmid preset for 12 cycles, pump and en_line, en_pfd a cycle later, the kick 20 cycles after the pump), gear, 2 ps | 11.0 MHz | 0.917 |
 | the model's kick on the model bench's fit at that crossing | 12.0 MHz | 0.894 |
 
-Each run's first cycles agree with the 5.7 MHz reading (3.3 to 3.6, 14.4, 14.0 to 14.2, 8.6, 3.9, 1.8 to 2.0 ps), and from the eighth cycle on the response falls by 0.88 to 0.92 a cycle from about 2.5 ps, where the reading held about 2.9 ps for two cycles and fell by 0.935. The model bench's first-order estimate there is 13.0 MHz, as at ff and −40 °C. The row holds at every corner and crossing measured, so the circuit is not changed.
+Each run's first cycles agree with the 5.7 MHz reading (3.3 to 3.6, 14.4, 14.0 to 14.2, 8.6, 3.9, 1.8 to 2.0 ps), and from the eighth cycle on the response falls by 0.88 to 0.92 a cycle from about 2.5 ps, where the reading held about 2.9 ps for two cycles and fell by 0.935. The model bench's first-order estimate there is 13.0 MHz, as at ff and −40 °C.
 
-The fix is in the benches. The loop bench measures the closed loop itself (row closed_loop_bandwidth, at tt, ss and ff in the spec check and at the supply and temperature crossings by `make crossings`), and the model bench's loop_bw_mhz is the same kick on the model, so the two can be compared. The formula is kept as loop_bw_estimate_mhz. At tt the model reads 24.2 MHz against 18.2 MHz on transistors, which the model's bias fit does not yet explain.
+The benches now measure the closed loop itself. The loop bench gives row closed_loop_bandwidth at tt, ss and ff in the spec check and at the supply and temperature crossings by `make crossings`. The model bench's loop_bw_mhz is the same kick on the model, so the two can be compared. The formula is kept as loop_bw_estimate_mhz. At tt the model reads 24.2 MHz against 18.2 MHz on transistors, which the model's bias fit does not yet explain.
+
+## Open: the loop peaks at ff, 125 °C and 0.665 V
+
+`make crossings` (runs of 2026-12-25, schematic) gives 15.0 MHz at ss and −40 °C (band 4) and 11.5 MHz at ff, 0.735 V and 125 °C (band 12), but 80.4 MHz at ff, 0.665 V and 125 °C (band 9), over the 25 MHz row. There the response overshoots and rings with a period of about seven cycles: 3.2, 14.5, 14.5, 7.5, 0.7, −2.2, −1.4, 0.8, 2.2, 2.2, 1.3 ps. Its transfer is −0.6 dB at 8 MHz and −2.7 dB at 25 MHz. It dips to −2.9 dB at 34 MHz, rises to −1.6 dB at 66 MHz and crosses −3 dB at 80.4 MHz, so the −3 dB point lies above 25 MHz on any reading.
+
+The cause is the bias's two paths. The replica's share of a control step goes as 1/(R·C_s·f_ref) times the match of its mirrors, so it spreads with the passives and the transistors (0.65, 1.25 and 1.82 in the ss, tt and ff tables). The trim takes 0.26, 0.43 and 0.63 of a period's shortfall in the same tables. Where the share is above one, the trim takes the excess back and leaves a slow tail, as at ff and 125 °C at 0.735 V. Where it is below one, the trim adds the rest a few periods late and the loop overshoots, as at ss. The ringing at 0.665 V has that shape; the share at that crossing has not been fitted.
+
+The circuit is not changed yet, and no attempt at a mend has been run. The bias has to reach its settled current within about a period at every corner: either a replica whose share is one by construction, or a trim that takes nearly all of a period's shortfall at every corner without ringing at ff. The row is open at that crossing (bandwidth_crossing in signoff/pending).
