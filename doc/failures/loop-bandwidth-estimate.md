@@ -1,6 +1,6 @@
 # Loop bandwidth taken from the first-order estimate
 
-The bandwidth row read the −3 dB point of a first-order sampled loop from the line's static slope at the lock vctl and the pump current (18.6, 12.1 and 13.0 MHz at tt, ss and ff). That formula has no place for the bias's two paths. The replica carries a share ρ of a control step at once (0.65 at ss, 1.25 at tt and 1.82 at ff in the committed tables) and the sampled trim carries the rest a period at a time, so the line answers a control change with a lead-lag. Measured as the closed loop's answer to 4 fC drawn from vctl in lock, against the same run without it, the transistors read 23.6 MHz at ss, nearly twice the estimate. There the response rises for three cycles before it falls. At ff the lead shows as a dip and a second hump (15.8, 14.2, 8.2, 3.8, 2.6, 2.9, 3.4 ps) and the figure is 10.4 MHz (loop bench runs of 2026-12-25, schematic).
+The bandwidth row read the −3 dB point of a first-order sampled loop from the line's static slope at the lock vctl and the pump current (18.6, 12.1 and 13.0 MHz at tt, ss and ff). That formula has no place for the bias's two paths. The replica carries a share ρ of a control step at once (0.65 at ss, 1.25 at tt and 1.82 at ff in the committed tables) and the sampled trim carries the rest a period at a time, so the line answers a control change with a lead-lag. Measured as the closed loop's answer to 4 fC drawn from vctl in lock, against the same run without it, the transistors read 23.6 MHz at ss, nearly twice the estimate. There the response rises for three cycles before it falls. At ff the replica's excess shows as a dip and a second hump (15.8, 14.2, 8.2, 3.8, 2.6, 2.9, 3.4 ps) and the figure is 10.4 MHz (loop bench runs of 2026-12-25, schematic).
 
 A reading at fast transistors, 0.735 V and 125 °C had given 5.7 MHz, with half the correction in a tail of 0.935 a cycle. That miss was not reproduced. All runs below are at band 12, with 4 fC drawn over 100 ps (runs of 2026-12-25, schematic, the model bench's fit from `signoff sim signoff/mdll.toml model --corner ff --at temp=125`).
 
