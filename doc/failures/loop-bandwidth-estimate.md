@@ -21,6 +21,8 @@ The benches now measure the closed loop itself. The loop bench gives row closed_
 
 `make crossings` (runs of 2026-12-25, schematic) gives 15.0 MHz at ss and −40 °C (band 4) and 11.5 MHz at ff, 0.735 V and 125 °C (band 12), but 80.4 MHz at ff, 0.665 V and 125 °C (band 9), over the 25 MHz row. There the response overshoots and rings with a period of about seven cycles: 3.2, 14.5, 14.5, 7.5, 0.7, −2.2, −1.4, 0.8, 2.2, 2.2, 1.3 ps. Its transfer is −0.6 dB at 8 MHz and −2.7 dB at 25 MHz. It dips to −2.9 dB at 34 MHz, rises to −1.6 dB at 66 MHz and crosses −3 dB at 80.4 MHz, so the −3 dB point lies above 25 MHz on any reading.
 
-The cause is the bias's two paths. The replica's share of a control step goes as 1/(R·C_s·f_ref) times the match of its mirrors, so it spreads with the passives and the transistors (0.65, 1.25 and 1.82 in the ss, tt and ff tables). The trim takes 0.26, 0.43 and 0.63 of a period's shortfall in the same tables. Where the share is above one, the trim takes the excess back and leaves a slow tail, as at ff and 125 °C at 0.735 V. Where it is below one, the trim adds the rest a few periods late and the loop overshoots, as at ss. The ringing at 0.665 V has that shape; the share at that crossing has not been fitted.
+The cause is the bias's two paths. The replica's share of a control step goes as 1/(R·C_s·f_ref) times the match of its mirrors, so it spreads with the passives and the transistors (0.65, 1.25 and 1.82 in the ss, tt and ff tables). The trim takes 0.26, 0.43 and 0.63 of a period's shortfall in the same tables. Where the share is above one the loop first corrects with the replica's larger gain and overshoots, and the trim takes the excess back over the following periods. A fast trim leaves a slow tail, as at ff and 125 °C at 0.735 V; a slow one lets the overshoot ring.
 
-The circuit is not changed yet, and no attempt at a mend has been run. The bias has to reach its settled current within about a period at every corner: either a replica whose share is one by construction, or a trim that takes nearly all of a period's shortfall at every corner without ringing at ff. The row is open at that crossing (bandwidth_crossing in signoff/pending).
+The model shows the border. On the ff table at band 13, with the share and the trim's take changed and nothing else (model runs of 2026-12-25: `bandwidth()` of tools/mdllbench/model.py on copies of model/params/ff.txt with bias_replica_ratio and bias_trim_gain replaced), the bandwidth stays between 10.9 and 15.8 MHz for shares of 0.6 to 2.5 with a take of 0.4 to 0.9. With a take of 0.2 it reads 23.6 MHz at a share of 1.8 and 37.4 and 62.9 MHz at 2 and 2.5. At a share of 2.5 and a take of 0.2 the response (7.5, 25.8, 23.5, 12.9, 3.4, −1.6, −2.6, −1.6, −0.1, 0.9, 1.2 ps) has the shape of the transistor run at ff, 0.665 V and 125 °C. The reading jumps where the first dip of the transfer stops reaching −3 dB (16.7 to 37.4 MHz at a share of 2 as the take falls from 0.25 to 0.2), and that run's dip is at −2.9 dB. The share and the take at that crossing have not been fitted.
+
+The circuit is not changed yet, and no attempt at a mend has been run. The bias has to keep its trim's take well above 0.25 of a period's shortfall, or its replica's share near one, at every corner and crossing, without the wake growing past 10 cycles or the trim ringing at ff. The row is open at that crossing (bandwidth_crossing in signoff/pending).
