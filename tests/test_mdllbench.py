@@ -227,6 +227,24 @@ def test_sampled_bias_fit_with_the_output_pole():
     assert blind["rms"] > got["rms"]
 
 
+def test_sampled_bias_fit_holds_to_a_part_in_a_million():
+    # fitted without the output pole the fit leaves a residue, as on a transistor record; a
+    # change of 1e-12 in the record must not move a parameter by the table's 1e-6
+    time, value, steps, period, edges = synthetic_bias(out_tau=0.5e-9)
+    first = fit.fit_sampled_bias(time, value, steps, period, edges)
+    noise = np.random.default_rng(7).standard_normal(value.size)
+    second = fit.fit_sampled_bias(time, value * (1 + 1e-12 * noise), steps, period, edges)
+    for name in ("ratio", "replica_tau", "gain", "trim_tau"):
+        assert second[name] == pytest.approx(first[name], rel=2e-7, abs=0), name
+
+
+def test_sampled_bias_fit_sets_a_parameter_at_its_bound():
+    # a trim without delay fits to a delay of exactly zero, not to a margin above it
+    got = fit.fit_sampled_bias(*synthetic_bias(trim_delay=0.0))
+    assert got["trim_delay"] == 0.0
+    assert got["gain"] == pytest.approx(BIAS_TRUTH["gain"], rel=0.02)
+
+
 def test_sampled_bias_step_output_pole():
     offset = np.linspace(0, 20e-9, 2001)
     edges = BIAS_PERIOD * np.arange(-1, 11)

@@ -399,14 +399,28 @@ def fit_sampled_bias(time, value, steps, period, edges, out_tau=0.0, oversample=
 
     bounds = ([0.0, 0.01, 0.0, 0.0, 0.01], [3.0, 10.0, 2.5, 2.0, 20.0])
     best = None
+    # the committed model table holds these to one part in a million. at the solver's default
+    # tolerances of 1e-8 a change of 1e-12 in the record moved the replica share by 1e-6, so
+    # the solver is taken to 1e-12, where the same change moves it by about 1e-7
     for ratio, gain, delay, trim_tau in itertools.product((0.8, 1.4), (0.3, 0.8), (0.2, 1.0), (0.3, 1.5)):
-        result = least_squares(residual, [ratio, 0.5, gain, delay, trim_tau], bounds=bounds)
+        result = least_squares(residual, [ratio, 0.5, gain, delay, trim_tau], bounds=bounds,
+                               xtol=1e-12, ftol=1e-12, gtol=1e-12)
         if best is None or result.cost < best.cost:
             best = result
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     if rms > MAX_BIAS_RMS:
         raise BenchError(f"the replica and trim fit leaves {rms:.2f} of the step, more than {MAX_BIAS_RMS}")
-    ratio, replica_tau, gain, trim_delay, trim_tau = (float(x) for x in best.x * scale)
+    # a parameter that the solver leaves within 1e-4 of a bound (0.2 ps for the times at
+    # 500 MHz) lies on it. the solver stops short of the bound by a margin that comes and goes
+    # with the last bits of the record (at ff 2.3e-23 s in one fit and 1.1e-30 s in the next),
+    # so it is set to the bound
+    fitted = best.x.copy()
+    for low, high, index in zip(*bounds, range(fitted.size)):
+        if fitted[index] - low < 1e-4:
+            fitted[index] = low
+        elif high - fitted[index] < 1e-4:
+            fitted[index] = high
+    ratio, replica_tau, gain, trim_delay, trim_tau = (float(x) for x in fitted * scale)
     return {"ratio": ratio, "replica_tau": replica_tau, "gain": gain, "trim_delay": trim_delay,
             "trim_tau": trim_tau, "rms": rms}
 
