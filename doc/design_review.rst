@@ -800,5 +800,6 @@ noise and wire-load work.
      - serious
      - A first-order formula without the bias's two paths gave 12.1 MHz at
        ss, 23.6 measured; at ff, 125 °C, 0.665 V the loop rings, 80.4 MHz.
-     - Measured by a 4 fC kick on vctl; bias not mended.
+     - Measured by a 4 fC kick on vctl; three bias attempts, best 34.3 MHz;
+       not mended.
      - ``closed_loop_bandwidth``, ``bandwidth_crossing``
