@@ -61,7 +61,6 @@ def drift(runs):
 
 def model_bench(args):
     start = time.time()
-    blocks.BLOCK_NICE = 10
     corner = blocks.corner_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -31,9 +31,10 @@ LINE_CHARGE_TOLERANCE = {"ff": 1e-16}
 # (doc/failures/ci-block-runs-unbounded.md); a fault reruns a bench two corners at a time, and
 # four runs each then fill the cores
 BLOCK_RUNS = threading.BoundedSemaphore(4)
-# niceness of the block runs. The model bench's fits yield the cores to the line decks and lock
-# runs that signoff starts beside them, because the loop benches at ss and ff wait for a free
-# slot and their runs are the longest chain of the spec check (doc/failures/ci-time-limit.md)
+# niceness of the block runs. The model bench's ran at 10 while the loop benches waited for a
+# free slot (doc/failures/ci-time-limit.md); since the spec check starts every long bench at
+# once, the model benches were the last to end at that niceness, 12 to 21 minutes after the
+# rest (doc/failures/ci-spacing-time.md), and they now share the cores at 0
 BLOCK_NICE = 0
 
 

@@ -37,3 +37,7 @@ The oneshot bench is back in the spec check on a short deck (doc/cases/oneshot.m
 The clean-clone `.ci/run` of 91a64a9 (2026-12-24, empty HOME, CI=true) exited 0 after 5944 s: 85 s of unit tests, 5578 s of spec check (SIGNOFF OPEN, 33 of 40 items passed, every failing item on the pending list) and 272 s of fault check (PASS, 3 of 3). It held the ngspice settling runs, the spacing bench and the three one-shot benches, fourteen long benches at sixteen at a time. A loop bench at 60% duty ran beside it at niceness 19 until about minute 65, when it passed its time-out, and a second one at niceness 10 from minute 71 to 86, when it was stopped. The spacing bench ended at 56 minutes (4949 s of one thread), the one-shot benches at 56 to 65 minutes (2510, 2331 and 3295 s), the loop benches at 63 to 77 minutes (settling runs 1362 s and 1174 s at tt and ss) and the model benches, whose block runs at niceness 10 waited for the cores, at 89 to 95 minutes. The pfdcp bench at ss passed its 30-minute time-out, so static_phase_error has no figure in that run; its time-out is now 60 minutes. The whole run is past the plan's 75 and 90 minutes (ci_time in signoff/pending). The CPU that the spacing (about 4950 s) and one-shot benches (about 8100 s) and the settling runs (about 3900 s) add is about 280 minutes of one thread, about 35 minutes of the eight cores, which matches the run's growth from 3692 s. The model benches' block runs are the last to finish, because they yield the cores to everything else, so the next shares to take out are the one-shot bench's bias settling runs and reading steps (doc/failures/oneshot-step-limit.md) and the model bench's scans..
 
 The clean-clone `.ci/run` of 4fd6023 (2026-12-25, empty HOME, CI=true, nothing else on the machine) took 6900 s and exited 2 (SIGNOFF FAIL): unit tests 126 s, spec check 6394 s (32 of 41 items passed) and faults 371 s (PASS, 3 of 3). The cause is the loop bench's kick run, the transistor run made a second time with 4 fC drawn from vctl, which adds 2062, 1285 and 1592 s of one thread at ff, tt and ss, about 82 minutes of one thread or 10 minutes of the eight cores. The loop benches ended at 74 to 87 minutes and the model benches at 101 to 108, and the spacing and pfdcp benches passed their 60-minute time-outs, so edge_spacing and static_phase_error have no figure in that run. The same run's model bench at tt fitted four bias parameters that differ from the committed table in the sixth or seventh digit; a run at tt alone gave the same fit to the last digit, and the tt table now holds it. Not fixed: the load. The kick run could start from the check run's state at the kick instead of from the bias state, which would take out its first cycles, or the one-shot benches could share their idle stretch (oneshot_time); neither is built, and no CI run has been made since.
+
+The clean-clone `.ci/run` of 1bbdfdb (2026-12-25) took 5567 s and exited 2 (SIGNOFF FAIL): unit tests 102 s (369 passed) and a spec check of 5261 s (33 of 42 items passed). This time the spacing bench ended within its 60 minutes and passed, so its pending row failed as stale, and the pfdcp bench gave its figure (static_phase_error 13.30 ps at ss, listed). model_table missed at ss and at one other corner by the bias fit's last digits (doc/failures/model-table-fit-tolerance.md, fixed since). A time-out that one run passes and the next does not leaves the spacing row to chance, so the spacing and pfdcp benches now have 100 minutes, and edge_spacing is off the pending list. The load is not cut.
+
+The model benches' block runs, at niceness 10 since the benches were started a few at a time, ended 12 to 21 minutes after every other bench in the runs of 91a64a9 and 4fd6023, with the cores part idle. The spec check now starts every long bench at once, so they run at niceness 0.
