@@ -453,3 +453,30 @@ def test_level_slots_settle_by_level():
     assert len(blocks.level_slots(7, [lo, hi], settle=3)) == 10
     with pytest.raises(BenchError, match="settling counts"):
         blocks.level_slots(7, [lo, hi], settle=(4,))
+
+
+SETTLING_START = """Warning: singular matrix:  check node xdut.xline.km4
+Note: Starting dynamic gmin stepping
+Warning: spfactor.c, 230, Pivot for step = 1666 not found
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: singular matrix:  check node n.xdut.xret.ncw#di
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check nodes xdut.xinline.xk3.x and vsupply#branch
+"""
+
+
+def test_log_stepping_warnings_pass_once_a_stage_completes():
+    from mdllbench import loop
+    done = SETTLING_START + "Note: Source stepping completed\nInitial Transient Solution\nNo. of Data Rows : 84717\n"
+    assert loop.failure_lines(done) == []
+
+
+def test_log_stepping_warnings_fail_without_a_completed_stage():
+    from mdllbench import loop
+    failed = SETTLING_START + "Warning: source stepping failed\n"
+    assert len(loop.failure_lines(failed)) >= 2
+    # after the operating point, a pivot or singular matrix is a failure
+    late = "Note: Source stepping completed\nInitial Transient Solution\nWarning: spfactor.c, 230, Pivot for step = 12 not found\n"
+    assert loop.failure_lines(late) == ["Warning: spfactor.c, 230, Pivot for step = 12 not found"]

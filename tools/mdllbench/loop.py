@@ -292,6 +292,22 @@ def write_run_deck(corner, path, title, controls, edges, state, probes):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def failure_lines(text):
+    """Lines of an ngspice log that mark a failed run.
+
+    The operating point under .ic reaches the floating thermal nodes of the devices only by
+    gmin stepping, or with the fitted blocks of the settling run by source stepping. On the way
+    the failed stages warn of a singular matrix, and at ss the dynamic gmin stage also of a
+    pivot that the sparse solver did not find; once a stepping stage has completed, those
+    warnings before the transient are not failures.
+    """
+    before, _, after = text.partition("Initial Transient Solution")
+    if "gmin stepping completed" in before or "Source stepping completed" in before:
+        before = "\n".join(line for line in before.splitlines()
+                           if "singular matrix" not in line and "Pivot for step" not in line)
+    return [line for line in (before + after).splitlines() if FAILURE.search(line)]
+
+
 def ngspice(folder, deck, log):
     with open(folder / log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -299,13 +315,7 @@ def ngspice(folder, deck, log):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / log).read_text(errors="replace")
-    # the operating point under .ic reaches the floating thermal nodes of the devices only by
-    # gmin stepping, or with the fitted blocks of the settling run by source stepping, which
-    # warns of a singular matrix on the way
-    before, _, after = text.partition("Initial Transient Solution")
-    if "gmin stepping completed" in before or "Source stepping completed" in before:
-        before = "\n".join(line for line in before.splitlines() if "singular matrix" not in line)
-    bad = [line for line in (before + after).splitlines() if FAILURE.search(line)]
+    bad = failure_lines(text)
     if process.returncode != 0 or bad:
         raise LoopError(f"{folder / log}: ngspice failed (exit {process.returncode}): {bad[:3]}")
     return usage.ru_utime + usage.ru_stime
