@@ -41,3 +41,6 @@ The clean-clone `.ci/run` of 4fd6023 (2026-12-25, empty HOME, CI=true, nothing e
 The clean-clone `.ci/run` of 1bbdfdb (2026-12-25) took 5567 s and exited 2 (SIGNOFF FAIL): unit tests 102 s (369 passed) and a spec check of 5261 s (33 of 42 items passed). This time the spacing bench ended within its 60 minutes and passed, so its pending row failed as stale, and the pfdcp bench gave its figure (static_phase_error 13.30 ps at ss, listed). model_table missed at ss and at one other corner by the bias fit's last digits (doc/failures/model-table-fit-tolerance.md, fixed since). A time-out that one run passes and the next does not leaves the spacing row to chance, so the spacing and pfdcp benches now have 100 minutes, and edge_spacing is off the pending list. The load is not cut.
 
 The model benches' block runs, at niceness 10 since the benches were started a few at a time, ended 12 to 21 minutes after every other bench in the runs of 91a64a9 and 4fd6023, with the cores part idle. The spec check now starts every long bench at once, so they run at niceness 0.
+
+The clean-clone `.ci/run` of f955897 (2026-12-25, empty HOME, CI=true, nothing else on the machine) took 6072 s and exited 2 (SIGNOFF FAIL): unit tests 95 s (371 passed), spec check 5714 s (28 of 41 items passed) and faults 256 s (PASS, 3 of 3). model_table held at tt, ss and ff, edge_spacing was met at 9.98 ps, and static_phase_error gave its listed 13.30 ps. Of the spec check's 95 minutes, the spacing and pfdcp benches ended at 69 and 70 minutes, the one-shot benches at 75 to 87, the model benches, now at niceness 0, at 77 to 84, and the loop benches at 82 to 95, ff last. The only failures off the pending list were the loop rows at ss, whose settling run the bench read as failed on a pivot warning in its operating point (doc/failures/loop-settling-pivot.md, fixed since). The whole run is still past the plan's 90 minutes, and the load is not cut. No clean-clone run has been made since the fix.
+

@@ -23,13 +23,13 @@ The benches now measure the closed loop itself. The loop bench gives row closed_
 
 The cause is the bias's two paths. The replica's share of a control step goes as 1/(R·C_s·f_ref) times the match of its mirrors, so it spreads with the passives and the transistors (0.65, 1.25 and 1.82 in the ss, tt and ff tables). The trim takes 0.26, 0.43 and 0.63 of a period's shortfall in the same tables. Where the share is above one the loop first corrects with the replica's larger gain and overshoots, and the trim takes the excess back over the following periods. A fast trim leaves a slow tail, as at ff and 125 °C at 0.735 V; a slow one lets the overshoot ring.
 
-The model shows the border. On the ff table at band 13, with the share and the trim's take changed and nothing else (model runs of 2026-12-25: `bandwidth()` of tools/mdllbench/model.py on copies of model/params/ff.txt with bias_replica_ratio and bias_trim_gain replaced), the bandwidth stays between 10.9 and 15.8 MHz for shares of 0.6 to 2.5 with a take of 0.4 to 0.9. With a take of 0.2 it reads 23.6 MHz at a share of 1.8 and 37.4 and 62.9 MHz at 2 and 2.5. At a share of 2.5 and a take of 0.2 the response (7.5, 25.8, 23.5, 12.9, 3.4, −1.6, −2.6, −1.6, −0.1, 0.9, 1.2 ps) has the shape of the transistor run at ff, 0.665 V and 125 °C. The reading jumps where the first dip of the transfer stops reaching −3 dB (16.7 to 37.4 MHz at a share of 2 as the take falls from 0.25 to 0.2), and that run's dip is at −2.9 dB. The share and the take at that crossing have not been fitted.
+The model shows the border. On the ff table at band 13, with the share and the trim's take changed and nothing else (model runs of 2026-12-25: `bandwidth()` of tools/mdllbench/model.py on copies of model/params/ff.txt with bias_replica_ratio and bias_trim_gain replaced), the bandwidth stays between 10.9 and 15.8 MHz for shares of 0.6 to 2.5 with a take of 0.4 to 0.9. With a take of 0.2 it reads 23.6 MHz at a share of 1.8 and 37.4 and 62.9 MHz at 2 and 2.5. At a share of 2.5 and a take of 0.2 the response (7.5, 25.8, 23.5, 12.9, 3.4, −1.6, −2.6, −1.6, −0.1, 0.9, 1.2 ps) has the shape of the transistor run at ff, 0.665 V and 125 °C. The reading jumps where the first dip of the transfer stops reaching −3 dB (16.7 to 37.4 MHz at a share of 2 as the take falls from 0.25 to 0.2), and that run's dip is at −2.9 dB.
 
 ## The trim's answer to a control step
 
 The bias deck of the model bench (`run_bias` of tools/mdllbench/blocks.py, a 20 mV step of vctl at a reference edge, 500 MHz) fitted at the crossing gives a share of 1.74 and a take of 0.50 at ff, 0.665 V and 125 °C, against 1.82 and 0.63 at ff, 1.88 and 0.52 at ff, 0.735 V and 125 °C, and 0.84 and 0.18 at ss and −40 °C (runs of 2026-12-25, schematic). The crossing that rings is therefore not one of low take. The border from the model sweep above does not hold on transistors: the model at a take of 0.5 reads 11 to 16 MHz, the transistors 80.4 MHz.
 
-The fitted share is not the replica's alone. Per period, the stage current after the step reads 1.20, 1.29, 1.22 of its settled change at tt, 1.71, 1.55, 1.24 at ff and 1.56, 1.56, 1.34 at the crossing. The held gate shows why. At ff it moves 5.6 mV with vrp, the replica's part, but settles at 4.2 mV, and o1 − vg rises 2.0 mV in the step's own period. The integrator compares the ramp charge of the last period, taken at the old current, with C_s times the new vctl, and reads the step as a shortfall. The trim so adds about its take of the step on top of the replica's share, and in the loop it does so after every pump correction. A smaller replica pole (Cpg 100 and 50 fF) and a narrower integrator pair (32 fins) changed none of these figures by more than 0.03.
+The fitted share is not the replica's alone. Per period, the stage current after the step reads 1.20, 1.29, 1.22 of its settled change at tt, 1.71, 1.55, 1.24 at ff and 1.56, 1.56, 1.34 at the crossing. The held gate shows why. At ff it moves 5.6 mV with vrp, the replica's part, but settles at 4.2 mV, and o1 − vg rises 2.0 mV in the step's own period. The integrator compares the ramp charge of the last period, taken at the old current, with C_s times the new vctl, and reads the step as a shortfall. The trim so adds about its take of the step on top of the replica's share, and in the loop it does so after every pump correction. A smaller replica pole (Cpg 100 and 50 fF) and a narrower integrator pair (32 fins) changed the peaks by at most 0.02 and the first period at ss by at most 0.07.
 
 ## Attempts
 
@@ -39,8 +39,8 @@ Each attempt is one change to spice/bias.sp. It was run by the loop bench at ff,
 |---|---|---|
 | A: Cfb 675 fF for 450 fF, take × 2/3 | 1.24 / 0.60 / 1.59 / 1.54, 10 cycles | no figure: the bench's level run saw the replica starve current move 1.05% at vhi, over its 1% |
 | B: Rrep 32 kΩ for 25 kΩ, share × 0.78 | not run at 32 kΩ; 40 kΩ gave 1.15 / 0.58 / 1.43 / –, 10 cycles | 34.3 MHz; 2.8, 13.1, 13.8, 8.2, 2.2, −1.0, −1.1, 0.4, 1.6, 1.8 ps |
-| D: the integrator's vctl input through 25 kΩ and 100 fF (2.5 ns, about the current's own lag) | 1.01 / 0.55 / 1.32 / 1.30, 10 cycles (bias bench at tt, ss and ff: wake 7 to 10 cycles, spread at most 0.48% and 0.64% at 500 and 300 MHz) | 36.6 MHz; 3.1, 12.8, 12.5, 7.7, 3.4, 1.1, 0.5, 0.6, 0.8 ps |
+| C: the integrator's vctl input through 25 kΩ and 100 fF (2.5 ns, about the current's own lag) | 1.01 / 0.55 / 1.32 / 1.30, 10 cycles (bias bench at tt, ss and ff: wake 7 to 10 cycles, spread at most 0.48% and 0.64% at 500 and 300 MHz) | 36.6 MHz; 3.1, 12.8, 12.5, 7.7, 3.4, 1.1, 0.5, 0.6, 0.8 ps |
 
-D removes the trim's answer to the step, and the loop no longer rings. Its response is that of a fast first-order loop with a delay. Its sum, 45.4 ps for 4 fC, puts the pump at about 88 µA. With the line's 3.97 ps/mV there and the ff table's 1.26 pF, the loop takes about 0.28 of an error a cycle even at a share of one, which reads about 22 MHz as a first-order loop. The share left at ff (1.3) adds to it, and a larger replica resistor to pull it down lowers the share at ss as well (0.52 at 32 kΩ). The wake at ss is 10 cycles in every attempt.
+C removes the trim's answer to the step, and the loop no longer rings. Its response is that of a fast first-order loop with a delay. Its sum, 45.4 ps for 4 fC, puts the pump at about 88 µA. With the line's 3.97 ps/mV there and the ff table's 1.26 pF, the loop takes about 0.28 of an error a cycle even at a share of one, which reads about 22 MHz as a first-order loop. The share left at ff (1.3) adds to it, and a larger replica resistor to pull it down lowers the share at ss as well (0.52 at 32 kΩ). The wake at ss is 10 cycles in every variant run on the bias deck.
 
-None of the three attempts brings the crossing within 8 to 25 MHz, and none is in the macro: each would need the loop, model and crossing runs at every corner again. The circuit as built reads 80.4 MHz there. The best figure of the attempts is 34.3 MHz (B). To close the row, the trim must stop answering the step (as D does), and the loop gain at fast transistors and low supply must come down to that of ff and −40 °C. Neither the wake at ss nor the bandwidth at ss may move out of its row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
+None of the three attempts brings the crossing within 8 to 25 MHz, and none is in the macro: each would need the loop, model and crossing runs at every corner again. The circuit as built reads 80.4 MHz there. The best figure of the attempts is 34.3 MHz (B). To close the row, the trim must stop answering the step (as C does), and the loop gain at fast transistors and low supply must come down to that of ff and −40 °C. Neither the wake at ss nor the bandwidth at ss may move out of its row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
