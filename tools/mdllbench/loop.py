@@ -297,9 +297,9 @@ def failure_lines(text):
 
     The operating point under .ic reaches the floating thermal nodes of the devices only by
     gmin stepping, or with the fitted blocks of the settling run by source stepping. On the way
-    the failed stages warn of a singular matrix, and at ss the dynamic gmin stage also of a
-    pivot that the sparse solver did not find; once a stepping stage has completed, those
-    warnings before the transient are not failures.
+    the failed stages warn of a singular matrix, and the settling run's dynamic gmin stage at
+    ss also, on some machines, of a pivot that the sparse solver did not find; once a stepping
+    stage has completed, those warnings before the transient are not failures.
     """
     before, _, after = text.partition("Initial Transient Solution")
     if "gmin stepping completed" in before or "Source stepping completed" in before:
