@@ -798,8 +798,8 @@ noise and wire-load work.
      - ``reference_duty`` in signoff/pending; benches/behav/README.md
    * - DR-49
      - serious
-     - A first-order formula without the bias's two paths gave 12.1 MHz at
-       ss, 23.6 measured; at ff, 125 °C, 0.665 V the loop rings, 80.4 MHz.
-     - Measured by a 4 fC kick on vctl; three bias attempts, best 34.3 MHz;
-       not mended.
+     - A first-order formula gave 12.1 MHz at ss, 23.6 measured; at ff,
+       125 °C, 0.665 V the loop rings, 80.4 MHz.
+     - Kick-measured. An input filter and 10-fin middle pump group read
+       16.6 MHz; blocked by model agreement at ss.
      - ``closed_loop_bandwidth``, ``bandwidth_crossing``

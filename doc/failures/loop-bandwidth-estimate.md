@@ -43,4 +43,29 @@ Each attempt is one change to spice/bias.sp. It was run by the loop bench at ff,
 
 C removes the trim's answer to the step, and the loop no longer rings. Its response is that of a fast first-order loop with a delay. Its sum, 45.4 ps for 4 fC, puts the pump at about 88 µA. With the line's 3.97 ps/mV there and the ff table's 1.26 pF, the loop takes about 0.28 of an error a cycle even at a share of one, which reads about 22 MHz as a first-order loop. The share left at ff (1.3) adds to it, and a larger replica resistor to pull it down lowers the share at ss as well (0.52 at 32 kΩ). The wake at ss is 10 cycles in every variant run on the bias deck.
 
-None of the three attempts brings the crossing within 8 to 25 MHz, and none is in the macro: each would need the loop, model and crossing runs at every corner again. The circuit as built reads 80.4 MHz there. The best figure of the attempts is 34.3 MHz (B). To close the row, the trim must stop answering the step (as C does), and the loop gain at fast transistors and low supply must come down to that of ff and −40 °C. Neither the wake at ss nor the bandwidth at ss may move out of its row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
+None of the three attempts brings the crossing within 8 to 25 MHz. The best figure of the three is 34.3 MHz (B). To close the row, the trim must stop answering the step (as C does), and the loop gain at fast transistors and low supply must come down.
+
+## The second cause: the pump group follows the band, not the corner
+
+The pump ratio is chosen by band group, because the starved share β of the line delay, and with it the loop gain a = α·β·C_s/C, grows with the band across the corners (DR-31). At ff, 0.665 V and 125 °C the search picks band 9, the middle band at tt, so the loop gets the two-leg group of tt while β is that of fast transistors. The crossing's line slope at its lock point is 3.98 ps/mV against 3.03 ps/mV at tt in band 9, and its pump current about 88 µA against 101 µA, so its gain is about 1.35 times that of tt even with the trim quiet. No band group can tell the two apart, so only the group's ratio can bring both inside the row, tt towards the bottom and the crossing towards the top.
+
+## A fourth attempt
+
+D is C together with a middle pump group of 10 fins in place of 16 (its second leg 2 fins, Nso1 8), with the group of bands 0 to 3 kept at 24 fins (the third leg 14 fins, Nso2 56). The loop bench's transistor run and its kick (`check_run` of tools/mdllbench/loop.py, started by hand on a copy of the macro with D, from the lock points of the committed tables and of the crossing runs of 2026-12-25, which neither change moves; runs of 2026-12-26, schematic) gave these bandwidths.
+
+| Corner | Band | As built (runs of 2026-12-25) | D |
+|---|---|---|---|
+| tt | 9 | 18.2 MHz | 12.2 MHz |
+| ss | 2 | 23.6 MHz | no figure in 27 cycles (20.0 MHz from the record alone); 20.0 MHz in 39 cycles |
+| ff | 13 | 10.4 MHz | 11.8 MHz |
+| ss, −40 °C | 4 | 15.0 MHz | 9.2 MHz |
+| ff, 0.665 V, 125 °C | 9 | 80.4 MHz | 16.6 MHz |
+| ff, 0.735 V, 125 °C | 12 | 11.5 MHz | 12.5 MHz |
+
+At the crossing the response is 3.1, 12.9, 13.2, 9.6, 6.3, 4.4, 3.4, 2.7 ps and falls 0.83 a cycle, with no dip below zero. At ss it rises over four cycles to 3.4 ps, falls through zero at the 18th cycle and is still at −0.2 ps at the 27th, which the bench's tail reading refuses. The 39-cycle figure is from a check run of 44 cycles, in which the tail held under 5% of the response. The pump bench reads a ratio of 3.51, 3.57 and 3.53 at tt, ss and ff and an up and down mismatch of 1.82% at tt (`signoff sim signoff/mdll.toml cp --corner tt,ss,ff`, runs of 2026-12-26 on D, schematic).
+
+For D the model's trim compared the ramp charge with the target at vctl behind the integrator input's pole, v_t' = (vctl − v_t)/τ_v, with τ_v taken from vctl and the integrator's input in the model bench's bias run, as the output copy's pole is. The model bench on D (runs of 2026-12-26, schematic blocks) measured τ_v at 2.58, 3.39 and 1.88 ns at tt, ss and ff, and its step fits left an rms of 0.0033, 0.020 and 0.0092 of the step, against 0.0067, 0.0054 and 0.012 for the bias as built with the model as it is. The model's kick, run for 60 cycles with a tail that had stopped at a residue under 5% of the response read as settled, gave 11.6, 14.9 and 11.8 MHz, relock took 36, 42 and 33 cycles and the bias woke in 7, 10 and 5 cycles.
+
+The loop bench at ss on D with those tables (`signoff sim signoff/mdll.toml loop --corner ss`, run of 2026-12-26) met the bandwidth (20.0 MHz, the model 19.1 MHz), the intervals (0.32 ps), the duty cycle (52.68%), the lock (3.04 ps) and the period step's agreement (9.6%), but the settling's agreement read 115.4% against 20%. The settling run on the fitted blocks starts acquire 79.7 ps late and the model 171.2 ps. The fitted bias, like the transistor bias, is still coming back from the vhi reading when acquire starts, and at ss the input pole of 3.4 ns holds the trim back longer, while the model starts its bias settled at each preset. So D is not in the macro. It needs the model to follow the bias through the confirmation readings as the fitted bias does, and then the model, loop and crossing runs at every corner again.
+
+The circuit as built reads 80.4 MHz at the crossing. The best figure of the four attempts there is 16.6 MHz (D), inside the row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
