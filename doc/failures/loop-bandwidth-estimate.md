@@ -66,6 +66,6 @@ At the crossing the response is 3.1, 12.9, 13.2, 9.6, 6.3, 4.4, 3.4, 2.7 ps and 
 
 For D the model's trim compared the ramp charge with the target at vctl behind the integrator input's pole, v_t' = (vctl − v_t)/τ_v, with τ_v taken from vctl and the integrator's input in the model bench's bias run, as the output copy's pole is. The model bench on D (runs of 2026-12-26, schematic blocks) measured τ_v at 2.58, 3.39 and 1.88 ns at tt, ss and ff, and its step fits left an rms of 0.0033, 0.020 and 0.0092 of the step, against 0.0067, 0.0054 and 0.012 for the bias as built with the model as it is. The model's kick, run for 60 cycles with a tail that had stopped at a residue under 5% of the response read as settled, gave 11.6, 14.9 and 11.8 MHz, relock took 36, 42 and 33 cycles and the bias woke in 7, 10 and 5 cycles.
 
-The loop bench at ss on D with those tables (`signoff sim signoff/mdll.toml loop --corner ss`, run of 2026-12-26) met the bandwidth (20.0 MHz, the model 19.1 MHz), the intervals (0.32 ps), the duty cycle (52.68%), the lock (3.04 ps) and the period step's agreement (9.6%), but the settling's agreement read 115.4% against 20%. The settling run on the fitted blocks starts acquire 79.7 ps late and the model 171.2 ps. The fitted bias, like the transistor bias, is still coming back from the vhi reading when acquire starts, and at ss the input pole of 3.4 ns holds the trim back longer, while the model starts its bias settled at each preset. At ff the same bench (run of 2026-12-26) gave no figure, because the settling run on the fitted blocks did not find its operating point: gmin and source stepping failed, and the transient operating point stopped on its time step. The fitted bias there carried the integrator input's pole as a behavioural node and the filter's 25 kΩ and 100 fF as a load on vctl. With D the model's kick at tt read 11.6 MHz against 12.2 MHz on transistors, where the bias as built reads 24.2 against 18.2 MHz. So D is not in the macro. It needs the model to follow the bias through the confirmation readings as the fitted bias does, a settling deck whose operating point solves at ff, and then the model, loop and crossing runs at every corner again.
+The loop bench at ss and ff on D with those tables (`signoff sim signoff/mdll.toml loop --corner ss,ff -j 2`, runs of 2026-12-26) met the bandwidth (20.0 MHz, the model 19.1 MHz), the intervals (0.32 ps), the duty cycle (52.68%), the lock (3.04 ps) and the period step's agreement (9.6%), but the settling's agreement read 115.4% against 20%. The settling run on the fitted blocks starts acquire 79.7 ps late and the model 171.2 ps. The fitted bias, like the transistor bias, is still coming back from the vhi reading when acquire starts, and at ss the input pole of 3.4 ns holds the trim back longer, while the model starts its bias settled at each preset. At ff it gave no figure, because the settling run on the fitted blocks did not find its operating point: gmin and source stepping failed, and the transient operating point stopped on its time step. The fitted bias there carried the integrator input's pole as a behavioural node and the filter's 25 kΩ and 100 fF as a load on vctl. With D the model's kick at tt read 11.6 MHz against 12.2 MHz on transistors, where the bias as built reads 24.2 against 18.2 MHz. So D is not in the macro. It needs the model to follow the bias through the confirmation readings as the fitted bias does, a settling deck whose operating point solves at ff, and then the model, loop and crossing runs at every corner again.
 
 The circuit as built reads 80.4 MHz at the crossing. The best figure of the four attempts there is 16.6 MHz (D), inside the row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
