@@ -42,5 +42,7 @@ The clean-clone `.ci/run` of 1bbdfdb (2026-12-25) took 5567 s and exited 2 (SIGN
 
 The model benches' block runs, at niceness 10 since the benches were started a few at a time, ended 12 to 21 minutes after every other bench in the runs of 91a64a9 and 4fd6023, with the cores part idle. The spec check now starts every long bench at once, so they run at niceness 0.
 
-The clean-clone `.ci/run` of f955897 (2026-12-25, empty HOME, CI=true, nothing else on the machine) took 6072 s and exited 2 (SIGNOFF FAIL): unit tests 95 s (371 passed), spec check 5714 s (28 of 41 items passed) and faults 256 s (PASS, 3 of 3). model_table held at tt, ss and ff, edge_spacing was met at 9.98 ps, and static_phase_error gave its listed 13.30 ps. Of the spec check's 95 minutes, the spacing and pfdcp benches ended at 69 and 70 minutes, the one-shot benches at 75 to 87, the model benches, now at niceness 0, at 77 to 84, and the loop benches at 82 to 95, ff last. The only failures off the pending list were the loop rows at ss, whose settling run the bench read as failed on a pivot warning in its operating point (doc/failures/loop-settling-pivot.md, fixed since). The whole run is still past the plan's 90 minutes, and the load is not cut. No clean-clone run has been made since the fix.
+The clean-clone `.ci/run` of f955897 (2026-12-25, empty HOME, CI=true, nothing else on the machine) took 6072 s and exited 2 (SIGNOFF FAIL): unit tests 95 s (371 passed), spec check 5714 s (28 of 41 items passed) and faults 256 s (PASS, 3 of 3). model_table held at tt, ss and ff, edge_spacing was met at 9.98 ps, and static_phase_error gave its listed 13.30 ps. Of the spec check's 95 minutes, the spacing and pfdcp benches ended at 69 and 70 minutes, the one-shot benches at 75 to 87, the model benches, now at niceness 0, at 77 to 84, and the loop benches at 82 to 95, ff last. The only failures off the pending list were the loop rows at ss, whose settling run the bench read as failed on a pivot warning in its operating point (doc/failures/loop-settling-pivot.md, fixed since). The whole run is still past the plan's 90 minutes, and the load is not cut.
+
+The clean-clone `.ci/run` of 9812339 (2026-12-26, empty HOME, CI=true; for its first 17 minutes two ngspice runs of a design study ran beside it) took 6553 s and exited 0 with SIGNOFF OPEN: 117 s of unit tests (373 passed), 6149 s of spec check (34 of 41 items passed, every failure on the pending list) and 278 s of fault check (PASS, 3 of 3). The pfdcp and spacing benches ended at 76 and 77 minutes, the one-shot benches at 81 to 95, the model benches at 84 to 93 and the loop benches at 92 to 105, ff last, 7 minutes inside its 110-minute limit. The loop bench at ff is now the one nearest its limit.
 
