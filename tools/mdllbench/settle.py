@@ -69,6 +69,15 @@ def settled_bias(table, vctl, period_ns=1e9 / FREF):
             "a1": 0.0, "b1": 0.0, "a2": 0.0, "b2": 0.0, "ka": 0.0, "kb": 0.0, "kc": 0.0}
 
 
+def idle_latches(vdd):
+    """Initial values of the detector's and retime's latches in their idle state before the first
+    edge, with ref, fb and clr low: up and dn low, sign and win low."""
+    pfd = {"xr": vdd, "xrb": 0.0, "yr": vdd, "ur": 0.0, "xf": vdd, "xfb": 0.0, "yf": vdd, "uf": 0.0, "rst": 0.0}
+    retime = {"q": 0.0, "qb": vdd, "s": vdd, "sb": 0.0}
+    return {**{f"xdut.xpfd.{node}": value for node, value in pfd.items()},
+            **{f"xdut.xret.{node}": value for node, value in retime.items()}}
+
+
 def write_deck(corner, folder, library, edges, table):
     (folder / "fit.sp").write_text("\n".join(parameter_lines(table)) + "\n")
     stop = edges[-1] + 0.7 / corner.fref
@@ -93,6 +102,11 @@ def write_deck(corner, folder, library, edges, table):
         # every stage input is low before the first edge. the solver found no operating point
         # without these, because each inner node's pull saturates away from its rail
         *(f".ic v({stage}.mi)={corner.vdd:g} v({stage}.oi)=0" for stage in STAGES),
+        # with ref and fb low, the detector's and retime's latches hold whatever state they are
+        # given, so left free the solver can take the metastable point of their loops (every node
+        # near mid-supply, up and dn both high) or find no operating point. the detector's other
+        # latch nodes are given as well, because its up and down states alone left ff unsolved
+        ".ic " + " ".join(f"v({node})={value:g}" for node, value in idle_latches(corner.vdd).items()),
         f".option method={corner.method} rshunt=1e9 chgtol=1e-16{iterations}",
         ".control",
         "set wr_singlescale",
