@@ -64,7 +64,9 @@ module mdll_model (
   real bias_sample_ps;
   real t_pump_rise;
   bit settled_start;
-  bit pump_seen;
+  // a run that starts settled settles at its first preset with the bias on, and the bias
+  // follows every later preset as it follows the pump
+  bit preset_seen;
 
   // parameter file
 
@@ -473,7 +475,7 @@ module mdll_model (
     compare_count = 0;
     assertion_failures = 0;
     t_pump_rise = 0.0;
-    pump_seen = 0;
+    preset_seen = 0;
   end
 
   // reference period, measured edge to edge
@@ -516,7 +518,8 @@ module mdll_model (
     if (preset_q) begin
       v_state = preset_level;
       vctl = v_state;
-      if (settled_start && !pump_seen || bias_on && $realtime == t_wake) settle_bias();
+      if (settled_start && !preset_seen || bias_on && $realtime == t_wake) settle_bias();
+      if (bias_en === 1'b1) preset_seen = 1;
       bias_line(2);
     end
   end
@@ -526,7 +529,6 @@ module mdll_model (
     pump_q = (pump_en === 1'b1);
     if (pump_q) begin
       t_pump_rise = $realtime;
-      pump_seen = 1;
     end
   end
 

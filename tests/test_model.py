@@ -167,6 +167,38 @@ def test_bias_follows_the_fitted_equations(model_tb, tmp_path):
     assert np.abs(got[-1] - 1) < 1e-3
 
 
+def test_settled_start_follows_later_presets(model_tb, tmp_path):
+    # +model_bias_settled settles the bias at its first preset, vmid, and no later: the step to
+    # vhi that follows takes the same course as in a bias that woke and settled by itself
+    table = model.read_params(PARAMS)
+    trace = tmp_path / "bias.txt"
+    result = run(model_tb, f"+model_params={PARAMS}", f"+model_bias_trace={trace}", "+model_bias_settled",
+                 "+preset=mid", "+wake=3", "+bias_steps=30", "+step_period_ps=2020", cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, current, vctl, event = np.loadtxt(trace, skiprows=1, unpack=True)
+    samples = event == 0
+    edges = time[event == 1]
+    t_vctl = time[event == 2][-1]
+    trim = [table[name] for name in ("bias_replica_tau_ps", "bias_trim_gain", "bias_trim_delay_ps",
+                                      "bias_trim_tau_ps")]
+
+    def target(v):
+        return fit.cs_at(table["cs_ff"], table["cs_slow_ff"], 2000.0) * v / 2000.0 * 1e3
+
+    before, after = target(table["vmid"]), target(table["vhi"])
+    settled = samples & (time > time[event == 2][0]) & (time < t_vctl)
+    assert settled.any()
+    assert np.abs(current[settled] / before - 1).max() < 1e-6
+    first_long = edges[np.flatnonzero(np.diff(edges) > 2010)[0]]
+    keep = samples & (time > t_vctl) & (time < first_long)
+    offset = time[keep] - t_vctl
+    expected = fit.sampled_bias_step(offset, edges - t_vctl, 2000.0, table["bias_replica_ratio"], *trim,
+                                     table["bias_out_tau_ps"])
+    got = (current[keep] - before) / (after - before)
+    assert np.abs(got - expected).max() < 1e-3
+    assert got[offset < 100].max() < 0.2
+
+
 @pytest.fixture(scope="module")
 def checks_tb(tmp_path_factory):
     folder = tmp_path_factory.mktemp("checks")

@@ -43,7 +43,7 @@ The plusarg `+model_params=FILE` names a table of `name = value` lines (`#` star
 | pfd_reset_ps, retime_window_ps | detector reset pulse and retime window |
 | gate_ps, tap_ps | reference gate and tap delays, common to both paths |
 
-Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), `+model_line_trace=FILE` writes the P0 and P9 times of every edge that passes the line, and `+model_bias_settled` starts the bias awake and settled at each preset until the pump is first enabled, as the transistor lock run does. `+model_bias_trace=FILE` writes the stage starve current every `+model_bias_sample_ps` (20 ps by default) and at every reference edge and preset. These samples split the pump's intervals, so it serves the bias tests and not the loop runs.
+Other plusargs: `+model_trace=FILE` writes one line per comparison (time, phase error, vctl, band, pump enable), `+model_line_trace=FILE` writes the P0 and P9 times of every edge that passes the line, and `+model_bias_settled` starts the bias awake and settled at the first preset with the bias on, as the transistor lock run does, and the bias follows every later preset, a confirmation reading's among them, through its poles and its trim. `+model_bias_trace=FILE` writes the stage starve current every `+model_bias_sample_ps` (20 ps by default) and at every reference edge and preset. These samples split the pump's intervals, so it serves the bias tests and not the loop runs.
 
 The committed tables in params/ come from `make model-params`, which runs the model bench at tt, ss and ff. The bench fits the model from its own block runs at its corner, with the stair of the middle band and of the band that the loop bench holds there, and prints params_changed, the count of parameters of the committed table that differ from that fit (row model_table, at most 0). The loop and logic benches read the committed tables.
 
