@@ -36,6 +36,11 @@ BLOCK_RUNS = threading.BoundedSemaphore(4)
 # once, the model benches were the last to end at that niceness, 12 to 21 minutes after the
 # rest (doc/failures/ci-spacing-time.md), and they now share the cores at 0
 BLOCK_NICE = 0
+# niceness of the runs that can wait: the mismatch seeds of the spacing and pfdcp benches and the
+# one-shot readings, many short runs each. The loop bench's chain of its bias run and its two
+# transistor runs shared the cores with them at 0 and ended last in the spec check, 7 minutes
+# inside its limit (doc/failures/ci-spacing-time.md)
+WAITING_NICE = 10
 
 
 class BenchError(Exception):
@@ -86,7 +91,7 @@ def spiceinit(folder):
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def run_ngspice(folder, name, text, slots=BLOCK_RUNS, benign=None):
+def run_ngspice(folder, name, text, slots=BLOCK_RUNS, benign=None, nice=None):
     """Write name.sp into folder and run it on one thread, under slots. Returns the log's text and
     the run's wall seconds. ngspice can abort with exit code 0, so the log is read as well; a
     failure line that the pattern benign matches at its start is let through."""
@@ -96,9 +101,10 @@ def run_ngspice(folder, name, text, slots=BLOCK_RUNS, benign=None):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with slots, open(log, "w") as handle:
-        nice = ["nice", "-n", str(BLOCK_NICE)] if BLOCK_NICE else []
+        level = BLOCK_NICE if nice is None else nice
+        prefix = ["nice", "-n", str(level)] if level else []
         begin = time.time()
-        result = subprocess.run([*nice, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+        result = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
         seconds = time.time() - begin
     lines = log.read_text(errors="replace")

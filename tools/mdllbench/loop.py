@@ -213,8 +213,9 @@ def write_bias_deck(corner, folder, vctl=None):
         *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
         *band_sources(corner),
         # the corner's method and the lock runs' charge tolerance: at ff and a 2 ps step, trap
-        # with the default tolerance stopped at 1.84 ns on node ref
-        f".option method={corner.method} rshunt=1e9 chgtol=1e-16",
+        # with the default tolerance stopped at 1.84 ns on node ref. KLU, as in every loop run,
+        # for its shorter solve on the whole macro
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16 klu",
         ".control",
         # only the last cycle is kept, which is all the seed and the drift check need
         f"tran {corner.step:g} {stop:g} {stop - 1.05 * period:g} {corner.step:g} uic",
@@ -279,7 +280,7 @@ def write_run_deck(corner, path, title, controls, edges, state, probes):
         # a tighter charge tolerance than the default 1e-14 C, since on the default the solver
         # failed at a reference breakpoint with the sampled bias settled and stopped on its
         # time step (doc/failures/loop-bias-edge-stall.md)
-        f".option method={corner.method} rshunt=1e9 chgtol=1e-16",
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16 klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -308,9 +309,10 @@ def failure_lines(text):
     return [line for line in (before + after).splitlines() if FAILURE.search(line)]
 
 
-def ngspice(folder, deck, log):
+def ngspice(folder, deck, log, nice=0):
+    prefix = ["nice", "-n", str(nice)] if nice else []
     with open(folder / log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+        process = subprocess.Popen([*prefix, "ngspice", "-b", deck], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

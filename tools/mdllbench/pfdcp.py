@@ -79,7 +79,7 @@ def simulate(folder, text):
     wave = folder / "pfdcp.txt"
     if wave.exists():
         wave.unlink()
-    seconds = blocks.run_ngspice(folder, "pfdcp", text, SLOTS, BENIGN)[1]
+    seconds = blocks.run_ngspice(folder, "pfdcp", text, SLOTS, BENIGN, nice=blocks.WAITING_NICE)[1]
     if not wave.is_file():
         raise BenchError(f"{folder / 'pfdcp.log'}: ngspice wrote no waveforms")
     return read_record(wave), seconds

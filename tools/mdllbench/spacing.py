@@ -222,7 +222,7 @@ def run_ngspice(folder, text):
     (folder / "run.sp").write_text(text)
     with SLOTS:
         try:
-            cpu = ngspice(folder, "run.sp", "run.log")
+            cpu = ngspice(folder, "run.sp", "run.log", nice=blocks.WAITING_NICE)
         except LoopError as error:
             raise BenchError(str(error)) from None
     if not (folder / "waves.txt").is_file():
