@@ -800,6 +800,6 @@ noise and wire-load work.
      - serious
      - A first-order formula gave 12.1 MHz at ss, 23.6 measured; at ff,
        125 °C, 0.665 V the loop rings, 80.4 MHz.
-     - Kick-measured. An input filter and 10-fin middle pump group read
-       16.6 MHz; blocked by model agreement at ss.
+     - Kick-measured. Input filter plus 10-fin pump group: 16.6 MHz, but
+       ss starts 79.7 ps from lock.
      - ``closed_loop_bandwidth``, ``bandwidth_crossing``

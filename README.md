@@ -85,7 +85,7 @@ The whole macro is transistor circuits. The bias is the sampled V-to-I of the pl
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).
 - The static phase error misses its row at 13.30 ps at the worst of 20 seeds at ss, with a sigma of 4.99 ps over the seeds, and reads 11.3 to 14.9 ps at the crossings (`make crossings`, runs of 2026-12-25, doc/crossings.md). The pump ratio under mismatch spreads by 19% sigma at tt, which takes the bandwidth of the highest of 20 seeds to 25.9 MHz on the present tt table (`make pump-seeds CORNER=tt`, run of 2026-12-24, schematic).
-- The closed-loop bandwidth misses its row at ff, 0.665 V and 125 °C, where the loop rings and its transfer stays within 3 dB of DC up to 80.4 MHz. The bias's replica carries 0.65 to 1.82 of a control step at once in the committed tables, and its sampled trim the rest over the following periods, so the loop is not first order. The fitted share holds the trim's own answer to a control step: its integrator compares the last period's ramp charge, taken at the old current, with C_s times the new vctl. There the search picks band 9, whose pump group is that of tt, while the line's slope is that of fast transistors. An input filter of 2.5 ns on the integrator's vctl input with a middle pump group of 10 fins in place of 16 reads 16.6 MHz there and 9.2 to 20.0 MHz at the other corners and crossings run, but the model then misses its settling agreement at ss, so it is not in the macro (runs of 2026-12-26, schematic, doc/failures/loop-bandwidth-estimate.md).
+- The closed-loop bandwidth misses its row at ff, 0.665 V and 125 °C, where the loop rings and its transfer stays within 3 dB of DC up to 80.4 MHz. The bias's replica carries 0.65 to 1.82 of a control step at once in the committed tables, and its sampled trim the rest over the following periods, so the loop is not first order. The fitted share holds the trim's own answer to a control step: its integrator compares the last period's ramp charge, taken at the old current, with C_s times the new vctl. There the search picks band 9, whose pump group is that of tt, while the line's slope is that of fast transistors. An input filter of 2.5 ns on the integrator's vctl input with a middle pump group of 10 fins in place of 16 reads 16.6 MHz there and 9.2 to 20.0 MHz at the other corners and crossings run, but the filter slows the bias's return from the confirmation reading, so at ss the settling run starts acquire 79.7 ps from lock, under lock_start's 100 ps, and it is not in the macro (runs of 2026-12-26, schematic, doc/failures/loop-bandwidth-estimate.md).
 - A wake into a band that held lock does not read a line that has become faster than the band, which then locks below vlo.
 - The one-shot readings miss 2 of 16 at ff, where code 8 at 300 MHz and vlo reads late by 4 to 6 ps against a scan that puts it 0.6 ps early, and are right at tt and ss (oneshot bench on the short reading deck, runs of 2026-12-24, schematic, doc/cases/oneshot.md). The bench takes 2394 to 3561 s of one thread a corner, past the plan's 15 minutes.
 - The least band span at ss is below the plan's, and the duty cycle misses the stretch row at ff by 0.16 points.

@@ -66,6 +66,21 @@ At the crossing the response is 3.1, 12.9, 13.2, 9.6, 6.3, 4.4, 3.4, 2.7 ps and 
 
 For D the model's trim compared the ramp charge with the target at vctl behind the integrator input's pole, v_t' = (vctl − v_t)/τ_v, with τ_v taken from vctl and the integrator's input in the model bench's bias run, as the output copy's pole is. The model bench on D (runs of 2026-12-26, schematic blocks) measured τ_v at 2.58, 3.39 and 1.88 ns at tt, ss and ff, and its step fits left an rms of 0.0033, 0.020 and 0.0092 of the step, against 0.0067, 0.0054 and 0.012 for the bias as built with the model as it is. The model's kick, run for 60 cycles with a tail that had stopped at a residue under 5% of the response read as settled, gave 11.6, 14.9 and 11.8 MHz, relock took 36, 42 and 33 cycles and the bias woke in 7, 10 and 5 cycles.
 
-The loop bench at ss and ff on D with those tables (`signoff sim signoff/mdll.toml loop --corner ss,ff -j 2`, runs of 2026-12-26) met the bandwidth (20.0 MHz, the model 19.1 MHz), the intervals (0.32 ps), the duty cycle (52.68%), the lock (3.04 ps) and the period step's agreement (9.6%), but the settling's agreement read 115.4% against 20%. The settling run on the fitted blocks starts acquire 79.7 ps late and the model 171.2 ps. The fitted bias, like the transistor bias, is still coming back from the vhi reading when acquire starts, and at ss the input pole of 3.4 ns holds the trim back longer, while the model starts its bias settled at each preset. At ff it gave no figure, because the settling run on the fitted blocks did not find its operating point: gmin and source stepping failed, and the transient operating point stopped on its time step. The fitted bias there carried the integrator input's pole as a behavioural node and the filter's 25 kΩ and 100 fF as a load on vctl. With D the model's kick at tt read 11.6 MHz against 12.2 MHz on transistors, where the bias as built reads 24.2 against 18.2 MHz. So D is not in the macro. It needs the model to follow the bias through the confirmation readings as the fitted bias does, a settling deck whose operating point solves at ff, and then the model, loop and crossing runs at every corner again.
+The loop bench at ss and ff on D with those tables (`signoff sim signoff/mdll.toml loop --corner ss,ff -j 2`, runs of 2026-12-26) met the bandwidth (20.0 MHz, the model 19.1 MHz), the intervals (0.32 ps), the duty cycle (52.68%), the lock (3.04 ps) and the period step's agreement (9.6%), but the settling's agreement read 115.4% against 20%. The settling run on the fitted blocks starts acquire 79.7 ps late and the model 171.2 ps. The fitted bias, like the transistor bias, is still coming back from the vhi reading when acquire starts, and at ss the input pole of 3.4 ns holds the trim back longer, while the model started its bias settled at each preset. At ff it gave no figure, because the settling run on the fitted blocks did not find its operating point. With D the model's kick at tt read 11.6 MHz against 12.2 MHz on transistors, where the bias as built reads 24.2 against 18.2 MHz.
 
-The circuit as built reads 80.4 MHz at the crossing. The best figure of the four attempts there is 16.6 MHz (D), inside the row. The row is open at that crossing (bandwidth_crossing in signoff/pending).
+Two fixes followed, and both are in the project now. The model settles its bias at the first preset only and follows every later one through its poles and its trim, as the fitted and the transistor bias do (model/README.md). The settling deck gives the detector's and the retime's latches their idle state, without which the ff deck had solved to the metastable point of those latches and, with D, to nothing (doc/failures/settling-fit-start.md). With both, the loop bench on D (`signoff sim signoff/mdll.toml loop --corner X -j 1` at tt, ss and ff, runs of 2026-12-26 on a copy of the project with D and its tables, KLU in the transistor runs, schematic) gave these figures.
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| closed-loop bandwidth, tail ratio | 12.26 MHz, 0.847 | 19.96 MHz, 0 (settled residue) | 12.14 MHz, 0.841 | 8 to 25 MHz |
+| model against the settling run, and against the period step | 3.5%, 5.9% | 19.4%, 9.1% | 3.4%, 3.5% | at most 20% |
+| first compared error of the settling run (model) | 339.0 ps (340.7 ps) | 79.7 ps (91.0 ps), missed | 497.4 ps (504.5 ps) | at least 100 ps |
+| lock over the last 20 cycles | 5.45 ps | 3.04 ps | 6.08 ps | at most 10 ps |
+| intervals, duty cycle | 0.77 ps, 52.75% | 0.32 ps, 52.68% | 1.90 ps, 53.16% (both missed, as on the blocks as built) | 1 ps, 47 to 53% |
+| power | 3.47 mW | 2.93 mW | 4.08 mW | at most 20 mW |
+
+At ss the settling run's first error is 79.7 ps against lock_start's 100 ps, where the blocks as built give 163 ps. The model, now following the presets, reads 91.0 ps there, and 168.5 ps with the input pole taken out of the same table (bias_trim_lag_ps at 0, model run of 2026-12-26). So the input filter itself slows the bias's return from the confirmation's vhi reading: the integrator takes 0.26 of its error a period at ss, and behind a 3.4 ns pole the six settle cycles of the acquire preset leave the line faster than at a settled vlo. D would break a row that holds on the blocks as built, so it is not in the macro.
+
+The filter is needed only with the loop closed. A switch across its resistor while a preset is set would keep the preset steps as fast as on the blocks as built and the closed loop as D's. It needs the three preset pins at the bias, a refit of the model tables, since the switch loads the filter's node, and the loop, model and crossing runs again. It is not built.
+
+The circuit as built reads 80.4 MHz at the crossing. The best figure of the four attempts there is 16.6 MHz (D), inside the row, and D misses lock_start at ss. The row is open at that crossing (bandwidth_crossing in signoff/pending).
