@@ -24,21 +24,21 @@ The control polarity holds across the design. A higher vctl gives more starve cu
 
 ## Results
 
-Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from runs of 2026-12-24 on the sampled bias with matched switch phases and a stage-gate copy, the 16-times stage with local band bits, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes: the loop bench's transistor runs (`signoff sim signoff/mdll.toml loop --corner tt,ss,ff -j 3`), the model bench's runs of `make model-params` whose tables are committed, and the loop bench's model runs on those tables, unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
+Transistor figures are from the schematic (transistor netlists with 0.15 fF of wire on each net and ideal passives scaled by the corner) and model figures from the real-number model fitted to schematic block runs at the same corner. Nothing comes from an extracted layout, because nothing analog is drawn. The run column names the bench. The figures are from runs on the sampled bias with matched switch phases and a stage-gate copy, the 16-times stage with local band bits, the pump resized for mismatch and the detector and retime with gate capacitors on their delay nodes: the model bench's runs of `make model-params` of 2026-12-24 whose tables are committed, and the loop bench's transistor, settling and model runs of 2026-12-26 on those tables (`signoff sim signoff/mdll.toml loop --corner X -j 1`), unless a row names another run. doc/datasheet.md gives each run, and doc/cases/rebuilt-blocks.md the runs behind them.
 
 Every corner takes the specification's two-run form in the loop bench, because a whole settling on transistors takes about an hour of one thread on these blocks. The settling run is an ngspice run of 80 reference cycles from the vlo preset of the corner's band, with the controller RTL in d_cosim, in which the stages (input buffers, line, replica and dummies) and the bias are behavioural, fitted by the bench's own script from the corner's committed model table (benches/behav/, dstage_fit and bias_fit), and the reference gates, tap buffers, detector, retime and pump are the transistor cells. The edge count, power, duty, intervals and the sign of every correction come from 32 to 34 reference cycles on transistors alone, started at the band's lock vctl, with a period step from 500 to 495 MHz after 18 (tt, ss) or 22 (ff) of them. The model is compared with the settling run cycle by cycle and with the transistor run over the period step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| phase error over the last 20 cycles of the settling run | 2.39 ps | 0.44 ps | 7.16 ps | at most 10 ps | loop bench, settling run (fitted line and bias) |
+| phase error over the last 20 cycles of the settling run | 2.18 ps | 0.44 ps | 7.75 ps | at most 10 ps | loop bench, settling run (fitted line and bias) |
 | phase error at the first compared edge | 428 ps | 163 ps | 476 ps | at least 100 ps | loop bench, settling run (fitted line and bias) |
 | output rising edges in each reference cycle | 9 (10 before the step and all after) | 9 (10 before the step and all after) | 9 (10 before the step and all after) | exactly 9 | loop bench, transistor run |
 | corrections against the error in the transistor run | 0 of 4 | 0 of 14 | 0 of 4 | none | loop bench, transistor run |
 | supply power in lock at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW at tt | loop bench, transistor run |
-| model against the settling run and the transistor run's period step | 14.0%, 8.2% | 3.9%, 8.0% | 13.8%, 8.6% | at most 20% each | loop bench |
-| nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps | loop bench, transistor run |
+| model against the settling run and the transistor run's period step | 6.5%, 8.3% | 5.7%, 8.0% | 4.3%, 8.5% | at most 20% each | loop bench |
+| nine output intervals, peak to peak, no mismatch | 0.77 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps | loop bench, transistor run |
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) | loop bench, transistor run |
-| closed-loop bandwidth at the loop bench's band, transistors and model | 18.2, 24.2 MHz | 23.6, 22.1 MHz | 10.4, 11.5 MHz | 8 to 25 MHz | loop bench, transistor run and its kick, and the model's kick on the committed table |
+| closed-loop bandwidth at the loop bench's band, transistors and model | 18.3, 24.2 MHz | 23.6, 22.1 MHz | 10.4, 11.5 MHz | 8 to 25 MHz | loop bench, transistor run and its kick, and the model's kick on the committed table |
 | closed-loop bandwidth at the middle band | 24.2 MHz | 15.2 MHz | 11.5 MHz | 8 to 25 MHz | model bench (model) |
 | loop gain a and the first-order estimate of the bandwidth at the middle band, from the static line slope and the pump current, without the bias's own dynamics | 0.208, 18.6 MHz | 0.141, 12.1 MHz | 0.151, 13.0 MHz | | model bench (model) |
 | relock from standby, with acquire_preset at vmid (reset value) | 34 cycles | 37 cycles | 32 cycles | at most 50 | model bench (model) |
@@ -57,9 +57,9 @@ Every corner takes the specification's two-run form in the loop bench, because a
 | logic bench | 0 failures in 467 checks | | | no failure, at least 50 checks | logic bench (model, fits of all three corners) |
 | outputs unknown after reset | 0 | | | none | Icarus reset test |
 
-The closed-loop bandwidth is measured, not computed. The loop bench runs its transistor run twice, the second time with 4 fC drawn from vctl over 100 ps in the middle of the fifth cycle. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response, and its −3 dB point is read against its own DC value with a geometric tail past the run, so it does not depend on the pump's gain. The model bench and the loop bench take the same measurement on the model. The transistor figures are from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt` and `--corner ss,ff -j 2`, schematic), the middle-band model figures from the model bench's measurement on the committed tables (run of 2026-12-25), and the crossing figures from `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md). At ss the replica carries 0.65 of a control step at once and the trim the rest over the following periods, so the response peaks in its third cycle and the transistor figure is nearly twice the first-order estimate. At tt the model reads 33% above the transistors. At ff, 0.665 V and 125 °C (band 9) the loop overshoots and rings with a period of about seven cycles, and its transfer stays within 3 dB of DC up to 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
+The closed-loop bandwidth is measured, not computed. The loop bench runs its transistor run twice, the second time with 4 fC drawn from vctl over 100 ps in the middle of the fifth cycle. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response, and its −3 dB point is read against its own DC value with a geometric tail past the run, so it does not depend on the pump's gain. The model bench and the loop bench take the same measurement on the model. The transistor figures are from the loop bench runs of 2026-12-26 (`signoff sim signoff/mdll.toml loop --corner X -j 1` at tt, ss and ff, schematic), the middle-band model figures from the model bench's measurement on the committed tables (run of 2026-12-25), and the crossing figures from `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md). At ss the replica carries 0.65 of a control step at once and the trim the rest over the following periods, so the response peaks in its third cycle and the transistor figure is nearly twice the first-order estimate. At tt the model reads 32% above the transistors. At ff, 0.665 V and 125 °C (band 9) the loop overshoots and rings with a period of about seven cycles, and its transfer stays within 3 dB of DC up to 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
 
-The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.2%, 8.0% and 8.6% at tt, ss and ff, and its settling with the ngspice settling run within 14.0%, 3.9% and 13.8% (loop bench runs of 2026-12-24, on the tables of `make model-params` of the same day, doc/datasheet.md). At tt and ff the first two compared cycles set the settling figure: the model starts its bias settled at each preset, while the fitted bias, like the transistor bias of `make lock`, is still returning from the vhi reading when acquire starts, so at tt the ngspice run starts 428 ps late against the model's 367 ps (476 against 541 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds (seed 10) against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (spec check of the clean-clone CI run of 91a64a9, 2026-12-24, and `make spacing` of the same day, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). `make crossings` ran the block benches at the five crossings and the loop bench at the three supply and temperature crossings on the present blocks (runs of 2026-12-25, schematic, doc/crossings.md): the loop holds nine edges a cycle at each, and misses the intervals row at all three and the duty cycle at ff and 125 °C, as at ff. The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
+The model's bias is a replica part, a trim stepped once a reference period and the output copy's pole to the stage gates, as in the circuit, and the model's period step agrees with the transistors' within 8.3%, 8.0% and 8.5% at tt, ss and ff, and its settling with the ngspice settling run within 6.5%, 5.7% and 4.3% (loop bench runs of 2026-12-26, on the tables of `make model-params` of 2026-12-24, doc/datasheet.md). The model settles its bias at the first preset only and follows it through the confirmation readings, as the fitted bias and the transistor bias of `make lock` do, so it starts acquire 399 ps late at tt against the ngspice run's 428 ps (490 against 476 ps at ff). A wake into a band that held lock reads it once at vhi, so the pump connects 26 cycles after the wake. Random jitter and the flow have no figure yet. The spacing bench gives 9.98 ps peak to peak at the worst of 20 mismatch seeds (seed 10) against 15 ps at the table's middle band 9, and 0.92 ps with no mismatch (spec check of the clean-clone CI run of 91a64a9, 2026-12-24, and `make spacing` of the same day, schematic, doc/cases/spacing.md). The static phase error is the worst of 20 mismatch seeds at ss, 13.30 ps against 10 ps on the present blocks, where the former draw gave 8.18 ps (pfdcp bench, runs of 2026-12-24, schematic, doc/cases/pfdcp-mismatch.md). The detector's reset and the window delay each charge the gate of a 24-fin nmos, so their rows hold at tt, ss and ff with the wire at 0.15 and at 0.3 fF (doc/cases/delays-wire.md). `make crossings` ran the block benches at the five crossings and the loop bench at the three supply and temperature crossings on the present blocks (runs of 2026-12-25, schematic, doc/crossings.md): the loop holds nine edges a cycle at each, and misses the intervals row at all three and the duty cycle at ff and 125 °C, as at ff. The bias bench's figures come from its runs of 2026-12-24 (`signoff sim signoff/mdll.toml bias --corner tt,ss,ff -j 2`, doc/cases/bias.md).
 
 The lock transient at tt (schematic, controller RTL co-simulated) is drawn in doc/figures/lock_tt.png, made by tools/plot_lock.py from the per-cycle file of the whole settling on transistors (`make lock`, run of 2026-12-24 on bb65278, the present blocks, outside CI). It started 426 ps from lock, searched for 22 cycles, acquired for 30, locked in band 9 and held within 0.79 ps over its last 20 cycles with intervals of 0.74 ps, and the model agrees with it within 13.6% on the settling and 7.9% on the period step.
 
@@ -80,7 +80,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and its Veril
 
 ## Status
 
-The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. Its bandwidth of 12.1 to 18.6 MHz there is the first-order estimate from the static line slope and the pump current, which leaves out the bias's own dynamics, and at ss the loop's closed-loop response is faster than this estimate. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.2, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C; at ff, 0.665 V and 125 °C it rings and reads 80.4 MHz, over the row. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
+The whole macro is transistor circuits. The bias is the sampled V-to-I of the plan's Design choice 3: no switched capacitor touches a node that reaches the stage gates. Every device that sets the stage delay has 16 times the first cut's fins, and the banks use transmission gates whose off capacitors are tied to the node's idle level. In the loop bench's two-run form the transistors hold nine edges a cycle at tt, ss and ff through a period step and correct every error in the right direction, and the model settles within 1.8 ps from the vlo preset. The bias drives the stage gates through a matched output copy with 2 pF on each bias node, apart from the trim's own diode, and the nine intervals spread by under 1 ps at tt and ss with no mismatch. The model's bias is a replica, a trim stepped once a reference period and the output copy's pole, and the model follows the transistors' period step within 9% at every corner. The model bench's band scan covers 2.7 to 4.5 GHz at every corner with bands that step by at most 5.98% and span at least 1.19 (about ±8.8% at ss, ±14% at tt). The pump ratio falls with the band group, which holds the loop gain between 0.14 and 0.21 at the middle bands. Its bandwidth of 12.1 to 18.6 MHz there is the first-order estimate from the static line slope and the pump current, which leaves out the bias's own dynamics, and at ss the loop's closed-loop response is faster than this estimate. The closed-loop bandwidth, read from the line delay's answer to 4 fC drawn from vctl in lock against the same run without it, is 18.3, 23.6 and 10.4 MHz on transistors at tt, ss and ff, and 15.0 and 11.5 MHz at ss and −40 °C and at ff, 0.735 V and 125 °C; at ff, 0.665 V and 125 °C it rings and reads 80.4 MHz, over the row. The model relocks within 37 cycles at every corner, and the bias wakes within 10 cycles at every corner. The real-number model closes the controller's loops in the logic bench, which searches at 300 and 500 MHz with the fits of all three corners and covers standby, wake, loss of lock, overrides and a calibration that can't succeed. The controller RTL also runs inside the whole transistor settling (`make lock`) and the search runs on transistors (`make -j 2 search`) through ngspice's d_cosim and Verilator, outside CI.
 
 Several figures are still open, and every one stands in `signoff/pending` with its reason, so `signoff run` ends in SIGNOFF OPEN and the design is not signed off:
 - The nine output intervals spread by 1.90 ps at ff with no mismatch against 1 ps, after three recorded attempts (doc/failures/intervals-gate-kicks.md).

@@ -74,50 +74,50 @@ Start-up follows the table from reset. The search makes two binary searches on t
 
 ## Performance
 
-Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`). The settling figures come from the bench's ngspice settling runs of 2026-12-24 (`signoff sim signoff/mdll.toml loop --corner X -j 1`, tt on 6742a7d, ss on bab38f0 and ff on c6b9420, which differ only in the settling deck's operating-point limits), the transistor figures from the transistor runs of the same bench (the same figures as the runs of 4121e38, whose blocks are the present ones), and the model figures from the bench's model runs on the tables of `make model-params` of 2026-12-24. The settling run is 80 reference cycles from the vlo preset of the band, with the controller RTL in d_cosim and the band override on. Its stages (input buffers, line, replica and dummies) and its bias are behavioural, fitted by the bench's own script from the corner's committed table (benches/behav/README.md): each stage takes its delay from the band's fit against the starve current, and the bias forms the replica part, the once-a-period trim and the output pole of the model. The reference gates, tap buffers, detector, retime, pump and the bias's ladder and pump mirror are transistors, and every behavioural node reaches a transistor cell through two kit inverters. The combiner and output buffer are left out, and each tap output carries the gate load of one combiner input. bias_en is held high by the bench from the start, as the model starts its bias settled. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz. The model is compared with the settling run cycle by cycle and with the transistor run over the period step, each after its own pre-step mean is removed, and step_error_pct is the larger. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
+Every corner takes the specification's two-run form in the loop bench (`signoff sim signoff/mdll.toml loop --corner X`). Every figure of the table comes from the bench's runs of 2026-12-26 (`signoff sim signoff/mdll.toml loop --corner X -j 1` at tt, ss and ff on the tree of 78ce610, schematic for the transistor runs, behavioural and schematic for the settling runs), on the tables of `make model-params` of 2026-12-24 that are committed. The settling deck then gave the detector's and retime's latches their idle state, and the model settled its bias at the first preset only (doc/failures/settling-fit-start.md, model/README.md), so the settling figures differ from those of the runs of 2026-12-24, where the model started settled at each preset and the deck left the latches to the solver (14.0%, 3.9% and 13.8% against the settling run then). The transistor runs take KLU, and gave the figures of the sparse solver's runs of 2026-12-25 within 0.03 ps, 0.01 mW and 0.01 points. The settling run is 80 reference cycles from the vlo preset of the band, with the controller RTL in d_cosim and the band override on. Its stages (input buffers, line, replica and dummies) and its bias are behavioural, fitted by the bench's own script from the corner's committed table (benches/behav/README.md): each stage takes its delay from the band's fit against the starve current, and the bias forms the replica part, the once-a-period trim and the output pole of the model. The reference gates, tap buffers, detector, retime, pump and the bias's ladder and pump mirror are transistors, and every behavioural node reaches a transistor cell through two kit inverters. The combiner and output buffer are left out, and each tap output carries the gate load of one combiner input. bias_en is held high by the bench from the start, as the model starts its bias settled. The transistor run is the whole macro without the logic, at a 2 ps step (gear at tt and ff, trap at ss) with a 1e-16 C charge tolerance. Its pins are set as in acquire, the line and pump from the first low phase and the detector one cycle later, and it starts at the band's lock vctl from the line's delay over the control range (the model bench's stair of that band, kept in the model table as loop_lock_vctl, which the model_table row holds to the same spec check's fit), with the bias settled there by a 16-cycle pre-run in which a bench source holds vctl through 200 Ω. After 18 compared cycles at tt and ss and 22 at ff the reference period steps from 500 to 495 MHz. The model is compared with the settling run cycle by cycle and with the transistor run over the period step, each after its own pre-step mean is removed, and step_error_pct is the larger. The lock figures of the transistor run are taken over the 10 cycles before the step, the edge count over those and every cycle after it, and the sign of every correction outside 2 ps is judged through the step. The reference is 500 MHz at 40% duty through 200 Ω with 40 ps edges, and the output drives 100 fF.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | band held | 9 | 2 | 13 |  |
-| settling run (fitted line and bias): first error, largest error over the last 20 cycles | 428 ps, 2.39 ps | 163 ps, 0.44 ps | 476 ps, 7.16 ps | at least 100 ps, at most 10 ps |
-| model's own settling: first error, largest error over its last 20 cycles | 367 ps, 1.71 ps | 167 ps, 1.51 ps | 541 ps, 1.08 ps |  |
-| compared cycles of the settling run, and cycles until the error stays within 5 ps | 50, 20 | 50, 12 | 50, 36 |  |
+| settling run (fitted line and bias): first error, largest error over the last 20 cycles | 428 ps, 2.18 ps | 163 ps, 0.44 ps | 476 ps, 7.75 ps | at least 100 ps, at most 10 ps |
+| model's own settling: first error, largest error over its last 20 cycles | 399 ps, 1.71 ps | 152 ps, 1.51 ps | 490 ps, 1.08 ps |  |
+| compared cycles of the settling run, and cycles until the error stays within 5 ps | 50, 22 | 50, 12 | 50, 34 |  |
 | transistor run: start vctl | 0.388 V | 0.334 V | 0.422 V |  |
 | first phase error, and the last before the step | -1.79 ps, -0.79 ps | -5.08 ps, -0.47 ps | 1.31 ps, -0.81 ps |  |
-| largest error over the 10 cycles before the step | 0.96 ps | 1.68 ps | 0.93 ps |  |
+| largest error over the 10 cycles before the step | 0.99 ps | 1.68 ps | 0.93 ps |  |
 | drift over the cycles before the step | 0.02 ps a cycle | 0.09 ps a cycle | -0.02 ps a cycle |  |
 | first error after the step, less the pre-step mean | -19.9 ps | -19.9 ps | -19.7 ps |  |
-| model against the settling run | 14.0% | 3.9% | 13.8% | at most 20% |
-| model against transistors, period step | 8.2% | 8.0% | 8.6% | at most 20% |
+| model against the settling run | 6.5% | 5.7% | 4.3% | at most 20% |
+| model against transistors, period step | 8.3% | 8.0% | 8.5% | at most 20% |
 | corrections against the error (outside 2 ps) | 0 of 4 | 0 of 14 | 0 of 4 | none |
 | output rising edges in each reference cycle, before and after the step | 9 | 9 | 9 | exactly 9 |
 | supply power at 4.5 GHz into 100 fF | 3.53 mW | 2.93 mW | 4.08 mW | at most 20 mW |
 | output duty cycle | 52.75% | 52.72% | 53.16% (missed) | 47 to 53% (stretch) |
-| nine output intervals, peak to peak, no mismatch | 0.76 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps |
-| closed-loop bandwidth on transistors, and the tail's ratio a cycle | 18.2 MHz, 0.835 | 23.6 MHz, 0.846 | 10.4 MHz, 0.890 | 8 to 25 MHz |
+| nine output intervals, peak to peak, no mismatch | 0.77 ps | 0.47 ps | 1.90 ps (missed) | at most 1 ps |
+| closed-loop bandwidth on transistors, and the tail's ratio a cycle | 18.3 MHz, 0.837 | 23.6 MHz, 0.846 | 10.4 MHz, 0.901 | 8 to 25 MHz |
 | closed-loop bandwidth of the model at the same band | 24.2 MHz | 22.1 MHz | 11.5 MHz |  |
-| CPU time of the bias pre-run, the transistor run, its kick and the settling run | 345 s, 1379 s, 1380 s, 978 s | 398 s, 1119 s, 1117 s, 1057 s | 425 s, 1951 s, 2011 s, 1355 s |  |
+| CPU time of the bias pre-run, the transistor run, its kick and the settling run | 388 s, 1386 s, 1402 s, 1256 s | 384 s, 1065 s, 1052 s, 1065 s | 400 s, 1714 s, 1685 s, 1373 s |  |
 
-The closed-loop bandwidth rows come from the loop bench runs of 2026-12-25 (`signoff sim signoff/mdll.toml loop --corner tt -j 1` and `--corner ss,ff -j 2` on b0fc885, schematic), which also gave every other transistor figure of the table within 0.01 ps, 0.01 mW and 0.01 points, and the CPU times above. The transistor run is made twice from the same bias state, the second time with 4 fC drawn from vctl by a bench current source of 40 µA for 100 ps in the middle of the cycle after the fifth reference edge. The first run carries the same source at zero, so both take the same time steps up to the kick, and their line delays agree to 0.000 ps before it. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response from the detector input to the line delay. Both runs cross the period step, which the difference removes. The transfer of the response is read against its own DC value, so the pump's gain drops out, and the response is continued past the run by a geometric tail whose ratio comes from the last twelve cycles (a tail that has crossed zero and holds under 5% of the response adds nothing). The model takes the same kick on the committed table at the same band (the kick scenario of model/README.md). At the crossings `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md) holds the band that the search picks there and reads 15.0 MHz at ss and −40 °C (band 4, tail 0.846) and 11.5 MHz at ff, 0.735 V and 125 °C (band 12, tail 0.853). At ff, 0.665 V and 125 °C (band 9) the response overshoots and rings with a period of about seven cycles, and the transfer is −2.7 dB at 25 MHz and dips to −2.9 dB at 34 MHz before it crosses −3 dB at 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
+The closed-loop bandwidth rows come from the same loop bench runs of 2026-12-26, whose responses agree with those of the sparse solver's runs of 2026-12-25 within 0.03 ps a cycle (18.2, 23.6 and 10.4 MHz then). The transistor run is made twice from the same bias state, the second time with 4 fC drawn from vctl by a bench current source of 40 µA for 100 ps in the middle of the cycle after the fifth reference edge. The first run carries the same source at zero, so both take the same time steps up to the kick, and their line delays agree to 0.000 ps before it. The difference of the line delay P9 − P0 − T of the two runs, cycle by cycle, is the closed loop's impulse response from the detector input to the line delay. Both runs cross the period step, which the difference removes. The transfer of the response is read against its own DC value, so the pump's gain drops out, and the response is continued past the run by a geometric tail whose ratio comes from the last twelve cycles (a tail that has crossed zero and holds under 5% of the response adds nothing). The model takes the same kick on the committed table at the same band (the kick scenario of model/README.md). At the crossings `make crossings` (runs of 2026-12-25, schematic, doc/crossings.md) holds the band that the search picks there and reads 15.0 MHz at ss and −40 °C (band 4, tail 0.846) and 11.5 MHz at ff, 0.735 V and 125 °C (band 12, tail 0.853). At ff, 0.665 V and 125 °C (band 9) the response overshoots and rings with a period of about seven cycles, and the transfer is −2.7 dB at 25 MHz and dips to −2.9 dB at 34 MHz before it crosses −3 dB at 80.4 MHz, over the row (doc/failures/loop-bandwidth-estimate.md).
 
 | Line delay change after the kick, ps | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.65 | 7.42 | 8.44 | 6.45 | 3.82 | 1.88 | 0.95 | 0.70 | 0.78 | 0.93 | 0.91 |
-| ss | 0.34 | 2.47 | 4.02 | 4.40 | 4.05 | 3.38 | 2.63 | 1.94 | 1.36 | 0.93 | 0.61 |
-| ff | 4.82 | 15.77 | 14.18 | 8.24 | 3.82 | 2.56 | 2.94 | 3.42 | 3.41 | 2.88 | 2.36 |
+| tt | 1.65 | 7.42 | 8.44 | 6.45 | 3.83 | 1.87 | 0.94 | 0.70 | 0.78 | 0.92 | 0.91 |
+| ss | 0.34 | 2.47 | 4.02 | 4.40 | 4.05 | 3.38 | 2.63 | 1.94 | 1.36 | 0.92 | 0.61 |
+| ff | 4.82 | 15.77 | 14.17 | 8.25 | 3.83 | 2.57 | 2.93 | 3.44 | 3.43 | 2.85 | 2.33 |
 | ss, −40 °C | 0.69 | 3.56 | 5.09 | 5.27 | 4.76 | 4.00 | 3.23 | 2.56 | 2.02 | 1.59 | 1.26 |
 | ff, 0.735 V, 125 °C | 3.57 | 14.50 | 14.07 | 8.43 | 3.84 | 1.91 | 1.83 | 2.26 | 2.53 | 2.35 | 2.05 |
 | ff, 0.665 V, 125 °C | 3.18 | 14.53 | 14.52 | 7.46 | 0.67 | −2.18 | −1.39 | 0.78 | 2.22 | 2.17 | 1.26 |
 
 | Corner | Nine output intervals in lock |
 |---|---|
-| tt | 222.00, 222.31, 221.87, 221.98, 222.30, 222.62, 222.39, 221.89, 222.64 ps |
-| ss | 222.11, 222.22, 222.10, 222.11, 222.22, 222.33, 222.30, 222.07, 222.54 ps |
-| ff | 221.91, 222.44, 221.52, 221.94, 222.65, 223.25, 222.68, 221.34, 222.21 ps |
+| tt | 222.01, 222.31, 221.87, 221.99, 222.30, 222.60, 222.39, 221.89, 222.64 ps |
+| ss | 222.11, 222.22, 222.10, 222.11, 222.22, 222.33, 222.30, 222.07, 222.53 ps |
+| ff | 221.91, 222.44, 221.52, 221.94, 222.65, 223.24, 222.68, 221.34, 222.21 ps |
 
 The band held at ss is the loop bench's own, band 2, where the model bench's scan on the present stage now puts T in the middle of band 3. The model settles to 1.08 to 1.71 ps where it settled to 0.16 to 0.43 ps on the former pump. The resized pump's sink is two fins narrower than its replica so that equal short pulses carry equal charge (doc/failures/cp-drain-capacitance.md), and its DC down current at the lock point is about 4% below the up current in the pump runs that the model is fitted on (101 against 97 µA at tt), so the model holds a small static offset that the transistor run does not show in the same way.
 
-At tt the first two compared cycles set the settling run's agreement. The confirmation reading at vlo before acquire reads 370.0 ps in ngspice against 367.0 ps in the model, but when acquire starts, after the reading at vhi, the fitted bias still carries 13.80 µA against its settled 14.05 µA, because the trim follows the return from vhi a period at a time, so the line starts 427.6 ps late, as the whole settling on transistors of `make lock` (426 ps) does. The model starts its bias settled at each preset until the pump is first enabled, and starts at 366.9 ps. From the third compared cycle on the two agree within 6.9 ps, and from the seventh within 2.0 ps. At ff the loop is still settling over the last 20 of the 50 compared cycles in ngspice and in the model alike (6.0 ps and 4.8 ps at the 33rd), so the 7.16 ps there is the tail of the settling, which a run of about 100 cycles would take past the plan's 25 minutes. With the model's pump currents doubled in a scratch copy of the tt table, the model's runs against the same tt settling and transistor runs read 35.0% on the settling and 44.7% on the period step, so the comparison catches a pump off by a factor of two.
+At tt, when acquire starts after the confirmation's reading at vhi, the fitted bias is still coming back from vhi, because the trim follows the return a period at a time, so the line starts 427.6 ps late, as the whole settling on transistors of `make lock` (426 ps) does. The model follows its bias through every preset after the first and starts at 399.0 ps, where it started at 366.9 ps while it settled its bias at each preset. The first two compared cycles differ by 28.5 and 17.1 ps; from the third on the two agree within 7.5 ps, and from the seventh within 2.5 ps. At ss the model starts at 152.2 ps against 162.6 ps, and at ff at 490.4 ps against 475.5 ps. At ff the loop is still settling over the last 20 of the 50 compared cycles in ngspice and in the model alike (5.2 ps and 4.8 ps at the 33rd), so the 7.75 ps there is the tail of the settling, which a run of about 100 cycles would take past the plan's 25 minutes. With the model's pump currents doubled in a scratch copy of the tt table, the model's runs against the tt settling and transistor runs of 2026-12-24 read 35.0% on the settling and 44.7% on the period step, so the comparison catches a pump off by a factor of two.
 
 With the reference at 60% duty at tt (`signoff sim benches/search.toml loop_duty60 --corner tt`, outside CI) the bench stopped on b564250, because the settling deck's operating-point limits, then set at every corner, left its operating point unsolved. The figures below are pieced from the settling run rerun alone on 52c337d and the transistor run of the stopped bench, measured by the bench's own steps (runs of 2026-12-24, behavioural and schematic). The model drives its reference at 40% duty in both.
 
@@ -129,7 +129,7 @@ With the reference at 60% duty at tt (`signoff sim benches/search.toml loop_duty
 | output duty cycle, supply power | 52.75%, 3.53 mW | 52.75%, 3.53 mW |
 | output edges a cycle, corrections against the error | 9, 0 of 4 | 9, 0 of 7 |
 
-The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.2%, 8.0% and 8.6%. With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.76, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
+The model's bias follows the sampled circuit: a replica part that follows vctl through one pole, a trim stepped once a reference period toward C_s·f_ref·vctl, and the output copy's pole between the trim's diode and the stage gates (model/README.md). A period step leaves vctl and the replica alone, so it reaches the model's line only after the first long period, as on transistors. After the step at tt the transistors corrected 2.5, 8.0 and 7.1 ps in the first three cycles. Without the output pole the model corrected 6.9, 7.5 and 4.6 ps, and the period step read 20.7%, 13.1% and 18.3% at tt, ss and ff (doc/failures/model-output-copy-pole.md). With it the fitted pole is 354, 478 and 254 ps and the period step agrees within 8.3%, 8.0% and 8.5% (loop bench runs of 2026-12-26). With the former two-pole fit of the bias the period step missed at tt and ff by 39.0% and 54.8%. The intervals spread by 0.77, 0.47 and 1.90 ps with no mismatch, against 2.27, 1.14 and 4.58 ps before the stage-gate copy and the local band bits and 4.96, 3.66 and 26.7 ps on the former bias. The rest at ff, with stage 6 long and stage 8 short, is not traced (doc/failures/intervals-gate-kicks.md).
 
 The whole settling on transistors at tt on the present blocks (`make lock`, that is `signoff sim benches/search.toml lock --corner tt -j 1`, run of 2026-12-24 on bb65278, schematic, with the controller RTL co-simulated; the run on the tree of 4121e38 of the same blocks gave the same figures) started 426 ps from lock in band 9, searched for 22 cycles, acquired for 30 and was locked for 28. Over its last 20 cycles the phase error stayed within 0.79 ps, with nine output edges in every cycle, 3.53 mW, a duty cycle of 52.76% and intervals spreading by 0.74 ps. Against the model with the output pole on the tables of 2026-12-24 it agrees within 13.6% on the settling and 7.9% on the period step (the model runs of the bench's agreement on that run's recorded errors; the model without the pole gave 13.7% and 18.2%). The settling run took 3491 s of one thread and the step run 2730 s, so the whole settling stays outside CI. Its first error after the period step, less the pre-step mean, was -19.4 ps. The run on the tree of e974e3f, before the stage-gate copy, held 0.83 ps with intervals of 2.24 ps. Before that, the run on the former pump groups, with band 11 held, searched for 22 cycles, acquired for 45 and was locked for 13. It held 16.5 ps over its last 20 cycles at a loop gain of 0.109 (loop bench run of 2026-12-23, doc/cases/rebuilt-blocks.md).
 
