@@ -213,8 +213,8 @@ def write_bias_deck(corner, folder, vctl=None):
         *(f"Vs_{name} s_{name} 0 pwl(0 0 100p {value:g})" for name, value in level.items()),
         *band_sources(corner),
         # the corner's method and the lock runs' charge tolerance: at ff and a 2 ps step, trap
-        # with the default tolerance stopped at 1.84 ns on node ref. KLU, as in every loop run,
-        # for its shorter solve on the whole macro
+        # with the default tolerance stopped at 1.84 ns on node ref. KLU, as in the transistor
+        # runs without the logic (doc/failures/ci-spacing-time.md)
         f".option method={corner.method} rshunt=1e9 chgtol=1e-16 klu",
         ".control",
         # only the last cycle is kept, which is all the seed and the drift check need
@@ -267,8 +267,10 @@ def write_lock_deck(corner, run, library, edges, state):
                    cosim.bridge_lines(corner.vdd, library), edges, state, PROBES.values())
 
 
-def write_run_deck(corner, path, title, controls, edges, state, probes):
-    # the macro from a settled bias state, under the given control sources
+def write_run_deck(corner, path, title, controls, edges, state, probes, klu=False):
+    # the macro from a settled bias state, under the given control sources. KLU only in the runs
+    # without the logic: the settling run's operating point on the fitted blocks failed with it,
+    # and the lock runs with the logic have not been run with it (doc/failures/ci-spacing-time.md)
     stop = edges[-1] + 0.7 / corner.fref
     lines = deck_head(corner, title)
     lines += [
@@ -280,7 +282,7 @@ def write_run_deck(corner, path, title, controls, edges, state, probes):
         # a tighter charge tolerance than the default 1e-14 C, since on the default the solver
         # failed at a reference breakpoint with the sampled bias settled and stopped on its
         # time step (doc/failures/loop-bias-edge-stall.md)
-        f".option method={corner.method} rshunt=1e9 chgtol=1e-16 klu",
+        f".option method={corner.method} rshunt=1e9 chgtol=1e-16{' klu' if klu else ''}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -528,7 +530,8 @@ def kick_source(edges, charge):
 def write_check_deck(corner, run, edges, state, charge=0.0):
     source, _ = kick_source(edges, charge)
     write_run_deck(corner, run.folder / "check.sp", "* mdll on transistors alone, started in lock",
-                   check_sources(corner) + [source], edges, state, (PROBES[key] for key in CHECK_PROBES))
+                   check_sources(corner) + [source], edges, state, (PROBES[key] for key in CHECK_PROBES),
+                   klu=True)
 
 
 CHECK_PROBES = ["ref_clk", "ref", "fb", "out", "p0", "p9", "vctl", "vbn", "vbp", "supply"]
