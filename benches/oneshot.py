@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from mdllmeas.oneshot import read_signs  # noqa: E402
 from mdllmeas.record import MeasureError, read_record  # noqa: E402
-from mdllbench import blocks, fit, model  # noqa: E402
+from mdllbench import fit, model  # noqa: E402
 from mdllbench.blocks import BenchError  # noqa: E402
 
 # the line's delay of every code comes from the committed model table of the corner, the fits of
@@ -431,8 +431,7 @@ def simulate(folder, deck, output):
     # returns the run's own CPU seconds
     log_path = folder / deck.replace(".sp", ".log")
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["nice", "-n", str(blocks.WAITING_NICE), "ngspice", "-b", deck], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")

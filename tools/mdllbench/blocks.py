@@ -36,10 +36,10 @@ BLOCK_RUNS = threading.BoundedSemaphore(4)
 # once, the model benches were the last to end at that niceness, 12 to 21 minutes after the
 # rest (doc/failures/ci-spacing-time.md), and they now share the cores at 0
 BLOCK_NICE = 0
-# niceness of the runs that can wait: the mismatch seeds of the spacing and pfdcp benches and the
-# one-shot readings, many short runs each. The loop bench's chain of its bias run and its two
-# transistor runs shared the cores with them at 0 and ended last in the spec check, 7 minutes
-# inside its limit (doc/failures/ci-spacing-time.md)
+# niceness of the runs that can wait: the mismatch seeds of the spacing and pfdcp benches, many
+# short runs each. The loop bench's chain of its bias run and its two transistor runs shared the
+# cores with them at 0 and ended last in the spec check, 7 minutes inside its limit. The one-shot
+# readings, a chain of four runs a corner, stay at 0 (doc/failures/ci-spacing-time.md)
 WAITING_NICE = 10
 
 
