@@ -74,7 +74,7 @@ Two commands on a fresh machine, from the project root:
 | `make lock` | the whole settling on transistors at the typical corner with the controller RTL co-simulated, and the model against it (`signoff sim benches/search.toml lock --corner tt`, about two hours of two threads, outside CI) |
 | `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs sixteen benches at a time on the eight cores (6553 s for the whole clean-clone `.ci/run` of 9812339 of 2026-12-26, which ended in SIGNOFF OPEN with every failure on the pending list; 6072 s for that of f955897; past the plan's 90 minutes). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`. The line bench is outside CI, because the range rows read the model bench's own band scan. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and the loop bench at the supply and temperature crossings, and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt, `make oneshot CORNER=ss` the one-shot sign readings on the short reading deck (both also in the spec check), `make stage CORNER=ss` the one-stage band-order bench, `make pump-seeds CORNER=ss` the pump ratio under 20 mismatch seeds (outside CI), and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
+`.ci/run` installs what these use (make and patch from Debian, numpy, scipy, matplotlib and pytest from PyPI), checks for ngspice, Verilator, Icarus, Yosys, signoff and the ASAP7 model, and runs `make test`, whose spec check runs sixteen benches at a time on the eight cores, the mismatch seeds of the spacing and pfdcp benches at niceness 10 (6038 s for the whole clean-clone `.ci/run` of 78ce610 of 2026-12-26, which ended in SIGNOFF OPEN with every failure on the pending list; the landing run of a842be7 exited 2 after 7034 s; past the plan's 90 minutes). One bench at one corner runs with `make line CORNER=ss`, `make model CORNER=ss`, `make pfdcp CORNER=ss` or `make loop`. The line bench is outside CI, because the range rows read the model bench's own band scan. `make logic` runs the controller's bench around the model, `make rtl-lint` and `make rtl-synth` lint and synthesise the controller, `make model-params` refits the committed model tables at tt, ss and ff, and `make crossings` runs the block benches at the crossings and the loop bench at the supply and temperature crossings, and writes doc/crossings.md. `make spacing` runs the fixed-seed mismatch bench at tt, `make oneshot CORNER=ss` the one-shot sign readings on the short reading deck (both also in the spec check), `make stage CORNER=ss` the one-stage band-order bench, `make pump-seeds CORNER=ss` the pump ratio under 20 mismatch seeds (outside CI), and `make -j 2 search` the two search runs on transistors at tt (300 and 500 MHz, band override off, one to two hours each), which CI does not run.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog, Yosys with read_slang, the ASAP7 PDK under `$PDK_ROOT` with its BSIM-CMG OSDI model, Python 3.11, and `signoff`, the sign-off command installed on the design machines. signoff judges every bench against the locked limits in `signoff/mdll.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`, which CI prints, and the design is not signed off.
 

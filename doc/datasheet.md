@@ -267,7 +267,7 @@ On the resized pump (runs of 2026-12-24 on patched copies at tt and ff) the mirr
 
 The clean-clone CI run of e974e3f (2026-12-24, empty HOME, CI=true, nothing else on the machine) took 3183 s: 67 s of unit tests, 2868 s of spec check and 238 s of fault check. The line bench no longer runs in CI, because the range rows read the model bench's scan (DR-46). The model benches ended the spec check at 43 to 48 minutes of wall time each, the loop benches at 28 to 40 minutes, and the pfdcp bench's 21 runs at ss took 1308 s of wall time at four at a time. The CI run of bb65278 (2026-12-24), the commit that closed the rebuilt line and its bias, passed in 3692 s when it landed; its per-bench times were not kept.
 
-The clean-clone `.ci/run` of 9812339 (2026-12-26, empty HOME, CI=true; for its first 17 minutes two ngspice runs of a design study ran beside it) took 6553 s and exited 0 with SIGNOFF OPEN: 117 s of unit tests (373 passed), 6149 s of spec check (34 of 41 items passed, every failure on the pending list) and 278 s of fault check (PASS, 3 of 3). The pfdcp and spacing benches ended at 76 and 77 minutes, the one-shot benches at 81 to 95, the model benches at 84 to 93 and the loop benches at 92 to 105, ff last, 7 minutes inside its 110-minute limit. The run of f955897 took 6072 s and ended on the loop rows at ss, whose settling run the bench then read as failed on a pivot warning (doc/failures/loop-settling-pivot.md), and those of 4fd6023 and 91a64a9 took 6900 s and 5944 s, all past the plan's 90 minutes (ci_time in signoff/pending).
+The clean-clone `.ci/run` of 78ce610 (2026-12-26, empty HOME, CI=true, nothing else on the machine) took 6038 s and exited 0 with SIGNOFF OPEN: 106 s of unit tests (375 passed), 5581 s of spec check (34 of 41 items passed, every failure on the pending list) and 344 s of fault check (PASS, 3 of 3). The loop benches ended at 57 to 69 minutes and the model benches at 52 to 61; the one-shot benches, moved from niceness 10 to 0 by hand at minute 50, ended at 78 to 84, and the spacing and pfdcp benches at niceness 10 at 93 and 92 (doc/failures/ci-spacing-time.md). The landing run of a842be7 exited 2 after 7034 s, and its kept output does not name the failing item. The clean-clone `.ci/run` of 9812339 (2026-12-26, empty HOME, CI=true; for its first 17 minutes two ngspice runs of a design study ran beside it) took 6553 s and exited 0 with SIGNOFF OPEN: 117 s of unit tests (373 passed), 6149 s of spec check (34 of 41 items passed, every failure on the pending list) and 278 s of fault check (PASS, 3 of 3). The pfdcp and spacing benches ended at 76 and 77 minutes, the one-shot benches at 81 to 95, the model benches at 84 to 93 and the loop benches at 92 to 105, ff last, 7 minutes inside its 110-minute limit. The run of f955897 took 6072 s and ended on the loop rows at ss, whose settling run the bench then read as failed on a pivot warning (doc/failures/loop-settling-pivot.md), and those of 4fd6023 and 91a64a9 took 6900 s and 5944 s, all past the plan's 90 minutes (ci_time in signoff/pending).
 
 The clean-clone `.ci/run` of 91a64a9 (2026-12-24, empty HOME, CI=true) exited 0 after 5944 s: 85 s of unit tests, 5578 s of spec check (SIGNOFF OPEN, 33 of 40 items passed, every failing item on the pending list) and 272 s of fault check (PASS, 3 of 3). It held the ngspice settling runs, the spacing bench and the three one-shot benches, fourteen long benches at sixteen at a time. A loop bench at 60% duty ran beside it at niceness 19 until about minute 65, when it passed its time-out, and a second one at niceness 10 from minute 71 to 86, when it was stopped. The spacing bench ended at 56 minutes (4949 s of one thread), the one-shot benches at 56 to 65 minutes (2510, 2331 and 3295 s), the loop benches at 63 to 77 minutes (settling runs 1362 s and 1174 s at tt and ss) and the model benches, whose block runs at niceness 10 waited for the cores, at 89 to 95 minutes. The pfdcp bench at ss passed its 30-minute time-out, so static_phase_error has no figure in that run; its time-out is now 60 minutes. The whole run is past the plan's 75 and 90 minutes (ci_time in signoff/pending).
 

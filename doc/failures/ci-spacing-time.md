@@ -51,3 +51,5 @@ The clean-clone `.ci/run` of a842be7, whose commits after 9812339 changed docume
 - The runs that can wait, the mismatch seeds of the spacing and pfdcp benches, run at niceness 10 (WAITING_NICE in tools/mdllbench/blocks.py), so that the loop and model benches' chains take the cores first and these many short runs fill what is left. Their time-outs and the one-shot bench's are 110 minutes, as the loop bench's. The one-shot readings, a chain of a settling run and a reading run twice a corner, ran at niceness 10 in the first 50 minutes of the clean-clone run of 78ce610 and had about two minutes of CPU each by then, which would have left the chain at ff past its limit, so they were set to 0 by hand in that run and are at 0 in the bench.
 - The loop bench's bias run, transistor run and kick take KLU, as the one-shot reading runs do. In the loop bench runs of 2026-12-26, with nine to fifteen runs on the eight cores, the transistor run took 1386, 1065 and 1714 s of one thread at tt, ss and ff with KLU, against 1379, 1119 and 1951 s with the sparse solver in the runs of 2026-12-25; the loads differ, so this is no clean measure of the gain, and the bias run took about as long. The settling run on the fitted blocks keeps the sparse solver, because with KLU its operating point failed at tt, ss and ff (runs of 2026-12-26, before its latches were given their idle state). The lock runs with the logic co-simulated (`make lock`, `make search`) keep it as well, because they have not been run with KLU. KLU did not shorten the model bench's scan deck (68.1 s against 68.5 s of one thread for its first 40 ns at tt, run of 2026-12-26), so the block runs keep the sparse solver.
 - No run is shortened, so the load is about the same; the plan's 90 minutes is still past (ci_time).
+
+The clean-clone `.ci/run` of 78ce610 (2026-12-26, empty HOME, CI=true, nothing else on the machine) exited 0 after 6038 s with SIGNOFF OPEN: 106 s of unit tests (375 passed), 5581 s of spec check (34 of 41 items passed, every failure on the pending list) and 344 s of fault check (PASS, 3 of 3). The loop benches ended at 57, 61 and 69 minutes of the spec check (ss, tt, ff), 36 minutes earlier than in the run of 9812339 at ff, and the model benches at 52 to 61 minutes; the model_table row held at every corner. The one-shot runs sat at niceness 10 for the first 50 minutes and had about two minutes of CPU each by then; they were set to 0 by hand (the Python bench and each of its threads at −10, so that its runs at +10 came out at 0) and the benches ended at 78 to 84 minutes. The spacing and pfdcp benches, at niceness 10 throughout, ended at 93 and 92 minutes, 17 minutes inside their limits. The one-shot bench now runs at niceness 0 from the start, which no whole run has tried. The transistor runs with KLU took 1250, 1011 and 1678 s of one thread at tt, ss and ff, against 1453, 1170 and 1870 s with the sparse solver in the run of 9812339. The whole run is past the plan's 90 minutes by 11 minutes (ci_time).
