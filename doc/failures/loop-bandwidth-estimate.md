@@ -81,6 +81,6 @@ Two fixes followed, and both are in the project now. The model settles its bias 
 
 At ss the settling run's first error is 79.7 ps against lock_start's 100 ps, where the blocks as built give 163 ps. The model, now following the presets, reads 91.0 ps there, and 168.5 ps with the input pole taken out of the same table (bias_trim_lag_ps at 0, model run of 2026-12-26). So the input filter itself slows the bias's return from the confirmation's vhi reading: the integrator takes 0.26 of its error a period at ss, and behind a 3.4 ns pole the six settle cycles of the acquire preset leave the line faster than at a settled vlo. D would break a row that holds on the blocks as built, so it is not in the macro.
 
-The filter is needed only with the loop closed. A switch across its resistor while a preset is set would keep the preset steps as fast as on the blocks as built and the closed loop as D's. It needs the three preset pins at the bias, a refit of the model tables, since the switch loads the filter's node, and the loop, model and crossing runs again. It is not built.
+The filter is needed only with the loop closed. A switch across its resistor while a preset is set would keep the preset steps as fast as on the blocks as built and the closed loop as D's. In the model, with the trim's input taking vctl without the pole while a preset is set (a scratch copy of model/mdll_model.sv, model runs of 2026-12-26 on D's tables), the settling from vlo starts at 398.9, 168.5 and 504.4 ps at tt, ss and ff, and the kick at the middle band reads 11.6, 14.9 and 11.8 MHz, as with the pole throughout. It needs the three preset pins at the bias, a refit of the model tables, since the switch loads the filter's node, and the loop, model and crossing runs again. It is not built.
 
 The circuit as built reads 80.4 MHz at the crossing. The best figure of the four attempts there is 16.6 MHz (D), inside the row, and D misses lock_start at ss. The row is open at that crossing (bandwidth_crossing in signoff/pending).
