@@ -47,7 +47,7 @@ The clean-clone `.ci/run` of f955897 (2026-12-25, empty HOME, CI=true, nothing e
 The clean-clone `.ci/run` of 9812339 (2026-12-26, empty HOME, CI=true; for its first 17 minutes two ngspice runs of a design study ran beside it) took 6553 s and exited 0 with SIGNOFF OPEN: 117 s of unit tests (373 passed), 6149 s of spec check (34 of 41 items passed, every failure on the pending list) and 278 s of fault check (PASS, 3 of 3). The pfdcp and spacing benches ended at 76 and 77 minutes, the one-shot benches at 81 to 95, the model benches at 84 to 93 and the loop benches at 92 to 105, ff last, 7 minutes inside its 110-minute limit. The loop bench at ff is now the one nearest its limit.
 
 
-The clean-clone `.ci/run` of a842be7, whose commits after 9812339 changed documents only, took 7034 s and exited 2 with SIGNOFF FAIL. The part of its output that was kept ends in the pending list and does not name the item that failed. Its spec check took about 110 minutes, the loop bench's limit, where that of 9812339 took 102, so the loop bench at ff, 7 minutes inside its limit in the run before, most likely passed it; this was not confirmed from that run's report. The spec check is bound by its CPU: in the run of 9812339 the loop, model, one-shot and spacing benches alone took 41,700 s of one thread by their own counts, 87 minutes of the eight cores, beside the pfdcp bench's 21 runs and the block decks, and every long bench shared the cores at niceness 0, so the loop bench at ff, whose bias run and transistor run follow one another, got a third of a core and ended last. Three changes follow:
+The clean-clone `.ci/run` of a842be7, whose commits after 9812339 changed documents only, took 7034 s and exited 2 with SIGNOFF FAIL. The part of its output that was kept ends in the pending list and does not name the item that failed. Its spec check took about 110 minutes, the loop bench's limit, where that of 9812339 took 102, so the loop bench at ff, 7 minutes inside its limit in the run before, most likely ran past it; this was not confirmed from that run's report. The spec check is bound by its CPU: in the run of 9812339 the loop, model, one-shot and spacing benches alone took 41,700 s of one thread by their own counts, 87 minutes of the eight cores, beside the pfdcp bench's 21 runs and the block decks, and every long bench shared the cores at niceness 0, so the loop bench at ff, whose bias run and transistor run follow one another, got a third of a core and ended last. Three changes follow:
 - The runs that can wait, the mismatch seeds of the spacing and pfdcp benches, run at niceness 10 (WAITING_NICE in tools/mdllbench/blocks.py), so that the loop and model benches' chains take the cores first and these many short runs fill what is left. Their time-outs and the one-shot bench's are 110 minutes, as the loop bench's. The one-shot readings, a chain of a settling run and a reading run twice a corner, ran at niceness 10 in the first 50 minutes of the clean-clone run of 78ce610 and had about two minutes of CPU each by then, which would have left the chain at ff past its limit, so they were set to 0 by hand in that run and are at 0 in the bench.
 - The loop bench's bias run, transistor run and kick take KLU, as the one-shot reading runs do. In the loop bench runs of 2026-12-26, with nine to fifteen runs on the eight cores, the transistor run took 1386, 1065 and 1714 s of one thread at tt, ss and ff with KLU, against 1379, 1119 and 1951 s with the sparse solver in the runs of 2026-12-25; the loads differ, so this is no clean measure of the gain, and the bias run took about as long. The settling run on the fitted blocks keeps the sparse solver, because with KLU its operating point failed at tt, ss and ff (runs of 2026-12-26, before its latches were given their idle state). The lock runs with the logic co-simulated (`make lock`, `make search`) keep it as well, because they have not been run with KLU. KLU did not shorten the model bench's scan deck (68.1 s against 68.5 s of one thread for its first 40 ns at tt, run of 2026-12-26), so the block runs keep the sparse solver.
 - No run is shortened, so the load is about the same; the plan's 90 minutes is still past (ci_time).
