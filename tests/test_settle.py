@@ -96,3 +96,22 @@ def test_settling_figures_lock_window_is_the_last_twenty():
 def test_settling_figures_refuse_short_or_garbled(errors):
     with pytest.raises(MeasureError):
         settle.settling_figures(errors)
+
+
+def test_settling_deck_latch_values_name_cell_nodes():
+    def cell_nodes(path, name):
+        body = re.search(rf"^\.subckt {name} .*?^\.ends", (ROOT / path).read_text(), re.M | re.S)[0]
+        return {word for line in body.splitlines() if line[:1].upper() in "NRC" for word in line.split()[1:3]}
+
+    macro = (ROOT / "benches/behav/mdll_fit.sp").read_text()
+    assert re.search(r"^Xpfd .* pfd$", macro, re.M) and re.search(r"^Xret .* retime$", macro, re.M)
+    nodes = {"xpfd": cell_nodes("spice/pfd.sp", "pfd"), "xret": cell_nodes("spice/retime.sp", "retime")}
+    values = settle.idle_latches(0.7)
+    for node, value in values.items():
+        _, cell, name = node.split(".")
+        assert name in nodes[cell], node
+        assert value in (0.0, 0.7)
+    # each latch pair starts on opposite rails
+    for high, low in (("xr", "xrb"), ("xf", "xfb"), ("yr", "ur"), ("yf", "uf")):
+        assert values[f"xdut.xpfd.{high}"] == 0.7 and values[f"xdut.xpfd.{low}"] == 0.0
+    assert values["xdut.xret.q"] != values["xdut.xret.qb"] and values["xdut.xret.s"] != values["xdut.xret.sb"]

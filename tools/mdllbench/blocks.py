@@ -43,6 +43,11 @@ BLOCK_NICE = 0
 WAITING_NICE = 10
 
 
+def niced(level):
+    """The command prefix that runs a command at the given niceness, none at 0."""
+    return ["nice", "-n", str(level)] if level else []
+
+
 class BenchError(Exception):
     pass
 
@@ -101,10 +106,9 @@ def run_ngspice(folder, name, text, slots=BLOCK_RUNS, benign=None, nice=None):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with slots, open(log, "w") as handle:
-        level = BLOCK_NICE if nice is None else nice
-        prefix = ["nice", "-n", str(level)] if level else []
         begin = time.time()
-        result = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+        result = subprocess.run([*niced(BLOCK_NICE if nice is None else nice), "ngspice", "-b", f"{name}.sp"],
+                                cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
         seconds = time.time() - begin
     lines = log.read_text(errors="replace")

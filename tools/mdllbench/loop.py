@@ -312,9 +312,8 @@ def failure_lines(text):
 
 
 def ngspice(folder, deck, log, nice=0):
-    prefix = ["nice", "-n", str(nice)] if nice else []
     with open(folder / log, "w") as handle:
-        process = subprocess.Popen([*prefix, "ngspice", "-b", deck], cwd=folder, stdout=handle,
+        process = subprocess.Popen([*blocks.niced(nice), "ngspice", "-b", deck], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
